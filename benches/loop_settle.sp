@@ -1,0 +1,53 @@
+tauwake settling run, behavioural oscillator and divider
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/behavioural_oscillator.sp
+.param t_ref=2n t_stop=1.35u v_start=0.6
+.param f0=10g k1=270meg k2=0 delay=300p phase0=0
+
+* supplies
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+* reference, differential through 50 ohm, 100 ps edges
+vrefp ref_p_src 0 pulse(0.45 0.75 {t_ref-50p} 100p 100p 1.5n 3.2n)
+vrefn ref_n_src 0 pulse(0.75 0.45 {t_ref-50p} 100p 100p 1.5n 3.2n)
+rrefp ref_p_src ref_p 50
+rrefn ref_n_src ref_n 50
+
+* controls through kit buffers
+vhigh high_src 0 {vdd}
+vlow low_src 0 0
+vrst rst_src 0 pwl(0 {vdd} {t_ref-1.6n} {vdd} {t_ref-1.5n} 0)
+xben en high_src vdd_logic 0 sg13g2_buf_1
+xbrst pfd_rst rst_src vdd_logic 0 sg13g2_buf_1
+xbpre preset low_src vdd_logic 0 sg13g2_buf_1
+xblvl0 lvl0 high_src vdd_logic 0 sg13g2_buf_1
+xblvl1 lvl1 low_src vdd_logic 0 sg13g2_buf_1
+
+* bias and references
+xbias en vb_cml ib_cp ib_pre ib_win vcc vdd 0 bias
+xladder vref_cp vth_wlo vth_zlo vth_zhi vth_whi vp_lo vp_mid vp_hi vdd 0 ladder
+
+* reference path, detector, pump and filter
+xref ref_p ref_n ref vdd 0 ref_buffer
+xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vref_cp ib_cp en cp vdd 0 cp_dual
+xfilter cp c0 vtune 0 loop_filter
+xpreset preset lvl0 lvl1 vp_lo vp_mid vp_hi c0 cp ib_pre vdd 0 vtune_preset
+xwindow vtune vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi vdd 0 vtune_window
+
+* fitted oscillator emits the divided edge
+xosc vtune fb vdd 0 behavioural_oscillator f0={f0} k1={k1} k2={k2} v0={v_start} delay={delay}
++ phase0={phase0}
+
+.ic v(cp)={v_start} v(c0)={v_start} v(vtune)={v_start}
+.options method=trap
+.tran 10p {t_stop} 0 50p
+
+.control
+save v(ref_p) v(ref_n) v(ref) v(fb) v(vtune) v(cp) v(c0)
+run
+wrdata settle.txt v(ref_p) v(ref_n) v(ref) v(fb) v(vtune)
+.endc
+.end

@@ -1,0 +1,107 @@
+* dual-compensated charge pump
+.subckt cp_dual up upb dn dnb vref_cp ibias en out vdd vss
+
+* invert the enable
+xen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic drive only
+xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
+
+* take the op-amp bias from ibias
+xbias_diode ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=5 ; 20 uA, 4 uA per finger
+xbias_off ibias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parks the pin near vdd when off
+xbias_flip bias_n ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 8 uA into the nmos diode
+xbias_ndiode bias_n bias_n vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 8 uA, 4 uA per finger
+
+* force vref_cp across the reference resistor (A0)
+* The reference and its copy run at a quarter of Icp, so the resistor is 4 x 750 ohm.
+xref_resistor ref_node vss vss rppd w=1u l=11.4u ; 3.0 kohm, same width as the filter's R0
+xref_source ref_node ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; 100 uA, long for low clm
+xa0_tail a0_tail ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 4 uA
+xa0_in_sense a0_first ref_node a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; inputs sit at 0.3 V
+xa0_in_ref a0_mirror vref_cp a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; matched to the other input
+xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
+xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
+xa0_driver ref_gate a0_first vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 16 uA, 8x the load
+xa0_top ref_gate ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; 16 uA
+xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the driver off
+xa0_zero a0_comp ref_gate vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
+xa0_miller a0_first a0_comp cap_cmim w=31.6u l=31.6u ; 1.5 pF, the gates load ref_gate with 1.7 pF
+xref_gate_off ref_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the sources off
+
+* match the down replica to the reference copy
+xcopy_source down_replica ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
+xdown_replica_switch down_replica vdd down_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
+xdown_replica_sink down_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
+
+* match the up replica to the down sink
+xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; quarter of the up source
+xup_replica_switch up_replica vss up_replica_top vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; quarter of the up switch, held on
+xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
+xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
+
+* steer the output sources
+* Both sources run all the time and are steered between out and the dump node, which settles near out because
+* the currents are matched there. This keeps the source drains and the servo gates still while the pump switches.
+xup_source up_top up_gate vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; 400 uA with 0.2 V across at out 0.9 V
+xup_switch out upb up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or less across at 400 uA
+xup_steer dump up up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
+xdown_switch out dn down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
+xdown_steer dump dnb down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same as the down switch
+xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=24u l=0.2u ng=8 ; 400 uA with 0.25 V across at out 0.3 V
+xdump_cap dump vss cap_cmim w=18u l=18u ; 0.5 pF holds the dump node through short skews
+xup_gate_off up_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the up source off
+xdown_gate_off down_gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the down sink off
+
+* sense out against up_replica (A1)
+xa1_ntail a1_nsource bias_n vss vss sg13_lv_nmos w=1u l=4u ng=1 ; 1 uA
+xa1_nin_a a1_fold out a1_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa1_nin_b a1_nside_b up_replica a1_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa1_ptail a1_psource ibias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; 1 uA
+xa1_pin_a a1_pside_a out a1_psource a1_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+xa1_pin_b a1_pside_b up_replica a1_psource a1_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+
+* sum the A1 pairs
+* The two mirrors into a1_x run at 1/16 of the pair currents to lower the transconductance. The
+* replica node adds a gain of about 50 to the loop, and this keeps the crossover between 0.3 and 6 MHz.
+xa1_fold_diode a1_fold a1_fold vdd vdd sg13_lv_pmos w=8u l=2u ng=16 ; up to 1 uA, fingers as in source_x
+xa1_nside_diode a1_nside_b a1_nside_b vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ; up to 0.5 uA
+xa1_nside_mirror a1_pside_a a1_nside_b vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ; 1 to 1
+xa1_pside_diode_a a1_pside_a a1_pside_a vss vss sg13_lv_nmos w=8u l=2u ng=16 ; up to 1 uA, fingers as in sink_x
+xa1_pside_diode_b a1_pside_b a1_pside_b vss vss sg13_lv_nmos w=4u l=2u ng=4 ; up to 0.5 uA
+xa1_pside_mirror a1_fold a1_pside_b vss vss sg13_lv_nmos w=4u l=2u ng=4 ; 1 to 1
+xa1_source_x a1_x a1_fold vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; 1/16 of the fold diode
+xa1_sink_x a1_x a1_pside_a vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; 1/16 of its diode
+
+* drive the up gate
+xa1_driver up_gate a1_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 24 uA, sets the gate pole
+xa1_sink up_gate bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; 24 uA
+xa1_x_off a1_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
+xa1_zero a1_x a1_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
+xa1_miller a1_comp up_gate cap_cmim w=57.7u l=57.7u ; 5 pF
+
+* sense out against down_replica (A2)
+xa2_ntail a2_nsource bias_n vss vss sg13_lv_nmos w=1u l=4u ng=1 ; 1 uA
+xa2_nin_a a2_fold out a2_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa2_nin_b a2_nside_b down_replica a2_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa2_ptail a2_psource ibias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; 1 uA
+xa2_pin_a a2_pside_a out a2_psource a2_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+xa2_pin_b a2_pside_b down_replica a2_psource a2_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+
+* sum the A2 pairs
+* The mirrors into a2_x are scaled like A1's, for the same reason.
+xa2_fold_diode a2_fold a2_fold vdd vdd sg13_lv_pmos w=8u l=2u ng=16 ; up to 1 uA, fingers as in source_x
+xa2_nside_diode a2_nside_b a2_nside_b vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ; up to 0.5 uA
+xa2_nside_mirror a2_pside_a a2_nside_b vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ; 1 to 1
+xa2_pside_diode_a a2_pside_a a2_pside_a vss vss sg13_lv_nmos w=8u l=2u ng=16 ; up to 1 uA, fingers as in sink_x
+xa2_pside_diode_b a2_pside_b a2_pside_b vss vss sg13_lv_nmos w=4u l=2u ng=4 ; up to 0.5 uA
+xa2_pside_mirror a2_fold a2_pside_b vss vss sg13_lv_nmos w=4u l=2u ng=4 ; 1 to 1
+xa2_source_x a2_x a2_fold vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; 1/16 of the fold diode
+xa2_sink_x a2_x a2_pside_a vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; 1/16 of its diode
+
+* drive the down gate
+xa2_driver down_gate a2_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 24 uA, sets the gate pole
+xa2_sink down_gate bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; 24 uA
+xa2_x_off a2_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
+xa2_zero a2_x a2_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
+xa2_miller a2_comp down_gate cap_cmim w=57.7u l=57.7u ; 5 pF
+
+.ends cp_dual

@@ -1,0 +1,130 @@
+"""Sampled loop model"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring a Taylor series."""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(norm / 0.25))) if norm > 0 else 0)
+    scaled = matrix / (2.0 ** squarings)
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 24):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+@dataclass
+class Loop:
+    """Charge-pump loop with a third-order filter, sampled at the reference edges.
+
+    Filter states are v_cp (C1), v_c0 (C0) and v_tune (C3), as deviations from the
+    lock point.  The fourth state is the feedback edge's advance in seconds, so the
+    detector input error is e = e0 - advance.
+    """
+
+    i_up: float           # pump source current (A)
+    i_down: float         # pump sink current (A)
+    kvco: float           # oscillator gain at the lock point (Hz/V)
+    n: int                # divide ratio
+    fref: float           # reference frequency (Hz)
+    r0: float
+    c0: float
+    c1: float
+    r3: float
+    c3: float
+    divider_delay: float = 0.0   # oscillator edge to feedback edge (s)
+
+    @property
+    def period(self):
+        return 1.0 / self.fref
+
+    @property
+    def icp(self):
+        return 0.5 * (self.i_up + self.i_down)
+
+    @property
+    def c_total(self):
+        return self.c0 + self.c1 + self.c3
+
+    def state_matrix(self):
+        g0 = 1.0 / self.r0
+        g3 = 1.0 / self.r3
+        a = np.zeros((4, 4))
+        a[0] = [-(g0 + g3) / self.c1, g0 / self.c1, g3 / self.c1, 0.0]
+        a[1] = [g0 / self.c0, -g0 / self.c0, 0.0, 0.0]
+        a[2] = [g3 / self.c3, 0.0, -g3 / self.c3, 0.0]
+        a[3] = [0.0, 0.0, self.kvco / (self.n * self.fref), 0.0]
+        return a
+
+    def pump_charge(self, error):
+        """Net charge into the filter for a detector input error (s)."""
+        return (self.i_up if error > 0 else self.i_down) * error
+
+    def step_response(self, error0, cycles, frequency_offset=0.0, samples_per_cycle=16):
+        """Detector errors e[k] and v_tune after a phase step of error0 seconds.
+
+        frequency_offset is the oscillator's error at the starting v_tune (Hz).
+        Returns (errors, times, v_tune) with v_tune sampled samples_per_cycle times a cycle.
+        """
+        a = self.state_matrix()
+        drift = np.array([0.0, 0.0, 0.0, frequency_offset / (self.n * self.fref)])
+        sub = self.period / samples_per_cycle
+        step, drift_step = self._discretise(a, drift, sub)
+        before, drift_before = self._discretise(a, drift, self.divider_delay)
+
+        state = np.zeros(4)
+        errors, times, v_tune = [], [], []
+        for cycle in range(cycles):
+            # read the advance one divider delay before the reference edge
+            sampled = before @ state + drift_before
+            error = error0 - sampled[3]
+            errors.append(error)
+
+            # dump the pump charge on C1
+            state = state.copy()
+            state[0] += self.pump_charge(error) / self.c1
+
+            for index in range(samples_per_cycle):
+                times.append((cycle + index / samples_per_cycle) * self.period)
+                v_tune.append(state[2])
+                state = step @ state + drift_step
+        return np.array(errors), np.array(times), np.array(v_tune)
+
+    @staticmethod
+    def _discretise(a, drift, interval):
+        """Exact transition over interval for x' = a x + drift (drift constant)."""
+        size = len(a)
+        augmented = np.zeros((size + 1, size + 1))
+        augmented[:size, :size] = a
+        augmented[:size, size] = drift
+        transition = expm(augmented * interval)
+        return transition[:size, :size], transition[:size, size]
+
+    def open_loop(self, frequencies):
+        """Loop gain at each frequency (Hz), continuous time with the divider delay."""
+        a = self.state_matrix()[:3, :3]
+        gains = []
+        for frequency in frequencies:
+            s = 2j * np.pi * frequency
+            solve = np.linalg.solve(s * np.eye(3) - a, np.array([1.0 / self.c1, 0.0, 0.0]))
+            z_tune = solve[2]
+            gains.append(self.icp * self.kvco * z_tune / (self.n * s) * np.exp(-s * self.divider_delay))
+        return np.array(gains)
+
+    def bandwidth_and_margin(self):
+        """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees)."""
+        frequencies = np.logspace(4, 9, 4000)
+        gain = self.open_loop(frequencies)
+        magnitude = np.abs(gain)
+        crossing = np.argmax(magnitude < 1.0)
+        margin = 180.0 + np.degrees(np.angle(gain[crossing]))
+        closed = np.abs(gain / (1.0 + gain))
+        bandwidth = frequencies[np.argmax(closed < 1.0 / np.sqrt(2.0))]
+        return bandwidth, margin
