@@ -2,13 +2,20 @@
 .subckt behavioural_oscillator vtune fb vdd vss
 + f0=10g k1=270meg k2=0 v0=0.6 fnom=10g n=32 delay=300p phase0=0
 
+* fitted frequency error against tuning voltage
+* Clamp the tuning voltage so wild Newton iterates at the operating point cannot overflow.
+bdf df vss v = f0 - fnom + k1*(min(max(v(vtune,vss), 0), 2) - v0)
++ + k2*(min(max(v(vtune,vss), 0), 2) - v0)^2
+
 * integrate the frequency error in oscillator cycles
-bphi vss phi i = 1e-12*(f0 + k1*(v(vtune)-v0) + k2*(v(vtune)-v0)^2 - fnom)
+* Integrate only after time zero and give phi a dc path, so every operating point has phi at 0.
+bphi vss phi i = time > 0 ? 1e-12*v(df) : 0
 cphi phi vss 1p
+rphi phi vss 1e12
 
 * emit the divided edge one divider delay after the count
 bfb edge vss v = 0.5*v(vdd,vss)*(1 + tanh(40*sin(2*pi*((fnom*(time-delay) + v(phi)
-+ - (f0 + k1*(v(vtune)-v0) + k2*(v(vtune)-v0)^2 - fnom)*delay)/n - phase0))))
++ - v(df)*delay)/n - phase0))))
 rfb edge fb 200
 cfb fb vss 5f
 .ends behavioural_oscillator

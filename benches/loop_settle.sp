@@ -41,7 +41,7 @@ xwindow vtune vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi
 xosc vtune fb vdd 0 behavioural_oscillator f0={f0} k1={k1} k2={k2} v0={v_start} delay={delay}
 + phase0={phase0}
 
-.ic v(cp)={v_start} v(c0)={v_start} v(vtune)={v_start}
+.ic v(cp)={v_start} v(c0)={v_start} v(vtune)={v_start} v(xosc.phi)=0
 .options method=trap
 .tran 10p {t_stop} 0 50p
 

@@ -1,6 +1,7 @@
 """Loop bench"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -50,6 +51,28 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
+def first_point(path):
+    """Node voltages at the first point of an ngspice ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"unreadable raw file {path}") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    values = [float(lines[values_at].split()[1])]
+    values += [float(lines[values_at + index].strip()) for index in range(1, count)]
+    nodes = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith("i(") or name.endswith("#branch"):
+            continue
+        nodes[name] = value
+    return nodes
+
+
 def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
@@ -90,22 +113,37 @@ class Bench:
 
         The kit's npn13G2 thermal node goes to NaN on the first Newton steps of the whole
         loop, so every run starts from this solution as a .nodeset; the run itself keeps
-        self-heating on.
+        self-heating on and its own .ic.
         """
         if deck in self.start_points:
             return self.start_points[deck]
         name = f"start_{Path(deck).stem}"
         control = "\n".join([".control", "alterparam npn13G2 selft=0", "reset", "op",
-                              f"print all > {name}.txt", ".endc"])
+                              "set filetype=ascii", f"write {name}.raw", ".endc"])
         text = re.sub(r"^\.control.*?^\.endc", control, text, flags=re.S | re.M)
         text = re.sub(r"^\.tran", "*.tran", text, flags=re.M)
-        _, cpu = spice.run(text, self.workdir, name)
-        self.cpu[name] = cpu
-        lines = []
-        for line in (self.workdir / f"{name}.txt").read_text().splitlines():
-            match = re.match(r"^(\S+) = (\S+)$", line.strip())
-            if match and "#" not in match.group(1) and "(" not in match.group(1):
-                lines.append(f"+ v({match.group(1)})={float(match.group(2)):.6g}")
+
+        # hold the filter, which floats at dc, near where the run will start it
+        holds = [None]
+        if re.search(r"^\.param .*\bv_start=", text, flags=re.M):
+            holds = ["{v_start}", "{v_start-0.05}", "{v_start+0.05}", "0.6"]
+        for hold in holds:
+            attempt = text
+            if hold:
+                attempt = text.replace("\n.options", f"\nvstart_hold vtune 0 {hold}\n.options", 1)
+            try:
+                spice.run(attempt, self.workdir, name)
+            except spice.SpiceError as error:
+                print(f"  start point with vtune held at {hold} failed: {error}", flush=True)
+                continue
+            finally:
+                self.cpu[name] = self.cpu.get(name, 0.0) + spice.LAST_CPU[0]
+            break
+        else:
+            raise BenchError(f"no operating point for {deck}")
+        lines = [f"+ v({node})={value:.6g}"
+                 for node, value in first_point(self.workdir / f"{name}.raw").items()
+                 if "#" not in node and node != "time"]
         if not lines:
             raise BenchError(f"no node voltages in the {name} operating point")
         self.start_points[deck] = ".nodeset\n" + "\n".join(lines)
@@ -350,6 +388,14 @@ def main(argv=None):
     for name, cpu in bench.cpu.items():
         figures[f"cpu_seconds_{name}"] = cpu
     figures["cpu_seconds_total"] = sum(bench.cpu.values())
+    summary = {
+        "corner": bench.corner, "figures": figures,
+        "settle_errors_ps": list(settle["errors"] * 1e12),
+        "settle_model_ps": list((predicted + settle["static_ps"] * 1e-12) * 1e12),
+        "ten_cycle_counts": ten["counts"], "ten_cycle_errors_ps": list(ten["errors"] * 1e12),
+        "fit_points_v": fit["points"], "fit_frequencies_hz": fit["frequencies"],
+    }
+    (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

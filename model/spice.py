@@ -32,6 +32,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+# CPU seconds of the latest run, failed or not
+LAST_CPU = [0.0]
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -108,6 +112,7 @@ def run(deck_text, workdir, name="run", timeout=3600):
     )
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    LAST_CPU[0] = cpu
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -87,3 +87,21 @@ def test_log_check_tells_errors_from_figures():
         check_log("Error: unknown subckt: xbias\n")
     with pytest.raises(SpiceError):
         check_log("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_first_point_reads_node_voltages(tmp_path):
+    from model.loop_bench import first_point
+    raw = tmp_path / "start.raw"
+    raw.write_text("\n".join([
+        "Title: start", "Plotname: Transient Analysis", "Flags: real",
+        "No. Variables: 4", "No. Points: 2", "Variables:",
+        "\t0\ttime\ttime", "\t1\tv(vtune)\tvoltage", "\t2\txpll.cp\tvoltage",
+        "\t3\ti(vdd)\tcurrent", "Values:",
+        " 0\t0.000000e+00", "\t7.0e-01", "\t6.5e-01", "\t-1.0e-03",
+        " 1\t1.000000e-15", "\t7.1e-01", "\t6.6e-01", "\t-1.0e-03", "",
+    ]))
+    nodes = first_point(raw)
+    assert nodes == {"time": 0.0, "vtune": 0.7, "xpll.cp": 0.65}
+    raw.write_text("Title: broken\n")
+    with pytest.raises(BenchError):
+        first_point(raw)

@@ -1,0 +1,75 @@
+"""Datasheet plots"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+
+PLOTS = spice.ROOT / "doc" / "plots"
+
+
+def lock_plot(run, pyplot):
+    """Settling run against the model, and the ten transistor cycles."""
+    summary = json.loads((run / "summary.json").read_text())
+    figure, (settle_axis, ten_axis) = pyplot.subplots(1, 2, figsize=(9, 3.4))
+
+    measured = np.array(summary["settle_errors_ps"])
+    model = np.array(summary["settle_model_ps"])
+    cycles = np.arange(len(measured))
+    settle_axis.plot(cycles, measured, label="transistors, fitted oscillator")
+    settle_axis.plot(cycles, model, "--", label="sampled model")
+    settle_axis.set_xlabel("reference cycle")
+    settle_axis.set_ylabel("fb - ref at the detector (ps)")
+    settle_axis.set_title(f"settling from a phase step ({summary['corner']})")
+    settle_axis.legend(fontsize=8)
+
+    times, traces = measure.read_wrdata(run / "ten_cycle.txt",
+                                        ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune",
+                                         "i_vcc", "i_vdd"])
+    ten_axis.plot(times * 1e9, traces["vtune"] * 1e3)
+    ten_axis.set_xlabel("time (ns)")
+    ten_axis.set_ylabel("vtune (mV)")
+    ten_axis.set_title("ten cycles, every block on transistors")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "lock_transient.png", dpi=90)
+    print(f"wrote {PLOTS / 'lock_transient.png'}")
+
+
+def tuning_plot(run, pyplot):
+    """Fitted oscillator points in the locking band."""
+    summary = json.loads((run / "summary.json").read_text())
+    figure, axis = pyplot.subplots(figsize=(4.5, 3.4))
+    volts = np.array(summary["fit_points_v"])
+    frequencies = np.array(summary["fit_frequencies_hz"]) / 1e9
+    axis.plot(volts, frequencies, "o-")
+    axis.axhline(10.0, color="grey", lw=0.8)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"band {int(summary['figures']['loop_band'])}, whole loop loading")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning_fit.png", dpi=90)
+    print(f"wrote {PLOTS / 'tuning_fit.png'}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from a loop bench run")
+    parser.add_argument("--run", default=str(spice.ROOT / "runs" / "loop" / "tt"))
+    args = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    run = Path(args.run)
+    lock_plot(run, pyplot)
+    tuning_plot(run, pyplot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
