@@ -23,6 +23,9 @@ vband2 band2_src 0 {vdd*b2}
 vband3 band3_src 0 {vdd*b3}
 vencp en_cp_src 0 {vdd*pump_on}
 vrst rst_src 0 pwl(0 {vdd} {t_ref-1.6n} {vdd} {t_ref-1.5n} 0)
+* Release the dividers just after time zero, so the operating point has every stage in reset
+* rather than balanced between states.
+vrun run_src 0 pwl(0 0 200p 0 250p {vdd})
 xbband0 band0 band0_src vdd_logic 0 sg13g2_buf_1
 xbband1 band1 band1_src vdd_logic 0 sg13g2_buf_1
 xbband2 band2 band2_src vdd_logic 0 sg13g2_buf_1
@@ -30,7 +33,7 @@ xbband3 band3 band3_src vdd_logic 0 sg13g2_buf_1
 xbbias en_bias high_src vdd_logic 0 sg13g2_buf_1
 xbvco en_vco high_src vdd_logic 0 sg13g2_buf_1
 xbdiv en_div high_src vdd_logic 0 sg13g2_buf_1
-xbrun run high_src vdd_logic 0 sg13g2_buf_1
+xbrun run run_src vdd_logic 0 sg13g2_buf_1
 xbcp en_cp en_cp_src vdd_logic 0 sg13g2_buf_1
 xbout en_out high_src vdd_logic 0 sg13g2_buf_1
 xbrst pfd_rst rst_src vdd_logic 0 sg13g2_buf_1

@@ -61,7 +61,8 @@ stands for it is named.
        upper comparators, PMOS pairs for the two lower ones.
      - ``benches/cp_stability_tb.sp``, run once at ss process and vdd 1.14 V: the phase margins
        are listed below the table. ``benches/cp_dc_tb.sp``: worst mismatch 1.07% at ss_hot.
-       Rows pump_current_matching and static_phase_error are pending until the pump bench.
+       Rows pump_current_matching and static_phase_error are pending until the pump bench;
+       ``benches/cp_lock_tb.sp`` still shows 24 fC a cycle of net charge at ss_hot.
    * - 6
      - Band-switch gates driven from vdd turn vdd ripple into tuning ripple (0.6 to 1.1 ps pp).
      - medium
@@ -105,7 +106,8 @@ Pump servo phase margins
 ------------------------
 
 ``benches/cp_stability_tb.sp`` at the ss process with vdd forced to 1.14 V, schematic, one run
-with the temperature swept inside it.
+with the temperature swept inside it, after the dump-node amplifier A3 was added. Each loop is
+broken at its own gate and the loop gain is the product of the two injected responses.
 
 .. list-table::
    :header-rows: 1
@@ -114,30 +116,45 @@ with the temperature swept inside it.
      - out
      - A1 (deg)
      - A2 (deg)
+     - A0 (deg)
+     - A3 (deg)
    * - 105 C
      - 0.3 V
      - 87.4
      - 87.6
+     - 73.2
+     - 112.2
    * - 105 C
      - 0.6 V
-     - 78.6
-     - 72.3
+     - 79.3
+     - 72.5
+     - 64.4
+     - 87.4
    * - 105 C
      - 0.9 V
-     - 87.8
+     - 87.9
      - 84.0
+     - 68.6
+     - 117.1
    * - -40 C
      - 0.3 V
-     - 87.0
+     - 87.1
      - 87.2
+     - 73.7
+     - 120.6
    * - -40 C
      - 0.6 V
-     - 70.3
-     - 61.9
+     - 71.5
+     - 62.2
+     - 61.4
+     - 68.9
    * - -40 C
      - 0.9 V
-     - 87.8
-     - 83.2
+     - 88.0
+     - 83.3
+     - 67.8
+     - 117.3
 
-The reference servo (A0) shows 61.5 to 73.7 degrees in the same run. Every margin is above the
-45 degrees that each loop needs.
+A0 is the reference servo and A3 the dump-node follower. Every margin is above the 45 degrees
+that each loop needs. Margins above 90 degrees come from where the loop is cut and were not
+checked with a closed-loop step.

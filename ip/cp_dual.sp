@@ -38,14 +38,34 @@ xup_replica_switch up_replica vss up_replica_top vdd sg13_lv_pmos w=12u l=0.13u 
 xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
 xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
 
+* buffer the steering inputs
+* The detector's outputs can't swing the 48u up switch gates within a 150 ps pulse, so the up side lost
+* most of its charge against the down side. Each input now gets two inverters sized to its own switches.
+xup_first_p up_n up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; fanout 5 into the second stage
+xup_first_n up_n up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; fanout 5 into the second stage
+xup_last_p up_drive up_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; fanout 5 into the 48u steer gate
+xup_last_n up_drive up_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; fanout 5 into the 48u steer gate
+xupb_first_p upb_n upb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the up side
+xupb_first_n upb_n upb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the up side
+xupb_last_p upb_drive upb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the up side
+xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the up side
+xdn_first_p dn_n dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; scaled to the 8u down switch
+xdn_first_n dn_n dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; scaled to the 8u down switch
+xdn_last_p dn_drive dn_n vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ; trimmed so the dn and upb edges meet at tt
+xdn_last_n dn_drive dn_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; scaled to the 8u down switch
+xdnb_first_p dnb_n dnb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as the dn side
+xdnb_first_n dnb_n dnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as the dn side
+xdnb_last_p dnb_drive dnb_n vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ; as the dn side, trimmed the same way
+xdnb_last_n dnb_drive dnb_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
+
 * steer the output sources
-* Both sources run all the time and are steered between out and the dump node, which settles near out because
-* the currents are matched there. This keeps the source drains and the servo gates still while the pump switches.
+* Both sources run all the time and are steered between out and the dump node, which A3 holds at out's
+* voltage. This keeps the source drains and the servo gates still while the pump switches.
 xup_source up_top up_gate vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; 400 uA with 0.2 V across at out 0.9 V
-xup_switch out upb up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or less across at 400 uA
-xup_steer dump up up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
-xdown_switch out dn down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
-xdown_steer dump dnb down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same as the down switch
+xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or less across at 400 uA
+xup_steer dump up_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
+xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
+xdown_steer dump dnb_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same as the down switch
 xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=24u l=0.2u ng=8 ; 400 uA with 0.25 V across at out 0.3 V
 xdump_cap dump vss cap_cmim w=18u l=18u ; 0.5 pF holds the dump node through short skews
 xup_gate_off up_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the up source off
@@ -103,5 +123,31 @@ xa2_sink down_gate bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; 24 uA
 xa2_x_off a2_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa2_zero a2_x a2_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa2_miller a2_comp down_gate cap_cmim w=57.7u l=57.7u ; 5 pF
+
+* buffer out onto the dump node (A3)
+* A3 carries no more than the static difference of the two sources, and the dump cap takes the edges.
+xa3_ntail a3_nsource bias_n vss vss sg13_lv_nmos w=1u l=4u ng=1 ; 1 uA
+xa3_nin_a a3_fold dump a3_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa3_nin_b a3_nside_b out a3_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
+xa3_ptail a3_psource ibias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; 1 uA
+xa3_pin_a a3_pside_a dump a3_psource a3_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+xa3_pin_b a3_pside_b out a3_psource a3_psource sg13_lv_pmos w=8u l=0.5u ng=2 ; body to source for headroom
+
+* sum the A3 pairs
+xa3_fold_diode a3_fold a3_fold vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; up to 1 uA
+xa3_nside_diode a3_nside_b a3_nside_b vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; up to 0.5 uA
+xa3_nside_mirror a3_pside_a a3_nside_b vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; 1 to 1
+xa3_pside_diode_a a3_pside_a a3_pside_a vss vss sg13_lv_nmos w=1u l=2u ng=1 ; up to 1 uA
+xa3_pside_diode_b a3_pside_b a3_pside_b vss vss sg13_lv_nmos w=1u l=2u ng=1 ; up to 0.5 uA
+xa3_pside_mirror a3_fold a3_pside_b vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 1 to 1
+xa3_source_x a3_x a3_fold vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; 1 to 1
+xa3_sink_x a3_x a3_pside_a vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 1 to 1
+
+* drive the dump node
+xa3_driver dump a3_x vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; 16 uA
+xa3_sink dump bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
+xa3_x_off a3_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
+xa3_zero a3_x a3_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
+xa3_miller a3_comp dump cap_cmim w=25.8u l=25.8u ; 1 pF
 
 .ends cp_dual

@@ -51,18 +51,22 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
-def first_point(path):
-    """Node voltages at the first point of an ngspice ASCII raw file."""
+def raw_point(path, index):
+    """Node voltages at one point (0 first, -1 last) of an ngspice ASCII raw file."""
     lines = Path(path).read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise BenchError(f"unreadable raw file {path}") from error
-    names = [lines[start + index].split()[1] for index in range(count)]
-    values = [float(lines[values_at].split()[1])]
-    values += [float(lines[values_at + index].strip()) for index in range(1, count)]
+        names = [lines[names_at + column].split()[1] for column in range(count)]
+        tokens = " ".join(lines[values_at:]).split()
+        if len(tokens) != points * (count + 1):
+            raise ValueError(f"{len(tokens)} values for {points} points of {count}")
+        start = (index % points) * (count + 1) + 1
+        values = [float(token) for token in tokens[start:start + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"unreadable raw file {path}: {error}") from error
     nodes = {}
     for name, value in zip(names, values):
         if name.startswith("v(") and name.endswith(")"):
@@ -103,38 +107,53 @@ class Bench:
         text = self.deck_text(deck, values)
         text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
         print(f"running {name}", flush=True)
-        log, cpu = spice.run(text, self.workdir, name)
+        try:
+            log, cpu = spice.run(text, self.workdir, name)
+        except spice.SpiceError as error:
+            # Retry once with gmin at 1e-11 S, which carried the whole loop's operating point
+            # where 1e-12 S did not; the run says so.
+            print(f"  {name} failed ({error}); retrying with gmin=1e-11", flush=True)
+            self.cpu[f"{name}_failed"] = spice.LAST_CPU[0]
+            text = text.replace("\n.options method=trap", "\n.options gmin=1e-11 method=trap", 1)
+            log, cpu = spice.run(text, self.workdir, name)
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
         return log
 
     def start_point(self, deck, text):
-        """Node voltages of an operating point solved with HBT self-heating off.
+        """Node voltages of the deck's operating point, reached by sweeping vcc up.
 
-        The kit's npn13G2 thermal node goes to NaN on the first Newton steps of the whole
-        loop, so every run starts from this solution as a .nodeset; the run itself keeps
-        self-heating on and its own .ic.
+        A plain operating point of the whole loop sends the kit's npn13G2 models to NaN on
+        the first Newton steps, while a sweep of vcc in 25 mV steps from a low supply
+        converges. Every run starts from the sweep's last point as a .nodeset and keeps its
+        own .ic.
         """
         if deck in self.start_points:
             return self.start_points[deck]
         name = f"start_{Path(deck).stem}"
-        control = "\n".join([".control", "alterparam npn13G2 selft=0", "reset", "op",
-                              "set filetype=ascii", f"write {name}.raw", ".endc"])
-        text = re.sub(r"^\.control.*?^\.endc", control, text, flags=re.S | re.M)
         text = re.sub(r"^\.tran", "*.tran", text, flags=re.M)
+        vcc = spice.corners()[self.corner]["params"]["vcc"]
+        has_vcc = re.search(r"^vcc\s", text, flags=re.M) or "loop_harness.sp" in text
+        holds_vtune = re.search(r"^\.param .*\bv_start=", text, flags=re.M)
 
-        # hold the filter, which floats at dc, near where the run will start it
-        holds = [None]
-        if re.search(r"^\.param .*\bv_start=", text, flags=re.M):
-            holds = ["{v_start}", "{v_start-0.05}", "{v_start+0.05}", "0.6"]
-        for hold in holds:
-            attempt = text
+        # sweep from a few starting supplies, holding the filter (it floats at dc) near its start
+        unheated = "alterparam npn13G2 selft=0\nreset\n"
+        solves = ["op"]
+        if has_vcc:
+            solves = [f"dc vcc 0.5 {vcc} 0.025", unheated + "op", f"dc vcc 0 {vcc} 0.025",
+                      unheated + f"dc vcc 0 {vcc} 0.025"]
+        holds = ["{v_start}", "{v_start-0.05}", "0.6"] if holds_vtune else [None]
+        for solve, hold in [(solve, hold) for hold in holds for solve in solves]:
+            control = "\n".join([".control", solve, "set filetype=ascii", f"write {name}.raw", ".endc"])
+            attempt = re.sub(r"^\.control.*?^\.endc", control, text, flags=re.S | re.M)
             if hold:
-                attempt = text.replace("\n.options", f"\nvstart_hold vtune 0 {hold}\n.options", 1)
+                attempt = attempt.replace("\n.options", f"\nvstart_hold vtune 0 {hold}\n.options", 1)
+            (self.workdir / f"{name}.raw").unlink(missing_ok=True)
             try:
                 spice.run(attempt, self.workdir, name)
             except spice.SpiceError as error:
-                print(f"  start point with vtune held at {hold} failed: {error}", flush=True)
+                method = solve.replace(unheated, "unheated ")
+                print(f"  start point by '{method}', vtune held at {hold}, failed: {error}", flush=True)
                 continue
             finally:
                 self.cpu[name] = self.cpu.get(name, 0.0) + spice.LAST_CPU[0]
@@ -142,7 +161,7 @@ class Bench:
         else:
             raise BenchError(f"no operating point for {deck}")
         lines = [f"+ v({node})={value:.6g}"
-                 for node, value in first_point(self.workdir / f"{name}.raw").items()
+                 for node, value in raw_point(self.workdir / f"{name}.raw", -1).items()
                  if "#" not in node and node != "time"]
         if not lines:
             raise BenchError(f"no node voltages in the {name} operating point")

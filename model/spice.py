@@ -92,7 +92,7 @@ def check_log(log):
             raise SpiceError(line.strip())
 
 
-def run(deck_text, workdir, name="run", timeout=3600):
+def run(deck_text, workdir, name="run"):
     """Run one ngspice batch job in workdir; return (log, cpu_seconds)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -107,8 +107,7 @@ def run(deck_text, workdir, name="run", timeout=3600):
     env["ROOT"] = str(ROOT)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout,
+        ["ngspice", "-b", deck.name], cwd=workdir, env=env, capture_output=True, text=True,
     )
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -89,8 +89,8 @@ def test_log_check_tells_errors_from_figures():
         check_log("doAnalyses: TRAN:  Timestep too small\n")
 
 
-def test_first_point_reads_node_voltages(tmp_path):
-    from model.loop_bench import first_point
+def test_raw_point_reads_first_and_last(tmp_path):
+    from model.loop_bench import raw_point
     raw = tmp_path / "start.raw"
     raw.write_text("\n".join([
         "Title: start", "Plotname: Transient Analysis", "Flags: real",
@@ -100,8 +100,8 @@ def test_first_point_reads_node_voltages(tmp_path):
         " 0\t0.000000e+00", "\t7.0e-01", "\t6.5e-01", "\t-1.0e-03",
         " 1\t1.000000e-15", "\t7.1e-01", "\t6.6e-01", "\t-1.0e-03", "",
     ]))
-    nodes = first_point(raw)
-    assert nodes == {"time": 0.0, "vtune": 0.7, "xpll.cp": 0.65}
+    assert raw_point(raw, 0) == {"time": 0.0, "vtune": 0.7, "xpll.cp": 0.65}
+    assert raw_point(raw, -1) == {"time": 1e-15, "vtune": 0.71, "xpll.cp": 0.66}
     raw.write_text("Title: broken\n")
     with pytest.raises(BenchError):
-        first_point(raw)
+        raw_point(raw, 0)

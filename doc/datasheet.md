@@ -52,7 +52,7 @@ their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2
 | tspc_div2 | vdd | 9 uA | `benches/fbpath_tb.sp` |
 | ref_buffer | vdd | 28 uA | `benches/fbpath_tb.sp` |
 | pfd | vdd | 70 uA | `benches/pfd_tb.sp` |
-| cp_dual | vdd | 0.80 mA | `benches/cp_dc_tb.sp` |
+| cp_dual | vdd | 0.82 mA idle, 0.91 mA in lock | `benches/cp_dc_tb.sp`, `benches/cp_lock_tb.sp` |
 | vtune_preset | vdd | 161 uA on, 10 uA off | `benches/preset_tb.sp` |
 | vtune_window | vdd | 45 uA | `benches/window_tb.sp` |
 | out_buffer | vcc | 2.58 mA | `benches/out_buffer_tb.sp` |
@@ -78,8 +78,12 @@ dividing up to 42 GHz at tt and 32 GHz at ss_hot, which leaves room for an extra
 The NAND detector has a reset input for wake-up and complementary outputs. Its reset pulse is
 160 ps at tt (`benches/pfd_tb.sp`). `cp_dual` sets Icp as vref_cp across its own rppd resistor
 with a servo amplifier, and two further servo amplifiers (complementary input pairs) hold the up
-and down currents equal to it as vtune moves. `benches/cp_dc_tb.sp` gives Icp of 401, 342 and
-471 uA at tt, ss_hot and ff_cold and a worst current mismatch of 1.07% (ss_hot, vtune 0.9 V).
+and down currents equal to it as vtune moves. Both sources run all the time and are steered
+between the output and a dump node, which a fourth amplifier holds at the output's voltage, and
+the block drives its own switch gates. `benches/cp_dc_tb.sp` gives Icp of 401, 342 and 471 uA at
+tt, ss_hot and ff_cold and a worst current mismatch of 1.07% (ss_hot, vtune 0.9 V).
+`benches/cp_lock_tb.sp` gives a net charge of -0.5 fC a cycle at tt with the output at 0.6 V, but
+-24 fC a cycle at ss_hot.
 
 ### Loop filter
 

@@ -16,4 +16,10 @@ With out held by a source in the block bench the effect was hidden.
 
 ## Fix
 
-A unity-gain amplifier now holds the dump node at out's voltage (see `pump-dump-node.md`).
+The dump node was a symptom. With an ideal source holding it at out, the old pump still lost
+48 fC a cycle, because the detector's small output inverters could not swing the 48 um up-switch
+gates in 150 ps, so the down switch conducted about 45 ps longer. `cp_dual` now has its own
+switch drivers (two inverters on each of up, upb, dn and dnb) and a unity-gain amplifier (A3)
+that holds the dump node at out's voltage. `benches/cp_lock_tb.sp` then gives -0.5 fC a cycle at
+tt (out 0.6 V) but still -24 fC a cycle at ss_hot, so the static phase error stays open at that
+corner (see `pump-dump-node.md`).
