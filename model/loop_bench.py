@@ -28,6 +28,7 @@ SETTLE_CYCLES = 420
 WINDOW_CYCLES = 32
 TEN_CYCLE_OFFSET = 20e-12
 FIRST_BAND = 7
+START_BAND = 9
 
 
 class BenchError(RuntimeError):
@@ -132,6 +133,10 @@ class Bench:
             return self.start_points[deck]
         name = f"start_{Path(deck).stem}"
         text = re.sub(r"^\.tran", "*.tran", text, flags=re.M)
+
+        # solve at one band, which converged at every corner; the guess serves every band
+        if re.search(r"^\.param .*\bb0=", text, flags=re.M):
+            text = set_params(text, band_bits(START_BAND))
         vcc = spice.corners()[self.corner]["params"]["vcc"]
         has_vcc = re.search(r"^vcc\s", text, flags=re.M) or "loop_harness.sp" in text
         holds_vtune = re.search(r"^\.param .*\bv_start=", text, flags=re.M)
