@@ -94,3 +94,24 @@ tt, ss_hot and ff_cold and a worst current mismatch of 1.07% (ss_hot, vtune 0.9 
 | C1 | 1.1 pF |
 | R3 | 4.0 kohm |
 | C3 | 0.6 pF, plus the varactor load |
+
+## Loop at tt
+
+From the loop bench at tt (`make`), schematic. The model's parameters were measured in the same run.
+
+| quantity | value | run |
+|---|---|---|
+| band holding 10.0 GHz | 8, at vtune 0.707 V | oscillator fit, whole loop loading |
+| Kvco at the lock point | 291 MHz/V | oscillator fit |
+| divider delay, tank to fb | 407 ps | oscillator fit |
+| Icp (up, down) at the lock point | 390.2, 391.0 uA | pump current run |
+| model bandwidth, phase margin | 4.38 MHz, 62.0 deg | loop model |
+| settling from a -91 ps step, last 32 cycles | 0.00095 ps peak-to-peak, 0.0097 ppm | settling run, fitted oscillator |
+| static phase offset in the settling run | +5.3 ps (fb late) | settling run |
+| model against the settling run | 13.2% of the step at worst | settling run and model |
+| oscillator cycles per feedback cycle | 32 in each of ten cycles | ten-cycle run |
+| vtune correction after ten cycles from a 32 ps offset | 19.6 mV, 1.20 times the model's 16.3 mV | ten-cycle run and model |
+| power, both rails | 33.7 mW | ten-cycle run |
+
+At ff_cold the same bench gives a correction 1.17 times the model's, 15.7% model error, +1.3 ps of
+static phase offset and 41.1 mW.
