@@ -273,21 +273,27 @@ class Bench:
 
     def settle(self, fit):
         ref_edge = 2e-9
-        ref_delay_guess = 150e-12
-        target_fb = ref_edge + ref_delay_guess + SETTLE_STEP
         values = {
-            "t_ref": ref_edge, "t_stop": ref_edge + SETTLE_CYCLES * PERIOD,
+            "t_ref": ref_edge, "t_stop": ref_edge + 2 * PERIOD,
             "v_start": fit["v_lock"], "f0": TARGET, "k1": fit["kvco"], "k2": fit["k2"],
-            "delay": fit["delay"], "phase0": (FREF * (target_fb - fit["delay"])) % 1.0,
+            "delay": fit["delay"], "phase0": 0.0,
         }
-        self.simulate("settle", "loop_settle.sp", values)
-        names = ["ref_p", "ref_n", "ref", "fb", "vtune"]
-        times, traces = measure.read_wrdata(self.workdir / "settle.txt", names)
         half = 0.5 * self.vdd
+        names = ["ref_p", "ref_n", "ref", "fb", "vtune"]
+
+        # measure the reference path first, so the step at the detector is SETTLE_STEP
+        self.simulate("ref_path", "loop_settle.sp", values)
+        times, traces = measure.read_wrdata(self.workdir / "settle.txt", names)
         source = measure.crossings(times, traces["ref_p"] - traces["ref_n"], 0.0, "rise")
+        ref_delay = measure.stage_delay(source, measure.crossings(times, traces["ref"], half, "rise"))
+
+        target_fb = ref_edge + ref_delay + SETTLE_STEP
+        values["phase0"] = (FREF * (target_fb - fit["delay"])) % 1.0
+        values["t_stop"] = ref_edge + SETTLE_CYCLES * PERIOD
+        self.simulate("settle", "loop_settle.sp", values)
+        times, traces = measure.read_wrdata(self.workdir / "settle.txt", names)
         ref = measure.crossings(times, traces["ref"], half, "rise")
         fb = measure.crossings(times, traces["fb"], half, "rise")
-        ref_delay = measure.stage_delay(source, ref)
         errors = measure.edge_offsets(ref, fb)
         last = errors[-WINDOW_CYCLES:]
         fb_last = fb[-WINDOW_CYCLES - 1:]
