@@ -83,7 +83,7 @@ stands for it is named.
      - Band table in one session, the behavioural oscillator emits the divided edge, the
        ten-cycle run at 50 steps a cycle, faults aimed at short benches.
      - The loop bench prints the CPU seconds of each simulation; the README quotes them. It took
-       1959 CPU seconds at tt, over its 20-minute aim, with 351 s spent on start points.
+       1747 CPU seconds at tt, over its 20-minute aim, with 341 s spent on start points.
    * - 9
      - In standby the reference keeps running, so the detector wakes with UP latched. A first
        feedback edge 50 ps before a reference edge only clears UP, and the detector then reads

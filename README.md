@@ -39,14 +39,14 @@ measured on the schematic in the same run. Pending rows are listed with their re
 |---|---|---|---|---|---|
 | lock_typical_ratio | 32 | 32 | ten-cycle run, tt | schematic | met |
 | lock_typical_correction | 0.5 to 2 | 1.20 | ten-cycle run against the model, tt | schematic and model | met |
-| lock_typical_settled | at most 2 ps | 0.00095 ps | settling run, tt | schematic, fitted oscillator | met |
-| lock_typical_frequency | within ±100 ppm | 0.0097 ppm | settling run, tt | schematic, fitted oscillator | met |
+| lock_typical_settled | at most 2 ps | 0.0018 ps | settling run, tt | schematic, fitted oscillator | met |
+| lock_typical_frequency | within ±100 ppm | 0.018 ppm | settling run, tt | schematic, fitted oscillator | met |
 | power | at most 50 mW at tt | 33.7 mW | ten-cycle run, tt | schematic | met |
-| model_agreement | at most 20% | 13.2% at tt, 15.7% at ff_cold | settling run against the model | model against schematic | pending at ss_hot |
+| model_agreement | at most 20% | 22.0% at tt, 13.5% at ff_cold | settling run from a 100 ps step against the model | model against schematic | pending (unmet at tt, not run at ss_hot) |
 | lock_ratio | 32 at every corner | 32 at tt and ff_cold | ten-cycle run | schematic | pending at ss_hot |
 | lock_correction | 0.5 to 2 at every corner | 1.20 at tt, 1.17 at ff_cold | ten-cycle run | schematic and model | pending at ss_hot |
-| lock_settled | at most 2 ps at every corner | 0.00095 ps at tt, 0.00001 ps at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
-| lock_frequency | within ±100 ppm at every corner | 0.0097 ppm at tt, 0.0001 ppm at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
+| lock_settled | at most 2 ps at every corner | 0.0018 ps at tt, 0.00009 ps at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
+| lock_frequency | within ±100 ppm at every corner | 0.018 ppm at tt, 0.0009 ppm at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
 | vtune_10g, vtune_10g3125 | 0.3 to 0.9 V | not measured by its bench (the loop bench locks 10.0 GHz at 0.707 V in band 8 at tt) | model bench, not built | | pending |
 | band_overlap | at least 30% | not measured by its bench (`benches/vco_tb.sp` gives 47% at tt and 38% at ss_hot) | model bench, not built | | pending |
 | random_jitter | at most 1.5 ps (stretch 1.2 ps) | not estimated yet | model bench, not built | | pending |
@@ -86,23 +86,23 @@ its reason in `signoff/pending`, which CI prints.
 
 ## CPU time
 
-The loop bench prints the CPU seconds of each simulation it runs. At tt it took 1959 s in all
-(32.7 minutes, over the 20-minute aim), measured while five other loop simulations shared the
-machine:
+The loop bench prints the CPU seconds of each simulation it runs. At tt it took 1747 s in all
+(29 minutes, over the 20-minute aim), measured while another loop bench shared the machine:
 
 | simulation | CPU s at tt |
 |---|---|
-| start points (vcc sweeps, with failed attempts) | 351 |
-| band search, two 3 ns runs | 127 |
-| oscillator and divider fit, three 8 ns runs | 358 |
+| start points (vcc sweeps, with failed attempts) | 341 |
+| band search, two 3 ns runs | 98 |
+| oscillator and divider fit, three 8 ns runs | 251 |
 | filter and pump measurements | 2 |
-| settling run, 420 reference cycles | 441 |
-| two 9 ns start runs that trim vtune and find the first feedback edge | 287 |
-| ten-cycle run, every block on transistors | 393 |
+| reference path, two cycles | 4 |
+| settling run, 420 reference cycles | 395 |
+| two 9 ns start runs that trim vtune and find the first feedback edge | 247 |
+| ten-cycle run, every block on transistors | 409 |
 
-At ff_cold the same bench took 1780 s. The whole loop on transistors from a phase error
-(`make lock-full`, 420 cycles) was not run; at the ten-cycle run's rate of about 39 CPU seconds a
-reference cycle it would need about 4.5 CPU hours a corner, which is why CI uses the two shorter
+At ff_cold the same bench took 1425 s. The whole loop on transistors from a phase error
+(`make lock-full`, 420 cycles) was not run; at the ten-cycle run's rate of about 40 CPU seconds a
+reference cycle it would need about 4.7 CPU hours a corner, which is why CI uses the two shorter
 runs instead.
 
 ![Settling run against the model, and the ten-cycle run](doc/plots/lock_transient.png)

@@ -106,12 +106,14 @@ From the loop bench at tt (`make`), schematic. The model's parameters were measu
 | divider delay, tank to fb | 407 ps | oscillator fit |
 | Icp (up, down) at the lock point | 390.2, 391.0 uA | pump current run |
 | model bandwidth, phase margin | 4.38 MHz, 62.0 deg | loop model |
-| settling from a -91 ps step, last 32 cycles | 0.00095 ps peak-to-peak, 0.0097 ppm | settling run, fitted oscillator |
+| settling from a +104 ps step, last 32 cycles | 0.0018 ps peak-to-peak, 0.018 ppm | settling run, fitted oscillator |
 | static phase offset in the settling run | +5.3 ps (fb late) | settling run |
-| model against the settling run | 13.2% of the step at worst | settling run and model |
+| model against the settling run | 22.0% of the step at worst | settling run and model |
 | oscillator cycles per feedback cycle | 32 in each of ten cycles | ten-cycle run |
-| vtune correction after ten cycles from a 32 ps offset | 19.6 mV, 1.20 times the model's 16.3 mV | ten-cycle run and model |
+| vtune correction after ten cycles from a 32 ps offset | 19.7 mV, 1.20 times the model's 16.5 mV | ten-cycle run and model |
 | power, both rails | 33.7 mW | ten-cycle run |
 
-At ff_cold the same bench gives a correction 1.17 times the model's, 15.7% model error, +1.3 ps of
-static phase offset and 41.1 mW.
+At ff_cold the same bench gives a correction 1.17 times the model's, 13.5% model error from a
+100.1 ps step, +1.3 ps of static phase offset and 41.1 mW. The model's detector gain is Icp times
+the offset, while `benches/pfd_tb.sp` shows 1.4 to 1.8 times that near zero offset, which is the
+likely reason the model misses by 22% at tt.
