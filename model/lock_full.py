@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from model import measure, spice
-from model.loop_bench import DIVIDE, FREF, SETTLE_STEP, WINDOW_CYCLES, Bench, BenchError
+from model.loop_bench import DIVIDE, SETTLE_STEP, WINDOW_CYCLES, Bench, BenchError
 
 
 def main(argv=None):

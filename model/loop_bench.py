@@ -114,7 +114,7 @@ class Bench:
             # Retry once with gmin at 1e-11 S, which carried the whole loop's operating point
             # where 1e-12 S did not; the run says so.
             print(f"  {name} failed ({error}); retrying with gmin=1e-11", flush=True)
-            self.cpu[f"{name}_failed"] = spice.LAST_CPU[0]
+            self.cpu[f"{name}_failed"] = error.cpu
             text = text.replace("\n.options method=trap", "\n.options gmin=1e-11 method=trap", 1)
             log, cpu = spice.run(text, self.workdir, name)
         self.cpu[name] = cpu
@@ -155,13 +155,13 @@ class Bench:
                 attempt = attempt.replace("\n.options", f"\nvstart_hold vtune 0 {hold}\n.options", 1)
             (self.workdir / f"{name}.raw").unlink(missing_ok=True)
             try:
-                spice.run(attempt, self.workdir, name)
+                _, cpu = spice.run(attempt, self.workdir, name)
             except spice.SpiceError as error:
+                self.cpu[name] = self.cpu.get(name, 0.0) + error.cpu
                 method = solve.replace(unheated, "unheated ")
                 print(f"  start point by '{method}', vtune held at {hold}, failed: {error}", flush=True)
                 continue
-            finally:
-                self.cpu[name] = self.cpu.get(name, 0.0) + spice.LAST_CPU[0]
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
             break
         else:
             raise BenchError(f"no operating point for {deck}")

@@ -29,11 +29,9 @@ ERROR_PATTERNS = (
 
 
 class SpiceError(RuntimeError):
-    pass
-
-
-# CPU seconds of the latest run, failed or not
-LAST_CPU = [0.0]
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def corners():
@@ -111,12 +109,14 @@ def run(deck_text, workdir, name="run"):
     )
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    LAST_CPU[0] = cpu
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck}")
-    check_log(log)
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck}", cpu)
+    try:
+        check_log(log)
+    except SpiceError as error:
+        raise SpiceError(str(error), cpu) from error
     return log, cpu
 
 

@@ -105,3 +105,10 @@ def test_raw_point_reads_first_and_last(tmp_path):
     raw.write_text("Title: broken\n")
     with pytest.raises(BenchError):
         raw_point(raw, 0)
+
+
+def test_failed_run_reports_its_cpu(tmp_path):
+    from model.spice import SpiceError, run
+    with pytest.raises(SpiceError) as caught:
+        run("broken deck\nx1 a b missing_subcircuit\n.op\n.end\n", tmp_path, "broken")
+    assert caught.value.cpu >= 0.0
