@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import measure, spice
+from model import band_table, measure, spice
 from model.loop_bench import DIVIDE, SETTLE_STEP, WINDOW_CYCLES, Bench, BenchError
 
 
@@ -20,11 +20,10 @@ def main(argv=None):
     bench.workdir = bench.workdir.parent / f"{args.corner}_full"
 
     try:
-        band, f_mid, _ = bench.find_band()
-        fit = bench.fit_oscillator(band, f_mid, kvco_guess=270e6)
-        run = bench.ten_cycle(band, fit, args.ref_delay, offset=SETTLE_STEP,
-                              cycles=args.cycles, name="lock_full")
-    except (spice.SpiceError, measure.MeasureError, BenchError) as error:
+        fit = bench.fit_oscillator(band_table.measure(bench))
+        run = bench.ten_cycle(fit, args.ref_delay, offset=SETTLE_STEP, cycles=args.cycles,
+                              name="lock_full")
+    except (spice.SpiceError, measure.MeasureError, BenchError, band_table.BandTableError) as error:
         print(f"lock-full failed: {error}")
         return 1
 

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import band_table, measure, spice
 from model.loop import Loop
 
 LEAVES = [
@@ -24,11 +23,13 @@ PERIOD = 1.0 / FREF
 DIVIDE = 32
 TARGET = DIVIDE * FREF
 SETTLE_STEP = 100e-12
-SETTLE_CYCLES = 420
+SETTLE_CYCLES = 320
 WINDOW_CYCLES = 32
 TEN_CYCLE_OFFSET = 20e-12
-FIRST_BAND = 7
-START_BAND = 9
+TEN_CYCLE_EARLIEST = 5e-9
+FIT_STOP = 8.5e-9
+FIT_SETTLE = 1.5e-9
+RUN_RELEASE = 0.225e-9
 
 
 class BenchError(RuntimeError):
@@ -52,32 +53,6 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
-def raw_point(path, index):
-    """Node voltages at one point (0 first, -1 last) of an ngspice ASCII raw file."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-        names = [lines[names_at + column].split()[1] for column in range(count)]
-        tokens = " ".join(lines[values_at:]).split()
-        if len(tokens) != points * (count + 1):
-            raise ValueError(f"{len(tokens)} values for {points} points of {count}")
-        start = (index % points) * (count + 1) + 1
-        values = [float(token) for token in tokens[start:start + count]]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"unreadable raw file {path}: {error}") from error
-    nodes = {}
-    for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if name.startswith("i(") or name.endswith("#branch"):
-            continue
-        nodes[name] = value
-    return nodes
-
-
 def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
@@ -96,7 +71,7 @@ class Bench:
             self.netlist = spice.cells_text(LEAVES)
         self.vdd = float(spice.corners()[self.corner]["vdd"])
         self.cpu = {}
-        self.start_points = {}
+        self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
 
     def deck_text(self, deck, values):
         text = (BENCHES / deck).read_text()
@@ -105,73 +80,17 @@ class Bench:
         return spice.compose(text, self.header, self.netlist).replace("$ROOT", str(spice.ROOT))
 
     def simulate(self, name, deck, values=None):
+        """Run a deck from its own operating point; a run that fails, fails."""
         text = self.deck_text(deck, values)
-        text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
         print(f"running {name}", flush=True)
         try:
             log, cpu = spice.run(text, self.workdir, name)
         except spice.SpiceError as error:
-            # Retry once with gmin at 1e-11 S, which carried the whole loop's operating point
-            # where 1e-12 S did not; the run says so.
-            print(f"  {name} failed ({error}); retrying with gmin=1e-11", flush=True)
-            self.cpu[f"{name}_failed"] = error.cpu
-            text = text.replace("\n.options method=trap", "\n.options gmin=1e-11 method=trap", 1)
-            log, cpu = spice.run(text, self.workdir, name)
+            self.cpu[name] = error.cpu
+            raise
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
         return log
-
-    def start_point(self, deck, text):
-        """Node voltages of the deck's operating point, reached by sweeping vcc up.
-
-        A plain operating point of the whole loop sends the kit's npn13G2 models to NaN on
-        the first Newton steps, while a sweep of vcc in 25 mV steps from a low supply
-        converges. Every run starts from the sweep's last point as a .nodeset and keeps its
-        own .ic.
-        """
-        if deck in self.start_points:
-            return self.start_points[deck]
-        name = f"start_{Path(deck).stem}"
-        text = re.sub(r"^\.tran", "*.tran", text, flags=re.M)
-
-        # solve at one band, which converged at every corner; the guess serves every band
-        if re.search(r"^\.param .*\bb0=", text, flags=re.M):
-            text = set_params(text, band_bits(START_BAND))
-        vcc = spice.corners()[self.corner]["params"]["vcc"]
-        has_vcc = re.search(r"^vcc\s", text, flags=re.M) or "loop_harness.sp" in text
-        holds_vtune = re.search(r"^\.param .*\bv_start=", text, flags=re.M)
-
-        # sweep from a few starting supplies, holding the filter (it floats at dc) near its start
-        unheated = "alterparam npn13G2 selft=0\nreset\n"
-        solves = ["op"]
-        if has_vcc:
-            solves = [f"dc vcc 0.5 {vcc} 0.025", unheated + "op", f"dc vcc 0 {vcc} 0.025",
-                      unheated + f"dc vcc 0 {vcc} 0.025"]
-        holds = ["{v_start}", "{v_start-0.05}", "0.6"] if holds_vtune else [None]
-        for solve, hold in [(solve, hold) for hold in holds for solve in solves]:
-            control = "\n".join([".control", solve, "set filetype=ascii", f"write {name}.raw", ".endc"])
-            attempt = re.sub(r"^\.control.*?^\.endc", control, text, flags=re.S | re.M)
-            if hold:
-                attempt = attempt.replace("\n.options", f"\nvstart_hold vtune 0 {hold}\n.options", 1)
-            (self.workdir / f"{name}.raw").unlink(missing_ok=True)
-            try:
-                _, cpu = spice.run(attempt, self.workdir, name)
-            except spice.SpiceError as error:
-                self.cpu[name] = self.cpu.get(name, 0.0) + error.cpu
-                method = solve.replace(unheated, "unheated ")
-                print(f"  start point by '{method}', vtune held at {hold}, failed: {error}", flush=True)
-                continue
-            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-            break
-        else:
-            raise BenchError(f"no operating point for {deck}")
-        lines = [f"+ v({node})={value:.6g}"
-                 for node, value in raw_point(self.workdir / f"{name}.raw", -1).items()
-                 if "#" not in node and node != "time"]
-        if not lines:
-            raise BenchError(f"no node voltages in the {name} operating point")
-        self.start_points[deck] = ".nodeset\n" + "\n".join(lines)
-        return self.start_points[deck]
 
     def values(self, log, names):
         found = spice.measures(log)
@@ -224,50 +143,42 @@ class Bench:
         cmos_rise = measure.crossings(times, traces["d16_cmos"], half_vdd, "rise")
         return delay + measure.stage_delay(cmos_rise, both(traces["fb"], half_vdd))
 
-    def find_band(self):
-        """Band whose mid-window frequency is nearest the target."""
-        measured = {}
+    def fit_oscillator(self, table):
+        """Lock point, gain and divider delay from the band table and one whole-loop run.
 
-        def at_mid(band):
-            if band not in measured:
-                times, traces = self.oscillator_run(f"band{band}", band, 0.6, 3e-9)
-                measured[band] = self.frequency(times, traces, 1.5e-9)
-                print(f"  band {band}: {measured[band] / 1e9:.4f} GHz at 0.6 V", flush=True)
-            return measured[band]
+        The band table gives the band and the shape of its tuning curve; the run at the
+        table's lock point gives the whole loop's own frequency there, the divider delay and
+        the feedback edges that place the ten-cycle run's reference.
+        """
+        band, v_guess = band_table.lock_point(table, TARGET)
+        times, traces = self.oscillator_run("fit", band, v_guess, FIT_STOP)
+        f_guess = self.frequency(times, traces, FIT_SETTLE)
+        delay = self.divider_delay(times, traces)
+        fb = measure.crossings(times, traces["fb"], 0.5 * self.vdd, "rise")
 
-        low = at_mid(FIRST_BAND)
-        high = at_mid(FIRST_BAND + 1)
-        step = math.log(high / low)
-        if step <= 0:
-            raise BenchError("band code does not raise the frequency")
-        band = FIRST_BAND + round(math.log(TARGET / low) / step)
-        band = min(15, max(0, band))
-        for _ in range(2):
-            error = math.log(TARGET / at_mid(band)) / step
-            if abs(error) <= 0.5:
-                break
-            band = min(15, max(0, band + (1 if error > 0 else -1)))
-        return band, at_mid(band), step
+        # take the curve's shape from the three table points nearest the guess
+        vtune = np.asarray(table.vtune_v, dtype=float)
+        curve = np.asarray(table.curve(band), dtype=float)
+        nearest = np.sort(np.argsort(np.abs(vtune - v_guess))[:3])
+        k2, k1, _ = np.polyfit(vtune[nearest] - v_guess, curve[nearest], 2)
+        slope = k1
+        if slope <= 0:
+            raise BenchError(f"band {band} does not tune upward at {v_guess:.3f} V")
 
-    def fit_oscillator(self, band, f_mid, kvco_guess):
-        """Quadratic frequency against v_tune in the band, and the divider delay."""
-        centre = min(0.85, max(0.35, 0.6 + (TARGET - f_mid) / kvco_guess))
-        points = [centre - 0.08, centre, centre + 0.08]
-        frequencies, delays = [], []
-        for index, v_tune in enumerate(points):
-            times, traces = self.oscillator_run(f"fit{index}", band, v_tune, 8e-9)
-            frequencies.append(self.frequency(times, traces, 1.5e-9))
-            delays.append(self.divider_delay(times, traces))
-            print(f"  v_tune {v_tune:.3f} V: {frequencies[-1] / 1e9:.5f} GHz", flush=True)
-        k2, k1, f0 = np.polyfit(np.array(points) - centre, frequencies, 2)
-        roots = [root.real for root in np.roots([k2, k1, f0 - TARGET]) if abs(root.imag) < 1e-12]
+        # solve the shifted curve for the target
+        roots = [root.real for root in np.roots([k2, slope, f_guess - TARGET])
+                 if abs(root.imag) < 1e-12]
         if not roots:
             raise BenchError("fitted curve never reaches the target")
         offset = min(roots, key=abs)
-        v_lock = centre + offset
-        kvco = k1 + 2 * k2 * offset
-        return {"v_lock": v_lock, "kvco": kvco, "k2": k2, "delay": float(np.mean(delays)),
-                "points": points, "frequencies": frequencies}
+        v_lock = v_guess + offset
+        kvco = slope + 2 * k2 * offset
+        print(f"  band {band}: {f_guess / 1e9:.5f} GHz at {v_guess:.4f} V in the whole loop, "
+              f"{curve[nearest[1]] / 1e9:.5f} GHz at {vtune[nearest[1]]:.2f} V in the table",
+              flush=True)
+        return {"band": band, "v_guess": v_guess, "f_guess": f_guess, "v_lock": v_lock,
+                "kvco": kvco, "k2": k2, "delay": delay, "fb": fb,
+                "points": list(vtune), "frequencies": list(curve)}
 
     # closed-loop runs
 
@@ -305,25 +216,19 @@ class Bench:
             "frequency_ppm": measure.frequency_error_ppm(fb_last, FREF),
         }
 
-    def ten_cycle_start(self, band, fit):
-        """Trim the starting v_tune and find the first feedback edge with no reference."""
-        v_start = fit["v_lock"]
-        for attempt in range(2):
-            name = f"prerun{attempt}"
-            values = {"t_ref": 1.0, "t_stop": 9e-9, "v_start": v_start, **band_bits(band)}
-            self.simulate(name, "loop_ten_cycle.sp", values)
-            times, traces = self.ten_cycle_traces(name)
-            tank = traces["outp"] - traces["outn"]
-            edges = measure.crossings(times, tank, 0.0, "rise")
-            frequency = measure.mean_frequency(edges, start=1.5e-9)
-            fb = measure.crossings(times, traces["fb"], 0.5 * self.vdd, "rise")
-            print(f"  start at {v_start:.4f} V runs at {frequency / 1e9:.5f} GHz", flush=True)
-            if attempt == 0:
-                v_start -= (frequency - TARGET) / fit["kvco"]
-        first = fb[fb > 5e-9]
-        if len(first) == 0:
-            raise BenchError("no feedback edge after 5 ns in the start run")
-        return v_start, frequency, first[0]
+    @staticmethod
+    def first_feedback_edge(fit):
+        """First feedback edge after TEN_CYCLE_EARLIEST at the lock point.
+
+        The fit run ran at the guess, so its edges after the divider release are stretched by
+        the ratio of the two frequencies.
+        """
+        fb = fit["fb"] - RUN_RELEASE
+        fb = RUN_RELEASE + fb * fit["f_guess"] / TARGET
+        later = fb[fb > TEN_CYCLE_EARLIEST]
+        if len(later) == 0:
+            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in the fit run")
+        return float(later[0])
 
     def ten_cycle_traces(self, name):
         names = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd"]
@@ -331,12 +236,12 @@ class Bench:
         (self.workdir / "ten_cycle.txt").rename(self.workdir / f"{name}.txt")
         return times, traces
 
-    def ten_cycle(self, band, fit, ref_delay, offset=TEN_CYCLE_OFFSET, cycles=10, name="ten_cycle"):
+    def ten_cycle(self, fit, ref_delay, offset=TEN_CYCLE_OFFSET, cycles=10, name="ten_cycle"):
         """Closed loop on transistors from a phase offset, started at the lock point."""
-        v_start, frequency, fb_first = self.ten_cycle_start(band, fit)
-        ref_edge = fb_first - offset - ref_delay
+        ref_edge = self.first_feedback_edge(fit) - offset - ref_delay
         stop = ref_edge + cycles * PERIOD + 0.5e-9
-        values = {"t_ref": ref_edge, "t_stop": stop, "v_start": v_start, **band_bits(band)}
+        values = {"t_ref": ref_edge, "t_stop": stop, "v_start": fit["v_lock"],
+                  **band_bits(fit["band"])}
         self.simulate(name, "loop_ten_cycle.sp", values)
         times, traces = self.ten_cycle_traces(name)
         half = 0.5 * self.vdd
@@ -347,14 +252,20 @@ class Bench:
         counts = measure.counts_between(fb, tank)
         errors = measure.edge_offsets(ref, fb)
         start, stop_window = ref_edge, ref_edge + cycles * PERIOD
+        frequency = measure.mean_frequency(tank, start=FIT_SETTLE, stop=ref_edge)
         before = measure.mean_over(times, traces["vtune"], ref_edge - PERIOD, ref_edge)
         after = measure.mean_over(times, traces["vtune"], stop_window - PERIOD, stop_window)
-        vcc = float(spice.corners()[self.corner]["params"]["vcc"])
-        power = measure.power(times, [(vcc, -traces["i_vcc"]), (self.vdd, -traces["i_vdd"])],
+        power = measure.power(times, [(self.vcc, -traces["i_vcc"]), (self.vdd, -traces["i_vdd"])],
                               start, stop_window)
+
+        # read vtune's ripple at the reference rate and at the tank's second harmonic
+        ripple_ref = measure.tone_amplitude(times, traces["vtune"], FREF, start, stop_window)
+        ripple_second = measure.tone_amplitude(times, traces["vtune"], 2 * frequency, start,
+                                               stop_window)
         return {
             "counts": counts, "errors": errors, "correction": after - before,
             "frequency": frequency, "power": power,
+            "ripple_ref": ripple_ref, "ripple_second": ripple_second,
         }
 
 
@@ -367,8 +278,9 @@ def main(argv=None):
 
     try:
         # fit oscillator and divider
-        band, f_mid, step = bench.find_band()
-        fit = bench.fit_oscillator(band, f_mid, kvco_guess=270e6)
+        table = band_table.measure(bench)
+        fit = bench.fit_oscillator(table)
+        band = fit["band"]
         print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, "
               f"divider delay {fit['delay'] * 1e12:.1f} ps", flush=True)
 
@@ -388,11 +300,11 @@ def main(argv=None):
         model_error = np.max(np.abs(measured - predicted)) / abs(measured[0]) * 100
 
         # ten cycles on transistors against the model
-        ten = bench.ten_cycle(band, fit, settle["ref_delay"])
+        ten = bench.ten_cycle(fit, settle["ref_delay"])
         _, times, v_tune = loop.step_response(ten["errors"][0], 10, ten["frequency"] - TARGET)
         predicted_correction = float(np.mean(v_tune[-16:]))
         correction_ratio = ten["correction"] / predicted_correction
-    except (spice.SpiceError, measure.MeasureError, BenchError) as error:
+    except (spice.SpiceError, measure.MeasureError, BenchError, band_table.BandTableError) as error:
         print(f"loop bench failed: {error}", flush=True)
         return 1
 
@@ -414,6 +326,8 @@ def main(argv=None):
         "loop_model_bandwidth_mhz": bandwidth / 1e6,
         "loop_model_phase_margin_deg": margin,
         "loop_static_phase_ps": settle["static_ps"],
+        "loop_vtune_ripple_ref_mv": ten["ripple_ref"] * 1e3,
+        "loop_vtune_ripple_second_mv": ten["ripple_second"] * 1e3,
     }
     for name, cpu in bench.cpu.items():
         figures[f"cpu_seconds_{name}"] = cpu

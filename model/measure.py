@@ -158,3 +158,25 @@ def peak_to_peak(values):
     if len(values) == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values")
     return float(values.max() - values.min())
+
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of the component of values at frequency over [start, stop].
+
+    The window is Hann-weighted, so a tone a few bins away (the reference rate beside the
+    oscillator's second harmonic) leaks little into the one asked for.
+    """
+    times, values = _check_trace(times, values)
+    if frequency <= 0:
+        raise MeasureError("tone frequency must be positive")
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError("window lies outside the trace")
+    if frequency * (stop - start) < 4:
+        raise MeasureError("window holds fewer than four cycles of the tone")
+    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
+    sampled = np.interp(grid, times, values)
+    sampled = sampled - np.trapezoid(sampled, grid) / (stop - start)
+    phase = 2 * np.pi * (grid - start) / (stop - start)
+    weight = 0.5 * (1 - np.cos(phase))
+    projection = np.trapezoid(sampled * weight * np.exp(-2j * np.pi * frequency * grid), grid)
+    return float(4 * abs(projection) / (stop - start))

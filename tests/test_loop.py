@@ -89,24 +89,6 @@ def test_log_check_tells_errors_from_figures():
         check_log("doAnalyses: TRAN:  Timestep too small\n")
 
 
-def test_raw_point_reads_first_and_last(tmp_path):
-    from model.loop_bench import raw_point
-    raw = tmp_path / "start.raw"
-    raw.write_text("\n".join([
-        "Title: start", "Plotname: Transient Analysis", "Flags: real",
-        "No. Variables: 4", "No. Points: 2", "Variables:",
-        "\t0\ttime\ttime", "\t1\tv(vtune)\tvoltage", "\t2\txpll.cp\tvoltage",
-        "\t3\ti(vdd)\tcurrent", "Values:",
-        " 0\t0.000000e+00", "\t7.0e-01", "\t6.5e-01", "\t-1.0e-03",
-        " 1\t1.000000e-15", "\t7.1e-01", "\t6.6e-01", "\t-1.0e-03", "",
-    ]))
-    assert raw_point(raw, 0) == {"time": 0.0, "vtune": 0.7, "xpll.cp": 0.65}
-    assert raw_point(raw, -1) == {"time": 1e-15, "vtune": 0.71, "xpll.cp": 0.66}
-    raw.write_text("Title: broken\n")
-    with pytest.raises(BenchError):
-        raw_point(raw, 0)
-
-
 def test_failed_run_reports_its_cpu(tmp_path):
     from model.spice import SpiceError, run
     with pytest.raises(SpiceError) as caught:

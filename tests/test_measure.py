@@ -140,3 +140,20 @@ def test_read_wrdata(tmp_path):
     (tmp_path / "bad.txt").write_text("0 1 x\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "bad.txt", ["a"])
+
+
+def test_tone_amplitude_picks_each_tone():
+    times = np.arange(0.0, 32e-9, 2e-12)
+    values = 0.6 + 3e-3 * np.sin(2 * np.pi * 312.5e6 * times) + 8e-3 * np.cos(2 * np.pi * 20e9 * times)
+    assert measure.tone_amplitude(times, values, 312.5e6, 0.0, 32e-9) == pytest.approx(3e-3, rel=0.02)
+    assert measure.tone_amplitude(times, values, 20e9, 0.0, 32e-9) == pytest.approx(8e-3, rel=0.02)
+    assert measure.tone_amplitude(times, values, 5e9, 0.0, 32e-9) < 1e-4
+
+
+def test_tone_amplitude_refuses_a_short_window():
+    times = np.arange(0.0, 10e-9, 2e-12)
+    values = np.sin(2 * np.pi * 312.5e6 * times)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(times, values, 312.5e6, 0.0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(times, values, 1e9, 0.0, 20e-9)
