@@ -1,0 +1,70 @@
+// Tuning window monitor
+module window_monitor #(
+    parameter int HOLD = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       vt_hi,
+    input  logic       vt_lo,
+    input  logic       locked,
+    input  logic [3:0] band,
+    output logic       step_up,
+    output logic       step_down,
+    output logic       at_end
+);
+
+    logic [3:0] high_run;
+    logic [3:0] low_run;
+    logic       high_held;
+    logic       low_held;
+    logic       waiting;
+    logic       locked_before;
+
+    assign high_held = vt_hi && high_run == 4'(HOLD - 1);
+    assign low_held  = vt_lo && low_run == 4'(HOLD - 1);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            high_run      <= '0;
+            low_run       <= '0;
+            waiting       <= 1'b0;
+            locked_before <= 1'b0;
+            step_up       <= 1'b0;
+            step_down     <= 1'b0;
+            at_end        <= 1'b0;
+        end else if (!enable) begin
+            high_run      <= '0;
+            low_run       <= '0;
+            waiting       <= 1'b0;
+            locked_before <= 1'b0;
+            step_up       <= 1'b0;
+            step_down     <= 1'b0;
+        end else begin
+            step_up       <= 1'b0;
+            step_down     <= 1'b0;
+            locked_before <= locked;
+
+            // count how long each flag has held
+            high_run <= !vt_hi ? 4'd0 : high_held ? high_run : high_run + 4'd1;
+            low_run  <= !vt_lo ? 4'd0 : low_held ? low_run : low_run + 4'd1;
+
+            // wait for a fresh lock after each step
+            if (locked && !locked_before)
+                waiting <= 1'b0;
+
+            if (!waiting && high_held && band != 4'd15) begin
+                step_up  <= 1'b1;
+                waiting  <= 1'b1;
+                high_run <= '0;
+            end else if (!waiting && low_held && band != 4'd0) begin
+                step_down <= 1'b1;
+                waiting   <= 1'b1;
+                low_run   <= '0;
+            end
+
+            // flag a step that the end codes refuse
+            at_end <= (high_held && band == 4'd15) || (low_held && band == 4'd0);
+        end
+
+endmodule
