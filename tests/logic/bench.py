@@ -65,7 +65,8 @@ def simulate(work):
     path = os.pathsep.join([str(ROOT), str(HERE), os.environ.get("PYTHONPATH", "")])
     runner.test(test_module="cases", hdl_toplevel="tb", build_dir=work / "build", test_dir=work,
                 results_xml=str(report), seed=1,
-                extra_env={"PYTHONPATH": path, "LOGIC_RESULTS": str(results), TABLE_VARIABLE: str(table)})
+                extra_env={"PYTHONPATH": path, "LOGIC_RESULTS": str(results), TABLE_VARIABLE: str(table),
+                           "COCOTB_LOG_LEVEL": "WARNING"})
     if not report.is_file():
         raise BenchError("the simulator wrote no results")
     return results, report
