@@ -43,7 +43,11 @@ module lock_detect #(
                     bad_run <= '0;
                 end
             end else if (valid) begin
-                bad_run <= bad ? bad_run + 3'd1 : 3'd0;
+                // a window off by exactly two neither counts toward loss nor clears it
+                if (good)
+                    bad_run <= '0;
+                else if (bad)
+                    bad_run <= bad_run + 3'd1;
                 if (bad && bad_run == 3'(LOSS_WINDOWS - 1)) begin
                     locked   <= 1'b0;
                     lost     <= 1'b1;

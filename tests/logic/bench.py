@@ -76,11 +76,13 @@ def outcomes(report):
     """Pass or fail of each test in cocotb's XML report."""
     try:
         tree = ElementTree.parse(report)
-    except ElementTree.ParseError as error:
+    except (ElementTree.ParseError, OSError) as error:
         raise BenchError(f"results {report} can't be read: {error}") from error
     passed = {}
     for testcase in tree.iter("testcase"):
         name = testcase.get("name")
+        if not name:
+            raise BenchError(f"results {report} hold a test without a name")
         failed = any(child.tag in ("failure", "error") for child in testcase)
         passed[name] = not failed and testcase.find("skipped") is None
     return passed
@@ -90,10 +92,32 @@ def reset_figure(results):
     if not results.is_file():
         raise BenchError("the reset test wrote no figure")
     for line in results.read_text().splitlines():
-        entry = json.loads(line)
+        try:
+            entry = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise BenchError(f"results line can't be read: {line!r}") from error
         if "reset_unknown_bits" in entry:
-            return entry["reset_unknown_bits"], entry["bits"]
+            unknown, bits = entry["reset_unknown_bits"], entry.get("bits")
+            if not isinstance(unknown, int) or not isinstance(bits, list) or len(bits) != unknown:
+                raise BenchError(f"the reset figure can't be read: {line}")
+            return unknown, bits
     raise BenchError("the reset test wrote no figure")
+
+
+def summary(passed, unknown, bits):
+    """Report lines and the failure count; the reset test counts as a failure if it broke."""
+    failed = [name for name in CASES if not passed[name]]
+    if not passed[RESET]:
+        failed.append(RESET)
+    lines = ["results:"]
+    for name in CASES:
+        note = f" (listed miss: {KNOWN_MISSES[name]})" if name in KNOWN_MISSES else ""
+        lines.append(f"  {name}: {'pass' if passed[name] else 'FAIL'}{note}")
+    lines.append(f"  {RESET}: {'pass' if passed[RESET] else 'FAIL'}, unknown bits {', '.join(bits) or 'none'}")
+    if failed:
+        lines.append(f"misses: {', '.join(failed)}")
+    lines += [f"failures = {len(failed)}", f"cases = {len(CASES)}", f"reset_unknown_bits = {unknown}"]
+    return lines
 
 
 def main():
@@ -110,20 +134,8 @@ def main():
         print(f"logic bench can't run: {error}", flush=True)
         return 2
 
-    failed = [name for name in CASES if not passed[name]]
-    if not passed[RESET]:
-        failed.append(RESET)
-    print("results:")
-    for name in CASES:
-        note = f" (listed miss: {KNOWN_MISSES[name]})" if name in KNOWN_MISSES else ""
-        print(f"  {name}: {'pass' if passed[name] else 'FAIL'}{note}")
-    print(f"  {RESET}: {'pass' if passed[RESET] else 'FAIL'}, unknown bits {bits or 'none'}")
-    if failed:
-        print(f"misses: {', '.join(failed)}")
     print(f"CPU time {cpu_seconds():.1f} s, wall time {time.monotonic() - started:.1f} s")
-    print(f"failures = {len(failed)}")
-    print(f"cases = {len(CASES)}")
-    print(f"reset_unknown_bits = {unknown}")
+    print("\n".join(summary(passed, unknown, bits)), flush=True)
     return 0
 
 

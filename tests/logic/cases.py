@@ -169,8 +169,19 @@ async def band_edges(dut, begin):
         await hold_lock(harness, 2)
         check_output(harness, fref)
         require(not harness.state["at_end"], f"{label}: at_end raised in lock")
-        harness.stop()
         details.append(f"{label}: band {harness.band} at {harness.plant.vtune:.3f} V after {cycles} cycles")
+        if label != "band 15":
+            harness.stop()
+
+    # drift past the top band: flag at the end code, then fail once no band reaches
+    await ramp(harness, 0.0, -0.012, 4000)
+    await harness.until(lambda: harness.state["at_end"], 1024, "at_end")
+    await harness.cycles(1024)
+    require(harness.locked and harness.band == 15, f"lock {harness.locked} in band {harness.band} at the end code")
+    await ramp(harness, -0.012, -0.025, 2000)
+    await harness.until(lambda: harness.state["cal_fail"], RESEARCH_LIMIT, "cal_fail beyond the top band")
+    require(harness.band == 15 and not harness.locked, f"band {harness.band}, lock {harness.locked} at cal_fail")
+    details.append("drift past band 15: at_end, then cal_fail")
     return ", ".join(details)
 
 
