@@ -29,11 +29,13 @@ module fb_window #(
         end
 
     // convert to binary
-    always_comb begin
-        position[WIDTH-1] = stage2[WIDTH-1];
+    function automatic logic [WIDTH-1:0] binary(input logic [WIDTH-1:0] code);
+        binary[WIDTH-1] = code[WIDTH-1];
         for (int i = WIDTH - 2; i >= 0; i--)
-            position[i] = position[i+1] ^ stage2[i];
-    end
+            binary[i] = binary[i+1] ^ code[i];
+    endfunction
+
+    assign position = binary(stage2);
 
     // count back-to-back windows, after a guard when restarted
     always_ff @(posedge clk or negedge rst_n)
