@@ -47,19 +47,20 @@ module band_search #(
             error_low    <= '0;
             error_high   <= '0;
             measure_high <= 1'b0;
+        end else if (start) begin
+            // a start restarts a search that is still running
+            code      <= 4'd0;
+            band      <= 4'b1000;
+            bit_index <= 2'd3;
+            restart   <= 1'b1;
+            busy      <= 1'b1;
+            done      <= 1'b0;
+            state     <= TRIAL;
         end else begin
             restart <= 1'b0;
             done    <= 1'b0;
             case (state)
-                IDLE:
-                    if (start) begin
-                        code      <= 4'd0;
-                        band      <= 4'b1000;
-                        bit_index <= 2'd3;
-                        restart   <= 1'b1;
-                        busy      <= 1'b1;
-                        state     <= TRIAL;
-                    end
+                IDLE: ;
 
                 // try each bit from the MSB down
                 TRIAL:

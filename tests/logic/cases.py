@@ -336,12 +336,16 @@ async def registers(dut, begin):
     data = await harness.read(BAND)
     require(data == 7, f"band register reads {data}")
 
-    # release the override and search again
+    # release the override, then restart the search halfway through
     before = await harness.read(SEARCHES)
+    await harness.write(CONTROL, DEFAULT_CONTROL | RECAL)
+    await harness.cycles(600)
+    status = await harness.read(STATUS)
+    require(status & 0x10, f"status {status:#04x} does not show the search")
     await harness.write(CONTROL, DEFAULT_CONTROL | RECAL)
     await harness.until(lambda: harness.locked, COLD_LOCK_LIMIT, "lock after the override")
     searches = await harness.read(SEARCHES)
-    require(searches == before + 1, f"search counter reads {searches}, expected {before + 1}")
+    require(searches == before + 2, f"search counter reads {searches}, expected {before + 2}")
     expected = nearest_bands(TABLE, DIVIDE * REF_10G)
     require(harness.band in expected, f"band {harness.band} after the search, expected one of {sorted(expected)}")
 
@@ -352,4 +356,4 @@ async def registers(dut, begin):
     on = [name for name in ("en_bias", "en_vco", "en_div", "run", "en_cp", "en_out", "preset", "lock") if state[name]]
     require(not on, f"still on after disable: {on}")
     require(state["pfd_rst"], "detector not held after disable")
-    return f"override to band 7 held for 4000 cycles, search after release in band {harness.band}"
+    return f"override to band 7 held for 4000 cycles, restarted search after release ends in band {harness.band}"
