@@ -141,7 +141,9 @@ async def cold_start_10g3125(dut, begin):
 @case("references no band reaches raise cal_fail and never lock")
 async def no_band(dut, begin):
     details = []
-    for fref, end in ((280e6, 0), (350e6, 15)):
+    below = TABLE(0, 0.0) * 0.97 / DIVIDE
+    above = TABLE(15, 1.2) * 1.03 / DIVIDE
+    for fref, end in ((below, 0), (above, 15)):
         harness = begin(fref)
         await harness.start()
         cycles = await harness.until(lambda: harness.state.get("cal_fail"), COLD_LOCK_LIMIT, "cal_fail")
@@ -152,7 +154,7 @@ async def no_band(dut, begin):
         status = await harness.read(STATUS)
         require(status & 0x03 == 0x02, f"status reads {status:#04x}, expected cal_fail without lock")
         harness.stop()
-        details.append(f"{fref / 1e6:.0f} MHz: cal_fail after {cycles} cycles at band {end}")
+        details.append(f"{fref / 1e6:.1f} MHz: cal_fail after {cycles} cycles at band {end}")
     return ", ".join(details)
 
 
@@ -174,15 +176,23 @@ async def band_edges(dut, begin):
             harness.stop()
 
     # drift past the top band: flag at the end code, then fail once no band reaches
-    await ramp(harness, 0.0, -0.012, 4000)
+    target = TABLE(15, 0.6)
+    flagged = shift_for(15, 1.0, target)
+    beyond = shift_for(15, 1.2, target) - 0.012
+    await ramp(harness, 0.0, flagged, 4000)
     await harness.until(lambda: harness.state["at_end"], 1024, "at_end")
     await harness.cycles(1024)
     require(harness.locked and harness.band == 15, f"lock {harness.locked} in band {harness.band} at the end code")
-    await ramp(harness, -0.012, -0.025, 2000)
+    await ramp(harness, flagged, beyond, 2000)
     await harness.until(lambda: harness.state["cal_fail"], RESEARCH_LIMIT, "cal_fail beyond the top band")
     require(harness.band == 15 and not harness.locked, f"band {harness.band}, lock {harness.locked} at cal_fail")
-    details.append("drift past band 15: at_end, then cal_fail")
+    details.append(f"drift past band 15: at_end at {flagged * 100:+.2f}%, cal_fail at {beyond * 100:+.2f}%")
     return ", ".join(details)
+
+
+def shift_for(band, vtune, target):
+    """Temperature shift that puts the lock point of a band at a given vtune."""
+    return target / TABLE(band, vtune) - 1.0
 
 
 async def ramp(harness, start, end, cycles):
@@ -195,20 +205,20 @@ async def ramp(harness, start, end, cycles):
 @case("temperature drift walks vtune out of the window, the band steps and lock returns")
 async def drift(dut, begin):
     harness, _ = await cold_start(begin, REF_10G)
+    target = DIVIDE * REF_10G
     first = harness.band
     details = []
-    for end, direction in ((-0.008, 1), (0.006, -1)):
-        band = harness.band
+    for vtune, band, direction in ((0.95, first, 1), (0.25, first + 1, -1)):
+        end = shift_for(band, vtune, target)
         await ramp(harness, harness.plant.temperature_shift, end, 10000)
         await harness.until(lambda: harness.locked and harness.band != band, RELOCK_LIMIT * 2,
                             "band step and lock")
         require(harness.band == band + direction, f"band {harness.band} after drift from {band}")
         await hold_lock(harness, 2)
         check_output(harness, REF_10G)
-        details.append(f"shift {end * 100:+.1f}%: band {band} to {harness.band}, vtune {harness.plant.vtune:.3f} V")
+        details.append(f"shift {end * 100:+.2f}%: band {band} to {harness.band}, vtune {harness.plant.vtune:.3f} V")
     steps = await harness.read(STEPS)
     require(steps == 2, f"step counter reads {steps}, expected 2")
-    require(harness.band == first, f"band {harness.band}, expected {first} after drifting back")
     harness.check_releases()
     return ", ".join(details)
 
@@ -218,7 +228,8 @@ async def standby_zones(dut, begin):
     harness, _ = await cold_start(begin, REF_10G)
     band = harness.band
     details = []
-    for shift, zone, level in ((0.0, 1, (True, False)), (0.005, 0, (False, False)), (-0.004, 2, (False, True))):
+    for point, zone, level in ((0.6, 1, (True, False)), (0.42, 0, (False, False)), (0.78, 2, (False, True))):
+        shift = shift_for(band, point, DIVIDE * REF_10G)
         await ramp(harness, harness.plant.temperature_shift, shift, 2000)
         await harness.until(lambda: harness.locked, RELOCK_LIMIT, "lock before standby")
         await harness.cycles(64)
