@@ -1,0 +1,56 @@
+tauwake oscillator noise at the bias points of its cycle
+.param v_tune=0.707 b0=0 b1=0 b2=0 b3=1 f_target=10e9
+
+* supplies
+* vcc carries the ac input that .noise needs; nothing reads the input-referred noise.
+vcc vcc 0 dc {vcc} ac 1
+vdd vdd 0 {vdd}
+
+* vb_cml from the unit-tail fixture
+ibref vcc vb_cml 0.5m
+xqref vb_cml vb_cml eref 0 npn13G2 Nx=1 ; contract unit reference, 0.5 mA
+xrref eref 0 0 rppd w=1u l=2.8u b=0 ; 800 ohm contract emitter resistor
+
+* band, enable and run from the 1.2 V rail through 1 kohm
+eband0 band0_src 0 vdd 0 {b0}
+eband1 band1_src 0 vdd 0 {b1}
+eband2 band2_src 0 vdd 0 {b2}
+eband3 band3_src 0 vdd 0 {b3}
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
+rband3 band3_src band3 1k
+ren vdd en 1k
+rrun vdd run 1k
+
+* oscillator and loads, tuning node held without the filter
+* The filter's own noise is shaped by the loop separately, so vtune is a quiet source here.
+vtune_hold vtune 0 {v_tune}
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
+xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
+xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer
+cload_p clk_p 0 150f
+cload_n clk_n 0 150f
+cd2_p d2_p 0 8f
+cd2_n d2_n 0 8f
+
+* hold the tank and sense the current into each side
+* The coil is left out: at the carrier its loss is counted from its own bench below, and at low
+* offsets it carries no noise into the core.
+vtank_p outp 0 dc {vcc}
+vtank_n outn 0 dc {vcc}
+hsense_p sense_p 0 vtank_p 1
+hsense_n sense_n 0 vtank_n 1
+hsense_m sense_m 0 vtank_n -1
+
+* coil alone, both ends held at vcc
+xcoil coil_a coil_b vcc coil
+vcoil_a coil_a 0 {vcc}
+vcoil_b coil_b 0 {vcc}
+hcoil coil_sense 0 vcoil_a 1
+
+* hold every other swinging node at its value in the cycle through a large inductor
+* The inductors fix the bias point and are open at every noise frequency.
+.include bias_points.inc
+
+.end

@@ -1,0 +1,1003 @@
+"""Jitter estimates"""
+
+import argparse
+import json
+import math
+import resource
+import sys
+import time
+import weakref
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+BENCHES = spice.ROOT / "benches"
+
+JITTER_BAND = (1e4, 1e8)
+RIPPLE_PP = 0.020
+RIPPLE_BAND = (1e6, 1e8)
+RIPPLE_POINTS_PER_DECADE = 40
+
+KICKS = 20
+KICK_SPACING = 5
+KICK_CHARGE = 3e-15
+KICK_FIRST = 1.6e-9
+KICK_SETTLE_CYCLES = 2.0
+DRIFT_ORDER = 3
+ISF_HARMONICS = 6
+BIAS_POINTS = 16
+HOLD_INDUCTANCE = 1e6
+NOISE_SWEEP = (1e4, 3e10, 5)
+SUPPLY_STEP = 0.06
+CML_STAGES = 4
+
+
+class JitterError(RuntimeError):
+    pass
+
+
+# spectra and integration
+
+def log_interpolate(frequencies, values, at):
+    """Interpolate a positive spectrum linearly in log-log; never extrapolates."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if frequencies.ndim != 1 or frequencies.shape != values.shape or len(frequencies) < 2:
+        raise JitterError("spectrum needs matching frequency and value arrays of two points or more")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0) and np.all(np.diff(frequencies) > 0)):
+        raise JitterError("spectrum must be positive, finite and on rising frequencies")
+    if at.min() < frequencies[0] * (1 - 1e-9) or at.max() > frequencies[-1] * (1 + 1e-9):
+        raise JitterError(f"{at.min():.3g} to {at.max():.3g} Hz lies outside the spectrum")
+    return np.exp(np.interp(np.log(at), np.log(frequencies), np.log(values)))
+
+
+def integrate_band(frequencies, spectrum, low, high, points=2000):
+    """Integral of a single-sided spectrum from low to high, log-log interpolated."""
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    return float(np.trapezoid(log_interpolate(frequencies, spectrum, grid), grid))
+
+
+def rms_jitter(frequencies, phase_spectrum, carrier, low=JITTER_BAND[0], high=JITTER_BAND[1]):
+    """Rms jitter (s) of a carrier from its single-sided phase spectrum S_phi (rad^2/Hz)."""
+    if carrier <= 0:
+        raise JitterError("carrier frequency must be positive")
+    return math.sqrt(integrate_band(frequencies, phase_spectrum, low, high)) / (2 * math.pi * carrier)
+
+
+def phase_noise_dbc(phase_spectrum):
+    """L(f) in dBc/Hz from a single-sided phase spectrum."""
+    return 10 * np.log10(0.5 * np.asarray(phase_spectrum))
+
+
+# impulse sensitivity
+
+def fourier_fit(phases, values, harmonics):
+    """Coefficients [a0, a1, b1, ...] of a periodic fit to samples at phases (cycles)."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(phases) != len(values) or len(phases) < 2 * harmonics + 2:
+        raise JitterError(f"{len(phases)} samples cannot carry {harmonics} harmonics")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * order * phases), np.sin(2 * np.pi * order * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    result = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        result = result + coefficients[2 * order - 1] * np.cos(2 * np.pi * order * phases)
+        result = result + coefficients[2 * order] * np.sin(2 * np.pi * order * phases)
+    return result
+
+
+def tank_crossings(times, tank):
+    """Zero crossings of the differential tank, in time order, with 1 for rising."""
+    rising = measure.crossings(times, tank, 0.0, "rise")
+    falling = measure.crossings(times, tank, 0.0, "fall")
+    edges = np.concatenate([rising, falling])
+    kinds = np.concatenate([np.ones(len(rising)), np.zeros(len(falling))])
+    order = np.argsort(edges)
+    return edges[order], kinds[order]
+
+
+def kick_response(times, tank, kick_times, charge, settle_cycles=KICK_SETTLE_CYCLES):
+    """Phase shift per unit charge of each kick and the kick's phase in the cycle.
+
+    Each window between kicks, less its settling part, is fitted by a line with one slope
+    and separate offsets for rising and falling crossings, which takes out the duty cycle.
+    Both lines around a kick are carried to the kick with the mean of their slopes, so a
+    slow drift of the frequency does not read as a shift. Phase zero is the rising zero
+    crossing of the differential tank, and a positive shift is an advance.
+    """
+    edges, kinds = tank_crossings(times, tank)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if len(kick_times) < 2 or np.any(np.diff(kick_times) <= 0):
+        raise JitterError("kicks must be two or more, in time order")
+    if len(edges) < 8:
+        raise JitterError("too few tank crossings")
+    index = np.arange(len(edges), dtype=float)
+    half = float(np.median(np.diff(edges)))
+    settle = 2 * settle_cycles * half
+
+    # fit each window between kicks after it settles
+    bounds = np.concatenate([[-np.inf], kick_times, [np.inf]])
+    fits, residuals = [], []
+    for number in range(len(kick_times) + 1):
+        start = bounds[number] + (settle if number > 0 else 0.0)
+        inside = (edges > start) & (edges < bounds[number + 1])
+        if np.count_nonzero(inside & (kinds == 1)) < 2 or np.count_nonzero(inside & (kinds == 0)) < 2:
+            raise JitterError(f"window {number} holds fewer than two settled crossings of each kind")
+        matrix = np.column_stack([index[inside], kinds[inside], 1.0 - kinds[inside]])
+        solution, *_ = np.linalg.lstsq(matrix, edges[inside], rcond=None)
+        residuals.append(edges[inside] - matrix @ solution)
+        slope, rise, fall = solution
+        centre = float(np.mean(index[inside]))
+        fits.append((slope, centre, 0.5 * (rise + fall) + slope * centre, rise))
+
+    # carry the lines on either side to each kick
+    period = 2 * float(np.median([fit[0] for fit in fits]))
+    phases, shifts = [], []
+    for number, kick in enumerate(kick_times):
+        slope_before, centre_before, mid_before, rise_before = fits[number]
+        slope_after, centre_after, mid_after, _ = fits[number + 1]
+        slope = 0.5 * (slope_before + slope_after)
+        at = float(np.interp(kick, edges, index))
+        before = mid_before + slope * (at - centre_before)
+        after = mid_after + slope * (at - centre_after)
+        shifts.append(-(2 * np.pi / period) * (after - before))
+        rises = np.nonzero((kinds == 1) & (edges < kick))[0]
+        if len(rises) == 0:
+            raise JitterError(f"no rising crossing before kick {number}")
+        last_rise = rise_before + slope_before * rises[-1]
+        phases.append(((kick - last_rise) / period) % 1.0)
+    residual = np.concatenate(residuals)
+    return {
+        "phases": np.array(phases),
+        "sensitivity": np.array(shifts) / charge,
+        "period": period,
+        "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
+    }
+
+
+# noise shaping through the loop
+
+def filter_transimpedance(loop, frequencies):
+    """v_tune per amp into the pump node, from the filter values."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    g0 = 1.0 / loop.r0
+    g3 = 1.0 / loop.r3
+    result = []
+    for value in s:
+        admittance = np.array([
+            [value * loop.c1 + g0 + g3, -g0, -g3],
+            [-g0, value * loop.c0 + g0, 0.0],
+            [-g3, 0.0, value * loop.c3 + g3],
+        ])
+        result.append(np.linalg.solve(admittance, np.array([1.0, 0.0, 0.0]))[2])
+    return np.array(result)
+
+
+def loop_shapes(loop, frequencies):
+    """Closed-loop shapes: low-pass G/(1+G), high-pass 1/(1+G), and v_tune per pump amp."""
+    gain = np.asarray(loop.open_loop(frequencies))
+    if gain.shape != np.shape(frequencies) or not np.all(np.isfinite(gain)):
+        raise JitterError("the loop's open-loop gain is not finite")
+    return gain / (1 + gain), 1 / (1 + gain), filter_transimpedance(loop, frequencies)
+
+
+def resistor_to_tune(loop, frequencies):
+    """v_tune per volt of noise in series with R0 and with R3, pump node open."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    z_tune = filter_transimpedance(loop, frequencies)
+    pump_side = s * loop.c1 + 1.0 / (loop.r0 + 1.0 / (s * loop.c0))
+    through_r0 = -z_tune * s * loop.c0 / (1 + s * loop.r0 * loop.c0)
+    through_r3 = z_tune * pump_side
+    return through_r0, through_r3
+
+
+def sampled_edge_noise(frequencies, voltage_spectrum, slew, fref):
+    """Single-sided time noise (s^2/Hz) of an edge that samples a node's noise once a period.
+
+    Below fref/2 the node's own spectrum passes; the noise above fref/2 folds into a white
+    floor of 2 sigma^2 / fref.
+    """
+    if slew <= 0 or fref <= 0:
+        raise JitterError("slew and reference frequency must be positive")
+    frequencies = np.asarray(frequencies, dtype=float)
+    voltage_spectrum = np.asarray(voltage_spectrum, dtype=float)
+    folded = integrate_band(frequencies, voltage_spectrum, fref / 2, frequencies[-1])
+    return voltage_spectrum / slew ** 2 + 2 * folded / (fref * slew ** 2)
+
+
+def gated_noise(current_spectrum, duty, white):
+    """Low-frequency spectrum of a current noise gated on for a share duty of each period.
+
+    The gated source keeps duty^2 of its spectrum and folds duty - duty^2 of its white
+    floor down to low frequency.
+    """
+    if not 0 < duty < 1:
+        raise JitterError(f"duty {duty} must lie between 0 and 1")
+    if not white >= 0:
+        raise JitterError("white floor must be a non-negative number")
+    return duty ** 2 * np.asarray(current_spectrum, dtype=float) + (duty - duty ** 2) * white
+
+
+# supply ripple
+
+def ripple_jitter(frequencies, paths, ripple_pp=RIPPLE_PP):
+    """Worst peak-to-peak output time error from ripple through paths added as phasors.
+
+    paths maps a name to the complex output time displacement (s) per volt of rail at each
+    frequency. Returns the worst peak-to-peak value, its frequency and each path's own worst.
+    """
+    if not paths:
+        raise JitterError("no ripple paths")
+    total = np.zeros(len(frequencies), dtype=complex)
+    own = {}
+    for name, response in paths.items():
+        response = np.asarray(response, dtype=complex)
+        if response.shape != np.shape(frequencies) or not np.all(np.isfinite(response)):
+            raise JitterError(f"ripple path {name} is not finite at every frequency")
+        total = total + response
+        own[name] = float(np.max(np.abs(response)) * ripple_pp)
+    worst = int(np.argmax(np.abs(total)))
+    return float(np.abs(total[worst]) * ripple_pp), float(frequencies[worst]), own
+
+
+# ngspice files
+
+def read_columns(path):
+    """Vectors of an ngspice wrdata file written with wr_vecnames, each after its scale column.
+
+    Returns the first scale column and a dict of vectors keyed by node name.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise JitterError(f"missing {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise JitterError(f"unreadable {path}: {error}") from error
+    if len(header) < 2 or len(header) % 2 or table.shape[1] != len(header) or len(table) < 2:
+        raise JitterError(f"{path} has {table.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(table)):
+        raise JitterError(f"{path} holds a non-finite value")
+    vectors = {}
+    for column, name in enumerate(header[1::2]):
+        name = name.split("[")[0]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = table[:, 2 * column + 1]
+    return table[:, 0], vectors
+
+
+def read_blocks(path, count, expected_rows=None):
+    """Split an appended wrdata file of count sweeps into (frequency, value) blocks."""
+    path = Path(path)
+    if not path.exists():
+        raise JitterError(f"missing {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise JitterError(f"unreadable {path}: {error}") from error
+    if table.shape[1] < 2 or len(table) % count or not np.all(np.isfinite(table)):
+        raise JitterError(f"{path} holds {len(table)} rows, not {count} equal sweeps")
+    rows = len(table) // count
+    if expected_rows is not None and rows != expected_rows:
+        raise JitterError(f"{path} sweeps hold {rows} points, expected {expected_rows}")
+    blocks = [table[number * rows:(number + 1) * rows] for number in range(count)]
+    for block in blocks:
+        if not np.allclose(block[:, 0], blocks[0][:, 0], rtol=1e-9):
+            raise JitterError(f"{path} sweeps differ in frequency")
+    return blocks[0][:, 0], [block[:, 1:] for block in blocks]
+
+
+def hold_text(nodes, points, analyses, title):
+    """Include text that holds nodes through inductors and runs analyses at each bias point.
+
+    points is a list of dicts of node voltages; analyses is a list of control lines run at
+    every point. The tank and other named sources may be set through 'alter' keys.
+    """
+    lines = [f"* {title}", "* Generated by model/jitter.py for this run; not edited by hand."]
+    for number, node in enumerate(nodes):
+        lines.append(f"lhold{number} {node} hold{number} {HOLD_INDUCTANCE:g}")
+        lines.append(f"vhold{number} hold{number} 0 dc 0")
+    lines += [".control", "set appendwrite"]
+    for number, point in enumerate(points):
+        lines.append(f"* bias point {number}")
+        for source, value in point.get("alter", {}).items():
+            lines.append(f"alter {source} dc = {value:.9g}")
+        for index, node in enumerate(nodes):
+            lines.append(f"alter vhold{index} dc = {point['nodes'][node]:.9g}")
+        lines += point.get("analyses", analyses)
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def read_raw(path):
+    """Node voltages of an ngspice binary raw file of one real analysis, by node name."""
+    path = Path(path)
+    if not path.exists():
+        raise JitterError(f"missing {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise JitterError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        first = header.index("Variables:") + 1
+        names = [header[first + column].split()[1] for column in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise JitterError(f"unreadable header in {path}: {error}") from error
+    if any(line.startswith("Flags:") and "complex" in line for line in header):
+        raise JitterError(f"{path} holds a complex analysis")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if len(values) != count * points:
+        raise JitterError(f"{path} holds {len(values)} values for {points} points of {count}")
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise JitterError(f"{path} holds a non-finite value")
+    vectors = {}
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = table[:, column]
+    return vectors
+
+
+def read_complex(path, count):
+    """Split an appended wrdata file of count complex sweeps of one vector each."""
+    frequencies, blocks = read_blocks(path, count)
+    for block in blocks:
+        if block.shape[1] != 2:
+            raise JitterError(f"{path} does not hold one complex vector a sweep")
+    return frequencies, [block[:, 0] + 1j * block[:, 1] for block in blocks]
+
+
+def crossing_slew(times, values, level, after):
+    """Time and slope of the first crossing of level after a time, either way."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    start = np.searchsorted(times, after)
+    changes = np.nonzero(np.sign(values[start:-1]) * np.sign(values[start + 1:]) < 0)[0]
+    if len(changes) == 0:
+        raise JitterError(f"no crossing of {level:.3f} V after {after:.4g} s")
+    index = start + changes[0]
+    slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+    return times[index] - values[index] / slope, abs(slope)
+
+
+def snapshot(times, vectors, names, at):
+    """Every named node's voltage at one time, by linear interpolation."""
+    if not times[0] <= at <= times[-1]:
+        raise JitterError(f"bias point at {at:.4g} s lies outside the run")
+    return {name: float(np.interp(at, times, vectors[name])) for name in names}
+
+
+# runs
+
+_results = weakref.WeakKeyDictionary()
+
+
+def _memo(bench):
+    try:
+        return _results.setdefault(bench, {})
+    except TypeError:
+        return {}
+
+
+def _simulate(bench, name, deck, values):
+    """Run one deck through the bench and print its CPU time."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = bench.simulate(name, BENCHES / deck, values)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"  {name}: {cpu:.1f} s of CPU", flush=True)
+    _memo(bench).setdefault("cpu", {})[name] = cpu
+    return log
+
+
+def _fresh(bench, *files):
+    for name in files:
+        (Path(bench.workdir) / name).unlink(missing_ok=True)
+
+
+def _band_values(lock):
+    try:
+        band, v_tune, target = lock
+        band, v_tune, target = int(band), float(v_tune), float(target)
+    except (TypeError, ValueError) as error:
+        raise JitterError(f"lock point {lock!r} is not (band, vtune, target_hz)") from error
+    if not (0 <= band <= 15 and 0 < v_tune < 1.5 and target > 0):
+        raise JitterError(f"lock point {lock} is out of range")
+    values = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+    values["v_tune"] = v_tune
+    return values
+
+
+def _noise_sweep(output, source="vcc", sweep=NOISE_SWEEP, file="noise.txt"):
+    low, high, per_decade = sweep
+    return [f"noise {output} {source} dec {per_decade} {low:g} {high:g}", "setplot previous",
+            f"wrdata {file} onoise_spectrum"]
+
+
+def _sweep_points(sweep=NOISE_SWEEP):
+    low, high, per_decade = sweep
+    return int(math.floor(per_decade * math.log10(high / low) + 1e-9)) + 1
+
+
+# oscillator
+
+PATH_SOURCES = {"vdd", "vcc", "ref_src_p", "ref_src_n", "clk_src_p", "clk_src_n", "run_src", "time"}
+PATH_BLOCKS = ("xref.", "xconv.", "xtspc.", "xpfd.")
+REFERENCE_CHAIN = ("xref.o", "xref.o1", "xref.ck", "xref.qr", "ref",
+                   "xpfd.ra", "xpfd.un2", "xpfd.un5", "xpfd.ut", "up")
+FEEDBACK_CHAIN = ("xconv.o", "xconv.o1", "d16_cmos", "xtspc.qb", "fb",
+                  "xpfd.fa", "xpfd.dn2", "xpfd.dn5", "xpfd.dt", "dn")
+GATE_NODES = ("xvco.var_lo_p", "xvco.var_mid_p", "xvco.var_hi_p")
+SUPPLY_SWEEP = (1e6, 1e8, 20)
+
+
+def oscillator_cycle(bench, lock):
+    """The kick run: impulse sensitivity, its Fourier fit and the bias points of one cycle."""
+    memo = _memo(bench)
+    key = ("oscillator", tuple(lock))
+    if key in memo:
+        return memo[key]
+    values = _band_values(lock)
+    target = float(lock[2])
+    values.update(f_target=target, kicks=KICKS, spacing=KICK_SPACING, q_kick=KICK_CHARGE,
+                  t_first=KICK_FIRST)
+    _fresh(bench, "isf_tank.txt", "isf_snap.txt")
+    _simulate(bench, "isf_kicks", "isf_kicks.sp", values)
+    workdir = Path(bench.workdir)
+
+    # read the tank and fit each kick's phase step
+    try:
+        table = np.loadtxt(workdir / "isf_tank.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise JitterError(f"unreadable tank waveform: {error}") from error
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 100:
+        raise JitterError("tank waveform does not hold outp and outn")
+    times, outp, tank = table[:, 0], table[:, 1], table[:, 1] - table[:, 3]
+    gap = (KICK_SPACING + 1.0 / KICKS) / target
+    kicks = KICK_FIRST + np.arange(KICKS) * gap + 1.5e-12
+    response = kick_response(times, tank, kicks, KICK_CHARGE)
+    harmonics = min(ISF_HARMONICS, (KICKS - 2) // 2)
+    coefficients = fourier_fit(response["phases"], response["sensitivity"], harmonics)
+    period = response["period"]
+
+    # place the bias points on the first full cycle of the saved window
+    snap_times, snap = read_columns(workdir / "isf_snap.txt")
+    for name in ("outp", "outn", "vtune", "d2_p", "d2_n"):
+        if name not in snap:
+            raise JitterError(f"bias point file has no {name}")
+    rising = measure.crossings(snap_times, snap["outp"] - snap["outn"], 0.0, "rise")
+    if len(rising) == 0 or rising[0] + period > snap_times[-1]:
+        raise JitterError("bias point window does not hold a full cycle")
+    nodes = [name for name in snap if name not in ("snap_time", "outp", "outn", "vtune")]
+    points = []
+    for number in range(BIAS_POINTS):
+        at = rising[0] + number * period / BIAS_POINTS
+        value = snapshot(snap_times, snap, list(snap), at)
+        points.append({"phase": number / BIAS_POINTS, "nodes": {node: value[node] for node in nodes},
+                       "alter": {"vtank_p": value["outp"], "vtank_n": value["outn"],
+                                 "vtune_hold": value["vtune"]}})
+    divided, divided_slew = crossing_slew(snap_times, snap["d2_p"] - snap["d2_n"], 0.0, snap_times[0])
+    value = snapshot(snap_times, snap, list(snap), divided)
+    divider_point = {"nodes": {node: value[node] for node in nodes},
+                     "alter": {"vtank_p": value["outp"], "vtank_n": value["outn"],
+                               "vtune_hold": value["vtune"]}}
+
+    settled = times > KICK_FIRST
+    result = {
+        "kicks": response, "coefficients": coefficients, "period": period,
+        "frequency": 1.0 / period, "nodes": nodes, "points": points,
+        "divider_point": divider_point, "divider_slew": divided_slew,
+        "amplitude": 0.5 * float(np.ptp(outp[settled])),
+    }
+    print(f"  kicks: oscillator at {result['frequency'] / 1e9:.4f} GHz, fit residual "
+          f"{response['residual_rms'] * 1e15:.2f} fs rms", flush=True)
+    memo[key] = result
+    return result
+
+
+def oscillator_bias_runs(bench, lock):
+    """Noise and rail response of the oscillator at the bias points of its cycle."""
+    memo = _memo(bench)
+    key = ("oscillator_bias", tuple(lock))
+    if key in memo:
+        return memo[key]
+    cycle = oscillator_cycle(bench, lock)
+    target = float(lock[2])
+    low, high, per_decade = SUPPLY_SWEEP
+    supply_ac = ["alter vcc ac = 0", "alter vdd ac = 1",
+                 f"ac dec {per_decade} {low:g} {high:g}",
+                 "wrdata supply_vco.txt i(vtank_p)", "wrdata supply_vco.txt i(vtank_n)"]
+    restore = ["alter vdd ac = 0", "alter vcc ac = 1"]
+
+    # three noise sweeps and the rail response at every point
+    points = []
+    for point in cycle["points"]:
+        analyses = (_noise_sweep("v(sense_p)", file="noise_vco.txt")
+                    + _noise_sweep("v(sense_n)", file="noise_vco.txt")
+                    + _noise_sweep("v(sense_p,sense_m)", file="noise_vco.txt")
+                    + supply_ac + restore)
+        points.append({**point, "analyses": analyses})
+
+    # varactor gates, coil and tank capacitance at the first point, the divider on its edge
+    extra = []
+    for gate in GATE_NODES:
+        extra += _noise_sweep(f"v({gate})", file="noise_vco.txt")
+    extra += _noise_sweep("v(coil_sense)", file="noise_vco.txt")
+    extra += ["alter vcc ac = 0", "alter vdd ac = 1", f"ac dec {per_decade} {low:g} {high:g}"]
+    extra += [f"wrdata supply_vco.txt v({gate})" for gate in GATE_NODES]
+    extra += ["alter vdd ac = 0", "alter vtank_p ac = 1", f"ac lin 1 {target:g} {target:g}",
+              "wrdata tank_vco.txt i(vtank_p)", "alter vtank_p ac = 0", "alter vcc ac = 1"]
+    points.append({**cycle["points"][0], "analyses": extra})
+    points.append({**cycle["divider_point"],
+                   "analyses": _noise_sweep("v(d2_p,d2_n)", file="noise_vco.txt")})
+
+    include = hold_text(cycle["nodes"], points, [], "oscillator bias points from the kick run")
+    _fresh(bench, "noise_vco.txt", "supply_vco.txt", "tank_vco.txt")
+    (Path(bench.workdir) / "bias_points.inc").write_text(include)
+    values = _band_values(lock)
+    values["f_target"] = target
+    _simulate(bench, "noise_vco", "noise_vco.sp", values)
+
+    # read the sweeps back in the order they were written
+    workdir = Path(bench.workdir)
+    count = 3 * BIAS_POINTS + len(GATE_NODES) + 2
+    frequencies, blocks = read_blocks(workdir / "noise_vco.txt", count, _sweep_points())
+    spectra = [block[:, 0] ** 2 for block in blocks]
+    supply_frequencies, supply = read_complex(workdir / "supply_vco.txt",
+                                              2 * BIAS_POINTS + len(GATE_NODES))
+    _, tank = read_complex(workdir / "tank_vco.txt", 1)
+    result = {
+        "frequencies": frequencies,
+        "sense": [spectra[3 * number:3 * number + 3] for number in range(BIAS_POINTS)],
+        "gates": spectra[3 * BIAS_POINTS:3 * BIAS_POINTS + len(GATE_NODES)],
+        "coil": spectra[3 * BIAS_POINTS + len(GATE_NODES)],
+        "divider": spectra[-1],
+        "supply_frequencies": supply_frequencies,
+        "supply": [supply[2 * number:2 * number + 2] for number in range(BIAS_POINTS)],
+        "supply_gates": supply[2 * BIAS_POINTS:],
+        "tank_admittance": -tank[0][0],
+    }
+    memo[key] = result
+    return result
+
+
+def oscillator_noise(cycle, runs, kvco, carrier):
+    """Free-running oscillator phase noise S_phi(f), with its parts, from the ISF and the noise.
+
+    The carrier band uses the ISF less its mean against the noise at the carrier, the
+    cyclostationary form of Hajimiri and Lee; the mean of the ISF takes the low-frequency
+    noise of the common-mode tank current. The varactor gate noise enters as tuning noise
+    through the whole gain, which bounds it.
+    """
+    coefficients = cycle["coefficients"]
+    c0 = coefficients[0]
+    phases = np.array([point["phase"] for point in cycle["points"]])
+    weight_p = fourier_value(coefficients, phases) - c0
+    weight_n = fourier_value(coefficients, phases + 0.5) - c0
+    frequencies = runs["frequencies"]
+    at_carrier = []
+    for number, (sense_p, sense_n, both) in enumerate(runs["sense"]):
+        p, n, s = (float(log_interpolate(frequencies, spectrum, carrier)[0])
+                   for spectrum in (sense_p, sense_n, both))
+        at_carrier.append(weight_p[number] ** 2 * p + weight_n[number] ** 2 * n
+                          + weight_p[number] * weight_n[number] * (s - p - n))
+    carrier_rate = max(float(np.mean(at_carrier)), 0.0)
+    coil_rate = float(np.mean(weight_p ** 2 + weight_n ** 2)
+                      * log_interpolate(frequencies, runs["coil"], carrier)[0])
+    common = np.mean([point[2] for point in runs["sense"]], axis=0)
+    gates = np.max(np.array(runs["gates"]), axis=0)
+    omega = 2 * np.pi * frequencies
+    parts = {
+        "oscillator_carrier": carrier_rate / omega ** 2,
+        "oscillator_coil": coil_rate / omega ** 2,
+        "oscillator_low_frequency": c0 ** 2 * common / omega ** 2,
+        "oscillator_varactor_bias": kvco ** 2 * gates / frequencies ** 2,
+    }
+    floor = np.finfo(float).tiny
+    return frequencies, {name: np.maximum(spectrum, floor) for name, spectrum in parts.items()}
+
+
+def oscillator_supply(cycle, runs, kvco):
+    """Oscillator frequency per volt of the 1.2 V rail (Hz/V, complex) at each frequency.
+
+    The tank currents at each bias point are weighted by the ISF and averaged over the
+    cycle; the varactor gates add their own ripple through the whole gain, which bounds them.
+    """
+    coefficients = cycle["coefficients"]
+    phases = np.array([point["phase"] for point in cycle["points"]])
+    weight_p = fourier_value(coefficients, phases)
+    weight_n = fourier_value(coefficients, phases + 0.5)
+    added = np.mean([weight_p[number] * current_p + weight_n[number] * current_n
+                     for number, (current_p, current_n) in enumerate(runs["supply"])], axis=0)
+    gates = np.array(runs["supply_gates"])
+    largest = gates[np.argmax(np.abs(gates), axis=0), np.arange(gates.shape[1])]
+    return runs["supply_frequencies"], added / (2 * np.pi) - kvco * largest
+
+
+# reference and feedback paths
+
+def path_edges(bench):
+    """The path run: delays at both rail levels, the detector's overlap and the edge snapshots."""
+    memo = _memo(bench)
+    if "paths" in memo:
+        return memo["paths"]
+    values = {"dvdd": SUPPLY_STEP, "t_ref": 2e-9, "t_clock": 1.52e-9, "t_run": 1.2e-9,
+              "t_supply": 6e-9, "t_stop": 9.6e-9}
+    _fresh(bench, "supply_paths.raw")
+    _simulate(bench, "supply_paths", "supply_paths.sp", values)
+    vectors = read_raw(Path(bench.workdir) / "supply_paths.raw")
+    for name in ("time", "vdd", "ref_p", "ref_n", "d16_p", "d16_n", "up", "dn") + REFERENCE_CHAIN + FEEDBACK_CHAIN:
+        if name not in vectors:
+            raise JitterError(f"path run has no {name}")
+    times = vectors["time"]
+    half = 0.5 * vectors["vdd"]
+    step = values["t_supply"]
+
+    # delays of the last edge on each rail level
+    def delay(source, output, before, after):
+        inputs = measure.crossings(times, source, 0.0, "rise")
+        outputs = measure.crossings(times, output - half, 0.0, "rise")
+        chosen = outputs[(outputs > after) & (outputs < before)]
+        if len(chosen) == 0:
+            raise JitterError("no path edge in the measuring window")
+        return measure.stage_delay(inputs, chosen[-1:]), chosen[-1]
+
+    reference = vectors["ref_p"] - vectors["ref_n"]
+    clock = vectors["d16_p"] - vectors["d16_n"]
+    ref_nominal, ref_edge = delay(reference, vectors["ref"], step, values["t_run"] + 1e-9)
+    ref_stepped, _ = delay(reference, vectors["ref"], times[-1], step + 1e-9)
+    fb_nominal, fb_edge = delay(clock, vectors["fb"], step, values["t_run"] + 1e-9)
+    fb_stepped, _ = delay(clock, vectors["fb"], times[-1], step + 1e-9)
+
+    # time both pump switches are on around the last nominal reference edge
+    window = (times > ref_edge - 1e-9) & (times < ref_edge + 1.6e-9)
+    level = half[window]
+    edges = {}
+    for name in ("up", "dn"):
+        rise = measure.crossings(times[window], vectors[name][window] - level, 0.0, "rise")
+        fall = measure.crossings(times[window], vectors[name][window] - level, 0.0, "fall")
+        if len(rise) == 0 or len(fall) == 0 or fall[-1] < rise[0]:
+            raise JitterError(f"no {name} pulse around the reference edge")
+        edges[name] = (rise[0], fall[fall > rise[0]][0])
+    overlap = min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
+
+    # snapshots along each chain, each node on its own edge
+    held = [name for name in vectors
+            if name not in PATH_SOURCES and "#" not in name and not name.startswith("n.")
+            and (name.count(".") == 0 or (name.count(".") == 1 and name.startswith(PATH_BLOCKS)))]
+    chains = {}
+    for label, chain, start_signal, anchor in (
+            ("reference", REFERENCE_CHAIN, reference, ref_edge),
+            ("feedback", FEEDBACK_CHAIN, clock, fb_edge)):
+        starts = measure.crossings(times, start_signal, 0.0, "rise")
+        at = starts[starts < anchor][-1]
+        stages = []
+        for node in chain:
+            at, slew = crossing_slew(times, vectors[node] - half, 0.0, at)
+            stages.append({"node": node, "time": at, "slew": slew,
+                           "nodes": snapshot(times, vectors, held, at)})
+        chains[label] = stages
+    result = {
+        "reference_delay": ref_nominal, "feedback_delay": fb_nominal,
+        "reference_slope": (ref_stepped - ref_nominal) / values["dvdd"],
+        "feedback_slope": (fb_stepped - fb_nominal) / values["dvdd"],
+        "overlap": overlap, "held": held, "chains": chains,
+    }
+    print(f"  paths: reference {ref_nominal * 1e12:.1f} ps, feedback stages {fb_nominal * 1e12:.1f} ps, "
+          f"both switches on {overlap * 1e12:.1f} ps", flush=True)
+    memo["paths"] = result
+    return result
+
+
+def path_noise(bench, fref):
+    """Input-referred time noise (s^2/Hz) of the reference and feedback edges at the detector."""
+    memo = _memo(bench)
+    if "path_noise" in memo:
+        return memo["path_noise"]
+    paths = path_edges(bench)
+    points = []
+    for label in ("reference", "feedback"):
+        for stage in paths["chains"][label]:
+            points.append({"nodes": stage["nodes"],
+                           "analyses": _noise_sweep(f"v({stage['node']})", file="noise_paths.txt")})
+    include = hold_text(paths["held"], points, [], "path bias points from the path run")
+    _fresh(bench, "noise_paths.txt")
+    (Path(bench.workdir) / "path_points.inc").write_text(include)
+    _simulate(bench, "noise_paths", "noise_paths.sp",
+              {"dvdd": 0.0, "t_ref": 2e-9, "t_clock": 1.52e-9, "t_run": 1.2e-9, "t_supply": 1.0,
+               "t_stop": 9.6e-9})
+    frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_paths.txt", len(points),
+                                      _sweep_points())
+    result = {"frequencies": frequencies}
+    position = 0
+    for label in ("reference", "feedback"):
+        total = np.zeros(len(frequencies))
+        for stage in paths["chains"][label]:
+            spectrum = blocks[position][:, 0] ** 2
+            position += 1
+            total = total + sampled_edge_noise(frequencies, spectrum, stage["slew"], fref)
+        result[label] = total
+    memo["path_noise"] = result
+    return result
+
+
+# pump and filter
+
+def pump_runs(bench, lock):
+    memo = _memo(bench)
+    key = ("pump", tuple(lock))
+    if key in memo:
+        return memo[key]
+    values = {"v_tune": _band_values(lock)["v_tune"]}
+    _fresh(bench, "noise_pump.txt", "supply_pump.txt")
+    _simulate(bench, "noise_pump", "noise_pump.sp", values)
+    frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_pump.txt", 4,
+                                      _sweep_points((1e4, 1e9, 5)))
+    _simulate(bench, "supply_pump", "supply_pump.sp", values)
+    supply_frequencies, supply = read_complex(Path(bench.workdir) / "supply_pump.txt", 2)
+    spectra = [block[:, 0] ** 2 for block in blocks]
+    result = {"frequencies": frequencies, "on": spectra[0], "off": spectra[1],
+              "r0": spectra[2], "r3": spectra[3],
+              "supply_frequencies": supply_frequencies, "supply_on": supply[0], "supply_off": supply[1]}
+    memo[key] = result
+    return result
+
+
+# the two figures
+
+def _carrier(lock):
+    return float(lock[2])
+
+
+def random_jitter(bench, loop, lock):
+    """Integrated random jitter from 10 kHz to 100 MHz, an estimate, with each source's part.
+
+    The oscillator's phase noise comes from its impulse sensitivity and .noise at the bias
+    points of its cycle; the paths, pump and filter come from .noise at their operating points.
+    Each is shaped by the loop model and integrated at the output frequency.
+    """
+    carrier = _carrier(lock)
+    fref = float(loop.fref)
+    cycle = oscillator_cycle(bench, lock)
+    runs = oscillator_bias_runs(bench, lock)
+    paths = path_edges(bench)
+    edges = path_noise(bench, fref)
+    pump = pump_runs(bench, lock)
+    duty = paths["overlap"] * fref
+
+    grid = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 161)
+    low_pass, high_pass, z_tune = loop_shapes(loop, grid)
+    tuning = (loop.kvco / grid) ** 2 * np.abs(high_pass) ** 2
+    timing = (2 * np.pi * carrier) ** 2 * np.abs(low_pass) ** 2
+
+    # oscillator, high-passed by the loop
+    vco_frequencies, vco_parts = oscillator_noise(cycle, runs, loop.kvco, cycle["frequency"])
+    output = {name: log_interpolate(vco_frequencies, spectrum, grid) * np.abs(high_pass) ** 2
+              for name, spectrum in vco_parts.items()}
+    free_running = sum(log_interpolate(vco_frequencies, spectrum, grid) for spectrum in vco_parts.values())
+
+    # edges at the detector, low-passed
+    stage = sampled_edge_noise(runs["frequencies"], runs["divider"], cycle["divider_slew"], fref)
+    dividers = CML_STAGES * log_interpolate(runs["frequencies"], stage, grid)
+    output["cml_dividers"] = dividers * timing
+    for label in ("reference", "feedback"):
+        output[f"{label}_path"] = log_interpolate(edges["frequencies"], edges[label], grid) * timing
+
+    # pump current into the filter, and the filter resistors
+    white = float(log_interpolate(pump["frequencies"], pump["on"], fref / 2)[0])
+    pump_current = (gated_noise(pump["on"], duty, white) + (1 - duty) * pump["off"])
+    output["pump"] = (log_interpolate(pump["frequencies"], pump_current, grid)
+                      * np.abs(z_tune) ** 2 * tuning)
+    through_r0, through_r3 = resistor_to_tune(loop, grid)
+    r0_voltage = log_interpolate(pump["frequencies"], pump["r0"], grid) * loop.r0 ** 2
+    r3_voltage = log_interpolate(pump["frequencies"], pump["r3"], grid) * loop.r3 ** 2
+    output["filter"] = (np.abs(through_r0) ** 2 * r0_voltage + np.abs(through_r3) ** 2 * r3_voltage) * tuning
+
+    # integrate each part and the whole
+    result = {}
+    for name, spectrum in output.items():
+        result[f"{name}_ps"] = rms_jitter(grid, spectrum, carrier) * 1e12
+    total = sum(output.values())
+    result["random_jitter_ps"] = rms_jitter(grid, total, carrier) * 1e12
+    oscillator = sum(output[name] for name in vco_parts)
+    result["oscillator_ps"] = rms_jitter(grid, oscillator, carrier) * 1e12
+
+    # report the oscillator's own figures
+    coefficients = cycle["coefficients"]
+    fine = np.linspace(0, 1, 400, endpoint=False)
+    isf_rms = float(np.sqrt(np.mean(fourier_value(coefficients, fine) ** 2)))
+    capacitance = abs(runs["tank_admittance"].imag) / (2 * np.pi * carrier)
+    q_max = capacitance * cycle["amplitude"]
+    result.update({
+        "oscillator_free_running_dbc_at_1mhz": float(phase_noise_dbc(
+            log_interpolate(grid, free_running, 1e6))[0]),
+        "isf_rms_rad_per_fc": isf_rms * 1e-15,
+        "isf_mean_rad_per_fc": float(coefficients[0]) * 1e-15,
+        "q_max_fc": q_max * 1e15,
+        "gamma_rms": isf_rms * q_max,
+        "kick_fit_residual_fs": cycle["kicks"]["residual_rms"] * 1e15,
+        "oscillator_frequency_ghz": cycle["frequency"] / 1e9,
+        "pump_on_share": duty,
+    })
+    _memo(bench)["spectra"] = {"frequencies": grid, "output": output, "free_running": free_running}
+    return result
+
+
+def deterministic_jitter(bench, loop, lock):
+    """Worst peak-to-peak output jitter for 20 mV pp of ripple on the 1.2 V rail, 1 to 100 MHz.
+
+    The paths' rail sensitivities enter the loop model at their own points and add as phasors.
+    """
+    carrier = _carrier(lock)
+    fref = float(loop.fref)
+    cycle = oscillator_cycle(bench, lock)
+    runs = oscillator_bias_runs(bench, lock)
+    paths = path_edges(bench)
+    pump = pump_runs(bench, lock)
+    duty = paths["overlap"] * fref
+
+    grid, oscillator = oscillator_supply(cycle, runs, loop.kvco)
+    if len(grid) != len(pump["supply_frequencies"]) or not np.allclose(grid, pump["supply_frequencies"]):
+        raise JitterError("the oscillator and pump rail sweeps differ in frequency")
+    low_pass, high_pass, z_tune = loop_shapes(loop, grid)
+    pump_current = duty * pump["supply_on"] + (1 - duty) * pump["supply_off"]
+    responses = {
+        "reference_path": low_pass * paths["reference_slope"],
+        "feedback_path": -low_pass * paths["feedback_slope"],
+        "pump": -(loop.kvco * z_tune * pump_current * high_pass) / (1j * grid * carrier),
+        "oscillator": -(oscillator * high_pass) / (1j * grid * carrier),
+    }
+    worst, frequency, own = ripple_jitter(grid, responses)
+
+    def at(values, frequency):
+        return float(np.abs(values[np.argmin(np.abs(np.log(grid / frequency)))]))
+
+    result = {"deterministic_jitter_ps": worst * 1e12, "worst_ripple_mhz": frequency / 1e6}
+    for name, value in own.items():
+        result[f"{name}_pp_ps"] = value * 1e12
+    result.update({
+        "reference_delay_ps_per_v": paths["reference_slope"] * 1e12,
+        "feedback_delay_ps_per_v": paths["feedback_slope"] * 1e12,
+        "pump_ua_per_v_1mhz": at(pump_current, 1e6) * 1e6,
+        "pump_ua_per_v_10mhz": at(pump_current, 1e7) * 1e6,
+        "pump_ua_per_v_100mhz": at(pump_current, 1e8) * 1e6,
+        "pump_on_ua_per_v_10mhz": at(pump["supply_on"], 1e7) * 1e6,
+        "oscillator_khz_per_v_1mhz": at(oscillator, 1e6) / 1e3,
+        "oscillator_khz_per_v_100mhz": at(oscillator, 1e8) / 1e3,
+    })
+    return result
+
+
+def cpu_seconds(bench):
+    return dict(_memo(bench).get("cpu", {}))
+
+
+# hand runs
+
+class HandBench:
+    """Runs decks one at a time with the loop bench's header and cells, outside signoff."""
+
+    def __init__(self, corner):
+        from model import loop_bench
+
+        self.base = loop_bench.Bench(corner)
+        self.corner = self.base.corner
+        self.workdir = spice.ROOT / "runs" / "jitter" / self.corner
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.vdd = self.base.vdd
+        self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
+
+    def simulate(self, name, deck, values=None):
+        text = self.base.deck_text(deck, values)
+        log, _ = spice.run(text, self.workdir, name)
+        return log
+
+
+def hand_loop(bench, v_tune, kvco, delay):
+    """Loop at the lock point from the filter and pump benches, with a given gain and delay."""
+    from model.loop import Loop
+
+    filter_values = spice.measures(_simulate(bench, "filter", "filter_values.sp", None))
+    pump = spice.measures(_simulate(bench, "pump", "pump_current.sp", {"v_out": v_tune}))
+    try:
+        return Loop(i_up=pump["i_up"], i_down=pump["i_down"], kvco=kvco, n=32, fref=312.5e6,
+                    r0=filter_values["r0"], c0=filter_values["c0"], c1=filter_values["c1"],
+                    r3=filter_values["r3"], c3=filter_values["c3"], divider_delay=delay)
+    except KeyError as error:
+        raise JitterError(f"filter or pump bench printed no {error}") from error
+
+
+def oscillator_frequency(bench, band, v_tune, target):
+    """Frequency of the oscillator with its loads at one band and tuning voltage, no kicks."""
+    values = _band_values((band, v_tune, target))
+    values.update(f_target=target, kicks=2, spacing=5, q_kick=0.0, t_first=2e-9)
+    _fresh(bench, "isf_tank.txt")
+    _simulate(bench, f"frequency_b{band}_{v_tune:.3f}", "isf_kicks.sp", values)
+    table = np.loadtxt(Path(bench.workdir) / "isf_tank.txt", ndmin=2)
+    edges = measure.crossings(table[:, 0], table[:, 1] - table[:, 3], 0.0, "rise")
+    return measure.mean_frequency(edges, start=1.5e-9)
+
+
+def find_lock(bench, band, target, step=0.009):
+    """Band and tuning voltage for target, and the gain there, from short oscillator runs."""
+    for _ in range(3):
+        middle = oscillator_frequency(bench, band, 0.6, target)
+        move = round(math.log(target / middle) / step)
+        print(f"  band {band}: {middle / 1e9:.4f} GHz at 0.6 V", flush=True)
+        if move == 0 or not 0 <= band + move <= 15:
+            break
+        band += move
+    upper = oscillator_frequency(bench, band, 0.75, target)
+    kvco = (upper - middle) / 0.15
+    v_tune = 0.6 + (target - middle) / kvco
+    return band, v_tune, kvco
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="jitter estimates at one corner, by hand")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, default=8)
+    parser.add_argument("--vtune", type=float, default=None, help="lock voltage; searched when left out")
+    parser.add_argument("--kvco", type=float, default=291e6, help="oscillator gain at the lock point (Hz/V)")
+    parser.add_argument("--delay", type=float, default=407e-12, help="divider delay (s)")
+    parser.add_argument("--target", type=float, default=10e9)
+    args = parser.parse_args(argv)
+
+    bench = HandBench(args.corner)
+    print(f"jitter estimates at {bench.corner} in {bench.workdir}", flush=True)
+    started = time.process_time()
+    try:
+        band, v_tune, kvco = args.band, args.vtune, args.kvco
+        if v_tune is None:
+            band, v_tune, kvco = find_lock(bench, band, args.target)
+            print(f"  lock point: band {band}, {v_tune:.4f} V, {kvco / 1e6:.1f} MHz/V", flush=True)
+        lock = (band, v_tune, args.target)
+        loop = hand_loop(bench, v_tune, kvco, args.delay)
+        search = dict(cpu_seconds(bench))
+        random = random_jitter(bench, loop, lock)
+        deterministic = deterministic_jitter(bench, loop, lock)
+    except (spice.SpiceError, measure.MeasureError, JitterError) as error:
+        print(f"jitter estimates failed: {error}", flush=True)
+        return 1
+
+    cpu = cpu_seconds(bench)
+    figures = {**random, **deterministic}
+    figures["cpu_seconds_figures"] = sum(value for name, value in cpu.items() if name not in search)
+    figures["cpu_seconds_python"] = time.process_time() - started
+    spectra = _memo(bench)["spectra"]
+    summary = {
+        "corner": bench.corner, "lock": list(lock), "kvco_hz_per_v": kvco, "figures": figures,
+        "cpu_seconds": cpu,
+        "frequencies_hz": list(spectra["frequencies"]),
+        "phase_noise_dbc": {name: list(phase_noise_dbc(spectrum)) for name, spectrum in spectra["output"].items()},
+        "free_running_oscillator_dbc": list(phase_noise_dbc(spectra["free_running"])),
+    }
+    (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"cpu_seconds_{name} = {value:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

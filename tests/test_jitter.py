@@ -1,0 +1,321 @@
+"""Jitter estimate tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import jitter
+from model.loop import Loop
+
+BOLTZMANN_T = 1.380649e-23 * 300.15
+
+
+def loop_at_tt():
+    return Loop(i_up=390e-6, i_down=391e-6, kvco=291e6, n=32, fref=312.5e6, r0=5.2e3, c0=36e-12,
+                c1=1.1e-12, r3=4.0e3, c3=0.6e-12, divider_delay=407e-12)
+
+
+# spectra and integration
+
+def test_integrated_one_over_f_squared_gives_its_jitter():
+    frequencies = np.logspace(3, 9, 61)
+    spectrum = 1e2 / frequencies ** 2
+    expected = math.sqrt(1e2 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 10e9)
+    assert jitter.rms_jitter(frequencies, spectrum, 10e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integration_takes_the_band_edges_and_the_carrier():
+    frequencies = np.logspace(3, 9, 61)
+    flat = np.full(len(frequencies), 1e-14)
+    expected = math.sqrt(1e-14 * (1e8 - 1e4)) / (2 * math.pi * 10e9)
+    assert jitter.rms_jitter(frequencies, flat, 10e9) == pytest.approx(expected, rel=1e-3)
+    assert jitter.rms_jitter(frequencies, flat, 5e9) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_phase_noise_in_dbc_is_half_the_phase_spectrum():
+    assert jitter.phase_noise_dbc(np.array([2e-11]))[0] == pytest.approx(-110.0, abs=1e-9)
+
+
+def test_spectrum_outside_its_sweep_or_not_positive_fails():
+    frequencies = np.logspace(4, 8, 5)
+    with pytest.raises(jitter.JitterError):
+        jitter.log_interpolate(frequencies, np.ones(5), 1e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.log_interpolate(frequencies, np.array([1, 1, 0, 1, 1.0]), 1e6)
+    with pytest.raises(jitter.JitterError):
+        jitter.log_interpolate(frequencies, np.array([1, 1, np.nan, 1, 1.0]), 1e6)
+    with pytest.raises(jitter.JitterError):
+        jitter.rms_jitter(frequencies, np.ones(5), 0.0)
+
+
+# impulse sensitivity
+
+def kicked_tank(sensitivity, charge=3e-15, frequency=10e9, kicks=20, spacing=5, drift=2e-6):
+    """Differential tank with a phase step of sensitivity(phase) * charge at each kick."""
+    period = 1 / frequency
+    gap = (spacing + 1 / kicks) * period
+    first = 1.6e-9
+    kick_times = first + np.arange(kicks) * gap + 1.5e-12
+    times = np.arange(0.0, first + kicks * gap, period / 200)
+    phase = 2 * np.pi * frequency * times * (1 + drift * times / times[-1])
+    steps = np.zeros_like(times)
+    taken = 0.0
+    for kick in kick_times:
+        where = (frequency * kick * (1 + drift * kick / times[-1]) + taken / (2 * np.pi)) % 1.0
+        step = float(sensitivity(where) * charge)
+        taken += step
+        steps = steps + np.where(times > kick, step, 0.0)
+    tank = np.sin(phase + steps) + 0.02 * np.sin(2 * (phase + steps))
+    return times, tank, kick_times
+
+
+def test_kicks_recover_a_known_sensitivity_and_its_phase():
+    def sensitivity(phase):
+        return 2e12 * np.cos(2 * np.pi * phase) - 0.2e12
+
+    times, tank, kicks = kicked_tank(sensitivity)
+    response = jitter.kick_response(times, tank, kicks, 3e-15)
+    assert response["period"] == pytest.approx(1e-10, rel=1e-4)
+    assert response["sensitivity"] == pytest.approx(sensitivity(response["phases"]), abs=0.04e12)
+    coefficients = jitter.fourier_fit(response["phases"], response["sensitivity"], 6)
+    assert coefficients[0] == pytest.approx(-0.2e12, abs=0.02e12)
+    assert coefficients[1] == pytest.approx(2e12, rel=0.02)
+
+
+def test_kicks_tell_an_advance_from_a_delay():
+    times, tank, kicks = kicked_tank(lambda phase: np.full_like(np.asarray(phase, float), 1e12))
+    advance = jitter.kick_response(times, tank, kicks, 3e-15)["sensitivity"]
+    times, tank, kicks = kicked_tank(lambda phase: np.full_like(np.asarray(phase, float), -1e12))
+    delay = jitter.kick_response(times, tank, kicks, 3e-15)["sensitivity"]
+    assert np.all(advance > 0.9e12) and np.all(delay < -0.9e12)
+
+
+def test_kicks_too_close_or_missing_fail():
+    times, tank, kicks = kicked_tank(lambda phase: 0 * phase)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_response(times, tank, kicks[:1], 3e-15)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_response(times, tank, kicks[::-1], 3e-15)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_response(times, tank, np.array([2e-9, 2.05e-9, 2.1e-9]), 3e-15)
+
+
+def test_fourier_fit_needs_enough_samples():
+    with pytest.raises(jitter.JitterError):
+        jitter.fourier_fit(np.linspace(0, 1, 5, endpoint=False), np.zeros(5), 6)
+
+
+# oscillator phase noise
+
+def sinusoid_cycle(amplitude, points=16):
+    phases = np.arange(points) / points
+    coefficients = np.zeros(13)
+    coefficients[2] = amplitude
+    return {"coefficients": coefficients, "points": [{"phase": phase} for phase in phases]}
+
+
+def noise_runs(sense_p, sense_n, both, points=16, frequencies=np.logspace(4, 10.5, 33)):
+    tiny = np.full(len(frequencies), 1e-60)
+    return {
+        "frequencies": frequencies,
+        "sense": [[np.full(len(frequencies), sense_p), np.full(len(frequencies), sense_n),
+                   np.full(len(frequencies), both)] for _ in range(points)],
+        "gates": [tiny, tiny, tiny], "coil": tiny,
+    }
+
+
+def test_sinusoidal_isf_with_white_noise_gives_the_hajimiri_lee_figure():
+    # h = 2e12 sin on each side with independent white noise S on each side: the phase rate
+    # has density h^2 S summed over both sides, so S_phi = amplitude^2 S / (2 pi f)^2.
+    amplitude, white = 2e12, 1e-22
+    frequencies, parts = jitter.oscillator_noise(
+        sinusoid_cycle(amplitude), noise_runs(white, white, 2 * white), 291e6, 10e9)
+    at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
+    assert at_1mhz == pytest.approx(amplitude ** 2 * white / (2 * math.pi * 1e6) ** 2, rel=1e-3)
+    assert jitter.phase_noise_dbc(at_1mhz) == pytest.approx(-112.95, abs=0.01)
+
+
+def test_one_node_with_cosine_isf_matches_the_textbook_formula():
+    # Gamma = cos on one node only: L = Gamma_rms^2 S / (2 q_max^2 omega^2) = S / (4 q_max^2 omega^2).
+    q_max, white = 0.25e-12, 1e-22
+    cycle = sinusoid_cycle(0.0)
+    cycle["coefficients"][1] = 1 / q_max
+    cycle["coefficients"][3] = 0.0
+    runs = noise_runs(white, 1e-60, white)
+    frequencies, parts = jitter.oscillator_noise(cycle, runs, 291e6, 10e9)
+    at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
+    expected = white / (4 * q_max ** 2 * (2 * math.pi * 1e6) ** 2)
+    assert 0.5 * at_1mhz == pytest.approx(expected, rel=0.02)
+
+
+def test_common_mode_noise_does_not_reach_a_differential_isf():
+    amplitude, white = 2e12, 1e-22
+    frequencies, parts = jitter.oscillator_noise(
+        sinusoid_cycle(amplitude), noise_runs(white, white, 4 * white), 291e6, 10e9)
+    at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
+    assert at_1mhz < 1e-6 * amplitude ** 2 * white / (2 * math.pi * 1e6) ** 2
+
+
+# edges, gating and the loop
+
+def test_sampled_edge_noise_folds_the_wideband_part():
+    frequencies = np.logspace(3, 10, 71)
+    white = np.full(len(frequencies), 1e-16)
+    slew, fref = 1e10, 312.5e6
+    result = jitter.sampled_edge_noise(frequencies, white, slew, fref)
+    folded = 1e-16 * (1e10 - fref / 2)
+    assert result[0] == pytest.approx(1e-16 / slew ** 2 + 2 * folded / (fref * slew ** 2), rel=2e-3)
+    with pytest.raises(jitter.JitterError):
+        jitter.sampled_edge_noise(frequencies, white, 0.0, fref)
+
+
+def test_gated_white_noise_keeps_its_duty_and_flicker_its_square():
+    flat = np.full(5, 4e-22)
+    assert jitter.gated_noise(flat, 0.05, 4e-22) == pytest.approx(np.full(5, 0.05 * 4e-22))
+    assert jitter.gated_noise(np.array([1e-18]), 0.1, 0.0)[0] == pytest.approx(1e-20)
+    with pytest.raises(jitter.JitterError):
+        jitter.gated_noise(flat, 1.2, 4e-22)
+    with pytest.raises(jitter.JitterError):
+        jitter.gated_noise(flat, 0.05, float("nan"))
+
+
+def test_filter_transimpedance_is_the_loop_models():
+    loop = loop_at_tt()
+    frequencies = np.logspace(4, 8, 9)
+    s = 2j * np.pi * frequencies
+    expected = loop.open_loop(frequencies) * loop.n * s * np.exp(s * loop.divider_delay) / (loop.icp * loop.kvco)
+    assert jitter.filter_transimpedance(loop, frequencies) == pytest.approx(expected, rel=1e-9)
+
+
+def direct_resistor_transfer(loop, frequency, which):
+    """v_tune per volt in series with one resistor, by a nodal solve with the source inside."""
+    s = 2j * np.pi * frequency
+    g0, g3 = 1 / loop.r0, 1 / loop.r3
+    # nodes: cp, c0, tune; a series source e in R0 (cp side to c0 side) or R3 (cp side to tune side)
+    admittance = np.array([[s * loop.c1 + g0 + g3, -g0, -g3], [-g0, s * loop.c0 + g0, 0], [-g3, 0, s * loop.c3 + g3]])
+    source = np.zeros(3, dtype=complex)
+    if which == "r0":
+        source[0], source[1] = -g0, g0
+    else:
+        source[0], source[2] = -g3, g3
+    return np.linalg.solve(admittance, source)[2]
+
+
+def test_resistor_transfers_match_a_direct_solve_and_their_limits():
+    loop = loop_at_tt()
+    frequencies = np.array([1e4, 1e6, 3e7])
+    through_r0, through_r3 = jitter.resistor_to_tune(loop, frequencies)
+    for index, frequency in enumerate(frequencies):
+        assert through_r0[index] == pytest.approx(direct_resistor_transfer(loop, frequency, "r0"), rel=1e-6)
+        assert through_r3[index] == pytest.approx(direct_resistor_transfer(loop, frequency, "r3"), rel=1e-6)
+    total = loop.c0 + loop.c1 + loop.c3
+    assert abs(through_r0[0]) == pytest.approx(loop.c0 / total, rel=1e-2)
+    assert abs(through_r3[0]) == pytest.approx((loop.c0 + loop.c1) / total, rel=1e-2)
+
+
+def test_loop_shapes_pass_the_reference_and_block_the_oscillator_inside_the_band():
+    low_pass, high_pass, _ = jitter.loop_shapes(loop_at_tt(), np.array([1e4, 1e8]))
+    assert abs(low_pass[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(high_pass[0]) < 1e-3
+    assert abs(high_pass[1]) == pytest.approx(1.0, abs=0.05)
+    assert abs(low_pass[1]) < 0.05
+
+
+# supply ripple
+
+def test_one_path_gives_its_own_peak_to_peak():
+    frequencies = np.logspace(6, 8, 41)
+    worst, _, own = jitter.ripple_jitter(frequencies, {"delay": np.full(41, 30e-12 + 0j)})
+    assert worst == pytest.approx(30e-12 * 0.020)
+    assert own["delay"] == pytest.approx(0.6e-12)
+
+
+def test_paths_add_as_phasors_and_the_worst_frequency_is_picked_in_either_order():
+    frequencies = np.logspace(6, 8, 41)
+    rising = np.linspace(1, 2, 41) * 10e-12 + 0j
+    falling = rising[::-1].copy()
+    worst, at, _ = jitter.ripple_jitter(frequencies, {"a": rising})
+    assert at == pytest.approx(1e8) and worst == pytest.approx(20e-12 * 0.02)
+    worst, at, _ = jitter.ripple_jitter(frequencies, {"a": falling})
+    assert at == pytest.approx(1e6) and worst == pytest.approx(20e-12 * 0.02)
+    worst, _, _ = jitter.ripple_jitter(frequencies, {"a": rising, "b": -rising})
+    assert worst == pytest.approx(0.0, abs=1e-30)
+    worst, _, _ = jitter.ripple_jitter(frequencies, {"a": rising, "b": 1j * rising})
+    assert worst == pytest.approx(math.sqrt(2) * 20e-12 * 0.02)
+
+
+def test_ripple_with_a_missing_or_broken_path_fails():
+    frequencies = np.logspace(6, 8, 41)
+    with pytest.raises(jitter.JitterError):
+        jitter.ripple_jitter(frequencies, {})
+    broken = np.full(41, 1e-12 + 0j)
+    broken[3] = np.nan
+    with pytest.raises(jitter.JitterError):
+        jitter.ripple_jitter(frequencies, {"a": broken})
+    with pytest.raises(jitter.JitterError):
+        jitter.ripple_jitter(frequencies, {"a": np.ones(40, dtype=complex)})
+
+
+# files and inputs
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(jitter.JitterError):
+        jitter.read_blocks(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e4 2e-9\n1e5 oops\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.read_blocks(garbled, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("1e4 2e-9\n1e5 2e-9\n1e6 2e-9\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.read_blocks(short, 2)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_blocks(short, 1, expected_rows=4)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_columns(garbled)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(garbled)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(tmp_path / "absent.raw")
+
+
+def test_appended_sweeps_split_in_order(tmp_path):
+    path = tmp_path / "sweeps.txt"
+    rows = [f"{frequency:g} {value:g}" for value in (1e-9, 2e-9) for frequency in (1e4, 1e5, 1e6)]
+    path.write_text("\n".join(rows) + "\n")
+    frequencies, blocks = jitter.read_blocks(path, 2, 3)
+    assert list(frequencies) == [1e4, 1e5, 1e6]
+    assert blocks[0][0, 0] == 1e-9 and blocks[1][2, 0] == 2e-9
+
+
+def test_binary_raw_reads_back(tmp_path):
+    names = ["time", "v(a)", "v(xb.c)"]
+    values = np.array([[0.0, 1.0, 2.0], [1e-9, 1.5, 2.5]])
+    header = "\n".join(["Title: t", "Plotname: Transient Analysis", "Flags: real",
+                        f"No. Variables: {len(names)}", f"No. Points: {len(values)}", "Variables:"]
+                       + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+                       + ["Binary:", ""])
+    path = tmp_path / "run.raw"
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes())
+    vectors = jitter.read_raw(path)
+    assert list(vectors["xb.c"]) == [2.0, 2.5]
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes()[:-8])
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(path)
+
+
+def test_lock_point_must_be_whole():
+    assert jitter._band_values((8, 0.707, 10e9)) == {"b0": 0, "b1": 0, "b2": 0, "b3": 1, "v_tune": 0.707}
+    for lock in ((8, 0.707), (16, 0.7, 10e9), (8, -0.1, 10e9), (8, "x", 10e9), None):
+        with pytest.raises(jitter.JitterError):
+            jitter._band_values(lock)
+
+
+def test_crossing_slew_reads_time_and_slope():
+    times = np.linspace(0, 1e-9, 101)
+    values = 1e9 * (times - 0.3e-9)
+    at, slew = jitter.crossing_slew(times, values, 0.0, 0.0)
+    assert at == pytest.approx(0.3e-9) and slew == pytest.approx(1e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.crossing_slew(times, values, 0.0, 0.5e-9)
