@@ -34,6 +34,7 @@ HOLD_INDUCTANCE = 1e6
 NOISE_SWEEP = (1e4, 3e10, 5)
 SUPPLY_STEP = 0.06
 CML_STAGES = 4
+CML_SWING = 0.6
 
 
 class JitterError(RuntimeError):
@@ -215,6 +216,24 @@ def sampled_edge_noise(frequencies, voltage_spectrum, slew, fref):
     voltage_spectrum = np.asarray(voltage_spectrum, dtype=float)
     folded = integrate_band(frequencies, voltage_spectrum, fref / 2, frequencies[-1])
     return voltage_spectrum / slew ** 2 + 2 * folded / (fref * slew ** 2)
+
+
+def frozen_edge_noise(frequencies, voltage_spectrum, slew, swing, fref):
+    """White time noise (s^2/Hz) of an edge from a node's noise while it crosses, sampled at fref.
+
+    The node is linearized at the instant it crosses, with every other node held where it is,
+    so below 1/(2 pi tau) (tau = swing / slew, the time the edge takes) the spectrum carries the
+    static gain of stages the edge passes through in an instant. Only the noise above that
+    corner, or above fref/2 where that is higher, is taken; it folds into a white floor.
+    """
+    if slew <= 0 or swing <= 0 or fref <= 0:
+        raise JitterError("slew, swing and reference frequency must be positive")
+    corner = max(slew / (2 * np.pi * swing), fref / 2)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if corner >= frequencies[-1]:
+        raise JitterError("edge noise sweep ends below the edge's own corner")
+    variance = integrate_band(frequencies, voltage_spectrum, corner, frequencies[-1]) / slew ** 2
+    return np.full(len(frequencies), 2 * variance / fref)
 
 
 def gated_noise(current_spectrum, duty, white):
@@ -641,7 +660,7 @@ def path_edges(bench):
     if "paths" in memo:
         return memo["paths"]
     values = {"dvdd": SUPPLY_STEP, "t_ref": 2e-9, "t_clock": 1.52e-9, "t_run": 1.2e-9,
-              "t_supply": 6e-9, "t_stop": 9.6e-9}
+              "t_supply": 6e-9, "t_return": 9.3e-9, "t_stop": 12.2e-9}
     _fresh(bench, "supply_paths.raw")
     _simulate(bench, "supply_paths", "supply_paths.sp", values)
     vectors = read_raw(Path(bench.workdir) / "supply_paths.raw")
@@ -650,23 +669,30 @@ def path_edges(bench):
             raise JitterError(f"path run has no {name}")
     times = vectors["time"]
     half = 0.5 * vectors["vdd"]
-    step = values["t_supply"]
 
-    # delays of the last edge on each rail level
-    def delay(source, output, before, after):
+    # delays of the last edge before the rail rises, while it is up, and after it returns
+    # The raised edge is read against the mean of its neighbours, so a slow drift of the
+    # delay through the run does not read as rail sensitivity.
+    def delays(source, output):
         inputs = measure.crossings(times, source, 0.0, "rise")
         outputs = measure.crossings(times, output - half, 0.0, "rise")
-        chosen = outputs[(outputs > after) & (outputs < before)]
-        if len(chosen) == 0:
-            raise JitterError("no path edge in the measuring window")
-        return measure.stage_delay(inputs, chosen[-1:]), chosen[-1]
+        chosen = []
+        for start, stop in ((values["t_run"] + 1e-9, values["t_supply"]),
+                            (values["t_supply"] + 1e-9, values["t_return"]),
+                            (values["t_return"] + 1e-9, times[-1])):
+            inside = outputs[(outputs > start) & (outputs < stop)]
+            if len(inside) == 0:
+                raise JitterError("no path edge in a measuring window")
+            chosen.append(inside[-1])
+        found = [measure.stage_delay(inputs, [edge]) for edge in chosen]
+        return found, chosen[0]
 
     reference = vectors["ref_p"] - vectors["ref_n"]
     clock = vectors["d16_p"] - vectors["d16_n"]
-    ref_nominal, ref_edge = delay(reference, vectors["ref"], step, values["t_run"] + 1e-9)
-    ref_stepped, _ = delay(reference, vectors["ref"], times[-1], step + 1e-9)
-    fb_nominal, fb_edge = delay(clock, vectors["fb"], step, values["t_run"] + 1e-9)
-    fb_stepped, _ = delay(clock, vectors["fb"], times[-1], step + 1e-9)
+    (ref_nominal, ref_raised, ref_after), ref_edge = delays(reference, vectors["ref"])
+    (fb_nominal, fb_raised, fb_after), fb_edge = delays(clock, vectors["fb"])
+    ref_slope = (ref_raised - 0.5 * (ref_nominal + ref_after)) / values["dvdd"]
+    fb_slope = (fb_raised - 0.5 * (fb_nominal + fb_after)) / values["dvdd"]
 
     # time both pump switches are on around the last nominal reference edge
     window = (times > ref_edge - 1e-9) & (times < ref_edge + 1.6e-9)
@@ -696,10 +722,14 @@ def path_edges(bench):
             stages.append({"node": node, "time": at, "slew": slew,
                            "nodes": snapshot(times, vectors, held, at)})
         chains[label] = stages
+    slews = {}
+    for label, signal, anchor in (("reference", reference, ref_edge), ("feedback", clock, fb_edge)):
+        starts = measure.crossings(times, signal, 0.0, "rise")
+        slews[f"{label}_input_slew"] = crossing_slew(times, signal, 0.0, starts[starts < anchor][-1] - 1e-12)[1]
     result = {
+        **slews, "vdd": float(bench.vdd),
         "reference_delay": ref_nominal, "feedback_delay": fb_nominal,
-        "reference_slope": (ref_stepped - ref_nominal) / values["dvdd"],
-        "feedback_slope": (fb_stepped - fb_nominal) / values["dvdd"],
+        "reference_slope": ref_slope, "feedback_slope": fb_slope,
         "overlap": overlap, "held": held, "chains": chains,
     }
     print(f"  paths: reference {ref_nominal * 1e12:.1f} ps, feedback stages {fb_nominal * 1e12:.1f} ps, "
@@ -709,32 +739,43 @@ def path_edges(bench):
 
 
 def path_noise(bench, fref):
-    """Input-referred time noise (s^2/Hz) of the reference and feedback edges at the detector."""
+    """Input-referred time noise (s^2/Hz) of the reference and feedback edges at the detector.
+
+    Every stage's edge takes the noise of its node above the edge's own corner. The first
+    stage of each path also takes its low-frequency noise referred to its input, over the
+    input's slew, which carries its flicker.
+    """
     memo = _memo(bench)
     if "path_noise" in memo:
         return memo["path_noise"]
     paths = path_edges(bench)
     points = []
-    for label in ("reference", "feedback"):
-        for stage in paths["chains"][label]:
-            points.append({"nodes": stage["nodes"],
-                           "analyses": _noise_sweep(f"v({stage['node']})", file="noise_paths.txt")})
+    for label, source in (("reference", "vref_p"), ("feedback", "vclk_p")):
+        for number, stage in enumerate(paths["chains"][label]):
+            analyses = _noise_sweep(f"v({stage['node']})", file="noise_paths.txt")
+            if number == 0:
+                analyses += _noise_sweep(f"v({stage['node']})", source, file="noise_paths.txt")[:-1]
+                analyses += ["wrdata noise_inputs.txt inoise_spectrum"]
+            points.append({"nodes": stage["nodes"], "analyses": analyses})
     include = hold_text(paths["held"], points, [], "path bias points from the path run")
-    _fresh(bench, "noise_paths.txt")
+    _fresh(bench, "noise_paths.txt", "noise_inputs.txt")
     (Path(bench.workdir) / "path_points.inc").write_text(include)
     _simulate(bench, "noise_paths", "noise_paths.sp",
               {"dvdd": 0.0, "t_ref": 2e-9, "t_clock": 1.52e-9, "t_run": 1.2e-9, "t_supply": 1.0,
-               "t_stop": 9.6e-9})
-    frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_paths.txt", len(points),
-                                      _sweep_points())
+               "t_return": 2.0, "t_stop": 12.2e-9})
+    workdir = Path(bench.workdir)
+    frequencies, blocks = read_blocks(workdir / "noise_paths.txt", len(points), _sweep_points())
+    _, inputs = read_blocks(workdir / "noise_inputs.txt", 2, _sweep_points())
     result = {"frequencies": frequencies}
     position = 0
-    for label in ("reference", "feedback"):
+    below = frequencies < fref / 2
+    for index, label in enumerate(("reference", "feedback")):
         total = np.zeros(len(frequencies))
-        for stage in paths["chains"][label]:
+        for number, stage in enumerate(paths["chains"][label]):
             spectrum = blocks[position][:, 0] ** 2
             position += 1
-            total = total + sampled_edge_noise(frequencies, spectrum, stage["slew"], fref)
+            total = total + frozen_edge_noise(frequencies, spectrum, stage["slew"], paths["vdd"], fref)
+        total = total + np.where(below, inputs[index][:, 0] ** 2 / paths[f"{label}_input_slew"] ** 2, 0.0)
         result[label] = total
     memo["path_noise"] = result
     return result
@@ -796,8 +837,9 @@ def random_jitter(bench, loop, lock):
     free_running = sum(log_interpolate(vco_frequencies, spectrum, grid) for spectrum in vco_parts.values())
 
     # edges at the detector, low-passed
-    stage = sampled_edge_noise(runs["frequencies"], runs["divider"], cycle["divider_slew"], fref)
-    dividers = CML_STAGES * log_interpolate(runs["frequencies"], stage, grid)
+    stage = frozen_edge_noise(runs["frequencies"], runs["divider"], cycle["divider_slew"],
+                              CML_SWING, fref)
+    dividers = CML_STAGES * stage[0] * np.ones(len(grid))
     output["cml_dividers"] = dividers * timing
     for label in ("reference", "feedback"):
         output[f"{label}_path"] = log_interpolate(edges["frequencies"], edges[label], grid) * timing
@@ -863,8 +905,8 @@ def deterministic_jitter(bench, loop, lock):
     responses = {
         "reference_path": low_pass * paths["reference_slope"],
         "feedback_path": -low_pass * paths["feedback_slope"],
-        "pump": -(loop.kvco * z_tune * pump_current * high_pass) / (1j * grid * carrier),
-        "oscillator": -(oscillator * high_pass) / (1j * grid * carrier),
+        "pump": -(loop.kvco * z_tune * pump_current * high_pass) / (2j * np.pi * grid * carrier),
+        "oscillator": -(oscillator * high_pass) / (2j * np.pi * grid * carrier),
     }
     worst, frequency, own = ripple_jitter(grid, responses)
 

@@ -319,3 +319,18 @@ def test_crossing_slew_reads_time_and_slope():
     assert at == pytest.approx(0.3e-9) and slew == pytest.approx(1e9)
     with pytest.raises(jitter.JitterError):
         jitter.crossing_slew(times, values, 0.0, 0.5e-9)
+
+
+def test_frozen_edge_keeps_only_the_noise_above_its_corner():
+    frequencies = np.logspace(4, 10.5, 66)
+    white = np.full(len(frequencies), 1e-16)
+    fref = 312.5e6
+    fast = jitter.frozen_edge_noise(frequencies, white, 20e9, 1.2, fref)
+    corner = 20e9 / (2 * math.pi * 1.2)
+    assert fast[0] == pytest.approx(2 * 1e-16 * (10 ** 10.5 - corner) / (20e9 ** 2 * fref), rel=2e-3)
+    slow = jitter.frozen_edge_noise(frequencies, white, 0.5e9, 1.2, fref)
+    assert slow[-1] == pytest.approx(2 * 1e-16 * (10 ** 10.5 - fref / 2) / (0.5e9 ** 2 * fref), rel=2e-3)
+    with pytest.raises(jitter.JitterError):
+        jitter.frozen_edge_noise(frequencies, white, -1.0, 1.2, fref)
+    with pytest.raises(jitter.JitterError):
+        jitter.frozen_edge_noise(frequencies[:20], white[:20], 20e9, 1.2, fref)
