@@ -1,6 +1,6 @@
 tauwake oscillator impulse sensitivity by charge kicks
-.param v_tune=0.707 b0=0 b1=0 b2=0 b3=1 f_target=10e9 kicks=20 spacing=5 q_kick=3e-15
-.param t_first=1.6e-9 t_step=0.5e-12
+.param v_tune=0.707 b0=0 b1=0 b2=0 b3=1 f_target=10e9 kicks=20 spacing=4 q_kick=3e-15
+.param t_first=1.5e-9 t_step=0.5e-12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * kick timing
@@ -58,20 +58,18 @@ ikick 0 outp pulse(0 {q_kick/2p} {t_first} 1p 1p 1p {kick_gap})
 .options method=trap
 .tran {t_step} {t_stop} {t_save} {t_step}
 
-.csparam period={period}
+.csparam snap_end={t_save+2.2*period}
 
 .control
-save outp outn d2_p d2_n vtune clk_p clk_n xvco.base_p xvco.base_n xvco.tail xvco.tail_emitter xvco.tail_base xvco.core_bias xvco.var_lo_p xvco.var_lo_n xvco.var_mid_p xvco.var_mid_n xvco.var_hi_p xvco.var_hi_n xvco.bank0_p xvco.bank0_n xvco.bank1_p xvco.bank1_n xvco.bank2_p xvco.bank2_n xvco.bank3_p xvco.bank3_n xvco.xcore_p.t xvco.xcore_n.t xvco.xtail.t xfront.bp xfront.bn xfront.vin xfront.nsink xfront.ckp xfront.ckn xfront.ctop xfront.eb xfront.ebt xfront.md xfront.mh xfront.tm xfront.etm xfront.mqp xfront.mqn xfront.sd xfront.sh xfront.ts xfront.ets xfront.vbt xfront.vbs xfront.rr xout.bp xout.bn xout.vin xout.nsink xout.ed xout.et xout.eet xout.vbt
+* write every node over the first two saved cycles, the bias points of the noise bench
+stop when time > $&snap_end
 run
+set filetype=binary
+write isf_snap.raw
+delete all
+resume
 
 * write the tank over the whole run
 wrdata isf_tank.txt v(outp) v(outn)
-
-* write every saved node over the first two cycles, the bias points of the noise bench
-set wr_vecnames
-let window = time lt (time[0] + 2.2*period)
-let last = mean(window) * length(window)
-let snap_time = time[0,$&last]
-wrdata isf_snap.txt snap_time v(outp)[0,$&last] v(outn)[0,$&last] v(d2_p)[0,$&last] v(d2_n)[0,$&last] v(vtune)[0,$&last] v(clk_p)[0,$&last] v(clk_n)[0,$&last] v(xvco.base_p)[0,$&last] v(xvco.base_n)[0,$&last] v(xvco.tail)[0,$&last] v(xvco.tail_emitter)[0,$&last] v(xvco.tail_base)[0,$&last] v(xvco.core_bias)[0,$&last] v(xvco.var_lo_p)[0,$&last] v(xvco.var_lo_n)[0,$&last] v(xvco.var_mid_p)[0,$&last] v(xvco.var_mid_n)[0,$&last] v(xvco.var_hi_p)[0,$&last] v(xvco.var_hi_n)[0,$&last] v(xvco.bank0_p)[0,$&last] v(xvco.bank0_n)[0,$&last] v(xvco.bank1_p)[0,$&last] v(xvco.bank1_n)[0,$&last] v(xvco.bank2_p)[0,$&last] v(xvco.bank2_n)[0,$&last] v(xvco.bank3_p)[0,$&last] v(xvco.bank3_n)[0,$&last] v(xvco.xcore_p.t)[0,$&last] v(xvco.xcore_n.t)[0,$&last] v(xvco.xtail.t)[0,$&last] v(xfront.bp)[0,$&last] v(xfront.bn)[0,$&last] v(xfront.vin)[0,$&last] v(xfront.nsink)[0,$&last] v(xfront.ckp)[0,$&last] v(xfront.ckn)[0,$&last] v(xfront.ctop)[0,$&last] v(xfront.eb)[0,$&last] v(xfront.ebt)[0,$&last] v(xfront.md)[0,$&last] v(xfront.mh)[0,$&last] v(xfront.tm)[0,$&last] v(xfront.etm)[0,$&last] v(xfront.mqp)[0,$&last] v(xfront.mqn)[0,$&last] v(xfront.sd)[0,$&last] v(xfront.sh)[0,$&last] v(xfront.ts)[0,$&last] v(xfront.ets)[0,$&last] v(xfront.vbt)[0,$&last] v(xfront.vbs)[0,$&last] v(xfront.rr)[0,$&last] v(xout.bp)[0,$&last] v(xout.bn)[0,$&last] v(xout.vin)[0,$&last] v(xout.nsink)[0,$&last] v(xout.ed)[0,$&last] v(xout.et)[0,$&last] v(xout.eet)[0,$&last] v(xout.vbt)[0,$&last]
 .endc
 .end

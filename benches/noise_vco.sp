@@ -43,6 +43,10 @@ hsense_p sense_p 0 vtank_p 1
 hsense_n sense_n 0 vtank_n 1
 hsense_m sense_m 0 vtank_n -1
 
+* weight the tank currents by the impulse sensitivity (rad/pC), set at each bias point
+hweight_p weighted_p 0 vtank_p 0
+hweight_n weighted weighted_p vtank_n 0
+
 * coil alone, both ends held at vcc
 xcoil coil_a coil_b vcc coil
 vcoil_a coil_a 0 {vcc}

@@ -7,6 +7,7 @@ tauwake reference and feedback path delays against the 1.2 V rail
 
 .control
 run
+set filetype=binary
 write supply_paths.raw
 .endc
 .end

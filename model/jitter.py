@@ -13,28 +13,35 @@ import numpy as np
 
 from model import measure, spice
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 BENCHES = spice.ROOT / "benches"
 
 JITTER_BAND = (1e4, 1e8)
 RIPPLE_PP = 0.020
-RIPPLE_BAND = (1e6, 1e8)
-RIPPLE_POINTS_PER_DECADE = 40
 
 KICKS = 20
-KICK_SPACING = 5
+KICK_SPACING = 4
 KICK_CHARGE = 3e-15
-KICK_FIRST = 1.6e-9
+KICK_FIRST = 1.5e-9
 KICK_SETTLE_CYCLES = 2.0
-DRIFT_ORDER = 3
 ISF_HARMONICS = 6
 BIAS_POINTS = 16
+COMMON_POINTS = 4
 HOLD_INDUCTANCE = 1e6
 NOISE_SWEEP = (1e4, 3e10, 5)
 SUPPLY_STEP = 0.06
 CML_STAGES = 4
 CML_SWING = 0.6
+SUPPLY_SWEEP = (1e6, 1e8, 20)
+GATE_NODES = ("xvco.var_lo_p", "xvco.var_mid_p", "xvco.var_hi_p")
+OSCILLATOR_BLOCKS = ("xvco.", "xfront.", "xout.", "xqref.", "xrref.")
+OSCILLATOR_NETS = {"d2_p", "d2_n", "clk_p", "clk_n", "vb_cml", "eref", "en", "run",
+                   "band0", "band1", "band2", "band3"}
+PATH_SOURCES = {"vdd", "vcc", "ref_src_p", "ref_src_n", "clk_src_p", "clk_src_n", "run_src", "time"}
+PATH_BLOCKS = ("xref.", "xconv.", "xtspc.", "xpfd.", "xqref.", "xrref.", "xbrun.")
+REFERENCE_CHAIN = ("xref.o", "xref.o1", "xref.ck", "xref.qr", "ref",
+                   "xpfd.ra", "xpfd.un2", "xpfd.un5", "xpfd.ut", "up")
+FEEDBACK_CHAIN = ("xconv.o", "xconv.o1", "d16_cmos", "xtspc.qb", "fb",
+                  "xpfd.fa", "xpfd.dn2", "xpfd.dn5", "xpfd.dt", "dn")
 
 
 class JitterError(RuntimeError):
@@ -202,20 +209,6 @@ def resistor_to_tune(loop, frequencies):
     through_r0 = -z_tune * s * loop.c0 / (1 + s * loop.r0 * loop.c0)
     through_r3 = z_tune * pump_side
     return through_r0, through_r3
-
-
-def sampled_edge_noise(frequencies, voltage_spectrum, slew, fref):
-    """Single-sided time noise (s^2/Hz) of an edge that samples a node's noise once a period.
-
-    Below fref/2 the node's own spectrum passes; the noise above fref/2 folds into a white
-    floor of 2 sigma^2 / fref.
-    """
-    if slew <= 0 or fref <= 0:
-        raise JitterError("slew and reference frequency must be positive")
-    frequencies = np.asarray(frequencies, dtype=float)
-    voltage_spectrum = np.asarray(voltage_spectrum, dtype=float)
-    folded = integrate_band(frequencies, voltage_spectrum, fref / 2, frequencies[-1])
-    return voltage_spectrum / slew ** 2 + 2 * folded / (fref * slew ** 2)
 
 
 def frozen_edge_noise(frequencies, voltage_spectrum, slew, swing, fref):
@@ -459,16 +452,6 @@ def _sweep_points(sweep=NOISE_SWEEP):
 
 # oscillator
 
-PATH_SOURCES = {"vdd", "vcc", "ref_src_p", "ref_src_n", "clk_src_p", "clk_src_n", "run_src", "time"}
-PATH_BLOCKS = ("xref.", "xconv.", "xtspc.", "xpfd.")
-REFERENCE_CHAIN = ("xref.o", "xref.o1", "xref.ck", "xref.qr", "ref",
-                   "xpfd.ra", "xpfd.un2", "xpfd.un5", "xpfd.ut", "up")
-FEEDBACK_CHAIN = ("xconv.o", "xconv.o1", "d16_cmos", "xtspc.qb", "fb",
-                  "xpfd.fa", "xpfd.dn2", "xpfd.dn5", "xpfd.dt", "dn")
-GATE_NODES = ("xvco.var_lo_p", "xvco.var_mid_p", "xvco.var_hi_p")
-SUPPLY_SWEEP = (1e6, 1e8, 20)
-
-
 def oscillator_cycle(bench, lock):
     """The kick run: impulse sensitivity, its Fourier fit and the bias points of one cycle."""
     memo = _memo(bench)
@@ -479,7 +462,7 @@ def oscillator_cycle(bench, lock):
     target = float(lock[2])
     values.update(f_target=target, kicks=KICKS, spacing=KICK_SPACING, q_kick=KICK_CHARGE,
                   t_first=KICK_FIRST)
-    _fresh(bench, "isf_tank.txt", "isf_snap.txt")
+    _fresh(bench, "isf_tank.txt", "isf_snap.raw")
     _simulate(bench, "isf_kicks", "isf_kicks.sp", values)
     workdir = Path(bench.workdir)
 
@@ -499,23 +482,25 @@ def oscillator_cycle(bench, lock):
     period = response["period"]
 
     # place the bias points on the first full cycle of the saved window
-    snap_times, snap = read_columns(workdir / "isf_snap.txt")
-    for name in ("outp", "outn", "vtune", "d2_p", "d2_n"):
+    snap = read_raw(workdir / "isf_snap.raw")
+    for name in ("time", "outp", "outn", "vtune", "d2_p", "d2_n"):
         if name not in snap:
             raise JitterError(f"bias point file has no {name}")
+    snap_times = snap["time"]
     rising = measure.crossings(snap_times, snap["outp"] - snap["outn"], 0.0, "rise")
     if len(rising) == 0 or rising[0] + period > snap_times[-1]:
         raise JitterError("bias point window does not hold a full cycle")
-    nodes = [name for name in snap if name not in ("snap_time", "outp", "outn", "vtune")]
+    nodes = [name for name in snap if "#" not in name and not name.startswith(("n.", "i("))
+             and (name.startswith(OSCILLATOR_BLOCKS) or name in OSCILLATOR_NETS)]
     points = []
     for number in range(BIAS_POINTS):
         at = rising[0] + number * period / BIAS_POINTS
-        value = snapshot(snap_times, snap, list(snap), at)
+        value = snapshot(snap_times, snap, nodes + ["outp", "outn", "vtune"], at)
         points.append({"phase": number / BIAS_POINTS, "nodes": {node: value[node] for node in nodes},
                        "alter": {"vtank_p": value["outp"], "vtank_n": value["outn"],
                                  "vtune_hold": value["vtune"]}})
     divided, divided_slew = crossing_slew(snap_times, snap["d2_p"] - snap["d2_n"], 0.0, snap_times[0])
-    value = snapshot(snap_times, snap, list(snap), divided)
+    value = snapshot(snap_times, snap, nodes + ["outp", "outn", "vtune"], divided)
     divider_point = {"nodes": {node: value[node] for node in nodes},
                      "alter": {"vtank_p": value["outp"], "vtank_n": value["outn"],
                                "vtune_hold": value["vtune"]}}
@@ -547,14 +532,19 @@ def oscillator_bias_runs(bench, lock):
                  "wrdata supply_vco.txt i(vtank_p)", "wrdata supply_vco.txt i(vtank_n)"]
     restore = ["alter vdd ac = 0", "alter vcc ac = 1"]
 
-    # three noise sweeps and the rail response at every point
+    # weighted tank noise at the carrier and the rail response at every point
+    # The common-mode tank noise feeds only the small low-frequency term, so it is read at
+    # every fourth point to save operating points.
+    weight_p, weight_n = carrier_weights(cycle["coefficients"], [point["phase"] for point in cycle["points"]])
     points = []
-    for point in cycle["points"]:
-        analyses = (_noise_sweep("v(sense_p)", file="noise_vco.txt")
-                    + _noise_sweep("v(sense_n)", file="noise_vco.txt")
-                    + _noise_sweep("v(sense_p,sense_m)", file="noise_vco.txt")
-                    + supply_ac + restore)
-        points.append({**point, "analyses": analyses})
+    for number, point in enumerate(cycle["points"]):
+        analyses = [f"alter hweight_p gain = {weight_p[number] * 1e-12:.9g}",
+                    f"alter hweight_n gain = {weight_n[number] * 1e-12:.9g}",
+                    f"noise v(weighted) vcc lin 2 {target:g} {1.001 * target:g}", "setplot previous",
+                    "wrdata noise_carrier.txt onoise_spectrum"]
+        if number % (BIAS_POINTS // COMMON_POINTS) == 0:
+            analyses += _noise_sweep("v(sense_p,sense_m)", file="noise_vco.txt")
+        points.append({**point, "analyses": analyses + supply_ac + restore})
 
     # varactor gates, coil and tank capacitance at the first point, the divider on its edge
     extra = []
@@ -570,7 +560,7 @@ def oscillator_bias_runs(bench, lock):
                    "analyses": _noise_sweep("v(d2_p,d2_n)", file="noise_vco.txt")})
 
     include = hold_text(cycle["nodes"], points, [], "oscillator bias points from the kick run")
-    _fresh(bench, "noise_vco.txt", "supply_vco.txt", "tank_vco.txt")
+    _fresh(bench, "noise_vco.txt", "noise_carrier.txt", "supply_vco.txt", "tank_vco.txt")
     (Path(bench.workdir) / "bias_points.inc").write_text(include)
     values = _band_values(lock)
     values["f_target"] = target
@@ -578,17 +568,19 @@ def oscillator_bias_runs(bench, lock):
 
     # read the sweeps back in the order they were written
     workdir = Path(bench.workdir)
-    count = 3 * BIAS_POINTS + len(GATE_NODES) + 2
+    count = COMMON_POINTS + len(GATE_NODES) + 2
     frequencies, blocks = read_blocks(workdir / "noise_vco.txt", count, _sweep_points())
     spectra = [block[:, 0] ** 2 for block in blocks]
+    _, carrier = read_blocks(workdir / "noise_carrier.txt", BIAS_POINTS, 2)
     supply_frequencies, supply = read_complex(workdir / "supply_vco.txt",
                                               2 * BIAS_POINTS + len(GATE_NODES))
     _, tank = read_complex(workdir / "tank_vco.txt", 1)
     result = {
         "frequencies": frequencies,
-        "sense": [spectra[3 * number:3 * number + 3] for number in range(BIAS_POINTS)],
-        "gates": spectra[3 * BIAS_POINTS:3 * BIAS_POINTS + len(GATE_NODES)],
-        "coil": spectra[3 * BIAS_POINTS + len(GATE_NODES)],
+        "carrier": np.array([block[0, 0] ** 2 for block in carrier]) * 1e24,
+        "common": spectra[:COMMON_POINTS],
+        "gates": spectra[COMMON_POINTS:COMMON_POINTS + len(GATE_NODES)],
+        "coil": spectra[COMMON_POINTS + len(GATE_NODES)],
         "divider": spectra[-1],
         "supply_frequencies": supply_frequencies,
         "supply": [supply[2 * number:2 * number + 2] for number in range(BIAS_POINTS)],
@@ -599,30 +591,29 @@ def oscillator_bias_runs(bench, lock):
     return result
 
 
+def carrier_weights(coefficients, phases):
+    """ISF less its mean on each side of the tank; the n side runs half a cycle behind."""
+    phases = np.asarray(phases, dtype=float)
+    return (fourier_value(coefficients, phases) - coefficients[0],
+            fourier_value(coefficients, phases + 0.5) - coefficients[0])
+
+
 def oscillator_noise(cycle, runs, kvco, carrier):
     """Free-running oscillator phase noise S_phi(f), with its parts, from the ISF and the noise.
 
-    The carrier band uses the ISF less its mean against the noise at the carrier, the
-    cyclostationary form of Hajimiri and Lee; the mean of the ISF takes the low-frequency
-    noise of the common-mode tank current. The varactor gate noise enters as tuning noise
-    through the whole gain, which bounds it.
+    The carrier band is the tank noise at the carrier weighted at each bias point by the ISF
+    less its mean, the cyclostationary form of Hajimiri and Lee; the mean of the ISF takes the
+    low-frequency noise of the common-mode tank current. The varactor gate noise enters as
+    tuning noise through the whole gain, which bounds it.
     """
     coefficients = cycle["coefficients"]
     c0 = coefficients[0]
-    phases = np.array([point["phase"] for point in cycle["points"]])
-    weight_p = fourier_value(coefficients, phases) - c0
-    weight_n = fourier_value(coefficients, phases + 0.5) - c0
+    weight_p, weight_n = carrier_weights(coefficients, [point["phase"] for point in cycle["points"]])
     frequencies = runs["frequencies"]
-    at_carrier = []
-    for number, (sense_p, sense_n, both) in enumerate(runs["sense"]):
-        p, n, s = (float(log_interpolate(frequencies, spectrum, carrier)[0])
-                   for spectrum in (sense_p, sense_n, both))
-        at_carrier.append(weight_p[number] ** 2 * p + weight_n[number] ** 2 * n
-                          + weight_p[number] * weight_n[number] * (s - p - n))
-    carrier_rate = max(float(np.mean(at_carrier)), 0.0)
+    carrier_rate = float(np.mean(runs["carrier"]))
     coil_rate = float(np.mean(weight_p ** 2 + weight_n ** 2)
                       * log_interpolate(frequencies, runs["coil"], carrier)[0])
-    common = np.mean([point[2] for point in runs["sense"]], axis=0)
+    common = np.mean(runs["common"], axis=0)
     gates = np.max(np.array(runs["gates"]), axis=0)
     omega = 2 * np.pi * frequencies
     parts = {
@@ -708,8 +699,8 @@ def path_edges(bench):
 
     # snapshots along each chain, each node on its own edge
     held = [name for name in vectors
-            if name not in PATH_SOURCES and "#" not in name and not name.startswith("n.")
-            and (name.count(".") == 0 or (name.count(".") == 1 and name.startswith(PATH_BLOCKS)))]
+            if name not in PATH_SOURCES and "#" not in name and not name.startswith(("n.", "i("))
+            and (name.count(".") == 0 or name.startswith(PATH_BLOCKS))]
     chains = {}
     for label, chain, start_signal, anchor in (
             ("reference", REFERENCE_CHAIN, reference, ref_edge),
@@ -913,12 +904,15 @@ def deterministic_jitter(bench, loop, lock):
     def at(values, frequency):
         return float(np.abs(values[np.argmin(np.abs(np.log(grid / frequency)))]))
 
-    result = {"deterministic_jitter_ps": worst * 1e12, "worst_ripple_mhz": frequency / 1e6}
+    others, _, _ = ripple_jitter(grid, {name: value for name, value in responses.items() if name != "pump"})
+    result = {"deterministic_jitter_ps": worst * 1e12, "worst_ripple_mhz": frequency / 1e6,
+              "deterministic_jitter_without_pump_ps": others * 1e12}
     for name, value in own.items():
         result[f"{name}_pp_ps"] = value * 1e12
     result.update({
         "reference_delay_ps_per_v": paths["reference_slope"] * 1e12,
         "feedback_delay_ps_per_v": paths["feedback_slope"] * 1e12,
+        "feedback_minus_reference_ps_per_v": (paths["feedback_slope"] - paths["reference_slope"]) * 1e12,
         "pump_ua_per_v_1mhz": at(pump_current, 1e6) * 1e6,
         "pump_ua_per_v_10mhz": at(pump_current, 1e7) * 1e6,
         "pump_ua_per_v_100mhz": at(pump_current, 1e8) * 1e6,

@@ -52,8 +52,8 @@ def main(argv=None):
                   label="oscillator alone, open loop")
     figures = summary["figures"]
     band, v_tune, target = summary["lock"]
-    axis.set_title(f"Output phase noise by source, estimate (model from {summary['corner']} schematic "
-                   f"benches, band {band}, {v_tune:.3f} V)\nrandom jitter 10 kHz to 100 MHz: "
+    axis.set_title(f"Output phase noise by source, an estimate: model.jitter hand run at {summary['corner']},\n"
+                   f"schematic benches, band {band} at {v_tune:.3f} V; random jitter 10 kHz to 100 MHz "
                    f"{figures['random_jitter_ps']:.2f} ps rms", fontsize=9)
     axis.set_xlabel("offset from the 10 GHz carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")

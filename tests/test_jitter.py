@@ -115,22 +115,24 @@ def sinusoid_cycle(amplitude, points=16):
     return {"coefficients": coefficients, "points": [{"phase": phase} for phase in phases]}
 
 
-def noise_runs(sense_p, sense_n, both, points=16, frequencies=np.logspace(4, 10.5, 33)):
+def noise_runs(carrier, frequencies=np.logspace(4, 10.5, 33)):
     tiny = np.full(len(frequencies), 1e-60)
-    return {
-        "frequencies": frequencies,
-        "sense": [[np.full(len(frequencies), sense_p), np.full(len(frequencies), sense_n),
-                   np.full(len(frequencies), both)] for _ in range(points)],
-        "gates": [tiny, tiny, tiny], "coil": tiny,
-    }
+    return {"frequencies": frequencies, "carrier": np.asarray(carrier), "common": [tiny],
+            "gates": [tiny, tiny, tiny], "coil": tiny}
+
+
+def point_phases(cycle):
+    return [point["phase"] for point in cycle["points"]]
 
 
 def test_sinusoidal_isf_with_white_noise_gives_the_hajimiri_lee_figure():
     # h = 2e12 sin on each side with independent white noise S on each side: the phase rate
     # has density h^2 S summed over both sides, so S_phi = amplitude^2 S / (2 pi f)^2.
     amplitude, white = 2e12, 1e-22
+    cycle = sinusoid_cycle(amplitude)
+    weight_p, weight_n = jitter.carrier_weights(cycle["coefficients"], point_phases(cycle))
     frequencies, parts = jitter.oscillator_noise(
-        sinusoid_cycle(amplitude), noise_runs(white, white, 2 * white), 291e6, 10e9)
+        cycle, noise_runs(weight_p ** 2 * white + weight_n ** 2 * white), 291e6, 10e9)
     at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
     assert at_1mhz == pytest.approx(amplitude ** 2 * white / (2 * math.pi * 1e6) ** 2, rel=1e-3)
     assert jitter.phase_noise_dbc(at_1mhz) == pytest.approx(-112.95, abs=0.01)
@@ -141,34 +143,39 @@ def test_one_node_with_cosine_isf_matches_the_textbook_formula():
     q_max, white = 0.25e-12, 1e-22
     cycle = sinusoid_cycle(0.0)
     cycle["coefficients"][1] = 1 / q_max
-    cycle["coefficients"][3] = 0.0
-    runs = noise_runs(white, 1e-60, white)
-    frequencies, parts = jitter.oscillator_noise(cycle, runs, 291e6, 10e9)
+    weight_p, _ = jitter.carrier_weights(cycle["coefficients"], point_phases(cycle))
+    frequencies, parts = jitter.oscillator_noise(cycle, noise_runs(weight_p ** 2 * white), 291e6, 10e9)
     at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
     expected = white / (4 * q_max ** 2 * (2 * math.pi * 1e6) ** 2)
-    assert 0.5 * at_1mhz == pytest.approx(expected, rel=0.02)
+    assert 0.5 * at_1mhz == pytest.approx(expected, rel=1e-3)
 
 
-def test_common_mode_noise_does_not_reach_a_differential_isf():
-    amplitude, white = 2e12, 1e-22
-    frequencies, parts = jitter.oscillator_noise(
-        sinusoid_cycle(amplitude), noise_runs(white, white, 4 * white), 291e6, 10e9)
-    at_1mhz = jitter.log_interpolate(frequencies, parts["oscillator_carrier"], 1e6)[0]
-    assert at_1mhz < 1e-6 * amplitude ** 2 * white / (2 * math.pi * 1e6) ** 2
+def test_carrier_weights_swap_sign_for_the_fundamental_and_not_the_second_harmonic():
+    phases = np.arange(16) / 16
+    fundamental = np.zeros(13)
+    fundamental[0], fundamental[1] = 0.3e12, 2e12
+    weight_p, weight_n = jitter.carrier_weights(fundamental, phases)
+    assert weight_p == pytest.approx(2e12 * np.cos(2 * np.pi * phases), abs=1.0)
+    assert weight_n == pytest.approx(-weight_p, abs=1.0)
+    second = np.zeros(13)
+    second[3] = 1e12
+    weight_p, weight_n = jitter.carrier_weights(second, phases)
+    assert weight_n == pytest.approx(weight_p, abs=1.0)
+    assert np.max(np.abs(weight_p)) == pytest.approx(1e12)
+
+
+def test_low_frequency_noise_takes_the_isf_mean():
+    cycle = sinusoid_cycle(2e12)
+    cycle["coefficients"][0] = 0.1e12
+    frequencies = np.logspace(4, 10.5, 33)
+    runs = noise_runs(np.full(16, 1e-40), frequencies)
+    runs["common"] = [np.full(len(frequencies), 4e-22), np.full(len(frequencies), 2e-22)]
+    _, parts = jitter.oscillator_noise(cycle, runs, 291e6, 10e9)
+    expected = (0.1e12) ** 2 * 3e-22 / (2 * np.pi * frequencies) ** 2
+    assert parts["oscillator_low_frequency"] == pytest.approx(expected, rel=1e-9)
 
 
 # edges, gating and the loop
-
-def test_sampled_edge_noise_folds_the_wideband_part():
-    frequencies = np.logspace(3, 10, 71)
-    white = np.full(len(frequencies), 1e-16)
-    slew, fref = 1e10, 312.5e6
-    result = jitter.sampled_edge_noise(frequencies, white, slew, fref)
-    folded = 1e-16 * (1e10 - fref / 2)
-    assert result[0] == pytest.approx(1e-16 / slew ** 2 + 2 * folded / (fref * slew ** 2), rel=2e-3)
-    with pytest.raises(jitter.JitterError):
-        jitter.sampled_edge_noise(frequencies, white, 0.0, fref)
-
 
 def test_gated_white_noise_keeps_its_duty_and_flicker_its_square():
     flat = np.full(5, 4e-22)
@@ -334,3 +341,28 @@ def test_frozen_edge_keeps_only_the_noise_above_its_corner():
         jitter.frozen_edge_noise(frequencies, white, -1.0, 1.2, fref)
     with pytest.raises(jitter.JitterError):
         jitter.frozen_edge_noise(frequencies[:20], white[:20], 20e9, 1.2, fref)
+
+
+def test_oscillator_rail_pushing_weights_the_tank_currents_by_the_isf():
+    cycle = sinusoid_cycle(2e12)
+    cycle["coefficients"][0] = 0.1e12
+    frequencies = np.array([1e6, 1e7])
+    current = np.array([1e-6 + 0j, 2e-6 + 0j])
+    runs = {"supply_frequencies": frequencies,
+            "supply": [[current, current] for _ in range(16)],
+            "supply_gates": [np.zeros(2, complex), np.array([1e-3 + 0j, -2e-3 + 0j]), np.zeros(2, complex)]}
+    _, pushing = jitter.oscillator_supply(cycle, runs, 291e6)
+    expected = 2 * 0.1e12 * current / (2 * np.pi) - 291e6 * np.array([1e-3, -2e-3])
+    assert pushing == pytest.approx(expected, rel=1e-9)
+
+
+def test_hold_text_holds_every_node_and_sets_each_point():
+    points = [{"nodes": {"a": 1.0, "xb.c": 2.0}, "alter": {"vtank_p": 2.5}},
+              {"nodes": {"a": 1.5, "xb.c": 2.5}, "analyses": ["noise v(a) vcc dec 5 1e4 1e9"]}]
+    text = jitter.hold_text(["a", "xb.c"], points, ["op"], "test")
+    lines = text.splitlines()
+    assert "lhold1 xb.c hold1 1e+06" in lines and "vhold1 hold1 0 dc 0" in lines
+    assert lines.index("alter vtank_p dc = 2.5") < lines.index("op") < lines.index("alter vhold0 dc = 1.5")
+    assert lines[-2] == "noise v(a) vcc dec 5 1e4 1e9" and lines[-1] == ".endc"
+    with pytest.raises(KeyError):
+        jitter.hold_text(["a", "missing"], points, ["op"], "test")
