@@ -22,4 +22,5 @@ Each stage now takes only its node noise above that corner (or above half the re
 higher), folded into a white floor once a reference period. The first stage of each path, the
 self-biased amplifier in `ref_buffer` and in `cml2cmos`, also takes its low-frequency noise referred
 to its own input and divided by the input's slew, which carries its flicker. The flicker of the
-later, faster stages is not included.
+later, faster stages is not included. At tt the reference path and detector now give 0.14 ps and
+the feedback stages and detector 0.18 ps of the random jitter estimate.

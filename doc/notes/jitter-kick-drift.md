@@ -20,6 +20,7 @@ well. The first kick fell in the amplitude overshoot of the start from a 0.2 V t
 
 `model/jitter.py` fits each window on its own, with one slope and separate offsets for rising and
 falling crossings, after dropping the first two cycles after each kick. The two lines around a
-kick are carried to it with the mean of their slopes. The residual is now 0.35 fs rms, and the
-sensitivities move by less than 0.05 rad/pC when the settling time goes from 1.5 to 2.5 cycles.
-The first kick is placed at 1.6 ns, after the amplitude settles within 1%.
+kick are carried to it with the mean of their slopes. On the same run the residual fell to
+0.35 fs rms, and the rms of the sensitivity moved by 0.3% when the settling time went from 1.5
+to 3 cycles, which is why the kicks now sit four cycles apart with two cycles of fit (0.52 fs rms
+at tt). The first kick is placed at 1.5 ns, after the amplitude settles within 1%.
