@@ -366,3 +366,16 @@ def test_hold_text_holds_every_node_and_sets_each_point():
     assert lines[-2] == "noise v(a) vcc dec 5 1e4 1e9" and lines[-1] == ".endc"
     with pytest.raises(KeyError):
         jitter.hold_text(["a", "missing"], points, ["op"], "test")
+
+
+def test_lock_search_finds_the_band_and_voltage_of_a_known_oscillator(monkeypatch):
+    def frequency(bench, band, v_tune, target):
+        return 9.6e9 * 1.009 ** band + 290e6 * (v_tune - 0.6)
+
+    monkeypatch.setattr(jitter, "oscillator_frequency", frequency)
+    band, v_tune, kvco = jitter.find_lock(None, 8, 10e9)
+    assert band == round(math.log(10e9 / 9.6e9) / math.log(1.009))
+    assert kvco == pytest.approx(290e6, rel=1e-6)
+    assert frequency(None, band, v_tune, 10e9) == pytest.approx(10e9, rel=1e-9)
+    band_from_above, _, _ = jitter.find_lock(None, 12, 10e9)
+    assert band_from_above == band
