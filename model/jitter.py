@@ -532,7 +532,7 @@ def oscillator_bias_runs(bench, lock):
                  "wrdata supply_vco.txt i(vtank_p)", "wrdata supply_vco.txt i(vtank_n)"]
     restore = ["alter vdd ac = 0", "alter vcc ac = 1"]
 
-    # weighted tank noise at the carrier and the rail response at every point
+    # weight the tank noise at the carrier and read the rail response at every point
     # The common-mode tank noise feeds only the small low-frequency term, so it is read at
     # every fourth point to save operating points.
     weight_p, weight_n = carrier_weights(cycle["coefficients"], [point["phase"] for point in cycle["points"]])
@@ -546,7 +546,7 @@ def oscillator_bias_runs(bench, lock):
             analyses += _noise_sweep("v(sense_p,sense_m)", file="noise_vco.txt")
         points.append({**point, "analyses": analyses + supply_ac + restore})
 
-    # varactor gates, coil and tank capacitance at the first point, the divider on its edge
+    # read the varactor gates, coil and tank capacitance at the first point, the divider on its edge
     extra = []
     for gate in GATE_NODES:
         extra += _noise_sweep(f"v({gate})", file="noise_vco.txt")
@@ -661,7 +661,7 @@ def path_edges(bench):
     times = vectors["time"]
     half = 0.5 * vectors["vdd"]
 
-    # delays of the last edge before the rail rises, while it is up, and after it returns
+    # time the last edge before the rail rises, while it is up, and after it returns
     # The raised edge is read against the mean of its neighbours, so a slow drift of the
     # delay through the run does not read as rail sensitivity.
     def delays(source, output):
@@ -685,7 +685,7 @@ def path_edges(bench):
     ref_slope = (ref_raised - 0.5 * (ref_nominal + ref_after)) / values["dvdd"]
     fb_slope = (fb_raised - 0.5 * (fb_nominal + fb_after)) / values["dvdd"]
 
-    # time both pump switches are on around the last nominal reference edge
+    # time both pump switches on around the last nominal reference edge
     window = (times > ref_edge - 1e-9) & (times < ref_edge + 1.6e-9)
     level = half[window]
     edges = {}
@@ -697,7 +697,7 @@ def path_edges(bench):
         edges[name] = (rise[0], fall[fall > rise[0]][0])
     overlap = min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
 
-    # snapshots along each chain, each node on its own edge
+    # take snapshots along each chain, each node on its own edge
     held = [name for name in vectors
             if name not in PATH_SOURCES and "#" not in name and not name.startswith(("n.", "i("))
             and (name.count(".") == 0 or name.startswith(PATH_BLOCKS))]
@@ -821,13 +821,13 @@ def random_jitter(bench, loop, lock):
     tuning = (loop.kvco / grid) ** 2 * np.abs(high_pass) ** 2
     timing = (2 * np.pi * carrier) ** 2 * np.abs(low_pass) ** 2
 
-    # oscillator, high-passed by the loop
+    # shape the oscillator by the loop's high-pass
     vco_frequencies, vco_parts = oscillator_noise(cycle, runs, loop.kvco, cycle["frequency"])
     output = {name: log_interpolate(vco_frequencies, spectrum, grid) * np.abs(high_pass) ** 2
               for name, spectrum in vco_parts.items()}
     free_running = sum(log_interpolate(vco_frequencies, spectrum, grid) for spectrum in vco_parts.values())
 
-    # edges at the detector, low-passed
+    # shape the edges at the detector by the low-pass
     stage = frozen_edge_noise(runs["frequencies"], runs["divider"], cycle["divider_slew"],
                               CML_SWING, fref)
     dividers = CML_STAGES * stage[0] * np.ones(len(grid))
@@ -835,7 +835,7 @@ def random_jitter(bench, loop, lock):
     for label in ("reference", "feedback"):
         output[f"{label}_path"] = log_interpolate(edges["frequencies"], edges[label], grid) * timing
 
-    # pump current into the filter, and the filter resistors
+    # shape the pump current and the filter resistors through the filter
     white = float(log_interpolate(pump["frequencies"], pump["on"], fref / 2)[0])
     pump_current = (gated_noise(pump["on"], duty, white) + (1 - duty) * pump["off"])
     output["pump"] = (log_interpolate(pump["frequencies"], pump_current, grid)
