@@ -42,12 +42,12 @@ xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
 xcoil outp outn vcc coil
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
+cload_p clk_p 0 150f ; serializer clock input
+cload_n clk_n 0 150f ; serializer clock input
 
-* cml_div2 input as its follower bases and wiring
-cd2_p d2_p 0 8f
-cd2_n d2_n 0 8f
+* load div_front as cml_div2 does
+cw_d2_p d2_p 0 8f ; cml_div2 follower base and 40 um of M3, estimate
+cw_d2_n d2_n 0 8f ; as d2_p
 
 * charge kicks into outp, 1 ps flat top and 1 ps edges
 ikick 0 outp pulse(0 {q_kick/2p} {t_first} 1p 1p 1p {kick_gap})

@@ -29,10 +29,10 @@ vtune_hold vtune 0 {v_tune}
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
-cd2_p d2_p 0 8f
-cd2_n d2_n 0 8f
+cload_p clk_p 0 150f ; serializer clock input
+cload_n clk_n 0 150f ; serializer clock input
+cw_d2_p d2_p 0 8f ; cml_div2 follower base and 40 um of M3, estimate
+cw_d2_n d2_n 0 8f ; as d2_p
 
 * hold the tank and sense the current into each side
 * The coil is left out: at the carrier its loss is counted from its own bench below, and at low
