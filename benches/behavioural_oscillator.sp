@@ -1,6 +1,9 @@
 * behavioural oscillator with divider
 .subckt behavioural_oscillator vtune fb vdd vss
-+ f0=10g k1=270meg k2=0 v0=0.6 fnom=10g n=32 delay=300p phase0=0
++ f0=10g k1=270meg k2=0 v0=0.6 fnom=10g n=32 delay=300p phase0=0 cvtune=1f
+
+* load vtune as the tuning port does
+cport vtune vss {cvtune}
 
 * fitted frequency error against tuning voltage
 * Clamp the tuning voltage so wild Newton iterates at the operating point cannot overflow.

@@ -2,7 +2,7 @@ tauwake settling run, behavioural oscillator and divider
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/behavioural_oscillator.sp
 .param t_ref=2n t_stop=1.35u v_start=0.6
-.param f0=10g k1=270meg k2=0 delay=300p phase0=0
+.param f0=10g k1=270meg k2=0 delay=300p phase0=0 cvtune=1f
 
 * supplies
 vcc vcc 0 {vcc}
@@ -39,7 +39,7 @@ xwindow vtune vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi
 
 * fitted oscillator emits the divided edge
 xosc vtune fb vdd 0 behavioural_oscillator f0={f0} k1={k1} k2={k2} v0={v_start} delay={delay}
-+ phase0={phase0}
++ phase0={phase0} cvtune={cvtune}
 
 .ic v(cp)={v_start} v(c0)={v_start} v(vtune)={v_start} v(xosc.phi)=0
 .options method=trap
