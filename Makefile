@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop deps test signoff unit lock-full plots clean
+.PHONY: loop deps test signoff unit lock-full crossings plots clean
 
 # run the loop at one corner and print its rows
 loop: deps
@@ -27,6 +27,10 @@ signoff:
 # full closed loop on transistors from a phase error, outside CI
 lock-full: deps
 	$(PYTHON) -m model.lock_full --corner $(CORNER)
+
+# each block's shortest bench at the crossings, outside CI
+crossings: deps
+	$(PYTHON) -m model.crossings
 
 plots: deps
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib

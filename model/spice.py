@@ -40,8 +40,12 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header_text(name):
-    corner = corners()[name]
+def header_text(corner):
+    """Corner header for a corner of the limits file, by name, or for a corner given as a dict."""
+    if isinstance(corner, str):
+        name, corner = corner, corners()[corner]
+    else:
+        name = corner["name"]
     process = corner.get("process", "tt")
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
