@@ -249,8 +249,10 @@ def names(*groups):
 
 
 BENCHES = {bench.name: bench for bench in [
-    Bench("bias_tb", "bias_tb.sp", ("bias",), names(
-        "unit_tail_ua unit_drop_mv follower_vce_on replica_vce_on ivcc_ua startup_us enable_us"),
+    # bias_tb and fbpath_tb print some names twice, first from meas and then scaled by print
+    Bench("bias_tb", "bias_tb.sp", ("bias",), {
+        **names("unit_drop_mv startup_us enable_us"),
+        **{name: 2 for name in ("unit_tail_ua", "follower_vce_on", "replica_vce_on", "ivcc_ua")}},
         about="supplies ramped in 1 us, a 20 uA load step at 5 us, en low from 8 to 10 us"),
     Bench("ladder_tb", "ladder_tb.sp", ("ladder",), names(
         "vref_cp_v vth_wlo_v vth_zlo_v vth_zhi_v vth_whi_v vp_lo_v vp_mid_v vp_hi_v ivdd_ua"),
@@ -266,8 +268,8 @@ BENCHES = {bench.name: bench for bench in [
     Bench("cml_chain_margin", "cml_chain_tb.sp", ("div_front", "cml_div2"), {"f1_ghz": 1},
           params={"fin": HIGHEST_OUTPUT / EXTRACTED_SPEED},
           about="the same deck at 10.3125 GHz / 0.45 = 22.9 GHz"),
-    Bench("fbpath_tb", "fbpath_tb.sp", ("cml2cmos", "tspc_div2", "ref_buffer"), names(
-        "ck_duty fb_duty ref_duty fb_period_ns fb_low_in_reset diff_sens_ps_per_v"),
+    Bench("fbpath_tb", "fbpath_tb.sp", ("cml2cmos", "tspc_div2", "ref_buffer"), {
+        **names("ck_duty fb_duty ref_duty fb_period_ns diff_sens_ps_per_v"), "fb_low_in_reset": 2},
         about="625 MHz CML and the 312.5 MHz reference, vdd moved by ±60 mV"),
     Bench("pfd_tb", "pfd_tb.sp", ("pfd",), names(
         "reset_width_ps net_zero_ps gain_m20_p20 monotonic hold_up_v hold_dn_v"),

@@ -62,9 +62,10 @@ def test_figures_fail_on_a_garbled_value(text):
 
 
 def test_figures_fail_on_a_failed_measurement():
-    log = "swing_mv = 590\nmeas tran t1 when ... failed!\n"
-    with pytest.raises(CrossingError, match="measurement failed"):
-        Figures(bench({"swing_mv": 1}), log)
+    for line in (" meas tran ctl_ok when v(a)=3 rise=1 failed!", " .meas tran dot_never when v(a)=2 rise=1 failed!"):
+        log = f"swing_mv = 590\n{line}\n"
+        with pytest.raises(CrossingError, match="measurement failed"):
+            Figures(bench({"swing_mv": 1}), log)
 
 
 def test_figures_refuse_an_undeclared_name():
