@@ -15,7 +15,7 @@ DOC = spice.ROOT / "doc" / "crossings.md"
 RUNS = spice.ROOT / "runs" / "crossings"
 REFERENCE = "tt"
 
-# Every figure below is judged against these; the sources are named in doc/crossings.md.
+# shared limits and stimulus
 BVCEO = 1.6
 THIN_OXIDE = 1.5
 REFERENCE_PERIOD = 1 / 312.5e6
