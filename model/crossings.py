@@ -162,6 +162,8 @@ class Check:
 
     def limit_text(self):
         if self.low is not None and self.high is not None:
+            if self.low == self.high:
+                return f"equal to {self.low:g} {self.unit}".rstrip()
             if math.isclose(self.low, -self.high):
                 return f"within ±{self.high:g} {self.unit}".rstrip()
             return f"{self.low:g} to {self.high:g} {self.unit}".rstrip()
@@ -587,8 +589,8 @@ def report(rows, crossings, outcomes, verdicts):
         "the combinations that the specification's ranges also allow, and each block's shortest "
         "testbench is run once at every one of them, outside CI. Every figure on this page comes from "
         "the schematic, from the runs named in each row, made by `make crossings`. You can rerun part "
-        "of it with `python3 -m model.crossings --block cp_dual --crossing ss_cold`, which prints the "
-        "table and writes it under `runs/crossings/` instead of here.",
+        "of it with `python3 -m model.crossings --block cp_dual --crossing ss_cold`, which writes its "
+        "table to `runs/crossings/crossings.md` instead of this page.",
         "",
         "A run that stops, prints a figure a different number of times than its testbench is known to, "
         "or prints a failed measurement counts as failed, and so does every figure that depends on it.",

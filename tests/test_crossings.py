@@ -146,6 +146,8 @@ def test_check_bounds():
     check = Check("swing", lambda r: r.last("swing_mv"), "mV", None, 400)
     assert check.evaluate(reader) == (399.0, True, "")
     assert Check("q", None, "fC", -1.2, 1.2).limit_text() == "within ±1.2 fC"
+    assert Check("monotonic", None, "", 1, 1).limit_text() == "equal to 1"
+    assert Check("duty", None, "%", 40, 60).limit_text() == "40 to 60 %"
 
 
 def test_check_without_a_figure_fails():
