@@ -1,6 +1,7 @@
 """Crossing runs"""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -89,6 +90,16 @@ class Figures:
             self.values[name] = values
         if problems:
             raise CrossingError("; ".join(problems))
+
+    @classmethod
+    def stored(cls, bench, values):
+        """Figures saved by an earlier run, held to the same names and counts."""
+        counts = {name: len(found) for name, found in values.items()}
+        if counts != bench.printed:
+            raise CrossingError(f"saved figures of {bench.name} do not match its printed names; rerun it")
+        figures = cls.__new__(cls)
+        figures.values = {name: [float(value) for value in found] for name, found in values.items()}
+        return figures
 
     def all(self, name):
         if name not in self.values:
@@ -492,6 +503,37 @@ def run_all(rows, crossings, runs=RUNS):
         status = "ok" if outcome.figures else f"FAILED: {outcome.error}"
         print(f"    {outcome.cpu:.1f} s of CPU, {status}", flush=True)
         outcomes.setdefault(where, {})[name] = outcome
+        save(outcomes, runs / "outcomes.json")
+    return outcomes
+
+
+def save(outcomes, path):
+    table = {where: {name: {"values": outcome.figures.values if outcome.figures else None,
+                            "error": outcome.error, "cpu": outcome.cpu}
+                     for name, outcome in runs.items()}
+             for where, runs in outcomes.items()}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(table, indent=1))
+
+
+def load(path):
+    """Outcomes saved by the last run, so that the page can be rewritten without simulating."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"no saved outcomes in {path}: {error}") from error
+    outcomes = {}
+    for where, runs in table.items():
+        for name, saved in runs.items():
+            outcome = Outcome(error=saved["error"], cpu=float(saved["cpu"]))
+            if saved["values"] is not None:
+                try:
+                    outcome.figures = Figures.stored(BENCHES[name], saved["values"])
+                except (CrossingError, KeyError, TypeError, ValueError) as error:
+                    outcome.error = f"saved figures unreadable: {error}"
+            elif not outcome.error:
+                outcome.error = "saved without figures or error"
+            outcomes.setdefault(where, {})[name] = outcome
     return outcomes
 
 
@@ -593,7 +635,10 @@ def report(rows, crossings, outcomes, verdicts):
         "table to `runs/crossings/crossings.md` instead of this page.",
         "",
         "A run that stops, prints a figure a different number of times than its testbench is known to, "
-        "or prints a failed measurement counts as failed, and so does every figure that depends on it.",
+        "or prints a failed measurement counts as failed, and so does every figure that depends on it. "
+        "`make crossings` ends with an error while anything on this page fails. After a change to a "
+        "criterion, `python3 -m model.crossings --report-only` rewrites the page from the last run's "
+        "saved figures without simulating.",
         "",
         "## Crossings",
         "",
@@ -677,13 +722,22 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=sorted({row.bench for row in ROWS}),
                         help="run only the rows of this testbench (repeatable)")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder for the run folders")
+    parser.add_argument("--report-only", action="store_true",
+                        help="rewrite the table from the last run's saved outcomes without simulating")
     args = parser.parse_args(argv)
 
     rows = select(ROWS, args.block, args.bench)
     if not rows:
         parser.error("no row matches the selection")
     crossings = args.crossing or list(CROSSINGS)
-    outcomes = run_all(rows, crossings, args.runs)
+    if args.report_only:
+        try:
+            outcomes = load(args.runs / "outcomes.json")
+        except CrossingError as error:
+            print(f"FAILED: {error}", file=sys.stderr)
+            return 1
+    else:
+        outcomes = run_all(rows, crossings, args.runs)
     verdicts = judge(rows, crossings, outcomes)
     text = report(rows, crossings, outcomes, verdicts)
 

@@ -250,3 +250,30 @@ def test_crossings_differ_from_the_ci_corners():
         for other in ci.values():
             same = all(corner.get(key, "typ") == other.get(key, "typ") for key in keys)
             assert not (same and corner["params"] == other["params"]), corner["name"]
+
+
+# saved outcomes
+
+def test_saved_outcomes_round_trip(tmp_path):
+    item = crossings.BENCHES["out_buffer_tb"]
+    log = "\n".join(f"{name} = {index + 1.5}" for index, name in enumerate(item.printed))
+    outcomes = {"ss_cold": {"out_buffer_tb": Outcome(figures=Figures(item, log), cpu=2.5),
+                            "vco_tb": Outcome(error="timestep too small", cpu=4.0)}}
+    crossings.save(outcomes, tmp_path / "outcomes.json")
+    loaded = crossings.load(tmp_path / "outcomes.json")
+    assert loaded["ss_cold"]["out_buffer_tb"].figures.last("swing_mv") == 1.5
+    assert loaded["ss_cold"]["out_buffer_tb"].cpu == 2.5
+    assert loaded["ss_cold"]["vco_tb"].figures is None
+    assert loaded["ss_cold"]["vco_tb"].error == "timestep too small"
+
+
+def test_saved_outcomes_that_no_longer_match_fail(tmp_path):
+    path = tmp_path / "outcomes.json"
+    path.write_text('{"ss_cold": {"out_buffer_tb": {"values": {"swing_mv": [590.0]}, "error": "", "cpu": 1}}}')
+    outcome = crossings.load(path)["ss_cold"]["out_buffer_tb"]
+    assert outcome.figures is None and "do not match" in outcome.error
+    with pytest.raises(CrossingError, match="no saved outcomes"):
+        crossings.load(tmp_path / "missing.json")
+    (tmp_path / "garbled.json").write_text("{not json")
+    with pytest.raises(CrossingError, match="no saved outcomes"):
+        crossings.load(tmp_path / "garbled.json")
