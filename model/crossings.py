@@ -615,8 +615,9 @@ def table(header, lines):
     return "\n".join(out)
 
 
-def cpu_total(outcomes):
-    return sum(outcome.cpu for runs in outcomes.values() for outcome in runs.values())
+def cpu_total(outcomes, crossings):
+    return sum(outcome.cpu for where in (REFERENCE, *crossings)
+               for outcome in outcomes.get(where, {}).values())
 
 
 def report(rows, crossings, outcomes, verdicts):
@@ -653,8 +654,9 @@ def report(rows, crossings, outcomes, verdicts):
         "Each cell gives the row's key figures and whether every judged figure of the row met its "
         "criterion. A figure in parentheses is one that failed besides the key figures.",
         "",
-        table(["block", "testbench", *crossings],
-              [[row.block, row.bench, *(cell(row, crossing, outcomes, verdicts) for crossing in crossings)]
+        table(["block", "testbench", "key figures", *crossings],
+              [[row.block, row.bench, ", ".join(check.text for check in row.checks if check.key),
+                *(cell(row, crossing, outcomes, verdicts) for crossing in crossings)]
                for row in rows]),
         "",
         "## What broke",
@@ -697,7 +699,7 @@ def report(rows, crossings, outcomes, verdicts):
     text += [
         table(["run", "deck", "stimulus", "cells", "CPU s, all crossings"], lines),
         "",
-        f"The runs took {cpu_total(outcomes):.0f} CPU seconds in all, {reference_cpu:.0f} of them at "
+        f"The runs took {cpu_total(outcomes, crossings):.0f} CPU seconds in all, {reference_cpu:.0f} of them at "
         f"{REFERENCE}.",
         "",
     ]
@@ -747,7 +749,7 @@ def main(argv=None):
     target.write_text(text)
     broken = failures(rows, crossings, outcomes, verdicts)
     print(f"wrote {target}")
-    print(f"{cpu_total(outcomes):.1f} s of CPU in all")
+    print(f"{cpu_total(outcomes, crossings):.1f} s of CPU in all")
     for line in broken:
         print(f"FAIL {line}")
     return 1 if broken else 0
