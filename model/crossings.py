@@ -459,11 +459,28 @@ def run_bench(bench, crossing, workdir):
     try:
         log, cpu = spice.run(deck, workdir, bench.name)
     except spice.SpiceError as error:
-        return Outcome(error=str(error), cpu=error.cpu)
+        log_path = Path(workdir) / f"{bench.name}.log"
+        step = last_step(log_path.read_text(), str(error)) if log_path.exists() else ""
+        return Outcome(error=f"{error} ({step})" if step else str(error), cpu=error.cpu)
     try:
         return Outcome(figures=Figures(bench, log), cpu=cpu)
     except CrossingError as error:
         return Outcome(error=str(error), cpu=cpu)
+
+
+def last_step(log, error):
+    """The deck's last 'running ...' progress line before the error, to say where it stopped.
+
+    ngspice writes its errors to stderr, which the log holds after stdout, so the first failed
+    measurement on stdout marks the place when there is one.
+    """
+    step = ""
+    for line in log.splitlines():
+        if (error and error in line.strip()) or FAILED_MEASURE.search(line):
+            break
+        if re.match(r"^\s*running\b", line):
+            step = line.strip()
+    return step
 
 
 def select(rows, blocks=None, benches=None):
@@ -491,7 +508,12 @@ def needed(rows):
     return at_crossings, at_reference
 
 
-def run_all(rows, crossings, runs=RUNS):
+def saved_path(runs, whole):
+    """A partial run keeps its own file, so that it never mixes into the whole run's page."""
+    return runs / ("outcomes.json" if whole else "outcomes_partial.json")
+
+
+def run_all(rows, crossings, runs=RUNS, saved=None):
     at_crossings, at_reference = needed(rows)
     plan = [(REFERENCE, name) for name in at_reference]
     plan += [(crossing, name) for crossing in crossings for name in at_crossings]
@@ -503,7 +525,7 @@ def run_all(rows, crossings, runs=RUNS):
         status = "ok" if outcome.figures else f"FAILED: {outcome.error}"
         print(f"    {outcome.cpu:.1f} s of CPU, {status}", flush=True)
         outcomes.setdefault(where, {})[name] = outcome
-        save(outcomes, runs / "outcomes.json")
+        save(outcomes, saved or saved_path(runs, False))
     return outcomes
 
 
@@ -685,7 +707,7 @@ def report(rows, crossings, outcomes, verdicts):
     ]
     if at_reference:
         text += [
-            f"{', '.join(at_reference)} also ran at {REFERENCE}, for the figures that are judged "
+            f"{' and '.join(at_reference)} also ran at {REFERENCE}, for the figures that are judged "
             f"against {REFERENCE}.",
             "",
         ]
@@ -732,18 +754,19 @@ def main(argv=None):
     if not rows:
         parser.error("no row matches the selection")
     crossings = args.crossing or list(CROSSINGS)
+    whole = rows == ROWS and crossings == list(CROSSINGS)
+    saved = saved_path(args.runs, whole)
     if args.report_only:
         try:
-            outcomes = load(args.runs / "outcomes.json")
+            outcomes = load(saved)
         except CrossingError as error:
             print(f"FAILED: {error}", file=sys.stderr)
             return 1
     else:
-        outcomes = run_all(rows, crossings, args.runs)
+        outcomes = run_all(rows, crossings, args.runs, saved)
     verdicts = judge(rows, crossings, outcomes)
     text = report(rows, crossings, outcomes, verdicts)
 
-    whole = rows == ROWS and crossings == list(CROSSINGS)
     target = DOC if whole else args.runs / "crossings.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

@@ -278,3 +278,23 @@ def test_saved_outcomes_that_no_longer_match_fail(tmp_path):
     (tmp_path / "garbled.json").write_text("{not json")
     with pytest.raises(CrossingError, match="no saved outcomes"):
         crossings.load(tmp_path / "garbled.json")
+
+
+def test_last_step_names_where_a_deck_stopped():
+    log = "\n".join([
+        "running vdd offset -0.06 V",
+        " meas tran tfb when v(fb)=vexprint1 rise=4 failed!",
+        "running vdd offset 0.06 V",
+        "running vdd offset 0 V",
+        "Error: measure  tfb  when(WHEN) : out of interval",
+    ])
+    error = "Error: measure  tfb  when(WHEN) : out of interval"
+    assert crossings.last_step(log, error) == "running vdd offset -0.06 V"
+    log = "running 300 ns from 0.3 V\nrunning 300 ns from 0.6 V\ndoAnalyses: TRAN:  Timestep too small\n"
+    assert crossings.last_step(log, "doAnalyses: TRAN:  Timestep too small") == "running 300 ns from 0.6 V"
+    assert crossings.last_step("Error: unknown subckt: x1\n", "Error: unknown subckt: x1") == ""
+
+
+def test_partial_runs_keep_their_own_saved_file(tmp_path):
+    assert crossings.saved_path(tmp_path, True).name == "outcomes.json"
+    assert crossings.saved_path(tmp_path, False).name == "outcomes_partial.json"
