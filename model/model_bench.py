@@ -1,0 +1,349 @@
+"""Model bench"""
+
+import argparse
+import importlib
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, spice
+from model.loop import Loop, ModelError
+
+LEAVES = [
+    "bias", "ladder", "vco", "coil", "div_front", "cml_div2", "cml2cmos", "tspc_div2",
+    "ref_buffer", "pfd", "cp_dual", "loop_filter", "vtune_preset", "vtune_window", "out_buffer",
+]
+BENCHES = spice.ROOT / "benches"
+
+DIVIDE = 32
+OUTPUTS = {"10g": 312.5e6, "10g3125": 322.265625e6}
+SWING_OUTPUT = "10g3125"
+WINDOW = (0.3, 0.9)
+WINDOW_POINTS = (0.3, 0.6, 0.9)
+
+# standby and wake, at vdd = 1.2 V; the ladder scales every level with vdd
+ZONE_THRESHOLDS = (0.5, 0.7)
+PRESET_LEVELS = (0.4, 0.6, 0.8)
+SEARCH_PRESET = 0.6
+PRESET_CYCLES = 80
+RELEASE_CYCLES = 2
+FIRST_ERRORS = (-0.45, -0.25, 0.25, 0.45)
+
+# band search and lock criteria
+SEARCH_BITS = 4
+COUNT_CYCLES = 256
+LOCK_PPM = 100.0
+LOCK_ERROR = 10e-12
+MODEL_CYCLES = 2000
+HOLD_CYCLES = 200
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def set_params(text, values):
+    """Rewrite name=value on the deck's .param lines; every name must be there."""
+    from model.loop_bench import set_params as rewrite
+    try:
+        return rewrite(text, values)
+    except Exception as error:
+        raise BenchError(str(error)) from error
+
+
+class ModelBench:
+    def __init__(self, corner=None):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.corner = corner or "tt"
+            self.workdir = spice.ROOT / "runs" / "model" / self.corner
+            self.header = spice.header_text(self.corner)
+            self.netlist = spice.cells_text(LEAVES)
+        settings = spice.corners()[self.corner]
+        self.vdd = float(settings["vdd"])
+        self.vcc = float(settings["params"]["vcc"])
+        self.cpu = {}
+
+    def deck_text(self, deck, values):
+        text = Path(deck).read_text() if Path(deck).is_absolute() else (BENCHES / deck).read_text()
+        if values:
+            text = set_params(text, values)
+        return spice.compose(text, self.header, self.netlist).replace("$ROOT", str(spice.ROOT))
+
+    def simulate(self, name, deck, values=None):
+        """Run a deck once from its own operating point and return the log."""
+        print(f"running {name}", flush=True)
+        try:
+            log, cpu = spice.run(self.deck_text(deck, values), self.workdir, name)
+        except spice.SpiceError as error:
+            self.cpu[name] = error.cpu
+            print(f"  {name} failed after {error.cpu:.1f} s of CPU", flush=True)
+            raise
+        self.cpu[name] = cpu
+        print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+        return log
+
+
+# modules written beside this bench
+
+def band_table_module():
+    try:
+        return importlib.import_module("model.band_table")
+    except ModuleNotFoundError as error:
+        raise BenchError("the band table module (model.band_table) is missing") from error
+
+
+def jitter_module():
+    try:
+        return importlib.import_module("model.jitter")
+    except ModuleNotFoundError as error:
+        raise BenchError("the jitter estimates (model.jitter) are missing") from error
+
+
+class BandTable:
+    """Band table through the interface of model.band_table."""
+
+    def __init__(self, module, table):
+        self.module = module
+        self.table = table
+
+    @classmethod
+    def measure(cls, bench, module=None):
+        module = module or band_table_module()
+        return cls(module, module.measure(bench))
+
+    def overlap_pct(self):
+        return float(self.module.overlap_pct(self.table))
+
+    def lock_point(self, target):
+        band, vtune = self.module.lock_point(self.table, target)
+        return int(band), float(vtune)
+
+    def kvco(self, band, vtune):
+        gain = float(self.module.kvco(self.table, band, vtune))
+        if not gain > 0:
+            raise BenchError(f"Kvco {gain:.3g} Hz/V in band {band} at {vtune:.3f} V is not positive")
+        return gain
+
+    def frequency_step(self, band, start, stop, steps=32):
+        """Frequency change from start to stop (V) in band, integrated from Kvco (Hz)."""
+        grid = np.linspace(start, stop, steps + 1)
+        gains = np.array([self.kvco(band, vtune) for vtune in grid])
+        return float(np.trapezoid(gains, grid))
+
+
+# loop figures
+
+def worst_bandwidth(bandwidths, low=3e6, high=6e6):
+    """The bandwidth nearest the edge of low to high, or past it."""
+    if not bandwidths:
+        raise BenchError("no bandwidths")
+    return min(bandwidths, key=lambda bandwidth: min(bandwidth - low, high - bandwidth))
+
+
+def lock_time(loop, error0, frequency_offset, cycles=MODEL_CYCLES, hold=HOLD_CYCLES):
+    """Time (s) from the first compare until the loop is within LOCK_PPM and LOCK_ERROR for good.
+
+    The frequency is averaged over each reference cycle, as a counter of feedback edges
+    would see it. The run must hold lock over its last `hold` cycles.
+    """
+    errors, _, _ = loop.step_response(error0, cycles, frequency_offset)
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("model step response is not finite")
+    ppm = np.abs(np.diff(errors)) / loop.period * 1e6
+    inside = (np.abs(errors[:-1]) < LOCK_ERROR) & (ppm < LOCK_PPM)
+    if not np.all(inside[-hold:]):
+        raise BenchError(f"model not in lock after {cycles} cycles from {error0 * 1e12:.0f} ps "
+                         f"and {frequency_offset / 1e6:.2f} MHz")
+    outside = np.nonzero(~inside)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    return first * loop.period
+
+
+def zone_cases(vdd):
+    """(preset, lock) tuning voltages at the edges of each standby zone."""
+    scale = vdd / 1.2
+    edges = [WINDOW[0]] + [threshold * scale for threshold in ZONE_THRESHOLDS] + [WINDOW[1]]
+    cases = []
+    for zone, level in enumerate(PRESET_LEVELS):
+        for lock in (edges[zone], edges[zone + 1]):
+            cases.append((level * scale, lock))
+    return cases
+
+
+def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
+    offsets, values = charge
+    return Loop(i_up=pump["i_up"], i_down=pump["i_down"], kvco=kvco, n=DIVIDE, fref=fref,
+                charge_offsets=tuple(offsets), charge_values=tuple(values), c_vtune=c_vtune,
+                **filter_values)
+
+
+def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
+    """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors."""
+    worst = None
+    for output, fref in OUTPUTS.items():
+        band, _ = locks[output]
+        for preset, lock in zone_cases(vdd):
+            loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
+            offset = table.frequency_step(band, lock, preset)
+            for fraction in FIRST_ERRORS:
+                settle = lock_time(loop, fraction * loop.period, offset)
+                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + settle
+                case = (total, output, preset, lock, fraction)
+                if worst is None or total > worst[0]:
+                    worst = case
+    return worst
+
+
+def cold_lock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
+    """Worst time from enable through the band search to lock, over outputs and first edges."""
+    worst = None
+    preset = SEARCH_PRESET * vdd / 1.2
+    for output, fref in OUTPUTS.items():
+        band, lock = locks[output]
+        loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
+        search = (SEARCH_BITS + 1) * COUNT_CYCLES * loop.period
+        offset = table.frequency_step(band, lock, preset)
+        for fraction in FIRST_ERRORS:
+            total = search + RELEASE_CYCLES * loop.period + lock_time(loop, fraction * loop.period, offset)
+            if worst is None or total > worst[0]:
+                worst = (total, output, fraction)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tauwake model bench")
+    parser.add_argument("--corner", default=None, help="corner for a hand run (signoff sets its own)")
+    args = parser.parse_args(argv)
+    bench = ModelBench(args.corner)
+    print(f"model bench at {bench.corner} in {bench.workdir}", flush=True)
+    figures = {}
+    failures = []
+
+    def attempt(what, step):
+        try:
+            return step()
+        except (spice.SpiceError, blocks.BlockError, BenchError, ModelError, ValueError,
+                RuntimeError) as error:
+            print(f"{what} failed: {error}", flush=True)
+            failures.append(what)
+            return None
+
+    # measure the band table and pick each output's band
+    table = attempt("band table", lambda: BandTable.measure(bench))
+    locks = {}
+    if table:
+        figures["band_overlap_pct"] = attempt("band overlap", table.overlap_pct)
+        for output, fref in OUTPUTS.items():
+            lock = attempt(f"lock point {output}", lambda fref=fref: table.lock_point(DIVIDE * fref))
+            if lock:
+                locks[output] = lock
+                band, vtune = lock
+                figures[f"vtune_{output}_v"] = vtune
+                figures[f"band_{output}"] = band
+                figures[f"band_{output}_lower"] = band - 1 if band > 0 else -1
+                figures[f"band_{output}_upper"] = band + 1 if band < 15 else -1
+    complete = table is not None and len(locks) == len(OUTPUTS)
+
+    # measure the blocks at the corner
+    lock_10g = locks["10g"][1] if "10g" in locks else 0.6
+    charge = attempt("pump charge", lambda: blocks.pump_charge(bench, lock_10g))
+    filter_values = attempt("filter values", lambda: blocks.filter_values(bench))
+    pump = attempt("pump current", lambda: blocks.pump_current(bench, lock_10g))
+    ports = {}
+    for output in OUTPUTS:
+        if output in locks:
+            band, vtune = locks[output]
+            port = attempt(f"tuning port {output}",
+                           lambda band=band, vtune=vtune, output=output:
+                           blocks.vtune_capacitance(bench, f"port_{output}", band, vtune))
+            if port:
+                ports[output] = port
+                print(f"  {output}: tuning port {port['c_vtune'] * 1e12:.3f} pF, output swing "
+                      f"{port['swing_mv']:.1f} mV, tank {port['frequency'] / 1e9:.4f} GHz", flush=True)
+    if SWING_OUTPUT in ports:
+        figures["output_swing_mv"] = ports[SWING_OUTPUT]["swing_mv"]
+    complete = complete and None not in (charge, filter_values, pump) and len(ports) == len(OUTPUTS)
+
+    # run the model
+    if complete:
+        c_vtunes = {output: port["c_vtune"] for output, port in ports.items()}
+        sample = make_loop(pump, charge, filter_values, 270e6, OUTPUTS["10g"], c_vtunes["10g"])
+        print(f"pump gain {sample.pump_gain * 1e6:.1f} uA near zero against Icp "
+              f"{sample.icp * 1e6:.1f} uA, zero charge at {sample.static_offset * 1e12:.2f} ps", flush=True)
+        figures["pump_gain_ua"] = sample.pump_gain * 1e6
+        figures["pump_static_offset_ps"] = sample.static_offset * 1e12
+
+        def loop_dynamics():
+            bandwidths, margins = [], []
+            for output, fref in OUTPUTS.items():
+                band, lock = locks[output]
+                for vtune in WINDOW_POINTS + (lock,):
+                    loop = make_loop(pump, charge, filter_values, table.kvco(band, vtune), fref,
+                                     c_vtunes[output])
+                    bandwidth, margin = loop.bandwidth_and_margin()
+                    print(f"  {output} band {band} at {vtune:.3f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, "
+                          f"bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
+                    bandwidths.append(bandwidth)
+                    margins.append(margin)
+            figures["bandwidth_mhz"] = worst_bandwidth(bandwidths) / 1e6
+            figures["bandwidth_min_mhz"] = min(bandwidths) / 1e6
+            figures["bandwidth_max_mhz"] = max(bandwidths) / 1e6
+            figures["phase_margin_deg"] = min(margins)
+
+        attempt("bandwidth and phase margin", loop_dynamics)
+
+        worst = attempt("relock", lambda: relock(table, locks, pump, charge, filter_values, c_vtunes,
+                                                 bench.vdd))
+        if worst:
+            total, output, preset, lock, fraction = worst
+            print(f"  relock worst: {output}, preset {preset:.3f} V to lock {lock:.3f} V, first edge "
+                  f"{fraction:+.2f} of a period", flush=True)
+            figures["relock_us"] = total * 1e6
+        worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charge, filter_values,
+                                                       c_vtunes, bench.vdd))
+        if worst:
+            figures["cold_lock_us"] = worst[0] * 1e6
+
+        # estimate jitter at each output's lock point
+        def jitter():
+            module = jitter_module()
+            random, deterministic = [], []
+            for output, fref in OUTPUTS.items():
+                band, vtune = locks[output]
+                loop = make_loop(pump, charge, filter_values, table.kvco(band, vtune), fref,
+                                 c_vtunes[output])
+                lock = (band, vtune, DIVIDE * fref)
+                random.append(module.random_jitter(bench, loop, lock))
+                deterministic.append(module.deterministic_jitter(bench, loop, lock))
+            for name, results in (("random_jitter_ps", random), ("deterministic_jitter_ps", deterministic)):
+                worst = max(results, key=lambda result: result[name])
+                for part, value in worst.items():
+                    figures[part if part == name else f"{name[:-3]}_{part}"] = value
+
+        attempt("jitter", jitter)
+    else:
+        print("model not run: a block measurement is missing", flush=True)
+        failures.append("model")
+
+    for name, cpu in bench.cpu.items():
+        figures[f"cpu_seconds_{name}"] = cpu
+    figures["cpu_seconds_total"] = sum(bench.cpu.values())
+    for name, value in figures.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    if failures:
+        print(f"model bench failed: {', '.join(failures)}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
