@@ -154,7 +154,7 @@ def lock_time(loop, error0, frequency_offset, cycles=MODEL_CYCLES, hold=HOLD_CYC
     The frequency is averaged over each reference cycle, as a counter of feedback edges
     would see it. The run must hold lock over its last `hold` cycles.
     """
-    errors, _, _ = loop.step_response(error0, cycles, frequency_offset)
+    errors, _, _ = loop.step_response(error0, cycles, frequency_offset, samples_per_cycle=1)
     if not np.all(np.isfinite(errors)):
         raise BenchError("model step response is not finite")
     ppm = np.abs(np.diff(errors)) / loop.period * 1e6
