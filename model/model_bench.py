@@ -119,6 +119,11 @@ class BandTable:
         module = module or band_table_module()
         return cls(module, module.measure(bench))
 
+    @classmethod
+    def load(cls, path, module=None):
+        module = module or band_table_module()
+        return cls(module, module.load(path))
+
     def overlap_pct(self):
         return float(self.module.overlap_pct(self.table))
 
@@ -221,6 +226,8 @@ def cold_lock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tauwake model bench")
     parser.add_argument("--corner", default=None, help="corner for a hand run (signoff sets its own)")
+    parser.add_argument("--band-table", default=None,
+                        help="hand runs only: load a band table written by model.band_table")
     args = parser.parse_args(argv)
     bench = ModelBench(args.corner)
     print(f"model bench at {bench.corner} in {bench.workdir}", flush=True)
@@ -237,7 +244,11 @@ def main(argv=None):
             return None
 
     # measure the band table and pick each output's band
-    table = attempt("band table", lambda: BandTable.measure(bench))
+    if args.band_table:
+        print(f"band table loaded from {args.band_table}, not measured in this run", flush=True)
+        table = attempt("band table", lambda: BandTable.load(args.band_table))
+    else:
+        table = attempt("band table", lambda: BandTable.measure(bench))
     locks = {}
     if table:
         figures["band_overlap_pct"] = attempt("band overlap", table.overlap_pct)
