@@ -30,14 +30,17 @@ PRESET_LEVELS = (0.4, 0.6, 0.8)
 SEARCH_PRESET = 0.6
 PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
-FIRST_ERRORS = (-0.45, -0.25, 0.25, 0.45)
+
+# The dividers are released on a reference edge, so the first feedback edge misses its reference
+# edge by about the difference of the two paths' delays (each 0.24 to 0.5 ns over the corners).
+FIRST_ERRORS = (-500e-12, -150e-12, 150e-12, 500e-12)
 
 # band search and lock criteria
 SEARCH_BITS = 4
 COUNT_CYCLES = 256
 LOCK_PPM = 100.0
 LOCK_ERROR = 10e-12
-MODEL_CYCLES = 2000
+MODEL_CYCLES = 1000
 HOLD_CYCLES = 200
 
 
@@ -153,13 +156,16 @@ def worst_bandwidth(bandwidths, low=3e6, high=6e6):
     return min(bandwidths, key=lambda bandwidth: min(bandwidth - low, high - bandwidth))
 
 
-def lock_time(loop, error0, frequency_offset, cycles=MODEL_CYCLES, hold=HOLD_CYCLES):
+def lock_time(loop, error0, frequency_offset, cycles=MODEL_CYCLES, hold=HOLD_CYCLES, swing=None):
     """Time (s) from the first compare until the loop is within LOCK_PPM and LOCK_ERROR for good.
 
     The frequency is averaged over each reference cycle, as a counter of feedback edges
-    would see it. The run must hold lock over its last `hold` cycles.
+    would see it. The run must hold lock over its last `hold` cycles. A list given as swing
+    gets the largest excursion of v_tune from its start (V).
     """
-    errors, _, _ = loop.step_response(error0, cycles, frequency_offset, samples_per_cycle=1)
+    errors, _, v_tune = loop.step_response(error0, cycles, frequency_offset, samples_per_cycle=4)
+    if swing is not None:
+        swing.append(float(np.max(np.abs(v_tune))))
     if not np.all(np.isfinite(errors)):
         raise BenchError("model step response is not finite")
     ppm = np.abs(np.diff(errors)) / loop.period * 1e6
@@ -190,7 +196,7 @@ def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
                 **filter_values)
 
 
-def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
+def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd, swing=None):
     """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors."""
     worst = None
     for output, fref in OUTPUTS.items():
@@ -198,10 +204,10 @@ def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
         for preset, lock in zone_cases(vdd):
             loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
             offset = table.frequency_step(band, lock, preset)
-            for fraction in FIRST_ERRORS:
-                settle = lock_time(loop, fraction * loop.period, offset)
+            for error in FIRST_ERRORS:
+                settle = lock_time(loop, error, offset, swing=swing)
                 total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + settle
-                case = (total, output, preset, lock, fraction)
+                case = (total, output, preset, lock, error)
                 if worst is None or total > worst[0]:
                     worst = case
     return worst
@@ -216,10 +222,10 @@ def cold_lock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
         loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
         search = (SEARCH_BITS + 1) * COUNT_CYCLES * loop.period
         offset = table.frequency_step(band, lock, preset)
-        for fraction in FIRST_ERRORS:
-            total = search + RELEASE_CYCLES * loop.period + lock_time(loop, fraction * loop.period, offset)
+        for error in FIRST_ERRORS:
+            total = search + RELEASE_CYCLES * loop.period + lock_time(loop, error, offset)
             if worst is None or total > worst[0]:
-                worst = (total, output, fraction)
+                worst = (total, output, error)
     return worst
 
 
@@ -311,13 +317,15 @@ def main(argv=None):
 
         attempt("bandwidth and phase margin", loop_dynamics)
 
+        swing = []
         worst = attempt("relock", lambda: relock(table, locks, pump, charge, filter_values, c_vtunes,
-                                                 bench.vdd))
+                                                 bench.vdd, swing))
         if worst:
-            total, output, preset, lock, fraction = worst
+            total, output, preset, lock, error = worst
             print(f"  relock worst: {output}, preset {preset:.3f} V to lock {lock:.3f} V, first edge "
-                  f"{fraction:+.2f} of a period", flush=True)
+                  f"{error * 1e12:+.0f} ps", flush=True)
             figures["relock_us"] = total * 1e6
+            figures["relock_vtune_swing_v"] = max(swing)
         worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charge, filter_values,
                                                        c_vtunes, bench.vdd))
         if worst:

@@ -153,3 +153,10 @@ def test_bench_fails_without_the_jitter_estimates(monkeypatch, capsys):
     assert code == 1
     assert "random_jitter_ps" not in figures
     assert "bandwidth_mhz" in figures
+
+
+def test_lock_time_reports_the_tuning_swing():
+    swing = []
+    model_bench.lock_time(plan_loop(), 0.0, 27e6, swing=swing)
+    # 27 MHz at 270 MHz/V settles 0.1 V away, with some overshoot
+    assert 0.1 < swing[0] < 0.2
