@@ -22,12 +22,12 @@ xben en high_src vdd_logic 0 sg13g2_buf_1
 xbrun run high_src vdd_logic 0 sg13g2_buf_1
 xbhold hold low_src vdd_logic 0 sg13g2_buf_1
 
-* bias the tails from the bias block
-* Its vdd-side sinks are held at the level of the diode loads that take them in the loop.
-xbias en vb_cml ib_cp ib_pre ib_win vcc vdd 0 bias
-vpin_cp ib_cp 0 {vdd-0.5}
-vpin_pre ib_pre 0 {vdd-0.5}
-vpin_win ib_win 0 {vdd-0.5}
+* make vb_cml with the unit-tail fixture of the oscillator and buffer benches
+* The bias block's operating point goes to NaN in this deck at some tuning voltages and corners,
+* so the tails take their base voltage from a 0.5 mA unit reference, as in the band table.
+ibref vcc vb_cml 0.5m
+xqref vb_cml vb_cml eref 0 npn13G2 Nx=1
+xrref eref 0 0 rppd w=1u l=2.84u
 
 * oscillator and tank
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
