@@ -32,7 +32,8 @@ PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
 
 # The dividers are released on a reference edge, so the first feedback edge misses its reference
-# edge by about the difference of the two paths' delays (each 0.24 to 0.5 ns over the corners).
+# edge by about the difference of the feedback and reference path delays. The reference path
+# alone takes 0.24 to 0.5 ns over the corners, so 0.5 ns early and late bounds it.
 FIRST_ERRORS = (-500e-12, -150e-12, 150e-12, 500e-12)
 
 # band search and lock criteria
