@@ -16,9 +16,9 @@ case.
 
 ## Cause
 
-This is the whole loop's operating-point fault (`loop-operating-point.md`). A Newton iterate puts
-volts and milliamps on one of the bias block's npn13G2 at once, its self-heating node turns to
-NaN, and nothing recovers from there. Whether that happens depends on Newton's path, so a 3 mV
+This is the whole loop's operating-point fault (see the note "Loop: operating point of the whole
+loop"). A Newton iterate puts volts and milliamps on one of the bias block's npn13G2 at once, its
+self-heating node turns to NaN, and nothing recovers from there. Whether that happens depends on Newton's path, so a 3 mV
 change of the tuning voltage decides it. ngspice also prints "The temperature limiting function
 received NaN" in runs that do converge.
 

@@ -44,7 +44,8 @@ Bandwidth and phase margin now come from the sampled loop (an impulse of charge 
 reference edge, read one divider delay before the next), which is how the step response is
 computed. At the crossover this costs about 1.5 degrees against the continuous-time loop gain.
 
-The filter was re-centred on the measured gain (see `filter-recentre.md`).
+The filter was re-centred on the measured gain (see the note "Filter: re-centred on the measured
+loop gain").
 
 ## Still open
 
