@@ -63,11 +63,11 @@ def parse_pump_charge(log, offsets=CHARGE_OFFSETS):
     return np.array(offsets), np.array([charges[cycle] for cycle in range(1, len(offsets) + 1)])
 
 
-def pump_charge(bench, v_lock):
+def pump_charge(bench, v_lock, name="pump_charge"):
     """Net charge a cycle into the filter against detector offset, filter held at v_lock."""
     params = {"v_lock": v_lock}
     params.update({f"o{index + 1}": offset for index, offset in enumerate(CHARGE_OFFSETS)})
-    log = bench.simulate("pump_charge", "pump_charge.sp", params)
+    log = bench.simulate(name, "pump_charge.sp", params)
     return parse_pump_charge(log)
 
 

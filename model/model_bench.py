@@ -197,13 +197,14 @@ def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
                 **filter_values)
 
 
-def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd, swing=None):
+def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, swing=None):
     """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors."""
     worst = None
     for output, fref in OUTPUTS.items():
         band, _ = locks[output]
         for preset, lock in zone_cases(vdd):
-            loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
+            loop = make_loop(pump, charges[output], filter_values, table.kvco(band, lock), fref,
+                             c_vtunes[output])
             offset = table.frequency_step(band, lock, preset)
             for error in FIRST_ERRORS:
                 settle = lock_time(loop, error, offset, swing=swing)
@@ -214,13 +215,14 @@ def relock(table, locks, pump, charge, filter_values, c_vtunes, vdd, swing=None)
     return worst
 
 
-def cold_lock(table, locks, pump, charge, filter_values, c_vtunes, vdd):
+def cold_lock(table, locks, pump, charges, filter_values, c_vtunes, vdd):
     """Worst time from enable through the band search to lock, over outputs and first edges."""
     worst = None
     preset = SEARCH_PRESET * vdd / 1.2
     for output, fref in OUTPUTS.items():
         band, lock = locks[output]
-        loop = make_loop(pump, charge, filter_values, table.kvco(band, lock), fref, c_vtunes[output])
+        loop = make_loop(pump, charges[output], filter_values, table.kvco(band, lock), fref,
+                         c_vtunes[output])
         search = (SEARCH_BITS + 1) * COUNT_CYCLES * loop.period
         offset = table.frequency_step(band, lock, preset)
         for error in FIRST_ERRORS:
@@ -271,14 +273,19 @@ def main(argv=None):
     complete = table is not None and len(locks) == len(OUTPUTS)
 
     # measure the blocks at the corner
-    lock_10g = locks["10g"][1] if "10g" in locks else 0.6
-    charge = attempt("pump charge", lambda: blocks.pump_charge(bench, lock_10g))
     filter_values = attempt("filter values", lambda: blocks.filter_values(bench))
-    pump = attempt("pump current", lambda: blocks.pump_current(bench, lock_10g))
-    ports = {}
+    pump = None
+    if "10g" in locks:
+        pump = attempt("pump current", lambda: blocks.pump_current(bench, locks["10g"][1]))
+    charges, ports = {}, {}
     for output in OUTPUTS:
         if output in locks:
             band, vtune = locks[output]
+            charge = attempt(f"pump charge {output}",
+                             lambda vtune=vtune, output=output:
+                             blocks.pump_charge(bench, vtune, f"pump_charge_{output}"))
+            if charge is not None:
+                charges[output] = charge
             port = attempt(f"tuning port {output}",
                            lambda band=band, vtune=vtune, output=output:
                            blocks.vtune_capacitance(bench, f"port_{output}", band, vtune))
@@ -288,23 +295,26 @@ def main(argv=None):
                       f"{port['swing_mv']:.1f} mV, tank {port['frequency'] / 1e9:.4f} GHz", flush=True)
     if SWING_OUTPUT in ports:
         figures["output_swing_mv"] = ports[SWING_OUTPUT]["swing_mv"]
-    complete = complete and None not in (charge, filter_values, pump) and len(ports) == len(OUTPUTS)
+    complete = (complete and None not in (filter_values, pump) and len(charges) == len(OUTPUTS)
+                and len(ports) == len(OUTPUTS))
 
     # run the model
     if complete:
         c_vtunes = {output: port["c_vtune"] for output, port in ports.items()}
-        sample = make_loop(pump, charge, filter_values, 270e6, OUTPUTS["10g"], c_vtunes["10g"])
-        print(f"pump gain {sample.pump_gain * 1e6:.1f} uA near zero against Icp "
-              f"{sample.icp * 1e6:.1f} uA, zero charge at {sample.static_offset * 1e12:.2f} ps", flush=True)
-        figures["pump_gain_ua"] = sample.pump_gain * 1e6
-        figures["pump_static_offset_ps"] = sample.static_offset * 1e12
+        for output, fref in OUTPUTS.items():
+            sample = make_loop(pump, charges[output], filter_values, 270e6, fref, c_vtunes[output])
+            print(f"  {output}: pump gain {sample.pump_gain * 1e6:.1f} uA near zero against Icp "
+                  f"{sample.icp * 1e6:.1f} uA, zero charge at {sample.static_offset * 1e12:.2f} ps",
+                  flush=True)
+            figures[f"pump_gain_{output}_ua"] = sample.pump_gain * 1e6
+            figures[f"pump_static_offset_{output}_ps"] = sample.static_offset * 1e12
 
         def loop_dynamics():
             bandwidths, margins = [], []
             for output, fref in OUTPUTS.items():
                 band, lock = locks[output]
                 for vtune in WINDOW_POINTS + (lock,):
-                    loop = make_loop(pump, charge, filter_values, table.kvco(band, vtune), fref,
+                    loop = make_loop(pump, charges[output], filter_values, table.kvco(band, vtune), fref,
                                      c_vtunes[output])
                     bandwidth, margin = loop.bandwidth_and_margin()
                     print(f"  {output} band {band} at {vtune:.3f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, "
@@ -319,7 +329,7 @@ def main(argv=None):
         attempt("bandwidth and phase margin", loop_dynamics)
 
         swing = []
-        worst = attempt("relock", lambda: relock(table, locks, pump, charge, filter_values, c_vtunes,
+        worst = attempt("relock", lambda: relock(table, locks, pump, charges, filter_values, c_vtunes,
                                                  bench.vdd, swing))
         if worst:
             total, output, preset, lock, error = worst
@@ -327,7 +337,7 @@ def main(argv=None):
                   f"{error * 1e12:+.0f} ps", flush=True)
             figures["relock_us"] = total * 1e6
             figures["relock_vtune_swing_v"] = max(swing)
-        worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charge, filter_values,
+        worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charges, filter_values,
                                                        c_vtunes, bench.vdd))
         if worst:
             figures["cold_lock_us"] = worst[0] * 1e6
@@ -338,7 +348,7 @@ def main(argv=None):
             random, deterministic = [], []
             for output, fref in OUTPUTS.items():
                 band, vtune = locks[output]
-                loop = make_loop(pump, charge, filter_values, table.kvco(band, vtune), fref,
+                loop = make_loop(pump, charges[output], filter_values, table.kvco(band, vtune), fref,
                                  c_vtunes[output])
                 lock = (band, vtune, DIVIDE * fref)
                 random.append(module.random_jitter(bench, loop, lock))
