@@ -49,6 +49,7 @@ loop gain").
 
 ## Still open
 
-The curve is measured at the 10.0 GHz lock point only, and the port capacitance at each
-output's lock point. The window's edges use those values. The pump's bias comes from its 20 uA
+The curve and the port capacitance are measured at each output's lock point, and the window's
+edges use those values. The charge near zero depends on the tuning voltage (at ff_cold the
+slope is 700 uA at 0.7 V and 736 uA at 0.584 V). The pump's bias comes from its 20 uA
 fixture in `benches/pump_charge.sp`, as in the pump's own benches.
