@@ -10,21 +10,28 @@ bandwidth leaves the specification's 6 MHz at the top of the Kvco range, and the
 the 55 degrees planned at the window's edges.
 
 A first re-centre to R0 4.3 kohm and C0 43.2 pF put the tt lock point of the 10.0 GHz output at
-4.25 MHz, but the band table at tt (the oscillator's band table with the loop's loads, schematic)
-gives Kvco from 257 to 357 MHz/V over both locking bands, and the 10.3125 GHz band at 0.3 V then
-reaches 5.96 MHz at tt (model bench hand run at tt).
+4.25 MHz, but the band tables (the oscillator's band table with the loop's loads, schematic) give
+Kvco from 257 to 357 MHz/V over both locking bands at tt and up to 366 MHz/V at ff_cold, where the
+pump's gain near zero is also highest. The model bench's hand runs then gave 5.96 MHz at tt with
+R0 4.3 kohm, and 6.27 MHz at ff_cold with R0 3.4 kohm.
 
 ## Cause
 
 The filter was sized for Icp times the offset, 0.3 pF of varactor beside C3 and a Kvco of about
-270 MHz/V. Three things move the bandwidth up.
+270 MHz/V. The measured loop differs in all three.
 
 | quantity | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| pump gain near zero (uA) | 512 | 476 | 700 | `benches/pump_charge.sp`, schematic |
-| Icp (uA) | 391 | 337 | 461 | `benches/pump_current.sp`, schematic |
-| gain over Icp | 1.31 | 1.41 | 1.52 | |
-| tuning port (pF) | 0.62 to 0.76 | 0.47 | 0.79 | `benches/vtune_cap.sp`, schematic (ss_hot with a 0.5 mA unit-tail fixture, at band 8 and 0.7 V) |
+| pump gain near zero, 10.0 GHz lock (uA) | 514 | 457 | 739 | `benches/pump_charge.sp` |
+| pump gain near zero, 10.3125 GHz lock (uA) | 560 | 461 | 752 | `benches/pump_charge.sp` |
+| Icp (uA) | 391 | 341 | 462 | `benches/pump_current.sp` |
+| gain over Icp | 1.31 to 1.43 | 1.34 to 1.35 | 1.60 to 1.63 | |
+| tuning port, 10.0 GHz lock (pF) | 0.62 | 0.74 | 0.78 | `benches/vtune_cap.sp` |
+| tuning port, 10.3125 GHz lock (pF) | 0.76 | 0.37 | 0.78 | `benches/vtune_cap.sp` |
+| Kvco over both locking bands (MHz/V) | 257 to 357 | 73 to 383 | 273 to 366 | band table |
+
+Every figure is from the schematic, in the model bench's hand runs with the band table loaded
+from a file written by the band table's own run at that corner.
 
 Icp times R0 holds within 5% over the corners, but the gain near zero does not follow Icp, so
 ff_cold runs 23% faster than tt at the same Kvco. The 10.3125 GHz band's Kvco is 1.33 times the
@@ -34,28 +41,24 @@ ff_cold runs 23% faster than tt at the same Kvco. The 10.3125 GHz band's Kvco is
 
 | element | before | after | reason |
 |---|---|---|---|
-| R0 | 5.2 kohm (rppd 1 x 20 um) | 3.4 kohm (rppd 1 x 12.96 um) | the whole Kvco range at tt and the ff_cold gain fit inside 3 to 6 MHz; same width as the pump's reference resistor |
-| C0 | 36 pF (5 x 7.2 pF) | 50.4 pF (7 x 7.2 pF) | keeps the zero far enough below the crossover for 57 degrees at ff_cold |
+| R0 | 5.2 kohm (rppd 1 x 20 um) | 3.13 kohm (rppd 1 x 11.91 um) | equal room to 3 MHz at ss_hot and to 6 MHz at ff_cold; same width as the pump's reference resistor |
+| C0 | 36 pF (5 x 7.2 pF) | 50.4 pF (7 x 7.2 pF) | keeps the zero far enough below the crossover for at least 56 degrees |
 | C1 | 1.1 pF | 1.1 pF | unchanged, ripple at the pump |
 | R3 | 4.0 kohm | 4.0 kohm | unchanged |
-| C3 | 0.6 pF | 0.4 pF | the port's 0.6 to 0.8 pF now stands beside it, which puts the third pole at 34 to 39 MHz |
+| C3 | 0.6 pF | 0.4 pF | the port's 0.4 to 0.8 pF now stands beside it, which puts the third pole at 34 to 39 MHz at tt |
 
-`benches/filter_values.sp` at tt (schematic) reads 3.40 kohm, 50.4 pF, 1.10 pF, 4.00 kohm and
-0.407 pF. The model bench's hand run at tt, with the band table above, gives:
+`benches/filter_values.sp` at tt (schematic) reads 3.13 kohm, 50.4 pF, 1.10 pF, 4.00 kohm and
+0.407 pF. The model bench's hand runs give:
 
-| output | band | vtune (V) | Kvco (MHz/V) | bandwidth (MHz) | phase margin (deg) |
-|---|---|---|---|---|---|
-| 10.0 GHz | 8 | 0.3 | 333 | 4.37 | 60.8 |
-| 10.0 GHz | 8 | 0.697 (lock) | 257 | 3.44 | 58.9 |
-| 10.0 GHz | 8 | 0.9 | 260 | 3.47 | 59.0 |
-| 10.3125 GHz | 12 | 0.3 | 357 | 4.72 | 60.1 |
-| 10.3125 GHz | 12 | 0.491 (lock) | 341 | 4.51 | 59.9 |
-| 10.3125 GHz | 12 | 0.9 | 298 | 3.98 | 59.2 |
+| corner | bandwidth over both outputs and the window (MHz) | phase margin (deg) |
+|---|---|---|
+| tt | 3.26 to 4.79 | 56.9 or more |
+| ff_cold | 4.46 to 5.95 | 56.5 or more |
+| ss_hot, at 0.3 and 0.6 V and the lock points | 3.03 to 4.54 | 59.9 or more |
+| ss_hot, at 0.9 V | 1.22 and 1.35 | 40.2 and 44.0 |
 
-With the ss_hot and ff_cold block figures and the same Kvco range, the model gives 3.44 to 4.81 MHz
-at ss_hot and 4.27 to 5.85 MHz at ff_cold, with at least 57 degrees. Those two rows assume the tt
-Kvco, because the band table was not run at those corners here.
-
-Note that the centre now depends on the pump's excess gain near zero offset. If a change to the
-pump's switch drive brings that gain closer to Icp, the low end at tt falls toward 3 MHz, and R0
-must be raised again.
+At ss_hot the oscillator's gain falls to 73 and 85 MHz/V at 0.9 V in bands 13 and 15, and no
+filter can hold the bandwidth there. The 3 to 6 MHz window leaves about 1% of room at each end,
+so this centre holds only while the pump's excess gain and the Kvco spread stay as measured. If a
+change to the pump's switch drive brings the gain near zero closer to Icp, R0 must be raised
+again.

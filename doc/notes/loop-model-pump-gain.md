@@ -51,5 +51,5 @@ loop gain").
 
 The curve and the port capacitance are measured at each output's lock point, and the window's
 edges use those values. The charge near zero depends on the tuning voltage (at ff_cold the
-slope is 700 uA at 0.7 V and 736 uA at 0.584 V). The pump's bias comes from its 20 uA
+slope is 700 uA at 0.7 V and 739 uA at 0.584 V). The pump's bias comes from its 20 uA
 fixture in `benches/pump_charge.sp`, as in the pump's own benches.
