@@ -157,13 +157,14 @@ def worst_bandwidth(bandwidths, low=3e6, high=6e6):
     return min(bandwidths, key=lambda bandwidth: min(bandwidth - low, high - bandwidth))
 
 
-def lock_time(loop, error0, frequency_offset, cycles=MODEL_CYCLES, hold=HOLD_CYCLES, swing=None):
+def lock_time(loop, error0, frequency_offset, cycles=None, hold=HOLD_CYCLES, swing=None):
     """Time (s) from the first compare until the loop is within LOCK_PPM and LOCK_ERROR for good.
 
     The frequency is averaged over each reference cycle, as a counter of feedback edges
     would see it. The run must hold lock over its last `hold` cycles. A list given as swing
     gets the largest excursion of v_tune from its start (V).
     """
+    cycles = cycles or MODEL_CYCLES
     errors, _, v_tune = loop.step_response(error0, cycles, frequency_offset, samples_per_cycle=4)
     if swing is not None:
         swing.append(float(np.max(np.abs(v_tune))))

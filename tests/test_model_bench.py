@@ -107,7 +107,7 @@ def canned_logs():
     }
 
 
-def run_main(monkeypatch, capsys, jitter=True):
+def run_main(monkeypatch, capsys, jitter=True, random=lambda vtune: 0.4 + vtune / 10):
     logs = canned_logs()
 
     def simulate(self, name, deck, values=None):
@@ -118,9 +118,11 @@ def run_main(monkeypatch, capsys, jitter=True):
         if not jitter:
             raise BenchError("the jitter estimates (model.jitter) are missing")
         return types.SimpleNamespace(
-            random_jitter=lambda bench, loop, lock: {"random_jitter_ps": 0.4 + lock[1] / 10, "vco": 0.3},
+            random_jitter=lambda bench, loop, lock: {"random_jitter_ps": random(lock[1]), "vco": 0.3},
             deterministic_jitter=lambda bench, loop, lock: {"deterministic_jitter_ps": 1.1, "pump": 0.5})
 
+    # the canned tt loop locks well inside 1000 cycles
+    monkeypatch.setattr(model_bench, "MODEL_CYCLES", 1000)
     monkeypatch.setattr(model_bench.ModelBench, "simulate", simulate)
     monkeypatch.setattr(model_bench, "band_table_module", fake_band_table)
     monkeypatch.setattr(model_bench, "jitter_module", fake_jitter)
@@ -160,3 +162,11 @@ def test_lock_time_reports_the_tuning_swing():
     model_bench.lock_time(plan_loop(), 0.0, 27e6, swing=swing)
     # 27 MHz at 270 MHz/V settles 0.1 V away, with some overshoot
     assert 0.1 < swing[0] < 0.2
+
+
+def test_bench_keeps_the_worse_output_in_either_order(monkeypatch, capsys):
+    _, higher = run_main(monkeypatch, capsys, random=lambda vtune: 0.4 + vtune / 10)
+    _, lower = run_main(monkeypatch, capsys, random=lambda vtune: 0.4 + (1 - vtune) / 10)
+    assert higher["random_jitter_ps"] == pytest.approx(0.4 + higher["vtune_10g3125_v"] / 10)
+    assert lower["random_jitter_ps"] == pytest.approx(0.4 + (1 - lower["vtune_10g_v"]) / 10)
+    assert higher["random_jitter_vco"] == 0.3
