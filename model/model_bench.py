@@ -2,8 +2,8 @@
 
 import argparse
 import importlib
-import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +28,8 @@ WINDOW_POINTS = (0.3, 0.6, 0.9)
 ZONE_THRESHOLDS = (0.5, 0.7)
 PRESET_LEVELS = (0.4, 0.6, 0.8)
 SEARCH_PRESET = 0.6
+# The logic must hold the preset at least this long; it covers the preset buffer's 207 ns
+# settling from the far level.
 PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
 
@@ -51,11 +53,19 @@ class BenchError(RuntimeError):
 
 def set_params(text, values):
     """Rewrite name=value on the deck's .param lines; every name must be there."""
-    from model.loop_bench import set_params as rewrite
-    try:
-        return rewrite(text, values)
-    except Exception as error:
-        raise BenchError(str(error)) from error
+    missing = set(values)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in values.items():
+                pattern = re.compile(rf"(\b{name}=)\S+")
+                if pattern.search(line):
+                    line = pattern.sub(lambda match: f"{match.group(1)}{value:.12g}", line)
+                    missing.discard(name)
+        lines.append(line)
+    if missing:
+        raise BenchError(f"deck has no .param for {sorted(missing)}")
+    return "\n".join(lines) + "\n"
 
 
 class ModelBench:

@@ -170,3 +170,11 @@ def test_bench_keeps_the_worse_output_in_either_order(monkeypatch, capsys):
     assert higher["random_jitter_ps"] == pytest.approx(0.4 + higher["vtune_10g3125_v"] / 10)
     assert lower["random_jitter_ps"] == pytest.approx(0.4 + (1 - lower["vtune_10g_v"]) / 10)
     assert higher["random_jitter_vco"] == 0.3
+
+
+def test_set_params_rewrites_each_name_and_refuses_a_missing_one():
+    deck = "title\n.param v_lock=0.7\n.param o0=0 o1=-20p\nr1 a b 1k\n"
+    text = model_bench.set_params(deck, {"v_lock": 0.584, "o1": -2e-11})
+    assert ".param v_lock=0.584\n" in text and ".param o0=0 o1=-2e-11\n" in text
+    with pytest.raises(BenchError):
+        model_bench.set_params(deck, {"v_tune": 0.6})
