@@ -33,6 +33,10 @@ SEARCH_PRESET = 0.6
 PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
 
+# The pump keeps its servos biased in standby and is opened by the detector's reset. Its wake
+# bench settles both currents within 2% in its first 10 ns window at tt and ss_hot.
+PUMP_WAKE = 10e-9
+
 # The dividers are released on a reference edge, so the first feedback edge misses its reference
 # edge by about the difference of the feedback and reference path delays. The reference path
 # alone takes 0.24 to 0.5 ns over the corners, so 0.5 ns early and late bounds it.
@@ -219,7 +223,7 @@ def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, swing=None
             offset = table.frequency_step(band, lock, preset)
             for error in FIRST_ERRORS:
                 settle = lock_time(loop, error, offset, swing=swing)
-                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + settle
+                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + PUMP_WAKE + settle
                 case = (total, output, preset, lock, error)
                 if worst is None or total > worst[0]:
                     worst = case

@@ -12,18 +12,20 @@ The preset lasts 80 reference cycles, which covers the preset buffer's 207 ns se
 far level, and the dividers and the detector are released within two more cycles. The detector
 starts cleared, because its reset was held while the pump was open, so the first compare is the
 first feedback edge against its reference edge. The bench takes that error as 0.5 ns and
-0.15 ns, early and late. The pump's servos stay biased in standby, so the model takes the pump as
-ready at the detector's release. No wake bench of the pump was run here. Relock ends when the
-detector error stays within 10 ps and the frequency averaged over each reference cycle within
-100 ppm.
+0.15 ns, early and late. The pump's servos stay biased in standby and the pump is opened by the
+detector's reset. The pump's wake bench (see the note "Pump wake from standby", with vref_cp from
+the ladder, a bias sink built like the bias block's and out held at 0.6 V) settles both currents
+within 2% in its first 10 ns window at tt and ss_hot, and the model adds those 10 ns. That bench
+was not run here. Relock ends when the detector error stays within 10 ps and the frequency
+averaged over each reference cycle within 100 ppm.
 
 ## What failed
 
 | corner | relock (us) | worst case | largest tuning swing in the model (V) |
 |---|---|---|---|
-| tt | 1.09 | 10.0 GHz, preset 0.6 V, lock 0.7 V, fb 0.5 ns early | 0.22 |
-| ff_cold | 1.07 | 10.0 GHz, preset 0.63 V, lock 0.735 V, fb 0.5 ns early | 0.25 |
-| ss_hot | 3.42 | 10.0 GHz, preset 0.76 V, lock 0.9 V, fb 0.5 ns early | 0.49 |
+| tt | 1.10 | 10.0 GHz, preset 0.6 V, lock 0.7 V, fb 0.5 ns early | 0.22 |
+| ff_cold | 1.08 | 10.0 GHz, preset 0.63 V, lock 0.735 V, fb 0.5 ns early | 0.25 |
+| ss_hot | 3.43 | 10.0 GHz, preset 0.76 V, lock 0.9 V, fb 0.5 ns early | 0.49 |
 
 These are the model bench's hand runs with the band tables of the same corners (schematic block
 figures, model). The specification allows 1.5 us.
