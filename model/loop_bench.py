@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import band_table, measure, spice
-from model.loop import Loop
+from model import band_table, blocks, measure, spice
+from model.loop import Loop, ModelError
 
 LEAVES = [
     "bias", "ladder", "vco", "coil", "div_front", "cml_div2", "cml2cmos", "tspc_div2",
@@ -92,22 +92,7 @@ class Bench:
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
         return log
 
-    def values(self, log, names):
-        found = spice.measures(log)
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise BenchError(f"no value printed for {missing}")
-        return {name: found[name] for name in names}
-
     # blocks measured for the model
-
-    def filter_values(self):
-        log = self.simulate("filter", "filter_values.sp")
-        return self.values(log, ["r0", "r3", "c0", "c1", "c3"])
-
-    def pump_current(self, v_out):
-        log = self.simulate("pump", "pump_current.sp", {"v_out": v_out})
-        return self.values(log, ["i_up", "i_down"])
 
     def oscillator_run(self, name, band, v_tune, stop):
         self.simulate(name, "loop_fit.sp", {"v_tune": v_tune, "t_stop": stop, **band_bits(band)})
@@ -182,12 +167,12 @@ class Bench:
 
     # closed-loop runs
 
-    def settle(self, fit):
+    def settle(self, fit, c_vtune):
         ref_edge = 2e-9
         values = {
             "t_ref": ref_edge, "t_stop": ref_edge + 2 * PERIOD,
             "v_start": fit["v_lock"], "f0": TARGET, "k1": fit["kvco"], "k2": fit["k2"],
-            "delay": fit["delay"], "phase0": 0.0,
+            "delay": fit["delay"], "phase0": 0.0, "cvtune": c_vtune,
         }
         half = 0.5 * self.vdd
         names = ["ref_p", "ref_n", "ref", "fb", "vtune"]
@@ -284,27 +269,33 @@ def main(argv=None):
         print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, "
               f"divider delay {fit['delay'] * 1e12:.1f} ps", flush=True)
 
-        # measure pump and filter
-        filter_values = bench.filter_values()
-        pump = bench.pump_current(fit["v_lock"])
+        # measure pump, detector, filter and tuning port
+        filter_values = blocks.filter_values(bench)
+        pump = blocks.pump_current(bench, fit["v_lock"])
+        offsets, charges = blocks.pump_charge(bench, fit["v_lock"])
+        port = blocks.vtune_capacitance(bench, "port", band, fit["v_lock"])
         loop = Loop(i_up=pump["i_up"], i_down=pump["i_down"], kvco=fit["kvco"], n=DIVIDE,
-                    fref=FREF, divider_delay=fit["delay"], **filter_values)
+                    fref=FREF, divider_delay=fit["delay"], charge_offsets=offsets,
+                    charge_values=charges, c_vtune=port["c_vtune"], **filter_values)
         bandwidth, margin = loop.bandwidth_and_margin()
         print(f"model: Iup {pump['i_up'] * 1e6:.1f} uA, Idn {pump['i_down'] * 1e6:.1f} uA, "
+              f"gain near zero {loop.pump_gain * 1e6:.1f} uA, port {port['c_vtune'] * 1e12:.3f} pF, "
               f"bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
 
         # settling run against the model
-        settle = bench.settle(fit)
+        settle = bench.settle(fit, port["c_vtune"])
         measured = settle["errors"] - settle["static_ps"] * 1e-12
         predicted, _, _ = loop.step_response(measured[0], len(measured))
         model_error = np.max(np.abs(measured - predicted)) / abs(measured[0]) * 100
 
         # ten cycles on transistors against the model
         ten = bench.ten_cycle(fit, settle["ref_delay"])
-        _, times, v_tune = loop.step_response(ten["errors"][0], 10, ten["frequency"] - TARGET)
+        first_error = ten["errors"][0] - settle["static_ps"] * 1e-12
+        _, times, v_tune = loop.step_response(first_error, 10, ten["frequency"] - TARGET)
         predicted_correction = float(np.mean(v_tune[-16:]))
         correction_ratio = ten["correction"] / predicted_correction
-    except (spice.SpiceError, measure.MeasureError, BenchError, band_table.BandTableError) as error:
+    except (spice.SpiceError, measure.MeasureError, BenchError, band_table.BandTableError,
+            blocks.BlockError, ModelError) as error:
         print(f"loop bench failed: {error}", flush=True)
         return 1
 
