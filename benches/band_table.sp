@@ -13,11 +13,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vlogic vdd_logic 0 {vdd}
 
-* make vb_cml with the bias block
-xbias en vb_cml ib_cp ib_pre ib_win vcc vdd vss bias
-vpin_cp ib_cp vss {vdd-0.5}
-vpin_pre ib_pre vss {vdd-0.5}
-vpin_win ib_win vss {vdd-0.5}
+* Make vb_cml with the bias contract fixture. The bias block's own operating point fails at
+* its replica switch (xbias.xqswitch) in this deck, as in the loop decks.
+vvcc_bias vcc_bias 0 {vcc}
+ibref vcc_bias vb_cml 0.5m
+xref vb_cml vb_cml ref_emitter vss npn13G2 Nx=1 ; contract unit reference, 0.5 mA
+xref_degen ref_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm contract emitter resistor
 
 * drive band bits and enables through kit buffers
 vband0 band0_src vss {vdd*bit0}
@@ -42,9 +43,9 @@ vforce vtune vss {vtune_v}
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd vss vco
 xcoil outp outn vcc coil
 
-* load the tank as the loop does
+* Load the tank as the loop does. The second divider stage is left off div_front's outputs,
+* because it moved the tank frequency by 2.5e-5 and cost 40% of the CPU time.
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd vss div_front
-xdiv4 d2_p d2_n d4_p d4_n run en vb_cml vcc vdd vss cml_div2
 xout outp outn clk_p clk_n en vb_cml vcc vdd vss out_buffer
 cload_p clk_p vss 150f
 cload_n clk_n vss 150f
@@ -63,11 +64,11 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   foreach mv 300 450 600 750 900
     alter vforce dc = $mv/1000
-    tran 2p 1.85n 0 2p
+    tran 2p 1.75n 0 2p
 
     * time ten cycles at the end of the run
-    meas tran edge_first when v(outp)=v(outn) rise=1 td=0.6n
-    meas tran edge_last when v(outp)=v(outn) rise=11 td=0.6n
+    meas tran edge_first when v(outp)=v(outn) rise=1 td=0.5n
+    meas tran edge_last when v(outp)=v(outn) rise=11 td=0.5n
     let f_b{$band}_{$mv} = 10/(edge_last-edge_first)
     print f_b{$band}_{$mv}
 
@@ -75,9 +76,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let vce_core_p = v(outp)-v(xvco.tail)
     let vce_core_n = v(outn)-v(xvco.tail)
     let vce_tail = v(xvco.tail)-v(xvco.tail_emitter)
-    meas tran vce_p max vce_core_p from=0.6n to=1.85n
-    meas tran vce_n max vce_core_n from=0.6n to=1.85n
-    meas tran vce_t max vce_tail from=0.6n to=1.85n
+    meas tran vce_p max vce_core_p from=0.5n to=1.75n
+    meas tran vce_n max vce_core_n from=0.5n to=1.75n
+    meas tran vce_t max vce_tail from=0.5n to=1.75n
     if vce_p > $vce_peak
       set vce_peak = "$&vce_p"
     end
