@@ -46,25 +46,30 @@ xlad_c3 tune_mid vss cap_cmim w=26u l=26u ; 1 pF
 xlad_c4 tune_lo vss cap_cmim w=26u l=26u ; 1 pF
 xlad_c5 bias_off vss cap_cmim w=26u l=26u ; 1 pF
 
+* Isolate the varactor channels from the vtune port. The channels carry the tank's common-mode
+* swing at twice the oscillation frequency, which xtune_c sinks here instead of the loop filter.
+xtune_r vtune tune_var vss rppd w=2u l=2.8u b=0 ; 400 ohm, pole with the 0.9 pF of varactor and sink above 400 MHz
+xtune_c tune_var vss cap_cmim w=8.2u l=8.2u ; 100 fF, kept small because it adds to the loop's C3
+
 * tune with staggered varactor groups
 xvc_lo_p outp var_lo_p cap_cmim w=9.85u l=9.85u ; 147 fF coupling, about 0.8 of the swing on the gate
 xvc_lo_n outn var_lo_n cap_cmim w=9.85u l=9.85u ; mirror
 xvr_lo_p tune_lo var_lo_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
 xvr_lo_n tune_lo var_lo_n vss rhigh w=1u l=14u b=0 ; mirror
-xvar_lo_p vtune var_lo_p vtune vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; 12 to 36 fF, lower third of the window
-xvar_lo_n vtune var_lo_n vtune vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; mirror
+xvar_lo_p tune_var var_lo_p tune_var vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; 12 to 36 fF, lower third of the window
+xvar_lo_n tune_var var_lo_n tune_var vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; mirror
 xvc_mid_p outp var_mid_p cap_cmim w=9.5u l=9.5u ; 137 fF coupling
 xvc_mid_n outn var_mid_n cap_cmim w=9.5u l=9.5u ; mirror
 xvr_mid_p tune_mid var_mid_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
 xvr_mid_n tune_mid var_mid_n vss rhigh w=1u l=14u b=0 ; mirror
-xvar_mid_p vtune var_mid_p vtune vss sg13_lv_nmos w=5.6u l=0.25u ng=5 rfmode=1 ; 8 to 22 fF, middle of the window
-xvar_mid_n vtune var_mid_n vtune vss sg13_lv_nmos w=5.6u l=0.25u ng=5 rfmode=1 ; mirror
+xvar_mid_p tune_var var_mid_p tune_var vss sg13_lv_nmos w=5.6u l=0.25u ng=5 rfmode=1 ; 8 to 22 fF, middle of the window
+xvar_mid_n tune_var var_mid_n tune_var vss sg13_lv_nmos w=5.6u l=0.25u ng=5 rfmode=1 ; mirror
 xvc_hi_p outp var_hi_p cap_cmim w=5.9u l=5.9u ; 53 fF coupling, keeps the gate peak under 1.5 V at the highest bias
 xvc_hi_n outn var_hi_n cap_cmim w=5.9u l=5.9u ; mirror
 xvr_hi_p tune_hi var_hi_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
 xvr_hi_n tune_hi var_hi_n vss rhigh w=1u l=14u b=0 ; mirror
-xvar_hi_p vtune var_hi_p vtune vss sg13_lv_nmos w=98.5u l=0.25u ng=88 rfmode=1 ; larger to make up for the weaker coupling
-xvar_hi_n vtune var_hi_n vtune vss sg13_lv_nmos w=98.5u l=0.25u ng=88 rfmode=1 ; mirror
+xvar_hi_p tune_var var_hi_p tune_var vss sg13_lv_nmos w=98.5u l=0.25u ng=88 rfmode=1 ; larger to make up for the weaker coupling
+xvar_hi_n tune_var var_hi_n tune_var vss sg13_lv_nmos w=98.5u l=0.25u ng=88 rfmode=1 ; mirror
 
 * drive the band switches
 xgate0_n gate0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter on bias_on, a high bit opens the switch
@@ -110,10 +115,10 @@ xbr3_n drain3 bank3_n vss rhigh w=1u l=14u b=0 ; mirror
 xfixed outp outn cap_cmim w=13.4u l=13.4u ; 272 fF differential, dilutes bank and varactors to the planned step and band width
 
 * load the tank with its neighbours
-cw_outp_div outp vss 20f ; div_front input, coupling cap plate and buffer base, estimate
-cw_outn_div outn vss 20f ; div_front input, estimate
-cw_outp_buf outp vss 20f ; out_buffer input, estimate
-cw_outn_buf outn vss 20f ; out_buffer input, estimate
+cw_outp_div outp vss 5f ; 50 um route to the div_front input on top metal, estimate
+cw_outn_div outn vss 5f ; 50 um route to the div_front input, estimate
+cw_outp_buf outp vss 5f ; 50 um route to the out_buffer input, estimate
+cw_outn_buf outn vss 5f ; 50 um route to the out_buffer input, estimate
 cw_outp outp vss 10f ; 100 um tank wiring on top metal
 cw_outn outn vss 10f ; 100 um tank wiring on top metal
 cw_tail tail vss 5f ; 50 um emitter wiring
