@@ -223,8 +223,12 @@ def report(table):
     for name, target in TARGETS.items():
         band, vtune = lock_point(table, target)
         low, high = kvco_range(table, band)
-        print(f"vtune_{name} = {vtune:.4f} in band {band}, neighbours {neighbours(table, band)}, "
+        print(f"vtune_{name} = {vtune:.4f} in band {band}, "
               f"Kvco {low / 1e6:.0f} to {high / 1e6:.0f} MHz/V (ratio {high / low:.2f})")
+        for other in neighbours(table, band):
+            beside = vtune_for(table, other, target)
+            where = "outside the window" if beside is None else f"at {beside:.4f} V"
+            print(f"  neighbour band {other}: {target / 1e9:.4f} GHz {where}")
     print(f"vce_peak_v = {table.vce_peak_v:.4f}")
     print(f"cpu_seconds = {table.cpu_seconds:.1f}")
 

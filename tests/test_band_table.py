@@ -102,11 +102,14 @@ def test_lock_point_prefers_the_band_nearest_the_centre():
     band, vtune = band_table.lock_point(table, target)
     assert band == 5
     assert vtune == pytest.approx(0.6, abs=1e-9)
-    # a target a quarter band up sits at 0.75 V in band 5 and 0.45 V in band 6
-    up = table.frequency_hz[5][0] * 1.015
-    band, vtune = band_table.lock_point(table, up)
-    assert (band, round(vtune, 3)) in ((5, 0.75), (6, 0.45))
-    assert abs(vtune - 0.6) == pytest.approx(0.15, abs=0.01)
+    # 0.70 V in band 5 beats 0.40 V in band 6, and 0.55 V in band 6 beats 0.85 V in band 5
+    low = table.frequency_hz[5][0]
+    band, vtune = band_table.lock_point(table, low * (1 + 0.02 * 0.4 / 0.6))
+    assert band == 5
+    assert vtune == pytest.approx(0.70, abs=1e-6)
+    band, vtune = band_table.lock_point(table, low * (1 + 0.02 * 0.55 / 0.6))
+    assert band == 6
+    assert vtune == pytest.approx(0.3 + 30 * ((1 + 0.02 * 0.55 / 0.6) / 1.01 - 1), abs=1e-6)
 
 
 def test_lock_point_fails_outside_every_band():
