@@ -21,3 +21,7 @@ The tank is kicked with 0.1 V instead, which still starts the oscillation at
 once, and the bench sets `rshunt=1e12`, which ties every node to ground
 through 1 Tohm. Neither changes the measured frequency. All 48 points of the
 tt band table and the corner runs then completed.
+
+The benches now kick the tank with 27 mV a side instead. That puts 17 mA in the coil at time
+zero, the current of the final swing, so the oscillation starts at its own amplitude and the
+frequency settles within 0.5 ns, which keeps each band-table point short.
