@@ -29,7 +29,8 @@ started with 17 mA in the coil, the current of its final swing, so the frequency
 0.5 ns: over a 12 ns run the ten-cycle mean moved by less than 4e-5 after the first 0.5 ns. Each
 point then runs for 1.75 ns and times the ten cycles after 0.5 ns.
 
-The whole table takes about 405 CPU seconds at tt, against an aim of 90. Most of it is the
+The whole table took 405 to 497 CPU seconds at tt, 600 to 636 at ss_hot and 658 to 756 at
+ff_cold in two runs each on a shared machine, against an aim of 90. Most of it is the
 transient itself (about 3.5 Newton iterations a step), and 50 steps a cycle over ten cycles
 leave little to cut. Note that the oscillator's own enable level shifter, a cross-coupled latch,
 sends the operating point into gmin stepping (177 iterations for the oscillator alone at tt,
