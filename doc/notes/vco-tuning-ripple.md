@@ -23,10 +23,10 @@ loop's 4 MHz bandwidth.
 
 | figure (ff_cold, band 1, 0.6 V) | before | after |
 |---|---|---|
-| ripple at the vtune port, mV pp | 15.5 | 1.55 |
-| ripple on the varactor channels, mV pp | 15.5 | 28.8 |
-| port capacitance 3 ns after a 20 mV step, fF | 458 | 539 |
-| port capacitance 29 ns after the step, fF | 822 | 915 |
+| ripple at the vtune port, mV pp | 15.5 | 1.54 |
+| ripple on the varactor channels, mV pp | 15.5 | 28.6 |
+| port capacitance 3 ns after a 20 mV step, fF | 458 | 542 |
+| port capacitance 29 ns after the step, fF | 822 | 918 |
 
 The figures come from `benches/vco_tb.sp` at ff_cold on the schematic, with the real div_front
 and out_buffer on the tank. The port capacitance is the charge taken by the port, integrated over
@@ -36,3 +36,8 @@ coupling capacitor. The 3 ns figure stands for about 50 MHz and the 29 ns figure
 
 Note that `xtune_c` adds about 100 fF to what the loop filter sees. To keep the third pole where
 it was, take the same 0.1 pF out of C3.
+
+At the other corners, with vtune through the loop filter where 10.0 GHz locks, the port ripple
+is 0.67 mV pp at tt (band 6, 0.75 V) and 0.73 mV pp at ss_hot (band 11, 0.55 V). The port
+capacitance there is 440 fF after 3 ns and 583 fF after 29 ns at tt, and 531 and 819 fF at
+ss_hot (`benches/vco_tb.sp`, schematic, before the 3 fF wire estimate on `tune_var` was added).
