@@ -18,22 +18,29 @@ xref_source ref_node ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; 100 uA, lo
 xa0_tail a0_tail ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 4 uA
 xa0_in_sense a0_first ref_node a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; inputs sit at 0.3 V
 xa0_in_ref a0_mirror vref_cp a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; matched to the other input
-xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
-xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
-xa0_driver ref_gate a0_first vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 16 uA, 8x the load
-xa0_top ref_gate ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; 16 uA
-xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the driver off
+xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, long for gain against the driver level
+xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, long for gain against the driver level
+* The driver is a PMOS from vdd, so ref_gate follows vdd above the loop's bandwidth as the source
+* gates need.
+xa0_driver ref_gate a0_first vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 16 uA at 0.8 V, sets a0_first near the mirror's level
+xa0_sink ref_gate bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
+xa0_first_off a0_first en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the driver off
 xa0_zero a0_comp ref_gate vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa0_miller a0_first a0_comp cap_cmim w=31.6u l=31.6u ; 1.5 pF, the gates load ref_gate with 1.7 pF
 xref_gate_off ref_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the sources off
 
 * match the down replica to the reference copy
-xcopy_source down_replica ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
+* filter the copy's gate against vdd
+* The copy sets both output currents, so its gate is held to vdd above 0.4 MHz and A0's residual
+* error at the servo crossovers does not reach Iup and Idn.
+xcopy_filter ref_gate copy_gate vss rhigh w=1u l=140u ; 200 kohm
+xcopy_hold copy_gate vdd cap_cmim w=36.5u l=36.5u ; 2 pF, 0.4 MHz with the resistor
+xcopy_source down_replica copy_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
 xdown_replica_switch down_replica vdd down_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
 xdown_replica_sink down_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
 
 * match the up replica to the down sink
-xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; quarter of the up source
+xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=32u l=0.4u ng=8 ; quarter of the up source
 xup_replica_switch up_replica vss up_replica_top vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; quarter of the up switch, held on
 xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
 xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
@@ -61,7 +68,9 @@ xdnb_last_n dnb_drive dnb_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the d
 * steer the output sources
 * Both sources run all the time and are steered between out and the dump node, which A3 holds at out's
 * voltage. This keeps the source drains and the servo gates still while the pump switches.
-xup_source up_top up_gate vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; 400 uA with 0.2 V across at out 0.9 V
+xup_filter up_gate up_main_gate vss rhigh w=1u l=56u ; 75 kohm
+xup_hold up_main_gate vdd cap_cmim w=36.5u l=36.5u ; 2 pF, 0.9 MHz with the resistor and the source's gate
+xup_source up_top up_main_gate vdd vdd sg13_lv_pmos w=128u l=0.4u ng=32 ; 400 uA with 0.2 V across at out 0.9 V, 0.4u for output resistance
 xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or less across at 400 uA
 xup_steer dump up_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
@@ -118,9 +127,11 @@ xa2_source_x a2_x a2_fold vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; 1/16 of the fo
 xa2_sink_x a2_x a2_pside_a vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; 1/16 of its diode
 
 * drive the down gate
-xa2_driver down_gate a2_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 24 uA, sets the gate pole
-xa2_sink down_gate bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; 24 uA
-xa2_x_off a2_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
+* The driver is an NMOS from vss, so down_gate holds still against vss above the loop's bandwidth
+* and the sink does not copy vdd ripple.
+xa2_driver down_gate a2_x vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; 24 uA, sets the gate pole
+xa2_load down_gate ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; 24 uA
+xa2_x_off a2_x enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa2_zero a2_x a2_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa2_miller a2_comp down_gate cap_cmim w=57.7u l=57.7u ; 5 pF
 
