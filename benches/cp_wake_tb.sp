@@ -1,0 +1,151 @@
+* charge pump wake from standby
+* The standby controller keeps en_cp high and holds the detector's reset through standby, so the
+* pump idles with both sources steered to its dump node and the servos stay biased. Its wake step
+* is the reset's release, after which the detector's first pulse steers the sources to out. This
+* deck makes that step at t_wake: instance xpump_up is steered up and xpump_dn down, and both stay
+* steered so that Iup and Idn can be read into out held at 0.6 V. The second run also raises en_cp
+* at t_wake, as a cold start does after a full power-down.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vout=0.6 t_wake=50n edge=50p en_step=0 settled=0
+
+* supplies
+vsupply vdd 0 {vdd}
+
+* reference voltage from the ladder
+xladder vref_cp t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
+
+* bias sinks built like the bias block's own, 20 uA each
+ibias_ref vdd bias_gate_up 10u
+xbias_diode_up bias_gate_up bias_gate_up 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xbias_sink_up ibias_up bias_gate_up 0 0 sg13_hv_nmos w=8u l=2u ng=2
+ibias_ref_dn vdd bias_gate_dn 10u
+xbias_diode_dn bias_gate_dn bias_gate_dn 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xbias_sink_dn ibias_dn bias_gate_dn 0 0 sg13_hv_nmos w=8u l=2u ng=2
+
+* enable, high through standby, or rising at t_wake in the cold-start run
+ven en_in 0 pwl(0 {vdd*(1-en_step*(1-settled))} {t_wake} {vdd*(1-en_step*(1-settled))} {t_wake+edge} {vdd})
+xen_buffer en en_in vdd 0 sg13g2_buf_1
+
+* steering, idle until t_wake, through kit buffers
+* With settled=1 every source starts at its final level, which gives the final operating point.
+vsteer on_in 0 pwl(0 {vdd*settled} {t_wake} {vdd*settled} {t_wake+edge} {vdd})
+vsteer_b off_in 0 pwl(0 {vdd*(1-settled)} {t_wake} {vdd*(1-settled)} {t_wake+edge} 0)
+vidle idle_in 0 0
+vidle_b idle_b_in 0 {vdd}
+xon_buffer on on_in vdd 0 sg13g2_buf_1
+xoff_buffer off off_in vdd 0 sg13g2_buf_1
+xidle_buffer idle idle_in vdd 0 sg13g2_buf_1
+xidle_b_buffer idle_b idle_b_in vdd 0 sg13g2_buf_1
+
+* one pump steered up, one steered down, each into out held at vout
+xpump_up on off idle idle_b vref_cp ibias_up en out_up vdd 0 cp_dual
+xpump_dn idle idle_b on off vref_cp ibias_dn en out_dn vdd 0 cp_dual
+rout_up out_up hold_up 10 ; source resistance of the hold
+rout_dn out_dn hold_dn 10 ; source resistance of the hold
+vout_up hold_up 0 {vout}
+vout_dn hold_dn 0 {vout}
+
+* hold each dump node at out's level, as A3 holds it in lock
+* With one source steered to out for the whole run, A3 would have to carry the other source's full
+* current, which it never does in operation. The dump would then run to a rail and its swing would
+* reach the servo gates through the idle source.
+vdump_up xpump_up.dump 0 {vout}
+vdump_dn xpump_dn.dump 0 {vout}
+
+.options method=trap
+.control
+set failed = 0
+foreach run 0 1
+  if $run = 0
+    echo "running the standby wake"
+    set name = standby
+    set span = 10e-9
+    set stop_time = 4.06u
+    alterparam en_step = 0
+  else
+    echo "running the cold start"
+    set name = cold
+    set span = 100e-9
+    set stop_time = 40.06u
+    alterparam en_step = 1
+  end
+
+  * read the final currents at the steered operating point
+  alterparam settled = 1
+  reset
+  op
+  let iup_final = i(vout_up)
+  let idn_final = -i(vout_dn)
+  set iup_final = "$&iup_final"
+  set idn_final = "$&idn_final"
+  let iup_final_ua = iup_final*1e6
+  let idn_final_ua = idn_final*1e6
+  set iup_final_ua = "$&iup_final_ua"
+  set idn_final_ua = "$&idn_final_ua"
+  destroy all
+
+  * wake at 50 ns and follow for 400 windows, 4 us in the standby run and 40 us in the cold start
+  alterparam settled = 0
+  reset
+  tran 0.2n $stop_time 0 1n
+  let t_step = 50e-9 + 50e-12
+  let iup = i(vout_up)
+  let idn = -i(vout_dn)
+
+  * average each current over windows from the step
+  * Trap integration leaves an alternating error current, up to 5% from sample to sample, in a
+  * source held across a capacitive node, so single samples are not read.
+  let settle_up = 0
+  let settle_dn = 0
+  let window = 0
+  while window < 400
+    let start = t_step + window*$span
+    let stop = start + $span
+    set start = "$&start"
+    set stop = "$&stop"
+    let up_avg = -1e9
+    let dn_avg = -1e9
+    meas tran up_avg avg iup from=$start to=$stop
+    meas tran dn_avg avg idn from=$start to=$stop
+    if up_avg < -1e8
+      echo "error: no Iup average in window $&window"
+      set failed = 1
+    end
+    if dn_avg < -1e8
+      echo "error: no Idn average in window $&window"
+      set failed = 1
+    end
+    if abs(up_avg/$iup_final - 1) > 0.02
+      let settle_up = (window + 1)*$span*1e9
+    end
+    if abs(dn_avg/$idn_final - 1) > 0.02
+      let settle_dn = (window + 1)*$span*1e9
+    end
+    if stop < t_step + 300e-9 + 1e-12
+      let err_up_03 = 100*(up_avg/$iup_final - 1)
+      let err_dn_03 = 100*(dn_avg/$idn_final - 1)
+    end
+    let window = window + 1
+  end
+  let settle = max(settle_up, settle_dn)
+
+  * fail a run that never settled
+  if settle ge 400*$span*1e9
+    echo "error: the currents did not settle within the run"
+    set failed = 1
+  end
+  echo "{$name}_iup_final_ua = $iup_final_ua"
+  echo "{$name}_idn_final_ua = $idn_final_ua"
+  echo "{$name}_settle_up_ns = $&settle_up"
+  echo "{$name}_settle_dn_ns = $&settle_dn"
+  echo "{$name}_settle_ns = $&settle"
+  echo "{$name}_iup_error_300ns_pct = $&err_up_03"
+  echo "{$name}_idn_error_300ns_pct = $&err_dn_03"
+  destroy all
+end
+if $failed = 1
+  quit 1
+end
+.endc
+.end
