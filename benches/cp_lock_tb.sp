@@ -2,12 +2,12 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vstart=0.6
-.param width=150p
 .param edge=30p
 .param period=3.2n
 
 * set the supplies and the bias fixture
 vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
 vref vref_cp 0 {0.25*vdd}
 ibias_sink ibias 0 20u
 
@@ -15,15 +15,14 @@ ibias_sink ibias 0 20u
 ven en_in 0 {vdd}
 xen_buffer en en_in vdd 0 sg13g2_buf_1
 
-* drive equal, aligned up and dn pulses through the standard buffer
-vup_in up_in 0 pulse(0 {vdd} 1n {edge} {edge} {width-edge} {period})
-vupb_in upb_in 0 pulse({vdd} 0 1n {edge} {edge} {width-edge} {period})
-vdn_in dn_in 0 pulse(0 {vdd} 1n {edge} {edge} {width-edge} {period})
-vdnb_in dnb_in 0 pulse({vdd} 0 1n {edge} {edge} {width-edge} {period})
-xup_buffer up up_in vdd 0 sg13g2_buf_1
-xupb_buffer upb upb_in vdd 0 sg13g2_buf_1
-xdn_buffer dn dn_in vdd 0 sg13g2_buf_1
-xdnb_buffer dnb dnb_in vdd 0 sg13g2_buf_1
+* drive the detector with aligned reference and feedback edges through the standard buffer
+vref_in ref_in 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vfb_in fb_in 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vrst_in rst_in 0 0
+xref_buffer ref ref_in vdd_logic 0 sg13g2_buf_1
+xfb_buffer fb fb_in vdd_logic 0 sg13g2_buf_1
+xrst_buffer rst rst_in vdd_logic 0 sg13g2_buf_1
+xpfd ref fb rst up upb dn dnb vdd_logic 0 pfd
 
 * pump into the real filter, through a 0 V sense source
 xpump up upb dn dnb vref_cp ibias en out vdd 0 cp_dual

@@ -1,0 +1,28 @@
+# Pump wake from standby
+
+## What failed
+
+With en_cp low the pump parked a1_x, a2_x, up_gate and down_gate at the rails. When en_cp rose, each servo had to recharge its 5 pF Miller capacitor through the 1/16 summing mirrors, about 125 nA, and down_gate slewed at about 25 mV/us. A1 waited on it, because the up replica's sink takes down_gate. Both currents took 20 to 39 us to settle, against 1.5 us for the whole relock.
+
+## Cause
+
+The servos need a low transconductance, because the replica node adds a gain of about 50 to each loop. At that transconductance the slew current is far too small to recharge a Miller capacitor whose voltage was moved by the park state. A servo that has to move its gate on wake can't settle in a fraction of a microsecond.
+
+## Fix
+
+The pump is no longer powered down in standby. en_cp stays high and the standby controller holds the detector's reset (pfd_rst), which keeps up and dn low, so both sources run into the dump node and the servos keep their operating point. On wake the controller releases pfd_rst on the reference edge, and the first detector pulse finds both currents at their final value.
+
+en_cp remains a full power-down for cold start. Its park states now sit closer to the operating point (a2_x and down_gate both at vss, a0_first and ref_gate both at vdd), which shortens its wake, but it still takes microseconds. en_cp must therefore rise early in the cold-start sequence, before the band search, and never be used for standby.
+
+| pin | standby entry | in standby | wake |
+|---|---|---|---|
+| pfd_rst | asserted | held high | released on a reference edge, after the preset and the divider release |
+| en_cp | stays high | high | stays high |
+
+## Results
+
+All figures are from the schematic, benches/cp_wake_tb.sp, with vref_cp from the ladder, ibias from a sink built like the bias block's own, out held at 0.6 V and the dump node held at out's level.
+
+| corner | run | settled within 2% after the step | Iup error at 0.3 us | Idn error at 0.3 us |
+|---|---|---|---|---|
+RESULTS_TABLE
