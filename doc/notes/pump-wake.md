@@ -25,4 +25,9 @@ All figures are from the schematic, benches/cp_wake_tb.sp, with vref_cp from the
 
 | corner | run | settled within 2% after the step | Iup error at 0.3 us | Idn error at 0.3 us |
 |---|---|---|---|---|
-RESULTS_TABLE
+| tt | standby release | 10 ns | -0.02% | +0.03% |
+| ss_hot | standby release | 10 ns | -0.01% | +0.02% |
+| tt | en_cp rising | 7.0 us | -95% | -92% |
+| ss_hot | en_cp rising | 7.9 us | -94% | -89% |
+
+The 10 ns is the first averaging window, which holds the steering edge itself. The currents are read as 10 ns averages (100 ns in the cold start), because trap integration leaves an alternating error of a few percent from sample to sample in the held source. The deck took 240 CPU seconds at tt and 282 at ss_hot, most of it in the 40 us cold start. The cold start was 20 to 39 us before the park states were changed.
