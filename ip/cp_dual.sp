@@ -46,53 +46,41 @@ xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u
 xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
 
 * buffer the steering inputs
-* Each pair switches make-before-break: the gate that turns its switch on moves first, and the other
-* waits for it through a cross-coupled NOR (PMOS pair) or NAND (NMOS pair). Both ends of an up
-* interval then start from a falling edge at up or upb, and both ends of a down interval from a
-* falling edge at dn or dnb, through the same chain. Chain delays cancel within each interval, and
-* the detector's up and dn sides are alike, so the intervals match at every corner without trim.
+* Each pair switches make-before-break: the last stage of every chain is skewed so that the gate
+* that turns its switch on moves fast and the other follows slowly. Both ends of an up interval then
+* start from a falling edge at upb or up, and both ends of a down interval from a falling edge at
+* dnb or dn, each through its own chain of the same devices. Chain delays cancel within each
+* interval, and the detector's up and dn sides are alike, so the intervals match without trim.
 xup_in_p up_a up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xup_in_n up_a up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
 xup_mid_p up_b up_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
 xup_mid_n up_b up_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
-xup_pre_p up_n up_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; fanout 2, drives the nor input
-xup_pre_n up_n up_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; fanout 2, drives the nor input
+xup_pre_p up_n up_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; fanout 2
+xup_pre_n up_n up_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; fanout 2
+xup_last_p up_drive up_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; slow rise into the 48u steer gate
+xup_last_n up_drive up_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; fast fall, turns the steer on first
 xupb_in_p upb_a upb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the up side
 xupb_in_n upb_a upb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the up side
 xupb_mid_p upb_b upb_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the up side
 xupb_mid_n upb_b upb_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the up side
 xupb_pre_p upb_n upb_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; as the up side
 xupb_pre_n upb_n upb_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; as the up side
+xupb_last_p upb_drive upb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the up side
+xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the up side
 
-* drive the PMOS pair, nor(up_n, upb_drive) and nor(upb_n, up_drive)
-xup_nor_pa up_nor up_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; series pull-up, the late edge
-xup_nor_pb up_drive upb_drive up_nor vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; series pull-up
-xup_nor_na up_drive up_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; pull-down, the first edge into the 48u gate
-xup_nor_nb up_drive upb_drive vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; pull-down
-xupb_nor_pa upb_nor upb_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; as up_drive
-xupb_nor_pb upb_drive up_drive upb_nor vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; as up_drive
-xupb_nor_na upb_drive upb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as up_drive
-xupb_nor_nb upb_drive up_drive vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as up_drive
-
-* buffer dn and dnb, two inverters each
-xdn_in_p dn_a dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
-xdn_in_n dn_a dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
-xdn_mid_p dn_b dn_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2, drives the nand input
-xdn_mid_n dn_b dn_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2, drives the nand input
-xdnb_in_p dnb_a dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the dn side
-xdnb_in_n dnb_a dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
+* drive dn_drive from dnb and dnb_drive from dn, three inverters each
+xdn_in_p dn_a dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
+xdn_in_n dn_a dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
+xdn_mid_p dn_b dn_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
+xdn_mid_n dn_b dn_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
+xdn_last_p dn_drive dn_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fast rise, turns the switch on first
+xdn_last_n dn_drive dn_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow fall from the 8u switch gate
+xdnb_in_p dnb_a dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the dn side
+xdnb_in_n dnb_a dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
 xdnb_mid_p dnb_b dnb_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the dn side
 xdnb_mid_n dnb_b dnb_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the dn side
-
-* drive the NMOS pair, nand(dnb_b, dnb_drive) and nand(dn_b, dn_drive)
-xdn_nand_pa dn_drive dnb_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; pull-up, the first edge into the 8u gate
-xdn_nand_pb dn_drive dnb_drive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; pull-up
-xdn_nand_na dn_drive dnb_b dn_nand vss sg13_lv_nmos w=2u l=0.13u ng=1 ; series pull-down, the late edge
-xdn_nand_nb dn_nand dnb_drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; series pull-down
-xdnb_nand_pa dnb_drive dn_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as dn_drive
-xdnb_nand_pb dnb_drive dn_drive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as dn_drive
-xdnb_nand_na dnb_drive dn_b dnb_nand vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as dn_drive
-xdnb_nand_nb dnb_nand dn_drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as dn_drive
+xdnb_last_p dnb_drive dnb_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the dn side
+xdnb_last_n dnb_drive dnb_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as the dn side
 
 * steer the output sources
 * Both sources run all the time and are steered between out and the dump node, which A3 holds at out's
