@@ -53,6 +53,10 @@ xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 
 * interval, and the detector's up and dn sides are alike, so the intervals match without trim.
 xup_in_p up_a up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xup_in_n up_a up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
+xup_cross_p upb_a up_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
+xup_cross_n upb_a up_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
+xupb_cross_p up_a upb_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as the other half
+xupb_cross_n up_a upb_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as the other half
 xup_mid_p up_b up_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
 xup_mid_n up_b up_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
 xup_pre_p up_n up_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; fanout 2
@@ -71,6 +75,10 @@ xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the up s
 * drive dn_drive from dnb and dnb_drive from dn, three inverters each
 xdn_in_p dn_a dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xdn_in_n dn_a dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
+xdn_cross_p dnb_a dn_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on the up side
+xdn_cross_n dnb_a dn_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as on the up side
+xdnb_cross_p dn_a dnb_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on the up side
+xdnb_cross_n dn_a dnb_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as on the up side
 xdn_mid_p dn_b dn_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
 xdn_mid_n dn_b dn_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
 xdn_last_p dn_drive dn_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fast rise, turns the switch on first
