@@ -24,7 +24,7 @@ xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, l
 * gates need.
 xa0_driver ref_gate a0_first vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 16 uA at 0.8 V, sets a0_first near the mirror's level
 xa0_sink ref_gate bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
-xa0_first_off a0_first en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the driver off
+xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; parks low, since a high park would feed the input pair backwards into its mirror
 xa0_zero a0_comp ref_gate vss rppd w=1u l=76u ; 20 kohm nulling resistor, above 1/gm of the driver
 xa0_miller a0_first a0_comp cap_cmim w=63u l=63u ; 6 pF, crossover under the gate pole of the driver
 xref_gate_off ref_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the sources off
