@@ -33,4 +33,4 @@ All figures are from the schematic, benches/cp_supply_tb.sp, with vref_cp from t
 | ff_cold | 0.6 | not run | 0.043 |
 | ff_cold | 0.9 | not run | 0.081 |
 
-At 1 and 100 MHz the net figure is at most 0.13 and 0.27 mA/V after the fix. Each run takes about 30 CPU seconds. benches/cp_stability_tb.sp at the ss process and 1.14 V now gives A0 at least 100 degrees of phase margin (crossover 1.2 MHz at 105 C and 4.0 MHz at -40 C), A2 at least 79 degrees, A1 64 and A3 70. A0's margin above 90 degrees comes from the nulling zero below its crossover and was not checked with a closed-loop step. benches/cp_dc_tb.sp gives Icp of 378 to 396 uA at tt with a worst mismatch of 0.36%, 0.73% at ss_hot and 0.30% at ff_cold, and an idle supply of 0.82 mA at tt.
+At 1 and 100 MHz the net figure is at most 0.13 and 0.27 mA/V after the fix. Each run takes about 30 CPU seconds. benches/cp_stability_tb.sp at the ss process and 1.14 V now gives A0 at least 100 degrees of phase margin (crossover 1.2 MHz at 105 C and 4.0 MHz at -40 C), A2 at least 79 degrees, A1 64 and A3 70. A0's margin above 90 degrees comes from the nulling zero below its crossover and was not checked with a closed-loop step. benches/cp_dc_tb.sp gives Icp of 378 to 396 uA at tt with a worst mismatch of 0.36%, 0.73% at ss_hot and 0.30% at ff_cold, and an idle supply of 0.82 mA at tt. With en_cp low the pump draws 20 uA at tt in that bench, which is the bias fixture's own current through the parked ibias pin.

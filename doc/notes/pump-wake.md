@@ -12,7 +12,7 @@ The servos need a low transconductance, because the replica node adds a gain of 
 
 The pump is no longer powered down in standby. en_cp stays high and the standby controller holds the detector's reset (pfd_rst), which keeps up and dn low, so both sources run into the dump node and the servos keep their operating point. On wake the controller releases pfd_rst on the reference edge, and the first detector pulse finds both currents at their final value.
 
-en_cp remains a full power-down for cold start. Its park states now sit closer to the operating point (a2_x and down_gate both at vss, a0_first and ref_gate both at vdd), which shortens its wake, but it still takes microseconds. en_cp must therefore rise early in the cold-start sequence, before the band search, and never be used for standby.
+en_cp remains a full power-down for cold start. A2's park state now sits closer to the operating point (a2_x and down_gate both at vss), which shortens its wake, but it still takes microseconds. a0_first stays parked at vss, because a park at vdd feeds A0's input pair backwards into its mirror and drew 58 uA in power-down. en_cp must therefore rise early in the cold-start sequence, before the band search, and never be used for standby.
 
 | pin | standby entry | in standby | wake |
 |---|---|---|---|
@@ -27,7 +27,7 @@ All figures are from the schematic, benches/cp_wake_tb.sp, with vref_cp from the
 |---|---|---|---|---|
 | tt | standby release | 10 ns | -0.02% | +0.03% |
 | ss_hot | standby release | 10 ns | -0.01% | +0.02% |
-| tt | en_cp rising | 7.0 us | -95% | -92% |
-| ss_hot | en_cp rising | 7.9 us | -94% | -89% |
+| tt | en_cp rising | 8.9 us | -95% | -92% |
+| ss_hot | en_cp rising | 9.8 us | -94% | -89% |
 
-The 10 ns is the first averaging window, which holds the steering edge itself. The currents are read as 10 ns averages (100 ns in the cold start), because trap integration leaves an alternating error of a few percent from sample to sample in the held source. The deck took 240 CPU seconds at tt and 282 at ss_hot, most of it in the 40 us cold start. The cold start was 20 to 39 us before the park states were changed.
+The 10 ns is the first averaging window, which holds the steering edge itself. The currents are read as 10 ns averages (100 ns in the cold start), because trap integration leaves an alternating error of a few percent from sample to sample in the held source. The deck took 272 CPU seconds at tt and 326 at ss_hot, most of it in the 40 us cold start. The cold start was 20 to 39 us before the park states were changed.
