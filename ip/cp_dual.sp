@@ -18,50 +18,84 @@ xref_source ref_node ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; 100 uA, lo
 xa0_tail a0_tail ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 4 uA
 xa0_in_sense a0_first ref_node a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; inputs sit at 0.3 V
 xa0_in_ref a0_mirror vref_cp a0_tail a0_tail sg13_lv_pmos w=4u l=1u ng=2 ; matched to the other input
-xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
-xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 2 uA mirror
-xa0_driver ref_gate a0_first vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 16 uA, 8x the load
-xa0_top ref_gate ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; 16 uA
-xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the driver off
-xa0_zero a0_comp ref_gate vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
-xa0_miller a0_first a0_comp cap_cmim w=31.6u l=31.6u ; 1.5 pF, the gates load ref_gate with 1.7 pF
+xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, long for gain against the driver level
+xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, long for gain against the driver level
+* The driver is a PMOS from vdd, so ref_gate follows vdd above the loop's bandwidth as the source
+* gates need.
+xa0_driver ref_gate a0_first vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 16 uA at 0.8 V, sets a0_first near the mirror's level
+xa0_sink ref_gate bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
+xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; parks low, since a high park would feed the input pair backwards into its mirror
+xa0_zero a0_comp ref_gate vss rppd w=1u l=76u ; 20 kohm nulling resistor, above 1/gm of the driver
+xa0_miller a0_first a0_comp cap_cmim w=63u l=63u ; 6 pF, crossover under the gate pole of the driver
 xref_gate_off ref_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the sources off
 
 * match the down replica to the reference copy
-xcopy_source down_replica ref_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
+* filter the copy's gate against vdd
+* The copy sets both output currents, so its gate is held to vdd above 0.4 MHz and A0's residual
+* error at the servo crossovers does not reach Iup and Idn.
+xcopy_filter ref_gate copy_gate vss rhigh w=1u l=140u ; 200 kohm
+xcopy_hold copy_gate vdd cap_cmim w=36.5u l=36.5u ; 2 pF, 0.4 MHz with the resistor
+xcopy_source down_replica copy_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
 xdown_replica_switch down_replica vdd down_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
 xdown_replica_sink down_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
 
 * match the up replica to the down sink
-xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; quarter of the up source
+xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=32u l=0.4u ng=8 ; quarter of the up source
 xup_replica_switch up_replica vss up_replica_top vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; quarter of the up switch, held on
 xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
 xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
 
 * buffer the steering inputs
-* The detector's outputs can't swing the 48u up switch gates within a 150 ps pulse, so the up side lost
-* most of its charge against the down side. Each input now gets two inverters sized to its own switches.
-xup_first_p up_n up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; fanout 5 into the second stage
-xup_first_n up_n up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; fanout 5 into the second stage
-xup_last_p up_drive up_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; fanout 5 into the 48u steer gate
-xup_last_n up_drive up_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; fanout 5 into the 48u steer gate
-xupb_first_p upb_n upb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the up side
-xupb_first_n upb_n upb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the up side
+* Each pair switches make-before-break: the last stage of every chain is skewed so that the gate
+* that turns its switch on moves fast and the other follows slowly. Both ends of an up interval then
+* start from a falling edge at upb or up, and both ends of a down interval from a falling edge at
+* dnb or dn, each through its own chain of the same devices. Chain delays cancel within each
+* interval, and the detector's up and dn sides are alike, so the intervals match without trim.
+xup_in_p up_a up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
+xup_in_n up_a up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
+xup_cross_p upb_a up_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
+xup_cross_n upb_a up_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
+xupb_cross_p up_a upb_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as the other half
+xupb_cross_n up_a upb_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as the other half
+xup_mid_p up_b up_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
+xup_mid_n up_b up_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
+xup_pre_p up_n up_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; fanout 2
+xup_pre_n up_n up_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; fanout 2
+xup_last_p up_drive up_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; slow rise into the 48u steer gate
+xup_last_n up_drive up_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; fast fall, turns the steer on first
+xupb_in_p upb_a upb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the up side
+xupb_in_n upb_a upb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the up side
+xupb_mid_p upb_b upb_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the up side
+xupb_mid_n upb_b upb_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the up side
+xupb_pre_p upb_n upb_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; as the up side
+xupb_pre_n upb_n upb_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; as the up side
 xupb_last_p upb_drive upb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the up side
-xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the up side
-xdn_first_p dn_n dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; scaled to the 8u down switch
-xdn_first_n dn_n dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; scaled to the 8u down switch
-xdn_last_p dn_drive dn_n vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ; trimmed so the dn and upb edges meet at tt
-xdn_last_n dn_drive dn_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; scaled to the 8u down switch
-xdnb_first_p dnb_n dnb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as the dn side
-xdnb_first_n dnb_n dnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as the dn side
-xdnb_last_p dnb_drive dnb_n vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ; as the dn side, trimmed the same way
-xdnb_last_n dnb_drive dnb_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
+xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the up side
+
+* drive dn_drive from dnb and dnb_drive from dn, three inverters each
+xdn_in_p dn_a dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
+xdn_in_n dn_a dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
+xdn_cross_p dnb_a dn_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on the up side
+xdn_cross_n dnb_a dn_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as on the up side
+xdnb_cross_p dn_a dnb_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on the up side
+xdnb_cross_n dn_a dnb_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as on the up side
+xdn_mid_p dn_b dn_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
+xdn_mid_n dn_b dn_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
+xdn_last_p dn_drive dn_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fast rise, turns the switch on first
+xdn_last_n dn_drive dn_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow fall from the 8u switch gate
+xdnb_in_p dnb_a dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the dn side
+xdnb_in_n dnb_a dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
+xdnb_mid_p dnb_b dnb_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the dn side
+xdnb_mid_n dnb_b dnb_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the dn side
+xdnb_last_p dnb_drive dnb_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the dn side
+xdnb_last_n dnb_drive dnb_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as the dn side
 
 * steer the output sources
 * Both sources run all the time and are steered between out and the dump node, which A3 holds at out's
 * voltage. This keeps the source drains and the servo gates still while the pump switches.
-xup_source up_top up_gate vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; 400 uA with 0.2 V across at out 0.9 V
+xup_filter up_gate up_main_gate vss rhigh w=1u l=56u ; 75 kohm
+xup_hold up_main_gate vdd cap_cmim w=36.5u l=36.5u ; 2 pF, 0.9 MHz with the resistor and the source's gate
+xup_source up_top up_main_gate vdd vdd sg13_lv_pmos w=128u l=0.4u ng=32 ; 400 uA with 0.2 V across at out 0.9 V, 0.4u for output resistance
 xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or less across at 400 uA
 xup_steer dump up_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
@@ -118,9 +152,11 @@ xa2_source_x a2_x a2_fold vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; 1/16 of the fo
 xa2_sink_x a2_x a2_pside_a vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; 1/16 of its diode
 
 * drive the down gate
-xa2_driver down_gate a2_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 24 uA, sets the gate pole
-xa2_sink down_gate bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; 24 uA
-xa2_x_off a2_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
+* The driver is an NMOS from vss, so down_gate holds still against vss above the loop's bandwidth
+* and the sink does not copy vdd ripple.
+xa2_driver down_gate a2_x vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; 24 uA, sets the gate pole
+xa2_load down_gate ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; 24 uA
+xa2_x_off a2_x enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa2_zero a2_x a2_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa2_miller a2_comp down_gate cap_cmim w=57.7u l=57.7u ; 5 pF
 
