@@ -32,6 +32,53 @@ FIT_SETTLE = 1.5e-9
 RUN_RELEASE = 0.225e-9
 
 
+POWER_UP_RAMP = 1e-6
+POWER_UP_STOP = 4e-6
+POWER_UP_STEP = 2e-9
+SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
+WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
+                       re.M | re.I)
+COIL_LINE = re.compile(r"^(l_[ab])\s+(\S+)\s+(\S+)\s+\S+", re.M)
+
+
+def inline_benches(text):
+    """The deck with its includes of other bench files written out in place."""
+    def expand(match):
+        return inline_benches((BENCHES / match.group(1)).read_text())
+    return re.sub(r"^\.include \$ROOT/benches/(\S+)\s*$", expand, text, flags=re.M | re.I)
+
+
+def power_up_text(text):
+    """The deck at dc, its supplies ramped from zero, for a start without an operating point.
+
+    Every timed source is held at its first value and the coil's inductance is shorted, which
+    leaves the dc solution as it is but keeps the tank from ringing, so the ramp can take
+    nanosecond steps.
+    """
+    # hold each timed source at its value at time zero
+    held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
+                         f"{match.group(3) if match.group(2).lower() == 'pulse' else match.group(4)}", text)
+
+    # ramp the supplies and short the coil
+    ramped, count = SUPPLY_LINE.subn(
+        lambda match: f"{match.group(1)} {match.group(2)} 0 pwl(0 0 {POWER_UP_RAMP:g} {match.group(3)})",
+        held)
+    if count == 0:
+        raise BenchError("deck has no supply source to ramp")
+    shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
+    shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
+    control = "\n".join([
+        ".control",
+        f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} 0 {POWER_UP_STEP:g} uic",
+        "set filetype=ascii",
+        "write power_up.raw",
+        ".endc",
+    ])
+    return re.sub(r"^\.control.*?^\.endc", control, shorted, flags=re.S | re.M)
+
+
+POWERED_DECKS = ("loop_fit.sp", "loop_ten_cycle.sp", "loop_settle.sp")
+
 class BenchError(RuntimeError):
     pass
 
@@ -53,6 +100,32 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
+def raw_point(path, index):
+    """Node voltages at one point (0 first, -1 last) of an ngspice ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + column].split()[1] for column in range(count)]
+        tokens = " ".join(lines[values_at:]).split()
+        if len(tokens) != points * (count + 1):
+            raise ValueError(f"{len(tokens)} values for {points} points of {count}")
+        start = (index % points) * (count + 1) + 1
+        values = [float(token) for token in tokens[start:start + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"unreadable raw file {path}: {error}") from error
+    nodes = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith("i(") or name.endswith("#branch"):
+            continue
+        nodes[name] = value
+    return nodes
+
+
 def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
@@ -72,16 +145,20 @@ class Bench:
         self.vdd = float(spice.corners()[self.corner]["vdd"])
         self.cpu = {}
         self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
+        self.start_points = {}
 
     def deck_text(self, deck, values):
         text = (BENCHES / deck).read_text()
         if values:
             text = set_params(text, values)
+        text = inline_benches(text)
         return spice.compose(text, self.header, self.netlist).replace("$ROOT", str(spice.ROOT))
 
     def simulate(self, name, deck, values=None):
-        """Run a deck from its own operating point; a run that fails, fails."""
+        """Run a deck from the dc state of its own power-up; a run that fails, fails."""
         text = self.deck_text(deck, values)
+        if deck in POWERED_DECKS:
+            text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
         print(f"running {name}", flush=True)
         try:
             log, cpu = spice.run(text, self.workdir, name)
@@ -91,6 +168,36 @@ class Bench:
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
         return log
+
+    def start_point(self, deck, text):
+        """Node voltages at the end of the deck's power-up, as a .nodeset for its runs.
+
+        A plain operating point of the whole loop fails in the kit's npn13G2 self-heating on
+        the first Newton step, while supplies ramped from zero with no operating point reach the
+        dc state at every corner. One power-up serves every run of a deck at one band code.
+        """
+        settings = dict(re.findall(r"\b(b[0-3]|v_start|v_tune)=(\S+)", " ".join(
+            re.findall(r"^\.param .*$", text, flags=re.M))))
+        key = (deck, tuple(sorted(settings.items())))
+        if key in self.start_points:
+            return self.start_points[key]
+        name = f"power_up_{Path(deck).stem}_{len(self.start_points)}"
+        (self.workdir / "power_up.raw").unlink(missing_ok=True)
+        print(f"running {name}", flush=True)
+        try:
+            _, cpu = spice.run(power_up_text(text), self.workdir, name)
+        except spice.SpiceError as error:
+            self.cpu[name] = error.cpu
+            raise
+        self.cpu[name] = cpu
+        print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+        lines = [f"+ v({node})={value:.6g}"
+                 for node, value in raw_point(self.workdir / "power_up.raw", -1).items()
+                 if "#" not in node and node != "time"]
+        if not lines:
+            raise BenchError(f"no node voltages at the end of {name}")
+        self.start_points[key] = ".nodeset\n" + "\n".join(lines)
+        return self.start_points[key]
 
     # blocks measured for the model
 
