@@ -58,27 +58,30 @@ cload_n clk_n vss 150f
 set numdgt=10
 set vce_peak = 0
 
-* run every band at five tuning voltages
+* Run each listed band at each listed tuning voltage; model.band_table rewrites both lists.
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band = $band
   reset
   foreach mv 300 450 600 750 900
     alter vforce dc = $mv/1000
-    tran 2p 1.75n 0 2p
+    tran 2p 0.9n 0 2p
 
-    * time ten cycles at the end of the run
+    * time the whole cycles after 0.5 ns
     meas tran edge_first when v(outp)=v(outn) rise=1 td=0.5n
-    meas tran edge_last when v(outp)=v(outn) rise=11 td=0.5n
-    let f_b{$band}_{$mv} = 10/(edge_last-edge_first)
+    meas tran edge_second when v(outp)=v(outn) rise=2 td=0.5n
+    meas tran edge_last when v(outp)=v(outn) rise=last td=0.5n
+    let cycles = floor((edge_last-edge_first)/(edge_second-edge_first)+0.5)
+    * Fewer than two cycles gives zero, which the parser rejects.
+    let f_b{$band}_{$mv} = (cycles ge 2)*cycles/(edge_last-edge_first)
     print f_b{$band}_{$mv}
 
     * keep the largest collector-emitter voltage of the core and tail
     let vce_core_p = v(outp)-v(xvco.tail)
     let vce_core_n = v(outn)-v(xvco.tail)
     let vce_tail = v(xvco.tail)-v(xvco.tail_emitter)
-    meas tran vce_p max vce_core_p from=0.5n to=1.75n
-    meas tran vce_n max vce_core_n from=0.5n to=1.75n
-    meas tran vce_t max vce_tail from=0.5n to=1.75n
+    meas tran vce_p max vce_core_p from=0.5n to=0.9n
+    meas tran vce_n max vce_core_n from=0.5n to=0.9n
+    meas tran vce_t max vce_tail from=0.5n to=0.9n
     if vce_p > $vce_peak
       set vce_peak = "$&vce_p"
     end

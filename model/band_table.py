@@ -17,7 +17,10 @@ VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
 WINDOW = (0.3, 0.9)
 CENTRE = 0.6
 TARGETS = {"10g": 10.0e9, "10g3125": 10.3125e9}
+MILLIVOLTS = tuple(round(1000 * vtune) for vtune in VTUNE)
 
+BAND_LOOP = re.compile(r"(?m)^(\s*foreach band ).*$")
+VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
 POINT = re.compile(r"^\s*f_b(\d+)_(\d+)\s*=\s*(\S+)\s*$")
 PEAK = re.compile(r"^\s*vce_peak_v\s*=\s*(\S+)\s*$")
 
@@ -28,16 +31,41 @@ class BandTableError(ValueError):
 
 @dataclass
 class Table:
+    """Frequencies by band and tuning voltage; None where a point was not measured."""
+
     frequency_hz: list
     vce_peak_v: float
     vtune_v: tuple = VTUNE
     corner: str = ""
     cpu_seconds: float = field(default=0.0, compare=False)
 
-    def curve(self, band):
+    def points(self, band):
+        """Measured tuning voltages and frequencies of band."""
         if not 0 <= band < len(self.frequency_hz):
             raise BandTableError(f"no band {band} in the table")
-        return self.frequency_hz[band]
+        pairs = [(vtune, value) for vtune, value in zip(self.vtune_v, self.frequency_hz[band])
+                 if value is not None]
+        if not pairs:
+            raise BandTableError(f"band {band} was not measured")
+        return [vtune for vtune, _ in pairs], [value for _, value in pairs]
+
+    def complete(self, band):
+        return all(value is not None for value in self.frequency_hz[band])
+
+    def curve(self, band):
+        """Whole tuning curve of band; every tuning voltage must be measured."""
+        vtunes, values = self.points(band)
+        if len(values) != len(self.vtune_v):
+            raise BandTableError(f"band {band} was measured only at {vtunes} V, not at every voltage")
+        return values
+
+    def ends(self, band):
+        """Frequencies of band at both ends of the window."""
+        self.points(band)
+        row = self.frequency_hz[band]
+        if row[0] is None or row[-1] is None:
+            raise BandTableError(f"band {band} was not measured at both ends of the window")
+        return row[0], row[-1]
 
 
 def _number(text, line):
@@ -50,9 +78,13 @@ def _number(text, line):
     return value
 
 
-def parse(log, corner=""):
-    """Table from the deck's f_b{BAND}_{MILLIVOLTS} and vce_peak_v lines; all 80 points needed."""
-    millivolts = [round(1000 * vtune) for vtune in VTUNE]
+def parse(log, corner="", bands=range(BANDS), vtunes=VTUNE):
+    """Table from the deck's f_b{BAND}_{MILLIVOLTS} and vce_peak_v lines.
+
+    Exactly the requested points (every band in bands at every voltage in vtunes) must be
+    in the log; the others are None.
+    """
+    requested = {(band, round(1000 * vtune)) for band in bands for vtune in vtunes}
     points = {}
     peak = None
     for line in log.splitlines():
@@ -62,8 +94,8 @@ def parse(log, corner=""):
             if not match:
                 raise BandTableError(f"garbled band table line '{stripped}'")
             band, mv = int(match.group(1)), int(match.group(2))
-            if band >= BANDS or mv not in millivolts:
-                raise BandTableError(f"point outside the table in '{stripped}'")
+            if (band, mv) not in requested:
+                raise BandTableError(f"point not requested in '{stripped}'")
             if (band, mv) in points:
                 raise BandTableError(f"point printed twice in '{stripped}'")
             value = _number(match.group(3), line)
@@ -76,33 +108,110 @@ def parse(log, corner=""):
                 raise BandTableError(f"garbled line '{stripped}'")
             peak = _number(match.group(1), line)
 
-    missing = [f"f_b{band}_{mv}" for band in range(BANDS) for mv in millivolts
-               if (band, mv) not in points]
+    missing = sorted(requested - set(points))
     if missing:
-        raise BandTableError(f"{len(missing)} points missing, first {missing[0]}")
+        band, mv = missing[0]
+        raise BandTableError(f"{len(missing)} points missing, first f_b{band}_{mv}")
     if peak is None or not 0 < peak < 5:
         raise BandTableError("no plausible vce_peak_v in the log")
-    frequency = [[points[(band, mv)] for mv in millivolts] for band in range(BANDS)]
+    frequency = [[points.get((band, mv)) for mv in MILLIVOLTS] for band in range(BANDS)]
     return Table(frequency_hz=frequency, vce_peak_v=peak, corner=corner)
 
 
-def measure(runner_or_bench):
-    """Run the band table deck once; a runner is called with the deck text and returns the log."""
-    text = (spice.ROOT / DECK).read_text()
+def session_deck(text, bands, vtunes):
+    """Deck text whose .control loops run bands at vtunes."""
+    if len(BAND_LOOP.findall(text)) != 1 or len(VOLTAGE_LOOP.findall(text)) != 1:
+        raise BandTableError(f"{DECK} needs exactly one band loop and one voltage loop")
+    for vtune in vtunes:
+        if round(1000 * vtune) not in MILLIVOLTS:
+            raise BandTableError(f"{vtune} V is not a table voltage")
+    for band in bands:
+        if not 0 <= band < BANDS:
+            raise BandTableError(f"no band {band}")
+    text = BAND_LOOP.sub(lambda match: match.group(1) + " ".join(str(band) for band in bands), text)
+    return VOLTAGE_LOOP.sub(
+        lambda match: match.group(1) + " ".join(str(round(1000 * vtune)) for vtune in vtunes), text)
+
+
+def merge(tables, cpu_seconds):
+    """One table from sessions that measured different points."""
+    frequency = [[None] * len(VTUNE) for _ in range(BANDS)]
+    for table in tables:
+        for band, row in enumerate(table.frequency_hz):
+            for index, value in enumerate(row):
+                if value is not None:
+                    if frequency[band][index] is not None:
+                        raise BandTableError(f"band {band} at {VTUNE[index]} V measured twice")
+                    frequency[band][index] = value
+    return Table(frequency_hz=frequency, vce_peak_v=max(table.vce_peak_v for table in tables),
+                 corner=tables[0].corner, cpu_seconds=cpu_seconds)
+
+
+def run_session(runner_or_bench, name, bands, vtunes):
+    """Run the deck once on bands at vtunes; a runner is called with the deck text and returns the log."""
+    bands, vtunes = list(bands), list(vtunes)
+    text = session_deck((spice.ROOT / DECK).read_text(), bands, vtunes)
+    print(f"running {name}: bands {bands} at {vtunes} V", flush=True)
     if hasattr(runner_or_bench, "deck_text"):
         bench = runner_or_bench
-        print(f"running the band table at {bench.corner}", flush=True)
-        log, cpu = spice.run(bench.deck_text(Path(DECK).name, None), bench.workdir, "band_table")
-        bench.cpu["band_table"] = cpu
-        print(f"  band table took {cpu:.1f} s of CPU", flush=True)
-        table = parse(log, bench.corner)
-        table.cpu_seconds = cpu
-        return table
-    result = runner_or_bench(text)
-    log, cpu = result if isinstance(result, tuple) else (result, 0.0)
-    table = parse(log)
+        deck = bench.deck_text(Path(DECK).name, None)
+        log, cpu = spice.run(session_deck(deck, bands, vtunes), bench.workdir, name)
+        bench.cpu[name] = cpu
+        corner = bench.corner
+    else:
+        result = runner_or_bench(text)
+        log, cpu = result if isinstance(result, tuple) else (result, 0.0)
+        corner = ""
+    print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+    table = parse(log, corner, bands, vtunes)
     table.cpu_seconds = cpu
     return table
+
+
+def measure_full(runner_or_bench):
+    """Every band at every tuning voltage in one session."""
+    table = run_session(runner_or_bench, "band_table", range(BANDS), VTUNE)
+    return merge([table], table.cpu_seconds)
+
+
+def measure(runner_or_bench):
+    """Table for the model bench: every band's ends, then the middle of each band that holds a target.
+
+    A band holds a target when its 0.3 to 0.9 V span does; only those can be lock points, and
+    the overlap needs only the ends.
+    """
+    ends = run_session(runner_or_bench, "band_table_ends", range(BANDS), WINDOW)
+    candidates = sorted({band for band in range(BANDS) for target in TARGETS.values()
+                         if _holds(ends.ends(band), target)})
+    if not candidates:
+        raise BandTableError("no band holds a target between its 0.3 and 0.9 V ends")
+    middle = [vtune for vtune in VTUNE if vtune not in WINDOW]
+    inner = run_session(runner_or_bench, "band_table_middle", candidates, middle)
+    return merge([ends, inner], ends.cpu_seconds + inner.cpu_seconds)
+
+
+def measure_lock(runner_or_bench, target):
+    """Table for the loop bench: every band at the centre, then the whole curves of the two bands
+    whose centre frequencies bracket target.
+
+    Bands rise in frequency with the band number, so the target's tuning voltage is above the
+    centre in every band below the bracket and below it in every band above, and farther from
+    the centre than in the bracketing band on that side. The lock band is one of the two.
+    """
+    centre = run_session(runner_or_bench, "band_table_centre", range(BANDS), (CENTRE,))
+    frequencies = [centre.points(band)[1][0] for band in range(BANDS)]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise BandTableError(f"bands do not rise with the band number at {CENTRE} V: {frequencies}")
+    below = [band for band in range(BANDS) if frequencies[band] <= target]
+    bracket = [band for band in (below[-1] if below else None, len(below))
+               if band is not None and band < BANDS]
+    rest = [vtune for vtune in VTUNE if vtune != CENTRE]
+    curves = run_session(runner_or_bench, "band_table_bracket", bracket, rest)
+    return merge([centre, curves], centre.cpu_seconds + curves.cpu_seconds)
+
+
+def _holds(ends, target):
+    return ends[0] <= target <= ends[1]
 
 
 def _interpolate(xs, ys, x):
@@ -116,19 +225,21 @@ def _interpolate(xs, ys, x):
 
 
 def _rising(table, band):
-    curve = table.curve(band)
-    if any(later <= earlier for earlier, later in zip(curve, curve[1:])):
-        raise BandTableError(f"band {band} does not rise with vtune: {curve}")
-    return curve
+    _, values = table.points(band)
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise BandTableError(f"band {band} does not rise with vtune: {values}")
+    return values
 
 
 def band_overlaps(table):
     """Overlap of each adjacent pair of bands over the window, as a share of the narrower band."""
     shares = []
     for band in range(len(table.frequency_hz) - 1):
-        low, high = _rising(table, band), _rising(table, band + 1)
-        common = min(low[-1], high[-1]) - max(low[0], high[0])
-        narrower = min(low[-1] - low[0], high[-1] - high[0])
+        _rising(table, band)
+        _rising(table, band + 1)
+        low, high = table.ends(band), table.ends(band + 1)
+        common = min(low[1], high[1]) - max(low[0], high[0])
+        narrower = min(low[1] - low[0], high[1] - high[0])
         shares.append(100.0 * common / narrower)
     return shares
 
@@ -139,14 +250,26 @@ def overlap_pct(table):
 
 
 def vtune_for(table, band, target_hz):
-    """Tuning voltage that gives target_hz in band, or None outside the window."""
-    return _interpolate(_rising(table, band), list(table.vtune_v), target_hz)
+    """Tuning voltage that gives target_hz in band from its measured points, or None outside them."""
+    vtunes, _ = table.points(band)
+    return _interpolate(_rising(table, band), vtunes, target_hz)
 
 
 def lock_point(table, target_hz):
-    """Band whose tuning voltage for target_hz is nearest the window centre, and that voltage."""
+    """Band whose tuning voltage for target_hz is nearest the window centre, and that voltage.
+
+    Only fully measured bands count; a band measured in part whose points span the target fails.
+    """
     candidates = []
     for band in range(len(table.frequency_hz)):
+        if not any(value is not None for value in table.frequency_hz[band]):
+            continue
+        _, values = table.points(band)
+        if not table.complete(band):
+            if values[0] <= target_hz <= values[-1]:
+                raise BandTableError(f"band {band} holds {target_hz / 1e9:.4f} GHz but was not "
+                                     "measured at every voltage")
+            continue
         vtune = vtune_for(table, band, target_hz)
         if vtune is not None:
             candidates.append((abs(vtune - CENTRE), band, vtune))
@@ -158,7 +281,7 @@ def lock_point(table, target_hz):
 
 def neighbours(table, band):
     """Bands next to band that the table holds."""
-    table.curve(band)
+    table.points(band)
     return [other for other in (band - 1, band + 1) if 0 <= other < len(table.frequency_hz)]
 
 
@@ -198,17 +321,20 @@ def write(table, path, command=None):
 
 
 def load(path):
+    """Table from a JSON file; null marks a point that was not measured."""
     try:
         data = json.loads(Path(path).read_text())
         vtune = tuple(float(value) for value in data["vtune_v"])
-        frequency = [[float(value) for value in row] for row in data["frequency_hz"]]
+        frequency = [[None if value is None else float(value) for value in row]
+                     for row in data["frequency_hz"]]
         peak = float(data["vce_peak_v"])
         corner = str(data["corner"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BandTableError(f"unreadable band table {path}: {error}") from error
     if vtune != VTUNE or len(frequency) != BANDS or any(len(row) != len(VTUNE) for row in frequency):
         raise BandTableError(f"band table {path} is not {BANDS} bands at {VTUNE} V")
-    if not all(math.isfinite(value) and value > 0 for row in frequency for value in row):
+    if not all(value is None or (math.isfinite(value) and value > 0)
+               for row in frequency for value in row):
         raise BandTableError(f"band table {path} holds a non-positive or non-finite frequency")
     return Table(frequency_hz=frequency, vce_peak_v=peak, vtune_v=vtune, corner=corner)
 
@@ -216,18 +342,26 @@ def load(path):
 def report(table):
     print(f"band table at {table.corner}, vtune {', '.join(f'{v:.2f}' for v in table.vtune_v)} V")
     for band, curve in enumerate(table.frequency_hz):
-        print(f"  band {band:2d}: " + " ".join(f"{value / 1e9:8.4f}" for value in curve) + " GHz")
-    shares = band_overlaps(table)
-    worst = min(range(len(shares)), key=shares.__getitem__)
-    print(f"overlap_pct = {min(shares):.2f} (bands {worst} and {worst + 1})")
+        print(f"  band {band:2d}: " + " ".join(
+            "       -" if value is None else f"{value / 1e9:8.4f}" for value in curve) + " GHz")
+    if all(row[0] is not None and row[-1] is not None for row in table.frequency_hz):
+        shares = band_overlaps(table)
+        worst = min(range(len(shares)), key=shares.__getitem__)
+        print(f"overlap_pct = {min(shares):.2f} (bands {worst} and {worst + 1})")
     for name, target in TARGETS.items():
-        band, vtune = lock_point(table, target)
+        try:
+            band, vtune = lock_point(table, target)
+        except BandTableError as error:
+            print(f"  {name}: no lock point in this table ({error})")
+            continue
         low, high = kvco_range(table, band)
         print(f"vtune_{name} = {vtune:.4f} in band {band}, "
               f"Kvco {low / 1e6:.0f} to {high / 1e6:.0f} MHz/V (ratio {high / low:.2f})")
         for other in neighbours(table, band):
+            if not any(value is not None for value in table.frequency_hz[other]):
+                continue
             beside = vtune_for(table, other, target)
-            where = "outside the window" if beside is None else f"at {beside:.4f} V"
+            where = "outside its measured points" if beside is None else f"at {beside:.4f} V"
             print(f"  neighbour band {other}: {target / 1e9:.4f} GHz {where}")
     print(f"vce_peak_v = {table.vce_peak_v:.4f}")
     print(f"cpu_seconds = {table.cpu_seconds:.1f}")
@@ -236,15 +370,27 @@ def report(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measure the oscillator band table at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--write", default=None, help="JSON file for the table")
+    parser.add_argument("--write", default=None, help="JSON file for the whole 80-point table")
+    parser.add_argument("--mode", choices=("full", "model", "loop"), default=None,
+                        help="points to measure: all (default with --write), the model bench's or "
+                             "the loop bench's")
     args = parser.parse_args(argv)
+    mode = args.mode or ("full" if args.write else "model")
+    if args.write and mode != "full":
+        parser.error("--write needs the full table")
 
     from model.loop_bench import Bench
     bench = Bench(args.corner)
     if "SIGNOFF_HEADER" not in os.environ:
-        bench.workdir = spice.ROOT / "runs" / "band_table" / bench.corner
+        bench.workdir = spice.ROOT / "runs" / "band_table" / f"{bench.corner}_{mode}"
     try:
-        table = measure(bench)
+        if mode == "full":
+            table = measure_full(bench)
+        elif mode == "model":
+            table = measure(bench)
+        else:
+            table = measure_lock(bench, TARGETS["10g"])
+        table.corner = bench.corner
     except (spice.SpiceError, BandTableError) as error:
         print(f"FAILED: {error}", file=sys.stderr)
         return 1
