@@ -141,9 +141,10 @@ class Bench:
         delay = self.divider_delay(times, traces)
         fb = measure.crossings(times, traces["fb"], 0.5 * self.vdd, "rise")
 
-        # take the curve's shape from the three table points nearest the guess
-        vtune = np.asarray(table.vtune_v, dtype=float)
-        curve = np.asarray(table.curve(band), dtype=float)
+        # take the curve's shape from the three measured points nearest the guess
+        points, values = table.points(band)
+        vtune = np.asarray(points, dtype=float)
+        curve = np.asarray(values, dtype=float)
         nearest = np.sort(np.argsort(np.abs(vtune - v_guess))[:3])
         k2, k1, _ = np.polyfit(vtune[nearest] - v_guess, curve[nearest], 2)
         slope = k1
@@ -263,7 +264,7 @@ def main(argv=None):
 
     try:
         # fit oscillator and divider
-        table = band_table.measure(bench)
+        table = band_table.measure_lock(bench, TARGET)
         fit = bench.fit_oscillator(table)
         band = fit["band"]
         print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, "
