@@ -50,9 +50,12 @@ xout outp outn clk_p clk_n en vb_cml vcc vdd vss out_buffer
 cload_p clk_p vss 150f
 cload_n clk_n vss 150f
 
-* Start the tank with about its final energy. The 54 mV across the coil's 3.1 ohm puts 17 mA
-* in the coil at time zero, which is the current of a 0.6 V peak differential swing.
-.ic v(outp)={vcc+0.027} v(outn)={vcc-0.027}
+* Start the tank with about its final energy. A coil current I holds 2*pi*f*0.552n*I of peak
+* differential swing, and 2*start_half across the coil's 3.1 ohm puts I = 2*start_half/3.1 in it.
+* The final swing over the frequency, 51 mV/GHz in band 0 to 63 mV/GHz in band 15 at tt, sets
+* start_half, so the swing and with it the frequency settle within 0.2 ns.
+.param start_half='0.02284 + 1.448e-4*band + 1.399e-5*band*band'
+.ic v(outp)={vcc+start_half} v(outn)={vcc-start_half}
 
 .control
 set numdgt=10
@@ -64,12 +67,12 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   foreach mv 300 450 600 750 900
     alter vforce dc = $mv/1000
-    tran 2p 0.9n 0 2p
+    tran 2p 0.8n 0 2p
 
-    * time the whole cycles after 0.5 ns
-    meas tran edge_first when v(outp)=v(outn) rise=1 td=0.5n
-    meas tran edge_second when v(outp)=v(outn) rise=2 td=0.5n
-    meas tran edge_last when v(outp)=v(outn) rise=last td=0.5n
+    * time the whole cycles after 0.3 ns
+    meas tran edge_first when v(outp)=v(outn) rise=1 td=0.3n
+    meas tran edge_second when v(outp)=v(outn) rise=2 td=0.3n
+    meas tran edge_last when v(outp)=v(outn) rise=last td=0.3n
     let cycles = floor((edge_last-edge_first)/(edge_second-edge_first)+0.5)
     * Fewer than two cycles gives zero, which the parser rejects.
     let f_b{$band}_{$mv} = (cycles ge 2)*cycles/(edge_last-edge_first)
@@ -79,9 +82,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let vce_core_p = v(outp)-v(xvco.tail)
     let vce_core_n = v(outn)-v(xvco.tail)
     let vce_tail = v(xvco.tail)-v(xvco.tail_emitter)
-    meas tran vce_p max vce_core_p from=0.5n to=0.9n
-    meas tran vce_n max vce_core_n from=0.5n to=0.9n
-    meas tran vce_t max vce_tail from=0.5n to=0.9n
+    meas tran vce_p max vce_core_p from=0.3n to=0.8n
+    meas tran vce_n max vce_core_n from=0.3n to=0.8n
+    meas tran vce_t max vce_tail from=0.3n to=0.8n
     if vce_p > $vce_peak
       set vce_peak = "$&vce_p"
     end
