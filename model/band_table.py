@@ -18,6 +18,7 @@ WINDOW = (0.3, 0.9)
 CENTRE = 0.6
 TARGETS = {"10g": 10.0e9, "10g3125": 10.3125e9}
 MILLIVOLTS = tuple(round(1000 * vtune) for vtune in VTUNE)
+COARSE = (3, 7, 11, 15)
 
 BAND_LOOP = re.compile(r"(?m)^(\s*foreach band ).*$")
 VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
@@ -191,23 +192,37 @@ def measure(runner_or_bench):
 
 
 def measure_lock(runner_or_bench, target):
-    """Table for the loop bench: every band at the centre, then the whole curves of the two bands
-    whose centre frequencies bracket target.
+    """Table for the loop bench: the centre frequencies that bracket target, then the whole curves of
+    the two bracketing bands.
 
     Bands rise in frequency with the band number, so the target's tuning voltage is above the
     centre in every band below the bracket and below it in every band above, and farther from
-    the centre than in the bracketing band on that side. The lock band is one of the two.
+    the centre than in the bracketing band on that side. The lock band is one of the two. Every
+    fourth band at the centre, then the three between, find the bracket.
     """
-    centre = run_session(runner_or_bench, "band_table_centre", range(BANDS), (CENTRE,))
-    frequencies = [centre.points(band)[1][0] for band in range(BANDS)]
+    coarse = run_session(runner_or_bench, "band_table_coarse", COARSE, (CENTRE,))
+    above = [band for band in COARSE if _centre(coarse, band) > target]
+    last = above[0] if above else COARSE[-1]
+    between = [band for band in range(last - len(COARSE) + 1, last) if 0 <= band and band not in COARSE]
+    fine = run_session(runner_or_bench, "band_table_fine", between, (CENTRE,))
+    centre = merge([coarse, fine], 0.0)
+    measured = [band for band in range(BANDS) if centre.frequency_hz[band][VTUNE.index(CENTRE)] is not None]
+    frequencies = [_centre(centre, band) for band in measured]
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
-        raise BandTableError(f"bands do not rise with the band number at {CENTRE} V: {frequencies}")
-    below = [band for band in range(BANDS) if frequencies[band] <= target]
-    bracket = [band for band in (below[-1] if below else None, len(below))
+        raise BandTableError(f"bands {measured} do not rise with the band number at {CENTRE} V: "
+                             f"{frequencies}")
+    below = [band for band in measured if _centre(centre, band) <= target]
+    bracket = [band for band in (below[-1] if below else None, below[-1] + 1 if below else 0)
                if band is not None and band < BANDS]
+    if any(band not in measured for band in bracket):
+        raise BandTableError(f"bracket {bracket} of {target / 1e9:.4f} GHz was not measured at {CENTRE} V")
     rest = [vtune for vtune in VTUNE if vtune != CENTRE]
     curves = run_session(runner_or_bench, "band_table_bracket", bracket, rest)
-    return merge([centre, curves], centre.cpu_seconds + curves.cpu_seconds)
+    return merge([coarse, fine, curves], coarse.cpu_seconds + fine.cpu_seconds + curves.cpu_seconds)
+
+
+def _centre(table, band):
+    return table.frequency_hz[band][VTUNE.index(CENTRE)]
 
 
 def _holds(ends, target):

@@ -259,12 +259,14 @@ def test_loop_table_brackets_the_target_in_either_band():
     for target, expected in ((low * (1 + 0.02 * 0.4 / 0.6), 5), (low * (1 + 0.02 * 0.55 / 0.6), 6)):
         sessions = []
         table = band_table.measure_lock(session_runner(full, sessions), target)
-        assert sessions == [(list(range(16)), [0.6]), ([5, 6], [0.3, 0.45, 0.75, 0.9])]
+        assert sessions == [([3, 7, 11, 15], [0.6]), ([4, 5, 6], [0.6]), ([5, 6], [0.3, 0.45, 0.75, 0.9])]
         band, vtune = band_table.lock_point(table, target)
         assert band == expected
         assert (band, vtune) == pytest.approx(band_table.lock_point(full, target), rel=1e-6)
         assert table.curve(band) == pytest.approx(full.frequency_hz[band], rel=1e-9)
         with pytest.raises(BandTableError, match="every voltage"):
+            table.curve(7)
+        with pytest.raises(BandTableError, match="band 9 was not measured"):
             table.curve(9)
 
 
@@ -272,18 +274,22 @@ def test_loop_table_at_the_ends_of_the_bands():
     full = linear_table(first=9.5e9, step=0.01, width=0.02)
     sessions = []
     table = band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[0][1])
-    assert sessions[1][0] == [0]
+    assert [bands for bands, _ in sessions] == [[3, 7, 11, 15], [0, 1, 2], [0]]
     assert band_table.lock_point(table, full.frequency_hz[0][1]) == (0, pytest.approx(0.45))
     sessions = []
     band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[15][3])
-    assert sessions[1][0] == [15]
+    assert [bands for bands, _ in sessions] == [[3, 7, 11, 15], [12, 13, 14], [15]]
+    sessions = []
+    band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[11][2])
+    assert [bands for bands, _ in sessions] == [[3, 7, 11, 15], [12, 13, 14], [11, 12]]
 
 
 def test_loop_table_fails_when_bands_do_not_rise():
     full = linear_table()
-    full.frequency_hz[8], full.frequency_hz[9] = full.frequency_hz[9], full.frequency_hz[8]
+    target = full.frequency_hz[5][2]
+    full.frequency_hz[5], full.frequency_hz[6] = full.frequency_hz[6], full.frequency_hz[5]
     with pytest.raises(BandTableError, match="rise"):
-        band_table.measure_lock(session_runner(full, []), 10.0e9)
+        band_table.measure_lock(session_runner(full, []), target)
 
 
 def test_lock_point_fails_on_a_band_measured_in_part():
