@@ -323,6 +323,42 @@ def kvco_range(table, band, steps=60):
     return min(gains), max(gains)
 
 
+def compare(table, reference):
+    """Difference of each measured point from a reference table in ppm, and of each lock point's vtune in V.
+
+    Returns ({(band, vtune): ppm}, {target name: (band, vtune difference, reference band)}); a
+    point the reference lacks fails.
+    """
+    ppm = {}
+    for band, row in enumerate(table.frequency_hz):
+        for vtune, value in zip(table.vtune_v, row):
+            if value is None:
+                continue
+            expected = reference.frequency_hz[band][VTUNE.index(vtune)]
+            if expected is None:
+                raise BandTableError(f"reference has no band {band} at {vtune} V")
+            ppm[(band, vtune)] = (value / expected - 1) * 1e6
+    locks = {}
+    for name, target in TARGETS.items():
+        try:
+            band, vtune = lock_point(table, target)
+        except BandTableError:
+            continue
+        reference_band, reference_vtune = lock_point(reference, target)
+        locks[name] = (band, vtune - reference_vtune, reference_band)
+    return ppm, locks
+
+
+def report_comparison(table, reference):
+    ppm, locks = compare(table, reference)
+    worst = max(ppm, key=lambda point: abs(ppm[point]))
+    print(f"against {reference.corner} reference: {len(ppm)} points, {min(ppm.values()):+.1f} to "
+          f"{max(ppm.values()):+.1f} ppm, mean {sum(ppm.values()) / len(ppm):+.1f} ppm, "
+          f"largest in band {worst[0]} at {worst[1]} V")
+    for name, (band, difference, reference_band) in locks.items():
+        print(f"  vtune_{name}: band {band} against {reference_band}, {difference * 1e3:+.2f} mV")
+
+
 def write(table, path, command=None):
     data = {
         "generated_by": command or f"python3 -m model.band_table --corner {table.corner} --write {path}",
@@ -386,6 +422,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="measure the oscillator band table at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--write", default=None, help="JSON file for the whole 80-point table")
+    parser.add_argument("--compare", default=None, help="JSON table to compare the points against")
     parser.add_argument("--mode", choices=("full", "model", "loop"), default=None,
                         help="points to measure: all (default with --write), the model bench's or "
                              "the loop bench's")
@@ -410,6 +447,12 @@ def main(argv=None):
         print(f"FAILED: {error}", file=sys.stderr)
         return 1
     report(table)
+    if args.compare:
+        try:
+            report_comparison(table, load(args.compare))
+        except BandTableError as error:
+            print(f"FAILED: {error}", file=sys.stderr)
+            return 1
     if args.write:
         command = f"python3 -m model.band_table --corner {bench.corner} --write {args.write}"
         write(table, args.write, command)

@@ -365,3 +365,30 @@ def test_fit_oscillator_uses_the_measured_points(monkeypatch):
     table.frequency_hz[7][0] = table.frequency_hz[7][1] = table.frequency_hz[7][3] = None
     with pytest.raises(BandTableError, match="every voltage"):
         bench.fit_oscillator(table)
+
+
+def test_compare_gives_ppm_and_lock_point_shifts():
+    print("comparison against a reference table")
+    reference = linear_table(first=9.5e9, step=0.01, width=0.02)
+    table = band_table.Table(frequency_hz=[list(row) for row in reference.frequency_hz], vce_peak_v=1.4)
+    table.frequency_hz[3][1] *= 1 + 150e-6
+    table.frequency_hz[9][4] *= 1 - 80e-6
+    table.frequency_hz[12] = [None] * 5
+    ppm, locks = band_table.compare(table, reference)
+    assert len(ppm) == 75
+    assert ppm[(3, 0.45)] == pytest.approx(150.0, abs=1e-6)
+    assert ppm[(9, 0.9)] == pytest.approx(-80.0, abs=1e-6)
+    assert max(ppm.values()) == pytest.approx(150.0, abs=1e-6)
+    assert min(ppm.values()) == pytest.approx(-80.0, abs=1e-6)
+    assert all(shift == pytest.approx(0.0, abs=1e-12) for _, shift, _ in locks.values())
+
+    # a band 0.1% high needs (1 + 0.02 * 0.3467 / 0.6) * (1 - 1 / 1.001) / (0.02 / 0.6) = 0.0303 V less
+    band, _ = band_table.lock_point(reference, 10.0e9)
+    table.frequency_hz[band] = [value * 1.001 for value in reference.frequency_hz[band]]
+    _, locks = band_table.compare(table, reference)
+    assert band == 4
+    assert locks["10g"][0] == 4
+    assert locks["10g"][1] == pytest.approx(-0.030316, abs=2e-6)
+    reference.frequency_hz[3][1] = None
+    with pytest.raises(BandTableError, match="reference has no band 3"):
+        band_table.compare(table, reference)
