@@ -6,35 +6,80 @@ The first oscillator run of the whole loop (`benches/loop_fit.sp` through `pll_a
 before the transient. ngspice printed "The temperature limiting function received NaN", gmin and
 source stepping failed, and the operating point gave up at the bias block's replica switch
 (`xbias.xqswitch`). The same happened at ss_hot for every loop deck, and at tt for some starting
-tuning voltages and not others. The bias block alone converged; the bias block with `cml2cmos`
-did not.
+tuning voltages and not others.
+
+`benches/loop_op.sp` now asks for exactly the start that each loop deck makes: the loop harness,
+the deck's own `.ic`, self-heating on, and no `.nodeset`, supply sweep or convergence option. It
+solves every fit start (bands 0 to 15 with vtune forced at 0.3, 0.6 and 0.9 V) and every
+ten-cycle start (pump on, vtune free on its `.ic`) in one ngspice session, and prints one line a
+case. The settling deck has its own netlist, so its start was run as `benches/loop_settle.sp`
+cut to 20 ps. With the blocks as they stand (schematic):
+
+| start | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fit, band 0, vtune 0.3 V | fails | fails | solves |
+| ten-cycle, band 0 | fails | fails | solves |
+| settling deck | solves after gmin stepping, 19 CPU s | fails | solves after gmin stepping, 28 CPU s |
+
+The two loop starts took 131, 115 and 113 CPU s at tt, ss_hot and ff_cold, so a whole corner of
+`benches/loop_op.sp` (64 starts) needs about an hour.
 
 ## Cause
 
-Two things combine. The kit's npn13G2 carries a self-heating node (rth about 11 kK/W for Nx=1), and
-a Newton iterate that puts volts and milliamps on one transistor at once turns it into NaN, from
-which no homotopy recovers. The first transistor to get there is the bias block's replica switch,
-an npn stacked on the replica tail, whose emitter node is reached only through junctions. The
-filter nodes also float at dc in the closed-loop decks. An operating point solved with self-heating
-off converged more often but not always, and ngspice's own source stepping and transient operating
-point failed as well.
+The failure starts in the simulator's first Newton step. ngspice
+starts every VBIC junction at its critical voltage, which it computes from the saturation current
+at the model's nominal 27 C. The npn13G2 card has EA 1.056 eV and XIS 2.3, so at 105 C the real
+saturation current is about 6600 times the nominal one, and the first iterate puts about 0.4 A
+and 1 W into every Nx=1 device (computed from the model card; at 27 C it is about 5 mA and
+9 mW). With rth near 11 kK/W, the thermal node is clamped to about 100 K of rise an iteration,
+the saturation current follows the temperature up, and within a few iterations the node is NaN.
+The direct Newton attempt can't recover from that, and ngspice falls back to gmin stepping.
+
+Single-device runs show that no circuit around the transistor prevents it. Each is one npn13G2
+with its collector on vcc, solved with gmin and source stepping turned off (diagnostic runs only,
+schematic):
+
+| case | result |
+|---|---|
+| base at 1.0 V, 2.6 kohm emitter resistor, 27 to 60 C | converges directly |
+| the same at 70, 80, 90 and 105 C | NaN |
+| the same at ss_hot with Nx 2, 4 and 8, or emitter resistors 260 ohm to 260 kohm | NaN |
+| the same at ss_hot with self-heating off | no NaN, direct Newton still fails |
+| Nx=1 with its base and emitter both at 0 V (an idle tail), tt | NaN |
+| Nx=1 with 0.2 V or more across base and emitter, tt | converges directly |
+
+At tt the same thing happens whenever the direct attempt takes long enough. In `div_front` alone
+(vb_cml from a source, tt), self-heating on in any one of its 18 transistors and off in the rest
+still turns the attempt NaN; with it off in all 18 the attempt fails without NaN.
+
+A plain operating point of any npn13G2 circuit at ss_hot therefore depends on ngspice's own
+dynamic gmin stepping, which follows the circuit from heavily loaded nodes down to the real ones.
+That path breaks wherever a positive-feedback structure has to jump. The structures found in the
+loop are listed below with what the runs showed.
+
+| structure | finding | run |
+|---|---|---|
+| bias core and kick | The kick leaves a zero-current state that gmin stepping has to jump across. A steady 1 uA start current into nbias made the bias block alone, and the bias block with `div_front`, solve at tt, ss_hot and ff_cold. | plain `.op`, bias block with and without `div_front`, schematic |
+| vb_cml follower | Its base node (`drive`) is fed only by the PMOS mirror of the replica amplifier, so the first iterate multiplies the mirror's full current by two betas into the tail emitter resistors. A starting guess on `drive` and `vb_cml` alone lets the bias block solve directly at tt. | plain `.op` with `.nodeset`, diagnostic only |
+| idle slave tails | In reset each divider holds its slave tail's base at vss, an Nx=1 device at 0 V, which is the single-device NaN case above. | single-device run, tt |
+| TSPC node y | With clk high and x low, both devices that drive y are off, so y has no dc path. The divider's clock rests high in reset, so this is the state every loop start solves. | inspection; the divider chain's operating point at ff_cold leaves y at 1.20 V |
+
+The start current was not kept. It raised the core current by 27% at tt and 39% at ff_cold
+(`ib_cp` 25.3 and 27.9 uA against 19.9 and 20.1 uA, `benches/bias_tb.sp`, schematic), which moves
+every vdd-side amplifier's bias. It also only moved the failures about: the whole loop's fit start
+still failed at tt with it, and the settling deck's start then solved at ss_hot but failed at
+ff_cold. A weaker kick pull-up with the same start current failed at tt instead. Small changes to
+one start-up device decide which corner solves, so none of them removes the cause.
 
 ## Fix
 
-- `model/loop_bench.py`: every run starts from a separate start-point run whose node voltages
-  become the run's `.nodeset` (Newton's starting guess only; the run keeps its own `.ic` and
-  self-heating). The start point holds vtune at the run's starting voltage and is reached, in
-  this order, by a sweep of vcc from 0.5 V, an operating point with self-heating off, and sweeps
-  from 0 V, until one converges.
-- If a run's own operating point still fails, it is retried once with gmin at 1e-11 S instead of
-  1e-12 S, and the log says so.
+None is in the blocks yet, and `model/loop_bench.py` still needs its start-point search and its
+gmin retry. A start that every corner passed in this work is the power-up ramp of
+`benches/powerup_tb.sp`: supplies ramped from zero in 1 us, the transient run with `uic`, so no
+operating point is solved. Every vb_cml tail and vdd-side sink reaches its current at tt,
+ss_hot and ff_cold (powerup run, schematic). That bench leaves the coil's inductance out, so it has
+no 10 GHz activity, and a loop deck started the same way has not been run.
 
-A 1 kohm resistor in series with the replica switch's base made the bias block with `cml2cmos`
-converge at tt and ss_hot, but it made the whole loop's start sweep stall at tt, so it was taken out
-again.
-
-## Still open
-
-The whole loop's operating point is not robust: the bench needs its fallbacks, and each failed
-attempt costs up to 150 s of CPU. A start-up review of the bias block (its beta multiplier and kick
-circuit) is listed in `signoff/pending` as `operating_point`.
+A 1 kohm resistor in series with the replica switch's base had made the bias block with
+`cml2cmos` converge at tt and ss_hot, but it made the whole loop's start sweep stall at tt, so it
+was taken out again.
