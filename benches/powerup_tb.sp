@@ -64,6 +64,8 @@ cload_n clk_n 0 150f
 .options method=trap
 
 .control
+* Keep the step at 2 ns or less. The gated tails snap on as vb_cml passes a PMOS threshold,
+* and a 10 ns step lets the output tail's self-heating node run away.
 echo "ramping the supplies"
 tran 1n $&t_end 0 2n uic
 
