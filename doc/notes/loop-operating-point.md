@@ -23,8 +23,8 @@ cut to 20 ps. With the blocks as they stand (schematic):
 
 The two loop starts took 131, 115 and 113 CPU s at tt, ss_hot and ff_cold. The whole deck ran
 once, at ff_cold, in 4091 CPU s: 47 of its 64 starts solved. The 17 that failed (15 fit starts,
-11 of them at 0.6 V, and the ten-cycle starts of bands 4 and 12) follow no pattern of band or
-voltage, which is what a fragile gmin-stepping path gives. The whole deck was not run at tt,
+11 of them at 0.6 V, and the ten-cycle starts of bands 4 and 12) follow no pattern of band,
+which is what a fragile gmin-stepping path gives. The whole deck was not run at tt,
 ss_hot or the supply crossings.
 
 ## Cause
