@@ -2,11 +2,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop deps test signoff unit lock-full crossings plots clean
+.PHONY: loop model deps test signoff unit lock-full crossings band-table plots clean
 
 # run the loop at one corner and print its rows
 loop: deps
 	signoff sim signoff/tauwake.toml loop --corner $(CORNER)
+
+# run the model bench at one corner
+model: deps
+	signoff sim signoff/tauwake.toml model --corner $(CORNER)
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -32,9 +36,14 @@ lock-full: deps
 crossings: deps
 	$(PYTHON) -m model.crossings
 
+# regenerate the logic plant's band table from the oscillator at tt
+band-table: deps
+	$(PYTHON) -m model.band_table --corner tt --write model/band_table_tt.json
+
 plots: deps
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m model.plots
+	$(PYTHON) -m model.plot_noise
 
 clean:
 	rm -rf build runs

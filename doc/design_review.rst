@@ -42,8 +42,8 @@ stands for it is named.
      - high
      - Search rules for the logic: count 256 cycles a bit, compare the end code with its
        neighbour, step once toward the window after loop close, raise cal_fail if that fails.
-     - Logic not written yet (``logic``, ``tauwake:spec:logic_cases``); rows vtune_10g and
-       vtune_10g3125 pending.
+     - Logic bench cases 1, 2 and 4 (a target between band centres and at both end codes).
+       The model bench's rows vtune_10g and vtune_10g3125 are met at every corner.
    * - 4
      - A vdd-referenced single-ended reference input and a buffer matched in total delay give
        about 2.7 ps pp of deterministic jitter for 20 mV of vdd ripple.
@@ -91,9 +91,9 @@ stands for it is named.
      - high
      - ``pfd`` has a reset input that clears both flip-flops and holds up and dn low. The loop
        bench holds it until half a reference period before the first reference edge.
-     - ``benches/pfd_tb.sp`` (both outputs stay below 1 mV while rst is high). The logic's
-       release and the relock model that starts from the detector's state are pending
-       (``wake_detector_release``, ``relock_from_detector_state``).
+     - ``benches/pfd_tb.sp`` (both outputs stay below 1 mV while rst is high). Logic bench
+       case 6 releases pfd_rst at half a reference period in each zone. The model bench's
+       relock starts from the detector's state with the first feedback edge early and late.
    * - 10
      - After standby the reference changes to the other rate, 3.1% (about 3.5 bands) away. Wake
        keeps the old band, the window monitor steps one band and then waits for lock forever.
@@ -101,7 +101,7 @@ stands for it is named.
      - Rule for the logic: if lock is not reached within a set time after wake or a band
        step, rerun the band search, and raise cal_fail only if that search fails. A logic
        case changes the reference during standby.
-     - Pending (``wake_band_research``, ``logic``).
+     - Logic bench case 7: the search is rerun and lock is reached at the new output.
 
 Pump servo phase margins
 ------------------------
@@ -159,3 +159,100 @@ broken at its own gate and the loop gain is the product of the two injected resp
 A0 is the reference servo and A3 the dump-node follower. Every margin is above the 45 degrees
 that each loop needs. Margins above 90 degrees come from where the loop is cut and were not
 checked with a closed-loop step.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read again as a design review, netlists and waveforms first, and
+eight more failing cases came out of it. They are numbered as in that review. Each fix was
+proven by the short run named in the last column, on the schematic, and each has a failure note
+in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The loop's transistor runs do not start reliably. The ten-cycle start at ss_hot never
+       converges, and at tt a fit run at band 12 fails its operating point.
+     - high
+     - The cause was traced to the simulator's start, not to one node: ngspice sets every
+       npn13G2 junction from the 27 C saturation current on the first Newton step, and the
+       self-heating node runs away (single-transistor runs, ``doc/notes/loop-operating-point.md``).
+       The bias kick's zero-current state, the vb_cml follower's mirror-fed base, the idle slave
+       tails in reset and the TSPC node with no dc path make it worse. No block was changed.
+       The loop bench's vcc sweeps, fallback list and gmin retry are gone. Every loop-harness
+       run now starts from the node voltages at the end of its own 4 us power-up ramp (supplies
+       from zero, no operating point, the coil's inductance shorted), taken as a ``.nodeset``.
+     - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
+       ff_cold. The loop bench's fit and ten-cycle runs start at every corner. The settling
+       deck does not solve from that state at ss_hot, so the item stays open
+       (``operating_point``).
+   * - 10
+     - The pump's servos take 20 to 39 us to wake.
+     - high
+     - en_cp stays high through standby, so the servos stay biased, and the detector's reset
+       opens the pump. en_cp is a power-down for cold start only and is raised before the band
+       search. a2_x is parked at vss in power-down.
+     - ``benches/cp_wake_tb.sp``: after the standby release both currents are within 2% in the
+       first 10 ns window at tt and ss_hot (errors at 0.3 us: -0.02% and +0.03% at tt). The
+       cold-start en_cp wake takes 8.9 us at tt and 9.8 us at ss_hot (before: 20 to 39 us).
+   * - 11
+     - Idn follows the 1.2 V rail at 4.8 mA/V at 10 MHz, because A2 drives the sink gate from
+       a PMOS on vdd. A0 has the same fault.
+     - high
+     - A2's output stage is an NMOS driver from vss. A0's is a PMOS driver from vdd with its
+       own Miller capacitor. The copy and up source gates are filtered against vdd.
+     - ``benches/cp_supply_tb.sp``, net current per volt of vdd at 10 MHz with out at 0.3,
+       0.6 and 0.9 V: 0.067, 0.053 and 0.047 mA/V at tt, at most 0.115 at ss_hot and 0.124 at
+       ff_cold (limit 0.17). The model bench's deterministic_jitter row.
+   * - 12
+     - Static phase error misses 10 ps at every corner, and its sign flips between corners.
+     - high
+     - Make-before-break steering with matched inverter chains, the last stage of each chain
+       skewed, and weak cross-coupled inverters that align the true and complement crossings.
+       No corner trim. The lock bench is now driven through the real detector.
+     - ``benches/cp_lock_tb.sp``: +4.6, +1.7 and +3.2 fC a cycle at tt with out at 0.3, 0.6 and
+       0.9 V, +3.6, +1.4 and +3.2 at ss_hot, +5.8, +2.2 and +22.5 at ff_cold. The spread over
+       corners is gone, but the ±1.2 fC target is not met (``static_phase_error``).
+   * - 13
+     - The model underestimates the loop gain: it lacks the detector and pump's charge against
+       offset and the oscillator's tuning-port capacitance.
+     - high
+     - ``benches/pump_charge.sp`` measures the net charge a cycle at -20 to +20 ps and
+       ``benches/vtune_cap.sp`` the tuning port, at each corner and lock point. Both go into the
+       sampled model (``model/loop.py``), and the loop and model benches use them. R0 was
+       re-centred to 5.0 kohm and C3 to 0.3 pF for the new pump's gain near zero (0.86 to 0.98
+       of Icp).
+     - Model bench at tt: 3.01 MHz worst, 61.5 degrees worst, over both outputs and the window.
+       The bandwidth row stays open at ss_hot and ff_cold (``bandwidth``).
+   * - 14
+     - At ss_hot 10.3125 GHz needs 0.82 V in the last band, with nothing above it.
+     - medium
+     - The oscillator's neighbour loads had been counted twice as wire estimates. With them
+       removed the bands rose 1.5 to 2.1%, which re-centred the plan. The band table is
+       measured with div_front and out_buffer on the tank.
+     - Model bench: 10.0 GHz in band 6 and 10.3125 GHz in band 10 at tt, bands 11 and 14 at
+       ss_hot, bands 1 and 5 at ff_cold, each with a band on both sides. Least overlap 44.7% at
+       tt and 35.9% at ss_hot.
+   * - 15
+     - CI takes 42 minutes and the tt loop bench runs into its 40-minute limit.
+     - high
+     - The loop bench picks its band from 15 band-table points and fits from one whole-loop
+       run, starts each run from one power-up, and settles over 320 cycles. Its limit is now 25
+       minutes. The model bench measures 44 to 47 band-table points in two sessions.
+     - The CPU seconds of every simulation are printed and listed in the README. The budgets
+       are not met at every corner (``cpu_budget``).
+   * - 16
+     - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
+     - medium
+     - The varactor channels sit on their own node behind 400 ohm (rppd) with 100 fF
+       (cap_cmim), a pole near 430 MHz.
+     - ``benches/vco_tb.sp`` at ff_cold through the loop filter: 1.54 mV pp at the port
+       (15.5 mV before). The ten-cycle run prints vtune's tones at the reference rate and at
+       twice the tank frequency.

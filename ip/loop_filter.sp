@@ -2,7 +2,7 @@
 .subckt loop_filter cp c0 vtune vss
 
 * zero
-xr0 cp c0 vss rppd w=1u l=11.91u ; 3.13 kohm, same width as the pump's reference resistor
+xr0 cp c0 vss rppd w=1u l=19.22u ; 5.0 kohm, same width as the pump's reference resistor
 xc0_1 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
 xc0_2 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
 xc0_3 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
@@ -15,9 +15,9 @@ xc0_7 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
 xc1 cp vss cap_cmim w=27u l=27u ; 1.1 pF, about C0/23 with C3 and the tuning port
 
 * third pole
-* The oscillator's tuning port adds 0.6 to 0.8 pF at tt (benches/vtune_cap.sp) beside C3, so C3
-* is smaller than the pole alone would need. Together they put the pole at 34 to 39 MHz.
+* The oscillator's tuning port adds 0.6 to 0.9 pF at tt (benches/vtune_cap.sp) beside C3, so C3
+* is smaller than the pole alone would need. Together they put the pole near 40 MHz.
 xr3 cp vtune vss rppd w=1u l=15.3u ; 4.0 kohm
-xc3 vtune vss cap_cmim w=16.4u l=16.4u ; 0.4 pF
+xc3 vtune vss cap_cmim w=14.2u l=14.2u ; 0.3 pF
 
 .ends loop_filter

@@ -69,7 +69,8 @@ def power_up_text(text):
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
     control = "\n".join([
         ".control",
-        f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} 0 {POWER_UP_STEP:g} uic",
+        f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 5 * POWER_UP_STEP:g} "
+        f"{POWER_UP_STEP:g} uic",
         "set filetype=ascii",
         "write power_up.raw",
         ".endc",
@@ -77,7 +78,8 @@ def power_up_text(text):
     return re.sub(r"^\.control.*?^\.endc", control, shorted, flags=re.S | re.M)
 
 
-POWERED_DECKS = ("loop_fit.sp", "loop_ten_cycle.sp", "loop_settle.sp")
+SETTLE_DECK = "loop_settle.sp"
+POWERED_DECKS = ("loop_fit.sp", "loop_ten_cycle.sp", SETTLE_DECK)
 
 class BenchError(RuntimeError):
     pass
@@ -126,6 +128,10 @@ def raw_point(path, index):
     return nodes
 
 
+def nodeset(state):
+    return ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in state.items())
+
+
 def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
@@ -146,6 +152,7 @@ class Bench:
         self.cpu = {}
         self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
         self.start_points = {}
+        self.harness_state = None
 
     def deck_text(self, deck, values):
         text = (BENCHES / deck).read_text()
@@ -170,18 +177,26 @@ class Bench:
         return log
 
     def start_point(self, deck, text):
-        """Node voltages at the end of the deck's power-up, as a .nodeset for its runs.
+        """Node voltages at the end of the loop's power-up, as a .nodeset for a run.
 
         A plain operating point of the whole loop fails in the kit's npn13G2 self-heating on
         the first Newton step, while supplies ramped from zero with no operating point reach the
-        dc state at every corner. One power-up serves every run of a deck at one band code.
+        dc state at every corner. One power-up of the loop harness serves every run at its band
+        code with the pump on or off. The settling deck starts from the last one too, with the
+        analog block's prefix taken off its nodes, because its own bias block, with no tails on
+        vb_cml, runs its follower's self-heating node away during a ramp.
         """
-        settings = dict(re.findall(r"\b(b[0-3]|v_start|v_tune)=(\S+)", " ".join(
-            re.findall(r"^\.param .*$", text, flags=re.M))))
-        key = (deck, tuple(sorted(settings.items())))
-        if key in self.start_points:
-            return self.start_points[key]
-        name = f"power_up_{Path(deck).stem}_{len(self.start_points)}"
+        if deck == SETTLE_DECK:
+            if self.harness_state is None:
+                raise BenchError("the settling run starts from a power-up of the loop harness")
+            return nodeset({node[len("xpll."):] if node.startswith("xpll.") else node: value
+                            for node, value in self.harness_state.items()})
+        bits = tuple(sorted(re.findall(r"\b(b[0-3]|pump_on)=(\S+)", " ".join(
+            re.findall(r"^\.param .*$", text, flags=re.M)))))
+        if bits in self.start_points:
+            self.harness_state = self.start_points[bits]
+            return nodeset(self.harness_state)
+        name = f"power_up_{len(self.start_points)}"
         (self.workdir / "power_up.raw").unlink(missing_ok=True)
         print(f"running {name}", flush=True)
         try:
@@ -191,13 +206,12 @@ class Bench:
             raise
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
-        lines = [f"+ v({node})={value:.6g}"
-                 for node, value in raw_point(self.workdir / "power_up.raw", -1).items()
-                 if "#" not in node and node != "time"]
-        if not lines:
+        state = {node: value for node, value in raw_point(self.workdir / "power_up.raw", -1).items()
+                 if "#" not in node and node != "time"}
+        if not state:
             raise BenchError(f"no node voltages at the end of {name}")
-        self.start_points[key] = ".nodeset\n" + "\n".join(lines)
-        return self.start_points[key]
+        self.start_points[bits] = self.harness_state = state
+        return nodeset(state)
 
     # blocks measured for the model
 

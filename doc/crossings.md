@@ -25,42 +25,48 @@ Each cell gives the row's key figures and whether every judged figure of the row
 |---|---|---|---|---|---|---|---|---|
 | bias | bias_tb | unit swing against 0.12 vcc | -2.2 %: **fail** | -1 %: pass | 1.1 %: pass | -0.88 %: pass | -3.5 %: **fail** | 1.4 %: pass |
 | ladder | ladder_tb | worst tap error | 0.22 mV: pass | 0.42 mV: pass | 0.35 mV: pass | 0.39 mV: pass | 0.42 mV: pass | 0.25 mV: pass |
-| vco, coil | vco_tb | differential amplitude, largest collector-emitter peak | 1.07 V pp, 1.49 V: pass | 1.23 V pp, 1.43 V: pass | 1.18 V pp, 1.49 V: pass | 1.16 V pp, 1.45 V: pass | 1.14 V pp, 1.61 V: **fail** | 1.13 V pp, 1.43 V: pass |
+| vco, coil | vco_tb | differential amplitude, largest collector-emitter peak | run failed: ngspice exited 1 on /work/main/runs/crossings/ss_cold/vco... | run failed: ngspice exited 1 on /work/main/runs/crossings/ff_hot_low/... | run failed: ngspice exited 1 on /work/main/runs/crossings/rails_split... | run failed: ngspice exited 1 on /work/main/runs/crossings/rails_split... | run failed: ngspice exited 1 on /work/main/runs/crossings/ss_hot_bcs_... | run failed: ngspice exited 1 on /work/main/runs/crossings/ff_cold_wcs... |
 | div_front | cml_chain_tb | divide error at 10.3125 GHz, divide error at 22.9 GHz | 0.014 %, 0.017 %: pass | 0.024 %, 0.029 %: pass | 0.019 %, 0.025 %: pass | 0.018 %, 0.022 %: pass | -0.18 %, -0.13 %: pass | 0.012 %, 0.016 %: pass |
 | cml_div2 | cml_chain_tb | worst divide error, stages 2 to 4 | 0.017 %: pass | 0.092 %: pass | 0.08 %: pass | 0.076 %: pass | 0.087 %: pass | 0.049 %: pass |
-| cml2cmos | fbpath_tb | clock duty cycle | run failed: Error: measure tfb when(WHEN) : out of interval | 49.3 %: pass | 52.2 %: pass | 47.1 %: pass | 47.7 %: pass | 49.2 %: pass |
-| tspc_div2 | fbpath_tb | fb period from 1.6 ns | run failed: Error: measure tfb when(WHEN) : out of interval | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass |
-| ref_buffer | fbpath_tb | feedback minus reference vdd sensitivity | run failed: Error: measure tfb when(WHEN) : out of interval | 16.5 ps/V: pass | -199 ps/V: **fail** | 8.83 ps/V: pass | -8.5 ps/V: pass | -1.83 ps/V: pass |
+| cml2cmos | fbpath_tb | clock duty cycle | run failed: Error: measure tfb when(WHEN) : out of interval (running ... | 49.3 %: pass | 52.2 %: pass | 47.1 %: pass | 47.7 %: pass | 49.2 %: pass |
+| tspc_div2 | fbpath_tb | fb period from 1.6 ns | run failed: Error: measure tfb when(WHEN) : out of interval (running ... | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass | 3.2 ns: pass |
+| ref_buffer | fbpath_tb | feedback minus reference vdd sensitivity | run failed: Error: measure tfb when(WHEN) : out of interval (running ... | 16.5 ps/V: pass | -199 ps/V: **fail** | 8.83 ps/V: pass | -8.5 ps/V: pass | -1.83 ps/V: pass |
 | pfd | pfd_tb | net up minus dn at zero offset | 1.36 ps: pass | 1.07 ps: pass | 1.39 ps: pass | 1.15 ps: pass | 1.81 ps: pass | 0.73 ps: pass |
-| cp_dual | cp_dc_tb | worst current mismatch, 0.3 to 0.9 V | 0.516 %: **fail** (-9.53 fC) | 1.08 %: **fail** (3.83 fC) | 0.891 %: pass | 0.396 %: **fail** (2.53 fC) | 1.21 %: **fail** (-8.78 fC) | 0.359 %: **fail** (2.42 fC) |
-| cp_dual, loop_filter | cp_lock_tb | worst net charge a cycle from 0.3, 0.6 and 0.9 V | -26.5 fC: **fail** | 10.2 fC: **fail** | -5.77 fC: **fail** | 7.75 fC: **fail** | -26.6 fC: **fail** | 9.34 fC: **fail** |
+| cp_dual | cp_dc_tb | worst current mismatch, 0.3 to 0.9 V | 0.331 %: **fail** (-2.01 fC) | 0.756 %: pass | 0.583 %: pass | 0.354 %: pass | 0.882 %: **fail** (-2.22 fC) | 0.307 %: pass |
+| cp_dual, loop_filter | cp_lock_tb | worst net charge a cycle from 0.3, 0.6 and 0.9 V | run failed: ngspice exited 1 on /work/main/runs/crossings/ss_cold/cp_... | run failed: ngspice exited 1 on /work/main/runs/crossings/ff_hot_low/... | run failed: ngspice exited 1 on /work/main/runs/crossings/rails_split... | run failed: ngspice exited 1 on /work/main/runs/crossings/rails_split... | run failed: ngspice exited 1 on /work/main/runs/crossings/ss_hot_bcs_... | run failed: ngspice exited 1 on /work/main/runs/crossings/ff_cold_wcs... |
 | vtune_preset | preset_tb | slowest settling to 5 mV | 213 ns: pass | 195 ns: pass | 167 ns: pass | 168 ns: pass | 207 ns: pass | 140 ns: pass |
 | vtune_window | window_tb | worst threshold offset | -0.039 mV: pass | 0.011 mV: **fail** (1.9 mV) | 0.034 mV: pass | 0.025 mV: pass | -0.033 mV: pass | 0.046 mV: pass |
 | out_buffer | out_buffer_tb | differential swing | 601 mV: pass | 580 mV: pass | 594 mV: pass | 591 mV: pass | 534 mV: pass | 623 mV: pass |
-| loop_filter | filter_values | Icp·R0 against tt | -6.1 %: **fail** | -5.5 %: pass | -5.7 %: pass | 5.5 %: pass | -5.8 %: pass | 5.2 %: pass |
+| loop_filter | filter_values | Icp·R0 against tt | -4.5 %: pass | -6.2 %: **fail** | 52 %: **fail** | 68 %: **fail** | 53 %: **fail** | 66 %: **fail** |
 
 ## What broke
 
 - bias (bias_tb) at ss_cold: unit swing against 0.12 vcc is -2.2 %, against within ±2 %
 - bias (bias_tb) at ss_hot_bcs_rc: unit swing against 0.12 vcc is -3.5 %, against within ±2 %
-- vco, coil (vco_tb) at ss_hot_bcs_rc: largest collector-emitter peak is 1.61 V, against at most 1.6 V
-- cml2cmos (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval
-- tspc_div2 (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval
-- ref_buffer (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval
+- vco, coil (vco_tb) at ss_cold did not run: ngspice exited 1 on /work/main/runs/crossings/ss_cold/vco_tb/vco_tb.sp
+- vco, coil (vco_tb) at ff_hot_low did not run: ngspice exited 1 on /work/main/runs/crossings/ff_hot_low/vco_tb/vco_tb.sp
+- vco, coil (vco_tb) at rails_split_a did not run: ngspice exited 1 on /work/main/runs/crossings/rails_split_a/vco_tb/vco_tb.sp
+- vco, coil (vco_tb) at rails_split_b did not run: ngspice exited 1 on /work/main/runs/crossings/rails_split_b/vco_tb/vco_tb.sp
+- vco, coil (vco_tb) at ss_hot_bcs_rc did not run: ngspice exited 1 on /work/main/runs/crossings/ss_hot_bcs_rc/vco_tb/vco_tb.sp
+- vco, coil (vco_tb) at ff_cold_wcs_rc did not run: ngspice exited 1 on /work/main/runs/crossings/ff_cold_wcs_rc/vco_tb/vco_tb.sp
+- cml2cmos (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval (running vdd offset -0.06 V)
+- tspc_div2 (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval (running vdd offset -0.06 V)
+- ref_buffer (fbpath_tb) at ss_cold did not run: Error: measure  tfb  when(WHEN) : out of interval (running vdd offset -0.06 V)
 - ref_buffer (fbpath_tb) at rails_split_a: feedback minus reference vdd sensitivity is -199 ps/V, against within ±30 ps/V
-- cp_dual (cp_dc_tb) at ss_cold: net charge a cycle, equal pulses is -9.53 fC, against within ±1.2 fC
-- cp_dual (cp_dc_tb) at ff_hot_low: net charge a cycle, equal pulses is 3.83 fC, against within ±1.2 fC
-- cp_dual (cp_dc_tb) at rails_split_b: net charge a cycle, equal pulses is 2.53 fC, against within ±1.2 fC
-- cp_dual (cp_dc_tb) at ss_hot_bcs_rc: net charge a cycle, equal pulses is -8.78 fC, against within ±1.2 fC
-- cp_dual (cp_dc_tb) at ff_cold_wcs_rc: net charge a cycle, equal pulses is 2.42 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at ss_cold: worst net charge a cycle from 0.3, 0.6 and 0.9 V is -26.5 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at ff_hot_low: worst net charge a cycle from 0.3, 0.6 and 0.9 V is 10.2 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at rails_split_a: worst net charge a cycle from 0.3, 0.6 and 0.9 V is -5.77 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at rails_split_b: worst net charge a cycle from 0.3, 0.6 and 0.9 V is 7.75 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at ss_hot_bcs_rc: worst net charge a cycle from 0.3, 0.6 and 0.9 V is -26.6 fC, against within ±1.2 fC
-- cp_dual, loop_filter (cp_lock_tb) at ff_cold_wcs_rc: worst net charge a cycle from 0.3, 0.6 and 0.9 V is 9.34 fC, against within ±1.2 fC
+- cp_dual (cp_dc_tb) at ss_cold: net charge a cycle, equal pulses is -2.01 fC, against within ±1.2 fC
+- cp_dual (cp_dc_tb) at ss_hot_bcs_rc: net charge a cycle, equal pulses is -2.22 fC, against within ±1.2 fC
+- cp_dual, loop_filter (cp_lock_tb) at ss_cold did not run: ngspice exited 1 on /work/main/runs/crossings/ss_cold/cp_lock_tb/cp_lock_tb.sp
+- cp_dual, loop_filter (cp_lock_tb) at ff_hot_low did not run: ngspice exited 1 on /work/main/runs/crossings/ff_hot_low/cp_lock_tb/cp_lock_tb.sp
+- cp_dual, loop_filter (cp_lock_tb) at rails_split_a did not run: ngspice exited 1 on /work/main/runs/crossings/rails_split_a/cp_lock_tb/cp_lock_tb.sp
+- cp_dual, loop_filter (cp_lock_tb) at rails_split_b did not run: ngspice exited 1 on /work/main/runs/crossings/rails_split_b/cp_lock_tb/cp_lock_tb.sp
+- cp_dual, loop_filter (cp_lock_tb) at ss_hot_bcs_rc did not run: ngspice exited 1 on /work/main/runs/crossings/ss_hot_bcs_rc/cp_lock_tb/cp_lock_tb.sp
+- cp_dual, loop_filter (cp_lock_tb) at ff_cold_wcs_rc did not run: ngspice exited 1 on /work/main/runs/crossings/ff_cold_wcs_rc/cp_lock_tb/cp_lock_tb.sp
 - vtune_window (window_tb) at ff_hot_low: smallest hysteresis is 1.9 mV, against at least 3 mV
-- loop_filter (filter_values) at ss_cold: Icp·R0 against tt is -6.1 %, against within ±6 %
+- loop_filter (filter_values) at ff_hot_low: Icp·R0 against tt is -6.2 %, against within ±6 %
+- loop_filter (filter_values) at rails_split_a: Icp·R0 against tt is 52 %, against within ±6 %
+- loop_filter (filter_values) at rails_split_b: Icp·R0 against tt is 68 %, against within ±6 %
+- loop_filter (filter_values) at ss_hot_bcs_rc: Icp·R0 against tt is 53 %, against within ±6 %
+- loop_filter (filter_values) at ff_cold_wcs_rc: Icp·R0 against tt is 66 %, against within ±6 %
 
 ## Criteria
 
@@ -117,11 +123,11 @@ Figures without a criterion are reported only.
 | bias | vcc current | 252 uA | 355 uA | 320 uA | 296 uA | 381 uA | 266 uA |
 | ladder | worst tap error | 0.22 mV | 0.42 mV | 0.35 mV | 0.39 mV | 0.42 mV | 0.25 mV |
 | ladder | vdd current | 87.4 uA | 104 uA | 95.1 uA | 105 uA | 104 uA | 96.6 uA |
-| vco, coil | differential amplitude | 1.07 V pp | 1.23 V pp | 1.18 V pp | 1.16 V pp | 1.14 V pp | 1.13 V pp |
-| vco, coil | largest collector-emitter peak | 1.49 V | 1.43 V | 1.49 V | 1.45 V | 1.61 V **fail** | 1.43 V |
-| vco, coil | largest thin-oxide voltage | 1.19 V | 1.24 V | 1.33 V | 1.21 V | 1.22 V | 1.31 V |
-| vco, coil | frequency, band 8 at 0.6 V | 9.77 GHz | 10.6 GHz | 10.13 GHz | 10.15 GHz | 10.59 GHz | 9.739 GHz |
-| vco, coil | vcc current | 2.89 mA | 3.02 mA | 2.99 mA | 2.95 mA | 2.81 mA | 3.03 mA |
+| vco, coil | differential amplitude | no figure | no figure | no figure | no figure | no figure | no figure |
+| vco, coil | largest collector-emitter peak | no figure | no figure | no figure | no figure | no figure | no figure |
+| vco, coil | largest thin-oxide voltage | no figure | no figure | no figure | no figure | no figure | no figure |
+| vco, coil | frequency, band 8 at 0.6 V | no figure | no figure | no figure | no figure | no figure | no figure |
+| vco, coil | vcc current | no figure | no figure | no figure | no figure | no figure | no figure |
 | div_front | divide error at 10.3125 GHz | 0.014 % | 0.024 % | 0.019 % | 0.018 % | -0.18 % | 0.012 % |
 | div_front | divide error at 22.9 GHz | 0.017 % | 0.029 % | 0.025 % | 0.022 % | -0.13 % | 0.016 % |
 | div_front | reset level | 0.271 V | 0.264 V | 0.277 V | 0.374 V | 0.157 V | 0.573 V |
@@ -142,12 +148,12 @@ Figures without a criterion are reported only.
 | pfd | largest output with rst high | 0.499 mV | 0.692 mV | 0.567 mV | 0.646 mV | 0.536 mV | 0.71 mV |
 | pfd | reset pulse width | 209 ps | 150 ps | 177 ps | 145 ps | 221 ps | 117 ps |
 | pfd | gain from -20 to 20 ps | 1.57 | 1.41 | 1.47 | 1.45 | 1.53 | 1.39 |
-| cp_dual | worst current mismatch, 0.3 to 0.9 V | 0.516 % | 1.08 % | 0.891 % | 0.396 % | 1.21 % | 0.359 % |
-| cp_dual | net charge a cycle, equal pulses | -9.53 fC **fail** | 3.83 fC **fail** | 0.852 fC | 2.53 fC **fail** | -8.78 fC **fail** | 2.42 fC **fail** |
-| cp_dual | idle leakage as static phase error | 4.1e-05 ps | 0.00978 ps | 0.000216 ps | 0.000246 ps | 0.00766 ps | 0.000537 ps |
-| cp_dual | Icp, mean of the up current over the window | 337 uA | 404 uA | 368 uA | 412 uA | 402 uA | 377 uA |
-| cp_dual, loop_filter | worst net charge a cycle from 0.3, 0.6 and 0.9 V | -26.5 fC **fail** | 10.2 fC **fail** | -5.77 fC **fail** | 7.75 fC **fail** | -26.6 fC **fail** | 9.34 fC **fail** |
-| cp_dual, loop_filter | worst dump minus out, last 100 ns | 28 mV | 4.51 mV | 4.84 mV | 3.22 mV | 43.6 mV | 2.39 mV |
+| cp_dual | worst current mismatch, 0.3 to 0.9 V | 0.331 % | 0.756 % | 0.583 % | 0.354 % | 0.882 % | 0.307 % |
+| cp_dual | net charge a cycle, equal pulses | -2.01 fC **fail** | 0.786 fC | -0.49 fC | 0.212 fC | -2.22 fC **fail** | 0.352 fC |
+| cp_dual | idle leakage as static phase error | 4.07e-05 ps | 0.00995 ps | 0.000217 ps | 0.00025 ps | 0.00763 ps | 0.00055 ps |
+| cp_dual | Icp, mean of the up current over the window | 339 uA | 397 uA | 367 uA | 406 uA | 404 uA | 369 uA |
+| cp_dual, loop_filter | worst net charge a cycle from 0.3, 0.6 and 0.9 V | no figure | no figure | no figure | no figure | no figure | no figure |
+| cp_dual, loop_filter | worst dump minus out, last 100 ns | no figure | no figure | no figure | no figure | no figure | no figure |
 | vtune_preset | slowest settling to 5 mV | 213 ns | 195 ns | 167 ns | 168 ns | 207 ns | 140 ns |
 | vtune_preset | worst final error | -2.1 mV | -4.6 mV | -2.9 mV | -3.2 mV | -3.7 mV | -3.1 mV |
 | vtune_preset | vdd current while on | 123 uA | 175 uA | 155 uA | 166 uA | 151 uA | 170 uA |
@@ -159,9 +165,9 @@ Figures without a criterion are reported only.
 | out_buffer | largest Vce | 1.39 V | 1.19 V | 1.3 V | 1.3 V | 1.24 V | 1.34 V |
 | out_buffer | largest forward Vbc | 0.484 V | 0.208 V | 0.203 V | 0.273 V | 0.149 V | 0.239 V |
 | out_buffer | vcc current | 2.58 mA | 2.59 mA | 2.59 mA | 2.58 mA | 2.43 mA | 2.62 mA |
-| loop_filter | Icp·R0 against tt | -6.1 % **fail** | -5.5 % | -5.7 % | 5.5 % | -5.8 % | 5.2 % |
-| loop_filter | R0 | 5.67 kohm | 4.76 kohm | 5.21 kohm | 5.21 kohm | 4.76 kohm | 5.67 kohm |
-| loop_filter | C0 | 39.6 pF | 32.4 pF | 36 pF | 36 pF | 32.4 pF | 39.6 pF |
+| loop_filter | Icp·R0 against tt | -4.5 % | -6.2 % **fail** | 52 % **fail** | 68 % **fail** | 53 % **fail** | 66 % **fail** |
+| loop_filter | R0 | 3.41 kohm | 2.86 kohm | 5.01 kohm | 5.01 kohm | 4.58 kohm | 5.45 kohm |
+| loop_filter | C0 | 55.4 pF | 45.3 pF | 50.4 pF | 50.4 pF | 45.3 pF | 55.4 pF |
 
 ## Testbenches and CPU time
 
@@ -169,18 +175,18 @@ cp_dc_tb and filter_values also ran at tt, for the figures that are judged again
 
 | run | deck | stimulus | cells | CPU s, all crossings |
 |---|---|---|---|---|
-| bias_tb | bias_tb.sp | supplies ramped in 1 us, a 20 uA load step at 5 us, en low from 8 to 10 us | bias | 25 |
+| bias_tb | bias_tb.sp | supplies ramped in 1 us, a 20 uA load step at 5 us, en low from 8 to 10 us | bias | 26 |
 | ladder_tb | ladder_tb.sp | taps at DC, then 20 mV of 10 MHz ripple on vdd | ladder | 6 |
-| vco_tb | vco_tb.sp | band 8 at vtune 0.6 V, 4.3 ns from a 0.1 V kick | vco, coil | 48 |
-| cml_chain_tb | cml_chain_tb.sp | the four CML stages from a 10.3125 GHz tank stand-in | div_front, cml_div2 | 179 |
-| cml_chain_margin | cml_chain_tb.sp | the same deck at 10.3125 GHz / 0.45 = 22.9 GHz | div_front, cml_div2 | 380 |
-| fbpath_tb | fbpath_tb.sp | 625 MHz CML and the 312.5 MHz reference, vdd moved by ±60 mV | cml2cmos, tspc_div2, ref_buffer | 249 |
-| pfd_tb | pfd_tb.sp | ref and fb at 312.5 MHz, fb offset by -100 to 100 ps | pfd | 302 |
-| cp_dc_tb | cp_dc_tb.sp | out held at 0.3 to 0.9 V, then equal 150 ps up and dn pulses into out at 0.6 V | cp_dual | 502 |
-| cp_lock_tb | cp_lock_tb.sp | equal, aligned 150 ps pulses into the loop filter from 0.3, 0.6 and 0.9 V | cp_dual, loop_filter | 1827 |
-| preset_tb | preset_tb.sp | three presets from the far level into 35 pF and 2 pF | vtune_preset | 33 |
-| window_tb | window_tb.sp | vtune ramped from 0.2 to 1.0 V and back at 2 mV/us | vtune_window | 125 |
+| vco_tb | vco_tb.sp | band 8 at vtune 0.6 V, 4.3 ns from a 0.1 V kick | vco, coil | 2 |
+| cml_chain_tb | cml_chain_tb.sp | the four CML stages from a 10.3125 GHz tank stand-in | div_front, cml_div2 | 182 |
+| cml_chain_margin | cml_chain_tb.sp | the same deck at 10.3125 GHz / 0.45 = 22.9 GHz | div_front, cml_div2 | 392 |
+| fbpath_tb | fbpath_tb.sp | 625 MHz CML and the 312.5 MHz reference, vdd moved by ±60 mV | cml2cmos, tspc_div2, ref_buffer | 246 |
+| pfd_tb | pfd_tb.sp | ref and fb at 312.5 MHz, fb offset by -100 to 100 ps | pfd | 294 |
+| cp_dc_tb | cp_dc_tb.sp | out held at 0.3 to 0.9 V, then equal 150 ps up and dn pulses into out at 0.6 V | cp_dual | 646 |
+| cp_lock_tb | cp_lock_tb.sp | equal, aligned 150 ps pulses into the loop filter from 0.3, 0.6 and 0.9 V | cp_dual, loop_filter | 2 |
+| preset_tb | preset_tb.sp | three presets from the far level into 35 pF and 2 pF | vtune_preset | 34 |
+| window_tb | window_tb.sp | vtune ramped from 0.2 to 1.0 V and back at 2 mV/us | vtune_window | 127 |
 | out_buffer_tb | out_buffer_tb.sp | 10.3125 GHz tank stand-in into 150 fF on each output | out_buffer | 6 |
 | filter_values | filter_values.sp | element values at DC and 1 MHz | loop_filter | 2 |
 
-The runs took 3764 CPU seconds in all, 80 of them at tt.
+The runs took 2088 CPU seconds in all, 123 of them at tt.
