@@ -26,16 +26,18 @@ stands for it is named.
        output-buffer swings come from a replica loop in ``bias`` against a vcc ladder.
      - ``benches/cp_dc_tb.sp`` (Icp 401, 342 and 471 uA at tt, ss_hot and ff_cold, tracking
        the rppd corner). The loop bench prints the measured Icp and the model's bandwidth at
-       the lock point. Rows bandwidth, relock and output_swing are pending
-       (``tauwake:spec:bandwidth``, ``relock``, ``output_swing``) until the model bench exists.
+       the lock point. The model bench: bandwidth 3.01 to 5.18 MHz at tt and 3.97 to 5.70 MHz
+       at ff_cold, output swing 544, 485 and 571 mV at tt, ss_hot and ff_cold, relock 1.05 and
+       0.92 us at tt and ff_cold. Bandwidth and relock stay open at ss_hot, where the
+       oscillator's gain falls at the top of the window (finding 13 below).
    * - 2
      - A 1.1% band step of MIM capacitance against a 1.6% varactor band leaves 21% overlap at
        ss_hot, and a 0.47 V band step can cross the window's hysteresis.
      - high
      - 16 bands about 0.9% apart. ``benches/vco_tb.sp`` gives steps of 0.8 to 1.0% and at least
        47% overlap at tt and 38% at ss_hot.
-     - Row band_overlap is pending (``tauwake:spec:band_overlap``) until the model bench runs
-       the band table at every corner.
+     - Model bench, band table with the loop's loads: least overlap 44.7%, 35.9% and 50.7% at
+       tt, ss_hot and ff_cold. A band step moves vtune 0.24 to 0.34 V.
    * - 3
      - The band search can end on a band that needs vtune outside 0.3 to 0.9 V, and nothing
        corrects it.
@@ -51,8 +53,8 @@ stands for it is named.
      - Differential reference input; ``ref_buffer`` is a copy of the feedback path's vdd
        stages (the ``cml2cmos`` output stage and a TSPC output stack with the same loads).
      - ``benches/fbpath_tb.sp``: the feedback path minus the reference path moves 13.5, -11.8
-       and -0.4 ps/V at tt, ss_hot and ff_cold (limit 30 ps/V). Row deterministic_jitter is
-       pending until the model bench exists.
+       and -0.4 ps/V at tt, ss_hot and ff_cold (limit 30 ps/V). The model bench's
+       deterministic_jitter: 0.56, 1.16 and 0.32 ps pp.
    * - 5
      - Single-pair op-amps in the pump cannot follow vtune over 0.3 to 0.9 V at 1.14 V, and a
        railed amplifier leaves 6 to 15% current mismatch.
@@ -61,29 +63,31 @@ stands for it is named.
        upper comparators, PMOS pairs for the two lower ones.
      - ``benches/cp_stability_tb.sp``, run once at ss process and vdd 1.14 V: the phase margins
        are listed below the table. ``benches/cp_dc_tb.sp``: worst mismatch 1.07% at ss_hot.
-       Rows pump_current_matching and static_phase_error are pending until the pump bench;
-       ``benches/cp_lock_tb.sp`` still shows 24 fC a cycle of net charge at ss_hot.
+       After the repairs below the worst mismatch is 0.73% at ss_hot. Rows
+       pump_current_matching and static_phase_error wait for the pump bench.
    * - 6
      - Band-switch gates driven from vdd turn vdd ripple into tuning ripple (0.6 to 1.1 ps pp).
      - medium
      - The band bits are shifted inside ``vco`` to a filtered vcc-derived on-level (1.12 V)
        and off-level (0.71 V); the varactor gate biases come from the same filtered divider.
-     - Row deterministic_jitter pending (model bench).
+     - The model bench's deterministic_jitter row (0.56 ps pp at tt), whose oscillator path
+       includes the band drive.
    * - 7
      - Relock from a mid-window preset with the lock point 0.27 V away takes about 1.3 us at
        the slowest loop, against 1.5 us.
      - medium
      - ``vtune_window`` has zone comparators at 0.5 and 0.7 V, and ``vtune_preset`` drives one
        of three levels (0.4, 0.6 or 0.8 V) chosen by the zone recorded at standby entry.
-     - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. Row relock pending (model
-       bench and standby logic).
+     - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. The model bench's relock:
+       1.05 us at tt and 0.92 us at ff_cold, open at ss_hot (2.95 us). Logic bench case 6
+       wakes in each zone.
    * - 8
      - The CI run would take about 45 minutes against its 30-minute aim.
      - medium
      - Band table in one session, the behavioural oscillator emits the divided edge, the
        ten-cycle run at 50 steps a cycle, faults aimed at short benches.
-     - The loop bench prints the CPU seconds of each simulation; the README quotes them. It took
-       1747 CPU seconds at tt, over its 20-minute aim, with 341 s spent on start points.
+     - The benches print the CPU seconds of each simulation; the README quotes them. See
+       finding 15 below.
    * - 9
      - In standby the reference keeps running, so the detector wakes with UP latched. A first
        feedback edge 50 ps before a reference edge only clears UP, and the detector then reads
@@ -107,7 +111,9 @@ Pump servo phase margins
 ------------------------
 
 ``benches/cp_stability_tb.sp`` at the ss process with vdd forced to 1.14 V, schematic, one run
-with the temperature swept inside it, after the dump-node amplifier A3 was added. Each loop is
+with the temperature swept inside it, after the dump-node amplifier A3 was added. The table below
+is from before the supply-rejection repair (finding 11 of the review of the first loop). The same
+run after it gives minimum margins of 64 degrees for A1, 79 for A2, 100 for A0 and 70 for A3. Each loop is
 broken at its own gate and the loop gain is the product of the two injected responses.
 
 .. list-table::

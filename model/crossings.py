@@ -290,8 +290,9 @@ BENCHES = {bench.name: bench for bench in [
     Bench("cp_dc_tb", "cp_dc_tb.sp", ("cp_dual",), names(
         "mismatch_pct iup_min_ua iup_max_ua leak_idle_low_na leak_idle_high_na q_0ps_fc pulse_icp_ua"),
         about="out held at 0.3 to 0.9 V, then equal 150 ps up and dn pulses into out at 0.6 V"),
-    Bench("cp_lock_tb", "cp_lock_tb.sp", ("cp_dual", "loop_filter"), {"q_cycle_fc": 3, "dump_end_mv": 3},
-          about="equal, aligned 150 ps pulses into the loop filter from 0.3, 0.6 and 0.9 V"),
+    Bench("cp_lock_tb", "cp_lock_tb.sp", ("pfd", "cp_dual", "loop_filter"),
+          {"q_cycle_fc": 3, "dump_end_mv": 3},
+          about="the detector's pulses from aligned edges into the loop filter from 0.3, 0.6 and 0.9 V"),
     Bench("preset_tb", "preset_tb.sp", ("vtune_preset",), names(
         "settle1_ns settle2_ns settle3_ns residual1_mv residual2_mv residual3_mv idd_on_ua"),
         about="three presets from the far level into 35 pF and 2 pF"),

@@ -29,7 +29,6 @@ TEN_CYCLE_OFFSET = 20e-12
 TEN_CYCLE_EARLIEST = 5e-9
 FIT_STOP = 8.5e-9
 FIT_SETTLE = 1.5e-9
-RUN_RELEASE = 0.225e-9
 
 
 POWER_UP_RAMP = 1e-6
@@ -67,6 +66,7 @@ def power_up_text(text):
         raise BenchError("deck has no supply source to ramp")
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
+
     control = "\n".join([
         ".control",
         f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 5 * POWER_UP_STEP:g} "
@@ -323,18 +323,20 @@ class Bench:
             "frequency_ppm": measure.frequency_error_ppm(fb_last, FREF),
         }
 
-    @staticmethod
-    def first_feedback_edge(fit):
-        """First feedback edge after TEN_CYCLE_EARLIEST at the lock point.
+    def first_feedback_edge(self, fit):
+        """First feedback edge after TEN_CYCLE_EARLIEST in the ten-cycle deck with no reference.
 
-        The fit run ran at the guess, so its edges after the divider release are stretched by
-        the ratio of the two frequencies.
+        The dividers' first toggles depend on where the tank stands when run rises, so the edge
+        is taken from the ten-cycle deck itself, whose start the real run repeats exactly.
         """
-        fb = fit["fb"] - RUN_RELEASE
-        fb = RUN_RELEASE + fb * fit["f_guess"] / TARGET
+        name = "ten_cycle_start"
+        values = {"t_ref": 1.0, "t_stop": FIT_STOP, "v_start": fit["v_lock"], **band_bits(fit["band"])}
+        self.simulate(name, "loop_ten_cycle.sp", values)
+        times, traces = self.ten_cycle_traces(name)
+        fb = measure.crossings(times, traces["fb"], 0.5 * self.vdd, "rise")
         later = fb[fb > TEN_CYCLE_EARLIEST]
         if len(later) == 0:
-            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in the fit run")
+            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in {name}")
         return float(later[0])
 
     def ten_cycle_traces(self, name):

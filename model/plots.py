@@ -39,25 +39,27 @@ def lock_plot(run, pyplot):
     print(f"wrote {PLOTS / 'lock_transient.png'}")
 
 
-def tuning_plot(run, pyplot):
-    """Fitted oscillator points in the locking band."""
-    summary = json.loads((run / "summary.json").read_text())
-    figure, axis = pyplot.subplots(figsize=(4.5, 3.4))
-    volts = np.array(summary["fit_points_v"])
-    frequencies = np.array(summary["fit_frequencies_hz"]) / 1e9
-    axis.plot(volts, frequencies, "o-")
-    axis.axhline(10.0, color="grey", lw=0.8)
+def tuning_plot(table_path, pyplot):
+    """Every band's tuning curve from the generated band table."""
+    table = json.loads(Path(table_path).read_text())
+    figure, axis = pyplot.subplots(figsize=(4.8, 3.6))
+    volts = np.array(table["vtune_v"])
+    for curve in table["frequency_hz"]:
+        axis.plot(volts, np.array(curve) / 1e9, "-", color="tab:blue", lw=1)
+    for target in (10.0, 10.3125):
+        axis.axhline(target, color="grey", lw=0.8)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"band {int(summary['figures']['loop_band'])}, whole loop loading")
+    axis.set_title(f"16 bands at {table['corner']}, with the loop's loads", fontsize=10)
     figure.tight_layout()
-    figure.savefig(PLOTS / "tuning_fit.png", dpi=90)
-    print(f"wrote {PLOTS / 'tuning_fit.png'}")
+    figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
+    print(f"wrote {PLOTS / 'tuning_curves.png'}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from a loop bench run")
     parser.add_argument("--run", default=str(spice.ROOT / "runs" / "loop" / "tt"))
+    parser.add_argument("--table", default=str(spice.ROOT / "model" / "band_table_tt.json"))
     args = parser.parse_args(argv)
 
     import matplotlib
@@ -67,7 +69,7 @@ def main(argv=None):
     PLOTS.mkdir(parents=True, exist_ok=True)
     run = Path(args.run)
     lock_plot(run, pyplot)
-    tuning_plot(run, pyplot)
+    tuning_plot(args.table, pyplot)
     return 0
 
 

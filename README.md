@@ -4,78 +4,88 @@ tauwake is a 10 GHz integer-N charge-pump PLL on IHP SG13G2. It is the transmit 
 half-rate serializer at 20 to 20.625 Gb/s, so it makes 10.0 GHz from a 312.5 MHz reference and
 10.3125 GHz from 322.265625 MHz with N = 32. Its loop is built around a dual-compensated charge
 pump, whose servo amplifiers hold the up and down currents equal to a resistor-defined reference
-as the tuning voltage moves. A standby state that keeps the band code and relocks fast is part of
-the design; its logic is not written yet.
+as the tuning voltage moves. A standby state keeps the band code, presets the tuning voltage to
+the zone it left and relocks in about a microsecond.
 
-This is the first loop: every analog block exists as a transistor circuit, and the loop locks at
-the typical corner. The loop bench also passes at ff_cold; ss_hot is not brought up yet. Nothing
-is drawn yet.
+Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
+calibrates the loop and runs standby. The loop locks on transistors at tt. The model bench meets
+every one of its rows at tt and ff_cold; at ss_hot the oscillator's gain falls at the top of the
+tuning window, which leaves bandwidth and relock unmet there. Nothing is drawn yet.
 
 ## Block diagram
 
 ```
  ref_p/ref_n -> ref_buffer -> pfd -> cp_dual -> loop_filter -> vtune -> vco --+--> out_buffer -> clk_p/clk_n
- 312.5 MHz                   ^  up/dn   ^ vref_cp        c0, cp <- vtune_preset |
-                             |          |                  +--> vtune_window    +--> div_front (/2)
-                             |       ladder (vdd)                                      |
-                             |       bias (vcc): vb_cml and the vdd-side currents   cml_div2 x3 (/8)
-                             |                                                         |
-                             +------------ fb <- tspc_div2 (/2) <- cml2cmos <----------+
+ 312.5 MHz        |          ^  up/dn   ^ vref_cp        c0, cp <- vtune_preset |
+                  |          |          |                  +--> vtune_window    +--> div_front (/2)
+                  |          |       ladder (vdd)                                      |
+                  |          |       bias (vcc): vb_cml and the vdd-side currents   cml_div2 x3 (/8)
+                  |          |                                                         |
+                  |          +------------ fb <- tspc_div2 (/2) <- cml2cmos <----------+
+                  v                        |
+        tauwake_ctrl (ref/4): sequencer, band search, lock detect, window monitor, standby, registers
 ```
 
 The oscillator, the CML dividers, the output buffer and the bias core run from vcc = 2.5 V. The
 reference buffer, detector, pump, TSPC stage, comparators and logic run from vdd = 1.2 V. Each
 block is one subcircuit in `ip/`; `ip/divider.sp` and `ip/pll_analog.sp` only instantiate them.
-The datasheet (`doc/datasheet.md`) gives the ports and the block figures.
+The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block figures.
 
 ## Results
 
-The loop figures come from the loop bench (`model/loop_bench.py`), run by hand at each corner
-(`make CORNER=...`) on the schematic. Where a figure is the model's, the model's parameters were
-measured on the schematic in the same run. Pending rows are listed with their reasons in
+The loop bench (`model/loop_bench.py`) and the model bench (`model/model_bench.py`) ran by hand
+at each corner on the schematic, and again in the CI run on a clean clone; the figures below come
+from those runs. Where a figure is the model's, its parameters were measured on the schematic in
+the same run. Random jitter is an estimate from the oscillator's impulse sensitivity and .noise,
+because ngspice has no periodic noise analysis. Open rows are listed with their reasons in
 `signoff/pending`.
 
-| row | limit | figure | run | source | status |
-|---|---|---|---|---|---|
-| lock_typical_ratio | 32 | 32 | ten-cycle run, tt | schematic | met |
-| lock_typical_correction | 0.5 to 2 | 1.20 | ten-cycle run against the model, tt | schematic and model | met |
-| lock_typical_settled | at most 2 ps | 0.0018 ps | settling run, tt | schematic, fitted oscillator | met |
-| lock_typical_frequency | within ±100 ppm | 0.018 ppm | settling run, tt | schematic, fitted oscillator | met |
-| power | at most 50 mW at tt | 33.7 mW | ten-cycle run, tt | schematic | met |
-| model_agreement | at most 20% | 22.0% at tt, 13.5% at ff_cold | settling run from a 100 ps step against the model | model against schematic | pending (unmet at tt, not run at ss_hot) |
-| lock_ratio | 32 at every corner | 32 at tt and ff_cold | ten-cycle run | schematic | pending at ss_hot |
-| lock_correction | 0.5 to 2 at every corner | 1.20 at tt, 1.17 at ff_cold | ten-cycle run | schematic and model | pending at ss_hot |
-| lock_settled | at most 2 ps at every corner | 0.0018 ps at tt, 0.00009 ps at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
-| lock_frequency | within ±100 ppm at every corner | 0.018 ppm at tt, 0.0009 ppm at ff_cold | settling run | schematic, fitted oscillator | pending at ss_hot |
-| vtune_10g, vtune_10g3125 | 0.3 to 0.9 V | not measured by its bench (the loop bench locks 10.0 GHz at 0.707 V in band 8 at tt) | model bench, not built | | pending |
-| band_overlap | at least 30% | not measured by its bench (`benches/vco_tb.sp` gives 47% at tt and 38% at ss_hot) | model bench, not built | | pending |
-| random_jitter | at most 1.5 ps (stretch 1.2 ps) | not estimated yet | model bench, not built | | pending |
-| deterministic_jitter | at most 2 ps | not estimated yet | model bench, not built | | pending |
-| bandwidth | 3 to 6 MHz | not measured by its bench (the loop bench's model gives 4.38 MHz at the tt lock point) | model bench, not built | | pending |
-| phase_margin | at least 50 deg | not measured by its bench (the loop bench's model gives 62.0 deg at the tt lock point) | model bench, not built | | pending |
-| relock | at most 1.5 us | not simulated | model bench and logic, not built | | pending |
-| cold_lock (stretch) | at most 4 us | not simulated | model bench and logic, not built | | printed only |
-| output_swing | at least 400 mV | not measured by its bench (`benches/out_buffer_tb.sp` gives 592 mV at tt, 565 mV at ss_hot) | model bench, not built | | pending |
-| reference_spur | at most -42 dBc | not measured | pump bench, not built | | pending |
-| static_phase_error | within ±10 ps | not measured by its bench (the settling run settles 5.3 ps late at tt, 1.3 ps at ff_cold) | pump bench, not built | | pending |
-| static_phase_error_mismatch | within ±10 ps, 10 samples | not measured | pump bench, not built | | pending |
-| pump_current_matching | at most 2% | not measured by its bench (`benches/cp_dc_tb.sp` gives 1.07% worst, at ss_hot) | pump bench, not built | | pending |
-| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | not run | logic bench, not built | | pending |
-| flow_routing, flow_setup/hold slow/fast | 0 violations, no negative slack | not run | flow, not built | | pending |
+| row | limit | tt | ss_hot | ff_cold | run and source | status |
+|---|---|---|---|---|---|---|
+| vtune_10g | 0.3 to 0.9 V | 0.747 V, band 6 | 0.539 V, band 11 | 0.559 V, band 1 | model bench, band table (schematic) | met |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.513 V, band 10 | 0.532 V, band 14 | 0.496 V, band 5 | model bench, band table (schematic) | met |
+| band_overlap | at least 30% | 44.7% | 35.9% | 50.7% | model bench, band table (schematic) | met |
+| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.35 ps | 0.41 ps | 0.27 ps | model bench (model from schematic sensitivities and .noise) | met |
+| deterministic_jitter | at most 2 ps | 0.56 ps | 1.16 ps | 0.32 ps | model bench (model from schematic supply sensitivities) | met |
+| bandwidth | 3 to 6 MHz | 3.01 to 5.18 MHz | 1.11 to 6.19 MHz | 3.97 to 5.70 MHz | model bench (model) | pending at ss_hot |
+| phase_margin | at least 50 deg | 61.5 deg | 50.5 deg | 60.9 deg | model bench (model) | met |
+| relock | at most 1.5 us | 1.05 us | 2.95 us | 0.92 us | model bench (model) | pending at ss_hot |
+| cold_lock (stretch) | at most 4 us | 4.91 us | 4.90 us | 4.65 us | model bench (model) | printed only |
+| output_swing | at least 400 mV | 544 mV | 485 mV | 571 mV | model bench, oscillator and out_buffer (schematic) | met |
+| power | at most 50 mW at tt | not measured | | 41.5 mW | loop bench, ten-cycle run (schematic) | failing at tt |
+| lock_typical_ratio, lock_ratio | 32 | not measured | not measured | 32 | loop bench, ten-cycle run (schematic) | failing at tt |
+| lock_typical_correction, lock_correction | 0.5 to 2 | not measured | not measured | 12.3 | loop bench, ten-cycle run against the model | failing |
+| lock_typical_settled, lock_settled | at most 2 ps | not measured | not measured | 0.048 ps | loop bench, settling run (schematic, fitted oscillator) | failing at tt |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | not measured | not measured | -0.48 ppm | loop bench, settling run (schematic, fitted oscillator) | failing at tt |
+| model_agreement | at most 20% | not measured | not measured | 20.5% | loop bench, settling run against the model | pending |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
+| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run (schematic) | met |
+| reference_spur, static_phase_error, static_phase_error_mismatch, pump_current_matching | | | | | pump bench, not built | pending |
+| flow_routing, flow setup and hold slack | | | | | OpenROAD flow, not built | pending |
+
+The loop bench did not finish at tt or ss_hot in the CI run on a clean clone: the ten-cycle run's
+operating point failed at `xbias.xqswitch` from its power-up state (see Operating point below).
+Its settling run did complete at tt and ss_hot there, but the bench prints its figures only at
+the end. The ff_cold figures come from the same CI run, in which the ten-cycle reference was
+placed from the fit run's feedback edges, 192 ps away from the intended 20 ps; the bench now
+finds that edge in a start run of the ten-cycle deck itself, which has not been run yet.
 
 ## Setting up
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `signoff`
-command on the path. Both commands install the Python packages they use.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3.11 and the
+`signoff` command on the path. The commands install the Python packages they use (numpy, pytest
+and cocotb).
 
 ```
 make          # run the loop bench at typical and print its rows
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make CORNER=ss_hot` runs the loop bench at another corner, `make lock-full` runs the whole loop
-on transistors from a 100 ps phase error (outside CI), and `make plots` redraws the plots in
-`doc/plots/` from the last typical run.
+`make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
+bench. `make lock-full` runs the whole loop on transistors from a 100 ps phase error (outside
+CI), `make crossings` runs each block's shortest bench at the crossing corners and rewrites
+`doc/crossings.md`, `make band-table` regenerates the logic plant's band table
+(`model/band_table_tt.json`), and `make plots` redraws the plots in `doc/plots/`.
 
 ## Sign-off
 
@@ -84,38 +94,52 @@ The project's sign-off is the `signoff` command, which the project needs but doe
 signed off. While rows are open, the verdict is SIGNOFF OPEN, and every open row is listed with
 its reason in `signoff/pending`, which CI prints.
 
+Two of the four planted faults exist. Each is a patch in `tests/faults/` whose first lines say it
+is a deliberate test bug.
+
+| fault | what it plants | caught by |
+|---|---|---|
+| `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
+| `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
+
+The pump fault and the layout fault come with the pump bench and the div_front layout.
+
+## Operating point
+
+A plain operating point of the whole loop fails: ngspice starts every npn13G2 junction from the
+saturation current at 27 C, and the self-heating node runs away on the first Newton step
+(`doc/notes/loop-operating-point.md`). The loop bench therefore has no start-point search and no
+retry. Each loop-harness run starts from the node voltages at the end of its own power-up, a
+4 us transient with the supplies ramped from zero, every timed source held, the coil's inductance
+shorted and no operating point. This reaches the dc state at every corner, and the power-up run
+(`benches/powerup_tb.sp`) shows every tail reaching its current at each corner. From it the fit
+run's operating point solves at every corner and the settling deck's at tt, ss_hot and ff_cold,
+but the ten-cycle run's solves only at ff_cold: at tt and ss_hot the bias block's replica switch
+(`xbias.xqswitch`) still runs into the self-heating NaN.
+
 ## CPU time
 
-The loop bench prints the CPU seconds of each simulation it runs. At tt it took 1747 s in all
-(29 minutes, over the 20-minute aim), measured while another loop bench shared the machine:
+Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
+corner for the loop bench and 6 for the model bench, and both are missed:
 
-| simulation | CPU s at tt |
-|---|---|
-| start points (vcc sweeps, with failed attempts) | 341 |
-| band search, two 3 ns runs | 98 |
-| oscillator and divider fit, three 8 ns runs | 251 |
-| filter and pump measurements | 2 |
-| reference path, two cycles | 4 |
-| settling run, 420 reference cycles | 395 |
-| two 9 ns start runs that trim vtune and find the first feedback edge | 247 |
-| ten-cycle run, every block on transistors | 409 |
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop bench | did not finish | did not finish | 2008 s |
+| model bench | 388 s | 427 s | 567 s |
 
-At ff_cold the same bench took 1425 s. The whole loop on transistors from a phase error
-(`make lock-full`, 420 cycles) was not run; at the ten-cycle run's rate of about 40 CPU seconds a
-reference cycle it would need about 4.7 CPU hours a corner, which is why CI uses the two shorter
-runs instead.
-
-![Settling run against the model, and the ten-cycle run](doc/plots/lock_transient.png)
-
-The plots are drawn by `make plots` (`model/plots.py`) from the tt run's files.
+These come from the CI run on a clean clone, which ran every bench and corner at once on 8 cores.
+At ff_cold the loop bench spent 976 s in the ten-cycle run, 533 s in the settling run, 49 to 90 s
+in each power-up and the rest in the band table, the fit run and the block measurements. The
+loop bench's time-out is 45 minutes and the model bench's 15 minutes.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file |
+| `rtl/` | the control logic, one module a file |
 | `benches/` | block testbenches, the loop decks and the behavioural oscillator |
-| `model/` | the loop model, the measurements and the loop bench |
+| `model/` | the loop model, the block measurements, the band table, the jitter estimates, the loop, model and logic benches' Python, and the crossing runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, failure notes and plots |
-| `tests/` | unit tests of the model and the measurements |
+| `doc/` | datasheet, design review, crossing table, failure notes and plots |
+| `tests/` | unit tests, the logic bench (`tests/logic/`), cases and fault patches |

@@ -2,9 +2,30 @@
 
 tauwake is a 10 GHz integer-N charge-pump PLL for IHP SG13G2. It clocks a half-rate serializer at
 20 to 20.625 Gb/s, making 10.0 GHz from a 312.5 MHz reference and 10.3125 GHz from
-322.265625 MHz with a fixed divide ratio of 32. This sheet describes the first-cut transistor loop.
-Every figure names the run that made it and comes from the schematic unless it says otherwise.
-Nothing has been drawn or extracted yet.
+322.265625 MHz with a fixed divide ratio of 32. Its dual-compensated charge pump holds the up and
+down currents equal to a resistor-defined reference across the tuning window, and a standby state
+keeps the band code and relocks in about a microsecond. Every figure names the run that made it
+and comes from the schematic unless it says otherwise. Nothing has been drawn or extracted yet.
+
+## Performance summary
+
+| quantity | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| tuning voltage at 10.0 GHz | 0.747 V (band 6) | 0.539 V (band 11) | 0.559 V (band 1) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.513 V (band 10) | 0.532 V (band 14) | 0.496 V (band 5) | model bench, band table |
+| least band overlap | 44.7% | 35.9% | 50.7% | model bench, band table |
+| bandwidth, worst over outputs and window | 3.01 MHz | 1.11 MHz (misses 3 MHz) | 5.70 MHz | model bench, model |
+| phase margin, worst | 61.5 deg | 50.5 deg | 60.9 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.35 ps rms | 0.41 ps rms | 0.27 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.56 ps pp | 1.16 ps pp | 0.32 ps pp | model bench, model |
+| relock from standby | 1.05 us | 2.95 us (misses 1.5 us) | 0.92 us | model bench, model |
+| cold lock (stretch, 4 us) | 4.91 us | 4.90 us | 4.65 us | model bench, model |
+| output swing into 2 x 150 fF | 544 mV | 485 mV | 571 mV | model bench, transistors |
+| power, both rails | not measured | not measured | 41.5 mW | loop bench, ten-cycle run |
+
+The model bench figures come from one hand run a corner (tt through `make model`, ss_hot and
+ff_cold through `python3 -m model.model_bench --corner ...`), each block measured on the schematic
+in the same run.
 
 ## Operating conditions
 
@@ -29,7 +50,7 @@ their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2
 | en_bias | in | 1.2 V CMOS | bias reference enable |
 | en_vco, en_div, en_out | in | 1.2 V CMOS | oscillator, divider and output buffer enables |
 | run | in | 1.2 V CMOS | divider release; low holds every divider stage in reset |
-| en_cp | in | 1.2 V CMOS | pump enable; low leaves the pump output open |
+| en_cp | in | 1.2 V CMOS | pump power-down for cold start; stays high through standby |
 | pfd_rst | in | 1.2 V CMOS | holds both detector flip-flops cleared |
 | preset | in | 1.2 V CMOS | connects the preset buffer to C0 and the pump node |
 | lvl0, lvl1 | in | 1.2 V CMOS | preset level: 00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V (at vdd 1.2 V) |
@@ -61,10 +82,19 @@ their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2
 
 A cross-coupled npn13G2 pair on a 0.55 nH differential coil (a pi model with Q of 11 at 10 GHz)
 is tuned by three groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
-bank. `benches/vco_tb.sp` at tt, with estimated divider and buffer loads, gives 16 bands from 9.38
-to 10.97 GHz, steps of 0.8 to 1.0%, at least 47% overlap between neighbours (38% at ss_hot) and a
-gain of 212 to 373 MHz/V. With the real divider and buffer on the tank (loop bench, tt) the
-bands sit about 1.6% lower than in that bench.
+bank. The varactor channels sit on their own node behind 400 ohm and 100 fF, so the tank's second
+harmonic stays off the loop filter (1.54 mV pp at the tuning port at ff_cold, against 15.5 mV
+without it, `benches/vco_tb.sp`). The band table is measured with div_front and out_buffer on the
+tank (`benches/band_table.sp`). At tt the 16 bands run from 9.38 GHz (band 0 at 0.3 V) to
+10.98 GHz (band 15 at 0.9 V), each band 1.5 to 2.0% wide, about 0.9% apart.
+
+![Tuning curves at tt](plots/tuning_curves.png)
+
+The plot is drawn by `make plots` from `model/band_table_tt.json`, which `make band-table`
+generates from the band table at tt. Kvco over 0.3 to 0.9 V stays within 1.33 times at tt and
+1.50 at ff_cold, but spans 2.2 to 2.3 times at ss_hot, where the top varactor group's gate bias,
+taken from vcc, no longer reaches the top of the window. The collector-emitter peak is 1.42 V at
+tt and 1.46 V at ss_hot.
 
 ### Divider
 
@@ -75,45 +105,119 @@ dividing up to 42 GHz at tt and 32 GHz at ss_hot, which leaves room for an extra
 
 ### Detector and pump
 
-The NAND detector has a reset input for wake-up and complementary outputs. Its reset pulse is
-160 ps at tt (`benches/pfd_tb.sp`). `cp_dual` sets Icp as vref_cp across its own rppd resistor
-with a servo amplifier, and two further servo amplifiers (complementary input pairs) hold the up
-and down currents equal to it as vtune moves. Both sources run all the time and are steered
-between the output and a dump node, which a fourth amplifier holds at the output's voltage, and
-the block drives its own switch gates. `benches/cp_dc_tb.sp` gives Icp of 401, 342 and 471 uA at
-tt, ss_hot and ff_cold and a worst current mismatch of 1.07% (ss_hot, vtune 0.9 V).
-`benches/cp_lock_tb.sp` gives a net charge of -0.5 fC a cycle at tt with the output at 0.6 V, but
--24 fC a cycle at ss_hot.
+The NAND detector has a reset input for wake-up and complementary outputs. `cp_dual` sets Icp as
+vref_cp across its own rppd resistor with a servo amplifier (A0), and two further servo amplifiers
+(A1 and A2, complementary input pairs) hold the up and down currents equal to it as vtune moves.
+Both sources run all the time and are steered between the output and a dump node, which A3 holds
+at the output's voltage. Each servo's output stage is referenced to the rail of the device it
+drives, so the currents do not follow vdd. The steering switches make before they break, from
+matched inverter chains.
+
+| quantity | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|
+| Icp | 386 uA | 341 uA | 452 uA | `benches/pump_current.sp` in the loop bench |
+| worst current mismatch over 0.3 to 0.9 V | 0.36% | 0.73% | 0.30% | `benches/cp_dc_tb.sp` |
+| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.067 mA/V | 0.115 mA/V | 0.124 mA/V | `benches/cp_supply_tb.sp` |
+| net charge a cycle in lock, out at 0.3 / 0.6 / 0.9 V | +4.6 / +1.7 / +3.2 fC | +3.6 / +1.4 / +3.2 fC | +5.8 / +2.2 / +22.5 fC | `benches/cp_lock_tb.sp` |
+| both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
+| pump gain near zero offset, 10.0 GHz lock point | 332 uA | 372 uA | 419 uA | `benches/pump_charge.sp` in the loop bench |
+
+The net charge in lock is not yet within the 1.2 fC a cycle that the static phase error budget
+allows. The pump draws 0.95 mA from vdd in lock at tt.
 
 ### Loop filter
 
 | element | value |
 |---|---|
-| R0 | 5.2 kohm rppd |
-| C0 | 36 pF cap_cmim |
+| R0 | 5.0 kohm rppd, the width of the pump's reference resistor |
+| C0 | 50.4 pF cap_cmim |
 | C1 | 1.1 pF |
 | R3 | 4.0 kohm |
-| C3 | 0.6 pF, plus the varactor load |
+| C3 | 0.3 pF, beside the oscillator's tuning port (0.61 to 0.87 pF measured at the lock points) |
 
-## Loop at tt
+### Control logic
 
-From the loop bench at tt (`make`), schematic. The model's parameters were measured in the same run.
+`tauwake_ctrl` runs from the buffered reference divided by four (78.125 MHz at 312.5 MHz). It
+holds the sequencer, the binary band search (each bit counts the feedback over 256 reference
+cycles, then the end code is compared with its neighbour), lock and loss-of-lock detection, the
+window monitor, the standby controller and the registers. The feedback is counted in its own
+domain in Gray code, and the comparator outputs pass two-flop synchronisers. Yosys maps it to
+1265 generic cells, 228 of them flip-flops.
 
-| quantity | value | run |
+In standby the logic records vtune's zone, parks the oscillator and dividers, keeps the band and
+holds the detector's reset while the pump stays biased (en_cp stays high). On wake it presets
+vtune to the zone's level, releases the dividers on a reference edge and releases the detector's
+reset midway between reference edges once the feedback runs. If lock is not reached within 640
+ctrl_clk cycles after a wake or a band step, it reruns the band search, and it raises cal_fail
+only if that search fails.
+
+| port | direction | function |
 |---|---|---|
-| band holding 10.0 GHz | 8, at vtune 0.707 V | oscillator fit, whole loop loading |
-| Kvco at the lock point | 291 MHz/V | oscillator fit |
-| divider delay, tank to fb | 407 ps | oscillator fit |
-| Icp (up, down) at the lock point | 390.2, 391.0 uA | pump current run |
-| model bandwidth, phase margin | 4.38 MHz, 62.0 deg | loop model |
-| settling from a +104 ps step, last 32 cycles | 0.0018 ps peak-to-peak, 0.018 ppm | settling run, fitted oscillator |
-| static phase offset in the settling run | +5.3 ps (fb late) | settling run |
-| model against the settling run | 22.0% of the step at worst | settling run and model |
-| oscillator cycles per feedback cycle | 32 in each of ten cycles | ten-cycle run |
-| vtune correction after ten cycles from a 32 ps offset | 19.7 mV, 1.20 times the model's 16.5 mV | ten-cycle run and model |
-| power, both rails | 33.7 mW | ten-cycle run |
+| ref_clk | in | buffered reference (pll_analog `ref`) |
+| fb | in | divided feedback |
+| rst_n | in | asynchronous reset, active low |
+| vt_lo, vt_hi, zone_lo, zone_hi | in | window and zone comparators, asynchronous |
+| ctrl_clk | out | ref/4, clocks the register port |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | in | register port, sampled on the rising edge of ctrl_clk |
+| reg_rdata[7:0] | out | registered read data, one ctrl_clk after the address |
+| band[3:0] | out | band code, reset 1000 |
+| en_bias, en_vco, en_div, en_cp, en_out | out | enables, reset 0 |
+| run | out | divider release, changes on a rising ref edge |
+| pfd_rst | out | detector reset, changes on a falling ref edge, reset 1 |
+| preset, lvl0, lvl1 | out | preset connect and level (00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V) |
+| lock, cal_fail, at_end | out | status |
 
-At ff_cold the same bench gives a correction 1.17 times the model's, 13.5% model error from a
-100.1 ps step, +1.3 ps of static phase offset and 41.1 mW. The model's detector gain is Icp times
-the offset, while `benches/pfd_tb.sp` shows 1.4 to 1.8 times that near zero offset, which is the
-likely reason the model misses by 22% at tt.
+| address | register | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | CONTROL | [0] enable, [1] standby, [2] recal, [3] override, [4] out_en, [5] monitor_en | 0x31 | recal clears itself |
+| 0x1 | OVERRIDE | [3:0] | 0x08 | band used while override is set |
+| 0x2 | STATUS (read only) | [0] lock, [1] cal_fail, [2] at_end, [3] parked, [4] searching, [6:5] zone | 0x20 | zone 0 is below 0.5 V, 1 is 0.5 to 0.7 V, 2 is above 0.7 V |
+| 0x3 | BAND (read only) | [3:0] | 0x08 | current band |
+| 0x4, 0x5 | COUNT_LOW, COUNT_HIGH (read only) | [7:0], [1:0] | 0 | feedback count of the last 256-cycle window |
+| 0x6 | STEPS (read only) | [7:0] | 0 | band steps, saturating |
+| 0x7 | SEARCHES (read only) | [7:0] | 0 | band searches started, saturating |
+| 0x8 | LOSSES (read only) | [7:0] | 0 | losses of lock, saturating |
+| 0x9 | STATE (read only) | [3:0] | 0 | sequencer state |
+
+After reset the host must wait at least three ctrl_clk cycles before the first register write.
+
+## Closed loop on transistors
+
+The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
+whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps
+step against the model, and runs ten reference cycles with every block on transistors. The
+figures below come from the CI run on a clean clone, at ff_cold, on the schematic. At tt and
+ss_hot that run did not finish, because the ten-cycle run's operating point failed.
+
+| quantity | ff_cold | run |
+|---|---|---|
+| band holding 10.0 GHz | 1, lock at 0.562 V | band table and fit run |
+| Kvco at the lock point | 312 MHz/V | fit run |
+| divider delay, tank to fb | 285 ps | fit run |
+| Icp (up, down) | 451.8, 452.6 uA | pump current run |
+| pump gain near zero, tuning port | 419 uA, 0.87 pF | pump charge and port runs |
+| model bandwidth, phase margin | 4.40 MHz, 61.0 deg | loop model |
+| settling, last 32 cycles | 0.048 ps peak-to-peak, -0.48 ppm | settling run, fitted oscillator |
+| static phase offset in the settling run | -5.2 ps | settling run |
+| model against the settling run | 20.5% of the step at worst | settling run and model |
+| oscillator cycles per feedback cycle | 32 in each of ten cycles | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.47 mV, 0.63 mV | ten-cycle run |
+| power, both rails | 41.5 mW | ten-cycle run |
+
+In that run the ten-cycle reference was placed from the fit run's feedback edges and landed
+192 ps from the feedback edge instead of 20 ps, so its correction (12.3 times the model's) does
+not measure the loop's small-signal gain. The bench now takes the first feedback edge from a start
+run of the ten-cycle deck itself.
+
+![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
+
+The lock plot is from the first loop's tt run and has not been redrawn.
+
+## Phase noise
+
+![Output phase noise by source, tt](plots/phase_noise.png)
+
+The phase noise is an estimate: the oscillator's impulse sensitivity comes from 20 small charge
+kicks in one transient, the device noise from .noise at the cycle's bias points, and the other
+sources from .noise at their operating points, each shaped by the loop model
+(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt run).

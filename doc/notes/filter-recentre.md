@@ -62,3 +62,18 @@ filter can hold the bandwidth there. The 3 to 6 MHz window leaves about 1% of ro
 so this centre holds only while the pump's excess gain and the Kvco spread stay as measured. If a
 change to the pump's switch drive brings the gain near zero closer to Icp, R0 must be raised
 again.
+
+## Second re-centre
+
+The pump's new make-before-break steering brought its gain near zero offset down to 332 to
+419 uA over the corners at the 10.0 GHz lock point, 0.86 to 0.98 of Icp (`benches/pump_charge.sp`
+in the loop bench runs, schematic). With R0 at 3.13 kohm the model bench at tt then gave 2.27 MHz,
+below the 3 MHz floor. A sweep of the model over the measured charge curves and Kvco values showed
+that no value holds 3 to 6 MHz at tt and ff_cold and ss_hot together, because the band's own Kvco
+spans 1.5 times and the pump's gain 1.27 times between tt and ff_cold.
+
+R0 is now 5.0 kohm (rppd 1 x 19.22 um) and C3 0.3 pF (cap_cmim 14.2 x 14.2 um), which also takes
+out the 0.1 pF that the oscillator's new tuning-node capacitor adds. The model bench's hand runs
+give 3.01 to 5.18 MHz at tt and 3.97 to 5.70 MHz at ff_cold, with 61.5 and 60.9 degrees. At
+ss_hot the bandwidth spans 1.11 to 6.19 MHz over the window, which stays open as the bandwidth row.
+This is the second attempt at the bandwidth row.

@@ -76,12 +76,21 @@ one start-up device decide which corner solves, so none of them removes the caus
 
 ## Fix
 
-None is in the blocks yet, and `model/loop_bench.py` still needs its start-point search and its
-gmin retry. A start that every corner passed in this work is the power-up ramp of
-`benches/powerup_tb.sp`: supplies ramped from zero in 1 us, the transient run with `uic`, so no
-operating point is solved. Every vb_cml tail and vdd-side sink reaches its current at tt,
-ss_hot and ff_cold (powerup run, schematic). That bench leaves the coil's inductance out, so it has
-no 10 GHz activity, and a loop deck started the same way has not been run.
+No block was changed. `model/loop_bench.py` no longer sweeps vcc, tries a list of start points or
+retries with a larger gmin. Each run of the loop harness starts from the node voltages at the end
+of its own power-up, taken as a `.nodeset`: the same deck with every timed source held at its
+value at time zero, the supplies ramped from zero over 1 us, the coil's inductance shorted (which
+leaves the dc solution as it is but keeps the tank quiet), and a 4 us transient with `uic` at
+2 ns steps. One power-up serves every run at a band code with the pump on or off. The settling
+deck, which has no oscillator or divider, starts from the harness's power-up state with the
+`xpll.` prefix taken off, because a power-up of its own runs the bias block's follower (with no
+tails on vb_cml) into the self-heating NaN at ss_hot.
+
+With a 2 us power-up (0.5 us ramp) the fit run's operating point failed at tt, and the ten-cycle
+run failed from the pump-off power-up state, which is why the ramp is 1 us and the pump-on runs
+have their own power-up. The loop bench then starts its fit and ten-cycle runs at tt, ss_hot and
+ff_cold, and the settling deck at tt and ff_cold. The item stays open while a plain operating
+point of the whole loop fails.
 
 A 1 kohm resistor in series with the replica switch's base had made the bias block with
 `cml2cmos` converge at tt and ss_hot, but it made the whole loop's start sweep stall at tt, so it
