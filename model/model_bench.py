@@ -3,7 +3,6 @@
 import argparse
 import importlib
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 from model import blocks, spice
 from model.loop import Loop, ModelError
+from model.loop_bench import BenchError, set_params
 
 LEAVES = [
     "bias", "ladder", "vco", "coil", "div_front", "cml_div2", "cml2cmos", "tspc_div2",
@@ -49,27 +49,6 @@ LOCK_PPM = 100.0
 LOCK_ERROR = 10e-12
 MODEL_CYCLES = 3000
 HOLD_CYCLES = 200
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def set_params(text, values):
-    """Rewrite name=value on the deck's .param lines; every name must be there."""
-    missing = set(values)
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in values.items():
-                pattern = re.compile(rf"(\b{name}=)\S+")
-                if pattern.search(line):
-                    line = pattern.sub(lambda match: f"{match.group(1)}{value:.12g}", line)
-                    missing.discard(name)
-        lines.append(line)
-    if missing:
-        raise BenchError(f"deck has no .param for {sorted(missing)}")
-    return "\n".join(lines) + "\n"
 
 
 class ModelBench:
