@@ -196,9 +196,9 @@ in ``doc/notes/``.
        run now starts from the node voltages at the end of its own 4 us power-up ramp (supplies
        from zero, no operating point, the coil's inductance shorted), taken as a ``.nodeset``.
      - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
-       ff_cold. The loop bench's fit and ten-cycle runs start at every corner. The settling
-       deck does not solve from that state at ss_hot, so the item stays open
-       (``operating_point``).
+       ff_cold. In the CI run on a clean clone the fit and settling runs started at every
+       corner, but the ten-cycle run's operating point failed at tt and ss_hot, so the item
+       stays open (``operating_point``) and the tt lock rows were not measured.
    * - 10
      - The pump's servos take 20 to 39 us to wake.
      - high
