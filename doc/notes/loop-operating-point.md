@@ -95,3 +95,12 @@ point of the whole loop fails.
 A 1 kohm resistor in series with the replica switch's base had made the bias block with
 `cml2cmos` converge at tt and ss_hot, but it made the whole loop's start sweep stall at tt, so it
 was taken out again.
+
+## Ten-cycle start, still open
+
+In the CI run on a clean clone the ten-cycle run's operating point failed at tt and ss_hot from its
+own pump-on power-up, at `xpll.xbias.xqswitch`, while it solved at ff_cold. Single runs of that
+operating point at tt, on the schematic, each with the power-up's node voltages as the guess, all
+failed: with the tuning node held during the power-up (450 CPU s), with `noopiter` (433 s), with
+a vcc sweep from 0.5 V instead of the power-up (337 s), and with gmin 1e-11 S (396 s). At ss_hot
+the gmin 1e-11 S run solved in 122 CPU s. None of these was put into the bench.
