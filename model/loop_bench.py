@@ -137,7 +137,7 @@ def band_bits(band):
 
 
 class Bench:
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, runs="loop"):
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -145,7 +145,7 @@ class Bench:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
             self.corner = corner or "tt"
-            self.workdir = spice.ROOT / "runs" / "loop" / self.corner
+            self.workdir = spice.ROOT / "runs" / runs / self.corner
             self.header = spice.header_text(self.corner)
             self.netlist = spice.cells_text(LEAVES)
         self.vdd = float(spice.corners()[self.corner]["vdd"])
@@ -155,7 +155,7 @@ class Bench:
         self.harness_state = None
 
     def deck_text(self, deck, values):
-        text = (BENCHES / deck).read_text()
+        text = Path(deck).read_text() if Path(deck).is_absolute() else (BENCHES / deck).read_text()
         if values:
             text = set_params(text, values)
         text = inline_benches(text)
@@ -171,6 +171,7 @@ class Bench:
             log, cpu = spice.run(text, self.workdir, name)
         except spice.SpiceError as error:
             self.cpu[name] = error.cpu
+            print(f"  {name} failed after {error.cpu:.1f} s of CPU", flush=True)
             raise
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)

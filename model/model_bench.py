@@ -2,21 +2,14 @@
 
 import argparse
 import importlib
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from model import blocks, spice
 from model.loop import Loop, ModelError
-from model.loop_bench import BenchError, set_params
+from model.loop_bench import Bench, BenchError
 
-LEAVES = [
-    "bias", "ladder", "vco", "coil", "div_front", "cml_div2", "cml2cmos", "tspc_div2",
-    "ref_buffer", "pfd", "cp_dual", "loop_filter", "vtune_preset", "vtune_window", "out_buffer",
-]
-BENCHES = spice.ROOT / "benches"
 
 DIVIDE = 32
 OUTPUTS = {"10g": 312.5e6, "10g3125": 322.265625e6}
@@ -51,41 +44,11 @@ MODEL_CYCLES = 3000
 HOLD_CYCLES = 200
 
 
-class ModelBench:
+class ModelBench(Bench):
+    """The loop bench's deck runner, with its own run folder."""
+
     def __init__(self, corner=None):
-        if "SIGNOFF_HEADER" in os.environ:
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.workdir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            self.corner = corner or "tt"
-            self.workdir = spice.ROOT / "runs" / "model" / self.corner
-            self.header = spice.header_text(self.corner)
-            self.netlist = spice.cells_text(LEAVES)
-        settings = spice.corners()[self.corner]
-        self.vdd = float(settings["vdd"])
-        self.vcc = float(settings["params"]["vcc"])
-        self.cpu = {}
-
-    def deck_text(self, deck, values):
-        text = Path(deck).read_text() if Path(deck).is_absolute() else (BENCHES / deck).read_text()
-        if values:
-            text = set_params(text, values)
-        return spice.compose(text, self.header, self.netlist).replace("$ROOT", str(spice.ROOT))
-
-    def simulate(self, name, deck, values=None):
-        """Run a deck once from its own operating point and return the log."""
-        print(f"running {name}", flush=True)
-        try:
-            log, cpu = spice.run(self.deck_text(deck, values), self.workdir, name)
-        except spice.SpiceError as error:
-            self.cpu[name] = error.cpu
-            print(f"  {name} failed after {error.cpu:.1f} s of CPU", flush=True)
-            raise
-        self.cpu[name] = cpu
-        print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
-        return log
+        super().__init__(corner, runs="model")
 
 
 # modules written beside this bench

@@ -9,6 +9,7 @@ import pytest
 
 from model import model_bench
 from model.loop import Loop
+from model.loop_bench import set_params
 from model.model_bench import BandTable, BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -174,7 +175,7 @@ def test_bench_keeps_the_worse_output_in_either_order(monkeypatch, capsys):
 
 def test_set_params_rewrites_each_name_and_refuses_a_missing_one():
     deck = "title\n.param v_lock=0.7\n.param o0=0 o1=-20p\nr1 a b 1k\n"
-    text = model_bench.set_params(deck, {"v_lock": 0.584, "o1": -2e-11})
+    text = set_params(deck, {"v_lock": 0.584, "o1": -2e-11})
     assert ".param v_lock=0.584\n" in text and ".param o0=0 o1=-2e-11\n" in text
     with pytest.raises(BenchError):
-        model_bench.set_params(deck, {"v_tune": 0.6})
+        set_params(deck, {"v_tune": 0.6})
