@@ -183,7 +183,7 @@ class Bench:
         A plain operating point of the whole loop fails in the kit's npn13G2 self-heating on
         the first Newton step, while supplies ramped from zero with no operating point reach the
         dc state at every corner. One power-up of the loop harness serves every run at its band
-        code with the pump on or off. The settling deck starts from the last one too, with the
+        code and pump setting. The settling deck starts from the last one too, with the
         analog block's prefix taken off its nodes, because its own bias block, with no tails on
         vb_cml, runs its follower's self-heating node away during a ramp.
         """

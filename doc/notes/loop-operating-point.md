@@ -81,7 +81,7 @@ retries with a larger gmin. Each run of the loop harness starts from the node vo
 of its own power-up, taken as a `.nodeset`: the same deck with every timed source held at its
 value at time zero, the supplies ramped from zero over 1 us, the coil's inductance shorted (which
 leaves the dc solution as it is but keeps the tank quiet), and a 4 us transient with `uic` at
-2 ns steps. One power-up serves every run at a band code with the pump on or off. The settling
+2 ns steps. One power-up serves every run at a band code and pump setting. The settling
 deck, which has no oscillator or divider, starts from the harness's power-up state with the
 `xpll.` prefix taken off, because a power-up of its own runs the bias block's follower (with no
 tails on vb_cml) into the self-heating NaN at ss_hot.
