@@ -193,12 +193,13 @@ in ``doc/notes/``.
        The bias kick's zero-current state, the vb_cml follower's mirror-fed base, the idle slave
        tails in reset and the TSPC node with no dc path make it worse. No block was changed.
        The loop bench's vcc sweeps, fallback list and gmin retry are gone. Every loop-harness
-       run now starts from the node voltages at the end of its own 4 us power-up ramp (supplies
-       from zero, no operating point, the coil's inductance shorted), taken as a ``.nodeset``.
+       run now starts from its own 3 us power-up (supplies and tuning node ramped from zero, no
+       operating point, the coil's inductance shorted), whose final node voltages are held as
+       ``.ic`` through the operating point. The coil's inner nodes are left free.
      - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
-       ff_cold. In the CI run on a clean clone the fit and settling runs started at every
-       corner, but the ten-cycle run's operating point failed at tt and ss_hot, so the item
-       stays open (``operating_point``) and the tt lock rows were not measured.
+       ff_cold. The ten-cycle start from the held state ran at tt, ss_hot and ff_cold (single
+       starts, 73 to 110 CPU s). A plain operating point still fails, so the item stays open
+       (``operating_point``).
    * - 10
      - The pump's servos take 20 to 39 us to wake.
      - high

@@ -26,18 +26,21 @@ SETTLE_STEP = 100e-12
 SETTLE_CYCLES = 320
 WINDOW_CYCLES = 32
 TEN_CYCLE_OFFSET = 20e-12
-TEN_CYCLE_EARLIEST = 5e-9
-FIT_STOP = 8.5e-9
+TEN_CYCLE_EARLIEST = 2.5e-9
+FIT_STOP = 4.2e-9
+RESET_LEAD = 1.6e-9
+FIT_STEP = 2e-12
 FIT_SETTLE = 1.5e-9
 
 
 POWER_UP_RAMP = 1e-6
-POWER_UP_STOP = 4e-6
+POWER_UP_STOP = 3e-6
 POWER_UP_STEP = 2e-9
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
 COIL_LINE = re.compile(r"^(l_[ab])\s+(\S+)\s+(\S+)\s+\S+", re.M)
+TUNE_IC = re.compile(r"^\.ic\b.*\bv\(vtune\)=(\S+)", re.M | re.I)
 
 
 def inline_benches(text):
@@ -52,7 +55,8 @@ def power_up_text(text):
 
     Every timed source is held at its first value and the coil's inductance is shorted, which
     leaves the dc solution as it is but keeps the tank from ringing, so the ramp can take
-    nanosecond steps.
+    nanosecond steps. The tuning node is ramped with the supplies to its starting voltage and held
+    there, because it would otherwise discharge through the junctions of the blocks on it.
     """
     # hold each timed source at its value at time zero
     held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
@@ -67,6 +71,12 @@ def power_up_text(text):
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
+    # hold the tuning node where the deck starts it
+    tune = TUNE_IC.search(shorted)
+    if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
+        shorted = shorted.replace(
+            "\n.options", f"\nvhold_tune vtune 0 pwl(0 0 {POWER_UP_RAMP:g} {tune.group(1)})\n.options", 1)
+
     control = "\n".join([
         ".control",
         f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 5 * POWER_UP_STEP:g} "
@@ -78,8 +88,30 @@ def power_up_text(text):
     return re.sub(r"^\.control.*?^\.endc", control, shorted, flags=re.S | re.M)
 
 
+def own_ic_nodes(text):
+    """Nodes that the deck's own .ic lines set."""
+    lines = re.findall(r"^\.ic\b(.*)$", text, flags=re.M | re.I)
+    return {node.lower() for node in re.findall(r"v\(([^)]+)\)", " ".join(lines))}
+
+
+def initial_conditions(state, text):
+    """The power-up's final node voltages as .ic lines for a run of the same deck.
+
+    ngspice holds every .ic node during the operating point and releases it at the first time
+    step, so the operating point only fills in the devices' internal nodes. The deck's own .ic
+    nodes keep their values, and the coil's inner nodes are left free because an inductor
+    between two held nodes would carry the hold's current.
+    """
+    skip = own_ic_nodes(text)
+    coil = {match.group(3) for match in COIL_LINE.finditer(text)}
+    lines = [f"+ v({node})={value:.9g}" for node, value in state.items()
+             if node.lower() not in skip and node.rsplit(".", 1)[-1] not in coil]
+    return ".ic\n" + "\n".join(lines)
+
+
 SETTLE_DECK = "loop_settle.sp"
-POWERED_DECKS = ("loop_fit.sp", "loop_ten_cycle.sp", SETTLE_DECK)
+LOOP_DECK = "loop_ten_cycle.sp"
+POWERED_DECKS = (LOOP_DECK, SETTLE_DECK)
 
 class BenchError(RuntimeError):
     pass
@@ -178,26 +210,30 @@ class Bench:
         return log
 
     def start_point(self, deck, text):
-        """Node voltages at the end of the loop's power-up, as a .nodeset for a run.
+        """Start of a run from the end of the loop's power-up.
 
         A plain operating point of the whole loop fails in the kit's npn13G2 self-heating on
         the first Newton step, while supplies ramped from zero with no operating point reach the
-        dc state at every corner. One power-up of the loop harness serves every run at its band
-        code and pump setting. The settling deck starts from the last one too, with the
-        analog block's prefix taken off its nodes, because its own bias block, with no tails on
-        vb_cml, runs its follower's self-heating node away during a ramp.
+        dc state at every corner. The loop harness starts from its power-up's node voltages held
+        as .ic, and one power-up serves every run at its band code, pump setting and starting
+        tuning voltage. The settling deck takes the last one as a .nodeset, with the analog
+        block's prefix taken off its nodes, because its own bias block, with no tails on vb_cml,
+        runs its follower's self-heating node away during a ramp.
         """
         if deck == SETTLE_DECK:
             if self.harness_state is None:
                 raise BenchError("the settling run starts from a power-up of the loop harness")
             return nodeset({node[len("xpll."):] if node.startswith("xpll.") else node: value
                             for node, value in self.harness_state.items()})
-        bits = tuple(sorted(re.findall(r"\b(b[0-3]|pump_on)=(\S+)", " ".join(
+        key = tuple(sorted(re.findall(r"\b(b[0-3]|pump_on|v_start)=(\S+)", " ".join(
             re.findall(r"^\.param .*$", text, flags=re.M)))))
-        if bits in self.start_points:
-            self.harness_state = self.start_points[bits]
-            return nodeset(self.harness_state)
-        name = f"power_up_{len(self.start_points)}"
+        if key not in self.start_points:
+            self.start_points[key] = self.power_up(f"power_up_{len(self.start_points)}", text)
+        self.harness_state = self.start_points[key]
+        return initial_conditions(self.harness_state, text)
+
+    def power_up(self, name, text):
+        """Node voltages at the end of a power-up of the deck."""
         (self.workdir / "power_up.raw").unlink(missing_ok=True)
         print(f"running {name}", flush=True)
         try:
@@ -211,18 +247,15 @@ class Bench:
                  if "#" not in node and node != "time"}
         if not state:
             raise BenchError(f"no node voltages at the end of {name}")
-        self.start_points[bits] = self.harness_state = state
-        return nodeset(state)
+        return state
 
     # blocks measured for the model
 
     def oscillator_run(self, name, band, v_tune, stop):
-        self.simulate(name, "loop_fit.sp", {"v_tune": v_tune, "t_stop": stop, **band_bits(band)})
-        names = ["outp", "outn", "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n",
-                 "d16_cmos", "fb"]
-        times, traces = measure.read_wrdata(self.workdir / "fit.txt", names)
-        (self.workdir / "fit.txt").rename(self.workdir / f"{name}.txt")
-        return times, traces
+        """The ten-cycle deck with no reference edge, so its start is the ten-cycle run's own."""
+        self.simulate(name, LOOP_DECK, {"t_ref": 1.0, "t_stop": stop, "t_max": FIT_STEP,
+                                        "v_start": v_tune, **band_bits(band)})
+        return self.ten_cycle_traces(name)
 
     def frequency(self, times, traces, start):
         tank = traces["outp"] - traces["outn"]
@@ -324,35 +357,32 @@ class Bench:
             "frequency_ppm": measure.frequency_error_ppm(fb_last, FREF),
         }
 
-    def first_feedback_edge(self, fit):
-        """First feedback edge after TEN_CYCLE_EARLIEST in the ten-cycle deck with no reference.
-
-        The dividers' first toggles depend on where the tank stands when run rises, so the edge
-        is taken from the ten-cycle deck itself, whose start the real run repeats exactly.
-        """
-        name = "ten_cycle_start"
-        values = {"t_ref": 1.0, "t_stop": FIT_STOP, "v_start": fit["v_lock"], **band_bits(fit["band"])}
-        self.simulate(name, "loop_ten_cycle.sp", values)
-        times, traces = self.ten_cycle_traces(name)
-        fb = measure.crossings(times, traces["fb"], 0.5 * self.vdd, "rise")
-        later = fb[fb > TEN_CYCLE_EARLIEST]
-        if len(later) == 0:
-            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in {name}")
-        return float(later[0])
-
     def ten_cycle_traces(self, name):
-        names = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd"]
+        names = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd",
+                 "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n", "d16_cmos"]
         times, traces = measure.read_wrdata(self.workdir / "ten_cycle.txt", names)
         (self.workdir / "ten_cycle.txt").rename(self.workdir / f"{name}.txt")
         return times, traces
 
     def ten_cycle(self, fit, ref_delay, offset=TEN_CYCLE_OFFSET, cycles=10, name="ten_cycle"):
-        """Closed loop on transistors from a phase offset, started at the lock point."""
-        ref_edge = self.first_feedback_edge(fit) - offset - ref_delay
+        """Closed loop on transistors from a phase offset, started as the fit run started.
+
+        The fit run is this deck with no reference, from the same power-up and tuning voltage,
+        so its feedback edges place the reference. Its finer steps leave this run's first edge a
+        few picoseconds later, which the measured first offset carries into the model.
+        """
+        later = fit["fb"][fit["fb"] > TEN_CYCLE_EARLIEST]
+        if len(later) == 0:
+            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in the fit run")
+        ref_edge = float(later[0]) - offset - ref_delay
+        early = fit["fb"][(fit["fb"] > ref_edge - RESET_LEAD) & (fit["fb"] < later[0])]
+        if len(early):
+            raise BenchError(f"a feedback edge at {early[0] * 1e9:.3f} ns would meet the released "
+                             "detector before the first reference edge")
         stop = ref_edge + cycles * PERIOD + 0.5e-9
-        values = {"t_ref": ref_edge, "t_stop": stop, "v_start": fit["v_lock"],
+        values = {"t_ref": ref_edge, "t_stop": stop, "v_start": fit["v_guess"],
                   **band_bits(fit["band"])}
-        self.simulate(name, "loop_ten_cycle.sp", values)
+        self.simulate(name, LOOP_DECK, values)
         times, traces = self.ten_cycle_traces(name)
         half = 0.5 * self.vdd
         ref = measure.crossings(times, traces["ref"], half, "rise")
@@ -363,7 +393,7 @@ class Bench:
         errors = measure.edge_offsets(ref, fb)
         start, stop_window = ref_edge, ref_edge + cycles * PERIOD
         frequency = measure.mean_frequency(tank, start=FIT_SETTLE, stop=ref_edge)
-        before = measure.mean_over(times, traces["vtune"], ref_edge - PERIOD, ref_edge)
+        before = measure.mean_over(times, traces["vtune"], max(FIT_SETTLE, ref_edge - PERIOD), ref_edge)
         after = measure.mean_over(times, traces["vtune"], stop_window - PERIOD, stop_window)
         power = measure.power(times, [(self.vcc, -traces["i_vcc"]), (self.vdd, -traces["i_vdd"])],
                               start, stop_window)

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first oscillator run of the whole loop (`benches/loop_fit.sp` through `pll_analog`, tt) stopped
+The first oscillator run of the whole loop (the fit run through `pll_analog`, tt) stopped
 before the transient. ngspice printed "The temperature limiting function received NaN", gmin and
 source stepping failed, and the operating point gave up at the bias block's replica switch
 (`xbias.xqswitch`). The same happened at ss_hot for every loop deck, and at tt for some starting
@@ -77,30 +77,49 @@ one start-up device decide which corner solves, so none of them removes the caus
 ## Fix
 
 No block was changed. `model/loop_bench.py` no longer sweeps vcc, tries a list of start points or
-retries with a larger gmin. Each run of the loop harness starts from the node voltages at the end
-of its own power-up, taken as a `.nodeset`: the same deck with every timed source held at its
-value at time zero, the supplies ramped from zero over 1 us, the coil's inductance shorted (which
-leaves the dc solution as it is but keeps the tank quiet), and a 4 us transient with `uic` at
-2 ns steps. One power-up serves every run at a band code and pump setting. The settling
-deck, which has no oscillator or divider, starts from the harness's power-up state with the
-`xpll.` prefix taken off, because a power-up of its own runs the bias block's follower (with no
-tails on vb_cml) into the self-heating NaN at ss_hot.
+retries with a larger gmin. Each run of the loop harness starts from its own power-up: the same
+deck with every timed source held at its value at time zero, the supplies ramped from zero over
+1 us, the coil's inductance shorted (which leaves the dc solution as it is but keeps the tank
+quiet), the tuning node held at the run's starting voltage, and a 3 us transient with `uic` at
+2 ns steps. The power-up's final node voltages then go into the run as `.ic`, not `.nodeset`.
+ngspice holds every `.ic` node through the operating point and releases it at the first time
+step, so the operating point only fills in the devices' internal nodes, and it solves directly.
+Two kinds of node are left out of the `.ic` list. The deck's own `.ic` nodes (the tuning node and
+the tank's start kick) keep the deck's values. The coil's inner nodes are left free, because an
+inductor between two held nodes is a short between two fixed voltages and carries the holds'
+current into the first time step. One power-up serves every run at a band code, pump setting and
+starting tuning voltage, so the fit run (the ten-cycle deck without its reference) and the
+ten-cycle run share it.
 
-With a 2 us power-up (0.5 us ramp) the fit run's operating point failed at tt, and the ten-cycle
-run failed from the pump-off power-up state, which is why the ramp is 1 us and the pump-on runs
-have their own power-up. The loop bench then starts its fit and ten-cycle runs at tt, ss_hot and
-ff_cold, and the settling deck at tt and ff_cold. The item stays open while a plain operating
-point of the whole loop fails.
+The settling deck, which has no oscillator or divider, starts from the harness's power-up state
+with the `xpll.` prefix taken off, as a `.nodeset`, because a power-up of its own runs the bias
+block's follower (with no tails on vb_cml) into the self-heating NaN at ss_hot. That start solved
+at every corner in the CI run on a clean clone.
+
+The item stays open while a plain operating point of the whole loop fails.
+
+## Attempts on the ten-cycle start
+
+In the CI run on a clean clone the ten-cycle run's operating point failed at tt and ss_hot from its
+own pump-on power-up taken as a `.nodeset`, at `xpll.xbias.xqswitch`, while it solved at ff_cold.
+Single runs of that operating point at tt, on the schematic, each with the power-up's node voltages
+as the guess, all failed: with the tuning node held during the power-up (450 CPU s), with
+`noopiter` (433 s), with a vcc sweep from 0.5 V instead of the power-up (337 s), and with gmin
+1e-11 S (396 s). At ss_hot the gmin 1e-11 S run solved in 122 CPU s. None of these was put into
+the bench. Four more single starts at tt (band 6, 0.747 V) from the `.nodeset` failed in 122 to
+141 CPU s: as it was, with the pump off, with the tuning node forced by a source as in the fit
+run, and without the tank kick. The fit deck itself solved there (74 CPU s).
+
+The power-up's final state held as `.ic` first failed at the first time step at tt, ss_hot and
+ff_cold, again reported at `xqswitch`. Two faults of the start caused it. During the power-up
+the tuning node had fallen from 0.747 V to 0.02 V, discharged through the junctions of the
+blocks on it while the supplies were low, so the held state disagreed with the deck's own
+tuning voltage by 0.73 V across the varactor isolation resistor. With the tuning node held
+during the power-up that mismatch went, but the coil's inner nodes were still held at the
+power-up's values while the kick held the tank 5 mV apart, which put the holds' current through
+the inductors. With both mended the start ran at tt, ss_hot and ff_cold (op and 3 ns of
+transient, 110, 103 and 73 CPU s, schematic).
 
 A 1 kohm resistor in series with the replica switch's base had made the bias block with
 `cml2cmos` converge at tt and ss_hot, but it made the whole loop's start sweep stall at tt, so it
 was taken out again.
-
-## Ten-cycle start, still open
-
-In the CI run on a clean clone the ten-cycle run's operating point failed at tt and ss_hot from its
-own pump-on power-up, at `xpll.xbias.xqswitch`, while it solved at ff_cold. Single runs of that
-operating point at tt, on the schematic, each with the power-up's node voltages as the guess, all
-failed: with the tuning node held during the power-up (450 CPU s), with `noopiter` (433 s), with
-a vcc sweep from 0.5 V instead of the power-up (337 s), and with gmin 1e-11 S (396 s). At ss_hot
-the gmin 1e-11 S run solved in 122 CPU s. None of these was put into the bench.
