@@ -34,8 +34,8 @@ FIT_SETTLE = 1.5e-9
 
 
 POWER_UP_RAMP = 1e-6
-POWER_UP_STOP = 3e-6
-POWER_UP_STEP = 2e-9
+POWER_UP_STOP = 16e-6
+POWER_UP_STEP = 10e-9
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
@@ -55,8 +55,10 @@ def power_up_text(text):
 
     Every timed source is held at its first value and the coil's inductance is shorted, which
     leaves the dc solution as it is but keeps the tank from ringing, so the ramp can take
-    nanosecond steps. The tuning node is ramped with the supplies to its starting voltage and held
-    there, because it would otherwise discharge through the junctions of the blocks on it.
+    nanosecond steps. The filter's nodes are ramped with the supplies to their starting voltage and
+    held there, because they would otherwise discharge through the junctions of the blocks on
+    them, and the filter capacitors' inner nodes must start where the run starts. The power-up
+    runs long enough for the pump's servos, which take about 12 us from the start of the ramp.
     """
     # hold each timed source at its value at time zero
     held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
@@ -71,11 +73,12 @@ def power_up_text(text):
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
-    # hold the tuning node where the deck starts it
+    # hold the tuning nodes where the deck starts them
     tune = TUNE_IC.search(shorted)
     if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
-        shorted = shorted.replace(
-            "\n.options", f"\nvhold_tune vtune 0 pwl(0 0 {POWER_UP_RAMP:g} {tune.group(1)})\n.options", 1)
+        holds = [f"vhold_{index} {node} 0 pwl(0 0 {POWER_UP_RAMP:g} {value})"
+                 for index, (node, value) in enumerate(re.findall(r"v\(([^)]+)\)=(\S+)", tune.group(0)))]
+        shorted = shorted.replace("\n.options", "\n" + "\n".join(holds) + "\n.options", 1)
 
     control = "\n".join([
         ".control",
@@ -386,6 +389,7 @@ class Bench:
         times, traces = self.ten_cycle_traces(name)
         half = 0.5 * self.vdd
         ref = measure.crossings(times, traces["ref"], half, "rise")
+        ref = ref[ref < times[-1] - 0.5 * PERIOD]
         fb = measure.crossings(times, traces["fb"], half, "rise")
         fb = fb[fb > ref[0] - 0.5 * PERIOD]
         tank = measure.crossings(times, traces["outp"] - traces["outn"], 0.0, "rise")
