@@ -426,6 +426,12 @@ def _fresh(bench, *files):
         (Path(bench.workdir) / name).unlink(missing_ok=True)
 
 
+def _run_name(name, lock):
+    """Run name with its output, isf_kicks_10g or isf_kicks_10g3125, so each run keeps its CPU time."""
+    whole, _, fraction = f"{float(lock[2]) / 1e9:.6f}".rstrip("0").rstrip(".").partition(".")
+    return f"{name}_{whole}g{fraction}"
+
+
 def _band_values(lock):
     try:
         band, v_tune, target = lock
@@ -463,7 +469,7 @@ def oscillator_cycle(bench, lock):
     values.update(f_target=target, kicks=KICKS, spacing=KICK_SPACING, q_kick=KICK_CHARGE,
                   t_first=KICK_FIRST)
     _fresh(bench, "isf_tank.txt", "isf_snap.raw")
-    _simulate(bench, "isf_kicks", "isf_kicks.sp", values)
+    _simulate(bench, _run_name("isf_kicks", lock), "isf_kicks.sp", values)
     workdir = Path(bench.workdir)
 
     # read the tank and fit each kick's phase step
@@ -564,7 +570,7 @@ def oscillator_bias_runs(bench, lock):
     (Path(bench.workdir) / "bias_points.inc").write_text(include)
     values = _band_values(lock)
     values["f_target"] = target
-    _simulate(bench, "noise_vco", "noise_vco.sp", values)
+    _simulate(bench, _run_name("noise_vco", lock), "noise_vco.sp", values)
 
     # read the sweeps back in the order they were written
     workdir = Path(bench.workdir)
@@ -781,10 +787,10 @@ def pump_runs(bench, lock):
         return memo[key]
     values = {"v_tune": _band_values(lock)["v_tune"]}
     _fresh(bench, "noise_pump.txt", "supply_pump.txt")
-    _simulate(bench, "noise_pump", "noise_pump.sp", values)
+    _simulate(bench, _run_name("noise_pump", lock), "noise_pump.sp", values)
     frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_pump.txt", 4,
                                       _sweep_points((1e4, 1e9, 5)))
-    _simulate(bench, "supply_pump", "supply_pump.sp", values)
+    _simulate(bench, _run_name("supply_pump", lock), "supply_pump.sp", values)
     supply_frequencies, supply = read_complex(Path(bench.workdir) / "supply_pump.txt", 2)
     spectra = [block[:, 0] ** 2 for block in blocks]
     result = {"frequencies": frequencies, "on": spectra[0], "off": spectra[1],
