@@ -1,5 +1,5 @@
 tauwake oscillator impulse sensitivity by charge kicks
-.param v_tune=0.707 b0=0 b1=0 b2=0 b3=1 f_target=10e9 kicks=20 spacing=4 q_kick=3e-15
+.param v_tune=0.707 b0=0 b1=0 b2=0 b3=1 f_target=10e9 kicks=12 spacing=3 q_kick=3e-15
 .param t_first=1.5e-9 t_step=0.5e-12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

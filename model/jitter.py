@@ -18,12 +18,15 @@ BENCHES = spice.ROOT / "benches"
 JITTER_BAND = (1e4, 1e8)
 RIPPLE_PP = 0.020
 
-KICKS = 20
-KICK_SPACING = 4
+# The fit drops one cycle after each kick and keeps two. Dropping two cycles instead moved the
+# ISF rms by 0.1%, and the harmonics above the fourth carry less than 0.1% of it (ff_cold and
+# tt, schematic), so 12 kicks leave three degrees of freedom over the fit.
+KICKS = 12
+KICK_SPACING = 3
 KICK_CHARGE = 3e-15
 KICK_FIRST = 1.5e-9
-KICK_SETTLE_CYCLES = 2.0
-ISF_HARMONICS = 6
+KICK_SETTLE_CYCLES = 1.0
+ISF_HARMONICS = 4
 BIAS_POINTS = 16
 COMMON_POINTS = 4
 HOLD_INDUCTANCE = 1e6
@@ -482,7 +485,7 @@ def oscillator_cycle(bench, lock):
     times, outp, tank = table[:, 0], table[:, 1], table[:, 1] - table[:, 3]
     gap = (KICK_SPACING + 1.0 / KICKS) / target
     kicks = KICK_FIRST + np.arange(KICKS) * gap + 1.5e-12
-    response = kick_response(times, tank, kicks, KICK_CHARGE)
+    response = kick_response(times, tank, kicks, KICK_CHARGE, KICK_SETTLE_CYCLES)
     harmonics = min(ISF_HARMONICS, (KICKS - 2) // 2)
     coefficients = fourier_fit(response["phases"], response["sensitivity"], harmonics)
     period = response["period"]
