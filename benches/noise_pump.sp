@@ -1,4 +1,4 @@
-tauwake pump and filter noise at the lock point
+tauwake pump noise at the lock point
 .param v_tune=0.707
 
 * supply with the ac input that .noise needs
@@ -25,14 +25,6 @@ xcp up upb dn dnb vref_cp ib en out vdd 0 cp_dual
 vout out 0 {v_tune}
 hout out_sense 0 vout 1
 
-* filter with every node held, sensing R0 at c0 and R3 at vtune
-xfilter fcp fc0 ftune 0 loop_filter
-vfcp fcp 0 {v_tune}
-vfc0 fc0 0 {v_tune}
-vftune ftune 0 {v_tune}
-hr0 r0_sense 0 vfc0 1
-hr3 r3_sense 0 vftune 1
-
 .csparam rail={vdd}
 
 .control
@@ -47,14 +39,6 @@ alter vupb dc = $&rail
 alter vdn dc = 0
 alter vdnb dc = $&rail
 noise v(out_sense) vdd dec 5 1e4 1e9
-setplot previous
-wrdata noise_pump.txt onoise_spectrum
-
-* filter resistors
-noise v(r0_sense) vdd dec 5 1e4 1e9
-setplot previous
-wrdata noise_pump.txt onoise_spectrum
-noise v(r3_sense) vdd dec 5 1e4 1e9
 setplot previous
 wrdata noise_pump.txt onoise_spectrum
 .endc

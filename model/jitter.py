@@ -789,13 +789,19 @@ def pump_runs(bench, lock):
     if key in memo:
         return memo[key]
     values = {"v_tune": _band_values(lock)["v_tune"]}
-    _fresh(bench, "noise_pump.txt", "supply_pump.txt")
+    workdir = Path(bench.workdir)
+    _fresh(bench, "noise_pump.txt", "noise_filter.txt", "supply_pump.txt")
     _simulate(bench, _run_name("noise_pump", lock), "noise_pump.sp", values)
-    frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_pump.txt", 4,
-                                      _sweep_points((1e4, 1e9, 5)))
+    frequencies, blocks = read_blocks(workdir / "noise_pump.txt", 2, _sweep_points((1e4, 1e9, 5)))
+
+    # read the filter resistors without the pump, whose operating point each analysis repeats
+    _simulate(bench, _run_name("noise_filter", lock), "noise_filter.sp", values)
+    filter_frequencies, resistors = read_blocks(workdir / "noise_filter.txt", 2, len(frequencies))
+    if not np.allclose(filter_frequencies, frequencies, rtol=1e-9):
+        raise JitterError("the pump and filter noise sweeps differ in frequency")
     _simulate(bench, _run_name("supply_pump", lock), "supply_pump.sp", values)
-    supply_frequencies, supply = read_complex(Path(bench.workdir) / "supply_pump.txt", 2)
-    spectra = [block[:, 0] ** 2 for block in blocks]
+    supply_frequencies, supply = read_complex(workdir / "supply_pump.txt", 2)
+    spectra = [block[:, 0] ** 2 for block in blocks + resistors]
     result = {"frequencies": frequencies, "on": spectra[0], "off": spectra[1],
               "r0": spectra[2], "r3": spectra[3],
               "supply_frequencies": supply_frequencies, "supply_on": supply[0], "supply_off": supply[1]}
