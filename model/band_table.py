@@ -20,6 +20,12 @@ TARGETS = {"10g": 10.0e9, "10g3125": 10.3125e9}
 MILLIVOLTS = tuple(round(1000 * vtune) for vtune in VTUNE)
 COARSE = (3, 7, 11, 15)
 
+# The oscillator's enable level shifter is a cross-coupled latch. Started in its enabled state it
+# halves the band table's CPU time at ff_cold, where some points otherwise fall back to source
+# stepping, and it moves no frequency by more than 0.5 ppm. The model bench adds it to its own
+# sessions and leaves the deck as the loop bench runs it.
+LATCH_NODESET = ".nodeset v(xvco.on)={vcc} v(xvco.on_low)=0"
+
 BAND_LOOP = re.compile(r"(?m)^(\s*foreach band ).*$")
 VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
 POINT = re.compile(r"^\s*f_b(\d+)_(\d+)\s*=\s*(\S+)\s*$")
@@ -175,19 +181,44 @@ def measure_full(runner_or_bench):
     return merge([table], table.cpu_seconds)
 
 
+def latched(runner_or_bench, name):
+    """Runner for run_session that adds LATCH_NODESET to the session deck.
+
+    A bench runs the deck with its corner and cells and keeps the CPU time under name.
+    """
+    def runner(text):
+        if text.count("\n.control") != 1:
+            raise BandTableError(f"{DECK} needs exactly one .control block")
+        text = text.replace("\n.control", f"\n{LATCH_NODESET}\n.control")
+        if not hasattr(runner_or_bench, "deck_text"):
+            return runner_or_bench(text)
+        bench = runner_or_bench
+        deck = spice.compose(text, bench.header, bench.netlist).replace("$ROOT", str(spice.ROOT))
+        try:
+            log, cpu = spice.run(deck, bench.workdir, name)
+        except spice.SpiceError as error:
+            bench.cpu[name] = error.cpu
+            raise
+        bench.cpu[name] = cpu
+        return log, cpu
+    return runner
+
+
 def measure(runner_or_bench):
     """Table for the model bench: every band's ends, then the middle of each band that holds a target.
 
     A band holds a target when its 0.3 to 0.9 V span does; only those can be lock points, and
-    the overlap needs only the ends.
+    the overlap needs only the ends. Each point's operating point starts from LATCH_NODESET.
     """
-    ends = run_session(runner_or_bench, "band_table_ends", range(BANDS), WINDOW)
+    name = "band_table_ends"
+    ends = run_session(latched(runner_or_bench, name), name, range(BANDS), WINDOW)
     candidates = sorted({band for band in range(BANDS) for target in TARGETS.values()
                          if _holds(ends.ends(band), target)})
     if not candidates:
         raise BandTableError("no band holds a target between its 0.3 and 0.9 V ends")
     middle = [vtune for vtune in VTUNE if vtune not in WINDOW]
-    inner = run_session(runner_or_bench, "band_table_middle", candidates, middle)
+    name = "band_table_middle"
+    inner = run_session(latched(runner_or_bench, name), name, candidates, middle)
     return merge([ends, inner], ends.cpu_seconds + inner.cpu_seconds)
 
 
