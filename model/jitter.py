@@ -18,12 +18,15 @@ BENCHES = spice.ROOT / "benches"
 JITTER_BAND = (1e4, 1e8)
 RIPPLE_PP = 0.020
 
-KICKS = 20
-KICK_SPACING = 4
+# The fit drops one cycle after each kick and keeps two. Dropping two cycles instead moved the
+# ISF rms by 0.1%, and the harmonics above the fourth carry less than 0.1% of it (ff_cold and
+# tt, schematic), so 12 kicks leave three degrees of freedom over the fit.
+KICKS = 12
+KICK_SPACING = 3
 KICK_CHARGE = 3e-15
 KICK_FIRST = 1.5e-9
-KICK_SETTLE_CYCLES = 2.0
-ISF_HARMONICS = 6
+KICK_SETTLE_CYCLES = 1.0
+ISF_HARMONICS = 4
 BIAS_POINTS = 16
 COMMON_POINTS = 4
 HOLD_INDUCTANCE = 1e6
@@ -426,6 +429,12 @@ def _fresh(bench, *files):
         (Path(bench.workdir) / name).unlink(missing_ok=True)
 
 
+def _run_name(name, lock):
+    """Run name with its output, isf_kicks_10g or isf_kicks_10g3125, so each run keeps its CPU time."""
+    whole, _, fraction = f"{float(lock[2]) / 1e9:.6f}".rstrip("0").rstrip(".").partition(".")
+    return f"{name}_{whole}g{fraction}"
+
+
 def _band_values(lock):
     try:
         band, v_tune, target = lock
@@ -463,7 +472,7 @@ def oscillator_cycle(bench, lock):
     values.update(f_target=target, kicks=KICKS, spacing=KICK_SPACING, q_kick=KICK_CHARGE,
                   t_first=KICK_FIRST)
     _fresh(bench, "isf_tank.txt", "isf_snap.raw")
-    _simulate(bench, "isf_kicks", "isf_kicks.sp", values)
+    _simulate(bench, _run_name("isf_kicks", lock), "isf_kicks.sp", values)
     workdir = Path(bench.workdir)
 
     # read the tank and fit each kick's phase step
@@ -476,7 +485,7 @@ def oscillator_cycle(bench, lock):
     times, outp, tank = table[:, 0], table[:, 1], table[:, 1] - table[:, 3]
     gap = (KICK_SPACING + 1.0 / KICKS) / target
     kicks = KICK_FIRST + np.arange(KICKS) * gap + 1.5e-12
-    response = kick_response(times, tank, kicks, KICK_CHARGE)
+    response = kick_response(times, tank, kicks, KICK_CHARGE, KICK_SETTLE_CYCLES)
     harmonics = min(ISF_HARMONICS, (KICKS - 2) // 2)
     coefficients = fourier_fit(response["phases"], response["sensitivity"], harmonics)
     period = response["period"]
@@ -564,7 +573,7 @@ def oscillator_bias_runs(bench, lock):
     (Path(bench.workdir) / "bias_points.inc").write_text(include)
     values = _band_values(lock)
     values["f_target"] = target
-    _simulate(bench, "noise_vco", "noise_vco.sp", values)
+    _simulate(bench, _run_name("noise_vco", lock), "noise_vco.sp", values)
 
     # read the sweeps back in the order they were written
     workdir = Path(bench.workdir)
@@ -780,13 +789,19 @@ def pump_runs(bench, lock):
     if key in memo:
         return memo[key]
     values = {"v_tune": _band_values(lock)["v_tune"]}
-    _fresh(bench, "noise_pump.txt", "supply_pump.txt")
-    _simulate(bench, "noise_pump", "noise_pump.sp", values)
-    frequencies, blocks = read_blocks(Path(bench.workdir) / "noise_pump.txt", 4,
-                                      _sweep_points((1e4, 1e9, 5)))
-    _simulate(bench, "supply_pump", "supply_pump.sp", values)
-    supply_frequencies, supply = read_complex(Path(bench.workdir) / "supply_pump.txt", 2)
-    spectra = [block[:, 0] ** 2 for block in blocks]
+    workdir = Path(bench.workdir)
+    _fresh(bench, "noise_pump.txt", "noise_filter.txt", "supply_pump.txt")
+    _simulate(bench, _run_name("noise_pump", lock), "noise_pump.sp", values)
+    frequencies, blocks = read_blocks(workdir / "noise_pump.txt", 2, _sweep_points((1e4, 1e9, 5)))
+
+    # read the filter resistors without the pump, whose operating point each analysis repeats
+    _simulate(bench, _run_name("noise_filter", lock), "noise_filter.sp", values)
+    filter_frequencies, resistors = read_blocks(workdir / "noise_filter.txt", 2, len(frequencies))
+    if not np.allclose(filter_frequencies, frequencies, rtol=1e-9):
+        raise JitterError("the pump and filter noise sweeps differ in frequency")
+    _simulate(bench, _run_name("supply_pump", lock), "supply_pump.sp", values)
+    supply_frequencies, supply = read_complex(workdir / "supply_pump.txt", 2)
+    spectra = [block[:, 0] ** 2 for block in blocks + resistors]
     result = {"frequencies": frequencies, "on": spectra[0], "off": spectra[1],
               "r0": spectra[2], "r3": spectra[3],
               "supply_frequencies": supply_frequencies, "supply_on": supply[0], "supply_off": supply[1]}
