@@ -35,7 +35,7 @@ FIT_SETTLE = 1.5e-9
 
 POWER_UP_RAMP = 1e-6
 POWER_UP_STOP = 16e-6
-POWER_UP_STEP = 10e-9
+POWER_UP_STEP = 3e-9
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
@@ -114,6 +114,8 @@ def initial_conditions(state, text):
 
 SETTLE_DECK = "loop_settle.sp"
 LOOP_DECK = "loop_ten_cycle.sp"
+TEN_CYCLE_TRACES = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd",
+                    "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n", "d16_cmos"]
 POWERED_DECKS = (LOOP_DECK, SETTLE_DECK)
 
 class BenchError(RuntimeError):
@@ -361,9 +363,7 @@ class Bench:
         }
 
     def ten_cycle_traces(self, name):
-        names = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd",
-                 "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n", "d16_cmos"]
-        times, traces = measure.read_wrdata(self.workdir / "ten_cycle.txt", names)
+        times, traces = measure.read_wrdata(self.workdir / "ten_cycle.txt", TEN_CYCLE_TRACES)
         (self.workdir / "ten_cycle.txt").rename(self.workdir / f"{name}.txt")
         return times, traces
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import loop_bench, measure, spice
 
 PLOTS = spice.ROOT / "doc" / "plots"
 
@@ -27,9 +27,7 @@ def lock_plot(run, pyplot):
     settle_axis.set_title(f"settling from a phase step ({summary['corner']})")
     settle_axis.legend(fontsize=8)
 
-    times, traces = measure.read_wrdata(run / "ten_cycle.txt",
-                                        ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune",
-                                         "i_vcc", "i_vdd"])
+    times, traces = measure.read_wrdata(run / "ten_cycle.txt", loop_bench.TEN_CYCLE_TRACES)
     ten_axis.plot(times * 1e9, traces["vtune"] * 1e3)
     ten_axis.set_xlabel("time (ns)")
     ten_axis.set_ylabel("vtune (mV)")
