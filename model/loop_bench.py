@@ -34,8 +34,10 @@ FIT_SETTLE = 1.5e-9
 
 
 POWER_UP_RAMP = 1e-6
+POWER_UP_RAMPED = 3e-6
+POWER_UP_RAMP_STEP = 2e-9
 POWER_UP_STOP = 16e-6
-POWER_UP_STEP = 3e-9
+POWER_UP_STEP = 10e-9
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
@@ -50,40 +52,50 @@ def inline_benches(text):
     return re.sub(r"^\.include \$ROOT/benches/(\S+)\s*$", expand, text, flags=re.M | re.I)
 
 
-def power_up_text(text):
+def power_up_text(text, state=None):
     """The deck at dc, its supplies ramped from zero, for a start without an operating point.
 
     Every timed source is held at its first value and the coil's inductance is shorted, which
     leaves the dc solution as it is but keeps the tank from ringing, so the ramp can take
     nanosecond steps. The filter's nodes are ramped with the supplies to their starting voltage and
     held there, because they would otherwise discharge through the junctions of the blocks on
-    them, and the filter capacitors' inner nodes must start where the run starts. The power-up
-    runs long enough for the pump's servos, which take about 12 us from the start of the ramp.
+    them, and the filter capacitors' inner nodes must start where the run starts.
+
+    With state given, the deck continues a power-up instead: supplies at their level, every node
+    held as .ic at the state's voltage through the operating point, and longer steps.
     """
     # hold each timed source at its value at time zero
     held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
                          f"{match.group(3) if match.group(2).lower() == 'pulse' else match.group(4)}", text)
+    if not SUPPLY_LINE.search(held):
+        raise BenchError("deck has no supply source to ramp")
+    ramp = f"pwl(0 0 {POWER_UP_RAMP:g} {{}})" if state is None else "{}"
 
     # ramp the supplies and short the coil
-    ramped, count = SUPPLY_LINE.subn(
-        lambda match: f"{match.group(1)} {match.group(2)} 0 pwl(0 0 {POWER_UP_RAMP:g} {match.group(3)})",
-        held)
-    if count == 0:
-        raise BenchError("deck has no supply source to ramp")
+    ramped = SUPPLY_LINE.sub(
+        lambda match: f"{match.group(1)} {match.group(2)} 0 {ramp.format(match.group(3))}", held)
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
     # hold the tuning nodes where the deck starts them
     tune = TUNE_IC.search(shorted)
     if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
-        holds = [f"vhold_{index} {node} 0 pwl(0 0 {POWER_UP_RAMP:g} {value})"
+        holds = [f"vhold_{index} {node} 0 {ramp.format(value)}"
                  for index, (node, value) in enumerate(re.findall(r"v\(([^)]+)\)=(\S+)", tune.group(0)))]
         shorted = shorted.replace("\n.options", "\n" + "\n".join(holds) + "\n.options", 1)
 
+    # continue from the state, whose tank nodes replace the deck's start kick
+    if state is None:
+        stop, step, start = POWER_UP_RAMPED, POWER_UP_RAMP_STEP, "uic"
+    else:
+        shorted = re.sub(r"^\.ic\b.*$", "", shorted, flags=re.M | re.I)
+        held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}" for node, value in state.items())
+        shorted = shorted.replace("\n.options", "\n" + held_state + "\n.options", 1)
+        stop, step, start = POWER_UP_STOP - POWER_UP_RAMPED, POWER_UP_STEP, ""
+
     control = "\n".join([
         ".control",
-        f"tran {POWER_UP_STEP / 2:g} {POWER_UP_STOP:g} {POWER_UP_STOP - 5 * POWER_UP_STEP:g} "
-        f"{POWER_UP_STEP:g} uic",
+        f"tran {step / 2:g} {stop:g} {stop - 5 * step:g} {step:g} {start}".rstrip(),
         "set filetype=ascii",
         "write power_up.raw",
         ".endc",
@@ -238,11 +250,20 @@ class Bench:
         return initial_conditions(self.harness_state, text)
 
     def power_up(self, name, text):
-        """Node voltages at the end of a power-up of the deck."""
+        """Node voltages at the end of a power-up of the deck.
+
+        The ramp runs at short steps, because at ss_hot longer ones ran the output buffer's tail
+        into the self-heating NaN as the bias woke. The pump's servos then need about 12 us from
+        the start of the ramp, which a second run covers at long steps from the first one's end.
+        """
+        ramped = self.power_up_run(f"{name}_ramp", power_up_text(text))
+        return self.power_up_run(f"{name}_settle", power_up_text(text, ramped))
+
+    def power_up_run(self, name, text):
         (self.workdir / "power_up.raw").unlink(missing_ok=True)
         print(f"running {name}", flush=True)
         try:
-            _, cpu = spice.run(power_up_text(text), self.workdir, name)
+            _, cpu = spice.run(text, self.workdir, name)
         except spice.SpiceError as error:
             self.cpu[name] = error.cpu
             raise
