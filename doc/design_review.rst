@@ -193,9 +193,10 @@ in ``doc/notes/``.
        The bias kick's zero-current state, the vb_cml follower's mirror-fed base, the idle slave
        tails in reset and the TSPC node with no dc path make it worse. No block was changed.
        The loop bench's vcc sweeps, fallback list and gmin retry are gone. Every loop-harness
-       run now starts from its own 3 us power-up (supplies and tuning node ramped from zero, no
-       operating point, the coil's inductance shorted), whose final node voltages are held as
-       ``.ic`` through the operating point. The coil's inner nodes are left free.
+       run now starts from its own 16 us power-up (supplies and filter nodes ramped from zero,
+       no operating point, the coil's inductance shorted, long enough for the pump's servos),
+       whose final node voltages are held as ``.ic`` through the operating point. The coil's
+       inner nodes are left free.
      - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
        ff_cold. The ten-cycle start from the held state ran at tt, ss_hot and ff_cold (single
        starts, 73 to 110 CPU s). A plain operating point still fails, so the item stays open

@@ -162,14 +162,14 @@ def run_session(runner_or_bench, name, bands, vtunes):
     if hasattr(runner_or_bench, "deck_text"):
         bench = runner_or_bench
         deck = bench.deck_text(Path(DECK).name, None)
-        log, cpu = spice.run(session_deck(deck, bands, vtunes), bench.workdir, name)
-        bench.cpu[name] = cpu
+        log, cpu = bench.run_text(name, session_deck(deck, bands, vtunes))
         corner = bench.corner
     else:
         result = runner_or_bench(text)
         log, cpu = result if isinstance(result, tuple) else (result, 0.0)
         corner = ""
-    print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+        if not getattr(runner_or_bench, "reports_cpu", False):
+            print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
     table = parse(log, corner, bands, vtunes)
     table.cpu_seconds = cpu
     return table
@@ -194,13 +194,8 @@ def latched(runner_or_bench, name):
             return runner_or_bench(text)
         bench = runner_or_bench
         deck = spice.compose(text, bench.header, bench.netlist).replace("$ROOT", str(spice.ROOT))
-        try:
-            log, cpu = spice.run(deck, bench.workdir, name)
-        except spice.SpiceError as error:
-            bench.cpu[name] = error.cpu
-            raise
-        bench.cpu[name] = cpu
-        return log, cpu
+        return bench.run_text(name, deck)
+    runner.reports_cpu = hasattr(runner_or_bench, "deck_text")
     return runner
 
 

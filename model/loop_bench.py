@@ -216,6 +216,11 @@ class Bench:
         if deck in POWERED_DECKS:
             text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
         print(f"running {name}", flush=True)
+        log, _ = self.run_text(name, text)
+        return log
+
+    def run_text(self, name, text):
+        """Run a composed deck in the run folder and keep its CPU time, also when it fails."""
         try:
             log, cpu = spice.run(text, self.workdir, name)
         except spice.SpiceError as error:
@@ -224,7 +229,7 @@ class Bench:
             raise
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
-        return log
+        return log, cpu
 
     def start_point(self, deck, text):
         """Start of a run from the end of the loop's power-up.
@@ -262,13 +267,7 @@ class Bench:
     def power_up_run(self, name, text):
         (self.workdir / "power_up.raw").unlink(missing_ok=True)
         print(f"running {name}", flush=True)
-        try:
-            _, cpu = spice.run(text, self.workdir, name)
-        except spice.SpiceError as error:
-            self.cpu[name] = error.cpu
-            raise
-        self.cpu[name] = cpu
-        print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+        self.run_text(name, text)
         state = {node: value for node, value in raw_point(self.workdir / "power_up.raw", -1).items()
                  if "#" not in node and node != "time"}
         if not state:

@@ -109,11 +109,11 @@ The pump fault and the layout fault come with the pump bench and the div_front l
 A plain operating point of the whole loop fails: ngspice starts every npn13G2 junction from the
 saturation current at 27 C, and the self-heating node runs away on the first Newton step
 (`doc/notes/loop-operating-point.md`). The loop bench therefore has no start-point search and no
-retry. Each run of the loop harness starts from its own power-up, a 3 us transient with the
-supplies and the tuning node ramped from zero, every timed source held, the coil's inductance
-shorted and no operating point. The power-up's final node voltages go into the run as `.ic`, which
-ngspice holds through the operating point, so the operating point only fills in the devices'
-internal nodes. The power-up run (`benches/powerup_tb.sp`) shows every tail reaching its current
+retry. Each run of the loop harness starts from its own power-up: 3 us with the supplies and the
+filter's nodes ramped from zero, every timed source held, the coil's inductance shorted and no
+operating point, then 13 us more so the pump's servos settle. The power-up's final node voltages
+go into the run as `.ic`, which ngspice holds through the operating point, so the operating point
+only fills in the devices' internal nodes. The power-up run (`benches/powerup_tb.sp`) shows every tail reaching its current
 at each corner. The settling deck starts from the same power-up state as a `.nodeset`.
 
 ## CPU time

@@ -81,13 +81,18 @@ retries with a larger gmin. Each run of the loop harness starts from its own pow
 deck with every timed source held at its value at time zero, the supplies ramped from zero over
 1 us, the coil's inductance shorted (which leaves the dc solution as it is but keeps the tank
 quiet), the filter's nodes ramped with the supplies to the run's starting tuning voltage and held there,
-and a 16 us transient with `uic` at steps of at most 3 ns. The length is set by the pump's
-servos, which need about 12 us from the start of the ramp to reach their dc point (note Pump
-charge after the detector's reset). A 3 us power-up left them far from it, and the ten-cycle
-run's first pulses then came out about 24 fC short. The step limit is the output buffer's: at
-ss_hot the power-up stopped about 1.24 us in, with the self-heating NaN at its tail
-(`xout.xqt`, five units at 2.5 mA), when steps of up to 6 or 10 ns were allowed, with trap and
-with gear alike, and it ran with steps of up to 4 ns (91 CPU s) and 2 ns (168 CPU s), schematic. The power-up's final node voltages then go into the run as `.ic`, not `.nodeset`.
+and a 3 us transient with `uic` at steps of at most 2 ns. A second run continues it for 13 us
+more at steps of up to 10 ns, from the first one's final node voltages held as `.ic` (its own
+operating point solves as the loop runs' do), with the supplies and filter nodes at their
+levels. The length is set by the pump's servos, which need about 12 us from the start of the
+ramp to reach their dc point (note Pump charge after the detector's reset). A 3 us power-up left
+them far from it, and the ten-cycle run's first pulses then came out about 24 fC short. The
+ramp's step limit is the output buffer's: at ss_hot a single 16 us power-up stopped about
+1.24 us in, with the self-heating NaN at the buffer's tail (`xout.xqt`, five units at 2.5 mA),
+when steps of up to 3, 6 or 10 ns were allowed, with trap and with gear alike, while it ran
+with steps of up to 4 ns (91 CPU s) and 2 ns (168 CPU s). That is the fragile path of the first
+Newton iterates again, now taken while the bias wakes. The two runs together take 115 CPU s at
+tt and ss_hot and reach the same servo levels as the single 2 ns run (schematic). The power-up's final node voltages then go into the run as `.ic`, not `.nodeset`.
 ngspice holds every `.ic` node through the operating point and releases it at the first time
 step, so the operating point only fills in the devices' internal nodes, and it solves directly.
 Two kinds of node are left out of the `.ic` list. The deck's own `.ic` nodes (the tuning node and
