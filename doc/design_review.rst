@@ -251,11 +251,15 @@ in ``doc/notes/``.
    * - 15
      - CI takes 42 minutes and the tt loop bench runs into its 40-minute limit.
      - high
-     - The loop bench picks its band from 15 band-table points and fits from one whole-loop
-       run, starts each run from one power-up, and settles over 320 cycles. Its limit is now 25
-       minutes. The model bench measures 44 to 47 band-table points in two sessions.
-     - The CPU seconds of every simulation are printed and listed in the README. The budgets
-       are not met at every corner (``cpu_budget``).
+     - The loop bench picks its band from 15 band-table points, fits from one 4.2 ns run of the
+       ten-cycle deck that also places the reference, starts both from one power-up, runs the
+       ten cycles at 3 ps steps and settles over 320 cycles. The model bench's kick runs are
+       shorter and its band table starts the oscillator's enable latch set. The loop bench's
+       time-out stays at 45 minutes.
+     - The CPU seconds of every simulation are printed and listed in the README. Hand runs: loop
+       bench 1359, 1448 and 1514 s at tt, ss_hot and ff_cold, model bench 361 s at tt and 443 s at
+       ff_cold. Both budgets are still missed (``cpu_budget``), the loop bench's mostly in the
+       settling run.
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium

@@ -402,7 +402,7 @@ class Bench:
         if len(early):
             raise BenchError(f"a feedback edge at {early[0] * 1e9:.3f} ns would meet the released "
                              "detector before the first reference edge")
-        stop = ref_edge + cycles * PERIOD + 0.5e-9
+        stop = ref_edge + ref_delay + cycles * PERIOD + 0.3e-9
         values = {"t_ref": ref_edge, "t_stop": stop, "v_start": fit["v_guess"],
                   **band_bits(fit["band"])}
         self.simulate(name, LOOP_DECK, values)

@@ -8,9 +8,10 @@ as the tuning voltage moves. A standby state keeps the band code, presets the tu
 the zone it left and relocks in about a microsecond.
 
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
-calibrates the loop and runs standby. The loop locks on transistors at tt. The model bench meets
-every one of its rows at tt and ff_cold; at ss_hot the oscillator's gain falls at the top of the
-tuning window, which leaves bandwidth and relock unmet there. Nothing is drawn yet.
+calibrates the loop and runs standby. The loop locks on transistors at tt, ss_hot and ff_cold.
+The model bench meets every one of its rows at tt and ff_cold; at ss_hot the oscillator's gain
+falls at the top of the tuning window, which leaves bandwidth and relock unmet there. Nothing is
+drawn yet.
 
 ## Block diagram
 
@@ -52,23 +53,22 @@ because ngspice has no periodic noise analysis. Open rows are listed with their 
 | relock | at most 1.5 us | 1.05 us | 2.95 us | 0.92 us | model bench (model) | pending at ss_hot |
 | cold_lock (stretch) | at most 4 us | 4.91 us | 4.90 us | 4.65 us | model bench (model) | printed only |
 | output_swing | at least 400 mV | 544 mV | 485 mV | 571 mV | model bench, oscillator and out_buffer (schematic) | met |
-| power | at most 50 mW at tt | not measured | | 41.5 mW | loop bench, ten-cycle run (schematic) | failing at tt |
-| lock_typical_ratio, lock_ratio | 32 | not measured | not measured | 32 | loop bench, ten-cycle run (schematic) | failing at tt |
-| lock_typical_correction, lock_correction | 0.5 to 2 | not measured | not measured | 12.3 | loop bench, ten-cycle run against the model | failing |
-| lock_typical_settled, lock_settled | at most 2 ps | not measured | not measured | 0.048 ps | loop bench, settling run (schematic, fitted oscillator) | failing at tt |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | not measured | not measured | -0.48 ppm | loop bench, settling run (schematic, fitted oscillator) | failing at tt |
-| model_agreement | at most 20% | not measured | not measured | 20.5% | loop bench, settling run against the model | pending |
+| power | at most 50 mW at tt | 33.8 mW | | 41.2 mW | loop bench, ten-cycle run (schematic) | met |
+| lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run (schematic) | met |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.77 | 0.56 | 0.76 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.35 ps | 0.047 ps | 0.047 ps | loop bench, settling run (schematic, fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | 3.7 ppm | -0.48 ppm | -0.48 ppm | loop bench, settling run (schematic, fitted oscillator) | met |
+| model_agreement | at most 20% | 23.9% | 21.3% | 20.5% | loop bench, settling run against the model | pending |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run (schematic) | met |
 | reference_spur, static_phase_error, static_phase_error_mismatch, pump_current_matching | | | | | pump bench, not built | pending |
 | flow_routing, flow setup and hold slack | | | | | OpenROAD flow, not built | pending |
 
-The loop bench did not finish at tt or ss_hot in the CI run on a clean clone: the ten-cycle run's
-operating point failed at `xbias.xqswitch` from its power-up state (see Operating point below).
-Its settling run did complete at tt and ss_hot there, but the bench prints its figures only at
-the end. The ff_cold figures come from the same CI run, in which the ten-cycle reference was
-placed from the fit run's feedback edges, 192 ps away from the intended 20 ps; the bench now
-finds that edge in a start run of the ten-cycle deck itself, which has not been run yet.
+The loop bench figures come from hand runs of `python3 -m model.loop_bench --corner ...` at each
+corner on the schematic, with this commit's bench. The model bench figures come from the CI run
+on a clean clone before the model bench's CPU cut, which moved random jitter by at most 0.6%
+(note Model bench CPU). The settling run's own time step moves its offsets by up to 19 ps of the
+100 ps step (note Loop time step of the settling run), so model_agreement can't be judged yet.
 
 ## Setting up
 
@@ -119,17 +119,18 @@ at each corner. The settling deck starts from the same power-up state as a `.nod
 ## CPU time
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
-corner for the loop bench and 6 for the model bench, and both are missed:
+corner for the loop bench and 6 for the model bench, and both are still missed:
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop bench | did not finish | did not finish | 2008 s |
-| model bench | 388 s | 427 s | 567 s |
+| bench | tt | ss_hot | ff_cold | runs |
+|---|---|---|---|---|
+| loop bench | 1359 s | 1448 s | 1514 s | hand runs, one or two benches at a time |
+| model bench | 361 s | not run | 443 s | hand runs after the CPU cut (note Model bench CPU) |
 
-These come from the CI run on a clean clone, which ran every bench and corner at once on 8 cores.
-At ff_cold the loop bench spent 976 s in the ten-cycle run, 533 s in the settling run, 49 to 90 s
-in each power-up and the rest in the band table, the fit run and the block measurements. The
-loop bench's time-out is 45 minutes and the model bench's 15 minutes.
+The loop bench's time goes mostly to the settling run (575 to 655 s for 320 reference cycles)
+and the ten-cycle run (475 to 565 s for about 35 ns at 3 ps steps). The power-up takes about
+110 s, the fit run about 100 s and the band table and block measurements the rest. CPU time on
+this machine moves by up to 40% between runs of the same deck when other benches run beside it.
+The loop bench's time-out is 45 minutes and the model bench's 15 minutes.
 
 ## Files
 

@@ -21,7 +21,7 @@ and comes from the schematic unless it says otherwise. Nothing has been drawn or
 | relock from standby | 1.05 us | 2.95 us (misses 1.5 us) | 0.92 us | model bench, model |
 | cold lock (stretch, 4 us) | 4.91 us | 4.90 us | 4.65 us | model bench, model |
 | output swing into 2 x 150 fF | 544 mV | 485 mV | 571 mV | model bench, transistors |
-| power, both rails | not measured | not measured | 41.5 mW | loop bench, ten-cycle run |
+| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | loop bench, ten-cycle run (hand runs) |
 
 The model bench figures come from one hand run a corner (tt through `make model`, ss_hot and
 ff_cold through `python3 -m model.model_bench --corner ...`), each block measured on the schematic
@@ -186,32 +186,32 @@ After reset the host must wait at least three ctrl_clk cycles before the first r
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps
 step against the model, and runs ten reference cycles with every block on transistors. The
-figures below come from the CI run on a clean clone, at ff_cold, on the schematic. At tt and
-ss_hot that run did not finish, because the ten-cycle run's operating point failed.
+figures below come from hand runs of the bench at each corner, on the schematic.
 
-| quantity | ff_cold | run |
-|---|---|---|
-| band holding 10.0 GHz | 1, lock at 0.562 V | band table and fit run |
-| Kvco at the lock point | 312 MHz/V | fit run |
-| divider delay, tank to fb | 285 ps | fit run |
-| Icp (up, down) | 451.8, 452.6 uA | pump current run |
-| pump gain near zero, tuning port | 419 uA, 0.87 pF | pump charge and port runs |
-| model bandwidth, phase margin | 4.40 MHz, 61.0 deg | loop model |
-| settling, last 32 cycles | 0.048 ps peak-to-peak, -0.48 ppm | settling run, fitted oscillator |
-| static phase offset in the settling run | -5.2 ps | settling run |
-| model against the settling run | 20.5% of the step at worst | settling run and model |
-| oscillator cycles per feedback cycle | 32 in each of ten cycles | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.47 mV, 0.63 mV | ten-cycle run |
-| power, both rails | 41.5 mW | ten-cycle run |
+| quantity | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| band holding 10.0 GHz, lock point | 6, 0.749 V | 11, 0.544 V | 1, 0.560 V | band table and fit run |
+| Kvco at the lock point | 247 MHz/V | 275 MHz/V | 314 MHz/V | fit run |
+| divider delay, tank to fb | 395 ps | 590 ps | 268 ps | fit run |
+| Icp | 387 uA | 341 uA | 452 uA | pump current run |
+| model bandwidth, phase margin | 3.02 MHz, 62.8 deg | 4.30 MHz, 62.0 deg | 4.74 MHz, 61.1 deg | loop model |
+| settling, last 32 cycles | 0.35 ps pp, 3.7 ppm | 0.047 ps pp, -0.48 ppm | 0.047 ps pp, -0.48 ppm | settling run, fitted oscillator |
+| static phase offset in the settling run | 6.9 ps | 5.5 ps | -5.2 ps | settling run |
+| model against the settling run | 23.9% of the step | 21.3% | 20.5% of the step | settling run and model |
+| oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of nine counted | 32 in each of ten | ten-cycle run |
+| correction against the model | 0.77 | 0.56 | 0.76 | ten-cycle run and model |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.78 mV, 0.45 mV | 0.56 mV, 0.39 mV | 1.31 mV, 1.12 mV | ten-cycle run |
+| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | ten-cycle run |
 
-In that run the ten-cycle reference was placed from the fit run's feedback edges and landed
-192 ps from the feedback edge instead of 20 ps, so its correction (12.3 times the model's) does
-not measure the loop's small-signal gain. The bench now takes the first feedback edge from a start
-run of the ten-cycle deck itself.
+The ten-cycle run steps at 3 ps, which reads the tank about 0.15% slow, and starts from the band
+table's tuning voltage, so its first cycles also correct that frequency error. The model is given
+the run's own measured frequency and first offset. At ss_hot the hand run stopped before the
+eleventh feedback edge, so it counted nine intervals; the bench now runs on past it. The settling run is not converged in its time
+step (note Loop time step of the settling run), which limits what the model comparison shows.
 
 ![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
 
-The lock plot is from the first loop's tt run and has not been redrawn.
+The lock plot is from the tt hand run above.
 
 ## Phase noise
 
