@@ -210,6 +210,9 @@ in ``doc/notes/``.
      - ``benches/cp_wake_tb.sp``: after the standby release both currents are within 2% in the
        first 10 ns window at tt and ss_hot (errors at 0.3 us: -0.02% and +0.03% at tt). The
        cold-start en_cp wake takes 8.9 us at tt and 9.8 us at ss_hot (before: 20 to 39 us).
+       ``benches/cp_release_tb.sp``: from the pump's dc state with the reset held, the first
+       cycle's charge after the release is within 1.5 fC of the steady charge at tt, ss_hot and
+       ff_cold. The cold-start wake is longer than the band search (``cold_lock_pump_wake``).
    * - 11
      - Idn follows the 1.2 V rail at 4.8 mA/V at 10 MHz, because A2 drives the sink gate from
        a PMOS on vdd. A0 has the same fault.
@@ -256,10 +259,10 @@ in ``doc/notes/``.
        ten cycles at 3 ps steps and settles over 320 cycles. The model bench's kick runs are
        shorter and its band table starts the oscillator's enable latch set. The loop bench's
        time-out stays at 45 minutes.
-     - The CPU seconds of every simulation are printed and listed in the README. Hand runs: loop
-       bench 1359, 1448 and 1514 s at tt, ss_hot and ff_cold, model bench 361 s at tt and 443 s at
-       ff_cold. Both budgets are still missed (``cpu_budget``), the loop bench's mostly in the
-       settling run.
+     - The CPU seconds of every simulation are printed and listed in the README. CI run on a
+       clean clone: loop bench 1483, 1479 and 1555 s at tt, ss_hot and ff_cold, model bench 402
+       to 482 s, 35 minutes of wall time. All three budgets are still missed (``cpu_budget``),
+       the loop bench's mostly in the settling run.
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium

@@ -47,7 +47,7 @@ because ngspice has no periodic noise analysis. Open rows are listed with their 
 | vtune_10g3125 | 0.3 to 0.9 V | 0.513 V, band 10 | 0.532 V, band 14 | 0.496 V, band 5 | model bench, band table (schematic) | met |
 | band_overlap | at least 30% | 44.7% | 35.9% | 50.7% | model bench, band table (schematic) | met |
 | random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.35 ps | 0.41 ps | 0.27 ps | model bench (model from schematic sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.56 ps | 1.16 ps | 0.32 ps | model bench (model from schematic supply sensitivities) | met |
+| deterministic_jitter | at most 2 ps | 0.56 ps | 1.17 ps | 0.32 ps | model bench (model from schematic supply sensitivities) | met |
 | bandwidth | 3 to 6 MHz | 3.01 to 5.18 MHz | 1.11 to 6.19 MHz | 3.97 to 5.70 MHz | model bench (model) | pending at ss_hot |
 | phase_margin | at least 50 deg | 61.5 deg | 50.5 deg | 60.9 deg | model bench (model) | met |
 | relock | at most 1.5 us | 1.05 us | 2.95 us | 0.92 us | model bench (model) | pending at ss_hot |
@@ -65,10 +65,10 @@ because ngspice has no periodic noise analysis. Open rows are listed with their 
 | flow_routing, flow setup and hold slack | | | | | OpenROAD flow, not built | pending |
 
 The loop bench figures come from hand runs of `python3 -m model.loop_bench --corner ...` at each
-corner on the schematic, with this commit's bench. The model bench figures come from the CI run
-on a clean clone before the model bench's CPU cut, which moved random jitter by at most 0.6%
-(note Model bench CPU). The settling run's own time step moves its offsets by up to 19 ps of the
-100 ps step (note Loop time step of the settling run), so model_agreement can't be judged yet.
+corner on the schematic, and the CI run on a clean clone of commit 08cffb4 gave the same figures
+at every corner. The model bench figures come from that CI run. The settling run's own time step
+moves its offsets by up to 19 ps of the 100 ps step (note Loop time step of the settling run), so
+model_agreement can't be judged yet.
 
 ## Setting up
 
@@ -121,10 +121,15 @@ at each corner. The settling deck starts from the same power-up state as a `.nod
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
 corner for the loop bench and 6 for the model bench, and both are still missed:
 
-| bench | tt | ss_hot | ff_cold | runs |
-|---|---|---|---|---|
-| loop bench | 1359 s | 1448 s | 1514 s | hand runs, one or two benches at a time |
-| model bench | 361 s | not run | 443 s | hand runs after the CPU cut (note Model bench CPU) |
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop bench | 1483 s | 1479 s | 1555 s |
+| model bench | 402 s | 449 s | 482 s |
+
+These come from the CI run on a clean clone of commit 08cffb4, which ran every bench and corner at
+once on 8 cores and took 35 minutes of wall time (spec check 1565 s, faults check 518 s). Hand
+runs with fewer benches beside them took 1359, 1448 and 1514 s for the loop bench and 361 s (tt)
+and 443 s (ff_cold) for the model bench.
 
 The loop bench's time goes mostly to the settling run (575 to 655 s for 320 reference cycles)
 and the ten-cycle run (475 to 565 s for about 35 ns at 3 ps steps). The power-up takes about
