@@ -154,22 +154,31 @@ def merge(tables, cpu_seconds):
                  corner=tables[0].corner, cpu_seconds=cpu_seconds)
 
 
-def run_session(runner_or_bench, name, bands, vtunes):
-    """Run the deck once on bands at vtunes; a runner is called with the deck text and returns the log."""
+def run_session(runner_or_bench, name, bands, vtunes, start=""):
+    """Run the deck once on bands at vtunes; a runner is called with the deck text and returns the log.
+
+    start, when given, goes in ahead of the deck's .control block.
+    """
     bands, vtunes = list(bands), list(vtunes)
-    text = session_deck((spice.ROOT / DECK).read_text(), bands, vtunes)
+
+    def session(deck):
+        deck = session_deck(deck, bands, vtunes)
+        if not start:
+            return deck
+        if deck.count("\n.control") != 1:
+            raise BandTableError(f"{DECK} needs exactly one .control block")
+        return deck.replace("\n.control", f"\n{start}\n.control")
+
     print(f"running {name}: bands {bands} at {vtunes} V", flush=True)
     if hasattr(runner_or_bench, "deck_text"):
         bench = runner_or_bench
-        deck = bench.deck_text(Path(DECK).name, None)
-        log, cpu = bench.run_text(name, session_deck(deck, bands, vtunes))
+        log, cpu = bench.run_text(name, session(bench.deck_text(Path(DECK).name, None)))
         corner = bench.corner
     else:
-        result = runner_or_bench(text)
+        result = runner_or_bench(session((spice.ROOT / DECK).read_text()))
         log, cpu = result if isinstance(result, tuple) else (result, 0.0)
         corner = ""
-        if not getattr(runner_or_bench, "reports_cpu", False):
-            print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
+        print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
     table = parse(log, corner, bands, vtunes)
     table.cpu_seconds = cpu
     return table
@@ -181,39 +190,19 @@ def measure_full(runner_or_bench):
     return merge([table], table.cpu_seconds)
 
 
-def latched(runner_or_bench, name):
-    """Runner for run_session that adds LATCH_NODESET to the session deck.
-
-    A bench runs the deck with its corner and cells and keeps the CPU time under name.
-    """
-    def runner(text):
-        if text.count("\n.control") != 1:
-            raise BandTableError(f"{DECK} needs exactly one .control block")
-        text = text.replace("\n.control", f"\n{LATCH_NODESET}\n.control")
-        if not hasattr(runner_or_bench, "deck_text"):
-            return runner_or_bench(text)
-        bench = runner_or_bench
-        deck = spice.compose(text, bench.header, bench.netlist).replace("$ROOT", str(spice.ROOT))
-        return bench.run_text(name, deck)
-    runner.reports_cpu = hasattr(runner_or_bench, "deck_text")
-    return runner
-
-
 def measure(runner_or_bench):
     """Table for the model bench: every band's ends, then the middle of each band that holds a target.
 
     A band holds a target when its 0.3 to 0.9 V span does; only those can be lock points, and
     the overlap needs only the ends. Each point's operating point starts from LATCH_NODESET.
     """
-    name = "band_table_ends"
-    ends = run_session(latched(runner_or_bench, name), name, range(BANDS), WINDOW)
+    ends = run_session(runner_or_bench, "band_table_ends", range(BANDS), WINDOW, LATCH_NODESET)
     candidates = sorted({band for band in range(BANDS) for target in TARGETS.values()
                          if _holds(ends.ends(band), target)})
     if not candidates:
         raise BandTableError("no band holds a target between its 0.3 and 0.9 V ends")
     middle = [vtune for vtune in VTUNE if vtune not in WINDOW]
-    name = "band_table_middle"
-    inner = run_session(latched(runner_or_bench, name), name, candidates, middle)
+    inner = run_session(runner_or_bench, "band_table_middle", candidates, middle, LATCH_NODESET)
     return merge([ends, inner], ends.cpu_seconds + inner.cpu_seconds)
 
 
