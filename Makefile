@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop model deps test signoff unit lock-full crossings band-table plots clean
+.PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout clean
 
 # run the loop at one corner and print its rows
 loop: deps
@@ -44,6 +44,10 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m model.plots
 	$(PYTHON) -m model.plot_noise
+
+# draw div_front's GDS from its klayout.db script
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/div_front.py
 
 clean:
 	rm -rf build runs

@@ -39,7 +39,8 @@ xcin vin vss cap_cmim w=8u l=8u ; 100 fF, bias decoupling
 * buffer the input down to the clock level
 xqbp ckn bp eb vss npn13G2 Nx=1 ; buffer pair, 1 mA tail
 xqbn ckp bn eb vss npn13G2 Nx=1 ; buffer pair
-xqbt eb vbt ebt vss npn13G2 Nx=2 ; two unit tails, 1 mA
+xqbt1 eb vbt ebt vss npn13G2 Nx=1 ; two unit tails, 1 mA
+xqbt2 eb vbt ebt vss npn13G2 Nx=1 ; two unit tails, 1 mA
 xrbt ebt vss vss rppd w=1u l=1.15u ; 400 ohm, two unit tails
 xrlp ctop ckp vss rppd w=1u l=0.9u ; 300 ohm, 0.3 V static clock swing at 1 mA
 xrln ctop ckn vss rppd w=1u l=0.9u ; 300 ohm
@@ -66,7 +67,11 @@ xqhs1 outn outp sh vss npn13G2 Nx=1 ; hold pair
 xqhs2 outp outn sh vss npn13G2 Nx=1 ; hold pair
 xqts ts vbs ets vss npn13G2 Nx=1 ; unit tail, off in reset
 xrts ets vss vss rppd w=1u l=2.84u ; 800 ohm unit tail
-xrbl ts ets vss rhigh w=0.5u l=37u ; 100 kohm bleed, holds the idle tail's vce down in reset
+xrbl1 ts bl1 vss rhigh w=0.5u l=7.4u ; 100 kohm bleed in five segments, holds the idle tail's vce down in reset
+xrbl2 bl1 bl2 vss rhigh w=0.5u l=7.4u ; bleed
+xrbl3 bl2 bl3 vss rhigh w=0.5u l=7.4u ; bleed
+xrbl4 bl3 bl4 vss rhigh w=0.5u l=7.4u ; bleed
+xrbl5 bl4 ets vss rhigh w=0.5u l=7.4u ; bleed
 xrls1 vcc outp vss rppd w=1u l=2.06u ; 600 ohm
 xrls2 vcc outn vss rppd w=1u l=2.06u ; 600 ohm
 
@@ -75,13 +80,4 @@ xrls2 vcc outn vss rppd w=1u l=2.06u ; 600 ohm
 xrrs outn rr vss rppd w=1u l=6u ; 1.6 kohm, with the switch about 0.5 mA at vcc - 0.3
 xmrr rr rst vss vss sg13_hv_nmos w=10u l=0.45u ng=4 ; reset switch, about 2.5 kohm at 1.2 V gate
 
-* estimate the wire loads
-cw_bp bp vss 1f ; 10 um M2 coupler to buffer
-cw_bn bn vss 1f ; 10 um M2
-cw_ckp ckp vss 3f ; 30 um M2 to both clock pairs
-cw_ckn ckn vss 3f ; 30 um M2
-cw_mqp mqp vss 2f ; 20 um M2 latch to latch
-cw_mqn mqn vss 2f ; 20 um M2
-cw_outp outp vss 4f ; 40 um M3 to the next stage
-cw_outn outn vss 4f ; 40 um M3
 .ends

@@ -1,0 +1,586 @@
+# div_front layout
+
+import os
+import sys
+import time
+from pathlib import Path
+
+kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+klayout_path = os.environ.get("KLAYOUT_PATH", str(kit / "libs.tech/klayout"))
+sys.path += [klayout_path + "/python", klayout_path + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+started = time.time()
+root = Path(__file__).resolve().parent.parent
+out = root / "build/layout/div_front.gds"
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("div_front")
+
+LAYERS = {
+    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+    "Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
+}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+CUTS = ["V1", "V2", "V3", "V4"]
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+# Wires end 0.145 past their end points, so a via there is enclosed by 0.05 along the wire.
+def hwire(name, x1, x2, y, width=0.2):
+    rect(name, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=0.2):
+    rect(name, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
+
+
+def cut(name, x, y):
+    rect(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def stack(x, y, low, high, pads=True):
+    """Vias from metal low up to metal high at one point, with pads on the metals between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last):
+        cut(CUTS[level], x, y)
+    if pads:
+        for level in range(first + 1, last):
+            rect(METALS[level], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+def label(name, text, x, y):
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def place(cell, x, y, angle=0, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def mim(x, y, side):
+    """A cmim with its MIM from (x, y): bottom plate on Metal5, top plate on TopMetal1."""
+    place(pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+
+
+def top_via(x, y):
+    rect("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+def mos(kind, width, length, fingers, x, y, gate_up, shift=0.0, pad=0.15):
+    """A MOSFET with its active from (x, y), and a poly bar joining its gates with one contact above or below,
+    shift from the first gate. Returns the x of its source and drain strips and the contact's point."""
+    place(pcell(kind, w=f"{width}u", l=f"{length}u", ng=str(fingers)), x, y)
+    pitch = round(length + 0.38, 3)
+    width = round(width / fingers, 3)
+    strips = [round(x + 0.15 + n * pitch, 3) for n in range(fingers + 1)]
+    gates = [round(strip + pitch / 2, 3) for strip in strips[:-1]]
+    bar = (y + width + 0.18, y + width + 0.6) if gate_up else (y - 0.6, y - 0.18)
+    centre = round((bar[0] + bar[1]) / 2, 3)
+    gate = round(gates[0] + shift, 3)
+    rect("GatPoly", min(gates[0] - length / 2, gate - 0.17), bar[0], max(gates[-1] + length / 2, gate + 0.17), bar[1])
+    rect("Cont", gate - 0.08, centre - 0.08, gate + 0.08, centre + 0.08)
+    rect("M1", gate - 0.15, centre - pad, gate + 0.15, centre + pad)
+    return strips, (gate, centre)
+
+
+def strip_via(x, y):
+    """Via1 on a 0.16 um source or drain strip, with the Metal1 widened around it."""
+    rect("M1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    cut("V1", x, y)
+
+
+# kit npn13G2 cell
+# The PCell's npn fails the kit's DRC deck, so the cell comes from the kit's own library.
+library = db.Layout()
+library.read(str(kit / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+npn_cell = layout.create_cell("npn13G2")
+npn_cell.copy_tree(library.cell("npn13G2"))
+
+# npn13G2 terminals, from its centre: collector and base strips on Metal1, emitter pad on Metal2
+COLLECTOR, BASE = 1.13, -1.14
+
+
+def npn(x, y):
+    place(npn_cell, x, y)
+    for offset in (COLLECTOR, BASE):
+        cut("V1", x - 0.3, y + offset)
+        cut("V1", x + 0.3, y + offset)
+        rect("M2", x - 0.45, y + offset - 0.1, x + 0.45, y + offset + 0.1)
+
+
+def resistor(kind, width, length, x, y):
+    """A vertical rppd or rhigh, body centred on x, its lower contact centred on y. Returns the upper contact's y."""
+    cell = pcell(kind, w=f"{width}u", l=f"{length}u", b="0", ps="0.18u")
+    place(cell, round(x - width / 2, 3), round(y + 0.28, 3))
+    return round(y + length + 0.56, 3)
+
+
+# core grid
+# Slots of the npn row: inner at 3.35 um and outer at 10.05 um from the axis, on a 6.7 um pitch.
+INNER, OUTER = 3.35, 10.05
+ROW_T, ROW_B, ROW_C, ROW_H, ROW_D = 0.0, 7.11, 14.22, 21.33, 28.44
+
+
+def c(row):
+    return round(row + COLLECTOR, 3)
+
+
+def b(row):
+    return round(row + BASE, 3)
+
+
+# place the npn rows
+# Each row holds the p side left of the axis and the n side mirrored right of it.
+for x in (-OUTER, -INNER, INNER, OUTER):
+    for row in (ROW_B, ROW_C, ROW_H, ROW_D):
+        npn(x, row)
+for x in (-INNER, INNER):
+    npn(x, ROW_T)
+
+# Horizontal M4 lanes between the rows
+CROSS_P, CROSS_N = 33.0, 33.6  # outp and outn from the slave to the master's data bases
+HOLD_P, HOLD_N = 19.5, 18.9  # master hold pair cross-coupling
+LANE_SD, LANE_SH = 17.7, 17.1  # slave emitters to their clock switches
+LANE_CTOP = 9.7  # clock load top
+LANE_TS = 10.6  # slave tail
+
+# load resistors, collectors at 34.5, vcc at the top
+LOAD_Y = 34.5
+VCC_Y = 38.2
+
+
+# route the outputs and the latch collectors
+def latch_half(s):
+    """One half of both latches: s = -1 holds mqp and outn collectors, s = 1 their mirror."""
+    own_lane, other_lane = (CROSS_N, CROSS_P) if s < 0 else (CROSS_P, CROSS_N)
+    hold_lane = HOLD_P if s < 0 else HOLD_N
+
+    # slave collectors up to the output port
+    for row in (ROW_D, ROW_H):
+        hwire("M2", s * 11.65, s * OUTER, c(row))
+        cut("V2", s * 11.65, c(row))
+    vwire("M3", s * 11.65, c(ROW_H), 40.0)
+    cut("V3", s * 11.65, own_lane)
+
+    # the other output into the master data base and the slave hold base
+    for x, row, device in ((1.75, ROW_D, INNER), (8.45, ROW_H, OUTER)):
+        vwire("M3", s * x, b(row), other_lane)
+        cut("V2", s * x, b(row))
+        cut("V3", s * x, other_lane)
+        hwire("M2", s * x, s * device, b(row))
+
+    # master collectors, on to the slave data base
+    for row in (ROW_D, ROW_H):
+        hwire("M2", s * 4.95, s * INNER, c(row))
+        cut("V2", s * 4.95, c(row))
+    vwire("M3", s * 4.95, hold_lane, LOAD_Y)
+    cut("V2", s * 4.95, b(ROW_D))
+    hwire("M2", s * 4.95, s * OUTER, b(ROW_D))
+
+    # master hold pair cross-coupling
+    hwire("M4", s * 4.95, -s * 1.75, hold_lane)
+    cut("V3", s * 4.95, hold_lane)
+    cut("V3", -s * 1.75, hold_lane)
+    vwire("M3", -s * 1.75, hold_lane, b(ROW_H))
+    cut("V2", -s * 1.75, b(ROW_H))
+    hwire("M2", -s * 1.75, -s * INNER, b(ROW_H))
+
+
+latch_half(-1)
+latch_half(1)
+hwire("M4", -11.65, 8.45, CROSS_N)
+hwire("M4", -8.45, 11.65, CROSS_P)
+
+# data and hold pair emitters down to the master clock switches
+hwire("M2", -INNER, INNER, ROW_D, 0.3)
+cut("V2", 0.5, ROW_D)
+vwire("M3", 0.5, c(ROW_C), ROW_D)
+hwire("M2", -INNER, INNER, ROW_H, 0.3)
+cut("V2", -0.5, ROW_H)
+vwire("M3", -0.5, c(ROW_C), ROW_H)
+for s in (-1, 1):
+    cut("V2", s * 0.5, c(ROW_C))
+    hwire("M2", s * 0.5, s * INNER, c(ROW_C))
+
+# slave data emitters to their clock switch on the p side
+hwire("M2", -12.45, -OUTER, ROW_D, 0.3)
+cut("V2", -12.45, ROW_D)
+vwire("M3", -12.45, c(ROW_C), ROW_D)
+cut("V2", -12.45, c(ROW_C))
+hwire("M2", -12.45, -OUTER, c(ROW_C))
+hwire("M2", OUTER, 12.45, ROW_D, 0.3)
+cut("V2", 12.45, ROW_D)
+vwire("M3", 12.45, LANE_SD, ROW_D)
+cut("V3", 12.45, LANE_SD)
+hwire("M4", -12.45, 12.45, LANE_SD)
+cut("V3", -12.45, LANE_SD)
+
+# slave hold emitters to their clock switch on the n side
+hwire("M2", -11.65, -OUTER, ROW_H, 0.3)
+cut("V2", -11.65, ROW_H)
+vwire("M3", -11.65, LANE_SH, ROW_H)
+cut("V3", -11.65, LANE_SH)
+hwire("M4", -11.65, 11.65, LANE_SH)
+cut("V3", 11.65, LANE_SH)
+hwire("M2", OUTER, 11.65, ROW_H, 0.3)
+cut("V2", 11.65, ROW_H)
+vwire("M3", 11.65, c(ROW_C), ROW_H)
+cut("V2", 11.65, c(ROW_C))
+hwire("M2", OUTER, 11.65, c(ROW_C))
+
+# master tail
+hwire("M2", -INNER, INNER, ROW_C, 0.3)
+hwire("M2", -INNER, -1.75, c(ROW_B))
+cut("V2", -1.75, c(ROW_B))
+vwire("M3", -1.75, c(ROW_B), ROW_C)
+cut("V2", -1.75, ROW_C)
+
+# slave tail
+hwire("M4", -8.45, 8.45, LANE_TS)
+for s in (-1, 1):
+    hwire("M2", s * OUTER, s * 8.45, ROW_C, 0.3)
+    cut("V2", s * 8.45, ROW_C)
+    vwire("M3", s * 8.45, LANE_TS, ROW_C)
+    cut("V3", s * 8.45, LANE_TS)
+hwire("M2", INNER, 4.95, c(ROW_B))
+cut("V2", 4.95, c(ROW_B))
+vwire("M3", 4.95, c(ROW_B), LANE_TS)
+cut("V3", 4.95, LANE_TS)
+
+# clocks from the buffer collectors to both latches' clock bases
+for s in (-1, 1):
+    hwire("M2", s * 11.65, s * OUTER, c(ROW_B))
+    cut("V2", s * 11.65, c(ROW_B))
+    vwire("M3", s * 11.65, c(ROW_B), b(ROW_C))
+    cut("V2", s * 11.65, b(ROW_C))
+    hwire("M2", s * 11.65, s * INNER, b(ROW_C))
+
+# buffer emitters to the buffer tails
+hwire("M2", -8.45, 8.45, c(ROW_T))
+for s in (-1, 1):
+    hwire("M2", s * OUTER, s * 8.45, ROW_B, 0.3)
+    cut("V2", s * 8.45, ROW_B)
+    vwire("M3", s * 8.45, c(ROW_T), ROW_B)
+    cut("V2", s * 8.45, c(ROW_T))
+
+# tail bases
+hwire("M2", -INNER, INNER, b(ROW_T))
+hwire("M2", -INNER, -1.75, b(ROW_B))
+cut("V2", -1.75, b(ROW_B))
+vwire("M3", -1.75, b(ROW_T), b(ROW_B))
+cut("V2", -1.75, b(ROW_T))
+hwire("M2", 1.75, INNER, b(ROW_B))
+cut("V2", 1.75, b(ROW_B))
+
+# tail emitters down to their resistors
+TAIL_TOP = -4.2
+hwire("M2", -INNER, INNER, ROW_T, 0.3)
+cut("V2", 0, ROW_T)
+vwire("M3", 0, TAIL_TOP, ROW_T)
+for s in (-1, 1):
+    hwire("M2", s * INNER, s * 4.95, ROW_B, 0.3)
+    cut("V2", s * 4.95, ROW_B)
+    vwire("M3", s * 4.95, TAIL_TOP, ROW_B)
+
+# tail resistors to the vss rail
+VSS_Y = -9.0
+for x, length in ((-4.95, 2.84), (0, 1.15), (4.95, 2.84)):
+    bottom = round(TAIL_TOP - length - 0.56, 3)
+    resistor("rppd", 1, length, x, bottom)
+    stack(x, TAIL_TOP, "M1", "M3")
+    rect("M1", x - 0.48, VSS_Y, x + 0.48, bottom)
+
+# loads to vcc
+for x in (-11.65, -4.95, 4.95, 11.65):
+    upper = resistor("rppd", 1, 2.06, x, LOAD_Y)
+    stack(x, LOAD_Y, "M1", "M3")
+    rect("M1", x - 0.48, upper - 0.15, x + 0.48, VCC_Y)
+
+# block outline and rails
+LEFT, RIGHT, BOTTOM = -27.7, 27.7, -24.5
+VCC_RAIL, VSS_RAIL = -27.2, 25.9
+rect("M1", LEFT, VCC_Y - 0.6, RIGHT, VCC_Y + 0.6)
+rect("M2", LEFT, VCC_Y - 0.6, RIGHT, VCC_Y + 0.6)
+rect("M1", LEFT, VSS_Y - 0.5, RIGHT, VSS_Y + 0.5)
+rect("M2", LEFT, VSS_Y - 0.5, RIGHT, VSS_Y + 0.5)
+for n in range(78):
+    x = round(LEFT + 0.5 + n * 0.7, 3)
+    cut("V1", x, VCC_Y)
+    cut("V1", x, VSS_Y)
+place(pcell("ptap1", w="54u", l="0.78u"), -27.0, VSS_Y - 0.39)
+
+# vcc down the left edge to the clock and bias resistors
+VCC_TAP = 12.32
+rect("M3", VCC_RAIL - 0.5, VCC_TAP - 0.3, VCC_RAIL + 0.5, VCC_Y + 0.5)
+for y in (VCC_Y - 0.3, VCC_Y + 0.3):
+    for dx in (-0.3, 0.3):
+        cut("V2", VCC_RAIL + dx, y)
+hwire("M2", VCC_RAIL, -17.0, VCC_TAP)
+cut("V2", VCC_RAIL, VCC_TAP)
+
+# vss up both sides on Metal4
+for s, upper in ((-1, 21.2), (1, 27.5)):
+    x = s * VSS_RAIL
+    lower = VSS_Y if s < 0 else -23.5
+    rect("M4", x - 0.4, lower - 0.3, x + 0.4, upper + 0.3)
+    stack(x, VSS_Y, "M2", "M4")
+
+# clock loads
+for s in (-1, 1):
+    hwire("M2", s * 15.0, s * 11.65, c(ROW_B))
+    cut("V1", s * 15.0, c(ROW_B))
+    resistor("rppd", 1, 0.9, s * 15.0, c(ROW_B))
+    stack(s * 15.0, LANE_CTOP, "M1", "M4")
+resistor("rppd", 1, 2.06, -17.0, LANE_CTOP)
+stack(-17.0, LANE_CTOP, "M1", "M4")
+cut("V1", -17.0, VCC_TAP)
+hwire("M4", -17.0, 15.0, LANE_CTOP)
+
+# input couplers, bias feeds and the bias divider's top
+# Each side: the shunt cap outside, the series cap inside, joined by a TopVia1 on the series cap's extended bottom plate.
+VIN_Y = -2.24
+for s in (-1, 1):
+    shunt = -27.1 if s < 0 else 23.4
+    series = -19.65 if s < 0 else 15.95
+    mim(shunt, -8.0, 3.7)
+    mim(series, -8.0, 3.7)
+    rect("M5", s * 26.5, -9.5, s * 24.0, -8.6)
+    cut("V4", s * VSS_RAIL, VSS_Y)
+    rect("M5", s * 22.55, -6.9, s * 20.25, -5.4)
+    top_via(s * 22.2, -6.15)
+    rect("TM1", s * 23.4, -7.0, s * 21.36, -5.3)
+    rect("M5", s * 15.35, -8.6, s * 13.75, -7.0)
+    stack(s * 14.2, -7.8, "M3", "M5")
+    vwire("M3", s * 14.2, -7.8, b(ROW_B))
+    cut("V2", s * 14.2, b(ROW_B))
+    hwire("M2", s * 14.2, s * OUTER, b(ROW_B))
+    rect("TM1", s * 18.62, BOTTOM, s * 16.98, -8.04)
+    resistor("rhigh", 0.5, 3.7, s * 15.0, -6.5)
+    cut("V1", s * 15.0, -6.5)
+    hwire("M2", s * 15.0, s * 14.2, -6.5)
+    cut("V2", s * 14.2, -6.5)
+    stack(s * 15.0, VIN_Y, "M1", "M4")
+resistor("rppd", 0.5, 12, -21.0, -0.24)
+cut("V1", -21.0, VCC_TAP)
+stack(-21.0, -0.24, "M1", "M3")
+vwire("M3", -21.0, VIN_Y, -0.24)
+cut("V3", -21.0, VIN_Y)
+hwire("M4", -21.0, 15.0, VIN_Y)
+
+# bias sink under the core
+SINK_Y = -14.0
+npn(0, SINK_Y)
+hwire("M2", -4.5, 0, c(SINK_Y))
+resistor("rppd", 0.5, 5.7, -4.5, round(c(SINK_Y) - 6.26, 3))
+cut("V1", -4.5, c(SINK_Y))
+cut("V3", -4.5, VIN_Y)
+vwire("M3", -4.5, round(c(SINK_Y) - 6.26, 3), VIN_Y)
+stack(-4.5, round(c(SINK_Y) - 6.26, 3), "M1", "M3")
+hwire("M2", 0, 4.6, SINK_Y, 0.3)
+vwire("M2", 4.6, -23.36, SINK_Y, 0.3)
+resistor("rppd", 1, 12.2, 4.6, -23.36)
+cut("V1", 4.6, -23.36)
+rect("M1", 4.12, -10.75, 5.08, VSS_Y)
+
+# bias decoupling, top plate reached through a Metal5 island
+mim(-14.5, -19.0, 8)
+rect("M5", -12.0, -10.4, -10.0, VSS_Y + 0.4)
+stack(-11.0, VSS_Y, "M2", "M5")
+rect("M5", -5.3, -16.4, -3.7, -14.6)
+stack(-4.5, -14.9, "M3", "M5")
+top_via(-4.5, -15.9)
+# The 8 um cmim draws its top plate inside the MIM, so the plate is redrawn over it as on the other sizes.
+rect("TM1", -14.54, -19.04, -6.46, -10.96)
+rect("TM1", -6.46, -16.75, -3.8, -15.05)
+
+# tail bias and slave bias down to the gating
+vwire("M3", -1.75, b(SINK_Y), b(ROW_T))
+cut("V2", -1.75, b(SINK_Y))
+hwire("M2", -1.75, 0, b(SINK_Y))
+VBT_Y, VBS_Y, RST_Y = -11.6, -11.0, -12.2
+cut("V3", -1.75, VBT_Y)
+hwire("M4", -1.75, 24.3, VBT_Y)
+vwire("M3", 1.75, VBS_Y, b(ROW_B))
+cut("V3", 1.75, VBS_Y)
+hwire("M4", 1.75, 20.5, VBS_Y)
+
+# slave tail bleed, five rhigh segments in series
+LANE_ETS = 6.5
+hwire("M4", 8.45, 16.8, LANE_TS)
+vwire("M3", 16.8, LANE_TS, 12.5)
+cut("V3", 16.8, LANE_TS)
+stack(16.8, 12.5, "M1", "M3")
+bleed = [16.8, 18.3, 19.8, 21.3, 22.8]
+for x in bleed:
+    upper = resistor("rhigh", 0.5, 7.4, x, 12.5)
+for n, (left, right) in enumerate(zip(bleed, bleed[1:])):
+    y = upper if n % 2 == 0 else 12.5
+    rect("M1", left - 0.23, y - 0.13, right + 0.23, y + 0.13)
+stack(22.8, upper, "M1", "M3")
+vwire("M3", 22.8, LANE_ETS, upper)
+cut("V3", 22.8, LANE_ETS)
+cut("V3", 4.95, LANE_ETS)
+hwire("M4", 4.95, 22.8, LANE_ETS)
+
+# tail bias decoupling
+mim(14.6, 25.0, 10)
+rect("M5", 23.3, 21.85, 24.8, 23.3)
+stack(24.3, 22.1, "M3", "M5")
+top_via(23.8, 22.8)
+rect("TM1", 22.96, 22.0, 24.64, 24.96)
+vwire("M3", 24.3, -19.2, 22.1)
+cut("V3", 24.3, VBT_Y)
+rect("M5", 25.2, 27.0, 26.4, 28.0)
+cut("V4", VSS_RAIL, 27.5)
+
+# logic rows: nmos at the bottom, pmos above, vdd over them
+YN, YP = -22.3, -19.6
+VDD_Y, LOGIC_VSS = -16.6, -23.5
+rect("M1", 7.0, LOGIC_VSS - 0.4, 26.3, LOGIC_VSS + 0.4)
+place(pcell("ptap1", w="19u", l="0.78u"), 7.1, LOGIC_VSS - 0.39)
+stack(VSS_RAIL, LOGIC_VSS, "M1", "M4")
+rect("M1", 7.0, VDD_Y - 0.4, RIGHT, VDD_Y + 0.4)
+place(pcell("ntap1", w="17u", l="1u"), 7.1, VDD_Y - 0.5)
+rect("NWell", 7.0, YP - 0.7, 24.0, VDD_Y + 0.75)
+
+
+def pair(x, wp):
+    """An nmos under a pmos with one gate; returns the gate contact, nmos strips and pmos strips."""
+    ns, ngate = mos("nmos", 0.55, 0.13, 1, x, YN, True, shift=-0.3)
+    ps, pgate = mos("pmos", wp, 0.13, 1, x, YP, False, shift=-0.3)
+    rect("M1", ngate[0] - 0.15, ngate[1], ngate[0] + 0.15, pgate[1])
+    return ngate, ns, ps
+
+
+# invert en and run
+en_gate, en_n, en_p = pair(7.5, 0.84)
+run_gate, run_n, run_p = pair(9.0, 0.84)
+for ps in (en_p, run_p):
+    rect("M1", ps[0] - 0.08, YP + 0.84, ps[0] + 0.08, VDD_Y)
+for ns, ps in ((en_n, en_p), (run_n, run_p)):
+    rect("M1", ns[1] - 0.08, YN + 0.55, ps[1] + 0.08, YP)
+
+# nor for the reset: pmos in series, nmos in parallel
+nor_run, nor_run_n, nor_run_p = pair(10.5, 1.68)
+nor_enb, nor_enb_n, nor_enb_p = pair(12.0, 1.68)
+rect("M1", nor_run_p[0] - 0.08, YP + 1.68, nor_run_p[0] + 0.08, VDD_Y)
+rect("M1", nor_run_p[1] - 0.08, YP + 1.38, nor_enb_p[0] + 0.08, YP + 1.68)
+rect("M1", nor_run_n[1] - 0.08, YN + 0.3, nor_enb_n[0] + 0.08, YN + 0.55)
+for strip in (en_n[0], run_n[0], nor_run_n[0], nor_enb_n[1]):
+    rect("M1", strip - 0.08, LOGIC_VSS, strip + 0.08, YN)
+
+# logic inputs from the bottom edge
+for gate in (en_gate, run_gate):
+    cut("V1", gate[0], gate[1])
+    vwire("M2", gate[0], BOTTOM + 0.145, gate[1])
+cut("V1", nor_run[0], nor_run[1])
+hwire("M2", run_gate[0], nor_run[0], run_gate[1])
+
+# enb and runb lanes
+ENB_Y, RUNB_Y = -20.05, -20.5
+strip_via(en_n[1], ENB_Y)
+stack(en_n[1], ENB_Y, "M1", "M3")
+rect("M1", nor_enb[0] - 0.15, nor_enb[1], nor_enb[0] + 0.15, ENB_Y + 0.15)
+stack(nor_enb[0], ENB_Y, "M1", "M3")
+strip_via(run_p[1], RUNB_Y)
+stack(run_p[1], RUNB_Y, "M1", "M3")
+
+# reset out to the left edge
+cut("V1", 11.4, YN + 0.425)
+vwire("M2", 11.4, YN + 0.425, -18.3)
+hwire("M2", 11.4, nor_enb_p[1], -18.3)
+strip_via(nor_enb_p[1], -18.3)
+cut("V2", nor_enb_p[1], -18.3)
+vwire("M3", nor_enb_p[1], -18.3, RST_Y)
+cut("V3", nor_enb_p[1], RST_Y)
+hwire("M4", -24.5, nor_enb_p[1], RST_Y)
+cut("V3", -24.5, RST_Y)
+
+# gate the tail bias: hv switches
+rect("ThickGateOx", 14.3, YN - 0.52, 20.9, YP + 2.7)
+bias_n, bias_n_gate = mos("nmosHV", 1, 0.45, 1, 15.0, YN, True, pad=0.2)
+slave_n, slave_n_gate = mos("nmosHV", 1, 0.45, 1, 17.0, YN, True, pad=0.2)
+bias_p, bias_p_gate = mos("pmosHV", 4, 0.45, 2, 15.0, YP, False, pad=0.2)
+slave_p, slave_p_gate = mos("pmosHV", 4, 0.45, 2, 18.0, YP, False, pad=0.2)
+for strip in (bias_n[0], slave_n[0]):
+    rect("M1", strip - 0.08, LOGIC_VSS, strip + 0.08, YN)
+rect("M1", bias_n_gate[0] - 0.15, bias_n_gate[1], bias_n_gate[0] + 0.15, bias_p_gate[1])
+stack(bias_n_gate[0], ENB_Y, "M1", "M3")
+hwire("M3", en_n[1], bias_n_gate[0], ENB_Y)
+rect("M1", slave_n_gate[0] - 0.15, slave_n_gate[1], slave_n_gate[0] + 0.15, slave_p_gate[1])
+rect("M1", slave_n_gate[0] - 0.15, slave_p_gate[1] - 0.15, slave_p_gate[0], slave_p_gate[1] + 0.15)
+stack(slave_n_gate[0], RUNB_Y, "M1", "M3")
+hwire("M3", run_p[1], slave_n_gate[0], RUNB_Y)
+
+# vbt: bias nmos drain, bias pmos middle, slave pmos outer strips
+rect("M1", bias_n[1] - 0.08, YN + 1, bias_n[1] + 0.08, YP)
+for strip in (bias_p[1], slave_p[0], slave_p[2]):
+    strip_via(strip, -19.2)
+hwire("M2", bias_p[1], 24.3, -19.2)
+cut("V2", 24.3, -19.2)
+
+# vb_cml to the right edge
+for strip in (bias_p[0], bias_p[2]):
+    strip_via(strip, -17.95)
+hwire("M2", bias_p[0], RIGHT - 0.145, -17.95)
+
+# vbs: slave nmos drain and slave pmos middle
+strip_via(slave_n[1], -21.8)
+strip_via(slave_p[1], -18.6)
+hwire("M2", slave_n[1], 20.5, -21.8)
+hwire("M2", slave_p[1], 20.5, -18.6)
+cut("V2", 20.5, -21.8)
+cut("V2", 20.5, -18.6)
+vwire("M3", 20.5, -21.8, VBS_Y)
+cut("V3", 20.5, VBS_Y)
+
+# reset pull on outn
+rrs_top = 31.5
+resistor("rppd", 1, 6, -15.0, round(rrs_top - 6.56, 3))
+stack(-15.0, rrs_top, "M1", "M2")
+hwire("M2", -15.0, -11.65, rrs_top)
+cut("V2", -11.65, rrs_top)
+rr_y = round(rrs_top - 6.56, 3)
+reset, reset_gate = mos("nmosHV", 10, 0.45, 4, -20.0, 20.0, True, pad=0.2)
+for strip in reset[1::2]:
+    strip_via(strip, 21.0)
+hwire("M2", reset[1], -15.0, 21.0)
+vwire("M2", -15.0, 21.0, rr_y)
+cut("V1", -15.0, rr_y)
+rect("M1", reset[0] - 0.08, 19.2, reset[0] + 0.08, 20.0)
+for strip in reset[0::2]:
+    rect("M1", strip - 0.08, 19.2, strip + 0.08, 20.0)
+rect("M1", -VSS_RAIL - 0.3, 18.9, reset[-1] + 0.08, 19.3)
+stack(-VSS_RAIL, 19.1, "M1", "M4")
+vwire("M3", -24.5, RST_Y, reset_gate[1])
+hwire("M3", -24.5, reset_gate[0], reset_gate[1])
+stack(reset_gate[0], reset_gate[1], "M1", "M3")
+
+# ports
+label("TM1", "inp", -17.8, BOTTOM + 1)
+label("TM1", "inn", 17.8, BOTTOM + 1)
+label("M3", "outn", -11.65, 39.9)
+label("M3", "outp", 11.65, 39.9)
+label("M2", "en", en_gate[0], BOTTOM + 0.3)
+label("M2", "run", run_gate[0], BOTTOM + 0.3)
+label("M2", "vb_cml", RIGHT - 0.3, -17.95)
+label("M1", "vdd", RIGHT - 0.3, VDD_Y)
+label("M1", "vcc", 0, VCC_Y)
+label("M1", "vss", 0, VSS_Y)
+
+
+out.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(out))
+print(f"wrote {out.relative_to(root)} in {time.time() - started:.1f} s")
