@@ -150,11 +150,11 @@ for x in (-INNER, INNER):
     npn(x, ROW_T)
 
 # Horizontal M4 lanes between the rows
-CROSS_P, CROSS_N = 33.0, 33.6  # outp and outn from the slave to the master's data bases
+CROSS_P, CROSS_N = 33.0, 35.4  # outp and outn from the slave to the master's data bases
 HOLD_P, HOLD_N = 19.5, 18.9  # master hold pair cross-coupling
-LANE_SD, LANE_SH = 17.7, 17.1  # slave emitters to their clock switches
+LANE_SD, LANE_SH = 17.7, 16.2  # slave emitters to their clock switches
 LANE_CTOP = 9.7  # clock load top
-LANE_TS = 10.6  # slave tail
+LANE_TS = 11.8  # slave tail
 
 # load resistors, collectors at 34.5, vcc at the top
 LOAD_Y = 34.5
@@ -215,17 +215,17 @@ for s in (-1, 1):
     hwire("M2", s * 0.5, s * INNER, c(ROW_C))
 
 # slave data emitters to their clock switch on the p side
-hwire("M2", -12.45, -OUTER, ROW_D, 0.3)
-cut("V2", -12.45, ROW_D)
-vwire("M3", -12.45, c(ROW_C), ROW_D)
-cut("V2", -12.45, c(ROW_C))
-hwire("M2", -12.45, -OUTER, c(ROW_C))
-hwire("M2", OUTER, 12.45, ROW_D, 0.3)
-cut("V2", 12.45, ROW_D)
-vwire("M3", 12.45, LANE_SD, ROW_D)
-cut("V3", 12.45, LANE_SD)
-hwire("M4", -12.45, 12.45, LANE_SD)
-cut("V3", -12.45, LANE_SD)
+hwire("M2", -13.1, -OUTER, ROW_D, 0.3)
+cut("V2", -13.1, ROW_D)
+vwire("M3", -13.1, c(ROW_C), ROW_D)
+cut("V2", -13.1, c(ROW_C))
+hwire("M2", -13.1, -OUTER, c(ROW_C))
+hwire("M2", OUTER, 13.1, ROW_D, 0.3)
+cut("V2", 13.1, ROW_D)
+vwire("M3", 13.1, LANE_SD, ROW_D)
+cut("V3", 13.1, LANE_SD)
+hwire("M4", -13.1, 13.1, LANE_SD)
+cut("V3", -13.1, LANE_SD)
 
 # slave hold emitters to their clock switch on the n side
 hwire("M2", -11.65, -OUTER, ROW_H, 0.3)

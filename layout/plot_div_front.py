@@ -19,7 +19,7 @@ view.load_layer_props(str(layers))
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.zoom_fit()
 
 # write the picture
