@@ -22,8 +22,8 @@ xmsn vbs runb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; slave tail off in reset
 
 * Couple the tank in through a capacitive divider. The tank swings up to
 * 0.8 V around vcc, and the divider brings it to a little under half at the bases.
-xccp inp bp cap_cmim w=3.7u l=3.7u ; 20 fF series, light load on the tank
-xccn inn bn cap_cmim w=3.7u l=3.7u ; 20 fF series
+xccp bp inp cap_cmim w=3.7u l=3.7u ; 20 fF series, light load on the tank; bottom plate on the tank side
+xccn bn inn cap_cmim w=3.7u l=3.7u ; 20 fF series; bottom plate on the tank side
 xcsp bp vss cap_cmim w=3.7u l=3.7u ; 20 fF shunt, sets the attenuation
 xcsn bn vss cap_cmim w=3.7u l=3.7u ; 20 fF shunt
 xrbp vin bp vss rhigh w=0.5u l=3.7u ; 10 kohm bias feed

@@ -349,29 +349,32 @@ cut("V1", -17.0, VCC_TAP)
 hwire("M4", -17.0, 15.0, LANE_CTOP)
 
 # input couplers, bias feeds and the bias divider's top
-# Each side: the shunt cap outside, the series cap inside, joined by a TopVia1 on the series cap's extended bottom plate.
+# Both caps of a side turn their top plates to the base, so the series cap's bottom plate loads the tank and not the base.
 VIN_Y = -2.24
 for s in (-1, 1):
     shunt = -27.1 if s < 0 else 23.4
     series = -19.65 if s < 0 else 15.95
-    mim(shunt, -8.0, 3.7)
-    mim(series, -8.0, 3.7)
-    rect("M5", s * 26.5, -9.5, s * 24.0, -8.6)
-    cut("V4", s * VSS_RAIL, VSS_Y)
-    rect("M5", s * 22.55, -6.9, s * 20.25, -5.4)
-    top_via(s * 22.2, -6.15)
-    rect("TM1", s * 23.4, -7.0, s * 21.36, -5.3)
-    rect("M5", s * 15.35, -8.6, s * 13.75, -7.0)
-    stack(s * 14.2, -7.8, "M3", "M5")
-    vwire("M3", s * 14.2, -7.8, b(ROW_B))
+    mim(shunt, 0, 3.7)
+    mim(series, 0, 3.7)
+    cut("V4", s * VSS_RAIL, 1.0)
+    rect("TM1", s * 23.4, 1.0, s * 19.65, 2.7)
+    rect("M5", s * 18.3, BOTTOM, s * 17.3, -0.6)
+
+    # base side down through a Metal5 island
+    rect("M5", s * 15.05, 0, s * 13.65, 2.2)
+    top_via(s * 14.45, 1.85)
+    rect("TM1", s * 15.95, 1.0, s * 13.7, 2.7)
+    stack(s * 14.2, 0.5, "M3", "M5")
+    vwire("M3", s * 14.2, 0.5, b(ROW_B))
     cut("V2", s * 14.2, b(ROW_B))
     hwire("M2", s * 14.2, s * OUTER, b(ROW_B))
-    rect("TM1", s * 18.62, BOTTOM, s * 16.98, -8.04)
-    resistor("rhigh", 0.5, 3.7, s * 15.0, -6.5)
-    cut("V1", s * 15.0, -6.5)
-    hwire("M2", s * 15.0, s * 14.2, -6.5)
-    cut("V2", s * 14.2, -6.5)
+
+    # bias feed, vin below and the base above
+    upper = resistor("rhigh", 0.5, 3.7, s * 15.0, VIN_Y)
     stack(s * 15.0, VIN_Y, "M1", "M4")
+    cut("V1", s * 15.0, upper)
+    hwire("M2", s * 15.0, s * 14.2, upper)
+    cut("V2", s * 14.2, upper)
 resistor("rppd", 0.5, 12, -21.0, -0.24)
 cut("V1", -21.0, VCC_TAP)
 stack(-21.0, -0.24, "M1", "M3")
@@ -569,8 +572,8 @@ hwire("M3", -24.5, reset_gate[0], reset_gate[1])
 stack(reset_gate[0], reset_gate[1], "M1", "M3")
 
 # ports
-label("TM1", "inp", -17.8, BOTTOM + 1)
-label("TM1", "inn", 17.8, BOTTOM + 1)
+label("M5", "inp", -17.8, BOTTOM + 1)
+label("M5", "inn", 17.8, BOTTOM + 1)
 label("M3", "outn", -11.65, 39.9)
 label("M3", "outp", 11.65, 39.9)
 label("M2", "en", en_gate[0], BOTTOM + 0.3)
