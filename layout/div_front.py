@@ -23,7 +23,7 @@ top = layout.create_cell("div_front")
 LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
     "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-    "Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 CUTS = ["V1", "V2", "V3", "V4"]
@@ -46,14 +46,13 @@ def cut(name, x, y):
     rect(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def stack(x, y, low, high, pads=True):
+def stack(x, y, low, high):
     """Vias from metal low up to metal high at one point, with pads on the metals between."""
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last):
         cut(CUTS[level], x, y)
-    if pads:
-        for level in range(first + 1, last):
-            rect(METALS[level], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    for level in range(first + 1, last):
+        rect(METALS[level], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
 def label(name, text, x, y):
@@ -101,14 +100,14 @@ def strip_via(x, y):
     cut("V1", x, y)
 
 
-# kit npn13G2 cell
+# read the npn13G2 from the kit library
 # The PCell's npn fails the kit's DRC deck, so the cell comes from the kit's own library.
 library = db.Layout()
 library.read(str(kit / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
 npn_cell = layout.create_cell("npn13G2")
 npn_cell.copy_tree(library.cell("npn13G2"))
 
-# npn13G2 terminals, from its centre: collector and base strips on Metal1, emitter pad on Metal2
+# npn13G2 terminals from its centre: collector and base strips on Metal1, emitter pad on Metal2
 COLLECTOR, BASE = 1.13, -1.14
 
 
@@ -127,7 +126,7 @@ def resistor(kind, width, length, x, y):
     return round(y + length + 0.56, 3)
 
 
-# core grid
+# set the core grid
 # Slots of the npn row: inner at 3.35 um and outer at 10.05 um from the axis, on a 6.7 um pitch.
 INNER, OUTER = 3.35, 10.05
 ROW_T, ROW_B, ROW_C, ROW_H, ROW_D = 0.0, 7.11, 14.22, 21.33, 28.44
@@ -149,14 +148,14 @@ for x in (-OUTER, -INNER, INNER, OUTER):
 for x in (-INNER, INNER):
     npn(x, ROW_T)
 
-# Horizontal M4 lanes between the rows
+# Metal4 lanes across the core
 CROSS_P, CROSS_N = 33.0, 35.4  # outp and outn from the slave to the master's data bases
 HOLD_P, HOLD_N = 19.5, 18.9  # master hold pair cross-coupling
 LANE_SD, LANE_SH = 17.7, 16.2  # slave emitters to their clock switches
 LANE_CTOP = 9.7  # clock load top
-LANE_TS = 11.8  # slave tail
+LANE_TS = 11.8  # feed the slave tail
 
-# load resistors, collectors at 34.5, vcc at the top
+# load contacts and the vcc rail
 LOAD_Y = 34.5
 VCC_Y = 38.2
 
@@ -167,21 +166,21 @@ def latch_half(s):
     own_lane, other_lane = (CROSS_N, CROSS_P) if s < 0 else (CROSS_P, CROSS_N)
     hold_lane = HOLD_P if s < 0 else HOLD_N
 
-    # slave collectors up to the output port
+    # take the slave collectors up to the output port
     for row in (ROW_D, ROW_H):
         hwire("M2", s * 11.65, s * OUTER, c(row))
         cut("V2", s * 11.65, c(row))
     vwire("M3", s * 11.65, c(ROW_H), 40.0)
     cut("V3", s * 11.65, own_lane)
 
-    # the other output into the master data base and the slave hold base
+    # bring the other output to the master data base and the slave hold base
     for x, row, device in ((1.75, ROW_D, INNER), (8.45, ROW_H, OUTER)):
         vwire("M3", s * x, b(row), other_lane)
         cut("V2", s * x, b(row))
         cut("V3", s * x, other_lane)
         hwire("M2", s * x, s * device, b(row))
 
-    # master collectors, on to the slave data base
+    # join the master collectors and the slave data base
     for row in (ROW_D, ROW_H):
         hwire("M2", s * 4.95, s * INNER, c(row))
         cut("V2", s * 4.95, c(row))
@@ -189,7 +188,7 @@ def latch_half(s):
     cut("V2", s * 4.95, b(ROW_D))
     hwire("M2", s * 4.95, s * OUTER, b(ROW_D))
 
-    # master hold pair cross-coupling
+    # cross-couple the master hold pair
     hwire("M4", s * 4.95, -s * 1.75, hold_lane)
     cut("V3", s * 4.95, hold_lane)
     cut("V3", -s * 1.75, hold_lane)
@@ -203,7 +202,7 @@ latch_half(1)
 hwire("M4", -11.65, 8.45, CROSS_N)
 hwire("M4", -8.45, 11.65, CROSS_P)
 
-# data and hold pair emitters down to the master clock switches
+# take the master pair emitters down to their clock switches
 hwire("M2", -INNER, INNER, ROW_D, 0.3)
 cut("V2", 0.5, ROW_D)
 vwire("M3", 0.5, c(ROW_C), ROW_D)
@@ -214,7 +213,7 @@ for s in (-1, 1):
     cut("V2", s * 0.5, c(ROW_C))
     hwire("M2", s * 0.5, s * INNER, c(ROW_C))
 
-# slave data emitters to their clock switch on the p side
+# take the slave data emitters to their clock switch
 hwire("M2", -13.1, -OUTER, ROW_D, 0.3)
 cut("V2", -13.1, ROW_D)
 vwire("M3", -13.1, c(ROW_C), ROW_D)
@@ -227,7 +226,7 @@ cut("V3", 13.1, LANE_SD)
 hwire("M4", -13.1, 13.1, LANE_SD)
 cut("V3", -13.1, LANE_SD)
 
-# slave hold emitters to their clock switch on the n side
+# take the slave hold emitters to their clock switch
 hwire("M2", -11.65, -OUTER, ROW_H, 0.3)
 cut("V2", -11.65, ROW_H)
 vwire("M3", -11.65, LANE_SH, ROW_H)
@@ -240,14 +239,14 @@ vwire("M3", 11.65, c(ROW_C), ROW_H)
 cut("V2", 11.65, c(ROW_C))
 hwire("M2", OUTER, 11.65, c(ROW_C))
 
-# master tail
+# feed the master tail
 hwire("M2", -INNER, INNER, ROW_C, 0.3)
 hwire("M2", -INNER, -1.75, c(ROW_B))
 cut("V2", -1.75, c(ROW_B))
 vwire("M3", -1.75, c(ROW_B), ROW_C)
 cut("V2", -1.75, ROW_C)
 
-# slave tail
+# feed the slave tail
 hwire("M4", -8.45, 8.45, LANE_TS)
 for s in (-1, 1):
     hwire("M2", s * OUTER, s * 8.45, ROW_C, 0.3)
@@ -259,7 +258,7 @@ cut("V2", 4.95, c(ROW_B))
 vwire("M3", 4.95, c(ROW_B), LANE_TS)
 cut("V3", 4.95, LANE_TS)
 
-# clocks from the buffer collectors to both latches' clock bases
+# route the clocks from the buffer collectors to both clock pairs
 for s in (-1, 1):
     hwire("M2", s * 11.65, s * OUTER, c(ROW_B))
     cut("V2", s * 11.65, c(ROW_B))
@@ -267,7 +266,7 @@ for s in (-1, 1):
     cut("V2", s * 11.65, b(ROW_C))
     hwire("M2", s * 11.65, s * INNER, b(ROW_C))
 
-# buffer emitters to the buffer tails
+# join the buffer emitters to the buffer tails
 hwire("M2", -8.45, 8.45, c(ROW_T))
 for s in (-1, 1):
     hwire("M2", s * OUTER, s * 8.45, ROW_B, 0.3)
@@ -275,7 +274,7 @@ for s in (-1, 1):
     vwire("M3", s * 8.45, c(ROW_T), ROW_B)
     cut("V2", s * 8.45, c(ROW_T))
 
-# tail bases
+# bias the tail bases
 hwire("M2", -INNER, INNER, b(ROW_T))
 hwire("M2", -INNER, -1.75, b(ROW_B))
 cut("V2", -1.75, b(ROW_B))
@@ -284,7 +283,7 @@ cut("V2", -1.75, b(ROW_T))
 hwire("M2", 1.75, INNER, b(ROW_B))
 cut("V2", 1.75, b(ROW_B))
 
-# tail emitters down to their resistors
+# take the tail emitters down to their resistors
 TAIL_TOP = -4.2
 hwire("M2", -INNER, INNER, ROW_T, 0.3)
 cut("V2", 0, ROW_T)
@@ -294,7 +293,7 @@ for s in (-1, 1):
     cut("V2", s * 4.95, ROW_B)
     vwire("M3", s * 4.95, TAIL_TOP, ROW_B)
 
-# tail resistors to the vss rail
+# tie the tail resistors to the vss rail
 VSS_Y = -9.0
 for x, length in ((-4.95, 2.84), (0, 1.15), (4.95, 2.84)):
     bottom = round(TAIL_TOP - length - 0.56, 3)
@@ -302,13 +301,13 @@ for x, length in ((-4.95, 2.84), (0, 1.15), (4.95, 2.84)):
     stack(x, TAIL_TOP, "M1", "M3")
     rect("M1", x - 0.48, VSS_Y, x + 0.48, bottom)
 
-# loads to vcc
+# hang the loads from vcc
 for x in (-11.65, -4.95, 4.95, 11.65):
     upper = resistor("rppd", 1, 2.06, x, LOAD_Y)
     stack(x, LOAD_Y, "M1", "M3")
     rect("M1", x - 0.48, upper - 0.15, x + 0.48, VCC_Y)
 
-# block outline and rails
+# draw the outline and the rails
 LEFT, RIGHT, BOTTOM = -27.7, 27.7, -24.5
 VCC_RAIL, VSS_RAIL = -27.2, 25.9
 rect("M1", LEFT, VCC_Y - 0.6, RIGHT, VCC_Y + 0.6)
@@ -321,7 +320,7 @@ for n in range(78):
     cut("V1", x, VSS_Y)
 place(pcell("ptap1", w="54u", l="0.78u"), -27.0, VSS_Y - 0.39)
 
-# vcc down the left edge to the clock and bias resistors
+# bring vcc down the left edge to the clock and bias resistors
 VCC_TAP = 12.32
 rect("M3", VCC_RAIL - 0.5, VCC_TAP - 0.3, VCC_RAIL + 0.5, VCC_Y + 0.5)
 for y in (VCC_Y - 0.3, VCC_Y + 0.3):
@@ -330,14 +329,14 @@ for y in (VCC_Y - 0.3, VCC_Y + 0.3):
 hwire("M2", VCC_RAIL, -17.0, VCC_TAP)
 cut("V2", VCC_RAIL, VCC_TAP)
 
-# vss up both sides on Metal4
+# run vss up both sides on Metal4
 for s, upper in ((-1, 21.2), (1, 27.5)):
     x = s * VSS_RAIL
     lower = VSS_Y if s < 0 else -23.5
     rect("M4", x - 0.4, lower - 0.3, x + 0.4, upper + 0.3)
     stack(x, VSS_Y, "M2", "M4")
 
-# clock loads
+# place the clock loads
 for s in (-1, 1):
     hwire("M2", s * 15.0, s * 11.65, c(ROW_B))
     cut("V1", s * 15.0, c(ROW_B))
@@ -348,7 +347,7 @@ stack(-17.0, LANE_CTOP, "M1", "M4")
 cut("V1", -17.0, VCC_TAP)
 hwire("M4", -17.0, 15.0, LANE_CTOP)
 
-# input couplers, bias feeds and the bias divider's top
+# place the input couplers, bias feeds and the bias divider's top
 # Both caps of a side turn their top plates to the base, so the series cap's bottom plate loads the tank and not the base.
 VIN_Y = -2.24
 for s in (-1, 1):
@@ -360,7 +359,7 @@ for s in (-1, 1):
     rect("TM1", s * 23.4, 1.0, s * 19.65, 2.7)
     rect("M5", s * 18.3, BOTTOM, s * 17.3, -0.6)
 
-    # base side down through a Metal5 island
+    # reach the base through a Metal5 island
     rect("M5", s * 15.05, 0, s * 13.65, 2.2)
     top_via(s * 14.45, 1.85)
     rect("TM1", s * 15.95, 1.0, s * 13.7, 2.7)
@@ -369,7 +368,7 @@ for s in (-1, 1):
     cut("V2", s * 14.2, b(ROW_B))
     hwire("M2", s * 14.2, s * OUTER, b(ROW_B))
 
-    # bias feed, vin below and the base above
+    # feed the base from vin below
     upper = resistor("rhigh", 0.5, 3.7, s * 15.0, VIN_Y)
     stack(s * 15.0, VIN_Y, "M1", "M4")
     cut("V1", s * 15.0, upper)
@@ -382,7 +381,7 @@ vwire("M3", -21.0, VIN_Y, -0.24)
 cut("V3", -21.0, VIN_Y)
 hwire("M4", -21.0, 15.0, VIN_Y)
 
-# bias sink under the core
+# place the bias sink under the core
 SINK_Y = -14.0
 npn(0, SINK_Y)
 hwire("M2", -4.5, 0, c(SINK_Y))
@@ -397,7 +396,7 @@ resistor("rppd", 1, 12.2, 4.6, -23.36)
 cut("V1", 4.6, -23.36)
 rect("M1", 4.12, -10.75, 5.08, VSS_Y)
 
-# bias decoupling, top plate reached through a Metal5 island
+# decouple vin through a Metal5 island
 mim(-14.5, -19.0, 8)
 rect("M5", -12.0, -10.4, -10.0, VSS_Y + 0.4)
 stack(-11.0, VSS_Y, "M2", "M5")
@@ -408,7 +407,7 @@ top_via(-4.5, -15.9)
 rect("TM1", -14.54, -19.04, -6.46, -10.96)
 rect("TM1", -6.46, -16.75, -3.8, -15.05)
 
-# tail bias and slave bias down to the gating
+# take the tail and slave biases down to the gating
 vwire("M3", -1.75, b(SINK_Y), b(ROW_T))
 cut("V2", -1.75, b(SINK_Y))
 hwire("M2", -1.75, 0, b(SINK_Y))
@@ -419,7 +418,7 @@ vwire("M3", 1.75, VBS_Y, b(ROW_B))
 cut("V3", 1.75, VBS_Y)
 hwire("M4", 1.75, 20.5, VBS_Y)
 
-# slave tail bleed, five rhigh segments in series
+# bleed the slave tail through five rhigh segments
 LANE_ETS = 6.5
 hwire("M4", 8.45, 16.8, LANE_TS)
 vwire("M3", 16.8, LANE_TS, 12.5)
@@ -437,7 +436,7 @@ cut("V3", 22.8, LANE_ETS)
 cut("V3", 4.95, LANE_ETS)
 hwire("M4", 4.95, 22.8, LANE_ETS)
 
-# tail bias decoupling
+# decouple the tail bias
 mim(14.6, 25.0, 10)
 rect("M5", 23.3, 21.85, 24.8, 23.3)
 stack(24.3, 22.1, "M3", "M5")
@@ -448,7 +447,7 @@ cut("V3", 24.3, VBT_Y)
 rect("M5", 25.2, 27.0, 26.4, 28.0)
 cut("V4", VSS_RAIL, 27.5)
 
-# logic rows: nmos at the bottom, pmos above, vdd over them
+# lay the logic rows: nmos at the bottom, pmos above, vdd over them
 YN, YP = -22.3, -19.6
 VDD_Y, LOGIC_VSS = -16.6, -23.5
 rect("M1", 7.0, LOGIC_VSS - 0.4, 26.3, LOGIC_VSS + 0.4)
@@ -475,7 +474,7 @@ for ps in (en_p, run_p):
 for ns, ps in ((en_n, en_p), (run_n, run_p)):
     rect("M1", ns[1] - 0.08, YN + 0.55, ps[1] + 0.08, YP)
 
-# nor for the reset: pmos in series, nmos in parallel
+# build the reset nor: pmos in series, nmos in parallel
 nor_run, nor_run_n, nor_run_p = pair(10.5, 1.68)
 nor_enb, nor_enb_n, nor_enb_p = pair(12.0, 1.68)
 rect("M1", nor_run_p[0] - 0.08, YP + 1.68, nor_run_p[0] + 0.08, VDD_Y)
@@ -484,14 +483,14 @@ rect("M1", nor_run_n[1] - 0.08, YN + 0.3, nor_enb_n[0] + 0.08, YN + 0.55)
 for strip in (en_n[0], run_n[0], nor_run_n[0], nor_enb_n[1]):
     rect("M1", strip - 0.08, LOGIC_VSS, strip + 0.08, YN)
 
-# logic inputs from the bottom edge
+# bring the logic inputs from the bottom edge
 for gate in (en_gate, run_gate):
     cut("V1", gate[0], gate[1])
     vwire("M2", gate[0], BOTTOM + 0.145, gate[1])
 cut("V1", nor_run[0], nor_run[1])
 hwire("M2", run_gate[0], nor_run[0], run_gate[1])
 
-# enb and runb lanes
+# route the enb and runb lanes
 ENB_Y, RUNB_Y = -20.05, -20.5
 strip_via(en_n[1], ENB_Y)
 stack(en_n[1], ENB_Y, "M1", "M3")
@@ -500,7 +499,7 @@ stack(nor_enb[0], ENB_Y, "M1", "M3")
 strip_via(run_p[1], RUNB_Y)
 stack(run_p[1], RUNB_Y, "M1", "M3")
 
-# reset out to the left edge
+# send the reset to the left edge
 cut("V1", 11.4, YN + 0.425)
 vwire("M2", 11.4, YN + 0.425, -18.3)
 hwire("M2", 11.4, nor_enb_p[1], -18.3)
@@ -511,7 +510,7 @@ cut("V3", nor_enb_p[1], RST_Y)
 hwire("M4", -24.5, nor_enb_p[1], RST_Y)
 cut("V3", -24.5, RST_Y)
 
-# gate the tail bias: hv switches
+# gate the tail bias with hv switches
 rect("ThickGateOx", 14.3, YN - 0.52, 20.9, YP + 2.7)
 bias_n, bias_n_gate = mos("nmosHV", 1, 0.45, 1, 15.0, YN, True, pad=0.2)
 slave_n, slave_n_gate = mos("nmosHV", 1, 0.45, 1, 17.0, YN, True, pad=0.2)
@@ -527,19 +526,19 @@ rect("M1", slave_n_gate[0] - 0.15, slave_p_gate[1] - 0.15, slave_p_gate[0], slav
 stack(slave_n_gate[0], RUNB_Y, "M1", "M3")
 hwire("M3", run_p[1], slave_n_gate[0], RUNB_Y)
 
-# vbt: bias nmos drain, bias pmos middle, slave pmos outer strips
+# join vbt: bias nmos drain, bias pmos middle, slave pmos outer strips
 rect("M1", bias_n[1] - 0.08, YN + 1, bias_n[1] + 0.08, YP)
 for strip in (bias_p[1], slave_p[0], slave_p[2]):
     strip_via(strip, -19.2)
 hwire("M2", bias_p[1], 24.3, -19.2)
 cut("V2", 24.3, -19.2)
 
-# vb_cml to the right edge
+# bring vb_cml in from the right edge
 for strip in (bias_p[0], bias_p[2]):
     strip_via(strip, -17.95)
 hwire("M2", bias_p[0], RIGHT - 0.145, -17.95)
 
-# vbs: slave nmos drain and slave pmos middle
+# join vbs: slave nmos drain and slave pmos middle
 strip_via(slave_n[1], -21.8)
 strip_via(slave_p[1], -18.6)
 hwire("M2", slave_n[1], 20.5, -21.8)
@@ -549,7 +548,7 @@ cut("V2", 20.5, -18.6)
 vwire("M3", 20.5, -21.8, VBS_Y)
 cut("V3", 20.5, VBS_Y)
 
-# reset pull on outn
+# pull outn in reset
 rrs_top = 31.5
 resistor("rppd", 1, 6, -15.0, round(rrs_top - 6.56, 3))
 stack(-15.0, rrs_top, "M1", "M2")
@@ -571,7 +570,7 @@ vwire("M3", -24.5, RST_Y, reset_gate[1])
 hwire("M3", -24.5, reset_gate[0], reset_gate[1])
 stack(reset_gate[0], reset_gate[1], "M1", "M3")
 
-# ports
+# label the ports
 label("M5", "inp", -17.8, BOTTOM + 1)
 label("M5", "inn", 17.8, BOTTOM + 1)
 label("M3", "outn", -11.65, 39.9)
@@ -584,6 +583,7 @@ label("M1", "vcc", 0, VCC_Y)
 label("M1", "vss", 0, VSS_Y)
 
 
+# write the GDS
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
 print(f"wrote {out.relative_to(root)} in {time.time() - started:.1f} s")
