@@ -161,12 +161,12 @@ end
 let peak = vecmax(v(xfront.eb) - v(xfront.ebt))
 if peak > vce_max
   let vce_max = peak
-  set vce_at = xfront.xqbt
+  set vce_at = xfront.xqbt1
 end
 let peak = vecmax(v(xfront.vbt) - v(xfront.eb))
 if peak > vbc_max
   let vbc_max = peak
-  set vbc_at = xfront.xqbt
+  set vbc_at = xfront.xqbt1
 end
 let peak = vecmax(v(xfront.md) - v(xfront.tm))
 if peak > vce_max
