@@ -2,14 +2,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout clean
+.PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout extract clean
 
 # run the loop at one corner and print its rows
-loop: deps
+loop: deps layout
 	signoff sim signoff/tauwake.toml loop --corner $(CORNER)
 
 # run the model bench at one corner
-model: deps
+model: deps layout
 	signoff sim signoff/tauwake.toml model --corner $(CORNER)
 
 deps:
@@ -20,7 +20,7 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -46,8 +46,12 @@ plots: deps
 	$(PYTHON) -m model.plot_noise
 
 # draw div_front's GDS from its klayout.db script
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/div_front.py
+layout: deps
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/div_front.py
+
+# extract the drawn cells for hand runs of the model's benches
+extract: layout
+	signoff extract signoff/tauwake.toml div_front
 
 clean:
 	rm -rf build runs

@@ -17,13 +17,9 @@ rrefn ref_n_src ref_n 50
 
 * controls through kit buffers
 vhigh high_src 0 {vdd}
-vlow low_src 0 0
 vrst rst_src 0 pwl(0 {vdd} {t_ref-1.6n} {vdd} {t_ref-1.5n} 0)
 xben en high_src vdd_logic 0 sg13g2_buf_1
 xbrst pfd_rst rst_src vdd_logic 0 sg13g2_buf_1
-xbpre preset low_src vdd_logic 0 sg13g2_buf_1
-xblvl0 lvl0 high_src vdd_logic 0 sg13g2_buf_1
-xblvl1 lvl1 low_src vdd_logic 0 sg13g2_buf_1
 
 * bias and references
 xbias en vb_cml ib_cp ib_pre ib_win vcc vdd 0 bias
@@ -34,8 +30,11 @@ xref ref_p ref_n ref vdd 0 ref_buffer
 xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vref_cp ib_cp en cp vdd 0 cp_dual
 xfilter cp c0 vtune 0 loop_filter
-xpreset preset lvl0 lvl1 vp_lo vp_mid vp_hi c0 cp ib_pre vdd 0 vtune_preset
-xwindow vtune vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi vdd 0 vtune_window
+
+* Load the preset's and window's bias outputs with their input diodes. Both blocks sit idle
+* while the loop settles and are left out, which takes a third of the devices off each step.
+xpre_diode ib_pre ib_pre vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xwin_diode ib_win ib_win vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * fitted oscillator emits the divided edge
 xosc vtune fb vdd 0 behavioural_oscillator f0={f0} k1={k1} k2={k2} v0={v_start} delay={delay}

@@ -55,7 +55,9 @@ rcharge charge 0 1e15
 .csparam step={step}
 .options method=trap
 .control
-tran 2p 9.5n 0 2p
+* Steps of 3 ps read the tank 0.16% slow, but the port charge within 0.03% and the swing within
+* 0.15% of 2 ps steps (tt, schematic), for three quarters of the CPU time.
+tran 3p 9.5n 0 3p
 
 * average the port charge over 0.5 ns windows, about five cycles, so the tank's second
 * harmonic on the port averages out

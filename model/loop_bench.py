@@ -26,11 +26,11 @@ SETTLE_STEP = 100e-12
 SETTLE_CYCLES = 320
 WINDOW_CYCLES = 32
 TEN_CYCLE_OFFSET = 20e-12
-TEN_CYCLE_EARLIEST = 2.5e-9
-FIT_STOP = 4.2e-9
+TEN_CYCLE_EARLIEST = 5.7e-9
+FIT_STOP = 7.4e-9
 RESET_LEAD = 1.6e-9
-FIT_STEP = 2e-12
-FIT_SETTLE = 1.5e-9
+STEP = 3e-12
+FIT_SETTLE = 4.5e-9
 
 
 POWER_UP_RAMP = 1e-6
@@ -77,6 +77,10 @@ def power_up_text(text, state=None):
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
+    # integrate by gear, which damps the tails' turn-on where trap's ringing drove the
+    # output buffer's tail into the self-heating NaN
+    shorted = re.sub(r"^(\.options\b.*\bmethod=)trap\b", r"\1gear", shorted, flags=re.M | re.I)
+
     # hold the tuning nodes where the deck starts them
     tune = TUNE_IC.search(shorted)
     if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
@@ -89,7 +93,8 @@ def power_up_text(text, state=None):
         stop, step, start = POWER_UP_RAMPED, POWER_UP_RAMP_STEP, "uic"
     else:
         shorted = re.sub(r"^\.ic\b.*$", "", shorted, flags=re.M | re.I)
-        held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}" for node, value in state.items())
+        held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}"
+                                           for node, value in spice.startable(state, shorted).items())
         shorted = shorted.replace("\n.options", "\n" + held_state + "\n.options", 1)
         stop, step, start = POWER_UP_STOP - POWER_UP_RAMPED, POWER_UP_STEP, ""
 
@@ -119,7 +124,7 @@ def initial_conditions(state, text):
     """
     skip = own_ic_nodes(text)
     coil = {match.group(3) for match in COIL_LINE.finditer(text)}
-    lines = [f"+ v({node})={value:.9g}" for node, value in state.items()
+    lines = [f"+ v({node})={value:.9g}" for node, value in spice.startable(state, text).items()
              if node.lower() not in skip and node.rsplit(".", 1)[-1] not in coil]
     return ".ic\n" + "\n".join(lines)
 
@@ -215,6 +220,7 @@ class Bench:
         text = self.deck_text(deck, values)
         if deck in POWERED_DECKS:
             text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
+            text = spice.with_klu(text)
         print(f"running {name}", flush=True)
         log, _ = self.run_text(name, text)
         return log
@@ -245,8 +251,8 @@ class Bench:
         if deck == SETTLE_DECK:
             if self.harness_state is None:
                 raise BenchError("the settling run starts from a power-up of the loop harness")
-            return nodeset({node[len("xpll."):] if node.startswith("xpll.") else node: value
-                            for node, value in self.harness_state.items()})
+            return nodeset(spice.startable({node[len("xpll."):] if node.startswith("xpll.") else node: value
+                                            for node, value in self.harness_state.items()}, text))
         key = tuple(sorted(re.findall(r"\b(b[0-3]|pump_on|v_start)=(\S+)", " ".join(
             re.findall(r"^\.param .*$", text, flags=re.M)))))
         if key not in self.start_points:
@@ -261,8 +267,8 @@ class Bench:
         into the self-heating NaN as the bias woke. The pump's servos then need about 12 us from
         the start of the ramp, which a second run covers at long steps from the first one's end.
         """
-        ramped = self.power_up_run(f"{name}_ramp", power_up_text(text))
-        return self.power_up_run(f"{name}_settle", power_up_text(text, ramped))
+        ramped = self.power_up_run(f"{name}_ramp", spice.with_klu(power_up_text(text)))
+        return self.power_up_run(f"{name}_settle", spice.with_klu(power_up_text(text, ramped)))
 
     def power_up_run(self, name, text):
         (self.workdir / "power_up.raw").unlink(missing_ok=True)
@@ -278,18 +284,27 @@ class Bench:
 
     def oscillator_run(self, name, band, v_tune, stop):
         """The ten-cycle deck with no reference edge, so its start is the ten-cycle run's own."""
-        self.simulate(name, LOOP_DECK, {"t_ref": 1.0, "t_stop": stop, "t_max": FIT_STEP,
+        self.simulate(name, LOOP_DECK, {"t_ref": 1.0, "t_stop": stop, "t_max": STEP,
                                         "v_start": v_tune, **band_bits(band)})
         return self.ten_cycle_traces(name)
 
     def frequency(self, times, traces, start):
+        """Tank frequency, with the trapezoidal rule's phase lag at the fixed step taken out.
+
+        At a fixed step h the rule runs an LC tank at (2/h) atan(w h / 2) instead of w, which at
+        3 ps is 0.3% slow at 10 GHz.
+        """
         tank = traces["outp"] - traces["outn"]
         edges = measure.crossings(times, tank, 0.0, "rise")
-        return measure.mean_frequency(edges, start=start)
+        simulated = measure.mean_frequency(edges, start=start)
+        return np.tan(np.pi * simulated * STEP) / (np.pi * STEP)
 
     def divider_delay(self, times, traces):
-        """Sum of stage delays from the tank crossing to the feedback edge."""
+        """Sum of stage delays from the tank crossing to the feedback edge, once settled."""
         half_vdd = 0.5 * self.vdd
+        settled = times >= FIT_SETTLE
+        times = times[settled]
+        traces = {name: trace[settled] for name, trace in traces.items()}
 
         def both(trace, level):
             return np.sort(np.concatenate([
@@ -390,9 +405,11 @@ class Bench:
     def ten_cycle(self, fit, ref_delay, offset=TEN_CYCLE_OFFSET, cycles=10, name="ten_cycle"):
         """Closed loop on transistors from a phase offset, started as the fit run started.
 
-        The fit run is this deck with no reference, from the same power-up and tuning voltage,
-        so its feedback edges place the reference. Its finer steps leave this run's first edge a
-        few picoseconds later, which the measured first offset carries into the model.
+        The fit run is this deck with no reference, from the same power-up and tuning voltage and
+        at the same step, so both runs take the same steps up to the detector's release and the
+        fit's feedback edges place the reference. The dividers start from rest at the start of
+        both runs, and the cml2cmos coupling settles with a time constant of about 2.5 ns, so the
+        reference waits for the third feedback edge.
         """
         later = fit["fb"][fit["fb"] > TEN_CYCLE_EARLIEST]
         if len(later) == 0:
@@ -403,7 +420,7 @@ class Bench:
             raise BenchError(f"a feedback edge at {early[0] * 1e9:.3f} ns would meet the released "
                              "detector before the first reference edge")
         stop = ref_edge + ref_delay + cycles * PERIOD + 0.3e-9
-        values = {"t_ref": ref_edge, "t_stop": stop, "v_start": fit["v_guess"],
+        values = {"t_ref": ref_edge, "t_stop": stop, "t_max": STEP, "v_start": fit["v_guess"],
                   **band_bits(fit["band"])}
         self.simulate(name, LOOP_DECK, values)
         times, traces = self.ten_cycle_traces(name)

@@ -17,6 +17,9 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+KIT_RESISTORS = {"rppd", "rhigh", "rsil"}
+STAMPING = set("rcldqm")
+
 ERROR_PATTERNS = (
     re.compile(r"^\s*error\b(?!\w*\s*=)", re.I),
     re.compile(r"could not find", re.I),
@@ -74,10 +77,22 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+def drawn_cells():
+    """Cells that the loop's configuration simulates from their extracted layout."""
+    with open(ROOT / "signoff" / "tauwake.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {cell["name"] for cell in table.get("cell", []) if cell.get("layout")}
+
+
 def cells_text(cells):
+    """Cell netlists as signoff gives them: a drawn cell from its extraction."""
+    drawn = drawn_cells()
     parts = []
     for cell in cells:
-        parts.append((ROOT / "ip" / f"{cell}.sp").read_text())
+        path = ROOT / "build" / "extracted" / f"{cell}.spice" if cell in drawn else ROOT / "ip" / f"{cell}.sp"
+        if not path.exists():
+            raise SpiceError(f"no extracted netlist of {cell}; run make extract")
+        parts.append(path.read_text())
     return "\n".join(parts)
 
 
@@ -86,6 +101,113 @@ def compose(deck_body, header, cells_netlist):
     title, _, rest = deck_body.partition("\n")
     rest = rest.replace("$PDK_ROOT", str(PDK_ROOT))
     return f"{title}\n{header}\n{cells_netlist}\n{rest}"
+
+
+def logical_lines(text):
+    """Deck lines with continuations joined, comments and control blocks dropped."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        if control:
+            control = not word.startswith(".endc")
+            continue
+        if not word or word.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def element_nodes(line):
+    """Kind and nodes of one element line; kind is the subcircuit's name for an instance."""
+    tokens = line.lower().split()
+    letter = tokens[0][0]
+    if letter == "x":
+        positional = [token for token in tokens[1:] if "=" not in token]
+        return positional[-1], positional[:-1]
+    if letter in "rclvibdefgh":
+        return letter, tokens[1:3]
+    if letter == "q":
+        return letter, tokens[1:4]
+    if letter == "m":
+        return letter, tokens[1:5]
+    return None, []
+
+
+def stamped_nodes(text):
+    """Nodes of a composed deck, by their ngspice names, whose diagonal a device stamps.
+
+    Instances of the project's own subcircuits are expanded. A kit device counts as a leaf,
+    except that a node between the kit's resistors alone has no diagonal of its own, nor has
+    a resistor's thermal node, while the internal nodes of the other kit devices do.
+    """
+    def project_lines(text):
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+                yield from project_lines(Path(words[1]).read_text())
+            else:
+                yield line
+
+    subckts, top, current = {}, [], None
+    for line in project_lines(text.replace("$ROOT", str(ROOT))):
+        word = line.lower().split()
+        if word[0] == ".subckt":
+            current = word[1]
+            subckts[current] = ([token for token in word[2:] if "=" not in token], [])
+        elif word[0] == ".ends":
+            current = None
+        elif not word[0].startswith("."):
+            (subckts[current][1] if current else top).append(line)
+
+    stamped, seen, leaves = set(), set(), {}
+
+    def expand(lines, prefix, ports):
+        for line in lines:
+            kind, nodes = element_nodes(line)
+            if kind is None:
+                continue
+            nodes = [ports.get(node, node if node == "0" else prefix + node) for node in nodes]
+            if kind in subckts:
+                name = line.split()[0].lower()
+                inner, body = subckts[kind]
+                expand(body, f"{prefix}{name}.", dict(zip(inner, nodes)))
+                continue
+            seen.update(nodes)
+            if len(kind) > 1:
+                leaves[prefix + line.split()[0].lower()] = kind
+            if kind in STAMPING or (len(kind) > 1 and kind not in KIT_RESISTORS):
+                stamped.update(nodes)
+
+    expand(top, "", {})
+    for path, kind in leaves.items():
+        if kind not in KIT_RESISTORS:
+            stamped.add(path + ".")
+    return stamped
+
+
+def with_klu(text):
+    """The deck with its matrix factored by KLU.
+
+    KLU can't add a matrix element after setup, so a start value may only go on a node whose
+    diagonal some device stamps (see startable). It also lacks Sparse's absolute pivot
+    tolerance, and operating points found by gmin and source stepping failed under it (the band
+    table at tt, the tuning port at ss_hot), so only runs that start from a held state use it.
+    """
+    title, _, rest = text.partition("\n")
+    return f"{title}\n.options klu\n{rest}"
+
+
+def startable(state, text):
+    """The part of a node state that a deck can take as .ic or .nodeset under KLU."""
+    stamped = stamped_nodes(text)
+    return {node: value for node, value in state.items()
+            if node.lower() in stamped or node.lower().rsplit(".", 1)[0] + "." in stamped}
 
 
 def check_log(log):

@@ -10,8 +10,9 @@ the zone it left and relocks in about a microsecond.
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
 calibrates the loop and runs standby. The loop locks on transistors at tt, ss_hot and ff_cold.
 The model bench meets every one of its rows at tt and ff_cold; at ss_hot the oscillator's gain
-falls at the top of the tuning window, which leaves bandwidth and relock unmet there. Nothing is
-drawn yet.
+falls at the top of the tuning window, which leaves bandwidth and relock unmet there. The first
+divider stage, div_front, is drawn by a klayout.db script (`layout/div_front.py`), signed off
+alone in `signoff/div_front.toml`, and simulated from its extraction in every loop and model run.
 
 ## Block diagram
 
@@ -73,8 +74,8 @@ model_agreement can't be judged yet.
 ## Setting up
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3.11 and the
-`signoff` command on the path. The commands install the Python packages they use (numpy, pytest
-and cocotb).
+`signoff` command on the path. The commands install the Python packages they use (numpy, pytest,
+cocotb and klayout).
 
 ```
 make          # run the loop bench at typical and print its rows
@@ -82,7 +83,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
-bench. `make lock-full` runs the whole loop on transistors from a 100 ps phase error (outside
+bench. `make layout` draws div_front into `build/layout/div_front.gds` in about a second, and
+`make extract` also extracts it for hand runs of the Python benches (`python3 -m
+model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make lock-full` runs the whole loop on transistors from a 100 ps phase error (outside
 CI), `make crossings` runs each block's shortest bench at the crossing corners and rewrites
 `doc/crossings.md`, `make band-table` regenerates the logic plant's band table
 (`model/band_table_tt.json`), and `make plots` redraws the plots in `doc/plots/`.
@@ -90,19 +93,23 @@ CI), `make crossings` runs each block's shortest bench at the crossing corners a
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which the project needs but does not contain.
-`make test` runs `signoff run` on `signoff/tauwake.toml`. Only a last line of SIGNOFF PASS is
-signed off. While rows are open, the verdict is SIGNOFF OPEN, and every open row is listed with
-its reason in `signoff/pending`, which CI prints.
+`make test` draws div_front and runs `signoff run` on each configuration: `signoff/div_front.toml`
+(kind analog: the drawn div_front alone, with DRC, LVS, extraction and its front bench on the
+extracted netlist) and `signoff/tauwake.toml` (kind models: every other row, with div_front
+simulated from its extraction). Only a last line of SIGNOFF PASS is signed off. While rows are
+open, the verdict is SIGNOFF OPEN, and every open row is listed with its reason in
+`signoff/pending`, which CI prints.
 
-Two of the four planted faults exist. Each is a patch in `tests/faults/` whose first lines say it
-is a deliberate test bug.
+Three of the four planted faults exist. Each is a patch in `tests/faults/` whose first lines say
+it is a deliberate test bug.
 
 | fault | what it plants | caught by |
 |---|---|---|
 | `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
+| `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 
-The pump fault and the layout fault come with the pump bench and the div_front layout.
+The pump fault comes with the pump bench.
 
 ## Operating point
 
@@ -113,8 +120,12 @@ retry. Each run of the loop harness starts from its own power-up: 3 us with the 
 filter's nodes ramped from zero, every timed source held, the coil's inductance shorted and no
 operating point, then 13 us more so the pump's servos settle. The power-up's final node voltages
 go into the run as `.ic`, which ngspice holds through the operating point, so the operating point
-only fills in the devices' internal nodes. The power-up run (`benches/powerup_tb.sp`) shows every tail reaching its current
-at each corner. The settling deck starts from the same power-up state as a `.nodeset`.
+only fills in the devices' internal nodes. The power-up integrates by gear, because trapezoidal
+steps rang the output buffer's tail into the self-heating NaN at its turn-on
+(`doc/notes/loop-power-up-gear.md`). The power-up run (`benches/powerup_tb.sp`) shows every tail
+reaching its current at each corner. The settling deck starts from the same power-up state as a
+`.nodeset`. The runs that start from a held state factor their matrix with KLU, which leaves out
+the nodes whose diagonal no device stamps (`doc/notes/klu-start-nodes.md`).
 
 ## CPU time
 
@@ -143,8 +154,9 @@ The loop bench's time-out is 45 minutes and the model bench's 15 minutes.
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | the control logic, one module a file |
+| `layout/` | the klayout.db script that draws div_front, and its plot |
 | `benches/` | block testbenches, the loop decks and the behavioural oscillator |
 | `model/` | the loop model, the block measurements, the band table, the jitter estimates, the loop, model and logic benches' Python, and the crossing runs |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, crossing table, failure notes and plots |
 | `tests/` | unit tests, the logic bench (`tests/logic/`), cases and fault patches |

@@ -5,7 +5,8 @@ tauwake is a 10 GHz integer-N charge-pump PLL for IHP SG13G2. It clocks a half-r
 322.265625 MHz with a fixed divide ratio of 32. Its dual-compensated charge pump holds the up and
 down currents equal to a resistor-defined reference across the tuning window, and a standby state
 keeps the band code and relocks in about a microsecond. Every figure names the run that made it
-and comes from the schematic unless it says otherwise. Nothing has been drawn or extracted yet.
+and comes from the schematic unless it says otherwise. div_front, the first divider stage, is
+drawn, and every run that contains it simulates its extracted netlist.
 
 ## Performance summary
 
@@ -99,9 +100,31 @@ tt and 1.46 V at ss_hot.
 ### Divider
 
 `div_front` is a CML input buffer and the first divide-by-2, followed by three `cml_div2`
-stages, `cml2cmos` and the TSPC stage `tspc_div2`. `benches/cml_chain_tb.sp` shows the first stage
-dividing up to 42 GHz at tt and 32 GHz at ss_hot, which leaves room for an extracted layout at
-0.45 of the schematic's speed.
+stages, `cml2cmos` and the TSPC stage `tspc_div2`. div_front is the one drawn block. Every loop
+and model run simulates its extracted netlist (capacitance only), and the other blocks from
+their schematics.
+
+The front bench (`benches/front_tb.sp`) drives div_front at the tank's smallest swing, 0.744 V pp
+differential (band 0 at 0.3 V at ss_hot, the oscillator bench on the schematic), through 114 ohm
+a side, half the tank's parallel resistance there, and loads it with a cml_div2. It bisects for
+the highest input frequency that still gives exactly one output transition per input cycle.
+
+| quantity | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| highest input frequency, extracted | 39.3 GHz | 27.3 GHz | 53.9 GHz | `signoff run signoff/div_front.toml` |
+| highest input frequency, bare schematic | 49.9 GHz | 34.4 GHz | 63.8 GHz | `signoff sim signoff/div_front.toml front --schematic` |
+| extracted against bare schematic | 0.79 | 0.79 | 0.85 | |
+
+The limit is 11.9 GHz at every corner. The bench's search stops at 64 GHz, so the ff_cold
+schematic figure is a lower bound and its ratio an upper one. The block measures 55.4 x 64.6 um (3581 um2) and its
+wiring adds 149 fF in all, from the extraction. The fast nets carry 3.2 fF (ckp, ckn), 5.0 to
+5.2 fF (mqp, mqn), 6.8 to 7.4 fF (outp, outn) and 4.3 fF (bp, bn). outn carries 0.7 fF more than
+outp, because the reset resistor hangs on outn alone.
+
+![div_front layout](plots/div_front_layout.png)
+
+The plot is drawn from the GDS by `layout/plot_div_front.py`. The inputs and their couplers sit on
+the lower edge, the outputs on the upper edge, and the tails on the vertical line of symmetry.
 
 ### Detector and pump
 
