@@ -1,5 +1,4 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout extract clean
@@ -20,13 +19,18 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn divider's sign-off runs beside the loop's, which takes most of the wall time.
 signoff: layout
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@echo "signoff run signoff/div_front.toml, in the background (build/div_front.signoff.log)"
+	@signoff run signoff/div_front.toml > build/div_front.signoff.log 2>&1 & front=$$!; \
+	echo "signoff run signoff/tauwake.toml"; \
+	signoff run signoff/tauwake.toml; loop=$$?; \
+	wait $$front; drawn=$$?; \
+	echo "signoff run signoff/div_front.toml"; \
+	cat build/div_front.signoff.log; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	test $$loop -eq 0 -a $$drawn -eq 0
 
 # full closed loop on transistors from a phase error, outside CI
 lock-full: deps

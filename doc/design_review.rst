@@ -26,9 +26,9 @@ stands for it is named.
        output-buffer swings come from a replica loop in ``bias`` against a vcc ladder.
      - ``benches/cp_dc_tb.sp`` (Icp 401, 342 and 471 uA at tt, ss_hot and ff_cold, tracking
        the rppd corner). The loop bench prints the measured Icp and the model's bandwidth at
-       the lock point. The model bench: bandwidth 3.01 to 5.18 MHz at tt and 3.97 to 5.70 MHz
-       at ff_cold, output swing 544, 485 and 571 mV at tt, ss_hot and ff_cold, relock 1.05 and
-       0.92 us at tt and ff_cold. Bandwidth and relock stay open at ss_hot, where the
+       the lock point. The model bench with the extracted div_front: bandwidth 3.52 to 5.13 MHz
+       at tt and 4.21 to 5.65 MHz at ff_cold, output swing 544, 486 and 570 mV at tt, ss_hot and
+       ff_cold, relock 1.01 and 0.92 us at tt and ff_cold. Bandwidth and relock stay open at ss_hot, where the
        oscillator's gain falls at the top of the window (finding 13 below).
    * - 2
      - A 1.1% band step of MIM capacitance against a 1.6% varactor band leaves 21% overlap at
@@ -79,7 +79,7 @@ stands for it is named.
      - ``vtune_window`` has zone comparators at 0.5 and 0.7 V, and ``vtune_preset`` drives one
        of three levels (0.4, 0.6 or 0.8 V) chosen by the zone recorded at standby entry.
      - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. The model bench's relock:
-       1.05 us at tt and 0.92 us at ff_cold, open at ss_hot (2.95 us). Logic bench case 6
+       1.01 us at tt and 0.92 us at ff_cold, open at ss_hot (2.94 us). Logic bench case 6
        wakes in each zone.
    * - 8
      - The CI run would take about 45 minutes against its 30-minute aim.
@@ -196,7 +196,9 @@ in ``doc/notes/``.
        run now starts from its own 16 us power-up (supplies and filter nodes ramped from zero,
        no operating point, the coil's inductance shorted, long enough for the pump's servos),
        whose final node voltages are held as ``.ic`` through the operating point. The coil's
-       inner nodes are left free.
+       inner nodes are left free. The power-up integrates by gear, because trapezoidal steps
+       rang the output buffer's tail into the self-heating NaN at its turn-on once div_front was
+       extracted (``doc/notes/loop-power-up-gear.md``).
      - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
        ff_cold. The ten-cycle start from the held state ran at tt, ss_hot and ff_cold (single
        starts, 73 to 110 CPU s). A plain operating point still fails, so the item stays open
@@ -240,8 +242,8 @@ in ``doc/notes/``.
        sampled model (``model/loop.py``), and the loop and model benches use them. R0 was
        re-centred to 5.0 kohm and C3 to 0.3 pF for the new pump's gain near zero (0.86 to 0.98
        of Icp).
-     - Model bench at tt: 3.01 MHz worst, 61.5 degrees worst, over both outputs and the window.
-       The bandwidth row stays open at ss_hot and ff_cold (``bandwidth``).
+     - Model bench at tt with the extracted div_front: 3.52 MHz worst, 61.6 degrees worst, over
+       both outputs and the window. The bandwidth row stays open at ss_hot (``bandwidth``).
    * - 14
      - At ss_hot 10.3125 GHz needs 0.82 V in the last band, with nothing above it.
      - medium
@@ -250,19 +252,20 @@ in ``doc/notes/``.
        measured with div_front and out_buffer on the tank.
      - Model bench: 10.0 GHz in band 6 and 10.3125 GHz in band 10 at tt, bands 11 and 14 at
        ss_hot, bands 1 and 5 at ff_cold, each with a band on both sides. Least overlap 44.7% at
-       tt and 35.9% at ss_hot.
+       tt and 35.9% at ss_hot. With the extracted div_front on the tank, 10.0 GHz moved to band
+       7 at tt, and every lock point still has a band on both sides (hand runs).
    * - 15
      - CI takes 42 minutes and the tt loop bench runs into its 40-minute limit.
      - high
-     - The loop bench picks its band from 15 band-table points, fits from one 4.2 ns run of the
-       ten-cycle deck that also places the reference, starts both from one power-up, runs the
-       ten cycles at 3 ps steps and settles over 320 cycles. The model bench's kick runs are
-       shorter and its band table starts the oscillator's enable latch set. The loop bench's
-       time-out stays at 45 minutes.
-     - The CPU seconds of every simulation are printed and listed in the README. CI run on a
-       clean clone: loop bench 1483, 1479 and 1555 s at tt, ss_hot and ff_cold, model bench 402
-       to 482 s, 35 minutes of wall time. All three budgets are still missed (``cpu_budget``),
-       the loop bench's mostly in the settling run.
+     - The loop bench picks its band from 15 band-table points, fits from one 7.4 ns run of the
+       ten-cycle deck at the ten-cycle run's own 3 ps step, which also places the reference,
+       starts both from one power-up and settles over 320 cycles. Runs that start from a held
+       state use KLU, and the settling deck leaves out the idle preset and window. The model
+       bench's kick runs are shorter, its band table starts the oscillator's enable latch set
+       and its tuning-port run steps at 3 ps. The loop bench's time-out stays at 45 minutes.
+     - The CPU seconds of every simulation are printed and listed in the README. Hand runs with
+       the extracted div_front: loop bench 1011, 983 and 1113 s at tt, ss_hot and ff_cold (met),
+       model bench 350, 428 and 447 s (met at tt only, ``cpu_budget``).
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium

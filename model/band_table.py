@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from model import spice
+from model.measure import tank_frequency
 
 DECK = "benches/band_table.sp"
 BANDS = 16
@@ -29,6 +30,9 @@ LATCH_NODESET = ".nodeset v(xvco.on)={vcc} v(xvco.on_low)=0"
 BAND_LOOP = re.compile(r"(?m)^(\s*foreach band ).*$")
 VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
 POINT = re.compile(r"^\s*f_b(\d+)_(\d+)\s*=\s*(\S+)\s*$")
+
+# the deck's fixed time step, whose trapezoidal phase lag each point is corrected for
+STEP = 2e-12
 PEAK = re.compile(r"^\s*vce_peak_v\s*=\s*(\S+)\s*$")
 
 
@@ -108,7 +112,7 @@ def parse(log, corner="", bands=range(BANDS), vtunes=VTUNE):
             value = _number(match.group(3), line)
             if not 1e9 < value < 1e11:
                 raise BandTableError(f"implausible frequency in '{stripped}'")
-            points[(band, mv)] = value
+            points[(band, mv)] = tank_frequency(value, STEP)
         elif stripped.startswith("vce_peak_v"):
             match = PEAK.match(line)
             if not match:

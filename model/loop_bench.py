@@ -35,9 +35,9 @@ FIT_SETTLE = 4.5e-9
 
 POWER_UP_RAMP = 1e-6
 POWER_UP_RAMPED = 3e-6
-POWER_UP_RAMP_STEP = 2e-9
+POWER_UP_RAMP_STEP = 4e-9
 POWER_UP_STOP = 16e-6
-POWER_UP_STEP = 10e-9
+POWER_UP_STEP = 25e-9
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
@@ -263,9 +263,10 @@ class Bench:
     def power_up(self, name, text):
         """Node voltages at the end of a power-up of the deck.
 
-        The ramp runs at short steps, because at ss_hot longer ones ran the output buffer's tail
-        into the self-heating NaN as the bias woke. The pump's servos then need about 12 us from
-        the start of the ramp, which a second run covers at long steps from the first one's end.
+        The ramp runs at steps of 4 ns by gear, because trapezoidal steps of more than 2 ns ran
+        the output buffer's tail into the self-heating NaN as the bias woke. The pump's servos
+        then need about 12 us from the start of the ramp, which a second run covers at 25 ns
+        steps from the first one's end.
         """
         ramped = self.power_up_run(f"{name}_ramp", spice.with_klu(power_up_text(text)))
         return self.power_up_run(f"{name}_settle", spice.with_klu(power_up_text(text, ramped)))
@@ -289,15 +290,10 @@ class Bench:
         return self.ten_cycle_traces(name)
 
     def frequency(self, times, traces, start):
-        """Tank frequency, with the trapezoidal rule's phase lag at the fixed step taken out.
-
-        At a fixed step h the rule runs an LC tank at (2/h) atan(w h / 2) instead of w, which at
-        3 ps is 0.3% slow at 10 GHz.
-        """
+        """Tank frequency, with the trapezoidal rule's phase lag at the run's step taken out."""
         tank = traces["outp"] - traces["outn"]
         edges = measure.crossings(times, tank, 0.0, "rise")
-        simulated = measure.mean_frequency(edges, start=start)
-        return np.tan(np.pi * simulated * STEP) / (np.pi * STEP)
+        return measure.tank_frequency(measure.mean_frequency(edges, start=start), STEP)
 
     def divider_delay(self, times, traces):
         """Sum of stage delays from the tank crossing to the feedback edge, once settled."""

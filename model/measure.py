@@ -180,3 +180,13 @@ def tone_amplitude(times, values, frequency, start, stop):
     weight = 0.5 * (1 - np.cos(phase))
     projection = np.trapezoid(sampled * weight * np.exp(-2j * np.pi * frequency * grid), grid)
     return float(4 * abs(projection) / (stop - start))
+
+
+def tank_frequency(simulated, step):
+    """An LC tank's frequency from the one that trapezoidal steps of a fixed size ran it at.
+
+    At a fixed step h the rule runs the tank at (2/h) atan(w h / 2) instead of w, 0.13% slow at
+    10 GHz with 2 ps steps and 0.3% with 3 ps.
+    """
+    return float(np.tan(np.pi * simulated * step) / (np.pi * step))
+

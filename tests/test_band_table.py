@@ -1,6 +1,7 @@
 """Band table tests"""
 
 import json
+import math
 import re
 
 import pytest
@@ -20,13 +21,18 @@ def linear_table(first=9.5e9, step=0.01, width=0.02, vce=1.45):
     return band_table.Table(frequency_hz=rows, vce_peak_v=vce, corner="tt")
 
 
+def simulated(frequency, step=band_table.STEP):
+    """The frequency that the deck's trapezoidal steps run a tank of this frequency at."""
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
 def log_of(table, skip=None, extra=(), bands=range(16), vtunes=VTUNE):
     lines = ["Circuit: band table", "edge_first = 1e-9"]
     for band in bands:
         for vtune in vtunes:
             name = f"f_b{band}_{round(vtune * 1000)}"
             if name != skip:
-                lines.append(f"{name} = {table.frequency_hz[band][VTUNE.index(vtune)]:.10e}")
+                lines.append(f"{name} = {simulated(table.frequency_hz[band][VTUNE.index(vtune)]):.12e}")
     lines.extend(extra)
     lines.append(f"vce_peak_v = {table.vce_peak_v}")
     return "\n".join(lines) + "\n"
@@ -280,7 +286,8 @@ def test_loop_table_at_the_ends_of_the_bands():
     band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[15][3])
     assert [bands for bands, _ in sessions] == [[3, 7, 11, 15], [12, 13, 14], [15]]
     sessions = []
-    band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[11][2])
+    # just above band 11's middle point, clear of the printed digits' rounding
+    band_table.measure_lock(session_runner(full, sessions), full.frequency_hz[11][2] * (1 + 1e-7))
     assert [bands for bands, _ in sessions] == [[3, 7, 11, 15], [12, 13, 14], [11, 12]]
 
 
@@ -392,3 +399,10 @@ def test_compare_gives_ppm_and_lock_point_shifts():
     reference.frequency_hz[3][1] = None
     with pytest.raises(BandTableError, match="reference has no band 3"):
         band_table.compare(table, reference)
+
+
+def test_parse_takes_out_the_trapezoidal_lag():
+    log = "f_b0_300 = 9.9870e9\nvce_peak_v = 1.4\n"
+    table = band_table.parse(log, bands=[0], vtunes=[0.3])
+    assert table.frequency_hz[0][0] == pytest.approx(1e10, rel=2e-4)
+

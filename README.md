@@ -36,40 +36,45 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 ## Results
 
 The loop bench (`model/loop_bench.py`) and the model bench (`model/model_bench.py`) ran by hand
-at each corner on the schematic, and again in the CI run on a clean clone; the figures below come
-from those runs. Where a figure is the model's, its parameters were measured on the schematic in
-the same run. Random jitter is an estimate from the oscillator's impulse sensitivity and .noise,
-because ngspice has no periodic noise analysis. Open rows are listed with their reasons in
-`signoff/pending`.
+at each corner, all six together, with div_front simulated from its extracted layout and every
+other block from its schematic. Every figure of the loop and model benches below comes from those
+runs and so includes the extracted div_front; the front row comes from `signoff run
+signoff/div_front.toml` on the extracted netlist alone. Where a figure is the model's, its
+parameters were measured in the same run. Random jitter is an estimate from the oscillator's
+impulse sensitivity and .noise, because ngspice has no periodic noise analysis. Open rows are
+listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
-| vtune_10g | 0.3 to 0.9 V | 0.747 V, band 6 | 0.539 V, band 11 | 0.559 V, band 1 | model bench, band table (schematic) | met |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.513 V, band 10 | 0.532 V, band 14 | 0.496 V, band 5 | model bench, band table (schematic) | met |
-| band_overlap | at least 30% | 44.7% | 35.9% | 50.7% | model bench, band table (schematic) | met |
-| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.35 ps | 0.41 ps | 0.27 ps | model bench (model from schematic sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.56 ps | 1.17 ps | 0.32 ps | model bench (model from schematic supply sensitivities) | met |
-| bandwidth | 3 to 6 MHz | 3.01 to 5.18 MHz | 1.11 to 6.19 MHz | 3.97 to 5.70 MHz | model bench (model) | pending at ss_hot |
-| phase_margin | at least 50 deg | 61.5 deg | 50.5 deg | 60.9 deg | model bench (model) | met |
-| relock | at most 1.5 us | 1.05 us | 2.95 us | 0.92 us | model bench (model) | pending at ss_hot |
-| cold_lock (stretch) | at most 4 us | 4.91 us | 4.90 us | 4.65 us | model bench (model) | printed only |
-| output_swing | at least 400 mV | 544 mV | 485 mV | 571 mV | model bench, oscillator and out_buffer (schematic) | met |
-| power | at most 50 mW at tt | 33.8 mW | | 41.2 mW | loop bench, ten-cycle run (schematic) | met |
-| lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run (schematic) | met |
-| lock_typical_correction, lock_correction | 0.5 to 2 | 0.77 | 0.56 | 0.76 | loop bench, ten-cycle run against the model | met |
-| lock_typical_settled, lock_settled | at most 2 ps | 0.35 ps | 0.047 ps | 0.047 ps | loop bench, settling run (schematic, fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | 3.7 ppm | -0.48 ppm | -0.48 ppm | loop bench, settling run (schematic, fitted oscillator) | met |
-| model_agreement | at most 20% | 23.9% | 21.3% | 20.5% | loop bench, settling run against the model | pending |
+| front_max_input | at least 11.9 GHz | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench (extracted div_front) | met |
+| vtune_10g | 0.3 to 0.9 V | 0.433 V, band 7 | 0.559 V, band 11 | 0.574 V, band 1 | model bench, band table | met |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.531 V, band 10 | 0.552 V, band 14 | 0.513 V, band 5 | model bench, band table | met |
+| band_overlap | at least 30% | 44.7% | 36.0% | 50.7% | model bench, band table | met |
+| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.35 ps | 0.42 ps | 0.27 ps | model bench (model from sensitivities and .noise) | met |
+| deterministic_jitter | at most 2 ps | 0.28 ps | 1.20 ps | 0.30 ps | model bench (model from supply sensitivities) | met |
+| bandwidth | 3 to 6 MHz | 3.52 to 5.13 MHz | 1.10 to 6.06 MHz | 4.21 to 5.65 MHz | model bench (model) | pending at ss_hot |
+| phase_margin | at least 50 deg | 61.6 deg | 50.4 deg | 61.0 deg | model bench (model) | met |
+| relock | at most 1.5 us | 1.01 us | 2.94 us | 0.92 us | model bench (model) | pending at ss_hot |
+| cold_lock (stretch) | at most 4 us | 4.89 us | 4.84 us | 4.64 us | model bench (model) | printed only |
+| output_swing | at least 400 mV | 544 mV | 486 mV | 570 mV | model bench, oscillator and out_buffer | met |
+| power | at most 50 mW at tt | 33.8 mW | | 41.2 mW | loop bench, ten-cycle run | met |
+| lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.83 | 0.85 | 0.87 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.20 ps | 0.048 ps | 0.036 ps | loop bench, settling run (fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.0 ppm | -0.49 ppm | -0.36 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 21.5% | 21.1% | 19.7% | loop bench, settling run against the model | pending at tt and ss_hot |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
-| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run (schematic) | met |
+| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run | met |
 | reference_spur, static_phase_error, static_phase_error_mismatch, pump_current_matching | | | | | pump bench, not built | pending |
 | flow_routing, flow setup and hold slack | | | | | OpenROAD flow, not built | pending |
 
-The loop bench figures come from hand runs of `python3 -m model.loop_bench --corner ...` at each
-corner on the schematic, and the CI run on a clean clone of commit 08cffb4 gave the same figures
-at every corner. The model bench figures come from that CI run. The settling run's own time step
-moves its offsets by up to 19 ps of the 100 ps step (note Loop time step of the settling run), so
-model_agreement can't be judged yet.
+With div_front's extraction on the tank the oscillator runs slower, and the lock points moved
+(10.0 GHz at tt from 0.747 V in band 6 to 0.433 V in band 7, where part of the move is the band
+table's step correction, note Band table: the tank read slow at 2 ps steps). Every lock point
+still has a band on both sides. The band table's tuning voltages and the loop bench's fitted lock
+points (0.435, 0.563 and 0.575 V at tt, ss_hot and ff_cold) agree within 4 mV. The settling run's
+own time step moves its offsets by up to 19 ps of the 100 ps step (note Loop time step of the
+settling run), so model_agreement can't be judged yet.
 
 ## Setting up
 
@@ -130,23 +135,22 @@ the nodes whose diagonal no device stamps (`doc/notes/klu-start-nodes.md`).
 ## CPU time
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
-corner for the loop bench and 6 for the model bench, and both are still missed:
+corner for the loop bench, 6 for the model bench and 3 for the front bench. The loop and front
+benches meet theirs, and the model bench meets its budget at tt only:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 1483 s | 1479 s | 1555 s |
-| model bench | 402 s | 449 s | 482 s |
+| loop bench | 1011 s | 983 s | 1113 s |
+| model bench | 350 s | 428 s | 447 s |
+| front bench (extracted) | 123 s | 107 s | 107 s |
 
-These come from the CI run on a clean clone of commit 08cffb4, which ran every bench and corner at
-once on 8 cores and took 35 minutes of wall time (spec check 1565 s, faults check 518 s). Hand
-runs with fewer benches beside them took 1359, 1448 and 1514 s for the loop bench and 361 s (tt)
-and 443 s (ff_cold) for the model bench.
-
-The loop bench's time goes mostly to the settling run (575 to 655 s for 320 reference cycles)
-and the ten-cycle run (475 to 565 s for about 35 ns at 3 ps steps). The power-up takes about
-110 s, the fit run about 100 s and the band table and block measurements the rest. CPU time on
-this machine moves by up to 40% between runs of the same deck when other benches run beside it.
-The loop bench's time-out is 45 minutes and the model bench's 15 minutes.
+The loop and model figures come from the hand runs of the results above, all six at once; the
+front bench's from `signoff run signoff/div_front.toml`. The loop bench's time goes to the
+ten-cycle run (365 to 492 s), the settling run (327 to 334 s), the fit run (83 to 102 s), the
+power-up (66 to 79 s) and the band table and block measurements. The model bench's goes mostly
+to its band table (102 to 181 s) and its two kick runs (88 to 103 s). CPU time on this machine
+moves by up to 40% between runs of the same deck when other benches run beside it. The loop
+bench's time-out is 45 minutes and the model bench's 15 minutes.
 
 ## Files
 

@@ -12,21 +12,24 @@ drawn, and every run that contains it simulates its extracted netlist.
 
 | quantity | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| tuning voltage at 10.0 GHz | 0.747 V (band 6) | 0.539 V (band 11) | 0.559 V (band 1) | model bench, band table |
-| tuning voltage at 10.3125 GHz | 0.513 V (band 10) | 0.532 V (band 14) | 0.496 V (band 5) | model bench, band table |
-| least band overlap | 44.7% | 35.9% | 50.7% | model bench, band table |
-| bandwidth, worst over outputs and window | 3.01 MHz | 1.11 MHz (misses 3 MHz) | 5.70 MHz | model bench, model |
-| phase margin, worst | 61.5 deg | 50.5 deg | 60.9 deg | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 0.35 ps rms | 0.41 ps rms | 0.27 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.56 ps pp | 1.16 ps pp | 0.32 ps pp | model bench, model |
-| relock from standby | 1.05 us | 2.95 us (misses 1.5 us) | 0.92 us | model bench, model |
-| cold lock (stretch, 4 us) | 4.91 us | 4.90 us | 4.65 us | model bench, model |
-| output swing into 2 x 150 fF | 544 mV | 485 mV | 571 mV | model bench, transistors |
-| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | loop bench, ten-cycle run (hand runs) |
+| tuning voltage at 10.0 GHz | 0.433 V (band 7) | 0.559 V (band 11) | 0.574 V (band 1) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.531 V (band 10) | 0.552 V (band 14) | 0.513 V (band 5) | model bench, band table |
+| least band overlap | 44.7% | 36.0% | 50.7% | model bench, band table |
+| bandwidth over outputs and window | 3.52 to 5.13 MHz | 1.10 to 6.06 MHz (misses 3 to 6 MHz) | 4.21 to 5.65 MHz | model bench, model |
+| phase margin, worst | 61.6 deg | 50.4 deg | 61.0 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.35 ps rms | 0.42 ps rms | 0.27 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.28 ps pp | 1.20 ps pp | 0.30 ps pp | model bench, model |
+| relock from standby | 1.01 us | 2.94 us (misses 1.5 us) | 0.92 us | model bench, model |
+| cold lock (stretch, 4 us) | 4.89 us | 4.84 us | 4.64 us | model bench, model |
+| output swing into 2 x 150 fF | 544 mV | 486 mV | 570 mV | model bench, transistors |
+| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | loop bench, ten-cycle run |
+| first divider, highest input frequency | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench, extracted div_front |
 
-The model bench figures come from one hand run a corner (tt through `make model`, ss_hot and
-ff_cold through `python3 -m model.model_bench --corner ...`), each block measured on the schematic
-in the same run.
+The loop and model bench figures come from one hand run of each bench a corner
+(`python3 -m model.loop_bench --corner ...` and `python3 -m model.model_bench --corner ...`),
+with div_front simulated from its extracted layout and each other block from its schematic, as
+measured in the same run. The band table and the fit run correct each tank frequency for the
+trapezoidal rule's phase lag at their step, and their lock points agree within 4 mV.
 
 ## Operating conditions
 
@@ -209,28 +212,31 @@ After reset the host must wait at least three ctrl_clk cycles before the first r
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps
 step against the model, and runs ten reference cycles with every block on transistors. The
-figures below come from hand runs of the bench at each corner, on the schematic.
+figures below come from hand runs of the bench at each corner, with the extracted div_front.
 
 | quantity | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| band holding 10.0 GHz, lock point | 6, 0.749 V | 11, 0.544 V | 1, 0.560 V | band table and fit run |
-| Kvco at the lock point | 247 MHz/V | 275 MHz/V | 314 MHz/V | fit run |
-| divider delay, tank to fb | 395 ps | 590 ps | 268 ps | fit run |
-| Icp | 387 uA | 341 uA | 452 uA | pump current run |
-| model bandwidth, phase margin | 3.02 MHz, 62.8 deg | 4.30 MHz, 62.0 deg | 4.74 MHz, 61.1 deg | loop model |
-| settling, last 32 cycles | 0.35 ps pp, 3.7 ppm | 0.047 ps pp, -0.48 ppm | 0.047 ps pp, -0.48 ppm | settling run, fitted oscillator |
-| static phase offset in the settling run | 6.9 ps | 5.5 ps | -5.2 ps | settling run |
-| model against the settling run | 23.9% of the step | 21.3% | 20.5% of the step | settling run and model |
-| oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of nine counted | 32 in each of ten | ten-cycle run |
-| correction against the model | 0.77 | 0.56 | 0.76 | ten-cycle run and model |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.78 mV, 0.45 mV | 0.56 mV, 0.39 mV | 1.31 mV, 1.12 mV | ten-cycle run |
+| band holding 10.0 GHz, lock point | 7, 0.435 V | 11, 0.563 V | 1, 0.575 V | band table and fit run |
+| Kvco at the lock point | 321 MHz/V | 281 MHz/V | 300 MHz/V | fit run |
+| divider delay, tank to fb | 419 ps | 573 ps | 269 ps | fit run |
+| Icp | 395 uA | 341 uA | 452 uA | pump current run |
+| model bandwidth, phase margin | 4.45 MHz, 61.5 deg | 4.32 MHz, 62.1 deg | 4.53 MHz, 61.1 deg | loop model |
+| settling, last 32 cycles | 0.20 ps pp, -2.0 ppm | 0.048 ps pp, -0.49 ppm | 0.036 ps pp, -0.36 ppm | settling run, fitted oscillator |
+| static phase offset in the settling run | -7.9 ps | 5.6 ps | -4.6 ps | settling run |
+| model against the settling run | 21.5% of the step | 21.1% | 19.7% | settling run and model |
+| oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
+| first offset, correction against the model | 38.6 ps, 0.83 | 30.8 ps, 0.85 | 36.5 ps, 0.87 | ten-cycle run and model |
+| vtune ripple at the reference rate, at twice the tank frequency | 1.27 mV, 0.71 mV | 0.80 mV, 0.36 mV | 1.84 mV, 1.01 mV | ten-cycle run |
 | power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | ten-cycle run |
 
-The ten-cycle run steps at 3 ps, which reads the tank about 0.15% slow, and starts from the band
-table's tuning voltage, so its first cycles also correct that frequency error. The model is given
-the run's own measured frequency and first offset. At ss_hot the hand run stopped before the
-eleventh feedback edge, so it counted nine intervals; the bench now runs on past it. The settling run is not converged in its time
-step (note Loop time step of the settling run), which limits what the model comparison shows.
+The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the
+trapezoidal rule's phase lag at that step. The ten-cycle run starts from the band table's tuning
+voltage and runs its tank 0.3% slow, so its first cycles also correct that frequency error, which
+the model is given with the first offset. Both runs start the dividers from rest, and the reference waits
+for the third feedback edge, at 6.4 to 7.0 ns, because the cml2cmos coupling settles over about
+10 ns (note Loop: where the ten-cycle run places its reference). The settling run is not
+converged in its time step (note Loop time step of the settling run), which limits what the
+model comparison shows.
 
 ![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
 

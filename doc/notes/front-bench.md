@@ -30,7 +30,9 @@ model, because the search runs far from the tank's own frequency.
 | ff_cold | 62.95 | 314 mV | 106 s |
 
 Each row is one run of `signoff sim signoff/div_front.toml front --schematic --corner ...` on the
-schematic. CPU is the user time of that command. ngspice here reports its own total as elapsed time
+schematic as it stood before the layout, with its wire-load estimates. Once the layout replaced
+them, the bare schematic gave 49.9, 34.4 and 63.8 GHz and the extracted netlist 39.3, 27.3 and
+53.9 GHz at tt, ss_hot and ff_cold. CPU is the user time of that command. ngspice here reports its own total as elapsed time
 (`rusage totalcputime`), which is within 6% of it.
 
 ## Bias block does not start in the deck

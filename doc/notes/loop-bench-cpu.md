@@ -40,8 +40,32 @@ about 78 cycles. Larger steps in the settling run did not cut its cost (100 ps: 
 368 s for 192 cycles at ff_cold) and moved its offsets by up to 33 ps (note Loop time step of the
 settling run).
 
-## Still open
+## Third attempt
 
-The settling run costs about 2 CPU s a reference cycle, 655 s at tt, and the ten-cycle run 475 s
-(hand run at tt, schematic), so the bench stays above its 20-minute budget at about 1400 to 1500
-CPU s (README, CPU time). The time-out is 45 minutes.
+The settling run and the ten-cycle run were each about 500 CPU s. Three changes brought the bench
+under its budget:
+
+- The runs that start from a held state (power-up, fit, ten-cycle, settling) factor their
+  matrix with KLU instead of Sparse, with the same waveforms to a fraction of a femtosecond
+  (note KLU and the held start). That took 11% off the settling run and 27% off the ten-cycle run.
+- The settling deck leaves out the vtune preset and the window comparators, which sit idle while
+  the loop settles, and loads the bias block's outputs with their input diodes instead. They were
+  109 of its 369 transistors. With KLU, the settling run fell from about 580 to about 330 CPU s.
+- The power-up integrates by gear (note Loop power-up: output buffer tail at turn-on), and the
+  tuning-port run steps at 3 ps.
+
+The fit run grew from 4.2 to 7.4 ns at 3 ps steps (note Loop: where the ten-cycle run places its
+reference), and the ten-cycle run by one reference period.
+
+| run (CPU s, hand runs, extracted div_front) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band table | 51 | 58 | 61 |
+| power-up | 79 | 74 | 66 |
+| fit | 101 | 83 | 102 |
+| pump, charge, port, filter | 59 | 60 | 63 |
+| reference path | 4 | 9 | 3 |
+| settling run | 331 | 334 | 327 |
+| ten-cycle run | 387 | 365 | 492 |
+| total | 1011 | 983 | 1113 |
+
+The budget is 1200 CPU s a corner. The three runs ran together, with the model bench beside them.

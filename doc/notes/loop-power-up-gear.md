@@ -24,3 +24,8 @@ tt the gear ramp at 2 ns steps ran in 44.7 CPU s, against 84.5 s for trap at 1 n
 state agreed with the 1 ns trap ramp to 0.3 mV on every node (the pump's servos, still settling at
 3 us, differ most). The ten-cycle, fit and settling runs keep trap, because they need the tank's
 phase.
+
+Gear also allows longer steps. With the ramp at 4 ns and its continuation at 25 ns instead of 2
+and 10 ns, the power-up took 56, 56 and 44 CPU s at tt, ss_hot and ff_cold instead of 89, 88 and
+75 s, and its final state agreed with the shorter steps within 0.15 mV on every node but two
+internal nodes of the detector's flip-flops at ff_cold, which only leakage holds (5.9 mV).

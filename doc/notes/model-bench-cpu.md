@@ -112,3 +112,18 @@ there. A start that follows the corner would let the points shorten, and it belo
 The tuning-port and pump-charge runs hold 139 s at ff_cold. A session with both lock points would
 still run both transients and save one ngspice start, about 1 s. Shortening them means changing
 their decks, which are the loop bench's.
+
+## Third attempt
+
+The tuning-port deck now steps at 3 ps. At tt it read the port charge within 0.03% and the swing
+within 0.15% of 2 ps steps, in 31.9 against 41.4 CPU s. KLU, which the loop bench's held starts
+use, was tried on the tuning-port, kick and pump-charge decks: it ran them 12 to 14% faster at
+ff_cold with the same figures, but at ss_hot the tuning port's own operating point failed under
+it at both lock points, so these decks stay on Sparse (note KLU and the held start).
+
+Hand runs of `python3 -m model.model_bench --corner ...` with the extracted div_front, all three
+corners together beside three loop bench runs, took 350, 428 and 447 CPU s at tt, ss_hot and
+ff_cold. The budget of 360 s is met at tt only. At ff_cold the band table takes 181 s for 47
+points, each an operating point (about 1.4 s) and a 0.8 ns transient (about 2.2 s) when one point
+was timed alone, and the two kick runs take 102 s. At ss_hot the two oscillator noise runs take 60 s, against 22 to 25 s at
+the other corners.
