@@ -196,17 +196,24 @@ class Bench:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.workdir = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self._netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
             self.corner = corner or "tt"
             self.workdir = spice.ROOT / "runs" / runs / self.corner
             self.header = spice.header_text(self.corner)
-            self.netlist = spice.cells_text(LEAVES)
+            self._netlist = None
         self.vdd = float(spice.corners()[self.corner]["vdd"])
         self.cpu = {}
         self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
         self.start_points = {}
         self.harness_state = None
+
+    @property
+    def netlist(self):
+        """The cells, read on first use; a hand run takes a drawn cell from build/extracted."""
+        if self._netlist is None:
+            self._netlist = spice.cells_text(LEAVES)
+        return self._netlist
 
     def deck_text(self, deck, values):
         text = Path(deck).read_text() if Path(deck).is_absolute() else (BENCHES / deck).read_text()
