@@ -175,7 +175,8 @@ repeat $points
   set point = "$&next"
 end
 
-rusage totalcputime
+* ngspice here reports only elapsed time, so read the process's own cpu time
+shell sh $ROOT/benches/cpu_seconds.sh
 echo "transient runs: $runs"
 if $failed = 1
   echo "error: div_front does not divide at a fixed point"

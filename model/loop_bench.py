@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -130,6 +131,8 @@ def initial_conditions(state, text):
 
 
 SETTLE_DECK = "loop_settle.sp"
+SETTLE_REF = 2e-9
+SETTLE_TRACES = ["ref_p", "ref_n", "ref", "fb", "vtune"]
 LOOP_DECK = "loop_ten_cycle.sp"
 TEN_CYCLE_TRACES = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd",
                     "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n", "d16_cmos"]
@@ -222,20 +225,20 @@ class Bench:
         text = inline_benches(text)
         return spice.compose(text, self.header, self.netlist).replace("$ROOT", str(spice.ROOT))
 
-    def simulate(self, name, deck, values=None):
+    def simulate(self, name, deck, values=None, folder=None):
         """Run a deck from the dc state of its own power-up; a run that fails, fails."""
         text = self.deck_text(deck, values)
         if deck in POWERED_DECKS:
             text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
             text = spice.with_klu(text)
         print(f"running {name}", flush=True)
-        log, _ = self.run_text(name, text)
+        log, _ = self.run_text(name, text, folder)
         return log
 
-    def run_text(self, name, text):
+    def run_text(self, name, text, folder=None):
         """Run a composed deck in the run folder and keep its CPU time, also when it fails."""
         try:
-            log, cpu = spice.run(text, self.workdir, name)
+            log, cpu = spice.run(text, self.workdir / folder if folder else self.workdir, name)
         except spice.SpiceError as error:
             self.cpu[name] = error.cpu
             print(f"  {name} failed after {error.cpu:.1f} s of CPU", flush=True)
@@ -366,27 +369,29 @@ class Bench:
 
     # closed-loop runs
 
-    def settle(self, fit, c_vtune):
-        ref_edge = 2e-9
-        values = {
-            "t_ref": ref_edge, "t_stop": ref_edge + 2 * PERIOD,
+    def settle_values(self, fit, c_vtune):
+        return {
+            "t_ref": SETTLE_REF, "t_stop": SETTLE_REF + 2 * PERIOD,
             "v_start": fit["v_lock"], "f0": TARGET, "k1": fit["kvco"], "k2": fit["k2"],
             "delay": fit["delay"], "phase0": 0.0, "cvtune": c_vtune,
         }
-        half = 0.5 * self.vdd
-        names = ["ref_p", "ref_n", "ref", "fb", "vtune"]
 
-        # measure the reference path first, so the step at the detector is SETTLE_STEP
-        self.simulate("ref_path", "loop_settle.sp", values)
-        times, traces = measure.read_wrdata(self.workdir / "settle.txt", names)
+    def reference_delay(self, fit, c_vtune):
+        """Delay of the reference buffer, from two cycles of the settling deck."""
+        self.simulate("ref_path", SETTLE_DECK, self.settle_values(fit, c_vtune))
+        times, traces = measure.read_wrdata(self.workdir / "settle.txt", SETTLE_TRACES)
         source = measure.crossings(times, traces["ref_p"] - traces["ref_n"], 0.0, "rise")
-        ref_delay = measure.stage_delay(source, measure.crossings(times, traces["ref"], half, "rise"))
+        return measure.stage_delay(source, measure.crossings(times, traces["ref"], 0.5 * self.vdd, "rise"))
 
-        target_fb = ref_edge + ref_delay + SETTLE_STEP
+    def settle(self, fit, c_vtune, ref_delay):
+        """Settling run from a step of SETTLE_STEP at the detector, in a folder of its own."""
+        values = self.settle_values(fit, c_vtune)
+        half = 0.5 * self.vdd
+        target_fb = SETTLE_REF + ref_delay + SETTLE_STEP
         values["phase0"] = (FREF * (target_fb - fit["delay"])) % 1.0
-        values["t_stop"] = ref_edge + SETTLE_CYCLES * PERIOD
-        self.simulate("settle", "loop_settle.sp", values)
-        times, traces = measure.read_wrdata(self.workdir / "settle.txt", names)
+        values["t_stop"] = SETTLE_REF + SETTLE_CYCLES * PERIOD
+        self.simulate("settle", SETTLE_DECK, values, folder="settle")
+        times, traces = measure.read_wrdata(self.workdir / "settle" / "settle.txt", SETTLE_TRACES)
         ref = measure.crossings(times, traces["ref"], half, "rise")
         fb = measure.crossings(times, traces["fb"], half, "rise")
         errors = measure.edge_offsets(ref, fb)
@@ -394,7 +399,6 @@ class Bench:
         fb_last = fb[-WINDOW_CYCLES - 1:]
         return {
             "errors": errors,
-            "ref_delay": ref_delay,
             "wander_ps": measure.peak_to_peak(last) * 1e12,
             "static_ps": float(np.mean(last)) * 1e12,
             "frequency_ppm": measure.frequency_error_ppm(fb_last, FREF),
@@ -481,14 +485,19 @@ def main(argv=None):
               f"gain near zero {loop.pump_gain * 1e6:.1f} uA, port {port['c_vtune'] * 1e12:.3f} pF, "
               f"bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
 
+        # settling run and ten cycles on transistors, side by side
+        ref_delay = bench.reference_delay(fit, port["c_vtune"])
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(bench.settle, fit, port["c_vtune"], ref_delay)
+            ten_cycles = pool.submit(bench.ten_cycle, fit, ref_delay)
+            settle, ten = settling.result(), ten_cycles.result()
+
         # settling run against the model
-        settle = bench.settle(fit, port["c_vtune"])
         measured = settle["errors"] - settle["static_ps"] * 1e-12
         predicted, _, _ = loop.step_response(measured[0], len(measured))
         model_error = np.max(np.abs(measured - predicted)) / abs(measured[0]) * 100
 
-        # ten cycles on transistors against the model
-        ten = bench.ten_cycle(fit, settle["ref_delay"])
+        # ten cycles against the model
         first_error = ten["errors"][0] - settle["static_ps"] * 1e-12
         _, times, v_tune = loop.step_response(first_error, 10, ten["frequency"] - TARGET)
         predicted_correction = float(np.mean(v_tune[-16:]))

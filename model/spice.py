@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -229,16 +228,17 @@ def run(deck_text, workdir, name="run"):
     env.setdefault("PDK", "ihp-sg13g2")
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
     env["ROOT"] = str(ROOT)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=workdir, env=env, capture_output=True, text=True,
-    )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck}", cpu)
+    # Reap the run itself, so its CPU time is its own while other runs go on beside it.
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text()
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited {process.returncode} on {deck}", cpu)
     try:
         check_log(log)
     except SpiceError as error:

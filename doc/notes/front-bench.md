@@ -32,8 +32,15 @@ model, because the search runs far from the tank's own frequency.
 Each row is one run of `signoff sim signoff/div_front.toml front --schematic --corner ...` on the
 schematic as it stood before the layout, with its wire-load estimates. Once the layout replaced
 them, the bare schematic gave 49.9, 34.4 and 63.8 GHz and the extracted netlist 39.3, 27.3 and
-53.9 GHz at tt, ss_hot and ff_cold. CPU is the user time of that command. ngspice here reports its own total as elapsed time
-(`rusage totalcputime`), which is within 6% of it.
+53.9 GHz at tt, ss_hot and ff_cold. CPU is the user time of that command.
+
+## CPU time printed as elapsed time
+
+The deck first printed its cost with `rusage totalcputime`, but this ngspice build prints only
+the elapsed time under every rusage keyword (a run that slept 2 s reported 2.0 s). In the CI run
+on a clean clone, with the loop's benches beside it, it read 204 to 227 s a corner. The deck now
+calls `benches/cpu_seconds.sh`, which reads the user and system time of the calling ngspice from
+/proc and prints `cpu_seconds`.
 
 ## Bias block does not start in the deck
 

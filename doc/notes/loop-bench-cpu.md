@@ -69,3 +69,15 @@ reference), and the ten-cycle run by one reference period.
 | total | 1011 | 983 | 1113 |
 
 The budget is 1200 CPU s a corner. The three runs ran together, with the model bench beside them.
+
+In the CI run on a clean clone of that code (commit e3c121a), with every bench and corner started
+together on 8 cores, the same runs took 1181, 1154 and 1285 CPU s: the settling run 388 to 406 s
+and the ten-cycle run 447 to 584 s. The CPU time of a run grows when more runs share the cores,
+and ff_cold passed the budget there. That CI run took 32.3 minutes of wall time, 1399 s of it in
+the spec check, where the ff_cold loop bench was the last to finish, and 501 s in the faults
+check.
+
+The settling run and the ten-cycle run need the fit, the block measurements and the reference
+path's delay, but not each other, so the bench now runs them side by side, each in a folder of
+its own, and reads each run's CPU time from its own process. The CPU time is unchanged; the
+bench's wall time falls by the shorter of the two.
