@@ -259,13 +259,15 @@ in ``doc/notes/``.
      - high
      - The loop bench picks its band from 15 band-table points, fits from one 7.4 ns run of the
        ten-cycle deck at the ten-cycle run's own 3 ps step, which also places the reference,
-       starts both from one power-up and settles over 320 cycles. Runs that start from a held
-       state use KLU, and the settling deck leaves out the idle preset and window. The model
+       starts both from one power-up and settles over 320 cycles, beside the ten-cycle run.
+       Runs that start from a held state use KLU, and the settling deck leaves out the idle
+       preset and window. The model
        bench's kick runs are shorter, its band table starts the oscillator's enable latch set
        and its tuning-port run steps at 3 ps. The loop bench's time-out stays at 45 minutes.
-     - The CPU seconds of every simulation are printed and listed in the README. Hand runs with
-       the extracted div_front: loop bench 1011, 983 and 1113 s at tt, ss_hot and ff_cold (met),
-       model bench 350, 428 and 447 s (met at tt only, ``cpu_budget``).
+     - The CPU seconds of every simulation are printed and listed in the README. CI run on a
+       clean clone of fc97559, with the extracted div_front: loop bench 994, 970 and 1084 s at
+       tt, ss_hot and ff_cold (met), model bench 375, 429 and 441 s (missed, ``cpu_budget``),
+       21.3 minutes of wall time for the whole CI (met).
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium

@@ -36,9 +36,10 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 ## Results
 
 The loop bench (`model/loop_bench.py`) and the model bench (`model/model_bench.py`) ran by hand
-at each corner, all six together, with div_front simulated from its extracted layout and every
-other block from its schematic. Every figure of the loop and model benches below comes from those
-runs and so includes the extracted div_front; the front row comes from `signoff run
+at each corner, with div_front simulated from its extracted layout and every other block from its
+schematic, and the CI run on a clean clone of commit fc97559 printed the same figures. Every
+figure of the loop and model benches below comes from those runs and so includes the extracted
+div_front; the front row comes from `signoff run
 signoff/div_front.toml` on the extracted netlist alone. Where a figure is the model's, its
 parameters were measured in the same run. Random jitter is an estimate from the oscillator's
 impulse sensitivity and .noise, because ngspice has no periodic noise analysis. Open rows are
@@ -98,9 +99,10 @@ CI), `make crossings` runs each block's shortest bench at the crossing corners a
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which the project needs but does not contain.
-`make test` draws div_front and runs `signoff run` on each configuration: `signoff/div_front.toml`
-(kind analog: the drawn div_front alone, with DRC, LVS, extraction and its front bench on the
-extracted netlist) and `signoff/tauwake.toml` (kind models: every other row, with div_front
+`make test` draws div_front and runs `signoff run` on both configurations side by side:
+`signoff/div_front.toml` (kind analog: the drawn div_front alone, with DRC, LVS, extraction and
+its front bench on the extracted netlist, logged to `build/div_front.signoff.log` and printed
+after the other) and `signoff/tauwake.toml` (kind models: every other row, with div_front
 simulated from its extraction). Only a last line of SIGNOFF PASS is signed off. While rows are
 open, the verdict is SIGNOFF OPEN, and every open row is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -136,21 +138,23 @@ the nodes whose diagonal no device stamps (`doc/notes/klu-start-nodes.md`).
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
 corner for the loop bench, 6 for the model bench and 3 for the front bench. The loop and front
-benches meet theirs, and the model bench meets its budget at tt only:
+benches meet theirs; the model bench misses its budget at every corner in CI:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 1011 s | 983 s | 1113 s |
-| model bench | 350 s | 428 s | 447 s |
-| front bench (extracted) | 123 s | 107 s | 107 s |
+| loop bench | 994 s | 970 s | 1084 s |
+| model bench | 375 s | 429 s | 441 s |
+| front bench (extracted div_front) | 100 s | 106 s | 119 s |
 
-The loop and model figures come from the hand runs of the results above, all six at once; the
-front bench's from `signoff run signoff/div_front.toml`. The loop bench's time goes to the
-ten-cycle run (365 to 492 s), the settling run (327 to 334 s), the fit run (83 to 102 s), the
-power-up (66 to 79 s) and the band table and block measurements. The model bench's goes mostly
-to its band table (102 to 181 s) and its two kick runs (88 to 103 s). CPU time on this machine
-moves by up to 40% between runs of the same deck when other benches run beside it. The loop
-bench's time-out is 45 minutes and the model bench's 15 minutes.
+These come from the CI run on a clean clone of commit fc97559, which ran every bench and corner
+of both configurations at once on 8 cores and took 21.3 minutes of wall time (for tauwake, the
+spec check 799 s and the faults check 455 s; div_front's spec check, 164 s, ran beside them). In hand runs the model bench took 350 to 375 s at tt,
+420 to 428 s at ss_hot and 447 to 471 s at ff_cold. In CI the loop bench ran its settling run
+(340 to 353 s) and its ten-cycle run (381 to 493 s) side by side, after the band table, the
+power-up, the fit run (70 to 97 s) and the block measurements. The model bench's time goes
+mostly to its band table (128 to 177 s in CI) and its two kick runs (98 to 110 s in CI). CPU time on this
+machine moves by up to 40% between runs of the same deck when other benches run beside it. The
+loop bench's time-out is 45 minutes and the model bench's 15 minutes.
 
 ## Files
 

@@ -127,3 +127,6 @@ ff_cold. The budget of 360 s is met at tt only. At ff_cold the band table takes 
 points, each an operating point (about 1.4 s) and a 0.8 ns transient (about 2.2 s) when one point
 was timed alone, and the two kick runs take 102 s. At ss_hot the two oscillator noise runs take 60 s, against 22 to 25 s at
 the other corners.
+
+In the CI run on a clean clone of commit fc97559 the bench took 375, 429 and 441 CPU s at tt,
+ss_hot and ff_cold, so the budget is missed at every corner there, after three attempts.
