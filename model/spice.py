@@ -164,7 +164,7 @@ def stamped_nodes(text):
         elif not word[0].startswith("."):
             (subckts[current][1] if current else top).append(line)
 
-    stamped, seen, leaves = set(), set(), {}
+    stamped, leaves = set(), {}
 
     def expand(lines, prefix, ports):
         for line in lines:
@@ -177,7 +177,6 @@ def stamped_nodes(text):
                 inner, body = subckts[kind]
                 expand(body, f"{prefix}{name}.", dict(zip(inner, nodes)))
                 continue
-            seen.update(nodes)
             if len(kind) > 1:
                 leaves[prefix + line.split()[0].lower()] = kind
             if kind in STAMPING or (len(kind) > 1 and kind not in KIT_RESISTORS):
