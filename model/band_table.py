@@ -13,6 +13,8 @@ from model import spice
 from model.measure import tank_frequency
 
 DECK = "benches/band_table.sp"
+# the deck's fixed time step, whose trapezoidal phase lag each point is corrected for
+STEP = 2e-12
 BANDS = 16
 VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
 WINDOW = (0.3, 0.9)
@@ -30,9 +32,6 @@ LATCH_NODESET = ".nodeset v(xvco.on)={vcc} v(xvco.on_low)=0"
 BAND_LOOP = re.compile(r"(?m)^(\s*foreach band ).*$")
 VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
 POINT = re.compile(r"^\s*f_b(\d+)_(\d+)\s*=\s*(\S+)\s*$")
-
-# the deck's fixed time step, whose trapezoidal phase lag each point is corrected for
-STEP = 2e-12
 PEAK = re.compile(r"^\s*vce_peak_v\s*=\s*(\S+)\s*$")
 
 

@@ -164,28 +164,25 @@ def stamped_nodes(text):
         elif not word[0].startswith("."):
             (subckts[current][1] if current else top).append(line)
 
-    stamped, leaves = set(), {}
+    stamped = set()
 
     def expand(lines, prefix, ports):
         for line in lines:
             kind, nodes = element_nodes(line)
             if kind is None:
                 continue
+            name = prefix + line.split()[0].lower()
             nodes = [ports.get(node, node if node == "0" else prefix + node) for node in nodes]
             if kind in subckts:
-                name = line.split()[0].lower()
                 inner, body = subckts[kind]
-                expand(body, f"{prefix}{name}.", dict(zip(inner, nodes)))
-                continue
-            if len(kind) > 1:
-                leaves[prefix + line.split()[0].lower()] = kind
-            if kind in STAMPING or (len(kind) > 1 and kind not in KIT_RESISTORS):
+                expand(body, f"{name}.", dict(zip(inner, nodes)))
+            elif kind in STAMPING or (len(kind) > 1 and kind not in KIT_RESISTORS):
+                # a kit device's own internal nodes count too, under its name and a dot
                 stamped.update(nodes)
+                if len(kind) > 1:
+                    stamped.add(f"{name}.")
 
     expand(top, "", {})
-    for path, kind in leaves.items():
-        if kind not in KIT_RESISTORS:
-            stamped.add(path + ".")
     return stamped
 
 
@@ -233,11 +230,11 @@ def run(deck_text, workdir, name="run"):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env,
                                    stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text()
-    if process.returncode != 0:
-        raise SpiceError(f"ngspice exited {process.returncode} on {deck}", cpu)
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited {returncode} on {deck}", cpu)
     try:
         check_log(log)
     except SpiceError as error:
