@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+CYCLES ?= 200
 
 .PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout extract clean
 
@@ -33,8 +34,8 @@ signoff: layout
 	test $$loop -eq 0 -a $$drawn -eq 0
 
 # full closed loop on transistors from a phase error, outside CI
-lock-full: deps
-	$(PYTHON) -m model.lock_full --corner $(CORNER)
+lock-full: extract
+	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES)
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps

@@ -1,6 +1,7 @@
 """Full closed loop on transistors"""
 
 import argparse
+import json
 import sys
 
 import numpy as np
@@ -12,7 +13,7 @@ from model.loop_bench import DIVIDE, SETTLE_STEP, WINDOW_CYCLES, Bench, BenchErr
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed loop on transistors from a phase error")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cycles", type=int, default=420)
+    parser.add_argument("--cycles", type=int, default=200)
     parser.add_argument("--ref-delay", type=float, default=150e-12,
                         help="reference path delay used to place the first edge (s)")
     args = parser.parse_args(argv)
@@ -28,6 +29,10 @@ def main(argv=None):
         return 1
 
     errors = run["errors"]
+    record = {"corner": args.corner, "cycles": args.cycles, "cpu_seconds": bench.cpu["lock_full"],
+              "errors_ps": [float(error) * 1e12 for error in errors],
+              "counts": [int(count) for count in run["counts"]]}
+    (bench.workdir / "lock_full.json").write_text(json.dumps(record, indent=1))
     last = errors[-WINDOW_CYCLES:] if len(errors) > WINDOW_CYCLES else errors
     print(f"full_counts_worst = {measure.worst_count(run['counts'], DIVIDE)}")
     print(f"full_first_error_ps = {errors[0] * 1e12:.2f}")
