@@ -49,6 +49,7 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m model.plots
 	$(PYTHON) -m model.plot_noise
+	$(PYTHON) -m model.pump_matching
 
 # draw div_front's GDS from its klayout.db script
 layout: deps
