@@ -61,8 +61,12 @@ def sweep(corner, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     data = workdir / "pump_matching.txt"
     data.unlink(missing_ok=True)
+
+    # run the deck on the corner's header
     text = spice.compose(DECK.read_text(), spice.header_text(corner), spice.cells_text(["cp_dual"]))
     _, cpu = spice.run(text, workdir, DECK.stem)
+
+    # read both sweeps back
     volts, traces = measure.read_wrdata(data, TRACES)
     mismatch = {pump: mismatch_pct(traces[f"iup_{pump}"], traces[f"idn_{pump}"]) for pump in PUMPS}
     return volts, traces, mismatch, cpu
@@ -102,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--plot", default=str(PLOT))
     args = parser.parse_args(argv)
 
+    # sweep each corner and print its worst points
     results, total = {}, 0.0
     for corner in args.corners:
         print(f"sweeping both pumps at {corner}", flush=True)

@@ -1,50 +1,59 @@
-# tauwake datasheet
+# tauwake: 10 GHz integer-N PLL for IHP SG13G2
 
-tauwake is a 10 GHz integer-N charge-pump PLL for IHP SG13G2. It clocks a half-rate serializer at
-20 to 20.625 Gb/s, making 10.0 GHz from a 312.5 MHz reference and 10.3125 GHz from
-322.265625 MHz with a fixed divide ratio of 32. Its dual-compensated charge pump holds the up and
-down currents equal to a resistor-defined reference across the tuning window, and a standby state
-keeps the band code and relocks in about a microsecond. Every figure names the run that made it
-and comes from the schematic unless it says otherwise. div_front, the first divider stage, is
-drawn, and every run that contains it simulates its extracted netlist.
+tauwake is a charge-pump PLL that clocks a half-rate serializer at 20 to 20.625 Gb/s. From a
+312.5 MHz reference it makes 10.0 GHz, and from 322.265625 MHz it makes 10.3125 GHz, with a fixed
+divide ratio of 32. The analog part (`pll_analog`) is a transistor netlist, and the control logic
+(`tauwake_ctrl`) is synthesisable SystemVerilog that runs from the reference divided by four. After
+reset the logic starts the loop, finds the band and closes the loop by itself, and you can watch and
+steer it through an 8-bit register port. div_front, the first divider stage, is drawn, and every
+run that contains it simulates its extracted netlist (capacitance only). Every other block is
+simulated from its schematic.
+
+Features:
+
+- 10.0 and 10.3125 GHz outputs from 312.5 and 322.265625 MHz references, N = 32
+- LC oscillator with an npn13G2 core, staggered MOS varactors and a 4-bit MIM bank (16 bands),
+  set by a counter-based binary band search
+- dual-compensated charge pump, whose servo amplifiers hold the up and down currents equal to a
+  resistor-defined reference across the 0.3 to 0.9 V tuning window
+- third-order passive loop filter on chip
+- standby that parks the oscillator and dividers, keeps the band, presets the tuning voltage to
+  its zone on wake and releases the dividers on a reference edge
+- window monitor that steps the band as the temperature drifts, with lock and loss-of-lock
+  detection
+- CML output into 2 x 150 fF
+- 2.5 V and 1.2 V supplies
+
+Every figure on this page names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. The loop and model bench figures come from one hand run of each
+bench a corner (`python3 -m model.loop_bench --corner ...` and `python3 -m model.model_bench
+--corner ...`) with div_front extracted, and the CI run on a clean clone of commit fc97559 printed
+the same figures. Where a figure is the model's, its parameters were measured in the same run.
 
 ## Performance summary
 
-| quantity | tt | ss_hot | ff_cold | source |
+| quantity | ss_hot | tt | ff_cold | source |
 |---|---|---|---|---|
-| tuning voltage at 10.0 GHz | 0.433 V (band 7) | 0.559 V (band 11) | 0.574 V (band 1) | model bench, band table |
-| tuning voltage at 10.3125 GHz | 0.531 V (band 10) | 0.552 V (band 14) | 0.513 V (band 5) | model bench, band table |
-| least band overlap | 44.7% | 36.0% | 50.7% | model bench, band table |
-| bandwidth over outputs and window | 3.52 to 5.13 MHz | 1.10 to 6.06 MHz (misses 3 to 6 MHz) | 4.21 to 5.65 MHz | model bench, model |
-| phase margin, worst | 61.6 deg | 50.4 deg | 61.0 deg | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 0.35 ps rms | 0.42 ps rms | 0.27 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.28 ps pp | 1.20 ps pp | 0.30 ps pp | model bench, model |
-| relock from standby | 1.01 us | 2.94 us (misses 1.5 us) | 0.92 us | model bench, model |
-| cold lock (stretch, 4 us) | 4.89 us | 4.84 us | 4.64 us | model bench, model |
-| output swing into 2 x 150 fF | 544 mV | 486 mV | 570 mV | model bench, transistors |
-| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | loop bench, ten-cycle run |
-| first divider, highest input frequency | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench, extracted div_front |
+| tuning voltage at 10.0 GHz | 0.559 V (band 11) | 0.433 V (band 7) | 0.574 V (band 1) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.552 V (band 14) | 0.531 V (band 10) | 0.513 V (band 5) | model bench, band table |
+| least band overlap | 36.0% | 44.7% | 50.7% | model bench, band table |
+| bandwidth over outputs and window | 1.10 to 6.06 MHz (misses 3 to 6 MHz) | 3.52 to 5.13 MHz | 4.21 to 5.65 MHz | model bench, model |
+| phase margin, worst | 50.4 deg | 61.6 deg | 61.0 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.42 ps rms | 0.35 ps rms | 0.27 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 1.20 ps pp | 0.28 ps pp | 0.30 ps pp | model bench, model |
+| relock from standby | 2.94 us (misses 1.5 us) | 1.01 us | 0.92 us | model bench, model |
+| cold lock (stretch, 4 us) | 4.84 us | 4.89 us | 4.64 us | model bench, model |
+| output swing into 2 x 150 fF | 486 mV | 544 mV | 570 mV | model bench, schematic |
+| power, both rails | 26.9 mW | 33.8 mW | 41.2 mW | loop bench, ten-cycle run |
+| first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
+| pump current mismatch over 0.3 to 0.9 V | 0.73% | 0.36% | 0.30% | `benches/cp_dc_tb.sp`, schematic |
 
-The loop and model bench figures come from one hand run of each bench a corner
-(`python3 -m model.loop_bench --corner ...` and `python3 -m model.model_bench --corner ...`),
-with div_front simulated from its extracted layout and each other block from its schematic, as
-measured in the same run. The band table and the fit run correct each tank frequency for the
-trapezoidal rule's phase lag at their step, and their lock points agree within 4 mV.
+The band table and the fit run correct each tank frequency for the trapezoidal rule's phase lag at
+their step, and their lock points agree within 4 mV.
 
-## Operating conditions
+## Ports
 
-| quantity | value |
-|---|---|
-| vcc (oscillator, CML divider, output buffer, bias core) | 2.5 V ± 5% |
-| vdd (reference buffer, detector, pump, TSPC stage, comparators, logic) | 1.2 V ± 5% |
-| temperature | -40 to 105 C |
-| reference | differential, each side 0.45 to 0.75 V, from 50 ohm with 100 ps edges |
-| output load | 150 fF on each of clk_p and clk_n |
-
-The corners that CI runs are tt (27 C, 1.2/2.5 V), ss_hot (ss, resistors, capacitors and HBTs at
-their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2.625 V).
-
-## Ports of pll_analog
+### pll_analog
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -63,6 +72,203 @@ their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2
 | ref, fb | out | 1.2 V CMOS | buffered reference and divided feedback, for the logic |
 | vtune | analog | 0.3 to 0.9 V in lock | tuning voltage (probe) |
 | vcc, vdd, vss | supply | | |
+
+### tauwake_ctrl
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | in | buffered reference (pll_analog `ref`) |
+| fb | in | divided feedback |
+| rst_n | in | asynchronous reset, active low |
+| vt_lo, vt_hi, zone_lo, zone_hi | in | window and zone comparators, asynchronous |
+| ctrl_clk | out | ref/4, clocks the register port |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | in | register port, sampled on the rising edge of ctrl_clk |
+| reg_rdata[7:0] | out | registered read data, one ctrl_clk after the address |
+| band[3:0] | out | band code, reset 1000 |
+| en_bias, en_vco, en_div, en_cp, en_out | out | enables, reset 0 |
+| run | out | divider release, changes on a rising ref edge |
+| pfd_rst | out | detector reset, changes on a falling ref edge, reset 1 |
+| preset, lvl0, lvl1 | out | preset connect and level (00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V) |
+| lock, cal_fail, at_end | out | status |
+
+You connect the logic's analog controls to the pll_analog ports of the same names. The comparator
+inputs pass two-flop synchronisers, so they can come straight from pll_analog.
+
+## Registers
+
+| address | name | bits | reset | access | description |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL.enable | [0] | 1 | R/W | runs the start-up sequence; 0 turns every block off and clears cal_fail |
+| 0x0 | CONTROL.standby | [1] | 0 | R/W | 1 enters standby from lock or lock wait, 0 wakes |
+| 0x0 | CONTROL.recal | [2] | 0 | W, reads 0 | 1 restarts the oscillator start and band search, then clears itself; ignored while off, biasing or in standby |
+| 0x0 | CONTROL.override | [3] | 0 | R/W | takes the band from OVERRIDE instead of the search, and stops the window monitor |
+| 0x0 | CONTROL.out_en | [4] | 1 | R/W | enables the output buffer once the loop is closed |
+| 0x0 | CONTROL.monitor_en | [5] | 1 | R/W | lets the window monitor step the band |
+| 0x1 | OVERRIDE | [3:0] | 0x8 | R/W | band used while override is set |
+| 0x2 | STATUS.lock | [0] | 0 | R | in lock (four successive 256-cycle windows within ±1 count) |
+| 0x2 | STATUS.cal_fail | [1] | 0 | R | calibration failed: no band reaches the reference, or the feedback did not start |
+| 0x2 | STATUS.at_end | [2] | 0 | R | the window monitor wants a step beyond band 0 or 15 |
+| 0x2 | STATUS.parked | [3] | 0 | R | in standby, oscillator and dividers parked |
+| 0x2 | STATUS.searching | [4] | 0 | R | oscillator start or band search under way |
+| 0x2 | STATUS.zone | [6:5] | 1 | R | vtune zone recorded on entering standby: 0 below 0.5 V, 1 from 0.5 to 0.7 V, 2 above 0.7 V |
+| 0x3 | BAND | [3:0] | 0x8 | R | band in use |
+| 0x4 | COUNT_LOW | [7:0] | 0x00 | R | feedback count of the last 256-cycle window, low byte |
+| 0x5 | COUNT_HIGH | [1:0] | 0x0 | R | feedback count, high bits |
+| 0x6 | STEPS | [7:0] | 0x00 | R | band steps, saturating |
+| 0x7 | SEARCHES | [7:0] | 0x00 | R | band searches started, saturating |
+| 0x8 | LOSSES | [7:0] | 0x00 | R | losses of lock, saturating |
+| 0x9 | STATE | [3:0] | 0x0 | R | sequencer state |
+
+CONTROL reads 0x31 after reset. Unused bits and addresses 0xA to 0xF read 0, and writes to
+read-only addresses are ignored. The
+sequencer states are 0 off, 1 bias, 2 start, 3 search, 4 preset, 5 release, 6 settle, 7 check,
+8 lock wait, 9 locked, 10 open, 11 park and 12 fail. After reset you must wait at least three
+ctrl_clk cycles before the first register write, because the logic's own reset is released on
+the second ctrl_clk edge.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| vcc (oscillator, CML divider, output buffer, bias core) | 2.5 V ± 5% |
+| vdd (reference buffer, detector, pump, TSPC stage, comparators, logic) | 1.2 V ± 5% |
+| temperature | -40 to 105 C |
+| reference | differential, each side 0.45 to 0.75 V, from 50 ohm with 100 ps edges |
+| output load | 150 fF on each of clk_p and clk_n |
+
+The corners that CI runs are ss_hot (ss, resistors, capacitors and HBTs at their worst case, 105 C,
+1.14/2.375 V), tt (27 C, 1.2/2.5 V) and ff_cold (ff, best case, -40 C, 1.26/2.625 V).
+
+## Results
+
+Every row of the specification is listed below, with the project's own power-up row. The last two
+lines are transistor runs that the specification asks for (the whole loop reaching and holding lock
+from a phase error, and standby with relock) and that have no locked row. A blank cell is a corner
+at which the row is not held. A row marked unmet is open, and "not run yet" marks a bench that is
+still being built. The front bench row comes from `signoff run signoff/div_front.toml` on the
+extracted div_front alone.
+
+| row | limit | ss_hot | tt | ff_cold | source | run |
+|---|---|---|---|---|---|---|
+| vtune_10g | 0.3 to 0.9 V | 0.559 V, band 11 | 0.433 V, band 7 | 0.574 V, band 1 | schematic, div_front extracted | model bench, band table |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.552 V, band 14 | 0.531 V, band 10 | 0.513 V, band 5 | schematic, div_front extracted | model bench, band table |
+| band_overlap | at least 30% | 36.0% | 44.7% | 50.7% | schematic, div_front extracted | model bench, band table |
+| random_jitter | at most 1.5 ps rms | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| deterministic_jitter | at most 2 ps pp | 1.20 ps | 0.28 ps | 0.30 ps | model (supply sensitivities) | model bench |
+| reference_spur | at most -42 dBc | not run yet | not run yet | not run yet | schematic | pump bench |
+| static_phase_error | within ±10 ps | not run yet | not run yet | not run yet | schematic | pump bench |
+| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | not run yet | not run yet | not run yet | schematic | pump bench |
+| pump_current_matching | at most 2% | not run yet | not run yet | not run yet | schematic | pump bench |
+| bandwidth | 3 to 6 MHz | 1.10 to 6.06 MHz, unmet | 3.52 to 5.13 MHz | 4.21 to 5.65 MHz | model | model bench |
+| phase_margin | at least 50 deg | 50.4 deg | 61.6 deg | 61.0 deg | model | model bench |
+| relock | at most 1.5 us | 2.94 us, unmet | 1.01 us | 0.92 us | model | model bench |
+| cold_lock | at most 4 us (stretch) | 4.84 us, unmet | 4.89 us, unmet | 4.64 us, unmet | model | model bench |
+| output_swing | at least 400 mV | 486 mV | 544 mV | 570 mV | schematic, div_front extracted | model bench |
+| power | at most 50 mW at tt | 26.9 mW | 33.8 mW | 41.2 mW | transistor loop run | loop bench, ten-cycle run |
+| model_agreement | at most 20% | 21.1%, unmet | 21.5%, unmet | 19.7% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
+| lock_typical_correction | 0.5 to 2 at tt | | 0.83 | | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_typical_settled | at most 2 ps at tt | | 0.20 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_frequency | within ±100 ppm at tt | | -2.0 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
+| lock_correction | 0.5 to 2 | 0.85 | 0.83 | 0.87 | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_settled | at most 2 ps | 0.048 ps | 0.20 ps | 0.036 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -0.49 ppm | -2.0 ppm | -0.36 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
+| logic_cases | at least 7 cases | | 9 | | RTL in Icarus around the model | logic bench |
+| logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
+| flow_routing | 0 violations | | not run yet | | OpenROAD flow | flow script |
+| flow_setup_slow | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
+| flow_hold_slow | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
+| flow_setup_fast | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
+| flow_hold_fast | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
+| front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
+| powerup (the project's own row) | at least 20 tails settled | 20 | 20 | 20 | schematic, div_front extracted | power-up run |
+| standby and wake on transistors | no locked row | not run yet | not run yet | not run yet | transistor loop run | not built |
+| lock from a phase error, every block on transistors | no locked row | not run yet | not run yet | not run yet | transistor loop run | `make lock-full` |
+
+Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
+jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The relock and cold lock figures come from the model, and the cold lock leaves out the
+8.9 to 12 us that the pump's servos take to reach their dc point after en_cp rises or after
+power-up (note Pump charge after the detector's reset). You must therefore raise en_cp well before
+the band search.
+
+The open rows have these causes:
+
+- Bandwidth and relock miss at ss_hot because the oscillator's gain falls to 150 MHz/V at the top of
+  the tuning window there and spans 2.2 times within a band. The top varactor group's gate bias is
+  taken from vcc and no longer reaches the top of the window (note vco: varactor gain at ss_hot).
+- The model and the settling run differ by 21.5% at tt and 21.1% at ss_hot. The settling run is not
+  converged in its time step, which moves its offsets by up to 19 ps of the 100 ps step (notes
+  Loop: time step of the settling run, and Loop: settling step size), so the comparison can't be
+  judged yet.
+- The cold lock is a stretch row and gates nothing.
+
+## Plots
+
+![Tuning curves at tt](plots/tuning_curves.png)
+
+The tuning curves of all 16 bands at tt, with the extracted div_front and out_buffer on the tank.
+`make plots` draws them from `model/band_table_tt.json`, which `make band-table` generates from the
+band table at tt (schematic oscillator).
+
+![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
+
+The settling run against the model, and vtune over the ten-cycle run, from the tt hand run of the
+loop bench with the extracted div_front.
+
+![Output phase noise by source, tt](plots/phase_noise.png)
+
+The output phase noise by source at tt, an estimate. The oscillator's impulse sensitivity comes
+from 20 small charge kicks in one transient, its device noise from .noise at the cycle's bias
+points, and the other sources from .noise at their operating points, each shaped by the loop model
+(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt run).
+
+![div_front layout](plots/div_front_layout.png)
+
+The drawn div_front, plotted from its GDS by `layout/plot_div_front.py`.
+
+![Pump current matching, cp_dual against a plain pump](plots/pump_matching.png)
+
+The current mismatch of cp_dual and of a plain pump over the output voltage at ss_hot, tt and
+ff_cold, from the schematic DC sweep described in the next section.
+
+## Dual-compensated charge pump
+
+The dual-compensated charge pump (`cp_dual`) is the technique that sets tauwake apart. The
+serializer's switching shares the 1.2 V rail with the pump, the detector and the divider back end,
+so the pump's currents must not follow the supply or the tuning voltage. cp_dual sets Icp as the
+ladder's vref_cp across its own rppd resistor with a servo amplifier (A0), which holds Icp·R0 to
+vdd and resistor matching. Two further servo amplifiers (A1 and A2) with complementary input pairs
+hold a replica node of each source at the output's voltage, so the up and down currents stay equal
+to the reference as vtune moves. Both sources run all the time and are steered between the output
+and a dump node, which A3 holds at the output's voltage. Each servo's output stage is referenced to
+the rail of the device it drives.
+
+To show what the compensation does, `benches/cp_plain.sp` holds a plain single-ended pump for
+comparison. It has cp_dual's output sources, switches and input load, and mirrors both sources from
+the same 20 uA bias current through diodes cut from the fingers of the devices they drive, with no
+replica and no servo.
+`benches/cp_matching_tb.sp` holds the outputs of both pumps at one voltage, sweeps it from 0.1 to
+1.1 V in 10 mV steps with up on and then with dn on, and records Iup and Idn. The mismatch is
+|Iup - Idn| as a share of the mean of the two currents at the same voltage.
+
+| corner | cp_dual, worst over 0.3 to 0.9 V | plain pump, worst over 0.3 to 0.9 V | plain pump, mismatch at 0.6 V | Iup and Idn at 0.6 V, cp_dual | Iup and Idn at 0.6 V, plain pump |
+|---|---|---|---|---|---|
+| ss_hot | 0.73% (at 0.9 V) | 21.1% (at 0.3 V) | 9.5% | 339.1, 339.5 uA | 391.0, 355.7 uA |
+| tt | 0.36% (at 0.9 V) | 22.1% (at 0.3 V) | 8.5% | 391.6, 392.1 uA | 411.8, 378.1 uA |
+| ff_cold | 0.30% (at 0.3 V) | 24.8% (at 0.3 V) | 9.5% | 452.6, 453.3 uA | 440.0, 400.2 uA |
+
+The figures are from the schematic, from one run of `python3 -m model.pump_matching` (also run by
+`make plots`), which took 24.7 CPU seconds for the three corners. cp_dual's figures agree with
+`benches/cp_dc_tb.sp` in the performance summary. The plain pump's down sink sits a switch drop
+below its diode's drain voltage, and its 0.2 um channel follows the drain, so Idn falls from 385 to
+333 uA at tt as the output goes from 0.9 to 0.3 V, while cp_dual's currents stay within 378 to
+398 uA. The plain pump's currents are set by the 20 uA bias current through its mirrors, where
+cp_dual's follow vref_cp over its resistor. This comparison is not the pump bench, and the
+pump_current_matching row waits for that bench.
 
 ## Blocks
 
@@ -84,72 +290,58 @@ their worst case, 105 C, 1.14/2.375 V) and ff_cold (ff, best case, -40 C, 1.26/2
 
 ### Oscillator
 
-A cross-coupled npn13G2 pair on a 0.55 nH differential coil (a pi model with Q of 11 at 10 GHz)
-is tuned by three groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
+A cross-coupled npn13G2 pair on a 0.55 nH differential coil (a pi model with Q of 11 at 10 GHz) is
+tuned by three groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
 bank. The varactor channels sit on their own node behind 400 ohm and 100 fF, so the tank's second
 harmonic stays off the loop filter (1.54 mV pp at the tuning port at ff_cold, against 15.5 mV
 without it, `benches/vco_tb.sp`). The band table is measured with div_front and out_buffer on the
 tank (`benches/band_table.sp`). At tt the 16 bands run from 9.38 GHz (band 0 at 0.3 V) to
 10.98 GHz (band 15 at 0.9 V), each band 1.5 to 2.0% wide, about 0.9% apart.
 
-![Tuning curves at tt](plots/tuning_curves.png)
-
-The plot is drawn by `make plots` from `model/band_table_tt.json`, which `make band-table`
-generates from the band table at tt. Kvco over 0.3 to 0.9 V stays within 1.33 times at tt and
-1.50 at ff_cold, but spans 2.2 to 2.3 times at ss_hot, where the top varactor group's gate bias,
-taken from vcc, no longer reaches the top of the window. The collector-emitter peak is 1.42 V at
-tt and 1.46 V at ss_hot.
+Kvco over 0.3 to 0.9 V stays within 1.33 times at tt and 1.50 at ff_cold, but spans 2.2 to 2.3
+times at ss_hot, where the top varactor group's gate bias, taken from vcc, no longer reaches the
+top of the window. The collector-emitter peak is 1.42 V at tt and 1.46 V at ss_hot.
 
 ### Divider
 
-`div_front` is a CML input buffer and the first divide-by-2, followed by three `cml_div2`
-stages, `cml2cmos` and the TSPC stage `tspc_div2`. div_front is the one drawn block. Every loop
-and model run simulates its extracted netlist (capacitance only), and the other blocks from
-their schematics.
+`div_front` is a CML input buffer and the first divide-by-2, followed by three `cml_div2` stages,
+`cml2cmos` and the TSPC stage `tspc_div2`.
 
 The front bench (`benches/front_tb.sp`) drives div_front at the tank's smallest swing, 0.744 V pp
-differential (band 0 at 0.3 V at ss_hot, the oscillator bench on the schematic), through 114 ohm
-a side, half the tank's parallel resistance there, and loads it with a cml_div2. It bisects for
-the highest input frequency that still gives exactly one output transition per input cycle.
+differential (band 0 at 0.3 V at ss_hot, the oscillator bench on the schematic), through 114 ohm a
+side, half the tank's parallel resistance there, and loads it with a cml_div2. It bisects for the
+highest input frequency that still gives exactly one output transition per input cycle.
 
-| quantity | tt | ss_hot | ff_cold | source |
+| quantity | ss_hot | tt | ff_cold | source |
 |---|---|---|---|---|
-| highest input frequency, extracted | 39.3 GHz | 27.3 GHz | 53.9 GHz | `signoff run signoff/div_front.toml` |
-| highest input frequency, bare schematic | 49.9 GHz | 34.4 GHz | 63.8 GHz | `signoff sim signoff/div_front.toml front --schematic` |
+| highest input frequency, extracted | 27.3 GHz | 39.3 GHz | 53.9 GHz | `signoff run signoff/div_front.toml` |
+| highest input frequency, bare schematic | 34.4 GHz | 49.9 GHz | 63.8 GHz | `signoff sim signoff/div_front.toml front --schematic` |
 | extracted against bare schematic | 0.79 | 0.79 | 0.85 | |
 
-The limit is 11.9 GHz at every corner. The bench's search stops at 64 GHz, so the ff_cold
-schematic figure is a lower bound and its ratio an upper one. The block measures 55.4 x 64.6 um (3581 um2) and its
-wiring adds 149 fF in all, from the extraction. The fast nets carry 3.2 fF (ckp, ckn), 5.0 to
-5.2 fF (mqp, mqn), 6.8 to 7.4 fF (outp, outn) and 4.3 fF (bp, bn). outn carries 0.7 fF more than
-outp, because the reset resistor hangs on outn alone.
-
-![div_front layout](plots/div_front_layout.png)
-
-The plot is drawn from the GDS by `layout/plot_div_front.py`. The inputs and their couplers sit on
-the lower edge, the outputs on the upper edge, and the tails on the vertical line of symmetry.
+The bench's search stops at 64 GHz, so the ff_cold schematic figure is a lower bound and its ratio
+an upper one. The block measures 55.4 x 64.6 um (3581 um2) and its wiring adds 149 fF in all, from
+the extraction. The fast nets carry 3.2 fF (ckp, ckn), 5.0 to 5.2 fF (mqp, mqn), 6.8 to 7.4 fF
+(outp, outn) and 4.3 fF (bp, bn). outn carries 0.7 fF more than outp, because the reset resistor
+hangs on outn alone. In the layout plot the inputs and their couplers sit on the lower edge, the
+outputs on the upper edge, and the tails on the vertical line of symmetry.
 
 ### Detector and pump
 
-The NAND detector has a reset input for wake-up and complementary outputs. `cp_dual` sets Icp as
-vref_cp across its own rppd resistor with a servo amplifier (A0), and two further servo amplifiers
-(A1 and A2, complementary input pairs) hold the up and down currents equal to it as vtune moves.
-Both sources run all the time and are steered between the output and a dump node, which A3 holds
-at the output's voltage. Each servo's output stage is referenced to the rail of the device it
-drives, so the currents do not follow vdd. The steering switches make before they break, from
-matched inverter chains.
+The NAND detector has a reset input for wake-up and complementary outputs. The pump's steering
+switches make before they break, from matched inverter chains, so the up and down intervals match
+without trim.
 
-| quantity | tt | ss_hot | ff_cold | bench |
+| quantity | ss_hot | tt | ff_cold | bench |
 |---|---|---|---|---|
-| Icp | 386 uA | 341 uA | 452 uA | `benches/pump_current.sp` in the loop bench |
-| worst current mismatch over 0.3 to 0.9 V | 0.36% | 0.73% | 0.30% | `benches/cp_dc_tb.sp` |
-| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.067 mA/V | 0.115 mA/V | 0.124 mA/V | `benches/cp_supply_tb.sp` |
-| net charge a cycle in lock, out at 0.3 / 0.6 / 0.9 V | +4.6 / +1.7 / +3.2 fC | +3.6 / +1.4 / +3.2 fC | +5.8 / +2.2 / +22.5 fC | `benches/cp_lock_tb.sp` |
+| Icp at the 10.0 GHz lock point | 341 uA | 395 uA | 452 uA | `benches/pump_current.sp` in the loop bench |
+| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.115 mA/V | 0.067 mA/V | 0.124 mA/V | `benches/cp_supply_tb.sp` |
+| net charge a cycle in lock, out at 0.3 / 0.6 / 0.9 V | +3.6 / +1.4 / +3.2 fC | +4.6 / +1.7 / +3.2 fC | +5.8 / +2.2 / +22.5 fC | `benches/cp_lock_tb.sp` |
 | both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
-| pump gain near zero offset, 10.0 GHz lock point | 332 uA | 372 uA | 419 uA | `benches/pump_charge.sp` in the loop bench |
+| pump gain near zero offset, 10.0 GHz lock point | 372 uA | 332 uA | 419 uA | `benches/pump_charge.sp` in the loop bench |
 
 The net charge in lock is not yet within the 1.2 fC a cycle that the static phase error budget
-allows. The pump draws 0.95 mA from vdd in lock at tt.
+allows (note Pump steering timing and static phase error). The pump draws 0.95 mA from vdd in
+lock at tt.
 
 ### Loop filter
 
@@ -163,90 +355,40 @@ allows. The pump draws 0.95 mA from vdd in lock at tt.
 
 ### Control logic
 
-`tauwake_ctrl` runs from the buffered reference divided by four (78.125 MHz at 312.5 MHz). It
-holds the sequencer, the binary band search (each bit counts the feedback over 256 reference
-cycles, then the end code is compared with its neighbour), lock and loss-of-lock detection, the
-window monitor, the standby controller and the registers. The feedback is counted in its own
-domain in Gray code, and the comparator outputs pass two-flop synchronisers. Yosys maps it to
-1265 generic cells, 228 of them flip-flops.
+`tauwake_ctrl` runs from the buffered reference divided by four (78.125 MHz at 312.5 MHz). It holds
+the sequencer, the binary band search (each bit counts the feedback over 256 reference cycles, then
+the end code is compared with its neighbour), lock and loss-of-lock detection, the window monitor,
+the standby controller and the registers. The feedback is counted in its own domain in Gray code.
+Yosys maps the logic to 1265 generic cells, 228 of them flip-flops.
 
-In standby the logic records vtune's zone, parks the oscillator and dividers, keeps the band and
-holds the detector's reset while the pump stays biased (en_cp stays high). On wake it presets
-vtune to the zone's level, releases the dividers on a reference edge and releases the detector's
-reset midway between reference edges once the feedback runs. If lock is not reached within 640
-ctrl_clk cycles after a wake or a band step, it reruns the band search, and it raises cal_fail
-only if that search fails.
-
-| port | direction | function |
-|---|---|---|
-| ref_clk | in | buffered reference (pll_analog `ref`) |
-| fb | in | divided feedback |
-| rst_n | in | asynchronous reset, active low |
-| vt_lo, vt_hi, zone_lo, zone_hi | in | window and zone comparators, asynchronous |
-| ctrl_clk | out | ref/4, clocks the register port |
-| reg_addr[3:0], reg_wdata[7:0], reg_write | in | register port, sampled on the rising edge of ctrl_clk |
-| reg_rdata[7:0] | out | registered read data, one ctrl_clk after the address |
-| band[3:0] | out | band code, reset 1000 |
-| en_bias, en_vco, en_div, en_cp, en_out | out | enables, reset 0 |
-| run | out | divider release, changes on a rising ref edge |
-| pfd_rst | out | detector reset, changes on a falling ref edge, reset 1 |
-| preset, lvl0, lvl1 | out | preset connect and level (00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V) |
-| lock, cal_fail, at_end | out | status |
-
-| address | register | bits | reset | meaning |
-|---|---|---|---|---|
-| 0x0 | CONTROL | [0] enable, [1] standby, [2] recal, [3] override, [4] out_en, [5] monitor_en | 0x31 | recal clears itself |
-| 0x1 | OVERRIDE | [3:0] | 0x08 | band used while override is set |
-| 0x2 | STATUS (read only) | [0] lock, [1] cal_fail, [2] at_end, [3] parked, [4] searching, [6:5] zone | 0x20 | zone 0 is below 0.5 V, 1 is 0.5 to 0.7 V, 2 is above 0.7 V |
-| 0x3 | BAND (read only) | [3:0] | 0x08 | current band |
-| 0x4, 0x5 | COUNT_LOW, COUNT_HIGH (read only) | [7:0], [1:0] | 0 | feedback count of the last 256-cycle window |
-| 0x6 | STEPS (read only) | [7:0] | 0 | band steps, saturating |
-| 0x7 | SEARCHES (read only) | [7:0] | 0 | band searches started, saturating |
-| 0x8 | LOSSES (read only) | [7:0] | 0 | losses of lock, saturating |
-| 0x9 | STATE (read only) | [3:0] | 0 | sequencer state |
-
-After reset the host must wait at least three ctrl_clk cycles before the first register write.
+To enter standby you set CONTROL.standby. The logic records vtune's zone, parks the oscillator and
+dividers, keeps the band and holds the detector's reset while the pump stays biased (en_cp stays
+high). When you clear the bit, it presets vtune to the zone's level, releases the dividers on a
+reference edge and releases the detector's reset midway between reference edges once the feedback
+runs. If lock is not reached within 640 ctrl_clk cycles after a wake or a band step, it reruns the
+band search, and it raises cal_fail only if that search fails.
 
 ## Closed loop on transistors
 
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
-whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps
-step against the model, and runs ten reference cycles with every block on transistors. The
-figures below come from hand runs of the bench at each corner, with the extracted div_front.
+whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
+against the model, and runs ten reference cycles with every block on transistors. The rows above
+give its lock figures. The table below holds the rest, from the same hand runs.
 
-| quantity | tt | ss_hot | ff_cold | run |
+| quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| band holding 10.0 GHz, lock point | 7, 0.435 V | 11, 0.563 V | 1, 0.575 V | band table and fit run |
-| Kvco at the lock point | 321 MHz/V | 281 MHz/V | 300 MHz/V | fit run |
-| divider delay, tank to fb | 419 ps | 573 ps | 269 ps | fit run |
-| Icp | 395 uA | 341 uA | 452 uA | pump current run |
-| model bandwidth, phase margin | 4.45 MHz, 61.5 deg | 4.32 MHz, 62.1 deg | 4.53 MHz, 61.1 deg | loop model |
-| settling, last 32 cycles | 0.20 ps pp, -2.0 ppm | 0.048 ps pp, -0.49 ppm | 0.036 ps pp, -0.36 ppm | settling run, fitted oscillator |
-| static phase offset in the settling run | -7.9 ps | 5.6 ps | -4.6 ps | settling run |
-| model against the settling run | 21.5% of the step | 21.1% | 19.7% | settling run and model |
+| band holding 10.0 GHz, lock point | 11, 0.563 V | 7, 0.435 V | 1, 0.575 V | band table and fit run |
+| Kvco at the lock point | 281 MHz/V | 321 MHz/V | 300 MHz/V | fit run |
+| divider delay, tank to fb | 573 ps | 419 ps | 269 ps | fit run |
+| model bandwidth, phase margin | 4.32 MHz, 62.1 deg | 4.45 MHz, 61.5 deg | 4.53 MHz, 61.1 deg | loop model |
+| static phase offset in the settling run | 5.6 ps | -7.9 ps | -4.6 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset, correction against the model | 38.6 ps, 0.83 | 30.8 ps, 0.85 | 36.5 ps, 0.87 | ten-cycle run and model |
-| vtune ripple at the reference rate, at twice the tank frequency | 1.27 mV, 0.71 mV | 0.80 mV, 0.36 mV | 1.84 mV, 1.01 mV | ten-cycle run |
-| power, both rails | 33.8 mW | 26.9 mW | 41.2 mW | ten-cycle run |
+| first offset in the ten-cycle run | 30.8 ps | 38.6 ps | 36.5 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.80 mV, 0.36 mV | 1.27 mV, 0.71 mV | 1.84 mV, 1.01 mV | ten-cycle run |
 
-The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the
-trapezoidal rule's phase lag at that step. The ten-cycle run starts from the band table's tuning
-voltage and runs its tank 0.3% slow, so its first cycles also correct that frequency error, which
-the model is given with the first offset. Both runs start the dividers from rest, and the reference waits
-for the third feedback edge, at 6.4 to 7.0 ns, because the cml2cmos coupling settles over about
-10 ns (note Loop: where the ten-cycle run places its reference). The settling run is not
-converged in its time step (note Loop time step of the settling run), which limits what the
-model comparison shows.
-
-![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
-
-The lock plot is from the tt hand run above.
-
-## Phase noise
-
-![Output phase noise by source, tt](plots/phase_noise.png)
-
-The phase noise is an estimate: the oscillator's impulse sensitivity comes from 20 small charge
-kicks in one transient, the device noise from .noise at the cycle's bias points, and the other
-sources from .noise at their operating points, each shaped by the loop model
-(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt run).
+The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
+rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and
+runs its tank 0.3% slow, so its first cycles also correct that frequency error, which the model is
+given with the first offset. Both runs start the dividers from rest, and the reference waits for
+the third feedback edge, at 6.4 to 7.0 ns, because the cml2cmos coupling settles over about 10 ns
+(note Loop: where the ten-cycle run places its reference).
