@@ -20,7 +20,7 @@ xup_diode up_gate up_gate vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4 ; 50 uA, four f
 xup_source up_top up_gate vdd vdd sg13_lv_pmos w=128u l=0.4u ng=32 ; 400 uA, cp_dual's up source
 xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; cp_dual's up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; cp_dual's down switch
-xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=24u l=0.2u ng=8 ; 400 uA, cp_dual's down sink
+xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=26.1u l=0.2u ng=8 ; cp_dual's down sink widened 9% so that up and down match at 0.6 V at tt
 
 * turn the mirrors off
 xbias_off ibias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parks the pin near vdd when off

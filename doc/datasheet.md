@@ -250,23 +250,23 @@ the rail of the device it drives.
 To show what the compensation does, `benches/cp_plain.sp` holds a plain single-ended pump for
 comparison. It has cp_dual's output sources, switches and input load, and mirrors both sources from
 the same 20 uA bias current through diodes cut from the fingers of the devices they drive, with no
-replica and no servo.
-`benches/cp_matching_tb.sp` holds the outputs of both pumps at one voltage, sweeps it from 0.1 to
+replica and no servo. Its down sink is 9% wider than cp_dual's, so that its up and down currents
+match at 0.6 V at tt, the middle of the window. `benches/cp_matching_tb.sp` holds the outputs of both pumps at one voltage, sweeps it from 0.1 to
 1.1 V in 10 mV steps with up on and then with dn on, and records Iup and Idn. The mismatch is
 |Iup - Idn| as a share of the mean of the two currents at the same voltage.
 
 | corner | cp_dual, worst over 0.3 to 0.9 V | plain pump, worst over 0.3 to 0.9 V | plain pump, mismatch at 0.6 V | Iup and Idn at 0.6 V, cp_dual | Iup and Idn at 0.6 V, plain pump |
 |---|---|---|---|---|---|
-| ss_hot | 0.73% (at 0.9 V) | 21.1% (at 0.3 V) | 9.5% | 339.1, 339.5 uA | 391.0, 355.7 uA |
-| tt | 0.36% (at 0.9 V) | 22.1% (at 0.3 V) | 8.5% | 391.6, 392.1 uA | 411.8, 378.1 uA |
-| ff_cold | 0.30% (at 0.3 V) | 24.8% (at 0.3 V) | 9.5% | 452.6, 453.3 uA | 440.0, 400.2 uA |
+| ss_hot | 0.73% (at 0.9 V) | 11.7% (at 0.3 V) | 0.20% | 339.1, 339.5 uA | 391.0, 390.2 uA |
+| tt | 0.36% (at 0.9 V) | 12.4% (at 0.3 V) | 0.92% | 391.6, 392.1 uA | 411.8, 415.6 uA |
+| ff_cold | 0.30% (at 0.3 V) | 15.1% (at 0.3 V) | 0.09% | 452.6, 453.3 uA | 440.0, 440.4 uA |
 
 The figures are from the schematic, from one run of `python3 -m model.pump_matching` (also run by
-`make plots`), which took 24.7 CPU seconds for the three corners. cp_dual's figures agree with
+`make plots`), which took 21.4 CPU seconds for the three corners. cp_dual's figures agree with
 `benches/cp_dc_tb.sp` in the performance summary. The plain pump's down sink sits a switch drop
-below its diode's drain voltage, and its 0.2 um channel follows the drain, so Idn falls from 385 to
-333 uA at tt as the output goes from 0.9 to 0.3 V, while cp_dual's currents stay within 378 to
-398 uA. The plain pump's currents are set by the 20 uA bias current through its mirrors, where
+below its diode's drain voltage, and its 0.2 um channel follows the drain, so centred at 0.6 V it
+still parts from the up source by 12 to 15% at the bottom of the window, while cp_dual's currents
+stay within 378 to 398 uA at tt. The plain pump's currents are set by the 20 uA bias current through its mirrors, where
 cp_dual's follow vref_cp over its resistor. This comparison is not the pump bench, and the
 pump_current_matching row waits for that bench.
 
