@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CYCLES ?= 200
 
-.PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout extract clean
+.PHONY: loop model deps test signoff unit flow lock-full crossings band-table plots layout extract clean
 
 # run the loop at one corner and print its rows
 loop: deps layout
@@ -32,6 +32,10 @@ signoff: layout
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	test $$loop -eq 0 -a $$drawn -eq 0
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # full closed loop on transistors from a phase error, outside CI
 lock-full: extract

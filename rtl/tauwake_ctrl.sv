@@ -55,6 +55,7 @@ module tauwake_ctrl (
     logic             wake_lvl0, wake_lvl1;
     logic             run_req;
     logic             pfd_rst_req;
+    logic             pfd_hold;
     logic             parked, searching;
     logic [3:0]       state;
     logic             step_event, search_event;
@@ -62,8 +63,7 @@ module tauwake_ctrl (
     logic [3:0]       override_band;
 
     // divide the reference by four
-    ref_divider divider (.ref_clk, .rst_n, .clk);
-    assign ctrl_clk = clk;
+    ref_divider divider (.ref_clk, .rst_n, .clk, .clk_out(ctrl_clk));
 
     // assert reset at once, release it on the main clock
     always_ff @(posedge clk or negedge rst_n)
@@ -128,18 +128,23 @@ module tauwake_ctrl (
         .step_event, .search_event, .loss_event(lost)
     );
 
-    // release the dividers on a reference edge
+    // take the requests on a reference edge, which releases the dividers
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n)
-            run <= 1'b0;
-        else
-            run <= run_req;
+        if (!rst_n) begin
+            run      <= 1'b0;
+            pfd_hold <= 1'b1;
+        end else begin
+            run      <= run_req;
+            pfd_hold <= pfd_rst_req;
+        end
 
     // move the detector reset midway between reference edges
+    // The request passes a rising-edge flop first. The divided clock reaches its registers
+    // about as late as the falling edge, so the falling-edge flop can't take it directly.
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n)
             pfd_rst <= 1'b1;
         else
-            pfd_rst <= pfd_rst_req;
+            pfd_rst <= pfd_hold;
 
 endmodule
