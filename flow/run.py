@@ -1,6 +1,7 @@
 """Stock OpenROAD flow for tauwake_ctrl"""
 
 import json
+import math
 import os
 import re
 import resource
@@ -28,6 +29,9 @@ class FlowError(RuntimeError):
 
 
 def flow_home():
+    for tool in ("make", "yosys", "openroad", "klayout"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on the PATH")
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
@@ -90,9 +94,14 @@ def corner(home, name):
 
 def number(pattern, text, what, log):
     found = re.findall(pattern, text, re.MULTILINE)
-    if len(found) != 1:
+    try:
+        value = float(found[0]) if len(found) == 1 else None
+    except ValueError:
+        value = None
+    # An unconstrained design reports an infinite slack, which is no figure.
+    if value is None or not math.isfinite(value) or abs(value) > 1e6:
         raise FlowError(f"{what} can't be read from {log}")
-    return float(found[0])
+    return value
 
 
 def main():
