@@ -140,7 +140,8 @@ module tauwake_ctrl (
 
     // move the detector reset midway between reference edges
     // The request passes a rising-edge flop first. The divided clock reaches its registers
-    // about as late as the falling edge, so the falling-edge flop can't take it directly.
+    // about as late as the falling edge at the slow corner, so the falling-edge flop can't take
+    // it directly.
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n)
             pfd_rst <= 1'b1;

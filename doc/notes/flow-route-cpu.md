@@ -21,4 +21,4 @@ global routing (the router keeps the setting for the flow's own call), and
 `-min_access_points 1` in `DETAILED_ROUTE_ARGS`. Pin access then takes 12 CPU s, and a routing
 iteration about 50 CPU s. Utilization went from 40% to 55% as well. The block is smaller, but an
 iteration takes no less time. The router reaches zero violations in four iterations, and the
-whole bench takes about 420 CPU s and 5 minutes of wall time.
+whole bench takes 420 to 455 CPU s and 5 to 5.5 minutes of wall time (three runs).
