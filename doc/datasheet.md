@@ -178,11 +178,11 @@ extracted div_front alone.
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
 | logic_cases | at least 7 cases | | 9 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
-| flow_routing | 0 violations | | not run yet | | OpenROAD flow | flow script |
-| flow_setup_slow | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
-| flow_hold_slow | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
-| flow_setup_fast | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
-| flow_hold_fast | slack at least 0 ns | | not run yet | | OpenROAD flow | flow script |
+| flow_routing | 0 violations | | 0 | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_slow | slack at least 0 ns | | 0.229 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_slow | slack at least 0 ns | | 0.335 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_fast | slack at least 0 ns | | 0.676 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_fast | slack at least 0 ns | | 0.111 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
 | powerup (the project's own row) | at least 20 tails settled | 20 | 20 | 20 | schematic, div_front extracted | power-up run |
 | standby and wake on transistors | no locked row | not run yet | not run yet | not run yet | transistor loop run | not built |
@@ -360,6 +360,22 @@ the sequencer, the binary band search (each bit counts the feedback over 256 ref
 the end code is compared with its neighbour), lock and loss-of-lock detection, the window monitor,
 the standby controller and the registers. The feedback is counted in its own domain in Gray code.
 Yosys maps the logic to 1265 generic cells, 228 of them flip-flops.
+
+The flow bench (`make flow`, `flow/run.py`) takes the logic through the kit's stock
+OpenROAD flow at ref/4 and reads back the routed block. With one corner's Liberty loaded at a
+time and a 5% derate on cells and nets, the routed layout with its extracted parasitics has the
+slacks in the results table, and detailed routing leaves no violation and no antenna break.
+
+| quantity | value | run |
+|---|---|---|
+| cell area, without fill | 28 622 um2 | flow bench |
+| instances, without fill | 1796 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench |
+| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty |
+| flow CPU time | 421 to 455 s over three runs (306 to 327 s of wall time on two threads) | flow bench |
+
+The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
+312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
+the logic has no LVS of its own.
 
 To enter standby you set CONTROL.standby. The logic records vtune's zone, parks the oscillator and
 dividers, keeps the band and holds the detector's reset while the pump stays biased (en_cp stays
