@@ -67,7 +67,9 @@ listed with their reasons in `signoff/pending`.
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run | met |
 | reference_spur, static_phase_error, static_phase_error_mismatch, pump_current_matching | | | | | pump bench, not built | pending |
-| flow_routing, flow setup and hold slack | | | | | OpenROAD flow, not built | pending |
+| flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.229 ns, 0.335 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.676 ns, 0.111 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
 
 With div_front's extraction on the tank the oscillator runs slower, and the lock points moved
 (10.0 GHz at tt from 0.747 V in band 6 to 0.433 V in band 7, where part of the move is the band
@@ -90,6 +92,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
 bench. `make layout` draws div_front into `build/layout/div_front.gds` in about a second, and
+`make flow` takes the logic through the kit's stock OpenROAD flow (`flow/`), and
 `make extract` also extracts it for hand runs of the Python benches (`python3 -m
 model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make lock-full` runs the whole loop on transistors from a 100 ps phase error (outside
 CI), `make crossings` runs each block's shortest bench at the crossing corners and rewrites
@@ -117,6 +120,17 @@ it is a deliberate test bug.
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 
 The pump fault comes with the pump bench.
+
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) as the command bench `flow`. `flow/run.py` runs the flow from `flow/config.mk` into
+`build/flow`. It then times the routed block with its extracted parasitics at the slow and at the
+fast Liberty, one at a time, with 5% derates on cells and nets, and prints the route violations
+and the four slacks. The constraints (`flow/tauwake_ctrl.sdc`) clock the logic at ref/4
+(78.125 MHz). The flow's own `make lvs` fails as installed, so the bench does not run it and the
+logic has no LVS. signoff's LVS serves the drawn div_front only. In three runs the flow bench took
+421 to 455 CPU s (306 to 327 s of wall time on two threads).
 
 ## Operating point
 
