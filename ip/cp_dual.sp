@@ -37,13 +37,13 @@ xcopy_filter ref_gate copy_gate vss rhigh w=1u l=140u ; 200 kohm
 xcopy_hold copy_gate vdd cap_cmim w=36.5u l=36.5u ; 2 pF, 0.4 MHz with the resistor
 xcopy_source down_replica copy_gate vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; matches ref_source
 xdown_replica_switch down_replica vdd down_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
-xdown_replica_sink down_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
+xdown_replica_sink down_replica_low down_gate vss vss sg13_lv_nmos w=12u l=0.4u ng=4 ; quarter of the down sink, 0.4u as the sink
 
 * match the up replica to the down sink
 xup_replica_source up_replica_top up_gate vdd vdd sg13_lv_pmos w=32u l=0.4u ng=8 ; quarter of the up source
 xup_replica_switch up_replica vss up_replica_top vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; quarter of the up switch, held on
 xup_replica_switch_n up_replica vdd up_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of the down switch, held on
-xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; quarter of the down sink
+xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=12u l=0.4u ng=4 ; quarter of the down sink, sets Iup against Idn
 
 * buffer the steering inputs
 * Each pair switches make-before-break: the last stage of every chain is skewed so that the gate
@@ -51,6 +51,9 @@ xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=6u l=0.2u ng=2 
 * start from a falling edge at upb or up, and both ends of a down interval from a falling edge at
 * dnb or dn, each through its own chain of the same devices. Chain delays cancel within each
 * interval, and the detector's up and dn sides are alike, so the intervals match without trim.
+* The up chains need four inverters and drive 48u gates, so the dn chains carry two inverters more
+* and the down sink switches with the up source. With 46 ps between them, out and the dump node
+* swung by tens of millivolts at every edge and left up to 2 fC a cycle (note Pump steering timing).
 xup_in_p up_a up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xup_in_n up_a up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
 xup_cross_p upb_a up_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
@@ -72,7 +75,7 @@ xupb_pre_n upb_n upb_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; as the up side
 xupb_last_p upb_drive upb_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the up side
 xupb_last_n upb_drive upb_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the up side
 
-* drive dn_drive from dnb and dnb_drive from dn, three inverters each
+* drive dn_drive from dnb and dnb_drive from dn, five inverters each
 xdn_in_p dn_a dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xdn_in_n dn_a dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
 xdn_cross_p dnb_a dn_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on the up side
@@ -81,14 +84,22 @@ xdnb_cross_p dn_a dnb_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, as on t
 xdnb_cross_n dn_a dnb_a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; weak, as on the up side
 xdn_mid_p dn_b dn_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 2
 xdn_mid_n dn_b dn_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 2
-xdn_last_p dn_drive dn_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fast rise, turns the switch on first
-xdn_last_n dn_drive dn_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow fall from the 8u switch gate
+xdn_delay_p dn_c dn_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; delay pair, puts the down switches with the up switches
+xdn_delay_n dn_c dn_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; delay pair, balanced so both edges keep their timing
+xdn_late_p dn_d dn_c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; delay pair, second inverter keeps the polarity
+xdn_late_n dn_d dn_c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; delay pair
+xdn_last_p dn_drive dn_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fast rise, turns the switch on first
+xdn_last_n dn_drive dn_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow fall from the 8u switch gate
 xdnb_in_p dnb_a dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as the dn side
 xdnb_in_n dnb_a dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as the dn side
 xdnb_mid_p dnb_b dnb_a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the dn side
 xdnb_mid_n dnb_b dnb_a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the dn side
-xdnb_last_p dnb_drive dnb_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the dn side
-xdnb_last_n dnb_drive dnb_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as the dn side
+xdnb_delay_p dnb_c dnb_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the dn side
+xdnb_delay_n dnb_c dnb_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the dn side
+xdnb_late_p dnb_d dnb_c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; as the dn side
+xdnb_late_n dnb_d dnb_c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as the dn side
+xdnb_last_p dnb_drive dnb_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the dn side
+xdnb_last_n dnb_drive dnb_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as the dn side
 
 * steer the output sources
 * Both sources run all the time and are steered between out and the dump node, which A3 holds at out's
@@ -100,7 +111,7 @@ xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or 
 xup_steer dump up_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
 xdown_steer dump dnb_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same as the down switch
-xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=24u l=0.2u ng=8 ; 400 uA with 0.25 V across at out 0.3 V
+xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=48u l=0.4u ng=16 ; 400 uA with 0.25 V across at out 0.3 V, 0.4u halves the mismatch of 0.2u and keeps A2 fast enough for supply rejection
 xdump_cap dump vss cap_cmim w=18u l=18u ; 0.5 pF holds the dump node through short skews
 xup_gate_off up_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the up source off
 xdown_gate_off down_gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the down sink off
@@ -161,7 +172,7 @@ xa2_zero a2_x a2_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa2_miller a2_comp down_gate cap_cmim w=57.7u l=57.7u ; 5 pF
 
 * buffer out onto the dump node (A3)
-* A3 carries no more than the static difference of the two sources, and the dump cap takes the edges.
+* A3 carries the static difference of the two sources, and the dump cap takes the edges.
 xa3_ntail a3_nsource bias_n vss vss sg13_lv_nmos w=1u l=4u ng=1 ; 1 uA
 xa3_nin_a a3_fold dump a3_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
 xa3_nin_b a3_nside_b out a3_nsource vss sg13_lv_nmos w=4u l=0.5u ng=1 ; weak inversion, low vgs
@@ -180,8 +191,8 @@ xa3_source_x a3_x a3_fold vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; 1 to 1
 xa3_sink_x a3_x a3_pside_a vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 1 to 1
 
 * drive the dump node
-xa3_driver dump a3_x vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; 16 uA
-xa3_sink dump bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
+xa3_driver dump a3_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 32 uA, twice the sink's range
+xa3_sink dump bias_n vss vss sg13_lv_nmos w=8u l=1u ng=8 ; 32 uA, takes up to 8% of Icp so mismatch can't push the dump node off
 xa3_x_off a3_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa3_zero a3_x a3_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa3_miller a3_comp dump cap_cmim w=25.8u l=25.8u ; 1 pF
