@@ -53,7 +53,8 @@ xup_replica_sink up_replica_low down_gate vss vss sg13_lv_nmos w=12u l=0.4u ng=4
 * interval, and the detector's up and dn sides are alike, so the intervals match without trim.
 * The up chains need four inverters and drive 48u gates, so the dn chains carry two inverters more
 * and the down sink switches with the up source. With 46 ps between them, out and the dump node
-* swung by tens of millivolts at every edge and left up to 2 fC a cycle (note Pump steering timing).
+* swung by tens of millivolts at every edge and ideal pulses left up to 2 fC a cycle (note Pump
+* steering timing).
 xup_in_p up_a up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; input, same load on all four pins
 xup_in_n up_a up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; input, same load on all four pins
 xup_cross_p upb_a up_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak, pulls the up_a and upb_a crossing to mid-level
@@ -111,7 +112,7 @@ xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; 0.1 V or 
 xup_steer dump up_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; same as the up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.08 V across at out 0.3 V, the replica copies it
 xdown_steer dump dnb_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same as the down switch
-xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=48u l=0.4u ng=16 ; 400 uA with 0.25 V across at out 0.3 V, 0.4u halves the mismatch of 0.2u and keeps A2 fast enough for supply rejection
+xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=48u l=0.4u ng=16 ; 400 uA with 0.25 V across at out 0.3 V, 0.4u halves the device spread of 0.2u, 0.8u slowed A2 past the supply limit
 xdump_cap dump vss cap_cmim w=18u l=18u ; 0.5 pF holds the dump node through short skews
 xup_gate_off up_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the up source off
 xdown_gate_off down_gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the down sink off
@@ -191,7 +192,7 @@ xa3_source_x a3_x a3_fold vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ; 1 to 1
 xa3_sink_x a3_x a3_pside_a vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 1 to 1
 
 * drive the dump node
-xa3_driver dump a3_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 32 uA, twice the sink's range
+xa3_driver dump a3_x vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 32 uA, as the sink
 xa3_sink dump bias_n vss vss sg13_lv_nmos w=8u l=1u ng=8 ; 32 uA, takes up to 8% of Icp so mismatch can't push the dump node off
 xa3_x_off a3_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa3_zero a3_x a3_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor

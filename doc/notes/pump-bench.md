@@ -53,4 +53,16 @@ The net charge is the small difference of two 60 fC pulses. With the default trt
 
 ### Fix
 
-The deck holds the step to its local error with trtol=1 and allows 50 ps between edges. The matrix is factored by KLU, which halved the time with the same figures (33.8 against 64.2 CPU s at 20 ps). The operating point of this deck solves under KLU at tt, ss_hot and ff_cold. A run is four or five reference cycles, and the bench takes about 110 CPU s a corner.
+The deck holds the step to its local error with trtol=1 and allows 50 ps between edges. The matrix is factored by KLU, which halved the time with the same figures (33.8 against 64.2 CPU s at 20 ps). The operating point of this deck solves under KLU at tt, ss_hot and ff_cold. A run is four or five reference cycles.
+
+## Results
+
+These come from `signoff sim signoff/tauwake.toml pump --corner CORNER` with the pump as it now stands (schematic). The spur's worst sideband is the reference rate itself at every corner.
+
+| corner | zero-charge offset at 0.3 / 0.6 / 0.9 V (ps) | worst current mismatch | reference spur | CPU |
+|---|---|---|---|---|
+| tt | -1.67 / -0.33 / +0.82 | 0.356% at 0.9 V | -73.9 dBc at 0.6 V | 124 s |
+| ss_hot | +0.25 / +1.59 / +0.84 | 0.724% at 0.9 V | -77.6 dBc at 0.6 V | 111 s |
+| ff_cold | -2.71 / -1.65 / -1.28 | 0.251% at 0.35 V | -68.9 dBc at 0.9 V | 136 s |
+
+The spur runs at the zero-charge offset left at most 0.44 fC a cycle (tt, 0.9 V), about 1 ps, and the dump node sat 1.9 to 8.8 mV above out. The vtune ripple at the reference rate was 0.13 to 0.57 mV with the tuning port left off. Band 15 gave 65 to 416 MHz/V. A mismatch sample takes 38 to 55 CPU s at tt.

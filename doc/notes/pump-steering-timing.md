@@ -64,4 +64,4 @@ The pump bench then gave, before the mismatch changes in the note Pump mismatch:
 | ss_hot | +0.46 | +1.41 | +0.65 |
 | ff_cold | -2.79 | -1.81 | -1.48 |
 
-The figures with every change are in the note Pump mismatch.
+With the mismatch changes as well, the figures are in the note Pump bench, section Results.
