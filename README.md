@@ -110,16 +110,16 @@ simulated from its extraction). Only a last line of SIGNOFF PASS is signed off. 
 open, the verdict is SIGNOFF OPEN, and every open row is listed with its reason in
 `signoff/pending`, which CI prints.
 
-Three of the four planted faults exist. Each is a patch in `tests/faults/` whose first lines say
-it is a deliberate test bug.
+Four faults are planted, each a slip that a designer could make. Each is a patch in
+`tests/faults/` whose first lines say it is a deliberate test bug, and signoff applies it to a copy
+of the project and expects the row named below to fail.
 
 | fault | what it plants | caught by |
 |---|---|---|
 | `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
-
-The pump fault comes with the pump bench.
+| `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
 
 ## Logic flow
 
