@@ -39,7 +39,8 @@ flow:
 
 # full closed loop on transistors from a phase error, outside CI
 lock-full: extract
-	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES)
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES) --plot doc/plots/lock_full.png
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps

@@ -383,15 +383,21 @@ class Bench:
         source = measure.crossings(times, traces["ref_p"] - traces["ref_n"], 0.0, "rise")
         return measure.stage_delay(source, measure.crossings(times, traces["ref"], 0.5 * self.vdd, "rise"))
 
-    def settle(self, fit, c_vtune, ref_delay):
-        """Settling run from a step of SETTLE_STEP at the detector, in a folder of its own."""
+    def settle(self, fit, c_vtune, ref_delay, step=SETTLE_STEP, frequency_offset=0.0,
+               cycles=SETTLE_CYCLES, folder="settle"):
+        """Settling run from a phase step at the detector, in a folder of its own.
+
+        frequency_offset moves the fitted curve so that the oscillator starts that far from the
+        target at the lock point.
+        """
         values = self.settle_values(fit, c_vtune)
+        values["f0"] = TARGET + frequency_offset
         half = 0.5 * self.vdd
-        target_fb = SETTLE_REF + ref_delay + SETTLE_STEP
+        target_fb = SETTLE_REF + ref_delay + step
         values["phase0"] = (FREF * (target_fb - fit["delay"])) % 1.0
-        values["t_stop"] = SETTLE_REF + SETTLE_CYCLES * PERIOD
-        self.simulate("settle", SETTLE_DECK, values, folder="settle")
-        times, traces = measure.read_wrdata(self.workdir / "settle" / "settle.txt", SETTLE_TRACES)
+        values["t_stop"] = SETTLE_REF + cycles * PERIOD
+        self.simulate("settle", SETTLE_DECK, values, folder=folder)
+        times, traces = measure.read_wrdata(self.workdir / folder / "settle.txt", SETTLE_TRACES)
         ref = measure.crossings(times, traces["ref"], half, "rise")
         fb = measure.crossings(times, traces["fb"], half, "rise")
         errors = measure.edge_offsets(ref, fb)
