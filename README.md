@@ -92,12 +92,20 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
 bench. `make layout` draws div_front into `build/layout/div_front.gds` in about a second, and
-`make flow` takes the logic through the kit's stock OpenROAD flow (`flow/`), and
 `make extract` also extracts it for hand runs of the Python benches (`python3 -m
-model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make lock-full` runs the whole loop on transistors from a 100 ps phase error (outside
-CI), `make crossings` runs each block's shortest bench at the crossing corners and rewrites
-`doc/crossings.md`, `make band-table` regenerates the logic plant's band table
-(`model/band_table_tt.json`), and `make plots` redraws the plots in `doc/plots/`.
+model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make flow` takes
+the logic through the kit's stock OpenROAD flow (`flow/`).
+
+These targets run outside CI, and their results are recorded below and in the datasheet:
+
+- `make lock-full` runs the whole loop on transistors from a phase error for 200 reference cycles
+  and compares it, cycle by cycle, with a settling run and the model.
+- `make standby` takes the loop on transistors through standby and wake, driven by the logic's
+  own sequence.
+- `make crossings` runs each block's shortest bench at the crossing corners and rewrites
+  `doc/crossings.md`.
+- `make band-table` regenerates the logic plant's band table (`model/band_table_tt.json`).
+- `make plots` redraws the plots in `doc/plots/`.
 
 ## Sign-off
 
@@ -120,6 +128,17 @@ of the project and expects the row named below to fail.
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 | `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
+
+## Full lock on transistors
+
+`make lock-full` ran once at tt, on commit 63a34ec, before the pump bench's changes to cp_dual.
+It ran 200 reference cycles with every block on transistors in 8224 CPU s (41.1 s a cycle), from
+a first offset of -84.4 ps with the tank 0.30% below 10 GHz. Every cycle counted 32. The offset
+peaked at +150.4 ps near cycle 40 and was +2.5 ps after 200 cycles, still falling by 0.09 ps a
+cycle, so the run had not settled. A settling run with the fitted oscillator and the model, both
+started from the same offset and frequency error, differ from it by at most 24.0% and 21.3% of
+its peak. The datasheet gives the three cycle by cycle, and the note Full lock on transistors
+explains the settling run's steps.
 
 ## Logic flow
 

@@ -186,7 +186,7 @@ extracted div_front alone.
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
 | powerup (the project's own row) | at least 20 tails settled | 20 | 20 | 20 | schematic, div_front extracted | power-up run |
 | standby and wake on transistors | no locked row | not run yet | not run yet | not run yet | transistor loop run | not built |
-| lock from a phase error, every block on transistors | no locked row | not run yet | not run yet | not run yet | transistor loop run | `make lock-full` |
+| lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (pump before the pump bench's changes) | `make lock-full`, 8224 CPU s |
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
 jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
