@@ -52,3 +52,31 @@ The short pump benches were run again on the schematic with every change of this
 ## Open problem
 
 The detector's and the chains' timing spread remains. Wider devices do not reduce the length spread, so the timing paths need longer devices, or each device split into several parallel instances, or fewer stages between the detector's inputs and the switches. Each of these changes the detector's reset pulse and the chains' alignment, so it needs the bench at every corner again. This row is not met.
+
+## Second attempt
+
+### What was tried
+
+Three changes were tried on the schematic at tt, and none was kept. The samples come from hand runs of the pump bench with the kit's mismatch libraries and the signoff sample header (`.option seed` = 1 to 10), and seed 2 of the circuit as it stands reproduced the +15.20 ps of the signoff run.
+
+The four ratio devices (up source, up replica source, up replica sink and down sink) were each split into four instances of a quarter of the width. In a hand deck that measures Iup and Idn of one pump at out 0.3 to 0.9 V, Iup - Idn at 0.6 V over seeds 1 to 10 went from -2.0, -1.8, -3.4, -1.5, +1.6, -1.0, -1.7, +0.6, +2.8 and -2.0% to -3.3, -0.4, -1.6, +0.6, -0.8, -1.0, +2.1, -0.8, -5.0 and +1.5%. The spread did not shrink, because the threshold spread of the 12u x 0.4u replica sink dominates, and splitting leaves that spread where it is. Instances were repeated rather than given `m=`. The kit's mismatch model scales the threshold and mobility spread of a device by the square root of m times its area, but draws one length and one width for all m copies. Note that `benches/pump_match.sp` compares the up current of one pump with the down current of another, so its sample spread also holds each pump's reference and copy path, which a single pump shares between its two currents.
+
+With the pump's own mismatch switched off (`mm_ok=0` on every cp_dual device) and every other cell drawn as before, the pump bench gave +7.5, +13.2, -5.0, -9.4, +2.0, -11.7, -9.5, +2.4, +7.7 and +4.6 ps in samples 1 to 10. The detector is therefore the main source of the spread in the first attempt's samples.
+
+Every detector device was then repeated four times at its own width, which averages the length, width and threshold spread by two. A hand deck with the detector alone, driven by ideal 60 ps edges, showed the difference of the up and down intervals falling from 5.2 to 2.6 ps rms over 14 seeds. The pump bench gave the results below, with the charge slope down from 418 to 476 uA to 330 to 372 uA at tt without mismatch, and 197 CPU s at tt, over the 3 minutes allowed.
+
+The last change repeated four times only the detector's input inverters, edge NANDs and output NANDs, and left its output drivers as they were.
+
+| detector | samples 1 to 10 (ps) | outside ±10 ps | CPU a sample |
+|---|---|---|---|
+| as it stands | +1.52, +15.20, -2.78, +4.17, -2.17, -10.29, -15.65, -6.78, +4.50, -4.17 | 3 | 38 to 55 s |
+| every device four times | -3.88, -7.46, +4.92, -9.72, +11.01, +10.26, +12.16, +10.89, +6.05, +14.84 | 5 | 73 to 100 s |
+| set path four times | +5.98, +6.29, +14.53, -5.76, -13.00, -4.62, +24.33, -3.00, -3.05, +7.04 | 3 | 63 to 70 s |
+
+### Cause
+
+A sample's draws depend on the deck, so the pump's draws changed with the detector's device count. The new samples show a spread that grows across the window, which the first attempt's samples hardly had. Sample 7 of the last change gave +6.0, +14.1 and +24.3 ps at 0.3, 0.6 and 0.9 V. At the top of the window the up switch pair runs with 0.1 V across, so the split of the current between out and the dump node during each make-before-break step depends on the voltage between them. A3's input offset is one candidate for this part, and it was not measured. Fixing the detector alone cannot meet the row while this part remains.
+
+### Result
+
+The pump is unchanged, so the figures of the first attempt and of the note Pump bench still hold. This row is not met. The next attempt needs the spread of A3's offset and the pump's part of each sample (detector mismatch switched off) before the detector is changed again, and must keep the detector's device count within the bench's CPU budget.
