@@ -10,7 +10,7 @@ xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
 * its drain sits at. The two diodes share the finger of the device they drive.
 xbias_diode ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 20 uA, 10 uA per finger
 xdown_copy down_gate ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=5 ; 50 uA, five fingers of the diode
-xdown_diode down_gate down_gate vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ; 50 uA, one finger of the down sink
+xdown_diode down_gate down_gate vss vss sg13_lv_nmos w=6u l=0.4u ng=2 ; 50 uA, two fingers of the down sink
 xturn_copy turn ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=5 ; 50 uA, five fingers of the diode
 xturn_diode turn turn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 50 uA, long to match its copy
 xup_copy up_gate turn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 50 uA, same as the turn diode
@@ -20,7 +20,7 @@ xup_diode up_gate up_gate vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4 ; 50 uA, four f
 xup_source up_top up_gate vdd vdd sg13_lv_pmos w=128u l=0.4u ng=32 ; 400 uA, cp_dual's up source
 xup_switch out upb_drive up_top vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; cp_dual's up switch
 xdown_switch out dn_drive down_bottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; cp_dual's down switch
-xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=26.1u l=0.2u ng=8 ; cp_dual's down sink widened 9% so that up and down match at 0.6 V at tt
+xdown_sink down_bottom down_gate vss vss sg13_lv_nmos w=49.5u l=0.4u ng=16 ; cp_dual's down sink widened 3% so that up and down match at 0.6 V at tt
 
 * turn the mirrors off
 xbias_off ibias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; parks the pin near vdd when off

@@ -46,7 +46,7 @@ the same figures. Where a figure is the model's, its parameters were measured in
 | output swing into 2 x 150 fF | 486 mV | 544 mV | 570 mV | model bench, schematic |
 | power, both rails | 26.9 mW | 33.8 mW | 41.2 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
-| pump current mismatch over 0.3 to 0.9 V | 0.73% | 0.36% | 0.30% | `benches/cp_dc_tb.sp`, schematic |
+| pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
 The band table and the fit run correct each tank frequency for the trapezoidal rule's phase lag at
 their step, and their lock points agree within 4 mV.
@@ -156,10 +156,10 @@ extracted div_front alone.
 | random_jitter | at most 1.5 ps rms | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
 | random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
 | deterministic_jitter | at most 2 ps pp | 1.20 ps | 0.28 ps | 0.30 ps | model (supply sensitivities) | model bench |
-| reference_spur | at most -42 dBc | not run yet | not run yet | not run yet | schematic | pump bench |
-| static_phase_error | within ±10 ps | not run yet | not run yet | not run yet | schematic | pump bench |
-| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | not run yet | not run yet | not run yet | schematic | pump bench |
-| pump_current_matching | at most 2% | not run yet | not run yet | not run yet | schematic | pump bench |
+| reference_spur | at most -42 dBc | -77.6 dBc | -73.9 dBc | -68.9 dBc | schematic | pump bench |
+| static_phase_error | within ±10 ps | +1.59 ps | -1.67 ps | -2.71 ps | schematic | pump bench |
+| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | | -15.65 ps worst, 3 of 10 outside, unmet | | schematic | pump bench, samples at tt |
+| pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
 | bandwidth | 3 to 6 MHz | 1.10 to 6.06 MHz, unmet | 3.52 to 5.13 MHz | 4.21 to 5.65 MHz | model | model bench |
 | phase_margin | at least 50 deg | 50.4 deg | 61.6 deg | 61.0 deg | model | model bench |
 | relock | at most 1.5 us | 2.94 us, unmet | 1.01 us | 0.92 us | model | model bench |
@@ -250,25 +250,24 @@ the rail of the device it drives.
 To show what the compensation does, `benches/cp_plain.sp` holds a plain single-ended pump for
 comparison. It has cp_dual's output sources, switches and input load, and mirrors both sources from
 the same 20 uA bias current through diodes cut from the fingers of the devices they drive, with no
-replica and no servo. Its down sink is 9% wider than cp_dual's, so that its up and down currents
+replica and no servo. Its down sink is 3% wider than cp_dual's, so that its up and down currents
 match at 0.6 V at tt, the middle of the window. `benches/cp_matching_tb.sp` holds the outputs of both pumps at one voltage, sweeps it from 0.1 to
 1.1 V in 10 mV steps with up on and then with dn on, and records Iup and Idn. The mismatch is
 |Iup - Idn| as a share of the mean of the two currents at the same voltage.
 
 | corner | cp_dual, worst over 0.3 to 0.9 V | plain pump, worst over 0.3 to 0.9 V | plain pump, mismatch at 0.6 V | Iup and Idn at 0.6 V, cp_dual | Iup and Idn at 0.6 V, plain pump |
 |---|---|---|---|---|---|
-| ss_hot | 0.73% (at 0.9 V) | 11.7% (at 0.3 V) | 0.20% | 339.1, 339.5 uA | 391.0, 390.2 uA |
-| tt | 0.36% (at 0.9 V) | 12.4% (at 0.3 V) | 0.92% | 391.6, 392.1 uA | 411.8, 415.6 uA |
-| ff_cold | 0.30% (at 0.3 V) | 15.1% (at 0.3 V) | 0.09% | 452.6, 453.3 uA | 440.0, 440.4 uA |
+| ss_hot | 0.73% (at 0.9 V) | 9.3% (at 0.9 V) | 0.13% | 339.2, 339.5 uA | 391.1, 391.6 uA |
+| tt | 0.36% (at 0.9 V) | 11.0% (at 0.3 V) | 0.32% | 391.7, 392.1 uA | 411.8, 413.1 uA |
+| ff_cold | 0.25% (at 0.33 V) | 14.8% (at 0.3 V) | 0.82% | 452.6, 453.3 uA | 440.0, 436.4 uA |
 
 The figures are from the schematic, from one run of `python3 -m model.pump_matching` (also run by
-`make plots`), which took 21.4 CPU seconds for the three corners. cp_dual's figures agree with
-`benches/cp_dc_tb.sp` in the performance summary. The plain pump's down sink sits a switch drop
-below its diode's drain voltage, and its 0.2 um channel follows the drain, so centred at 0.6 V it
-still parts from the up source by 12 to 15% at the bottom of the window, while cp_dual's currents
-stay within 378 to 398 uA at tt. The plain pump's currents are set by the 20 uA bias current through its mirrors, where
-cp_dual's follow vref_cp over its resistor. This comparison is not the pump bench, and the
-pump_current_matching row waits for that bench.
+`make plots`), which took 20.4 CPU seconds for the three corners. cp_dual's figures agree within
+0.01% with the pump bench's current_mismatch_pct in the results table. The plain pump's down sink sits a switch drop
+below its diode's drain voltage, and its channel follows the drain, so centred at 0.6 V it
+still parts from the up source by 9 to 15% at the ends of the window, while cp_dual's currents
+stay within 378 to 397 uA at tt. The plain pump's currents are set by the 20 uA bias current
+through its mirrors, where cp_dual's follow vref_cp over its resistor.
 
 ## Blocks
 
@@ -283,7 +282,7 @@ pump_current_matching row waits for that bench.
 | tspc_div2 | vdd | 9 uA | `benches/fbpath_tb.sp` |
 | ref_buffer | vdd | 28 uA | `benches/fbpath_tb.sp` |
 | pfd | vdd | 70 uA | `benches/pfd_tb.sp` |
-| cp_dual | vdd | 0.82 mA idle, 0.91 mA in lock | `benches/cp_dc_tb.sp`, `benches/cp_lock_tb.sp` |
+| cp_dual | vdd | 0.84 mA idle | `benches/cp_dc_tb.sp` |
 | vtune_preset | vdd | 161 uA on, 10 uA off | `benches/preset_tb.sp` |
 | vtune_window | vdd | 45 uA | `benches/window_tb.sp` |
 | out_buffer | vcc | 2.58 mA | `benches/out_buffer_tb.sp` |
@@ -328,20 +327,26 @@ outputs on the upper edge, and the tails on the vertical line of symmetry.
 ### Detector and pump
 
 The NAND detector has a reset input for wake-up and complementary outputs. The pump's steering
-switches make before they break, from matched inverter chains, so the up and down intervals match
-without trim.
+switches make before they break, from matched inverter chains of the same length on the up and
+down sides, so the up and down intervals match without trim.
 
 | quantity | ss_hot | tt | ff_cold | bench |
 |---|---|---|---|---|
 | Icp at the 10.0 GHz lock point | 341 uA | 395 uA | 452 uA | `benches/pump_current.sp` in the loop bench |
-| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.115 mA/V | 0.067 mA/V | 0.124 mA/V | `benches/cp_supply_tb.sp` |
-| net charge a cycle in lock, out at 0.3 / 0.6 / 0.9 V | +3.6 / +1.4 / +3.2 fC | +4.6 / +1.7 / +3.2 fC | +5.8 / +2.2 / +22.5 fC | `benches/cp_lock_tb.sp` |
+| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.149 mA/V | 0.082 mA/V | 0.133 mA/V | `benches/cp_supply_tb.sp` |
+| zero-charge offset at the detector, out at 0.3 / 0.6 / 0.9 V | +0.25 / +1.59 / +0.84 ps | -1.67 / -0.33 / +0.82 ps | -2.71 / -1.65 / -1.28 ps | pump bench |
+| reference spur, worst over the window | -77.6 dBc | -73.9 dBc | -68.9 dBc | pump bench |
 | both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
+| cold wake from en_cp to the dc point | 7.1 us | 6.4 us | not run | `benches/cp_wake_tb.sp` |
 | pump gain near zero offset, 10.0 GHz lock point | 372 uA | 332 uA | 419 uA | `benches/pump_charge.sp` in the loop bench |
 
-The net charge in lock is not yet within the 1.2 fC a cycle that the static phase error budget
-allows (note Pump steering timing and static phase error). The pump draws 0.95 mA from vdd in
-lock at tt.
+The pump bench drives the detector from the transistor reference buffer and from a feedback edge
+through the TSPC stage, holds the filter at 0.3, 0.6 and 0.9 V, and finds the offset at which the
+net charge a cycle is zero from three cycles at 0, +10 and -10 ps. The spur is read from the
+vtune ripple at the reference rate and its harmonics with the offset held there, and the
+oscillator's gain comes from two oscillator runs at the corner. With fixed-seed device mismatch
+three of ten samples fall outside ±10 ps at tt (note Pump mismatch), mostly from the detector's
+own timing spread. The pump draws 0.84 mA from vdd when idle at tt.
 
 ### Loop filter
 
