@@ -62,9 +62,10 @@ stands for it is named.
      - Complementary input pairs in A1, A2 and the preset buffer. NMOS input pairs for the two
        upper comparators, PMOS pairs for the two lower ones.
      - ``benches/cp_stability_tb.sp``, run once at ss process and vdd 1.14 V: the phase margins
-       are listed below the table. ``benches/cp_dc_tb.sp``: worst mismatch 1.07% at ss_hot.
-       After the repairs below the worst mismatch is 0.73% at ss_hot. Rows
-       pump_current_matching and static_phase_error wait for the pump bench.
+       are listed below the table. The pump bench's rows pump_current_matching (0.72%, 0.36%
+       and 0.25% worst at ss_hot, tt and ff_cold, limit 2%) and static_phase_error (within
+       2.7 ps at every corner). The pump fault ``pump_matching`` (the up replica drawn with nine
+       fingers) is caught by pump_current_matching.
    * - 6
      - Band-switch gates driven from vdd turn vdd ripple into tuning ripple (0.6 to 1.1 ps pp).
      - medium
@@ -86,8 +87,9 @@ stands for it is named.
      - medium
      - Band table in one session, the behavioural oscillator emits the divided edge, the
        ten-cycle run at 50 steps a cycle, faults aimed at short benches.
-     - The benches print the CPU seconds of each simulation; the README quotes them. See
-       finding 15 below.
+     - The benches print the CPU seconds of each simulation; the README quotes them. The pump
+       bench's mismatch samples measure the offset alone, and the pump fault is aimed at the
+       pump bench. See finding 15 below.
    * - 9
      - In standby the reference keeps running, so the detector wakes with UP latched. A first
        feedback edge 50 ps before a reference edge only clears UP, and the detector then reads
@@ -230,9 +232,12 @@ in ``doc/notes/``.
      - Make-before-break steering with matched inverter chains, the last stage of each chain
        skewed, and weak cross-coupled inverters that align the true and complement crossings.
        No corner trim. The lock bench is now driven through the real detector.
-     - ``benches/cp_lock_tb.sp``: +4.6, +1.7 and +3.2 fC a cycle at tt with out at 0.3, 0.6 and
-       0.9 V, +3.6, +1.4 and +3.2 at ss_hot, +5.8, +2.2 and +22.5 at ff_cold. The spread over
-       corners is gone, but the ±1.2 fC target is not met (``static_phase_error``).
+     - The pump bench, with the transistor reference buffer and the TSPC stage driving the
+       detector: the zero-charge offset is within -2.71 to +1.59 ps over 0.3, 0.6 and 0.9 V at
+       ss_hot, tt and ff_cold (row static_phase_error, met). The dn chains now switch with the up
+       chains, and A3 can take 8% of Icp. With fixed-seed mismatch three of ten samples at tt
+       fall outside ±10 ps (``static_phase_error_mismatch``, open), mostly from the detector's
+       own timing spread.
    * - 13
      - The model underestimates the loop gain: it lacks the detector and pump's charge against
        offset and the oscillator's tuning-port capacitance.
@@ -275,4 +280,5 @@ in ``doc/notes/``.
        (cap_cmim), a pole near 430 MHz.
      - ``benches/vco_tb.sp`` at ff_cold through the loop filter: 1.54 mV pp at the port
        (15.5 mV before). The ten-cycle run prints vtune's tones at the reference rate and at
-       twice the tank frequency.
+       twice the tank frequency. The pump bench reads its spur at the reference rate and its
+       harmonics only: -77.6, -73.9 and -68.9 dBc at ss_hot, tt and ff_cold (limit -42 dBc).
