@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CYCLES ?= 200
 
-.PHONY: loop model deps test signoff unit lock-full crossings band-table plots layout extract clean
+.PHONY: loop model deps test signoff unit lock-full standby crossings band-table plots layout extract clean
 
 # run the loop at one corner and print its rows
 loop: deps layout
@@ -36,6 +36,10 @@ signoff: layout
 # full closed loop on transistors from a phase error, outside CI
 lock-full: extract
 	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES)
+
+# standby and wake on transistors, driven by the logic's own sequence, outside CI
+standby: extract
+	$(PYTHON) -m model.standby_run --corner $(CORNER)
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps

@@ -193,6 +193,23 @@ def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
+def reference_edge(fit, ref_delay, offset):
+    """First reference edge of a run started as the fit run started, offset ahead of the feedback.
+
+    The reference waits for the third feedback edge of the fit run, and no feedback edge may
+    reach the detector between its release and that reference edge.
+    """
+    later = fit["fb"][fit["fb"] > TEN_CYCLE_EARLIEST]
+    if len(later) == 0:
+        raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in the fit run")
+    ref_edge = float(later[0]) - offset - ref_delay
+    early = fit["fb"][(fit["fb"] > ref_edge - RESET_LEAD) & (fit["fb"] < later[0])]
+    if len(early):
+        raise BenchError(f"a feedback edge at {early[0] * 1e9:.3f} ns would meet the released "
+                         "detector before the first reference edge")
+    return ref_edge
+
+
 class Bench:
     def __init__(self, corner=None, runs="loop"):
         if "SIGNOFF_HEADER" in os.environ:
@@ -418,14 +435,7 @@ class Bench:
         both runs, and the cml2cmos coupling settles with a time constant of about 2.5 ns, so the
         reference waits for the third feedback edge.
         """
-        later = fit["fb"][fit["fb"] > TEN_CYCLE_EARLIEST]
-        if len(later) == 0:
-            raise BenchError(f"no feedback edge after {TEN_CYCLE_EARLIEST * 1e9:.1f} ns in the fit run")
-        ref_edge = float(later[0]) - offset - ref_delay
-        early = fit["fb"][(fit["fb"] > ref_edge - RESET_LEAD) & (fit["fb"] < later[0])]
-        if len(early):
-            raise BenchError(f"a feedback edge at {early[0] * 1e9:.3f} ns would meet the released "
-                             "detector before the first reference edge")
+        ref_edge = reference_edge(fit, ref_delay, offset)
         stop = ref_edge + ref_delay + cycles * PERIOD + 0.3e-9
         values = {"t_ref": ref_edge, "t_stop": stop, "t_max": STEP, "v_start": fit["v_guess"],
                   **band_bits(fit["band"])}
