@@ -149,7 +149,7 @@ def record_sequence(workdir, name, band, zone_lo, zone_hi, fb_delay, edges=None)
                  f"+fb_delay={fb_delay * 1e12:.3f}", f"+hold={HOLD_CLOCKS}", f"+park={PARK_CLOCKS}",
                  f"+relock={RELOCK_CYCLES + 2}", f"+out={output.name}"]
     if edges is not None:
-        arguments.append(f"+edges={edges.name}")
+        arguments.append(f"+edges={Path(edges).resolve()}")
     cpu += cpu_run(["vvp", "-n", str(build), *arguments], workdir)
     return Sequence(output), cpu
 
@@ -387,7 +387,7 @@ def main(argv=None):
         release = sequence.first("pfd_rst", 0, marks["wake"])
         hand_park = timeline.edge(timeline.edge_index(run_fall) + PARKED_CYCLES) + 0.75 * PERIOD
         hand_wake = timeline.edge(timeline.edge_index(wake_first) - 1) + 0.75 * PERIOD
-        end = timeline.edge(timeline.edge_index(release) + RELOCK_CYCLES) + 0.6 * PERIOD
+        end = timeline.edge(timeline.edge_index(release) + RELOCK_CYCLES) + 0.95 * PERIOD
         print(f"entry to {hand_park * 1e9:.2f} ns, park to {hand_wake * 1e9:.2f} ns, wake to "
               f"{end * 1e9:.2f} ns", flush=True)
 
@@ -585,10 +585,14 @@ def measure_run(times, traces, timeline, sequence, origins, half):
     park_edges = ref[(ref > origins[1]) & (ref < origins[2])]
     deviation = max(float(np.max(np.abs(cycle_means(times, i_up, park_edges) / up_final - 1))),
                     float(np.max(np.abs(cycle_means(times, i_down, park_edges) / down_final - 1))))
-    pump_wake = max(settling_time(times, i_up, cycle_edges, wake_edge, up_final),
-                    settling_time(times, i_down, cycle_edges, wake_edge, down_final))
-    pump_release = max(settling_time(times, i_up, cycle_edges, release, up_final),
-                       settling_time(times, i_down, cycle_edges, release, down_final))
+    try:
+        pump_wake = max(settling_time(times, i_up, cycle_edges, wake_edge, up_final),
+                        settling_time(times, i_down, cycle_edges, wake_edge, down_final))
+        pump_release = max(settling_time(times, i_up, cycle_edges, release, up_final),
+                           settling_time(times, i_down, cycle_edges, release, down_final))
+    except BenchError as error:
+        print(f"pump currents: {error}", flush=True)
+        pump_wake = pump_release = float("nan")
 
     # releases against the reference at the detector
     release_fraction = (release - last_before(ref, release, "reference edge")) / PERIOD

@@ -190,3 +190,59 @@ def test_parts_join_on_one_time_axis():
     times, traces = standby_run.join([first, second])
     assert list(times) == [0.0, 1.0, 2.0, 3.0]
     assert list(traces["vtune"]) == [0.0, 1.0, 2.0, 3.0]
+
+
+# the logic's own sequence, recorded in Icarus
+
+def recorded(tmp_path, zone_lo=True, zone_hi=False, edges=None):
+    sequence, cpu = standby_run.record_sequence(tmp_path, "sequence", 7, zone_lo, zone_hi, 0.34e-9, edges)
+    assert cpu > 0
+    return sequence
+
+
+def wake_rows(sequence):
+    return sequence.after_wake()
+
+
+def test_standby_entry_holds_the_detector_before_the_park(tmp_path):
+    sequence = recorded(tmp_path)
+    reset = sequence.first("pfd_rst", 1, sequence.marks["standby"])
+    parked = sequence.first("en_vco", 0, sequence.marks["standby"])
+    stopped = sequence.first("run", 0, sequence.marks["standby"])
+    assert reset % 3200 == 1600 and parked % 3200 == 0 and stopped % 3200 == 0
+    assert reset < parked < stopped
+    locked = next(row["time_ps"] for row in sequence.rows if row["state"] == 9)
+    assert all(row["en_cp"] and row["band"] == 7 for row in sequence.rows if row["time_ps"] >= locked)
+
+
+def test_wake_presets_the_recorded_zone_and_releases_mid_cycle(tmp_path):
+    sequence = recorded(tmp_path)
+    rows = wake_rows(sequence)
+    preset = [row for row in rows if row["preset"]]
+    assert preset and all((row["lvl0"], row["lvl1"]) == (0, 0) for row in preset)
+    run_on = sequence.first("run", 1, sequence.marks["wake"])
+    release = sequence.first("pfd_rst", 0, sequence.marks["wake"])
+    assert run_on % 3200 == 0 and release % 3200 == 1600
+    assert preset[0]["time_ps"] < run_on < release
+    assert sequence.at(release)["preset"] == 0 and sequence.at(release - 1600)["preset"] == 0
+    assert sequence.at(release - 3200)["preset"] == 1
+
+
+def test_upper_zone_presets_the_upper_level(tmp_path):
+    preset = [row for row in wake_rows(recorded(tmp_path, False, True)) if row["preset"]]
+    assert preset and all((row["lvl0"], row["lvl1"]) == (0, 1) for row in preset)
+
+
+def test_replayed_feedback_edges_drive_the_same_wake(tmp_path):
+    sequence = recorded(tmp_path)
+    run_on = sequence.first("run", 1, sequence.marks["wake"])
+    first = run_on + 340.0
+    edges = tmp_path / "edges.txt"
+    edges.write_text("".join(f"{first + 3200 * index:.3f} 1\n{first + 3200 * index + 1600:.3f} 0\n"
+                             for index in range(40)))
+    replayed = recorded(tmp_path / "replay", edges=edges)
+    assert wake_rows(replayed) == wake_rows(sequence)
+    late = tmp_path / "late.txt"
+    late.write_text("".join(f"{first + 20000 + 3200 * index:.3f} 1\n{first + 21600 + 3200 * index:.3f} 0\n"
+                            for index in range(40)))
+    assert wake_rows(recorded(tmp_path / "late", edges=late)) != wake_rows(sequence)
