@@ -337,137 +337,139 @@ def settling_time(times, values, edges, start, final, tolerance=PUMP_TOLERANCE):
     return float(edges[outside[-1] + 1] - start)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="standby and wake on transistors")
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args(argv)
-    started = time.monotonic()
-    bench = StandbyBench(args.corner)
+def simulate(bench):
+    """Fit the loop, record the logic's sequence and run the three parts; returns the run's facts."""
     workdir = bench.workdir
-    print(f"standby run at {bench.corner} in {workdir}", flush=True)
-    half = 0.5 * bench.vdd
     scale = bench.vdd / 1.2
-    logic_cpu = 0.0
 
+    # fit oscillator and divider as the loop bench does
+    table = band_table.measure_lock(bench, TARGET)
+    fit = bench.fit_oscillator(table)
+    band = fit["band"]
+    print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V", flush=True)
+
+    # measure pump, detector, filter and tuning port for the model
+    filter_values = blocks.filter_values(bench)
+    pump = blocks.pump_current(bench, fit["v_lock"])
+    offsets, charges = blocks.pump_charge(bench, fit["v_lock"])
+    port = blocks.vtune_capacitance(bench, "port", band, fit["v_lock"])
+    ref_rise, ref_fall = bench.reference_edges(fit, port["c_vtune"])
+    print(f"reference path {ref_rise * 1e12:.1f} ps to the rising ref edge, "
+          f"{ref_fall * 1e12:.1f} ps to the falling one", flush=True)
+
+    # record the logic's own sequence at this band and zone
+    v_start = fit["v_guess"]
+    zone_lo, zone_hi = v_start < 0.5 * scale, v_start > 0.7 * scale
+    fb_delay = float(fit["fb"][0]) - 225e-12
+    print("recording tauwake_ctrl through standby and wake in Icarus", flush=True)
+    sequence, cpu = record_sequence(workdir, "sequence", band, zone_lo, zone_hi, fb_delay)
+    bench.cpu["logic"] = cpu
+    t_ref = reference_edge(fit, ref_rise, TEN_CYCLE_OFFSET)
+    timeline = Timeline(sequence, t_ref, ref_rise, ref_fall, bench.vdd)
+    if timeline.band != band:
+        raise BenchError(f"the logic holds band {timeline.band}, the fit band {band}")
+
+    # place the three parts of the run
+    marks = sequence.marks
+    run_fall = sequence.first("run", 0, marks["standby"])
+    wake_first = min(when for when, _, _ in sequence.transitions(marks["wake"]))
+    release = sequence.first("pfd_rst", 0, marks["wake"])
+    hand_park = timeline.edge(timeline.edge_index(run_fall) + PARKED_CYCLES) + 0.75 * PERIOD
+    hand_wake = timeline.edge(timeline.edge_index(wake_first) - 1) + 0.75 * PERIOD
+    end = timeline.edge(timeline.edge_index(release) + RELOCK_CYCLES) + 0.95 * PERIOD
+    print(f"entry to {hand_park * 1e9:.2f} ns, park to {hand_wake * 1e9:.2f} ns, wake to "
+          f"{end * 1e9:.2f} ns", flush=True)
+
+    # enter standby from lock, as the ten-cycle run starts
+    values = {"t_ref": t_ref, "t_stop": hand_park + 10 * STEP, "t_max": STEP, "t_hold": hand_park,
+              "v_start": v_start, **band_bits(band)}
+    start = ".ic v(xpll.cp)={v_start} v(xpll.c0)={v_start} v(vtune)={v_start}\n" \
+            ".include $ROOT/benches/loop_kick.sp"
+    text = bench.part(values, timeline.sources(0.0, hand_park), start)
+    held = bench.start_point(DECK, text)
+    entry_times, _, state = bench.run_part("entry", text, held)
+    origins = [0.0, float(entry_times[-1])]
+
+    # park at long steps
+    origin = origins[-1]
+    stop = hand_wake - origin
+    values = {"t_ref": timeline.edge(int(np.ceil((origin - t_ref) / PERIOD))) - origin,
+              "t_stop": stop + 10 * PARK_STEP, "t_max": PARK_STEP, "t_hold": stop}
+    text = bench.part(values, timeline.sources(origin, stop), "", gear=True)
+    park_times, _, state = bench.run_part("park", text, initial_conditions(state, text))
+    origins.append(origin + float(park_times[-1]))
+
+    # wake, preset, release and relock at the ten-cycle run's step
+    # The tank gets no kick here. It starts from the transient's own residue once the core's
+    # bias is up, which a noiseless run can only place a little later than noise would.
+    origin = origins[-1]
+    stop = end - origin
+    values = {"t_ref": timeline.edge(int(np.ceil((origin - t_ref) / PERIOD))) - origin,
+              "t_stop": stop + 10 * STEP, "t_max": STEP, "t_hold": stop}
+    text = bench.part(values, timeline.sources(origin, stop), "")
+    bench.run_part("wake", text, initial_conditions(state, text))
+
+    facts = {
+        "corner": bench.corner, "origins_s": origins, "t_ref_s": t_ref, "ref_rise_s": ref_rise,
+        "ref_fall_s": ref_fall, "band": band, "v_start": v_start, "zone_lo": bool(zone_lo),
+        "zone_hi": bool(zone_hi), "fb_delay_s": fb_delay,
+        "fit": {key: value for key, value in fit.items() if key != "fb"},
+        "pump": pump, "charge_offsets_s": list(offsets), "charges_c": list(charges),
+        "c_vtune_f": port["c_vtune"], "filter": filter_values, "cpu_seconds": bench.cpu,
+    }
+    (workdir / "parts.json").write_text(json.dumps(facts, indent=1, default=float))
+    return facts
+
+
+def report(bench, facts, started):
+    """Measure a finished run from its folder, replay its feedback into the logic, compare the model."""
+    workdir = bench.workdir
+    half = 0.5 * bench.vdd
+    origins = facts["origins_s"]
+    fit = facts["fit"]
+    sequence = Sequence(workdir / "sequence.csv")
+    timeline = Timeline(sequence, facts["t_ref_s"], facts["ref_rise_s"], facts["ref_fall_s"], bench.vdd)
+    parts = []
+    for origin, name in zip(origins, ("entry", "park", "wake")):
+        part_times, part_traces = measure.read_wrdata(workdir / f"{name}.txt", TRACES)
+        parts.append((origin, part_times, part_traces))
+    times, traces = join(parts)
+    results = measure_run(times, traces, timeline, sequence, origins, half, fit["kvco"])
+
+    # replay the transistors' feedback edges into the logic
+    fb_rise = measure.crossings(times, traces["fb"], half, "rise")
+    fb_fall = measure.crossings(times, traces["fb"], half, "fall")
+    edges = sorted([(timeline.recorded_time(t), 1) for t in fb_rise if t > origins[2]] +
+                   [(timeline.recorded_time(t), 0) for t in fb_fall if t > origins[2]])
+    edge_file = workdir / "feedback_edges.txt"
+    edge_file.write_text("".join(f"{when:.3f} {level}\n" for when, level in edges))
+    print("replaying the feedback edges of the wake into tauwake_ctrl", flush=True)
+    replay, cpu = record_sequence(workdir, "sequence_replayed", facts["band"], facts["zone_lo"],
+                                  facts["zone_hi"], facts["fb_delay_s"], edge_file)
+    replay_match = int(sequence.after_wake() == replay.after_wake())
+
+    # The model starts from the first compare and from the oscillator's frequency at the preset
+    # level in the relock configuration, read after the release, as the 3 ps steps simulate it.
+    loop = Loop(i_up=facts["pump"]["i_up"], i_down=facts["pump"]["i_down"], kvco=fit["kvco"], n=DIVIDE,
+                fref=FREF, divider_delay=fit["delay"], charge_offsets=facts["charge_offsets_s"],
+                charge_values=facts["charges_c"], c_vtune=facts["c_vtune_f"], **facts["filter"])
+    errors = results["errors"]
+    offset = results["frequency_release"] - TARGET
+    modelled, _, _ = loop.step_response(errors[0] - loop.static_offset, RELOCK_CYCLES, offset)
+    modelled = modelled + loop.static_offset
     try:
-        # fit oscillator and divider as the loop bench does
-        table = band_table.measure_lock(bench, TARGET)
-        fit = bench.fit_oscillator(table)
-        band = fit["band"]
-        print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V", flush=True)
+        model_lock = lock_time(loop, errors[0] - loop.static_offset, offset)
+    except BenchError as error:
+        print(f"model relock from this start: {error}", flush=True)
+        model_lock = float("nan")
 
-        # measure pump, detector, filter and tuning port for the model
-        filter_values = blocks.filter_values(bench)
-        pump = blocks.pump_current(bench, fit["v_lock"])
-        offsets, charges = blocks.pump_charge(bench, fit["v_lock"])
-        port = blocks.vtune_capacitance(bench, "port", band, fit["v_lock"])
-        loop = Loop(i_up=pump["i_up"], i_down=pump["i_down"], kvco=fit["kvco"], n=DIVIDE,
-                    fref=FREF, divider_delay=fit["delay"], charge_offsets=offsets,
-                    charge_values=charges, c_vtune=port["c_vtune"], **filter_values)
-        ref_rise, ref_fall = bench.reference_edges(fit, port["c_vtune"])
-        print(f"reference path {ref_rise * 1e12:.1f} ps to the rising ref edge, "
-              f"{ref_fall * 1e12:.1f} ps to the falling one", flush=True)
-
-        # record the logic's own sequence at this band and zone
-        v_start = fit["v_guess"]
-        zone_lo, zone_hi = v_start < 0.5 * scale, v_start > 0.7 * scale
-        fb_delay = float(fit["fb"][0]) - 225e-12
-        print("recording tauwake_ctrl through standby and wake in Icarus", flush=True)
-        sequence, cpu = record_sequence(workdir, "sequence", band, zone_lo, zone_hi, fb_delay)
-        logic_cpu += cpu
-        t_ref = reference_edge(fit, ref_rise, TEN_CYCLE_OFFSET)
-        timeline = Timeline(sequence, t_ref, ref_rise, ref_fall, bench.vdd)
-        if timeline.band != band:
-            raise BenchError(f"the logic holds band {timeline.band}, the fit band {band}")
-
-        # place the three parts of the run
-        marks = sequence.marks
-        run_fall = sequence.first("run", 0, marks["standby"])
-        wake_first = min(when for when, _, _ in sequence.transitions(marks["wake"]))
-        release = sequence.first("pfd_rst", 0, marks["wake"])
-        hand_park = timeline.edge(timeline.edge_index(run_fall) + PARKED_CYCLES) + 0.75 * PERIOD
-        hand_wake = timeline.edge(timeline.edge_index(wake_first) - 1) + 0.75 * PERIOD
-        end = timeline.edge(timeline.edge_index(release) + RELOCK_CYCLES) + 0.95 * PERIOD
-        print(f"entry to {hand_park * 1e9:.2f} ns, park to {hand_wake * 1e9:.2f} ns, wake to "
-              f"{end * 1e9:.2f} ns", flush=True)
-
-        # enter standby from lock, as the ten-cycle run starts
-        values = {"t_ref": t_ref, "t_stop": hand_park + 10 * STEP, "t_max": STEP, "t_hold": hand_park,
-                  "v_start": v_start, **band_bits(band)}
-        start = ".ic v(xpll.cp)={v_start} v(xpll.c0)={v_start} v(vtune)={v_start}\n" \
-                ".include $ROOT/benches/loop_kick.sp"
-        text = bench.part(values, timeline.sources(0.0, hand_park), start)
-        held = bench.start_point(DECK, text)
-        entry_times, entry, state = bench.run_part("entry", text, held)
-        origins = [0.0, float(entry_times[-1])]
-
-        # park at long steps
-        origin = origins[-1]
-        stop = hand_wake - origin
-        values = {"t_ref": timeline.edge(int(np.ceil((origin - t_ref) / PERIOD))) - origin,
-                  "t_stop": stop + 10 * PARK_STEP, "t_max": PARK_STEP, "t_hold": stop}
-        text = bench.part(values, timeline.sources(origin, stop), "", gear=True)
-        park_times, park, state = bench.run_part("park", text, initial_conditions(state, text))
-        origins.append(origin + float(park_times[-1]))
-
-        # wake, preset, release and relock at the ten-cycle run's step
-        origin = origins[-1]
-        stop = end - origin
-        values = {"t_ref": timeline.edge(int(np.ceil((origin - t_ref) / PERIOD))) - origin,
-                  "t_stop": stop + 10 * STEP, "t_max": STEP, "t_hold": stop}
-        # The tank gets no kick here. It starts from the transient's own residue once the core's
-        # bias is up, which a noiseless run can only place a little later than noise would.
-        text = bench.part(values, timeline.sources(origin, stop), "")
-        wake_times, wake, _ = bench.run_part("wake", text, initial_conditions(state, text))
-        (workdir / "parts.json").write_text(json.dumps({
-            "origins_s": origins, "t_ref_s": t_ref, "ref_rise_s": ref_rise, "ref_fall_s": ref_fall,
-            "band": band, "v_start": v_start, "fit": {key: value for key, value in fit.items() if key != "fb"},
-            "pump": pump, "charge_offsets_s": list(offsets), "charges_c": list(charges),
-            "c_vtune_f": port["c_vtune"], "filter": filter_values}, indent=1, default=float))
-
-        times, traces = join([(origins[0], entry_times, entry), (origins[1], park_times, park),
-                              (origins[2], wake_times, wake)])
-        results = measure_run(times, traces, timeline, sequence, origins, half)
-
-        # replay the transistors' feedback edges into the logic
-        fb_rise = measure.crossings(times, traces["fb"], half, "rise")
-        fb_fall = measure.crossings(times, traces["fb"], half, "fall")
-        after = origins[2]
-        edges = sorted([(timeline.recorded_time(t), 1) for t in fb_rise if t > after] +
-                       [(timeline.recorded_time(t), 0) for t in fb_fall if t > after])
-        edge_file = workdir / "feedback_edges.txt"
-        edge_file.write_text("".join(f"{when:.3f} {level}\n" for when, level in edges))
-        print("replaying the feedback edges of the wake into tauwake_ctrl", flush=True)
-        replay, cpu = record_sequence(workdir, "sequence_replayed", band, zone_lo, zone_hi, fb_delay,
-                                      edge_file)
-        logic_cpu += cpu
-        played, replayed = sequence.after_wake(), replay.after_wake()
-        results["sequence_replay_match"] = int(played == replayed)
-
-        # The model starts from the tank frequency as simulated, which the 3 ps steps read 0.3%
-        # slow, because that is the frequency the transistor loop has to pull in.
-        cycles = RELOCK_CYCLES
-        errors = results["errors"]
-        offset = results["frequency_preset"] - TARGET
-        modelled, _, _ = loop.step_response(errors[0] - loop.static_offset, cycles, offset)
-        modelled = modelled + loop.static_offset
-        try:
-            model_lock = lock_time(loop, errors[0] - loop.static_offset, offset)
-        except BenchError as error:
-            print(f"model relock from this start: {error}", flush=True)
-            model_lock = float("nan")
-    except (spice.SpiceError, measure.MeasureError, BenchError, band_table.BandTableError,
-            blocks.BlockError, ModelError) as error:
-        print(f"standby run failed: {error}", flush=True)
-        return 1
-
-    ngspice_cpu = sum(bench.cpu.values())
     figures = {
-        "standby_band": band,
+        "standby_band": facts["band"],
         "standby_v_lock_v": fit["v_lock"],
         "standby_kvco_mhz_per_v": fit["kvco"] / 1e6,
-        "standby_zone_lo": int(zone_lo),
-        "standby_zone_hi": int(zone_hi),
+        "standby_zone_lo": int(facts["zone_lo"]),
+        "standby_zone_hi": int(facts["zone_hi"]),
+        "standby_reset_fraction": results["entry_fraction"],
         "standby_vtune_entry_v": results["vtune_entry"],
         "standby_vtune_wake_v": results["vtune_wake"],
         "standby_park_droop_mv": (results["vtune_wake"] - results["vtune_entry"]) * 1e3,
@@ -477,18 +479,20 @@ def main(argv=None):
         "preset_vtune_v": results["vtune_preset"],
         "preset_error_mv": (results["vtune_preset"] - results["preset_level"]) * 1e3,
         "preset_settle_ns": results["preset_settle"] * 1e9,
+        "preset_frequency_drift_ppm_per_ns": results["frequency_drift"] / TARGET * 1e6 * 1e-9,
         "preset_frequency_error_ppm": (results["frequency_preset"] / TARGET - 1.0) * 1e6,
-        "preset_frequency_error_step_corrected_ppm":
-            (measure.tank_frequency(results["frequency_preset"], STEP) / TARGET - 1.0) * 1e6,
+        "release_frequency_error_ppm": (results["frequency_release"] / TARGET - 1.0) * 1e6,
+        "release_frequency_error_step_corrected_ppm":
+            (measure.tank_frequency(results["frequency_release"], STEP) / TARGET - 1.0) * 1e6,
+        "pump_up_locked_ua": results["i_up_locked"] * 1e6,
+        "pump_down_locked_ua": results["i_down_locked"] * 1e6,
         "pump_settle_after_wake_ns": results["pump_settle_wake"] * 1e9,
-        "pump_settle_after_release_ns": results["pump_settle_release"] * 1e9,
-        "pump_up_final_ua": results["i_up_final"] * 1e6,
-        "pump_down_final_ua": results["i_down_final"] * 1e6,
         "pump_standby_deviation_pct": results["pump_standby_deviation"] * 100,
+        "pump_relock_deviation_pct": results["pump_relock_deviation"] * 100,
         "run_after_reference_ps": results["run_delay"] * 1e12,
         "release_fraction": results["release_fraction"],
         "release_after_wake_cycles": results["release_after_wake"] / PERIOD,
-        "sequence_replay_match": results["sequence_replay_match"],
+        "sequence_replay_match": replay_match,
     }
     for index, error in enumerate(errors):
         figures[f"relock_error_{index + 1}_ps"] = error * 1e12
@@ -499,15 +503,18 @@ def main(argv=None):
     figures["model_worst_difference_ps"] = float(np.max(np.abs(modelled - errors))) * 1e12
     figures["model_relock_after_first_compare_us"] = model_lock * 1e6
     figures["model_relock_after_wake_us"] = (model_lock + results["first_compare_after_wake"]) * 1e6
-    for name, cpu in bench.cpu.items():
-        figures[f"cpu_seconds_{name}"] = cpu
-    figures["cpu_seconds_logic"] = logic_cpu
-    figures["cpu_seconds_total"] = ngspice_cpu + logic_cpu
-    figures["wall_seconds"] = time.monotonic() - started
+    cpu_seconds = dict(facts["cpu_seconds"])
+    if started is not None:
+        cpu_seconds["logic"] = cpu_seconds.get("logic", 0.0) + cpu
+    for name, value in cpu_seconds.items():
+        figures[f"cpu_seconds_{name}"] = value
+    figures["cpu_seconds_total"] = sum(cpu_seconds.values())
+    if started is not None:
+        figures["wall_seconds"] = time.monotonic() - started
 
     record = {
-        "corner": bench.corner,
-        "sequence": f"{sequence.title}; recorded by benches/standby_sequence_tb.sv in this run",
+        "corner": facts["corner"],
+        "sequence": f"{sequence.title}; recorded by benches/standby_sequence_tb.sv in the run",
         "figures": figures,
         "origins_s": origins,
         "controls": {name: edges for name, edges in timeline.edges.items()},
@@ -515,27 +522,60 @@ def main(argv=None):
         "feedback_edges_s": list(results["fb"]),
         "errors_ps": list(errors * 1e12),
         "model_errors_ps": list(modelled * 1e12),
+        "cycle_starts_s": list(results["cycle_starts"]),
+        "tank_cycle_hz": list(results["tank_cycles"]),
         "pump_up_cycle_ua": list(results["i_up_cycles"] * 1e6),
         "pump_down_cycle_ua": list(results["i_down_cycles"] * 1e6),
         "vtune_cycle_v": list(results["vtune_cycles"]),
-        "cycle_starts_s": list(results["cycle_starts"]),
     }
     (workdir / "standby.json").write_text(json.dumps(record, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    failures = []
-    if not results["sequence_replay_match"]:
-        failures.append("the logic drives a different sequence with the transistors' feedback edges")
-    if failures:
-        print("standby run failed: " + "; ".join(failures), flush=True)
+    return replay_match
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="standby and wake on transistors")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--report-only", action="store_true",
+                        help="measure the waveforms that the last run left in its folder again")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    bench = StandbyBench(args.corner)
+    print(f"standby run at {bench.corner} in {bench.workdir}", flush=True)
+    try:
+        if args.report_only:
+            print("measuring the last run's waveforms; its CPU seconds are the ones it recorded", flush=True)
+            facts = json.loads((bench.workdir / "parts.json").read_text())
+            started = None
+        else:
+            facts = simulate(bench)
+        matched = report(bench, facts, started)
+    except (OSError, KeyError, json.JSONDecodeError, spice.SpiceError, measure.MeasureError, BenchError,
+            band_table.BandTableError, blocks.BlockError, ModelError) as error:
+        print(f"standby run failed: {error}", flush=True)
+        return 1
+    if not matched:
+        print("standby run failed: the logic drives a different sequence with the transistors' "
+              "feedback edges", flush=True)
         return 1
     return 0
 
 
-def measure_run(times, traces, timeline, sequence, origins, half):
+def cycle_frequencies(tank, edges):
+    """Tank frequency over each interval between reference edges, from its rising crossings."""
+    frequencies = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        inside = tank[(tank >= left) & (tank < right)]
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) > 2 else float("nan"))
+    return np.array(frequencies)
+
+
+def measure_run(times, traces, timeline, sequence, origins, half, kvco):
     """Figures of the joined run: entry, park, preset, pump, release and relock."""
     ref = measure.crossings(times, traces["ref"], half, "rise")
     fb = measure.crossings(times, traces["fb"], half, "rise")
+    tank = measure.crossings(times, traces["tank"], 0.0, "rise")
     entry = first_after(measure.crossings(times, traces["pfd_rst"], half, "rise"), 0.0, "detector reset")
     wake_edge = first_after(measure.crossings(times, traces["en_vco"], half, "rise"), origins[2],
                             "oscillator enable")
@@ -559,7 +599,8 @@ def measure_run(times, traces, timeline, sequence, origins, half):
     vtune_wake = measure.mean_over(times, traces["vtune"], wake_edge - PERIOD, wake_edge)
 
     # oscillator start and preset
-    running = (times > wake_edge) & (np.abs(traces["tank"]) > 0.5 * np.max(np.abs(traces["tank"][times > run_rise])))
+    swing = np.max(np.abs(traces["tank"][times > run_rise]))
+    running = (times > wake_edge) & (np.abs(traces["tank"]) > 0.5 * swing)
     if not np.any(running):
         raise BenchError("the oscillator did not start after the wake")
     oscillator_start = float(times[running][0] - wake_edge)
@@ -571,44 +612,65 @@ def measure_run(times, traces, timeline, sequence, origins, half):
     window = (times > preset_rise) & (times < release)
     outside = np.nonzero(window & ~inside)[0]
     preset_settle = float(times[outside[-1]] - preset_rise) if len(outside) else 0.0
-    tank = measure.crossings(times, traces["tank"], 0.0, "rise")
-    frequency_preset = measure.mean_frequency(tank, start=run_rise - 16 * PERIOD, stop=run_rise)
 
-    # pump currents, averaged over each reference cycle
+    # tank frequency before the dividers run, and its drift there
+    cycle_edges = ref[(ref > origins[2]) & (ref <= release + (RELOCK_CYCLES + 0.5) * PERIOD)]
+    tank_cycles = cycle_frequencies(tank, cycle_edges)
+    before_run = np.nonzero((cycle_edges[1:] <= run_rise) & (cycle_edges[:-1] >= run_rise - 16 * PERIOD))[0]
+    if len(before_run) < 8:
+        raise BenchError("fewer than eight reference cycles of a running tank before the dividers start")
+    frequency_preset = float(np.mean(tank_cycles[before_run]))
+    frequency_drift = float(np.polyfit(cycle_edges[before_run], tank_cycles[before_run], 1)[0])
+
+    # the tank at the preset level once the dividers and the output run, from cycles 2 to 4 after the
+    # release with the loop's own tuning moves taken out at the fitted gain
+    vtune_cycles = cycle_means(times, traces["vtune"], cycle_edges)
+    after = np.nonzero(cycle_edges[:-1] > release)[0][1:4]
+    if len(after) < 3:
+        raise BenchError("fewer than four reference cycles after the release")
+    frequency_release = float(np.mean(tank_cycles[after] - kvco * (vtune_cycles[after] - vtune_preset)))
+
+    # pump currents, averaged over each reference cycle, against their values in lock
     ref_relock, fb_relock, errors = detector_errors(ref, fb, release, RELOCK_CYCLES)
-    cycle_edges = ref[(ref > origins[2]) & (ref <= ref_relock[-1])]
     i_up = np.abs(traces["i_up"])
     i_down = np.abs(traces["i_down"])
+    locked_edges = ref[ref < entry]
+    if len(locked_edges) < 2:
+        raise BenchError("no whole reference cycle in lock before standby")
+    up_locked = measure.mean_over(times, i_up, locked_edges[0], entry)
+    down_locked = measure.mean_over(times, i_down, locked_edges[0], entry)
     up_cycles = cycle_means(times, i_up, cycle_edges)
     down_cycles = cycle_means(times, i_down, cycle_edges)
-    up_final, down_final = float(np.mean(up_cycles[-END_CYCLES:])), float(np.mean(down_cycles[-END_CYCLES:]))
-    park_edges = ref[(ref > origins[1]) & (ref < origins[2])]
-    deviation = max(float(np.max(np.abs(cycle_means(times, i_up, park_edges) / up_final - 1))),
-                    float(np.max(np.abs(cycle_means(times, i_down, park_edges) / down_final - 1))))
+    standby_edges = ref[(ref > origins[1]) & (ref <= release)]
+    deviation = max(float(np.max(np.abs(cycle_means(times, i_up, standby_edges) / up_locked - 1))),
+                    float(np.max(np.abs(cycle_means(times, i_down, standby_edges) / down_locked - 1))))
+    relocking = cycle_edges[:-1] > release
+    relock_deviation = max(float(np.max(np.abs(up_cycles[relocking] / up_locked - 1))),
+                           float(np.max(np.abs(down_cycles[relocking] / down_locked - 1))))
     try:
-        pump_wake = max(settling_time(times, i_up, cycle_edges, wake_edge, up_final),
-                        settling_time(times, i_down, cycle_edges, wake_edge, down_final))
-        pump_release = max(settling_time(times, i_up, cycle_edges, release, up_final),
-                           settling_time(times, i_down, cycle_edges, release, down_final))
+        pump_wake = max(settling_time(times, i_up, cycle_edges, wake_edge, up_locked),
+                        settling_time(times, i_down, cycle_edges, wake_edge, down_locked))
     except BenchError as error:
         print(f"pump currents: {error}", flush=True)
-        pump_wake = pump_release = float("nan")
+        pump_wake = float("nan")
 
     # releases against the reference at the detector
     release_fraction = (release - last_before(ref, release, "reference edge")) / PERIOD
+    entry_fraction = (entry - last_before(ref, entry, "reference edge")) / PERIOD
     run_delay = run_rise - last_before(ref, run_rise, "reference edge")
-    vtune_cycles = cycle_means(times, traces["vtune"], cycle_edges)
     return {
         "ref": ref_relock, "fb": fb_relock, "errors": errors,
         "vtune_entry": vtune_entry, "vtune_wake": vtune_wake, "tank_parked": tank_parked,
         "oscillator_start": oscillator_start, "preset_level": preset_level,
         "vtune_preset": vtune_preset, "preset_settle": preset_settle,
-        "frequency_preset": frequency_preset,
-        "i_up_final": up_final, "i_down_final": down_final, "pump_standby_deviation": deviation,
-        "pump_settle_wake": pump_wake, "pump_settle_release": pump_release,
+        "frequency_preset": frequency_preset, "frequency_drift": frequency_drift,
+        "frequency_release": frequency_release,
+        "i_up_locked": up_locked, "i_down_locked": down_locked,
+        "pump_standby_deviation": deviation, "pump_relock_deviation": relock_deviation,
+        "pump_settle_wake": pump_wake,
         "i_up_cycles": up_cycles, "i_down_cycles": down_cycles, "vtune_cycles": vtune_cycles,
-        "cycle_starts": cycle_edges[:-1],
-        "run_delay": run_delay, "release_fraction": release_fraction,
+        "tank_cycles": tank_cycles, "cycle_starts": cycle_edges[:-1],
+        "run_delay": run_delay, "release_fraction": release_fraction, "entry_fraction": entry_fraction,
         "release_after_wake": release - wake_edge,
         "first_compare_after_wake": float(min(ref_relock[0], fb_relock[0]) - wake_edge),
     }

@@ -246,3 +246,12 @@ def test_replayed_feedback_edges_drive_the_same_wake(tmp_path):
     late.write_text("".join(f"{first + 20000 + 3200 * index:.3f} 1\n{first + 21600 + 3200 * index:.3f} 0\n"
                             for index in range(40)))
     assert wake_rows(recorded(tmp_path / "late", edges=late)) != wake_rows(sequence)
+
+
+def test_cycle_frequencies_of_a_known_tank():
+    tank = np.arange(0, 10e-9, 1 / 10.0e9)
+    edges = np.array([0.05e-9, 3.25e-9, 6.45e-9])
+    assert standby_run.cycle_frequencies(tank, edges) == pytest.approx([10.0e9, 10.0e9])
+    slow = np.arange(0, 10e-9, 1 / 9.9e9)
+    assert standby_run.cycle_frequencies(slow, edges)[0] == pytest.approx(9.9e9)
+    assert np.isnan(standby_run.cycle_frequencies(tank, np.array([0.0, 0.15e-9]))[0])

@@ -1,0 +1,42 @@
+# Standby: the oscillator drifts through the wake's preset
+
+## What failed
+
+The standby run (`make standby`, tt, schematic with the extracted div_front, run of the commit
+that adds it) woke the loop with the logic's own sequence. The preset held vtune within 1.3 mV of
+its 0.403 V level, but the tank did not hold its frequency. With vtune moving by less than 3 mV,
+the tank frequency fell from +8271 ppm of 10 GHz 32 ns after en_vco rose to -1837 ppm at 316 ns,
+and it was still falling at 16.9 ppm/ns when the dividers started. After the release the loop
+had to follow a frequency that kept moving. The same run needed 261 ns for vtune to come within
+2 mV of its final preset value, against 320 ns from the wake to the detector's release.
+
+## Cause
+
+In standby the vco cut its level ladder (xlad_switch). That ladder sets the three varactor gate
+biases and the band switches' on and off levels, and each of its five taps carries 1 pF of
+filtering. On wake the taps recharge through the 50 kohm top resistor, so they come back with a
+time constant near 200 ns. benches/vco_wake_tb.sp (vco alone, coil replaced by its winding
+resistance, tt, schematic) wakes the vco after a standby long enough to empty the taps:
+
+| node | settled within 1 mV after the wake, switch cut in standby | same, ladder kept on |
+|---|---|---|
+| tune_hi, bias_on, tune_mid | 1023 to 1025 ns | held through standby |
+| tune_lo, bias_off | 997 to 1006 ns | held through standby |
+| core_bias | 141 ns | 140 ns |
+| tail_base | 35 ns | 35 ns |
+
+While the gate biases rise, the varactors move the tank and also pull charge through the tuning
+port, which the preset buffer has to absorb. This explains both the drift and the slow preset.
+
+## Fix
+
+xlad_switch now has its gate on vss, so the ladder stays on in standby and the switch keeps its
+series resistance in the ladder's ratio. In standby the vco then draws 23.4 uA from vcc
+instead of none (about 58 uW), read from the same wake bench less its 0.5 mA bias fixture. In operation nothing changes:
+benches/vco_tb.sp at tt gives the same figures before and after the change (9.5307 GHz, 0.986 V
+peak to peak, 7.40 mA, ripple 1.58 mV at the port, 1.399 V largest collector-emitter peak,
+schematic with the extracted div_front). The bases' filter (core_bias, 141 ns) stays switched
+because it settles well before the release.
+
+The standby run was not repeated with this change. Its relock figures and its model comparison
+therefore still include the drift.
