@@ -76,9 +76,16 @@ class Sequence:
                 names = line.split(",")
             else:
                 fields = line.split(",")
-                if len(fields) != len(names) or any("x" in field or "z" in field for field in fields):
+                if len(fields) != len(names):
+                    raise BenchError(f"{self.path}: {len(fields)} fields in '{line}', expected {len(names)}")
+
+                # the outputs are unknown until reset reaches them, and never after
+                if any("x" in field or "z" in field for field in fields) and not self.rows:
                     continue
-                self.rows.append({name: int(field) for name, field in zip(names, fields)})
+                try:
+                    self.rows.append({name: int(field) for name, field in zip(names, fields)})
+                except ValueError:
+                    raise BenchError(f"{self.path}: unreadable row '{line}'") from None
         if names is None or not self.rows:
             raise BenchError(f"{self.path} holds no control rows")
         missing = [mark for mark in ("standby", "wake", "end") if mark not in self.marks]

@@ -67,6 +67,20 @@ def test_sequence_without_a_mark_fails(tmp_path):
         Sequence(path)
 
 
+def test_unknown_output_after_reset_fails(tmp_path):
+    path = tmp_path / "sequence.csv"
+    path.write_text(ROWS.format(header=HEADER).replace("336000,7,1,0,0,0,1", "336000,7,1,0,x,0,1"))
+    with pytest.raises(BenchError):
+        Sequence(path)
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "sequence.csv"
+    path.write_text(ROWS.format(header=HEADER).replace("336000,7,1,0,0,0,1,0,1,0,1,0,11", "336000,7,1,0"))
+    with pytest.raises(BenchError):
+        Sequence(path)
+
+
 def test_sequence_without_rows_fails(tmp_path):
     path = tmp_path / "sequence.csv"
     path.write_text(f"{HEADER}\n# standby 1\n# wake 2\n# end 3\n")
