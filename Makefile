@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CYCLES ?= 200
 
-.PHONY: loop model deps test signoff unit flow lock-full crossings band-table plots layout extract clean
+.PHONY: loop model deps test signoff unit flow lock-full standby crossings band-table plots layout extract clean
 
 # run the loop at one corner and print its rows
 loop: deps layout
@@ -41,6 +41,10 @@ flow:
 lock-full: extract
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES) --plot doc/plots/lock_full.png
+
+# standby and wake on transistors, driven by the logic's own sequence, outside CI
+standby: extract
+	$(PYTHON) -m model.standby_run --corner $(CORNER)
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps
