@@ -17,8 +17,11 @@ cphi phi vss 1p
 rphi phi vss 1e12
 
 * emit the divided edge one divider delay after the count
-bfb edge vss v = 0.5*v(vdd,vss)*(1 + tanh(40*sin(2*pi*((fnom*(time-delay) + v(phi)
+* The edge is slow enough (about 150 ps) for the 50 ps steps to resolve it, and two inverters
+* sharpen it. A 13 ps edge from the source alone was caught only at the next time point, so its
+* time at the detector moved in steps of the time grid.
+bfb edge vss v = 0.5*v(vdd,vss)*(1 + tanh(4*sin(2*pi*((fnom*(time-delay) + v(phi)
 + - v(df)*delay)/n - phase0))))
-rfb edge fb 200
-cfb fb vss 5f
+xsharp_a edge_b edge vdd vss sg13g2_inv_1
+xsharp_b fb edge_b vdd vss sg13g2_inv_1
 .ends behavioural_oscillator
