@@ -238,8 +238,9 @@ def test_wake_presets_the_recorded_zone_and_releases_mid_cycle(tmp_path):
     release = sequence.first("pfd_rst", 0, sequence.marks["wake"])
     assert run_on % 3200 == 0 and release % 3200 == 1600
     assert preset[0]["time_ps"] < run_on < release
-    assert sequence.at(release)["preset"] == 0 and sequence.at(release - 1600)["preset"] == 0
-    assert sequence.at(release - 3200)["preset"] == 1
+    # the request passes a rising-edge stage before the falling-edge reset flop
+    assert sequence.at(release)["preset"] == 0 and sequence.at(release - 4800)["preset"] == 0
+    assert sequence.at(release - 6400)["preset"] == 1
 
 
 def test_upper_zone_presets_the_upper_level(tmp_path):
