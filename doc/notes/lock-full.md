@@ -46,5 +46,6 @@ miss. It is not mended yet.
 
 ## Fix
 
-Not made. The feedback edge needs a time point at its crossing: a breakpoint from the oscillator's
-phase, or an edge emitted by a comparator on the phase with a short step near it.
+The fitted oscillator's source now makes a slow edge that the steps resolve, and two kit inverters
+sharpen it into the detector (note Loop time step of the settling run). The comparison above was
+not run again after the fix.

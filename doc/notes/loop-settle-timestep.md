@@ -32,9 +32,21 @@ move much less, because every cycle there carries the same error.
 A smoother feedback edge in the behavioural oscillator (tanh of 10 instead of 40 times the
 sine) did not make the run cheaper (421 s at 50 ps steps, same deck).
 
-## Open
+## Fix (fourth attempt)
 
-The settling run needs a step fine enough at the detector's edges, or edge times that do not
-depend on the step, before the model agreement row can be judged. At 25 ps the run would cost
-about 1000 CPU s at 320 cycles, which the loop bench's CPU budget does not allow. The item stays
-open under `model_agreement`.
+The full lock on transistors showed the settling run holding at levels about 50 ps apart (note
+Full lock on transistors). The fitted oscillator's 13 ps edge came straight from a behavioural
+source, which has no time points of its own, so the step that caught it set its time. The source
+now rises in about 150 ps, which the 50 ps steps resolve, and two sg13g2_inv_1 sharpen it into
+the detector, where the transistors' own charges set the steps.
+
+| corner | model error before | after | settling run CPU after |
+|---|---|---|---|
+| tt | 21.5% | 13.4% | 396 s |
+| ss_hot | 21.1% | 6.4% | 396 s |
+| ff_cold | 19.7% | 23.1% | 400 s |
+
+Hand runs of the loop bench with the extracted div_front, on the pump as changed by the pump
+bench's work. The settled and frequency rows stay met (tt 0.33 ps and -3.3 ppm, ss_hot 0.27 ps and
+-2.8 ppm, ff_cold 0.042 ps and -0.43 ppm). The run costs about 45 CPU s more than before. The row
+is met at tt and ss_hot but not at ff_cold, where the cause was not found in this attempt.
