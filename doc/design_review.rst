@@ -81,7 +81,8 @@ stands for it is named.
        of three levels (0.4, 0.6 or 0.8 V) chosen by the zone recorded at standby entry.
      - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. The model bench's relock:
        1.01 us at tt and 0.92 us at ff_cold, open at ss_hot (2.94 us). Logic bench case 6
-       wakes in each zone.
+       wakes in each zone. ``make standby`` at tt on transistors: the preset held vtune within
+       1.3 mV of the 0.403 V level of the zone recorded at entry.
    * - 8
      - The CI run would take about 45 minutes against its 30-minute aim.
      - medium
@@ -100,6 +101,9 @@ stands for it is named.
      - ``benches/pfd_tb.sp`` (both outputs stay below 1 mV while rst is high). Logic bench
        case 6 releases pfd_rst at half a reference period in each zone. The model bench's
        relock starts from the detector's state with the first feedback edge early and late.
+       ``make standby`` at tt, the logic's recorded sequence on transistors: the reset is
+       released at 0.567 of the reference period, and the first error after it is -195.8 ps,
+       after which the loop pulls in without a cycle slip.
    * - 10
      - After standby the reference changes to the other rate, 3.1% (about 3.5 bands) away. Wake
        keeps the old band, the window monitor steps one band and then waits for lock forever.
@@ -217,6 +221,8 @@ in ``doc/notes/``.
        ``benches/cp_release_tb.sp``: from the pump's dc state with the reset held, the first
        cycle's charge after the release is within 1.5 fC of the steady charge at tt, ss_hot and
        ff_cold. The cold-start wake is longer than the band search (``cold_lock_pump_wake``).
+       ``make standby`` at tt: the pump's currents stay within 0.92% of their values in lock
+       through standby and preset.
    * - 11
      - Idn follows the 1.2 V rail at 4.8 mA/V at 10 MHz, because A2 drives the sink gate from
        a PMOS on vdd. A0 has the same fault.
