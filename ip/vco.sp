@@ -33,9 +33,7 @@ xcore_r_bot core_bias vss vss rhigh w=1u l=28u b=0 ; 40 kohm bottom
 xcore_filter core_bias vss cap_cmim w=36u l=36u ; 2 pF, base bias noise filter
 
 * derive varactor and bank levels from vcc
-* The ladder stays on in standby. Cut, its filtered taps took about 1 us to return through the
-* 50 kohm top resistor on wake, and the tank drifted by about 2000 ppm through the wake's preset.
-xlad_switch lad_top vss vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; held on, keeps the ladder's ratio as it was with the switch
+xlad_switch lad_top on_low vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; cuts the ladder in standby, ladder falls to 0 safely
 xlad_r1 lad_top tune_hi vss rhigh w=1u l=35.35u b=0 ; 50.2 kohm, about 23 uA down the ladder
 xlad_r2 tune_hi bias_on vss rppd w=1u l=12.7u b=0 ; 3.35 kohm, tune_hi at 1.20 V
 xlad_r3 bias_on tune_mid vss rppd w=1u l=21.4u b=0 ; 5.6 kohm, bias_on at 1.12 V

@@ -145,16 +145,16 @@ explains the settling run's steps.
 `make standby` takes the whole loop on transistors at tt through standby and wake. The logic runs
 in Icarus at the start of the run, and its recorded control edges are placed on the transistor
 reference's edges and played into pll_analog through kit buffers (`doc/standby.md`). The run
-recorded there was made on commit e82d242, before two later changes: the oscillator's level
-ladder now stays on in standby, and the detector's reset request now passes a rising-edge stage,
-which moves the release one reference cycle later. In that run the preset held vtune within
+recorded there was made on commit e82d242, before the detector's reset request passed a
+rising-edge stage, which moves the release one reference cycle later. In that run the preset held vtune within
 1.3 mV of its 0.403 V level. The detector's reset was released at 0.567 of the reference period,
 and the pump's currents stayed within 0.92% of their values in lock through standby and preset.
 Over 16 relock cycles the detector error fell from -195.8 to +6.8 ps on transistors. The model,
 started from the same state, stayed within 11.0 ps of it and gives a relock of 0.97 us after the
 wake. The run took 5284 CPU s, 4374 s of it in the wake part. In the first relock cycles the
-tank's frequency still drifted, because the level ladder was then cut in standby (note Standby:
-the oscillator drifts through the wake's preset).
+tank's frequency still drifted, because the oscillator cuts its level ladder in standby (note
+Standby: the oscillator drifts through the wake's preset). Keeping the ladder on broke the loop's
+power-up at tt, so that fix was taken out and the drift is listed in `signoff/pending`.
 
 ## Logic flow
 

@@ -185,7 +185,7 @@ extracted div_front alone.
 | flow_hold_fast | slack at least 0 ns | | 0.111 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
 | powerup (the project's own row) | at least 20 tails settled | 20 | 20 | 20 | schematic, div_front extracted | power-up run |
-| standby and wake on transistors | no locked row | | preset within 1.3 mV, release at 0.567 of the period, error -195.8 to +6.8 ps over 16 relock cycles, within 11.0 ps of the model | | transistor loop run, logic's recorded sequence (commit e82d242, before the ladder change) | `make standby`, 5284 CPU s |
+| standby and wake on transistors | no locked row | | preset within 1.3 mV, release at 0.567 of the period, error -195.8 to +6.8 ps over 16 relock cycles, within 11.0 ps of the model | | transistor loop run, logic's recorded sequence (commit e82d242) | `make standby`, 5284 CPU s |
 | lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (pump before the pump bench's changes) | `make lock-full`, 8224 CPU s |
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random

@@ -46,7 +46,7 @@ after the release with the loop's own tuning moves taken out at the fitted gain.
 ## Results at tt
 
 All figures come from the standby run of commit e82d242 (schematic, with the extracted div_front,
-before the vco change of the note "Standby: the oscillator drifts through the wake's preset"),
+with the level ladder cut in standby as the vco has it),
 measured again with `--report-only` at the commit that adds this page. Frequencies read
 "as simulated" carry the 0.3% phase lag of 3 ps trapezoidal steps; the step-corrected one is the
 circuit's.
@@ -113,8 +113,8 @@ save the pump's dump node, so the cause of that move was not traced here. The no
 after the detector's reset" describes how long pulses pull the dump node away from out.
 
 The tank did not hold its frequency during the preset, because the vco cut its level ladder in
-standby. The note "Standby: the oscillator drifts through the wake's preset" gives the cause and
-the fix, which this run does not include. The drift is also why the transistors fall behind the
+standby. The note "Standby: the oscillator drifts through the wake's preset" gives the cause, and
+a fix that was taken out again because it broke the loop's power-up at tt. The drift is also why the transistors fall behind the
 model by up to 11 ps in the later cycles: the model holds the frequency that the tank had just
 after the release.
 

@@ -40,3 +40,14 @@ because it settles well before the release.
 
 The standby run was not repeated with this change. Its relock figures and its model comparison
 therefore still include the drift.
+
+## Reverted
+
+With the ladder kept on, the loop bench's power-up ramp at tt ran the output buffer's tail
+(xpll.xout.xqt) into the self-heating NaN at 1.14 us, in the CI run on a clean clone of d755605.
+The same ramp with the switch cut in standby, as before, ran at tt in a hand run of the loop bench
+on the same code otherwise. The ladder's state during the ramp moves the ramp's path through the
+tail's turn-on, which is the start fault of the note Loop power-up by gear, not a fault of the
+ladder. The change was taken out so that the loop starts at every corner, and the drift through
+the wake's preset stays open (`standby_ladder_wake` in signoff/pending) until the power-up no
+longer depends on such changes.
