@@ -45,61 +45,64 @@ after the release with the loop's own tuning moves taken out at the fitted gain.
 
 ## Results at tt
 
-All figures come from the standby run of commit e82d242 (schematic, with the extracted div_front,
-before the vco change of the note "Standby: the oscillator drifts through the wake's preset"),
-measured again with `--report-only` at the commit that adds this page. Frequencies read
-"as simulated" carry the 0.3% phase lag of 3 ps trapezoidal steps; the step-corrected one is the
-circuit's.
+Two runs were made, both on the schematic with the extracted div_front. The first, of commit
+e82d242, found the tank drifting through the preset, and the note "Standby: the oscillator drifts
+through the wake's preset" gives the cause. The second, of commit dff80ee, includes that note's
+change to the vco. The first run's waveforms were measured again with `--report-only` by the
+second run's code, so both columns are read alike. Frequencies read "as simulated" carry the
+0.3% phase lag of 3 ps trapezoidal steps, and the step-corrected ones are the circuit's.
 
-| figure | value |
-|---|---|
-| band, fitted lock point, Kvco | 7, 0.435 V, 321 MHz/V |
-| zone at standby entry (logic and transistor comparators) | low, preset level 0.4 V |
-| detector reset at entry, within the reference period | 0.566 |
-| vtune at entry and at wake | 0.445 V, 0.422 V |
-| tank at the end of the entry part | 4 nV |
-| oscillator at half its swing after en_vco rises | 11.9 ns |
-| preset level (vp_lo) and vtune at the release | 0.4030 V, 0.4043 V (+1.3 mV) |
-| vtune within 2 mV of its release value after preset rises | 261 ns |
-| tank frequency before the dividers start, as simulated | -876 ppm, drifting at -16.9 ppm/ns |
-| tank frequency at the preset level after the release, as simulated | -2693 ppm |
-| the same, step-corrected | +255 ppm |
-| pump currents in lock before standby (Iup, Idn) | 394.5 uA, 392.8 uA |
-| largest pump current change through standby and preset | 0.92% |
-| largest pump current change in the relock cycles | 2.73% |
-| pump currents within 2% of lock for good, after the wake | 342 ns |
-| `run` after the ref edge at the detector | 314 ps |
-| detector release, within the reference period | 0.567 |
-| detector release after the wake | 100.43 reference cycles |
-| logic's sequence with the transistors' feedback edges | identical |
-| frequency over the last four relock cycles (transistors, model) | -4204 ppm, -4071 ppm |
-| largest difference between transistors and model, cycles 1 to 16 | 11.0 ps |
-| model relock from this start, after the first compare and after the wake | 0.65 us, 0.97 us |
+| figure | first run, ladder cut in standby | second run, ladder kept on |
+|---|---|---|
+| band, fitted lock point, Kvco | 7, 0.435 V, 321 MHz/V | same |
+| zone at standby entry (logic and transistor comparators) | low, preset level 0.4 V | same |
+| detector reset at entry, within the reference period | 0.566 | 0.566 |
+| vtune at entry and at wake | 0.445 V, 0.422 V | 0.445 V, 0.435 V |
+| tank at the end of the entry part | 4 nV | 4 nV |
+| oscillator at half its swing after en_vco rises | 11.9 ns | 11.5 ns |
+| preset level (vp_lo) and vtune at the release | 0.4030 V, 0.4043 V | 0.4030 V, 0.4025 V |
+| vtune within 2 mV of its release value after preset rises | 261 ns | 162 ns |
+| tank drift before the dividers start | -16.9 ppm/ns | -0.27 ppm/ns |
+| tank frequency before the dividers start, as simulated | -876 ppm | -3369 ppm |
+| tank frequency at the preset level after the release, as simulated | -2693 ppm | -4131 ppm |
+| the same, step-corrected | +255 ppm | -1196 ppm |
+| pump currents in lock before standby (Iup, Idn) | 394.5 uA, 392.8 uA | same |
+| largest pump current change through standby and preset | 0.92% | 0.92% |
+| largest pump current change in the relock cycles | 2.73% | 0.37% |
+| pump currents within 2% of lock for good, after the wake | 342 ns | from the start |
+| `run` after the ref edge at the detector | 314 ps | 314 ps |
+| detector release, within the reference period | 0.567 | 0.567 |
+| detector release after the wake | 100.43 reference cycles | same |
+| logic's sequence with the transistors' feedback edges | identical | identical |
+| frequency over the last four relock cycles (transistors, model) | -4204 ppm, -4071 ppm | -1715 ppm, -1385 ppm |
+| largest difference between transistors and model, cycles 1 to 16 | 11.0 ps | 7.4 ps |
+| model relock from this start, after the first compare and after the wake | 0.65 us, 0.97 us | 0.66 us, 0.98 us |
+| CPU seconds (wake part, entry, park, the rest) | 5284 (4374, 484, 119, 307) | 4741 (4018, 353, 95, 275) |
+| wall time | 89 minutes | 79 minutes |
 
 Detector error of each compare after the release, feedback minus reference:
 
-| cycle | transistors (ps) | model (ps) |
-|---|---|---|
-| 1 | -195.8 | -194.6 |
-| 2 | -186.4 | -184.4 |
-| 3 | -175.3 | -172.4 |
-| 4 | -162.7 | -158.8 |
-| 5 | -149.2 | -144.2 |
-| 6 | -135.1 | -128.9 |
-| 7 | -120.6 | -113.2 |
-| 8 | -105.8 | -97.3 |
-| 9 | -91.0 | -81.6 |
-| 10 | -76.3 | -66.1 |
-| 11 | -61.6 | -50.9 |
-| 12 | -47.3 | -36.3 |
-| 13 | -33.3 | -22.2 |
-| 14 | -19.4 | -8.8 |
-| 15 | -6.0 | 4.0 |
-| 16 | 6.8 | 16.0 |
+| cycle | first run, transistors (ps) | first run, model (ps) | second run, transistors (ps) | second run, model (ps) |
+|---|---|---|---|---|
+| 1 | -195.8 | -194.6 | 46.5 | 48.3 |
+| 2 | -186.4 | -184.4 | 59.7 | 61.0 |
+| 3 | -175.3 | -172.4 | 71.9 | 73.1 |
+| 4 | -162.7 | -158.8 | 83.4 | 84.5 |
+| 5 | -149.2 | -144.2 | 94.4 | 95.2 |
+| 6 | -135.1 | -128.9 | 104.5 | 105.1 |
+| 7 | -120.6 | -113.2 | 114.1 | 114.3 |
+| 8 | -105.8 | -97.3 | 123.0 | 122.8 |
+| 9 | -91.0 | -81.6 | 131.4 | 130.6 |
+| 10 | -76.3 | -66.1 | 139.2 | 137.8 |
+| 11 | -61.6 | -50.9 | 146.5 | 144.2 |
+| 12 | -47.3 | -36.3 | 153.2 | 150.1 |
+| 13 | -33.3 | -22.2 | 159.4 | 155.3 |
+| 14 | -19.4 | -8.8 | 165.1 | 160.0 |
+| 15 | -6.0 | 4.0 | 170.4 | 164.2 |
+| 16 | 6.8 | 16.0 | 175.2 | 167.8 |
 
-The run took 5284 CPU seconds and 89 minutes of wall time: 4374 s in the wake part, 484 s in the
-entry, 119 s in the park, 307 s in the band table, power-up, fit and block measurements, and
-0.2 s in Icarus.
+The rest of each run's CPU time went to the band table, the power-up, the fit run and the block
+measurements. Icarus took under 0.3 s in each.
 
 ## Reading the results
 
@@ -107,16 +110,19 @@ The sequence does what the standby controller is meant to do. The detector's res
 falls near the middle of the reference period, the dividers restart 0.31 ns after a reference
 edge, and the preset lands within 1.3 mV of its level. en_cp stays high through standby, so the
 pump has no wake of its own. Its currents stay within 0.92% of their values in lock from the
-standby request until the release. They then move by up to 2.7% in the first relock cycles,
-while the detector error is near 200 ps, and that, not the wake, sets the 342 ns. The run did not
-save the pump's dump node, so the cause of that move was not traced here. The note "Pump charge
-after the detector's reset" describes how long pulses pull the dump node away from out.
+standby request until the release. In the first run they then moved by up to 2.7% in the first
+relock cycles, while the detector error was near 200 ps, and that, not the wake, set the 342 ns.
+The run did not save the pump's dump node, so the cause of that move was not traced here. The
+note "Pump charge after the detector's reset" describes how long pulses pull the dump node away
+from out. In the second run, whose errors stay under 180 ps, the currents moved by 0.37% at most.
 
-The tank did not hold its frequency during the preset, because the vco cut its level ladder in
-standby. The note "Standby: the oscillator drifts through the wake's preset" gives the cause and
-the fix, which this run does not include. The drift is also why the transistors fall behind the
-model by up to 11 ps in the later cycles: the model holds the frequency that the tank had just
-after the release.
+In the first run the tank did not hold its frequency during the preset, because the vco cut its
+level ladder in standby. With the ladder kept on, the drift fell from -16.9 to -0.27 ppm/ns and
+the preset settled in 162 ns instead of 261 ns. The tank then sits 760 ppm lower after the
+release than before the dividers start, as the dividers and the output buffer come on. The band
+table is measured with both running, so the frequency at the release is the one the preset level
+was chosen for: -1196 ppm step-corrected at 0.4025 V, against about -1050 ppm from the fitted lock
+point and Kvco.
 
 Three effects of the simulation itself must be kept apart from the circuit:
 

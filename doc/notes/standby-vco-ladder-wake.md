@@ -2,10 +2,11 @@
 
 ## What failed
 
-The standby run (`make standby`, tt, schematic with the extracted div_front, run of the commit
-that adds it) woke the loop with the logic's own sequence. The preset held vtune within 1.3 mV of
+The standby run (`make standby`, tt, schematic with the extracted div_front, run of commit
+e82d242) woke the loop with the logic's own sequence. The preset held vtune within 1.3 mV of
 its 0.403 V level, but the tank did not hold its frequency. With vtune moving by less than 3 mV,
-the tank frequency fell from +8271 ppm of 10 GHz 32 ns after en_vco rose to -1837 ppm at 316 ns,
+the tank frequency (as simulated at 3 ps steps) fell from +8271 ppm of 10 GHz 32 ns after en_vco
+rose to -1837 ppm at 316 ns,
 and it was still falling at 16.9 ppm/ns when the dividers started. After the release the loop
 had to follow a frequency that kept moving. The same run needed 261 ns for vtune to come within
 2 mV of its final preset value, against 320 ns from the wake to the detector's release.
@@ -38,5 +39,7 @@ peak to peak, 7.40 mA, ripple 1.58 mV at the port, 1.399 V largest collector-emi
 schematic with the extracted div_front). The bases' filter (core_bias, 141 ns) stays switched
 because it settles well before the release.
 
-The standby run was not repeated with this change. Its relock figures and its model comparison
-therefore still include the drift.
+The standby run was then repeated with the change (commit dff80ee, same conditions). The tank
+drifted by -0.27 ppm/ns before the dividers started instead of -16.9 ppm/ns, vtune came within
+2 mV of its preset value in 162 ns instead of 261 ns, and the first 16 relock cycles stayed within
+7.4 ps of the model. The page on the standby run gives both runs side by side.
