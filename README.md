@@ -154,7 +154,9 @@ started from the same state, stayed within 11.0 ps of it and gives a relock of 0
 wake. The run took 5284 CPU s, 4374 s of it in the wake part. In the first relock cycles the
 tank's frequency still drifted, because the oscillator cuts its level ladder in standby (note
 Standby: the oscillator drifts through the wake's preset). Keeping the ladder on broke the loop's
-power-up at tt, so that fix was taken out and the drift is listed in `signoff/pending`.
+power-up at tt, so that fix was taken out and the drift is listed in `signoff/pending`. A second
+run with the ladder kept on (4741 CPU s) drifted by -0.27 ppm/ns instead of -16.9, and its 16
+relock cycles stayed within 7.4 ps of the model.
 
 ## Logic flow
 
