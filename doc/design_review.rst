@@ -26,10 +26,12 @@ stands for it is named.
        output-buffer swings come from a replica loop in ``bias`` against a vcc ladder.
      - ``benches/cp_dc_tb.sp`` (Icp 401, 342 and 471 uA at tt, ss_hot and ff_cold, tracking
        the rppd corner). The loop bench prints the measured Icp and the model's bandwidth at
-       the lock point. The model bench with the extracted div_front: bandwidth 3.52 to 5.13 MHz
-       at tt and 4.21 to 5.65 MHz at ff_cold, output swing 544, 486 and 570 mV at tt, ss_hot and
-       ff_cold, relock 1.01 and 0.92 us at tt and ff_cold. Bandwidth and relock stay open at ss_hot, where the
-       oscillator's gain falls at the top of the window (finding 13 below).
+       the lock point. The model bench in the CI run on b05dc1c: bandwidth 3.32 to 5.90 MHz at
+       ff_cold and 4.09 to 6.06 MHz at tt, output swing 544, 486 and 570 mV at tt, ss_hot and
+       ff_cold, relock 1.02 and 0.88 us at tt and ff_cold. Bandwidth, phase margin and relock
+       stay open at ss_hot, where the oscillator's gain falls at the top of the window, and the
+       bandwidth at tt, where the pump's gain near zero rose with the pump bench's changes
+       (finding 13 below).
    * - 2
      - A 1.1% band step of MIM capacitance against a 1.6% varactor band leaves 21% overlap at
        ss_hot, and a 0.47 V band step can cross the window's hysteresis.
@@ -253,8 +255,11 @@ in ``doc/notes/``.
        sampled model (``model/loop.py``), and the loop and model benches use them. R0 was
        re-centred to 5.0 kohm and C3 to 0.3 pF for the new pump's gain near zero (0.86 to 0.98
        of Icp).
-     - Model bench at tt with the extracted div_front: 3.52 MHz worst, 61.6 degrees worst, over
-       both outputs and the window. The bandwidth row stays open at ss_hot (``bandwidth``).
+     - Model bench in the CI run on b05dc1c: 4.09 to 6.06 MHz and 60.5 degrees worst at tt over
+       both outputs and the window. The pump bench's changes to cp_dual raised the gain near zero
+       at tt from 332 to 426 uA, so Icp·R0 needs re-centring again, and the bandwidth row is open
+       at tt and ss_hot (``bandwidth``, ``phase_margin``). The loop bench's model_agreement is
+       met at tt (13.4%) and ss_hot (6.4%) and open at ff_cold (23.1%).
    * - 14
      - At ss_hot 10.3125 GHz needs 0.82 V in the last band, with nothing above it.
      - medium
@@ -276,9 +281,10 @@ in ``doc/notes/``.
        bench's kick runs are shorter, its band table starts the oscillator's enable latch set
        and its tuning-port run steps at 3 ps. The loop bench's time-out stays at 45 minutes.
      - The CPU seconds of every simulation are printed and listed in the README. CI run on a
-       clean clone of fc97559, with the extracted div_front: loop bench 994, 970 and 1084 s at
-       tt, ss_hot and ff_cold (met), model bench 375, 429 and 441 s (missed, ``cpu_budget``),
-       21.3 minutes of wall time for the whole CI (met).
+       clean clone of b05dc1c, with the extracted div_front: loop bench 1044, 1026 and 1202 s at
+       tt, ss_hot and ff_cold (ff_cold 2 s over), model bench 392, 435 and 482 s (missed,
+       ``cpu_budget``), pump bench 102 to 124 s, flow bench 333 s, 35.3 minutes of wall time for
+       the whole CI (over the 30-minute aim).
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium

@@ -35,15 +35,13 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 
 ## Results
 
-The loop bench (`model/loop_bench.py`) and the model bench (`model/model_bench.py`) ran by hand
-at each corner, with div_front simulated from its extracted layout and every other block from its
-schematic, and the CI run on a clean clone of commit fc97559 printed the same figures. Every
-figure of the loop and model benches below comes from those runs and so includes the extracted
-div_front; the front row comes from `signoff run
-signoff/div_front.toml` on the extracted netlist alone. Where a figure is the model's, its
-parameters were measured in the same run. Random jitter is an estimate from the oscillator's
-impulse sensitivity and .noise, because ngspice has no periodic noise analysis. Open rows are
-listed with their reasons in `signoff/pending`.
+Every figure below comes from the CI run on a clean clone of commit b05dc1c, which ran every
+bench at every corner. div_front is simulated from its extracted layout and every other block
+from its schematic, and the front row comes from `signoff run signoff/div_front.toml` on the
+extracted netlist alone. Where a figure is the model's, its parameters were measured in the same
+run. Random jitter is an estimate from the oscillator's impulse sensitivity and .noise, because
+ngspice has no periodic noise analysis. Open rows are listed with their reasons in
+`signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
@@ -51,33 +49,36 @@ listed with their reasons in `signoff/pending`.
 | vtune_10g | 0.3 to 0.9 V | 0.433 V, band 7 | 0.559 V, band 11 | 0.574 V, band 1 | model bench, band table | met |
 | vtune_10g3125 | 0.3 to 0.9 V | 0.531 V, band 10 | 0.552 V, band 14 | 0.513 V, band 5 | model bench, band table | met |
 | band_overlap | at least 30% | 44.7% | 36.0% | 50.7% | model bench, band table | met |
-| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.35 ps | 0.42 ps | 0.27 ps | model bench (model from sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.28 ps | 1.20 ps | 0.30 ps | model bench (model from supply sensitivities) | met |
-| bandwidth | 3 to 6 MHz | 3.52 to 5.13 MHz | 1.10 to 6.06 MHz | 4.21 to 5.65 MHz | model bench (model) | pending at ss_hot |
-| phase_margin | at least 50 deg | 61.6 deg | 50.4 deg | 61.0 deg | model bench (model) | met |
-| relock | at most 1.5 us | 1.01 us | 2.94 us | 0.92 us | model bench (model) | pending at ss_hot |
-| cold_lock (stretch) | at most 4 us | 4.89 us | 4.84 us | 4.64 us | model bench (model) | printed only |
+| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.33 ps | 0.40 ps | 0.28 ps | model bench (model from sensitivities and .noise) | met |
+| deterministic_jitter | at most 2 ps | 0.30 ps | 0.78 ps | 0.42 ps | model bench (model from supply sensitivities) | met |
+| reference_spur | at most -42 dBc | -73.9 dBc | -77.6 dBc | -68.9 dBc | pump bench (schematic, oscillator's gain from two oscillator runs) | met |
+| static_phase_error | within ±10 ps | -1.67 ps | +1.59 ps | -2.71 ps | pump bench (schematic) | met |
+| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.65 to +15.20 ps, 3 of 10 outside | | | pump bench, fixed-seed samples at tt | pending |
+| pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench (schematic) | met |
+| bandwidth | 3 to 6 MHz | 4.09 to 6.06 MHz | 1.06 to 5.71 MHz | 3.32 to 5.90 MHz | model bench (model) | pending at tt and ss_hot |
+| phase_margin | at least 50 deg | 60.5 deg | 49.5 deg | 60.0 deg | model bench (model) | pending at ss_hot |
+| relock | at most 1.5 us | 1.02 us | 2.95 us | 0.88 us | model bench (model) | pending at ss_hot |
+| cold_lock (stretch) | at most 4 us | 4.90 us | 4.84 us | 4.67 us | model bench (model) | printed only |
 | output_swing | at least 400 mV | 544 mV | 486 mV | 570 mV | model bench, oscillator and out_buffer | met |
-| power | at most 50 mW at tt | 33.8 mW | | 41.2 mW | loop bench, ten-cycle run | met |
+| power | at most 50 mW at tt | 33.8 mW | | 41.3 mW | loop bench, ten-cycle run | met |
 | lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
-| lock_typical_correction, lock_correction | 0.5 to 2 | 0.83 | 0.85 | 0.87 | loop bench, ten-cycle run against the model | met |
-| lock_typical_settled, lock_settled | at most 2 ps | 0.20 ps | 0.048 ps | 0.036 ps | loop bench, settling run (fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.0 ppm | -0.49 ppm | -0.36 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 21.5% | 21.1% | 19.7% | loop bench, settling run against the model | pending at tt and ss_hot |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.83 | 0.69 | 0.88 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.33 ps | 0.27 ps | 0.042 ps | loop bench, settling run (fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -3.3 ppm | -2.8 ppm | -0.43 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 13.4% | 6.4% | 23.1% | loop bench, settling run against the model | pending at ff_cold |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
-| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run | met |
-| reference_spur, static_phase_error, static_phase_error_mismatch, pump_current_matching | | | | | pump bench, not built | pending |
 | flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
 | flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.229 ns, 0.335 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
 | flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.676 ns, 0.111 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
+| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run | met |
 
-With div_front's extraction on the tank the oscillator runs slower, and the lock points moved
-(10.0 GHz at tt from 0.747 V in band 6 to 0.433 V in band 7, where part of the move is the band
-table's step correction, note Band table: the tank read slow at 2 ps steps). Every lock point
-still has a band on both sides. The band table's tuning voltages and the loop bench's fitted lock
-points (0.435, 0.563 and 0.575 V at tt, ss_hot and ff_cold) agree within 4 mV. The settling run's
-own time step moves its offsets by up to 19 ps of the 100 ps step (note Loop time step of the
-settling run), so model_agreement can't be judged yet.
+The pump bench's work on static phase error changed cp_dual (the dn chains switch with the up
+chains, longer sinks, a wider A3), which raised the pump's gain near zero at tt from 332 to
+426 uA. The bandwidth at 10.3125 GHz at the bottom of the window then passes 6 MHz at tt, and
+the phase margin at ss_hot fell to 49.5 deg at the top of the window, where the oscillator's gain
+falls to 62 MHz/V. The settling run's feedback edge was timed on its step grid until this run
+(note Loop time step of the settling run). With that mended, model_agreement is met at tt and
+ss_hot.
 
 ## Setting up
 
@@ -124,7 +125,7 @@ of the project and expects the row named below to fail.
 
 | fault | what it plants | caught by |
 |---|---|---|
-| `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
+| `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin (open: phase_margin misses at ss_hot without the fault, so signoff can't tell the fault apart) |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 | `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
@@ -188,24 +189,29 @@ the nodes whose diagonal no device stamps (`doc/notes/klu-start-nodes.md`).
 ## CPU time
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
-corner for the loop bench, 6 for the model bench and 3 for the front bench. The loop and front
-benches meet theirs; the model bench misses its budget at every corner in CI:
+corner for the loop bench, 6 for the model bench, 3 for the front and pump benches and 10 for the
+flow bench. The model bench misses its budget at every corner, and the loop bench misses its
+budget at ff_cold by 2 s:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 994 s | 970 s | 1084 s |
-| model bench | 375 s | 429 s | 441 s |
-| front bench (extracted div_front) | 100 s | 106 s | 119 s |
+| loop bench | 1044 s | 1026 s | 1202 s |
+| model bench | 392 s | 435 s | 482 s |
+| pump bench | 112 s | 102 s | 124 s |
+| pump bench, each of ten mismatch samples | 41 to 52 s | | |
+| front bench (extracted div_front) | 114 s | 110 s | 120 s |
+| flow bench (no corners) | 333 s | | |
 
-These come from the CI run on a clean clone of commit fc97559, which ran every bench and corner
-of both configurations at once on 8 cores and took 21.3 minutes of wall time (for tauwake, the
-spec check 799 s and the faults check 455 s; div_front's spec check, 164 s, ran beside them). In hand runs the model bench took 350 to 375 s at tt,
-420 to 428 s at ss_hot and 447 to 471 s at ff_cold. In CI the loop bench ran its settling run
-(340 to 353 s) and its ten-cycle run (381 to 493 s) side by side, after the band table, the
-power-up, the fit run (70 to 97 s) and the block measurements. The model bench's time goes
-mostly to its band table (128 to 177 s in CI) and its two kick runs (98 to 110 s in CI). CPU time on this
-machine moves by up to 40% between runs of the same deck when other benches run beside it. The
-loop bench's time-out is 45 minutes and the model bench's 15 minutes.
+These come from the CI run on a clean clone of commit b05dc1c, which ran every bench and corner
+of both configurations at once on 8 cores and took 35.3 minutes of wall time (2120 s), over the
+30-minute aim. tauwake's spec check took 1045 s and its faults check 1043 s after it, most of that
+the model bench rerun at every corner under the filter fault. In CI the loop
+bench ran its settling run (358 to 396 s) and its ten-cycle run (409 to 548 s) side by side,
+after the band table, the power-up, the fit run (85 to 96 s) and the block measurements. The
+settling run costs about 45 s more than before its feedback edge was sharpened. The model bench's
+time goes mostly to its band table and its two kick runs. CPU time on this machine moves by up to
+40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
+45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
 ## Files
 

@@ -25,10 +25,9 @@ Features:
 - 2.5 V and 1.2 V supplies
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. The loop and model bench figures come from one hand run of each
-bench a corner (`python3 -m model.loop_bench --corner ...` and `python3 -m model.model_bench
---corner ...`) with div_front extracted, and the CI run on a clean clone of commit fc97559 printed
-the same figures. Where a figure is the model's, its parameters were measured in the same run.
+schematic or the extracted layout. The loop, model, pump, logic and flow bench figures come from
+the CI run on a clean clone of commit b05dc1c, with div_front extracted, and the hand runs of the
+loop and model benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
 
 ## Performance summary
 
@@ -37,14 +36,16 @@ the same figures. Where a figure is the model's, its parameters were measured in
 | tuning voltage at 10.0 GHz | 0.559 V (band 11) | 0.433 V (band 7) | 0.574 V (band 1) | model bench, band table |
 | tuning voltage at 10.3125 GHz | 0.552 V (band 14) | 0.531 V (band 10) | 0.513 V (band 5) | model bench, band table |
 | least band overlap | 36.0% | 44.7% | 50.7% | model bench, band table |
-| bandwidth over outputs and window | 1.10 to 6.06 MHz (misses 3 to 6 MHz) | 3.52 to 5.13 MHz | 4.21 to 5.65 MHz | model bench, model |
-| phase margin, worst | 50.4 deg | 61.6 deg | 61.0 deg | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 0.42 ps rms | 0.35 ps rms | 0.27 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 1.20 ps pp | 0.28 ps pp | 0.30 ps pp | model bench, model |
-| relock from standby | 2.94 us (misses 1.5 us) | 1.01 us | 0.92 us | model bench, model |
-| cold lock (stretch, 4 us) | 4.84 us | 4.89 us | 4.64 us | model bench, model |
+| bandwidth over outputs and window | 1.06 to 5.71 MHz (misses 3 to 6 MHz) | 4.09 to 6.06 MHz (misses 3 to 6 MHz) | 3.32 to 5.90 MHz | model bench, model |
+| phase margin, worst | 49.5 deg (misses 50 deg) | 60.5 deg | 60.0 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.33 ps rms | 0.28 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.78 ps pp | 0.30 ps pp | 0.42 ps pp | model bench, model |
+| reference spur | -77.6 dBc | -73.9 dBc | -68.9 dBc | pump bench, schematic |
+| static phase error, untrimmed | +1.59 ps | -1.67 ps | -2.71 ps | pump bench, schematic |
+| relock from standby | 2.95 us (misses 1.5 us) | 1.02 us | 0.88 us | model bench, model |
+| cold lock (stretch, 4 us) | 4.84 us | 4.90 us | 4.67 us | model bench, model |
 | output swing into 2 x 150 fF | 486 mV | 544 mV | 570 mV | model bench, schematic |
-| power, both rails | 26.9 mW | 33.8 mW | 41.2 mW | loop bench, ten-cycle run |
+| power, both rails | 26.9 mW | 33.8 mW | 41.3 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
 | pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
@@ -153,28 +154,28 @@ extracted div_front alone.
 | vtune_10g | 0.3 to 0.9 V | 0.559 V, band 11 | 0.433 V, band 7 | 0.574 V, band 1 | schematic, div_front extracted | model bench, band table |
 | vtune_10g3125 | 0.3 to 0.9 V | 0.552 V, band 14 | 0.531 V, band 10 | 0.513 V, band 5 | schematic, div_front extracted | model bench, band table |
 | band_overlap | at least 30% | 36.0% | 44.7% | 50.7% | schematic, div_front extracted | model bench, band table |
-| random_jitter | at most 1.5 ps rms | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.42 ps | 0.35 ps | 0.27 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| deterministic_jitter | at most 2 ps pp | 1.20 ps | 0.28 ps | 0.30 ps | model (supply sensitivities) | model bench |
+| random_jitter | at most 1.5 ps rms | 0.40 ps | 0.33 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.33 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| deterministic_jitter | at most 2 ps pp | 0.78 ps | 0.30 ps | 0.42 ps | model (supply sensitivities) | model bench |
 | reference_spur | at most -42 dBc | -77.6 dBc | -73.9 dBc | -68.9 dBc | schematic | pump bench |
 | static_phase_error | within ±10 ps | +1.59 ps | -1.67 ps | -2.71 ps | schematic | pump bench |
 | static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | | -15.65 ps worst, 3 of 10 outside, unmet | | schematic | pump bench, samples at tt |
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
-| bandwidth | 3 to 6 MHz | 1.10 to 6.06 MHz, unmet | 3.52 to 5.13 MHz | 4.21 to 5.65 MHz | model | model bench |
-| phase_margin | at least 50 deg | 50.4 deg | 61.6 deg | 61.0 deg | model | model bench |
-| relock | at most 1.5 us | 2.94 us, unmet | 1.01 us | 0.92 us | model | model bench |
-| cold_lock | at most 4 us (stretch) | 4.84 us, unmet | 4.89 us, unmet | 4.64 us, unmet | model | model bench |
+| bandwidth | 3 to 6 MHz | 1.06 to 5.71 MHz, unmet | 4.09 to 6.06 MHz, unmet | 3.32 to 5.90 MHz | model | model bench |
+| phase_margin | at least 50 deg | 49.5 deg, unmet | 60.5 deg | 60.0 deg | model | model bench |
+| relock | at most 1.5 us | 2.95 us, unmet | 1.02 us | 0.88 us | model | model bench |
+| cold_lock | at most 4 us (stretch) | 4.84 us, unmet | 4.90 us, unmet | 4.67 us, unmet | model | model bench |
 | output_swing | at least 400 mV | 486 mV | 544 mV | 570 mV | schematic, div_front extracted | model bench |
-| power | at most 50 mW at tt | 26.9 mW | 33.8 mW | 41.2 mW | transistor loop run | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 21.1%, unmet | 21.5%, unmet | 19.7% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| power | at most 50 mW at tt | 26.9 mW | 33.8 mW | 41.3 mW | transistor loop run | loop bench, ten-cycle run |
+| model_agreement | at most 20% | 6.4% | 13.4% | 23.1%, unmet | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
 | lock_typical_correction | 0.5 to 2 at tt | | 0.83 | | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_typical_settled | at most 2 ps at tt | | 0.20 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_typical_frequency | within ±100 ppm at tt | | -2.0 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_settled | at most 2 ps at tt | | 0.33 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_frequency | within ±100 ppm at tt | | -3.3 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
-| lock_correction | 0.5 to 2 | 0.85 | 0.83 | 0.87 | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_settled | at most 2 ps | 0.048 ps | 0.20 ps | 0.036 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_frequency | within ±100 ppm | -0.49 ppm | -2.0 ppm | -0.36 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_correction | 0.5 to 2 | 0.69 | 0.83 | 0.88 | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_settled | at most 2 ps | 0.27 ps | 0.33 ps | 0.042 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -2.8 ppm | -3.3 ppm | -0.43 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
 | logic_cases | at least 7 cases | | 9 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
@@ -191,19 +192,20 @@ extracted div_front alone.
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
 jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The relock and cold lock figures come from the model, and the cold lock leaves out the
-8.9 to 12 us that the pump's servos take to reach their dc point after en_cp rises or after
-power-up (note Pump charge after the detector's reset). You must therefore raise en_cp well before
+6.4 to 7.1 us that the pump's servos take to reach their dc point after en_cp rises (note Pump charge after the detector's reset). You must therefore raise en_cp well before
 the band search.
 
 The open rows have these causes:
 
-- Bandwidth and relock miss at ss_hot because the oscillator's gain falls to 150 MHz/V at the top of
-  the tuning window there and spans 2.2 times within a band. The top varactor group's gate bias is
-  taken from vcc and no longer reaches the top of the window (note vco: varactor gain at ss_hot).
-- The model and the settling run differ by 21.5% at tt and 21.1% at ss_hot. The settling run is not
-  converged in its time step, which moves its offsets by up to 19 ps of the 100 ps step (notes
-  Loop: time step of the settling run, and Loop: settling step size), so the comparison can't be
-  judged yet.
+- Bandwidth, phase margin and relock miss at ss_hot because the oscillator's gain falls to 62 to
+  71 MHz/V at 0.9 V there. The top varactor group's gate bias is taken from vcc and no longer
+  reaches the top of the window (note vco: varactor gain at ss_hot).
+- The bandwidth reaches 6.06 MHz at tt at 10.3125 GHz at the bottom of the window, because the
+  pump's gain near zero rose from 332 to 426 uA with the pump bench's changes to cp_dual, and
+  Icp·R0 has not been re-centred for it.
+- The model and the settling run differ by 23.1% at ff_cold (13.4% at tt and 6.4% at ss_hot).
+- Three of ten mismatch samples miss the static phase error at tt, mostly from the detector's own
+  timing spread (note Pump mismatch).
 - The cold lock is a stretch row and gates nothing.
 
 ## Plots
@@ -216,8 +218,9 @@ band table at tt (schematic oscillator).
 
 ![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
 
-The settling run against the model, and vtune over the ten-cycle run, from the tt hand run of the
-loop bench with the extracted div_front.
+The settling run against the model, and vtune over the ten-cycle run, from a tt hand run of the
+loop bench with the extracted div_front, made before the settling run's edge fix and the pump
+bench's changes.
 
 ![Output phase noise by source, tt](plots/phase_noise.png)
 
@@ -338,7 +341,7 @@ down sides, so the up and down intervals match without trim.
 | reference spur, worst over the window | -77.6 dBc | -73.9 dBc | -68.9 dBc | pump bench |
 | both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
 | cold wake from en_cp to the dc point | 7.1 us | 6.4 us | not run | `benches/cp_wake_tb.sp` |
-| pump gain near zero offset, 10.0 GHz lock point | 372 uA | 332 uA | 419 uA | `benches/pump_charge.sp` in the loop bench |
+| pump gain near zero offset, 10.0 GHz lock point | 348 uA | 426 uA | 350 uA | `benches/pump_charge.sp` in the loop bench |
 
 The pump bench drives the detector from the transistor reference buffer and from a feedback edge
 through the TSPC stage, holds the filter at 0.3, 0.6 and 0.9 V, and finds the offset at which the
@@ -394,18 +397,19 @@ band search, and it raises cal_fail only if that search fails.
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
 against the model, and runs ten reference cycles with every block on transistors. The rows above
-give its lock figures. The table below holds the rest, from the same hand runs.
+give its lock figures. The table below holds the rest, from the same CI run.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
 | band holding 10.0 GHz, lock point | 11, 0.563 V | 7, 0.435 V | 1, 0.575 V | band table and fit run |
 | Kvco at the lock point | 281 MHz/V | 321 MHz/V | 300 MHz/V | fit run |
 | divider delay, tank to fb | 573 ps | 419 ps | 269 ps | fit run |
-| model bandwidth, phase margin | 4.32 MHz, 62.1 deg | 4.45 MHz, 61.5 deg | 4.53 MHz, 61.1 deg | loop model |
-| static phase offset in the settling run | 5.6 ps | -7.9 ps | -4.6 ps | settling run |
+| Icp, pump gain near zero | 341 uA, 348 uA | 395 uA, 426 uA | 452 uA, 350 uA | pump runs in the loop bench |
+| model bandwidth, phase margin | 4.09 MHz, 62.4 deg | 5.20 MHz, 60.9 deg | 3.55 MHz, 60.3 deg | loop model |
+| static phase offset in the settling run | -9.1 ps | -0.6 ps | +1.6 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset in the ten-cycle run | 30.8 ps | 38.6 ps | 36.5 ps | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.80 mV, 0.36 mV | 1.27 mV, 0.71 mV | 1.84 mV, 1.01 mV | ten-cycle run |
+| first offset in the ten-cycle run | 30.8 ps | 32.2 ps | 36.4 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.67 mV, 0.36 mV | 1.07 mV, 0.75 mV | 1.75 mV, 1.03 mV | ten-cycle run |
 
 The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
 rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and
