@@ -16,6 +16,7 @@ OUTPUTS = {"10g": 312.5e6, "10g3125": 322.265625e6}
 SWING_OUTPUT = "10g3125"
 WINDOW = (0.3, 0.9)
 WINDOW_POINTS = (0.3, 0.6, 0.9)
+SPREAD_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 # standby and wake, at vdd = 1.2 V; the ladder scales every level with vdd
 ZONE_THRESHOLDS = (0.5, 0.7)
@@ -105,6 +106,12 @@ class BandTable:
 
 
 # loop figures
+
+def kvco_spread(table, bands, points=SPREAD_POINTS):
+    """Highest over lowest Kvco at points, pooled over bands."""
+    gains = [table.kvco(band, vtune) for band in sorted(set(bands)) for vtune in points]
+    return max(gains) / min(gains)
+
 
 def worst_bandwidth(bandwidths, low=3e6, high=6e6):
     """The bandwidth nearest the edge of low to high, or past it."""
@@ -228,6 +235,17 @@ def main(argv=None):
                 figures[f"band_{output}_lower"] = band - 1 if band > 0 else -1
                 figures[f"band_{output}_upper"] = band + 1 if band < 15 else -1
     complete = table is not None and len(locks) == len(OUTPUTS)
+
+    # spread of the oscillator's gain over the window in the output bands
+    if complete:
+        bands = [band for band, _ in locks.values()]
+        for band in sorted(set(bands)):
+            gains = attempt(f"Kvco of band {band}",
+                            lambda band=band: [table.kvco(band, vtune) for vtune in SPREAD_POINTS])
+            if gains:
+                print(f"  band {band} Kvco at {', '.join(f'{v:.2f}' for v in SPREAD_POINTS)} V: "
+                      f"{', '.join(f'{gain / 1e6:.0f}' for gain in gains)} MHz/V", flush=True)
+        figures["kvco_spread"] = attempt("Kvco spread", lambda: kvco_spread(table, bands))
 
     # measure the blocks at the corner
     filter_values = attempt("filter values", lambda: blocks.filter_values(bench))

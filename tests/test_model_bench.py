@@ -179,3 +179,10 @@ def test_set_params_rewrites_each_name_and_refuses_a_missing_one():
     assert ".param v_lock=0.584\n" in text and ".param o0=0 o1=-2e-11\n" in text
     with pytest.raises(BenchError):
         set_params(deck, {"v_tune": 0.6})
+
+
+def test_kvco_spread_pools_the_output_bands():
+    gains = {(3, 0.3): 300e6, (3, 0.9): 250e6, (4, 0.3): 330e6, (4, 0.9): 220e6}
+    table = types.SimpleNamespace(kvco=lambda band, vtune: gains[(band, vtune)])
+    assert model_bench.kvco_spread(table, [3, 4, 4], points=(0.3, 0.9)) == pytest.approx(1.5)
+    assert model_bench.kvco_spread(table, [3], points=(0.3, 0.9)) == pytest.approx(1.2)
