@@ -15,7 +15,8 @@ vpincp ib_cp 0 pwl(0 0 1u {vdd-0.5})
 vpinpre ib_pre 0 pwl(0 0 1u {vdd-0.5})
 vpinwin ib_win 0 pwl(0 0 1u {vdd-0.5})
 
-xdut en vb_cml ib_cp ib_pre ib_win vcc vdd 0 bias
+xdut en vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd 0 bias
+xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; stands in for the vco's tap string
 
 * load vb_cml with the contract unit, its switching transistor and 600 ohm load
 * The switching transistor keeps the tail Vce near 0.7 V, as in a CML stage, and away from BVceo.
@@ -55,6 +56,7 @@ meas tran ib_cp_ua find i(vpincp) at=7.5u
 meas tran ib_pre_ua find i(vpinpre) at=7.5u
 meas tran ib_win_ua find i(vpinwin) at=7.5u
 meas tran ivcc_ua find i(vsupply) at=7.5u
+meas tran ib_tune_v find v(ib_tune) at=7.5u
 let reference_drop = v(vcc)-v(xdut.vref_top)
 meas tran reference_drop find reference_drop at=7.5u
 let replica_drop = v(vcc)-v(xdut.sense)
@@ -85,6 +87,6 @@ let release_peak_mv = (vb_peak-vb_before)*1e3
 let startup_us = (up_time-1u)*1e6
 let enable_us = (en_time-10u)*1e6
 echo "results"
-print vb_cml_v unit_tail_ua unit_drop_mv reference_drop_mv replica_drop_mv follower_vce_on replica_vce_on replica_vce_peak ib_cp_ua ib_pre_ua ib_win_ua ivcc_ua ivcc_off_ua vb_cml_off unit_tail_ua_again step_dip_mv release_peak_mv startup_us enable_us
+print vb_cml_v unit_tail_ua unit_drop_mv reference_drop_mv replica_drop_mv follower_vce_on replica_vce_on replica_vce_peak ib_cp_ua ib_pre_ua ib_win_ua ib_tune_v ivcc_ua ivcc_off_ua vb_cml_off unit_tail_ua_again step_dip_mv release_peak_mv startup_us enable_us
 .endc
 .end

@@ -1,5 +1,5 @@
 * tauwake bias
-.subckt bias en vb_cml ib_cp ib_pre ib_win vcc vdd vss
+.subckt bias en vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd vss
 
 * shift en to vcc levels
 xeninvp en_inv en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; on vdd only, minimum inverter
@@ -77,5 +77,46 @@ xfilter2 vb_cml vss cap_cmim w=82u l=82u ; 10 pF of the vb_cml filter
 xsinkcp ib_cp nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 ; two units, 20 uA
 xsinkpre ib_pre nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 ; unit, 10 uA
 xsinkwin ib_win nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 ; unit, 10 uA
+
+* set the tuning reference, Vbe/R2 plus Vt ln 24/R1 in each branch
+* xtuner2a is 5% longer than xtuner2b. Until the diodes conduct, both branches are plain
+* resistors, and the difference keeps the amplifier driving the core up instead of resting.
+xtunesa tune_source_a tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit, 10 uA, large for low flicker
+xtunesb tune_source_b tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit
+xtuneso tune_source_out tune_gate vcc vcc sg13_hv_pmos w=32u l=8u ng=4 ; two branch units, 20 uA out
+xtuneca tune_a tune_cascode tune_source_a vcc sg13_hv_pmos w=8u l=1u ng=1 ; cascode, wide for headroom at 1.45 V out
+xtunecb tune_b tune_cascode tune_source_b vcc sg13_hv_pmos w=8u l=1u ng=1 ; cascode, as xtuneca
+xtuneco ib_tune tune_cascode tune_source_out vcc sg13_hv_pmos w=16u l=1u ng=2 ; two cascode units
+xtuneqa tune_a tune_a vss vss npn13G2 Nx=1 ; unit diode
+xtuneqb1 tune_diode_b tune_diode_b vss vss npn13G2 Nx=8 ; 8 of 24 units, 87 mV across R1
+xtuneqb2 tune_diode_b tune_diode_b vss vss npn13G2 Nx=8 ; 8 of 24 units
+xtuneqb3 tune_diode_b tune_diode_b vss vss npn13G2 Nx=8 ; 8 of 24 units
+xtuner1 tune_b tune_diode_b vss rppd w=1u l=99.2u ; R1, 25.7 kohm, PTAT share, flat over temperature
+xtuner2a tune_a vss vss rppd w=1u l=422.8u ; R2, 109 kohm, Vbe share, 20 uA out at tt
+xtuner2b tune_b vss vss rppd w=1u l=403u ; R2, 104 kohm, 5% under xtuner2a
+
+* hold both branches at one voltage
+xtunetail tune_tail pbias vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ; core unit, 10 uA
+xtuneina tune_mirror tune_a tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; large against flicker and offset
+xtuneinb tune_error tune_b tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; as xtuneina
+xtuneloada tune_mirror tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; long, low gm keeps its noise off the input
+xtuneloadb tune_error tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; as xtuneloada
+xtunecomp tune_zero vss cap_cmim w=58u l=58u ; 5 pF, dominant pole and start-up slew
+xtunezero tune_error tune_zero vss rppd w=1u l=57.8u ; 15 kohm, zero near 2 MHz, 75 degrees of margin or more
+xtunedrive tune_cascode tune_error vss vss sg13_hv_nmos w=4u l=8u ng=1 ; load's current density at 10 uA
+xtunecasr tune_gate tune_cascode vss rppd w=1u l=123.5u ; 32 kohm, about 0.47 V across the source units
+xtunediode tune_gate tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit
+
+* start the tuning reference
+* The start current only breaks the all-off state. It stops at an eighth of the branch current,
+* and the R2 difference carries the core the rest of the way.
+xtunesense tune_start tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit, reads the core current
+xtunestartsink tune_start nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; 1.2 uA, an eighth of a branch
+xtunestart tune_error tune_start vcc vcc sg13_hv_pmos w=1u l=20u ng=1 ; about 3 uA, slews xtunecomp gently
+
+* park the tuning reference while en is low
+xofftune tune_gate on_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ; parks tune_gate at vcc, releases ib_tune
+xofftunestart tune_start on_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ; holds the start off
+xofftuneerror tune_error off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; holds xtunedrive off
 
 .ends bias

@@ -3,7 +3,8 @@
 + en_cp en_out pfd_rst preset lvl0 lvl1 vt_lo vt_hi zone_lo zone_hi ref fb vtune vcc vdd vss
 
 * bias and references
-xbias en_bias vb_cml ib_cp ib_pre ib_win vcc vdd vss bias
+xbias en_bias vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd vss bias
+xtune_load ib_tune vss vss rppd w=1u l=240u b=0 ; stands in for the vco's tap string
 xladder vref_cp vth_wlo vth_zlo vth_zhi vth_whi vp_lo vp_mid vp_hi vdd vss ladder
 
 * oscillator and tank
