@@ -102,7 +102,7 @@ xtuneinb tune_error tune_b tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; as xtune
 xtuneloada tune_mirror tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; long, low gm keeps its noise off the input
 xtuneloadb tune_error tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; as xtuneloada
 xtunecomp tune_zero vss cap_cmim w=58u l=58u ; 5 pF, dominant pole and start-up slew
-xtunezero tune_error tune_zero vss rppd w=1u l=57.8u ; 15 kohm, zero near 2 MHz, 75 degrees of margin or more
+xtunezero tune_error tune_zero vss rppd w=1u l=57.8u ; 15 kohm, zero near 2 MHz, 73 degrees of margin or more
 xtunedrive tune_cascode tune_error vss vss sg13_hv_nmos w=4u l=8u ng=1 ; load's current density at 10 uA
 xtunecasr tune_gate tune_cascode vss rppd w=1u l=123.5u ; 32 kohm, about 0.47 V across the source units
 xtunediode tune_gate tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit

@@ -276,7 +276,7 @@ through its mirrors, where cp_dual's follow vref_cp over its resistor.
 
 | block | rail | current at tt | measured by |
 |---|---|---|---|
-| bias | vcc | 308 uA | `benches/bias_tb.sp` |
+| bias | vcc | 370 uA, 20 uA of it out of ib_tune | `benches/bias_tb.sp` |
 | ladder | vdd | 100 uA | `benches/ladder_tb.sp` |
 | vco | vcc | 3.0 mA | `benches/vco_tb.sp` |
 | div_front | vcc | 2.01 mA | `benches/cml_chain_tb.sp` |
