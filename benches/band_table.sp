@@ -15,6 +15,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vlogic vdd_logic 0 {vdd}
 
+* make ib_tune with the bias contract fixture, a steady 1.2 V over the bias block's kind of rppd
+vtref tref_top 0 1.2
+xtref tref_top tref_sense 0 rppd w=1u l=230u b=0
+vtref_sense tref_sense 0 0
+ftref vcc ib_tune vtref_sense 1
+
 * Make vb_cml with the bias contract fixture. The bias block's own operating point fails at
 * its replica switch (xbias.xqswitch) in this deck, as in the loop decks.
 vvcc_bias vcc_bias 0 {vcc}
@@ -42,7 +48,7 @@ xbrun run run_src vdd_logic vss sg13g2_buf_1
 vforce vtune vss {vtune_v}
 
 * place the oscillator and its coil
-xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd vss vco
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd vss vco
 xcoil outp outn vcc coil
 
 * Load the tank as the loop does. The second divider stage is left off div_front's outputs,

@@ -6,6 +6,12 @@ tauwake oscillator noise at the bias points of its cycle
 vcc vcc 0 dc {vcc} ac 1
 vdd vdd 0 {vdd}
 
+* make ib_tune with the bias contract fixture, a steady 1.2 V over the bias block's kind of rppd
+vtref tref_top 0 1.2
+xtref tref_top tref_sense 0 rppd w=1u l=230u b=0
+vtref_sense tref_sense 0 0
+ftref vcc ib_tune vtref_sense 1
+
 * vb_cml from the unit-tail fixture
 ibref vcc vb_cml 0.5m
 xqref vb_cml vb_cml eref 0 npn13G2 Nx=1 ; contract unit reference, 0.5 mA
@@ -26,7 +32,7 @@ rrun vdd run 1k
 * oscillator and loads, tuning node held without the filter
 * The filter's own noise is shaped by the loop separately, so vtune is a quiet source here.
 vtune_hold vtune 0 {v_tune}
-xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd 0 vco
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer
 cload_p clk_p 0 150f ; serializer clock input

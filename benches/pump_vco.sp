@@ -13,6 +13,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vlogic vdd_logic 0 {vdd}
 
+* make ib_tune with the bias contract fixture, a steady 1.2 V over the bias block's kind of rppd
+vtref tref_top 0 1.2
+xtref tref_top tref_sense 0 rppd w=1u l=230u b=0
+vtref_sense tref_sense 0 0
+ftref vcc ib_tune vtref_sense 1
+
 * make vb_cml with the bias contract fixture, as the band table does
 vvcc_bias vcc_bias 0 {vcc}
 ibref vcc_bias vb_cml 0.5m
@@ -36,7 +42,7 @@ vforce vtune vss 0.6
 
 * The tank carries no divider or output buffer here. Their capacitance lowers the gain, so the bare
 * tank reads it high.
-xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd vss vco
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd vss vco
 xcoil outp outn vcc coil
 
 * start the tank near its final swing, with the band table's kick for this band

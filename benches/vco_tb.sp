@@ -15,6 +15,12 @@ vvss vss 0 0
 vlogic vdd_logic 0 {vdd}
 vvcc_bias vcc_bias 0 {vcc}
 
+* make ib_tune with the bias contract fixture, a steady 1.2 V over the bias block's kind of rppd
+vtref tref_top 0 1.2
+xtref tref_top tref_sense 0 rppd w=1u l=230u b=0
+vtref_sense tref_sense 0 0
+ftref vcc ib_tune vtref_sense 1
+
 * make vb_cml with the contract fixture
 ibref vcc_bias vb_cml 0.5m
 xref vb_cml vb_cml ref_emitter vss npn13G2 Nx=1 ; contract unit reference, 0.5 mA
@@ -44,7 +50,7 @@ rselect_force vtune_force vtune_port {force ? 1m : 1g}
 vsense vtune_port vtune 0
 
 * place the oscillator, its coil and its loads
-xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd vss vco
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd vss vco
 xcoil outp outn vcc coil
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd vss div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd vss out_buffer
@@ -81,7 +87,7 @@ meas tran channel_min min v(xvco.tune_var) from=edge_first to=edge_last
 let ripple_channel_mvpp = (channel_max-channel_min)*1e3
 print ripple_port_mvpp ripple_channel_mvpp
 
-* measure collector-emitter and thin-oxide peaks
+* measure collector-emitter peaks
 let vce_core_p = v(outp)-v(xvco.tail)
 let vce_core_n = v(outn)-v(xvco.tail)
 let vce_tail_run = v(xvco.tail)-v(xvco.tail_emitter)
@@ -96,11 +102,48 @@ if vce_tail > vce_max
   let vce_max = vce_tail
 end
 print vce_max
-meas tran thin_gate_bulk max v(xvco.var_hi_p) from=1n to=3n
-let gate_tune = v(xvco.var_hi_p)-v(vtune)
-meas tran thin_gate_tune max gate_tune from=1n to=3n
-let bank_off = v(xvco.bank3_p)-v(xvco.gate3)
-meas tran thin_bank_off max bank_off from=1n to=3n
+
+* read every varactor gate's peak to vss and to its channel, and the open bank switches' peak
+let thin_gate_bulk = 0
+let thin_gate_tune = 0
+foreach group lo mid hi top
+  let group_bulk = 0
+  let group_tune = 0
+  foreach side p n
+    let gate_peak = -1
+    let channel_peak = -1
+    let gate_channel = v(xvco.var_{$group}_{$side})-v(xvco.tune_var)
+    meas tran gate_peak max v(xvco.var_{$group}_{$side}) from=1n to=3n
+    meas tran channel_peak max gate_channel from=1n to=3n
+    if gate_peak > group_bulk
+      let group_bulk = gate_peak
+    end
+    if channel_peak > group_tune
+      let group_tune = channel_peak
+    end
+  end
+  let gate_{$group}_bulk = group_bulk
+  let gate_{$group}_tune = group_tune
+  print gate_{$group}_bulk gate_{$group}_tune
+  if group_bulk > thin_gate_bulk
+    let thin_gate_bulk = group_bulk
+  end
+  if group_tune > thin_gate_tune
+    let thin_gate_tune = group_tune
+  end
+end
+let thin_bank_off = -10
+foreach bit 0 1 2 3
+  foreach side p n
+    let bank_gate = v(xvco.bank{$bit}_{$side})-v(xvco.gate{$bit})
+    let bank_peak = -10
+    meas tran bank_peak max bank_gate from=1n to=3n
+    if bank_peak > thin_bank_off
+      let thin_bank_off = bank_peak
+    end
+  end
+end
+print thin_gate_bulk thin_gate_tune thin_bank_off
 
 * step the forced port by vstep and integrate its current over whole tank cycles
 alterparam force=1

@@ -22,6 +22,12 @@ xben en high_src vdd_logic 0 sg13g2_buf_1
 xbrun run high_src vdd_logic 0 sg13g2_buf_1
 xbhold hold low_src vdd_logic 0 sg13g2_buf_1
 
+* make ib_tune with the bias contract fixture, a steady 1.2 V over the bias block's kind of rppd
+vtref tref_top 0 1.2
+xtref tref_top tref_sense 0 rppd w=1u l=230u b=0
+vtref_sense tref_sense 0 0
+ftref vcc ib_tune vtref_sense 1
+
 * make vb_cml with the unit-tail fixture of the oscillator and buffer benches
 * The bias block's operating point goes to NaN in this deck at some tuning voltages and corners,
 * so the tails take their base voltage from a 0.5 mA unit reference, as in the band table.
@@ -30,7 +36,7 @@ xqref vb_cml vb_cml eref 0 npn13G2 Nx=1
 xrref eref 0 0 rppd w=1u l=2.84u
 
 * oscillator and tank
-xvco outp outn vtune band0 band1 band2 band3 en vb_cml vcc vdd 0 vco
+xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd 0 vco
 xcoil outp outn vcc coil
 
 * load the tank as the loop does

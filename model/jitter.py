@@ -35,7 +35,7 @@ SUPPLY_STEP = 0.06
 CML_STAGES = 4
 CML_SWING = 0.6
 SUPPLY_SWEEP = (1e6, 1e8, 20)
-GATE_NODES = ("xvco.var_lo_p", "xvco.var_mid_p", "xvco.var_hi_p")
+GATE_NODES = ("xvco.var_lo_p", "xvco.var_mid_p", "xvco.var_hi_p", "xvco.var_top_p")
 OSCILLATOR_BLOCKS = ("xvco.", "xfront.", "xout.", "xqref.", "xrref.")
 OSCILLATOR_NETS = {"d2_p", "d2_n", "clk_p", "clk_n", "vb_cml", "eref", "en", "run",
                    "band0", "band1", "band2", "band3"}
