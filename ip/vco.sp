@@ -100,7 +100,7 @@ xdrain3_n drain3 gate3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as bit 0
 xdrain3_p drain3 gate3 bias_off bias_off sg13_lv_pmos w=1u l=0.13u ng=1 ; same as bit 0
 
 * switch the binary band bank
-xbc0_p outp bank0_p cap_cmim w=3.82u l=3.82u ; 22.5 fF unit for one 0.85% step, between the odd and even steps of the larger bits
+xbc0_p outp bank0_p cap_cmim w=3.82u l=3.82u ; 22.5 fF unit for one 0.87% step, sized so the odd and even band steps overlap alike
 xbc0_n outn bank0_n cap_cmim w=3.82u l=3.82u ; mirror
 xbs0 bank0_p gate0 bank0_n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; unit Q near 20 on, small off capacitance
 xbr0_p drain0 bank0_p vss rhigh w=1u l=14u b=0 ; 20 kohm drain bias

@@ -270,9 +270,12 @@ BENCHES = {bench.name: bench for bench in [
     Bench("ladder_tb", "ladder_tb.sp", ("ladder",), names(
         "vref_cp_v vth_wlo_v vth_zlo_v vth_zhi_v vth_whi_v vp_lo_v vp_mid_v vp_hi_v ivdd_ua"),
         about="taps at DC, then 20 mV of 10 MHz ripple on vdd"),
-    Bench("vco_tb", "vco_tb.sp", ("vco", "coil"), names(
-        "freq_ghz amplitude_vpp ivcc_ma vce_max thin_gate_bulk thin_gate_tune thin_bank_off"),
-        about="band 8 at vtune 0.6 V, 4.3 ns from a 0.1 V kick"),
+    Bench("vco_tb", "vco_tb.sp", ("vco", "coil", "div_front", "out_buffer", "loop_filter"), names(
+        "freq_hz amplitude_vpp ivcc_ma vce_max thin_gate_bulk thin_gate_tune thin_bank_off",
+        "gate_lo_bulk gate_lo_tune gate_mid_bulk gate_mid_tune gate_hi_bulk gate_hi_tune",
+        "gate_top_bulk gate_top_tune"),
+        params={"band": 8},
+        about="band 8 at vtune 0.6 V through the loop filter, with the loop's loads and the ib_tune fixture"),
     Bench("cml_chain_tb", "cml_chain_tb.sp", ("div_front", "cml_div2"), names(
         "reset_f1_v reset_d2_v reset_d3_v reset_d4_v f1_ghz f2_ghz f3_ghz f4_ghz",
         "out_swing_mv vce_max vbc_max"),
@@ -343,7 +346,7 @@ ROWS = [
         Check("largest thin-oxide voltage",
               lambda r: max(r.last(name) for name in ("thin_gate_bulk", "thin_gate_tune", "thin_bank_off")),
               "V", None, THIN_OXIDE, basis=OXIDE),
-        Check("frequency, band 8 at 0.6 V", lambda r: r.last("freq_ghz"), "GHz", digits=4),
+        Check("frequency, band 8 at 0.6 V", lambda r: r.last("freq_hz") / 1e9, "GHz", digits=4),
         Check("vcc current", lambda r: r.last("ivcc_ma"), "mA"),
     )),
     Row("div_front", "cml_chain_tb", (
