@@ -25,7 +25,8 @@ the ratios at 2.2 (ss_hot), 1.84 (ff_cold) and 1.60 (tt). Neither was kept.
 
 ## Still open
 
-The gain needs gate biases that do not move with the supply, for example taps from a
-supply-independent reference in the bias block, which would also keep the top group's gate
-under the thin-oxide limit at ff_cold. A fourth, weakly coupled group above the top one would
-help only a little. Until then, the spread of the gain is a listed shortfall of the oscillator.
+The taps now come from a string fed by the bias block's reference current, with a replica of one
+varactor finger in it, and a fourth varactor group holds the top of the window. The worst ratio
+in a target band is 1.12 at tt, 1.17 at ss_hot and 1.13 at ff_cold (note vco: varactor taps from
+a reference current, which gives the runs). What stays open is the bias block's side: the taps
+are only as steady as ib_tune is a fixed voltage over an rppd.
