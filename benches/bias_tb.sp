@@ -16,7 +16,7 @@ vpinpre ib_pre 0 pwl(0 0 1u {vdd-0.5})
 vpinwin ib_win 0 pwl(0 0 1u {vdd-0.5})
 
 xdut en vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd 0 bias
-xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; stands in for the vco's tap string
+xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; loads ib_tune as the vco's tap string does
 
 * load vb_cml with the contract unit, its switching transistor and 600 ohm load
 * The switching transistor keeps the tail Vce near 0.7 V, as in a CML stage, and away from BVceo.

@@ -23,7 +23,7 @@ xbrst pfd_rst rst_src vdd_logic 0 sg13g2_buf_1
 
 * bias and references
 xbias en vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd 0 bias
-xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; stands in for the vco's tap string
+xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; loads ib_tune as the vco's tap string does
 xladder vref_cp vth_wlo vth_zlo vth_zhi vth_whi vp_lo vp_mid vp_hi vdd 0 ladder
 
 * reference path, detector, pump and filter

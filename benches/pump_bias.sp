@@ -8,7 +8,7 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd})
 xben en vdd_logic vdd_logic 0 sg13g2_buf_1
 
 xbias en vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd 0 bias
-xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; stands in for the vco's tap string
+xtune_load ib_tune 0 0 rppd w=1u l=240u b=0 ; loads ib_tune as the vco's tap string does
 
 * load ib_cp with the pump's bias diode and the other outputs with their blocks' diodes
 vsense ib_cp ib_diode 0

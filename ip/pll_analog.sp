@@ -4,11 +4,10 @@
 
 * bias and references
 xbias en_bias vb_cml ib_cp ib_pre ib_win ib_tune vcc vdd vss bias
-xtune_load ib_tune vss vss rppd w=1u l=240u b=0 ; stands in for the vco's tap string
 xladder vref_cp vth_wlo vth_zlo vth_zhi vth_whi vp_lo vp_mid vp_hi vdd vss ladder
 
 * oscillator and tank
-xvco outp outn vtune band0 band1 band2 band3 en_vco vb_cml vcc vdd vss vco
+xvco outp outn vtune band0 band1 band2 band3 en_vco vb_cml ib_tune vcc vdd vss vco
 xcoil outp outn vcc coil
 
 * feedback and reference paths
