@@ -2,7 +2,7 @@
 .subckt loop_filter cp c0 vtune vss
 
 * zero
-xr0 cp c0 vss rppd w=1u l=19.22u ; 5.0 kohm, same width as the pump's reference resistor
+xr0 cp c0 vss rppd w=1u l=17.27u ; 4.5 kohm, same width as the pump's reference resistor
 xc0_1 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
 xc0_2 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
 xc0_3 c0 vss cap_cmim w=69.2u l=69.2u ; C0 7.2 pF of 50.4 pF
