@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CYCLES ?= 200
 
-.PHONY: loop model deps test signoff unit flow lock-full standby crossings band-table plots layout extract clean
+.PHONY: loop model deps test signoff unit flow lock-full standby crossings band-table powerup-bands plots layout extract clean
 
 # run the loop at one corner and print its rows
 loop: deps layout
@@ -49,6 +49,10 @@ standby: extract
 # each block's shortest bench at the crossings, outside CI
 crossings: deps
 	$(PYTHON) -m model.crossings
+
+# the loop bench's power-up at every band code and corner, two runs at a time, outside CI
+powerup-bands: deps extract
+	$(PYTHON) -m model.powerup_bands --table doc/powerup-bands.md
 
 # regenerate the logic plant's band table from the oscillator at tt
 band-table: deps

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -34,11 +35,33 @@ STEP = 3e-12
 FIT_SETTLE = 4.5e-9
 
 
+# The supplies ramp from zero in 1 us, and the pump's servos reach their dc point about 12 us
+# after the ramp starts.
 POWER_UP_RAMP = 1e-6
-POWER_UP_RAMPED = 3e-6
-POWER_UP_RAMP_STEP = 4e-9
+POWER_UP_CHECK = 3e-6
 POWER_UP_STOP = 16e-6
+POWER_UP_RAMP_STEP = 4e-9
 POWER_UP_STEP = 25e-9
+
+# The tails that div_front, cml_div2 and out_buffer gate through a pass pmos snap on once vb_cml
+# passes the switch's threshold, and the fastest tail current then rises by e in 0.56 ns at
+# ff_cold, 0.92 ns at tt and 1.76 ns at ss_hot (out_buffer's xqt, note Loop power-up: gated tails
+# and the step). Steps of 0.25 ns put two steps in every e-fold, so no step moves a junction by
+# more than half a thermal voltage. The fine steps run from vb_cml's wake, below which no
+# transistor on it conducts more than a few nA, until every tail on vb_cml carries half its
+# design current and none of them is left to snap.
+POWER_UP_TURN_ON_STEP = 0.25e-9
+POWER_UP_WAKE = 0.5
+VB_CML = "xpll.vb_cml"
+TAIL_DROP = 0.16
+TAILS = (
+    "xpll.xvco.tail_emitter", "xpll.xdiv.xfront.ed", "xpll.xdiv.xfront.ebt", "xpll.xdiv.xfront.etm",
+    "xpll.xdiv.xdiv4.es1", "xpll.xdiv.xdiv4.es2", "xpll.xdiv.xdiv4.etm",
+    "xpll.xdiv.xdiv8.es1", "xpll.xdiv.xdiv8.es2", "xpll.xdiv.xdiv8.etm",
+    "xpll.xdiv.xdiv16.es1", "xpll.xdiv.xdiv16.es2", "xpll.xdiv.xdiv16.etm",
+    "xpll.xdiv.xconv.tp", "xpll.xdiv.xconv.tn", "xpll.xout.ed", "xpll.xout.eet",
+)
+
 SUPPLY_LINE = re.compile(r"^(v(?:cc|dd|logic))\s+(\S+)\s+0\s+(\{\w+\})\s*$", re.M)
 WAVE_LINE = re.compile(r"^(v\w+\s+\S+\s+\S+\s+)(pulse|pwl)\(\s*([^\s)]+)\s+([^\s)]+)[^)]*\)\s*$",
                        re.M | re.I)
@@ -53,7 +76,17 @@ def inline_benches(text):
     return re.sub(r"^\.include \$ROOT/benches/(\S+)\s*$", expand, text, flags=re.M | re.I)
 
 
-def power_up_text(text, state=None):
+def ramp_value(value, start):
+    """A ramped source's value for a stretch of the power-up that starts at start."""
+    if start >= POWER_UP_RAMP:
+        return value
+    share = start / POWER_UP_RAMP
+    level = f"{{{value.strip('{}')}*{share:.9g}}}" if share else "0"
+    return f"pwl(0 {level} {POWER_UP_RAMP - start:.9g} {value})"
+
+
+def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP_STEP, until=(),
+                  record=()):
     """The deck at dc, its supplies ramped from zero, for a start without an operating point.
 
     Every timed source is held at its first value and the coil's inductance is shorted, which
@@ -62,19 +95,22 @@ def power_up_text(text, state=None):
     held there, because they would otherwise discharge through the junctions of the blocks on
     them, and the filter capacitors' inner nodes must start where the run starts.
 
-    With state given, the deck continues a power-up instead: supplies at their level, every node
-    held as .ic at the state's voltage through the operating point, and longer steps.
+    The text covers the power-up from start to stop, both counted from the start of the ramp, at
+    steps of at most step. From zero it starts with uic. From a later start it continues the state
+    of the stretch before, every node held as .ic at the state's voltage through the operating
+    point, with the ramps going on from where they were. until lists (node, level) pairs that end
+    the stretch early once every node is above its level. record names vectors written out from
+    POWER_UP_CHECK on, when the stretch covers it.
     """
     # hold each timed source at its value at time zero
     held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
                          f"{match.group(3) if match.group(2).lower() == 'pulse' else match.group(4)}", text)
     if not SUPPLY_LINE.search(held):
         raise BenchError("deck has no supply source to ramp")
-    ramp = f"pwl(0 0 {POWER_UP_RAMP:g} {{}})" if state is None else "{}"
 
     # ramp the supplies and short the coil
     ramped = SUPPLY_LINE.sub(
-        lambda match: f"{match.group(1)} {match.group(2)} 0 {ramp.format(match.group(3))}", held)
+        lambda match: f"{match.group(1)} {match.group(2)} 0 {ramp_value(match.group(3), start)}", held)
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
@@ -85,28 +121,34 @@ def power_up_text(text, state=None):
     # hold the tuning nodes where the deck starts them
     tune = TUNE_IC.search(shorted)
     if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
-        holds = [f"vhold_{index} {node} 0 {ramp.format(value)}"
+        holds = [f"vhold_{index} {node} 0 {ramp_value(value, start)}"
                  for index, (node, value) in enumerate(re.findall(r"v\(([^)]+)\)=(\S+)", tune.group(0)))]
         shorted = shorted.replace("\n.options", "\n" + "\n".join(holds) + "\n.options", 1)
 
     # continue from the state, whose tank nodes replace the deck's start kick
-    if state is None:
-        stop, step, start = POWER_UP_RAMPED, POWER_UP_RAMP_STEP, "uic"
-    else:
+    # The operating point under the held state only fills in the devices' inner nodes. Its direct
+    # Newton attempt starts every npn13G2 junction at its critical voltage, fails on the
+    # self-heating node and costs about 4 CPU s before gmin stepping solves it, so it is skipped.
+    if state is not None:
         shorted = re.sub(r"^\.ic\b.*$", "", shorted, flags=re.M | re.I)
         held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}"
                                            for node, value in spice.startable(state, shorted).items())
-        shorted = shorted.replace("\n.options", "\n" + held_state + "\n.options", 1)
-        stop, step, start = POWER_UP_STOP - POWER_UP_RAMPED, POWER_UP_STEP, ""
+        shorted = shorted.replace("\n.options", "\n" + held_state + "\n.options noopiter\n.options", 1)
 
-    control = "\n".join([
-        ".control",
-        f"tran {step / 2:g} {stop:g} {stop - 5 * step:g} {step:g} {start}".rstrip(),
-        "set filetype=ascii",
-        "write power_up.raw",
-        ".endc",
-    ])
-    return re.sub(r"^\.control.*?^\.endc", control, shorted, flags=re.S | re.M)
+    # keep every point of a stretch that may end early, else the last few
+    length = stop - start
+    first = 0.0 if until else length - 5 * step
+    lines = [".control"]
+    if record and start < POWER_UP_CHECK < stop:
+        first = min(first, POWER_UP_CHECK - start - step)
+        lines += ["save all " + " ".join(record)]
+    if until:
+        lines += ["stop " + " ".join(f"when v({node}) > {level:.6g}" for node, level in until)]
+    lines += [f"tran {step / 2:g} {length:.9g} {max(first, 0.0):.9g} {step:g} {'' if start else 'uic'}".rstrip()]
+    if record and start < POWER_UP_CHECK < stop:
+        lines += [f"wrdata power_up_record.txt {' '.join(record)}"]
+    lines += ["set filetype=binary", "write power_up.raw", ".endc"]
+    return re.sub(r"^\.control.*?^\.endc", "\n".join(lines), shorted, flags=re.S | re.M)
 
 
 def own_ic_nodes(text):
@@ -159,30 +201,67 @@ def set_params(text, values):
     return "\n".join(lines) + "\n"
 
 
-def raw_point(path, index):
-    """Node voltages at one point (0 first, -1 last) of an ngspice ASCII raw file."""
-    lines = Path(path).read_text().splitlines()
+def read_raw(path):
+    """Vector names and values (one row a point) of an ngspice raw file, ASCII or binary."""
+    data = Path(path).read_bytes()
     try:
+        binary = data.find(b"\nBinary:\n")
+        header = data[:binary if binary >= 0 else len(data)].decode("ascii", "replace")
+        lines = header.splitlines()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
         names = [lines[names_at + column].split()[1] for column in range(count)]
-        tokens = " ".join(lines[values_at:]).split()
-        if len(tokens) != points * (count + 1):
-            raise ValueError(f"{len(tokens)} values for {points} points of {count}")
-        start = (index % points) * (count + 1) + 1
-        values = [float(token) for token in tokens[start:start + count]]
+        if binary >= 0:
+            body = data[binary + len(b"\nBinary:\n"):]
+            if len(body) < 8 * points * count:
+                raise ValueError(f"{len(body)} bytes for {points} points of {count}")
+            values = np.frombuffer(body, dtype="<f8", count=points * count).reshape(points, count)
+        else:
+            tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+            if len(tokens) != points * (count + 1):
+                raise ValueError(f"{len(tokens)} values for {points} points of {count}")
+            values = np.array([float(token) for token in tokens], dtype=float).reshape(points, count + 1)[:, 1:]
     except (StopIteration, ValueError, IndexError) as error:
         raise BenchError(f"unreadable raw file {path}: {error}") from error
+    if points == 0:
+        raise BenchError(f"raw file {path} holds no point")
+    return names, values
+
+
+def raw_point(path, index):
+    """Node voltages at one point (0 first, -1 last) of an ngspice raw file."""
+    names, values = read_raw(path)
+    return node_values(names, values[index])
+
+
+def node_values(names, row):
+    """Node voltages of one point of a raw file, by node name; branch currents left out."""
     nodes = {}
-    for name, value in zip(names, values):
+    for name, value in zip(names, row):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if name.startswith("i(") or name.endswith("#branch"):
             continue
-        nodes[name] = value
+        nodes[name] = float(value)
     return nodes
+
+
+def fastest_turn_on(times, traces, full):
+    """Shortest e-fold time of any trace while it rises from 1% to half of full, and its name."""
+    fastest, which = math.inf, None
+    for name, trace in traces.items():
+        rising = (trace[1:] > 0.01 * full) & (trace[1:] < 0.5 * full) & (trace[:-1] > 0)
+        if not rising.any():
+            continue
+        spans = np.diff(times)[rising]
+        growth = np.log(trace[1:][rising] / trace[:-1][rising])
+        growing = growth > 0
+        if growing.any():
+            shortest = float(np.min(spans[growing] / growth[growing]))
+            if shortest < fastest:
+                fastest, which = shortest, name
+    return fastest, which
 
 
 def nodeset(state):
@@ -227,6 +306,8 @@ class Bench:
         self.vcc = float(spice.corners()[self.corner]["params"]["vcc"])
         self.start_points = {}
         self.harness_state = None
+        self.turn_on = {}
+        self.power_up_stretch, self.power_up_start = "", 0.0
 
     @property
     def netlist(self):
@@ -287,26 +368,74 @@ class Bench:
         self.harness_state = self.start_points[key]
         return initial_conditions(self.harness_state, text)
 
-    def power_up(self, name, text):
-        """Node voltages at the end of a power-up of the deck.
+    def power_up(self, name, text, record=()):
+        """Node voltages at the end of a power-up of the deck, in three stretches.
 
-        The ramp runs at steps of 4 ns by gear, because trapezoidal steps of more than 2 ns ran
-        the output buffer's tail into the self-heating NaN as the bias woke. The pump's servos
-        then need about 12 us from the start of the ramp, which a second run covers at 25 ns
-        steps from the first one's end.
+        The ramp runs by gear at steps of 4 ns until vb_cml wakes. The tails' turn-on then runs at
+        0.25 ns steps until every tail on vb_cml carries half its design current, and a last run
+        covers the rest at 25 ns steps, since the pump's servos need about 12 us from the start of
+        the ramp. Both ends of the fine stretch are read from the circuit, so they follow the bias
+        wherever its start-up falls. The power-up fails if a tail turns on faster than one e-fold
+        a step, which the fine step was not set for. record names vectors that the last run
+        writes from POWER_UP_CHECK on (power_up_record.txt).
         """
-        ramped = self.power_up_run(f"{name}_ramp", spice.with_klu(power_up_text(text)))
-        return self.power_up_run(f"{name}_settle", spice.with_klu(power_up_text(text, ramped)))
+        drop = TAIL_DROP * self.vcc
 
-    def power_up_run(self, name, text):
-        (self.workdir / "power_up.raw").unlink(missing_ok=True)
+        # ramp the supplies until vb_cml wakes
+        woken, state, _ = self.power_up_run(f"{name}_ramp", power_up_text(
+            text, stop=POWER_UP_CHECK, step=POWER_UP_RAMP_STEP, until=[(VB_CML, POWER_UP_WAKE)]))
+        if state.get(VB_CML, 0.0) <= POWER_UP_WAKE:
+            raise BenchError(f"vb_cml stayed under {POWER_UP_WAKE} V until "
+                             f"{POWER_UP_CHECK * 1e6:g} us into the power-up")
+
+        # follow the tails' turn-on at fine steps
+        half = [(tail, 0.5 * drop) for tail in TAILS]
+        turned_on, state, (times, traces) = self.power_up_run(f"{name}_turn_on", power_up_text(
+            text, state, start=woken, stop=POWER_UP_CHECK, step=POWER_UP_TURN_ON_STEP, until=half),
+            start=woken, keep=[f"v({tail})" for tail in TAILS])
+        low = [tail for tail in TAILS if state.get(tail, 0.0) <= 0.5 * drop]
+        if low:
+            raise BenchError(f"{len(low)} tails under half their design current "
+                             f"{POWER_UP_CHECK * 1e6:g} us into the power-up, first {low[0]}")
+        fold, tail = fastest_turn_on(times, traces, drop)
+        self.turn_on[name] = (woken, turned_on, fold, tail)
+        print(f"  tails on from {woken * 1e9:.1f} to {turned_on * 1e9:.1f} ns, fastest e-fold "
+              f"{fold * 1e9:.2f} ns ({tail})", flush=True)
+        if fold < POWER_UP_TURN_ON_STEP:
+            raise BenchError(f"{tail} turns on with an e-fold of {fold * 1e12:.0f} ps, under the "
+                             f"power-up's {POWER_UP_TURN_ON_STEP * 1e12:.0f} ps step")
+
+        # settle the servos at long steps
+        _, state, _ = self.power_up_run(f"{name}_settle", power_up_text(
+            text, state, start=turned_on, stop=POWER_UP_STOP, step=POWER_UP_STEP, record=record),
+            start=turned_on)
+        return state
+
+    def power_up_run(self, name, text, start=0.0, keep=()):
+        """End time, node voltages and kept traces of one stretch of a power-up that began at start.
+
+        keep names the vectors whose traces come back, as (times, {name: trace}) on the power-up's
+        time; without keep that part is None.
+        """
+        raw = self.workdir / "power_up.raw"
+        raw.unlink(missing_ok=True)
+        self.power_up_stretch, self.power_up_start = name, start
         print(f"running {name}", flush=True)
-        self.run_text(name, text)
-        state = {node: value for node, value in raw_point(self.workdir / "power_up.raw", -1).items()
+        self.run_text(name, spice.with_klu(text))
+        names, values = read_raw(raw)
+        kept = None
+        if keep:
+            columns = {column: index for index, column in enumerate(names)}
+            missing = [column for column in keep if column not in columns]
+            if missing:
+                raise BenchError(f"{name} wrote no {missing[0]}")
+            kept = (start + values[:, 0], {column[2:-1]: values[:, columns[column]] for column in keep})
+        raw.unlink()
+        state = {node: value for node, value in node_values(names, values[-1]).items()
                  if "#" not in node and node != "time"}
         if not state:
             raise BenchError(f"no node voltages at the end of {name}")
-        return state
+        return start + float(values[-1, 0]), state, kept
 
     # blocks measured for the model
 
