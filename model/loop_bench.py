@@ -46,10 +46,10 @@ POWER_UP_STEP = 25e-9
 # The tails that div_front, cml_div2 and out_buffer gate through a pass pmos snap on once vb_cml
 # passes the switch's threshold, and the fastest tail current then rises by e in 0.56 ns at
 # ff_cold, 0.92 ns at tt and 1.76 ns at ss_hot (out_buffer's xqt, note Loop power-up: gated tails
-# and the step). Steps of 0.25 ns put two steps in every e-fold, so no step moves a junction by
-# more than half a thermal voltage. The fine steps run from vb_cml's wake, below which no
-# transistor on it conducts more than a few nA, until every tail on vb_cml carries half its
-# design current and none of them is left to snap.
+# and the step). Steps of 0.25 ns put at least two steps in every e-fold, so no step moves a
+# junction by more than half a thermal voltage. The fine steps run from vb_cml's wake at 0.5 V,
+# where no tail on it carries 1 uA yet, until every tail on vb_cml carries half its design current
+# and its emitter resistor holds it.
 POWER_UP_TURN_ON_STEP = 0.25e-9
 POWER_UP_WAKE = 0.5
 VB_CML = "xpll.vb_cml"

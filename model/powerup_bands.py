@@ -72,7 +72,7 @@ def cell(outcome):
         return f"failed after {outcome.cpu_total:.0f} s: {outcome.failure}"
     woken, turned_on, fold, tail = outcome.turn_on
     return (f"started, {outcome.cpu_total:.0f} s; fine steps {woken * 1e6:.3f} to "
-            f"{turned_on * 1e6:.3f} us, e-fold {fold * 1e9:.2f} ns ({tail.rsplit('.', 1)[-1]})")
+            f"{turned_on * 1e6:.3f} us, e-fold {fold * 1e9:.2f} ns ({tail.removeprefix('xpll.')})")
 
 
 def table_text(outcomes, commit):

@@ -1,6 +1,7 @@
 """Power-up tests"""
 
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -9,7 +10,8 @@ from model import band_table
 from model.loop_bench import (POWER_UP_CHECK, POWER_UP_RAMP, POWER_UP_TURN_ON_STEP, TAIL_DROP,
                               TAILS, BenchError, fastest_turn_on, power_up_text, ramp_value,
                               raw_point, read_raw)
-from model.powerup_bands import Outcome, cell, failure_text, table_text
+from model import spice
+from model.powerup_bands import Outcome, cell, failure_text, stretch_failure, table_text
 from model.powerup_bench import RECORD, SINKS, lock_estimate, sink_vector, tails_check
 
 DECK = """* power-up case
@@ -131,6 +133,18 @@ def test_failure_text_reads_the_stuck_device():
     assert failure_text("ngspice exited 1 on deck.sp\nmore") == "ngspice exited 1 on deck.sp"
 
 
+def test_stretch_failure_reads_the_log_of_the_stretch(tmp_path):
+    bench = SimpleNamespace(workdir=tmp_path, power_up_stretch="power_up_turn_on", power_up_start=1.03e-6)
+    (tmp_path / "power_up_turn_on.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 5e-21: trouble with "
+        "xpll.xbias.xqswitch:npn13g2_nx_vbic-instance q.xpll.xbias.xqswitch.qnpn13g2\n")
+    error = spice.SpiceError("ngspice exited 1 on power_up_turn_on.sp")
+    assert stretch_failure(bench, error) == \
+        "time step too small at 1.130 us in xpll.xbias.xqswitch (power_up_turn_on)"
+    (tmp_path / "power_up_turn_on.log").write_text("no such vector\n")
+    assert stretch_failure(bench, error) == "ngspice exited 1 on power_up_turn_on.sp (power_up_turn_on)"
+
+
 def test_table_lists_every_band_and_corner():
     outcomes = [Outcome("tt", band, {"ramp": 10.0, "settle": 20.0}, (1.03e-6, 1.185e-6, 0.9e-9, "xpll.xout.eet"))
                 for band in range(16)]
@@ -139,7 +153,7 @@ def test_table_lists_every_band_and_corner():
     assert "at commit abc1234" in text
     assert "15 of 16 power-ups started." in text
     assert "| band | tt |" in text
-    assert "| 0 | started, 30 s; fine steps 1.030 to 1.185 us, e-fold 0.90 ns (eet) |" in text
+    assert "| 0 | started, 30 s; fine steps 1.030 to 1.185 us, e-fold 0.90 ns (xout.eet) |" in text
     assert "| 3 | failed after 7 s: time step too small at 1.250 us in xpll.xout.xqt (power_up_ramp) |" in text
     assert cell(outcomes[0]).startswith("started")
 

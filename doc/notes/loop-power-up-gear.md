@@ -29,3 +29,7 @@ Gear also allows longer steps. With the ramp at 4 ns and its continuation at 25 
 and 10 ns, the power-up took 56, 56 and 44 CPU s at tt, ss_hot and ff_cold instead of 89, 88 and
 75 s, and its final state agreed with the shorter steps within 0.15 mV on every node but two
 internal nodes of the detector's flip-flops at ff_cold, which only leakage holds (5.9 mV).
+
+The 4 ns ramp later failed at most band codes at tt and ss_hot, at the same tail's turn-on. The
+power-up now follows that turn-on at 0.25 ns steps between points that the circuit sets (note
+Loop power-up: gated tails and the step).

@@ -1,0 +1,120 @@
+# Loop power-up: gated tails and the step
+
+## What failed
+
+The loop bench's power-up ramp failed at ss_hot with band 14, the 10.3125 GHz band, on a clean
+clone: ngspice reported "Timestep too small" 1.25 us after the ramp started, at the bias block's
+replica switch (`xpll.xbias.xqswitch`). The ramp integrated by gear at steps of up to 4 ns. The
+loop bench runs only the 10.0 GHz band, so its own runs had not met it.
+
+`python3 -m model.powerup_bands` runs that power-up alone, for one band code at one corner. Run
+at every band code with vtune held at 0.6 V (commit 93aa22f, schematic with the extracted
+div_front), the old ramp failed at most band codes at tt and ss_hot:
+
+| corner | started | failed | where |
+|---|---|---|---|
+| tt | bands 0, 1, 2 and 4 | the other 12 | 1.141 us, `xpll.xout.xqt` |
+| ss_hot | bands 1, 10 and 12 | the other 13 | 1.249 to 1.250 us, `xpll.xout.xqt` (11), `xpll.xbias.xqswitch` (bands 0 and 11) |
+| ff_cold | all 16 | none | |
+
+The band code decides nothing physical here. Which runs pass depends on the last few steps before
+the failure, which is also why keeping the oscillator's ladder on in standby made the ramp fail at
+tt (note Standby: the oscillator drifts through the wake's preset).
+
+## Cause
+
+div_front, cml_div2 and out_buffer pass vb_cml to their tail bases (`vbt`) through an hv PMOS
+whose gate sits at vss while the block is enabled (note cml: gated tails snap on at power-up).
+Its body is at vdd, so while vb_cml rises the switch stays off and `vbt` rests near 0.13 V. Once
+vb_cml passes about 0.83 V (ss_hot) to 0.89 V (ff_cold), the switch turns on and `vbt` catches up
+with vb_cml at eight to ten times vb_cml's own slope. Every tail behind a switch then turns on
+together, its current rising as exp(t/tau) with tau close to the thermal voltage over `vbt`'s
+slope, until its emitter resistor takes over. The tails fed from vb_cml directly (the oscillator's,
+the bias replica's and cml2cmos's) turn on seven to ten times more slowly.
+
+The same ramp with its steps cut to 0.25 ns runs at every corner. Its waveforms (commit 93aa22f,
+band 8 at tt, 14 at ss_hot and 1 at ff_cold, schematic with the extracted div_front):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vb_cml passes 0.3 V | 0.976 us | 1.050 us | 0.927 us |
+| vb_cml's largest slope between 0.5 and 0.9 V | 3.9 V/us | 2.9 V/us | 4.5 V/us |
+| largest slope of out_buffer's `vbt` | 35.6 V/us | 23.3 V/us | 46.4 V/us |
+| largest slope of div_front's and cml_div2's `vbt` | 30.5 to 31.9 V/us | 20.1 to 20.4 V/us | 39.5 to 43.0 V/us |
+| shortest e-fold of out_buffer's tail current (`xout.xqt`) | 0.92 ns at 1.130 us | 1.76 ns at 1.234 us | 0.56 ns at 1.060 us |
+| shortest e-fold of the dividers' gated tails | 0.99 to 1.27 ns | 1.97 to 2.34 ns | 0.64 to 0.75 ns |
+| shortest e-fold of the tails on vb_cml directly | 8.2 to 8.3 ns | 13.3 to 13.5 ns | 5.6 to 5.7 ns |
+| every tail at half its design current | 1.185 us | 1.311 us | 1.113 us |
+
+A 4 ns step therefore spans 2.3 e-folds of the output tail's current at ss_hot, a tenfold rise,
+and 4.4 at tt. At ss_hot the failing 4 ns ramp and a 1 ns ramp agree within 4 mV on vb_cml,
+`xout.vbt` and `xout.eet` up to 1.246 us, when the output tail carries about a quarter of its
+current and its thermal node rises by more than 100 K/us. The next step's Newton iterate
+overshoots the tail's junction, the self-heating node takes the overflow as NaN ("temperature
+limiting function received NaN"), and no shorter step recovers. Where ngspice names the bias
+block's replica switch instead, it fails at the same instant, in the same step.
+
+## Fix
+
+The power-up (`Bench.power_up` in `model/loop_bench.py`) now runs in three stretches, each its
+own ngspice run of the loop harness:
+
+| stretch | starts from | ends when | steps |
+|---|---|---|---|
+| ramp | zero supplies, with uic | vb_cml passes 0.5 V | 4 ns |
+| turn-on | the ramp's end, held as .ic, the ramps going on | every tail on vb_cml carries half its design current (emitter at 0.08 vcc) | 0.25 ns |
+| settle | the turn-on's end, held as .ic | 16 us after the ramp started | 25 ns |
+
+Both ends of the turn-on stretch are ngspice stop conditions on the circuit's own nodes, so they
+follow the bias wherever its start-up falls. Below 0.5 V on vb_cml no tail on it carries more
+than 1 uA (a five-unit npn13G2 carries 0.84 uA at 0.5 V and 105 C), and from half its design
+current on each tail follows its base through its emitter resistor, so every exponential turn-on
+falls inside the stretch. Steps of 0.25 ns put 2.2 steps in the shortest e-fold (0.56 ns at
+ff_cold), 3.6 at tt and 7 at ss_hot, so no step moves a tail's junction by more than half a
+thermal voltage. The turn-on stretch reads its own shortest e-fold, and the power-up fails, naming
+the tail, when one is shorter than a step. A faster vb_cml from a new bias block would show up
+there instead of as a NaN at some band.
+
+The held operating points at the start of the turn-on and settle stretches skip the direct Newton
+attempt (`noopiter`). That attempt starts every npn13G2 junction at its critical voltage, fails on
+the self-heating node every time, and cost about 4 CPU s before gmin stepping solved the point.
+
+`make powerup-bands` runs the power-up at every band code and corner and writes the table on the
+page Loop power-up at every band code. With the fix all 48 power-ups started (commit d9add74,
+same conditions as above). The final node voltages agree with the old power-up's within 4 uV at tt
+in band 6 at 0.746 V, where both run.
+
+The fix costs CPU time. Run two at a time on a shared machine, the old power-ups that started
+took 39 to 44 CPU s at tt, 36 to 38 s at ss_hot and 19 to 28 s at ff_cold, the new ones 43 to
+56 s, 38 to 56 s and 31 to 42 s. In one power-up the ramp takes about 8 s, the turn-on about 20 s
+(7 s of it the held operating point) and the settling about 17 s. The loop bench runs one power-up
+at each corner.
+
+## The powerup row
+
+The row `powerup` now runs the loop bench's own power-up at the bands of both outputs
+(`model/powerup_bench.py`). The bank is binary weighted, so 1/f^2 is linear in the band code, and
+a line through bands 0 and 15 places every band's centre within 0.03 of a band in the band tables
+of all three corners. The bench measures bands 0 and 15 at 0.45 and 0.75 V (four band-table
+points in one session), takes 1/f^2 linear in band code and in vtune between them, and picks for
+each output the band whose tuning voltage lies nearest 0.6 V, as the band table's lock point does.
+On the three corners' band tables this gives the lock point's band every time and its tuning
+voltage within 30 mV. Each output's power-up then runs in its own folder, the two side by side,
+and in each run every vb_cml tail (read by its emitter voltage) and every vdd-side sink (read by
+its drain current) must be within 2% of its value at 16 us by 3 us, 2 us after the supplies reach
+their level.
+
+| powerup row at tt (`signoff sim ... powerup --corner tt`, schematic with the extracted div_front) | CPU s | wall s |
+|---|---|---|
+| old deck, one 4 us power-up of the blocks without the coil at 2 ns trapezoidal steps (commit 93aa22f) | 32.8 | 32.4 |
+| new bench, bands 7 and 10 at 0.435 and 0.533 V (commit d9add74) | 97.8 | 54.5 |
+
+The new row takes three times the CPU time of the old one: 6.9 s for the four band-table points
+and 43 to 46 s for each power-up. 20 of 20 tails and sinks settled in both runs.
+
+## Open
+
+The gated tails still snap on in the blocks. An hv NMOS pass driven from a vcc-level enable, as
+the oscillator's tail has, would let each `vbt` follow vb_cml from zero. It would take the fastest
+turn-on in the power-up from 0.56 ns to about 5.6 ns, but it has to go into the drawn div_front and
+into cml_div2 as well as out_buffer before the power-up can drop its fine stretch.
