@@ -1,6 +1,7 @@
 """Power-up tests"""
 
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -14,6 +15,7 @@ from model import spice
 from model.powerup_bands import Outcome, cell, failure_text, stretch_failure, table_text
 from model.powerup_bench import RECORD, SINKS, lock_estimate, sink_vector, tails_check
 
+CASES = Path(__file__).parent / "cases"
 DECK = """* power-up case
 .param v_start=0.6 vcc=2.5 vdd=1.2
 vcc vcc 0 {vcc}
@@ -164,7 +166,7 @@ def test_table_lists_every_band_and_corner():
     ("ff_cold", {"10g": 1, "10g3125": 5}),
 ])
 def test_lock_estimate_agrees_with_the_whole_table(corner, expected):
-    table = band_table.load(f"tests/cases/band_table_{corner}.json")
+    table = band_table.load(CASES / f"band_table_{corner}.json")
     for output, fref in {"10g": 312.5e6, "10g3125": 322.265625e6}.items():
         band, vtune = lock_estimate(table, 32 * fref)
         whole_band, whole_vtune = band_table.lock_point(table, 32 * fref)
@@ -173,7 +175,7 @@ def test_lock_estimate_agrees_with_the_whole_table(corner, expected):
 
 
 def test_lock_estimate_needs_the_side_points():
-    table = band_table.load("tests/cases/band_table_tt.json")
+    table = band_table.load(CASES / "band_table_tt.json")
     table.frequency_hz[15][band_table.VTUNE.index(0.75)] = None
     with pytest.raises(band_table.BandTableError, match="band 15 was not measured at 0.75 V"):
         lock_estimate(table, 10e9)
