@@ -14,6 +14,7 @@ BANDS = range(16)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CENTRE = 0.6
 TABLE = "doc/powerup-bands.md"
+SOURCES = ("ip", "model", "benches", "layout", "signoff", "Makefile")
 TROUBLE = re.compile(r"timestep too small; time = (\S+), timestep = \S+: trouble with (\S+?)[:\s]", re.I)
 
 
@@ -103,11 +104,12 @@ def table_text(outcomes, commit):
 
 
 def commit_name():
-    """Short hash of the checked-out commit, marked when the tree has changes."""
+    """Short hash of the checked-out commit, marked when a file that the runs read has changes."""
     def git(*args):
         return subprocess.run(["git", *args], cwd=spice.ROOT, capture_output=True, text=True).stdout.strip()
     name = git("rev-parse", "--short", "HEAD") or "unknown"
-    return f"{name} (with uncommitted changes)" if git("status", "--porcelain", "--untracked-files=no") else name
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES)
+    return f"{name} (with uncommitted changes)" if changed else name
 
 
 def run_table(corners, jobs, path):

@@ -84,6 +84,9 @@ page Loop power-up at every band code. With the fix all 48 power-ups started (co
 same conditions as above). The final node voltages agree with the old power-up's within 4 uV at tt
 in band 6 at 0.746 V, where both run.
 
+With the oscillator's ladder kept on in standby (the vco of commit 4c56888 in place of today's,
+tt, vtune 0.6 V), the old power-up failed at 8 of the 16 band codes and the new one at none.
+
 The fix costs CPU time. Run two at a time on a shared machine, the old power-ups that started
 took 39 to 44 CPU s at tt, 36 to 38 s at ss_hot and 19 to 28 s at ff_cold, the new ones 43 to
 56 s, 38 to 56 s and 31 to 42 s. In one power-up the ramp takes about 8 s, the turn-on about 20 s
