@@ -80,18 +80,18 @@ attempt (`noopiter`). That attempt starts every npn13G2 junction at its critical
 the self-heating node every time, and cost about 4 CPU s before gmin stepping solved the point.
 
 `make powerup-bands` runs the power-up at every band code and corner and writes the table on the
-page Loop power-up at every band code. With the fix all 48 power-ups started (commit d9add74,
+page Loop power-up at every band code. With the fix all 48 power-ups started (commit f0011d2,
 same conditions as above). The final node voltages agree with the old power-up's within 4 uV at tt
 in band 6 at 0.746 V, where both run.
 
 With the oscillator's ladder kept on in standby (the vco of commit 4c56888 in place of today's,
 tt, vtune 0.6 V), the old power-up failed at 8 of the 16 band codes and the new one at none.
 
-The fix costs CPU time. Run two at a time on a shared machine, the old power-ups that started
-took 39 to 44 CPU s at tt, 36 to 38 s at ss_hot and 19 to 28 s at ff_cold, the new ones 43 to
-56 s, 38 to 56 s and 31 to 42 s. In one power-up the ramp takes about 8 s, the turn-on about 20 s
-(7 s of it the held operating point) and the settling about 17 s. The loop bench runs one power-up
-at each corner.
+The fix costs CPU time. Run side by side at tt in band 6 at 0.746 V, the old power-up took
+40.3 CPU s and the new one 47.8 s: 9.0 s for the ramp, 21.0 s for the turn-on (about 7 s of it
+the held operating point) and 17.8 s for the settling. The loop bench runs one power-up at each
+corner. The CPU seconds in the table depend on what else runs on the machine, and the same
+power-up took from 20 to 56 s on a shared machine.
 
 ## The powerup row
 
@@ -107,13 +107,21 @@ and in each run every vb_cml tail (read by its emitter voltage) and every vdd-si
 its drain current) must be within 2% of its value at 16 us by 3 us, 2 us after the supplies reach
 their level.
 
-| powerup row at tt (`signoff sim ... powerup --corner tt`, schematic with the extracted div_front) | CPU s | wall s |
-|---|---|---|
-| old deck, one 4 us power-up of the blocks without the coil at 2 ns trapezoidal steps (commit 93aa22f) | 32.8 | 32.4 |
-| new bench, bands 7 and 10 at 0.435 and 0.533 V (commit d9add74) | 97.8 | 54.5 |
+The four band-table points found bands 7 and 10 at tt, 11 and 14 at ss_hot and 1 and 5 at
+ff_cold, and every tail and sink settled in both runs at each corner. The old row and the new one,
+each run alone on a quiet machine (`signoff sim signoff/tauwake.toml powerup`, schematic with the
+extracted div_front):
 
-The new row takes three times the CPU time of the old one: 6.9 s for the four band-table points
-and 43 to 46 s for each power-up. 20 of 20 tails and sinks settled in both runs.
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| old deck, one 4 us power-up of the blocks without the coil at 2 ns trapezoidal steps (commit 93aa22f), CPU s | 21.8 | 20.6 | 20.0 |
+| the same, wall s | 21.0 | 19.8 | 19.3 |
+| new bench, two power-ups side by side and four band-table points (commit f0011d2), CPU s | 73.7 | 64.8 | 53.3 |
+| the same, wall s | 40.2 | 35.4 | 30.0 |
+
+The new row takes 2.7 to 3.4 times the CPU time of the old one, 129 s more over the three
+corners, and 11 to 19 s more wall time at each corner. Each of its power-ups costs as much as the
+loop bench's own, so the row cannot cost less than two of those.
 
 ## Open
 
