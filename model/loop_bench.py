@@ -126,9 +126,10 @@ def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP
         shorted = shorted.replace("\n.options", "\n" + "\n".join(holds) + "\n.options", 1)
 
     # continue from the state, whose tank nodes replace the deck's start kick
-    # The operating point under the held state only fills in the devices' inner nodes. Its direct
-    # Newton attempt starts every npn13G2 junction at its critical voltage, fails on the
-    # self-heating node and costs about 4 CPU s before gmin stepping solves it, so it is skipped.
+    # The operating point under the held state only fills in the devices' inner nodes. At tt and
+    # ss_hot its direct Newton attempt runs out of iterations and costs 3.5 to 4 CPU s before gmin
+    # stepping solves the point. The run starts with gmin stepping instead, which costs about 1.3 s
+    # more at ff_cold, where the direct attempt succeeds.
     if state is not None:
         shorted = re.sub(r"^\.ic\b.*$", "", shorted, flags=re.M | re.I)
         held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}"

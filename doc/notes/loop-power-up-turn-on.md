@@ -76,8 +76,10 @@ the tail, when one is shorter than a step. A faster vb_cml from a new bias block
 there instead of as a NaN at some band.
 
 The held operating points at the start of the turn-on and settle stretches skip the direct Newton
-attempt (`noopiter`). That attempt starts every npn13G2 junction at its critical voltage, fails on
-the self-heating node every time, and cost about 4 CPU s before gmin stepping solved the point.
+attempt (`noopiter`). At tt and ss_hot that attempt ran out of iterations in every held operating
+point of the old power-up and cost 3.5 to 4 CPU s before gmin stepping solved the point (held
+operating points of band 1 alone, 7.0 against 10.5 CPU s). At ff_cold it succeeds, and gmin
+stepping costs 1.2 to 1.4 s more there (3.1 against 1.9 s).
 
 `make powerup-bands` runs the power-up at every band code and corner and writes the table on the
 page Loop power-up at every band code. With the fix all 48 power-ups started (commit f0011d2,
@@ -85,13 +87,23 @@ same conditions as above). The final node voltages agree with the old power-up's
 in band 6 at 0.746 V, where both run.
 
 With the oscillator's ladder kept on in standby (the vco of commit 4c56888 in place of today's,
-tt, vtune 0.6 V), the old power-up failed at 8 of the 16 band codes and the new one at none.
+tt, vtune 0.6 V), the old power-up failed at 8 of the 16 band codes and the new one at none. The
+new one also started at all 16 band codes at ss_hot and at ff_cold with that vco.
 
-The fix costs CPU time. Run side by side at tt in band 6 at 0.746 V, the old power-up took
-40.3 CPU s and the new one 47.8 s: 9.0 s for the ramp, 21.0 s for the turn-on (about 7 s of it
-the held operating point) and 17.8 s for the settling. The loop bench runs one power-up at each
-corner. The CPU seconds in the table depend on what else runs on the machine, and the same
-power-up took from 20 to 56 s on a shared machine.
+The fix costs about 6 CPU s a power-up. Run in pairs on a quiet machine (commit f0011d2 against
+93aa22f, schematic with the extracted div_front):
+
+| power-up | old, CPU s | new, CPU s | new: ramp, turn-on, settle |
+|---|---|---|---|
+| tt, band 6 at 0.746 V | 21.3 | 27.2 | 4.5, 12.0, 10.8 |
+| ss_hot, band 1 at 0.6 V | 21.9 | 27.9 | 4.6, 12.7, 10.6 |
+| ff_cold, band 1 at 0.607 V | 12.9 | 19.2 | 4.5, 7.9, 6.9 |
+
+The old power-up fails at tt in band 7 at 0.435 V and at ss_hot in band 11 at 0.552 V, the bands
+and voltages that the powerup row finds for the 10.0 GHz output, and the new one takes 28.4 and
+28.3 s there. The loop bench runs one power-up at each corner. CPU seconds depend on what else
+runs on the machine, and the same power-ups took up to twice as long in the first table run, with
+other simulations beside them.
 
 ## The powerup row
 
