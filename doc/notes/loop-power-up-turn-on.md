@@ -101,7 +101,10 @@ The fix costs about 6 CPU s a power-up. Run in pairs on a quiet machine (commit 
 
 The old power-up fails at tt in band 7 at 0.435 V and at ss_hot in band 11 at 0.552 V, the bands
 and voltages that the powerup row finds for the 10.0 GHz output, and the new one takes 28.4 and
-28.3 s there. The loop bench runs one power-up at each corner. CPU seconds depend on what else
+28.3 s there. The loop bench runs one power-up at each corner. A hand run of the whole loop bench
+at ss_hot with the new power-up (commit f9102e3, schematic with the extracted div_front, quiet
+machine) locked in band 11 and took 400.6 CPU s, 30.1 s of it in the power-up, with a model
+error of 6.4%. CPU seconds depend on what else
 runs on the machine, and the same power-ups took up to twice as long in the first table run, with
 other simulations beside them.
 
