@@ -17,9 +17,10 @@ div_front), the old ramp failed at most band codes at tt and ss_hot:
 | ss_hot | bands 1, 10 and 12 | the other 13 | 1.249 to 1.250 us, `xpll.xout.xqt` (11), `xpll.xbias.xqswitch` (bands 0 and 11) |
 | ff_cold | all 16 | none | |
 
-The band code decides nothing physical here. Which runs pass depends on the last few steps before
-the failure, which is also why keeping the oscillator's ladder on in standby made the ramp fail at
-tt (note Standby: the oscillator drifts through the wake's preset).
+The band code changes nothing near the failure. Which runs pass depends on the last few steps
+before it, and the same sensitivity explains why keeping the oscillator's ladder on in standby made
+the ramp fail at tt in CI (note Standby: the oscillator drifts through the wake's preset). With the
+ladder kept on, the old ramp failed at 8 of the 16 band codes at tt instead of 12.
 
 ## Cause
 
@@ -52,7 +53,7 @@ and 4.4 at tt. At ss_hot the failing 4 ns ramp and a 1 ns ramp agree within 4 mV
 current and its thermal node rises by more than 100 K/us. The next step's Newton iterate
 overshoots the tail's junction, the self-heating node takes the overflow as NaN ("temperature
 limiting function received NaN"), and no shorter step recovers. Where ngspice names the bias
-block's replica switch instead, it fails at the same instant, in the same step.
+block's replica switch instead, it fails at the same instant.
 
 ## Fix
 
