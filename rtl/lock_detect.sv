@@ -10,6 +10,7 @@ module lock_detect #(
     input  logic             enable,
     input  logic             valid,
     input  logic [WIDTH-1:0] count,
+    input  logic             in_window,
     output logic             locked,
     output logic             lost
 );
@@ -36,9 +37,11 @@ module lock_detect #(
             bad_run  <= '0;
         end else begin
             lost <= 1'b0;
+            // A count near the target with vtune pinned outside the window is a near miss
+            // at the rail, not a lock, so lock waits for vtune to come inside.
             if (valid && !locked) begin
-                good_run <= good ? good_run + 3'd1 : 3'd0;
-                if (good && good_run == 3'(LOCK_WINDOWS - 1)) begin
+                good_run <= !good ? 3'd0 : good_run == 3'(LOCK_WINDOWS - 1) ? good_run : good_run + 3'd1;
+                if (good && good_run == 3'(LOCK_WINDOWS - 1) && in_window) begin
                     locked  <= 1'b1;
                     bad_run <= '0;
                 end

@@ -96,7 +96,7 @@ module tauwake_ctrl (
 
     lock_detect #(.WIDTH(WIDTH)) detect (
         .clk, .rst_n(rst_main_n), .enable(lock_enable), .valid, .count,
-        .locked(lock), .lost
+        .in_window(!vt_hi_s && !vt_lo_s), .locked(lock), .lost
     );
 
     window_monitor monitor (
