@@ -294,3 +294,109 @@ in ``doc/notes/``.
        (15.5 mV before). The ten-cycle run prints vtune's tones at the reference rate and at
        twice the tank frequency. The pump bench reads its spur at the reference rate and its
        harmonics only: -77.6, -73.9 and -68.9 dBc at ss_hot, tt and ff_cold (limit -42 dBc).
+
+Review of the calibrated loop
+-----------------------------
+
+The landed calibrated loop was read again as a design review, with short runs of the oscillator's
+wake, the pump's wake, the bias block's enable and the tank's C-V at tt and ss_hot. A held-out run
+of the loop bench at the 10.3125 GHz band added finding 28. Findings 17 and 20 are the work of the
+next issue on wake and cold start, and each stands as a pending row until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Waking from standby can step the band. The window comparators sense vtune, which carries
+       the proportional step (about 110 mV for a 175 ps first error), and the monitor is armed in
+       LOCK_WAIT, so with the lock point at 0.82 V and the first feedback edge 200 ps late vt_hi
+       holds for 39 reference cycles against the 32 that step the band.
+     - high
+     - Not built yet. The window is to sense c0 and arm only after the first lock that follows
+       a wake or a loop close.
+     - Pending row ``window_wake_band_step``.
+   * - 18
+     - The oscillator's level ladder was cut with en_vco and took about 1 us to return on wake,
+       so the tank drifted through the 256 ns preset.
+     - high
+     - The ladder is gone. The vco's taps hang on a string fed by the bias block's ib_tune,
+       which en_vco does not cut, so they hold through standby and fall only when en_bias falls.
+       The power-up that failed when the ladder was kept on before now follows the tails'
+       turn-on (finding 28).
+     - ``benches/vco_wake_tb.sp`` at tt and ss_hot (vco alone, ib_tune from the bias
+       contract fixture): every tap stays within 1 mV of its final level from the wake on, and
+       the string draws 20.3 uA (tt) and 18.2 uA (ss_hot) from vcc in standby. The bias block's
+       tuning reference draws 62.1 uA from vcc at tt, the string's current included, whether the
+       loop runs or stands by (``benches/bias_tune_tb.sp``).
+   * - 19
+     - The oscillator's gain collapsed at the top of the window at ss_hot (61.5 MHz/V at 0.9 V
+       in band 11), because the varactor gate taps were fixed fractions of vcc.
+     - high
+     - The bias block makes a temperature- and supply-stable current (a current-mode bandgap,
+       within 0.993 to 1.014 of 1.2 V over its rppd at every corner and crossing run). In the vco
+       it flows down a string of rppd with a diode-connected replica of one varactor finger, so
+       each tap is the replica's gate-source voltage plus a fixed voltage, and a fourth, weakly
+       coupled varactor group holds the top of the window. R0 was re-centred to 4.5 kohm
+       (``doc/notes/filter-recentre.md``).
+     - Row ``kvco_spread`` (at most 1.5): 1.21, 1.29 and 1.21 at tt, ss_hot and ff_cold in the
+       model bench's hand runs on commit 54ef29c, with Kvco 285 to 345, 284 to 367 and 270 to
+       327 MHz/V over both output bands. In the same runs bandwidth 4.18 to 5.15, 3.72 to 4.78
+       and 3.43 to 4.43 MHz, phase margin at least 61.1, 61.0 and 58.9 degrees, and relock
+       0.94, 1.17 and 0.83 us.
+   * - 20
+     - The cold start runs ahead of the bias and the pump. The band search starts 205 ns after
+       en_bias, when the unit tail carries 67% of its current at tt and 28% at ss_hot, and the
+       pump's servos need 6.0 to 7.1 us after en_cp.
+     - high
+     - Not built yet. The sequencer is to wait for the bias, and the servos are to be parked at
+       their replicas' levels in power-down. The bias block's new tuning reference takes 1.8 to
+       2.5 us after en_bias to come within 1% at the three corners, so the vco's taps are late
+       too.
+     - Pending rows ``cold_start_bias_wait`` and ``cold_lock_pump_wake``.
+   * - 21
+     - Static phase error under mismatch is set by the detector's timing and A3's offset, and
+       three of ten samples at tt fall outside 10 ps.
+     - high
+     - Not built yet.
+     - Pending row ``tauwake:spec:static_phase_error_mismatch``.
+   * - 22
+     - The crossings are not closed (-199 ps/V on the feedback path at rails_split_a, the
+       feedback path bench fails at ss_cold, the pump's equal-pulse charge misses at ss_cold and
+       ss_hot_bcs_rc, and vco_tb and cp_lock_tb ran at no crossing).
+     - high
+     - Not built yet. vco_tb's crossing bench now names its cells and prints every varactor
+       group's gate peak, and ran at tt.
+     - Pending row ``crossings``.
+
+Held-out run of the calibrated loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The loop's power-up failed at some band codes. At ss_hot in band 14 the ramp stopped at
+       1.25 us with "Timestep too small" in xbias.xqswitch or xout.xqt. Run at every band code on
+       commit 93aa22f, the old power-up started 4 of 16 bands at tt and 3 of 16 at ss_hot.
+     - high
+     - The tails of div_front, cml_div2 and out_buffer sit behind a PMOS gate that turns on when
+       vb_cml passes 0.83 to 0.89 V, and the fastest tail current then grows by a factor e every
+       0.56 to 1.76 ns, which the 4 ns gear steps could not follow. The power-up now runs a fine
+       stretch at 0.25 ns from vb_cml passing 0.5 V until every tail carries half its design
+       current, both ends set by stop conditions on the circuit's own nodes, and fails by name if
+       a tail turns on faster than one step (``doc/notes/loop-power-up-turn-on.md``).
+     - ``make powerup-bands`` (``doc/powerup-bands.md``): 48 of 48 power-ups started at every
+       band code at tt, ss_hot and ff_cold. The ``powerup`` row runs this power-up at both
+       outputs' bands at each corner and needs every tail settled in each run.

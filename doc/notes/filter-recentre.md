@@ -77,3 +77,34 @@ out the 0.1 pF that the oscillator's new tuning-node capacitor adds. The model b
 give 3.01 to 5.18 MHz at tt and 3.97 to 5.70 MHz at ff_cold, with 61.5 and 60.9 degrees. At
 ss_hot the bandwidth spans 1.11 to 6.19 MHz over the window, which stays open as the bandwidth row.
 This is the second attempt at the bandwidth row.
+
+## Third re-centre
+
+The oscillator's varactor taps now come from the bias block's tuning reference through a string
+with a replica of the varactor (note vco: varactor taps from a reference current), so Kvco holds
+within 1.21 to 1.29 times over the window in both output bands at every corner. With R0 still at
+5.0 kohm, the model bench's hand runs on commit 64a330e met every loop row, but off centre. The
+bandwidth ran from 3.70 MHz (ff_cold, 10.3125 GHz) to 5.71 MHz (tt, 10.3125 GHz at 0.9 V), which
+left 23% of room to the 3 MHz floor and 5% to the 6 MHz ceiling. The pump's gain near zero was
+438 uA at tt, 343 to 346 uA at ss_hot and 361 to 486 uA at ff_cold (`benches/pump_charge.sp`,
+schematic).
+
+The same block measurements, taken once at each corner, were run through the model with R0
+scaled and every other element held:
+
+| R0 | bandwidth over both outputs and the window, tt / ss_hot / ff_cold (MHz) | least phase margin (deg) | worst relock (us) |
+|---|---|---|---|
+| 5.0 kohm | 4.62 to 5.71 / 4.14 to 5.30 / 3.70 to 4.85 | 60.0 | 1.27 |
+| 4.75 kohm | 4.38 to 5.42 / 3.93 to 5.04 / 3.55 to 4.62 | 59.8 | 1.22 |
+| 4.6 kohm | 4.25 to 5.24 / 3.80 to 4.87 / 3.46 to 4.49 | 59.3 | 1.19 |
+| 4.5 kohm | 4.16 to 5.13 / 3.72 to 4.77 / 3.40 to 4.40 | 58.8 | 1.17 |
+
+R0 is now 4.5 kohm (rppd 1 x 17.27 um, 4.507 kohm in `benches/filter_values.sp` at tt), which
+leaves 13% of room at the floor and 17% at the ceiling. The zero moves up with R0, so the margin
+falls by 1.2 degrees at ff_cold. The model bench's hand runs on commit 54ef29c then gave 4.18 to
+5.15 MHz at tt, 3.72 to 4.78 MHz at ss_hot and 3.43 to 4.43 MHz at ff_cold, at least 58.9 degrees,
+and a relock of 0.94, 1.17 and 0.83 us. This is the third attempt at the bandwidth row, and the
+first that meets it at every corner.
+
+The filter fault (R0 drawn at half its length, 2.3 kohm) gives 38.0 to 47.2 degrees at the three
+corners in the same sweep, so phase_margin tells it apart again.
