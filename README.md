@@ -8,11 +8,15 @@ as the tuning voltage moves. A standby state keeps the band code, presets the tu
 the zone it left and relocks in about a microsecond.
 
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
-calibrates the loop and runs standby. The loop locks on transistors at tt, ss_hot and ff_cold.
-The model bench meets every one of its rows at tt and ff_cold; at ss_hot the oscillator's gain
-falls at the top of the tuning window, which leaves bandwidth and relock unmet there. The first
-divider stage, div_front, is drawn by a klayout.db script (`layout/div_front.py`), signed off
-alone in `signoff/div_front.toml`, and simulated from its extraction in every loop and model run.
+calibrates the loop and runs standby. The oscillator's varactors are biased from a string fed by
+the bias block's temperature- and supply-stable tuning reference, through a replica of the
+varactor, so its gain holds within 1.3 times over the tuning window at every corner. The model
+bench meets every one of its rows at tt, ss_hot and ff_cold. Every block runs on transistors in
+the loop bench at each corner, in a ten-cycle run started in lock and a settling run with a
+fitted oscillator. A full lock from a phase error with every block on transistors has been run at
+tt only (`make lock-full`). The first divider stage, div_front, is drawn by a klayout.db script
+(`layout/div_front.py`), signed off alone in `signoff/div_front.toml`, and simulated from its
+extraction in every loop and model run.
 
 ## Block diagram
 
@@ -21,7 +25,7 @@ alone in `signoff/div_front.toml`, and simulated from its extraction in every lo
  312.5 MHz        |          ^  up/dn   ^ vref_cp        c0, cp <- vtune_preset |
                   |          |          |                  +--> vtune_window    +--> div_front (/2)
                   |          |       ladder (vdd)                                      |
-                  |          |       bias (vcc): vb_cml and the vdd-side currents   cml_div2 x3 (/8)
+                  |          |       bias (vcc): vb_cml, ib_tune, vdd-side sinks    cml_div2 x3 (/8)
                   |          |                                                         |
                   |          +------------ fb <- tspc_div2 (/2) <- cml2cmos <----------+
                   v                        |
@@ -106,6 +110,8 @@ These targets run outside CI, and their results are recorded below and in the da
 - `make crossings` runs each block's shortest bench at the crossing corners and rewrites
   `doc/crossings.md`.
 - `make band-table` regenerates the logic plant's band table (`model/band_table_tt.json`).
+- `make powerup-bands` runs the loop's power-up at every band code at each corner and rewrites
+  `doc/powerup-bands.md`.
 - `make plots` redraws the plots in `doc/plots/`.
 
 ## Sign-off
@@ -125,7 +131,7 @@ of the project and expects the row named below to fail.
 
 | fault | what it plants | caught by |
 |---|---|---|
-| `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin (open: phase_margin misses at ss_hot without the fault, so signoff can't tell the fault apart) |
+| `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 | `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
@@ -153,11 +159,16 @@ and the pump's currents stayed within 0.92% of their values in lock through stan
 Over 16 relock cycles the detector error fell from -195.8 to +6.8 ps on transistors. The model,
 started from the same state, stayed within 11.0 ps of it and gives a relock of 0.97 us after the
 wake. The run took 5284 CPU s, 4374 s of it in the wake part. In the first relock cycles the
-tank's frequency still drifted, because the oscillator cuts its level ladder in standby (note
-Standby: the oscillator drifts through the wake's preset). Keeping the ladder on broke the loop's
-power-up at tt, so that fix was taken out and the drift is listed in `signoff/pending`. A second
-run with the ladder kept on (4741 CPU s) drifted by -0.27 ppm/ns instead of -16.9, and its 16
-relock cycles stayed within 7.4 ps of the model.
+tank's frequency still drifted, because the oscillator then cut its level ladder in standby (note
+Standby: the oscillator drifts through the wake's preset). A second run with the ladder kept on
+(4741 CPU s) drifted by -0.27 ppm/ns instead of -16.9, and its 16 relock cycles stayed within
+7.4 ps of the model.
+
+Both runs predate the oscillator's tap string. The ladder is now gone, and the varactor and band
+switch levels hang on a string fed by the bias block's ib_tune, which en_vco does not cut, so they
+hold through standby. `benches/vco_wake_tb.sp` (vco alone, tt and ss_hot, schematic) keeps every
+tap within 1 mV of its final level from the wake on. The standby run has not been repeated with
+the string.
 
 ## Logic flow
 
@@ -175,16 +186,27 @@ logic has no LVS. signoff's LVS serves the drawn div_front only. In three runs t
 A plain operating point of the whole loop fails: ngspice starts every npn13G2 junction from the
 saturation current at 27 C, and the self-heating node runs away on the first Newton step
 (`doc/notes/loop-operating-point.md`). The loop bench therefore has no start-point search and no
-retry. Each run of the loop harness starts from its own power-up: 3 us with the supplies and the
-filter's nodes ramped from zero, every timed source held, the coil's inductance shorted and no
-operating point, then 13 us more so the pump's servos settle. The power-up's final node voltages
-go into the run as `.ic`, which ngspice holds through the operating point, so the operating point
-only fills in the devices' internal nodes. The power-up integrates by gear, because trapezoidal
-steps rang the output buffer's tail into the self-heating NaN at its turn-on
-(`doc/notes/loop-power-up-gear.md`). The power-up run (`benches/powerup_tb.sp`) shows every tail
-reaching its current at each corner. The settling deck starts from the same power-up state as a
-`.nodeset`. The runs that start from a held state factor their matrix with KLU, which leaves out
-the nodes whose diagonal no device stamps (`doc/notes/klu-start-nodes.md`).
+retry. Each run of the loop harness starts from its own power-up, with every timed source held,
+the coil's inductance shorted and no operating point, integrated by gear in three stretches:
+
+| stretch | from | until | step |
+|---|---|---|---|
+| ramp | the supplies and the filter's nodes at zero, ramped over 1 us | vb_cml passes 0.5 V | 4 ns |
+| turn-on | there | every tail on vb_cml carries half its design current | 0.25 ns |
+| settle | there | 16 us from the start, for the pump's servos | 25 ns |
+
+The gated tails of div_front, cml_div2 and out_buffer snap on as vb_cml passes their switches'
+threshold, and the fastest tail current then grows by a factor e every 0.56 to 1.76 ns, which
+4 ns steps could not follow (`doc/notes/loop-power-up-turn-on.md`). Both ends of the fine stretch
+are read from the circuit, and the power-up fails by name if a tail turns on faster than one
+e-fold a step. The power-up's final node voltages go into the run as `.ic`, which ngspice holds
+through the operating point, so the operating point only fills in the devices' internal nodes.
+`make powerup-bands` ran this power-up at every band code at tt, ss_hot and ff_cold, and all 48
+started (`doc/powerup-bands.md`). The `powerup` row runs it at the bands of both outputs at each
+corner and needs every tail and vdd-side sink settled in each run. The settling deck starts from
+the same power-up state as a `.nodeset`. The runs that start from a held state factor their
+matrix with KLU, which leaves out the nodes whose diagonal no device stamps
+(`doc/notes/klu-start-nodes.md`).
 
 ## CPU time
 

@@ -12,8 +12,11 @@ simulated from its schematic.
 Features:
 
 - 10.0 and 10.3125 GHz outputs from 312.5 and 322.265625 MHz references, N = 32
-- LC oscillator with an npn13G2 core, staggered MOS varactors and a 4-bit MIM bank (16 bands),
-  set by a counter-based binary band search
+- LC oscillator with an npn13G2 core, four groups of staggered MOS varactors and a 4-bit MIM bank
+  (16 bands), set by a counter-based binary band search
+- varactor biases from a temperature- and supply-stable reference current through a replica of
+  the varactor, so the oscillator's gain holds within 1.3 times over the tuning window at every
+  corner
 - dual-compensated charge pump, whose servo amplifiers hold the up and down currents equal to a
   resistor-defined reference across the 0.3 to 0.9 V tuning window
 - third-order passive loop filter on chip
@@ -293,16 +296,43 @@ through its mirrors, where cp_dual's follow vref_cp over its resistor.
 ### Oscillator
 
 A cross-coupled npn13G2 pair on a 0.55 nH differential coil (a pi model with Q of 11 at 10 GHz) is
-tuned by three groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
+tuned by four groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
 bank. The varactor channels sit on their own node behind 400 ohm and 100 fF, so the tank's second
-harmonic stays off the loop filter (1.54 mV pp at the tuning port at ff_cold, against 15.5 mV
-without it, `benches/vco_tb.sp`). The band table is measured with div_front and out_buffer on the
-tank (`benches/band_table.sp`). At tt the 16 bands run from 9.38 GHz (band 0 at 0.3 V) to
-10.98 GHz (band 15 at 0.9 V), each band 1.5 to 2.0% wide, about 0.9% apart.
+harmonic stays off the loop filter (`benches/vco_tb.sp`). The band table is measured with
+div_front and out_buffer on the tank (`benches/band_table.sp`). At tt the 16 bands run from
+9.31 GHz (band 0 at 0.3 V) to 11.03 GHz (band 15 at 0.9 V), each band 1.5 to 2.1% wide, 0.9 to
+1.2% apart (`make band-table`, schematic with the extracted div_front).
 
-Kvco over 0.3 to 0.9 V stays within 1.33 times at tt and 1.50 at ff_cold, but spans 2.2 to 2.3
-times at ss_hot, where the top varactor group's gate bias, taken from vcc, no longer reaches the
-top of the window. The collector-emitter peak is 1.42 V at tt and 1.46 V at ss_hot.
+The varactor gates and the band switches' on and off levels are taps of a string that the bias
+block's ib_tune feeds. ib_tune is a current-mode bandgap's output, 20.3 uA at tt, and it stays
+within 0.993 to 1.014 of 1.2 V over an rppd at every corner and crossing that was run
+(`benches/bias_tune_tb.sp`, schematic). At the bottom of the string a diode-connected copy of one
+varactor finger sets the lowest tap, and rppd sections set the others above it, so each tap is
+the varactor's own threshold plus a fixed voltage. Each group's C-V edge then stays within 1 to
+9 mV of its tt place at ss_hot and ff_cold.
+
+| tap | drives | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tune_lo | low varactor group | 0.664 V | 0.681 V | 0.643 V |
+| bias_off | band switches' off level | 0.711 V | 0.729 V | 0.691 V |
+| tune_mid | middle varactor group | 1.040 V | 1.057 V | 1.020 V |
+| tune_hi | upper varactor group | 1.129 V | 1.146 V | 1.109 V |
+| bias_on | band switches' on level | 1.200 V | 1.217 V | 1.180 V |
+| ib_tune | top varactor group | 1.308 V | 1.324 V | 1.288 V |
+
+The levels are from the vco's operating point with the bias contract fixture (schematic). The
+string is not cut by en_vco, so every tap holds through standby and is within 1 mV of its final
+level from the wake on at tt and ss_hot (`benches/vco_wake_tb.sp`). In standby the string draws
+20.3 uA from vcc at tt, and the bias block's tuning reference as a whole draws 62.1 uA from vcc,
+about 155 uW, in operation and in standby alike. With en_bias low the taps fall to zero. The
+highest varactor gate peak is 1.41 V to vss at ff_cold (`benches/vco_tb.sp` in bands 0 and 15 at
+0.3 and 0.9 V, three corners), under the thin oxide's 1.5 V.
+
+| quantity | ss_hot | tt | ff_cold | run |
+|---|---|---|---|---|
+| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table |
+| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table |
+| range margin, band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.93%, 2.60% | 6.86%, 6.98% | 2.24%, 11.87% | band table, model mode |
 
 ### Divider
 
@@ -355,11 +385,11 @@ own timing spread. The pump draws 0.84 mA from vdd when idle at tt.
 
 | element | value |
 |---|---|
-| R0 | 5.0 kohm rppd, the width of the pump's reference resistor |
+| R0 | 4.5 kohm rppd, the width of the pump's reference resistor |
 | C0 | 50.4 pF cap_cmim |
 | C1 | 1.1 pF |
 | R3 | 4.0 kohm |
-| C3 | 0.3 pF, beside the oscillator's tuning port (0.61 to 0.87 pF measured at the lock points) |
+| C3 | 0.3 pF, beside the oscillator's tuning port (0.88 to 0.93 pF measured at the lock points) |
 
 ### Control logic
 

@@ -55,3 +55,14 @@ ladder. The change was taken out so that the loop starts at every corner, and th
 the wake's preset stays open (`standby_ladder_wake` in signoff/pending) until the power-up no
 longer depends on such changes. The second standby run above was made with the change, so it shows
 the fix and not the design as it now stands.
+
+## Resolved
+
+The ladder is gone. The varactor and band switch levels now hang on a string fed by the bias
+block's ib_tune (note vco: varactor taps from a reference current), which en_vco does not cut, so
+they hold through standby and fall only with en_bias. `benches/vco_wake_tb.sp` at tt and ss_hot
+(vco alone, ib_tune from the bias contract fixture, schematic) keeps every tap within 1 mV of its
+final level from the wake on. The power-up no longer depends on such changes, because it follows
+the gated tails' turn-on at fine steps (note Loop power-up: gated tails and the step), and it
+started at every band code at tt, ss_hot and ff_cold. The standby run on transistors has not been
+repeated with the string.
