@@ -43,16 +43,19 @@ POWER_UP_STOP = 16e-6
 POWER_UP_RAMP_STEP = 4e-9
 POWER_UP_STEP = 25e-9
 
-# The tails that div_front, cml_div2 and out_buffer gate through a pass pmos snap on once vb_cml
-# passes the switch's threshold, and the fastest tail current then rises by e in 0.56 ns at
-# ff_cold, 0.92 ns at tt and 1.76 ns at ss_hot (out_buffer's xqt, note Loop power-up: gated tails
-# and the step). Steps of 0.25 ns put at least two steps in every e-fold, so no step moves a
-# junction by more than half a thermal voltage. The fine steps run from vb_cml's wake at 0.5 V,
-# where no tail on it carries 1 uA yet, until every tail on vb_cml carries half its design current
-# and its emitter resistor holds it.
+# The power-up passes through regenerative events that 4 ns steps cannot follow. The enable
+# level shifters of bias and vco are latches that snap over in about 1.5 ns, the bias block's at
+# vdd near 0.55 V and the vco's near 0.81 V at ss_hot, and the tails that div_front, cml_div2 and
+# out_buffer gate through a pass pmos snap on once vb_cml passes the switch's threshold, the
+# fastest tail current then rising by e in 0.56 ns at ff_cold, 0.92 ns at tt and 1.76 ns at
+# ss_hot (out_buffer's xqt, note Loop power-up: gated tails and the step). Steps of 0.25 ns put
+# at least two steps in every e-fold, so no step moves a junction by more than half a thermal
+# voltage. The fine steps run from vdd passing 0.25 V, below every MOS threshold of the kit at
+# every corner, until every tail on vb_cml carries half its design current and its emitter
+# resistor holds it.
 POWER_UP_TURN_ON_STEP = 0.25e-9
-POWER_UP_WAKE = 0.5
-VB_CML = "xpll.vb_cml"
+POWER_UP_WAKE = 0.25
+VDD_NODE = "vdd"
 TAIL_DROP = 0.16
 TAILS = (
     "xpll.xvco.tail_emitter", "xpll.xdiv.xfront.ed", "xpll.xdiv.xfront.ebt", "xpll.xdiv.xfront.etm",
@@ -372,24 +375,24 @@ class Bench:
     def power_up(self, name, text, record=()):
         """Node voltages at the end of a power-up of the deck, in three stretches.
 
-        The ramp runs by gear at steps of 4 ns until vb_cml wakes. The tails' turn-on then runs at
-        0.25 ns steps until every tail on vb_cml carries half its design current, and a last run
-        covers the rest at 25 ns steps, since the pump's servos need about 12 us from the start of
-        the ramp. Both ends of the fine stretch are read from the circuit, so they follow the bias
-        wherever its start-up falls. The power-up fails if a tail turns on faster than one e-fold
+        The ramp runs by gear at steps of 4 ns until vdd passes 0.25 V. The latches' flips, the
+        bias's start and the tails' turn-on then run at 0.25 ns steps until every tail on vb_cml
+        carries half its design current, and a last run covers the rest at 25 ns steps, since the
+        pump's servos need about 12 us from the start of the ramp. Both ends of the fine stretch
+        are read from the circuit, so they follow the bias wherever its start-up falls. The power-up fails if a tail turns on faster than one e-fold
         a step, which the fine step was not set for. record names vectors that the last run
         writes from POWER_UP_CHECK on (power_up_record.txt).
         """
         drop = TAIL_DROP * self.vcc
 
-        # ramp the supplies until vb_cml wakes
+        # ramp the supplies until the first device can switch
         woken, state, _ = self.power_up_run(f"{name}_ramp", power_up_text(
-            text, stop=POWER_UP_CHECK, step=POWER_UP_RAMP_STEP, until=[(VB_CML, POWER_UP_WAKE)]))
-        if state.get(VB_CML, 0.0) <= POWER_UP_WAKE:
-            raise BenchError(f"vb_cml stayed under {POWER_UP_WAKE} V until "
+            text, stop=POWER_UP_CHECK, step=POWER_UP_RAMP_STEP, until=[(VDD_NODE, POWER_UP_WAKE)]))
+        if state.get(VDD_NODE, 0.0) <= POWER_UP_WAKE:
+            raise BenchError(f"vdd stayed under {POWER_UP_WAKE} V until "
                              f"{POWER_UP_CHECK * 1e6:g} us into the power-up")
 
-        # follow the tails' turn-on at fine steps
+        # follow the latches and the tails' turn-on at fine steps
         half = [(tail, 0.5 * drop) for tail in TAILS]
         turned_on, state, (times, traces) = self.power_up_run(f"{name}_turn_on", power_up_text(
             text, state, start=woken, stop=POWER_UP_CHECK, step=POWER_UP_TURN_ON_STEP, until=half),
@@ -400,7 +403,7 @@ class Bench:
                              f"{POWER_UP_CHECK * 1e6:g} us into the power-up, first {low[0]}")
         fold, tail = fastest_turn_on(times, traces, drop)
         self.turn_on[name] = (woken, turned_on, fold, tail)
-        print(f"  tails on from {woken * 1e9:.1f} to {turned_on * 1e9:.1f} ns, fastest e-fold "
+        print(f"  fine steps from {woken * 1e9:.1f} to {turned_on * 1e9:.1f} ns, fastest e-fold "
               f"{fold * 1e9:.2f} ns ({tail})", flush=True)
         if fold < POWER_UP_TURN_ON_STEP:
             raise BenchError(f"{tail} turns on with an e-fold of {fold * 1e12:.0f} ps, under the "

@@ -145,3 +145,25 @@ The gated tails still snap on in the blocks. An hv NMOS pass driven from a vcc-l
 the oscillator's tail has, would let each `vbt` follow vb_cml from zero. It would take the fastest
 turn-on in the power-up from 0.56 ns to about 5.6 ns, but it has to go into the drawn div_front and
 into cml_div2 as well as out_buffer before the power-up can drop its fine stretch.
+
+## The enable latches in the ramp
+
+The first CI run with the oscillator's tap string (clean clone of b1cdf62) failed the powerup row
+at ss_hot in band 14 with vtune at 0.472 V: the ramp stopped at 0.713 us with "Timestep too
+small" and the self-heating NaN at out_buffer's tail (`xpll.xout.xqt`), which was still off. The
+same power-up run from `python3 -m model.powerup_bands` started, because signoff writes the cells
+in another order and the Newton path differs. The deck that CI wrote failed the same way when run
+by hand, and ran through with a largest step of 2 ns or less.
+
+Run at 0.25 ns steps, nothing near out_buffer moves at 0.71 us. The vco's enable level shifter
+(`xvco.on`, `xvco.on_low`) snaps over there, at 975 V/us, as vdd passes about 0.81 V, and the
+core's base switch follows. The bias block's own shifter (`on_hv`, `off_hv`) snaps at about
+0.48 us, as vdd passes 0.55 V. Both are latches that a 1.2 V pull-down has to overpower, and they
+regenerate in about 1.5 ns, which 4 ns steps cannot follow any better than the tails' turn-on.
+The tail named in the message is only where the failed Newton iterate first met a thermal node.
+
+The fine stretch therefore starts when vdd passes 0.25 V, below every MOS threshold of the kit at
+every corner, instead of when vb_cml passes 0.5 V, and covers both latches, the bias's start and
+the tails' turn-on. The failing case then started at ss_hot, and `signoff sim signoff/tauwake.toml
+powerup` started both outputs' bands at tt, ss_hot and ff_cold. A power-up now takes 46 to 58 CPU s
+against 25 to 37 s with the shorter fine stretch.
