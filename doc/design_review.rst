@@ -26,20 +26,18 @@ stands for it is named.
        output-buffer swings come from a replica loop in ``bias`` against a vcc ladder.
      - ``benches/cp_dc_tb.sp`` (Icp 401, 342 and 471 uA at tt, ss_hot and ff_cold, tracking
        the rppd corner). The loop bench prints the measured Icp and the model's bandwidth at
-       the lock point. The model bench in the CI run on b05dc1c: bandwidth 3.32 to 5.90 MHz at
-       ff_cold and 4.09 to 6.06 MHz at tt, output swing 544, 486 and 570 mV at tt, ss_hot and
-       ff_cold, relock 1.02 and 0.88 us at tt and ff_cold. Bandwidth, phase margin and relock
-       stay open at ss_hot, where the oscillator's gain falls at the top of the window, and the
-       bandwidth at tt, where the pump's gain near zero rose with the pump bench's changes
-       (finding 13 below).
+       the lock point. The model bench in the CI run on CICOMMIT: bandwidth 4.18 to 5.15, 3.72 to
+       4.78 and 3.43 to 4.43 MHz at tt, ss_hot and ff_cold, output swing 543, 484 and 569 mV, and
+       relock 0.94, 1.17 and 0.83 us, every row met once the oscillator's gain held over the
+       window (finding 19 below).
    * - 2
      - A 1.1% band step of MIM capacitance against a 1.6% varactor band leaves 21% overlap at
        ss_hot, and a 0.47 V band step can cross the window's hysteresis.
      - high
      - 16 bands about 0.9% apart. ``benches/vco_tb.sp`` gives steps of 0.8 to 1.0% and at least
        47% overlap at tt and 38% at ss_hot.
-     - Model bench, band table with the loop's loads: least overlap 44.7%, 35.9% and 50.7% at
-       tt, ss_hot and ff_cold. A band step moves vtune 0.24 to 0.34 V.
+     - Model bench, band table with the loop's loads, in the CI run on CICOMMIT: least overlap
+       43.2%, 37.3% and 49.0% at tt, ss_hot and ff_cold.
    * - 3
      - The band search can end on a band that needs vtune outside 0.3 to 0.9 V, and nothing
        corrects it.
@@ -255,21 +253,21 @@ in ``doc/notes/``.
        sampled model (``model/loop.py``), and the loop and model benches use them. R0 was
        re-centred to 5.0 kohm and C3 to 0.3 pF for the new pump's gain near zero (0.86 to 0.98
        of Icp).
-     - Model bench in the CI run on b05dc1c: 4.09 to 6.06 MHz and 60.5 degrees worst at tt over
-       both outputs and the window. The pump bench's changes to cp_dual raised the gain near zero
-       at tt from 332 to 426 uA, so Icp·R0 needs re-centring again, and the bandwidth row is open
-       at tt and ss_hot (``bandwidth``, ``phase_margin``). The loop bench's model_agreement is
-       met at tt (13.4%) and ss_hot (6.4%) and open at ff_cold (23.1%).
+     - Model bench in the CI run on CICOMMIT, with R0 at 4.5 kohm (third re-centre, note Filter:
+       re-centred on the measured loop gain): 4.18 to 5.15 MHz and 61.1 degrees worst at tt over
+       both outputs and the window, and every bandwidth and phase margin met at ss_hot and
+       ff_cold. The loop bench's model_agreement: 9.5%, 8.2% and 19.5% at tt, ss_hot and ff_cold.
    * - 14
      - At ss_hot 10.3125 GHz needs 0.82 V in the last band, with nothing above it.
      - medium
      - The oscillator's neighbour loads had been counted twice as wire estimates. With them
        removed the bands rose 1.5 to 2.1%, which re-centred the plan. The band table is
        measured with div_front and out_buffer on the tank.
-     - Model bench: 10.0 GHz in band 6 and 10.3125 GHz in band 10 at tt, bands 11 and 14 at
-       ss_hot, bands 1 and 5 at ff_cold, each with a band on both sides. Least overlap 44.7% at
-       tt and 35.9% at ss_hot. With the extracted div_front on the tank, 10.0 GHz moved to band
-       7 at tt, and every lock point still has a band on both sides (hand runs).
+     - Model bench in the CI run on CICOMMIT, with the extracted div_front on the tank: 10.0 GHz
+       in band 7 and 10.3125 GHz in band 10 at tt, bands 11 and 14 at ss_hot, bands 2 and 5 at
+       ff_cold, each with a band on both sides. With the tap string, band 15 at 0.9 V reaches
+       2.60% past 10.3125 GHz at ss_hot and band 0 at 0.3 V 2.24% below 10.0 GHz at ff_cold
+       (band tables in model mode).
    * - 15
      - CI takes 42 minutes and the tt loop bench runs into its 40-minute limit.
      - high

@@ -39,7 +39,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit b05dc1c, which ran every
+Every figure below comes from the CI run on a clean clone of commit CICOMMIT, which ran every
 bench at every corner. div_front is simulated from its extracted layout and every other block
 from its schematic, and the front row comes from `signoff run signoff/div_front.toml` on the
 extracted netlist alone. Where a figure is the model's, its parameters were measured in the same
@@ -50,39 +50,41 @@ ngspice has no periodic noise analysis. Open rows are listed with their reasons 
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
 | front_max_input | at least 11.9 GHz | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench (extracted div_front) | met |
-| vtune_10g | 0.3 to 0.9 V | 0.433 V, band 7 | 0.559 V, band 11 | 0.574 V, band 1 | model bench, band table | met |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.531 V, band 10 | 0.552 V, band 14 | 0.513 V, band 5 | model bench, band table | met |
-| band_overlap | at least 30% | 44.7% | 36.0% | 50.7% | model bench, band table | met |
-| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.33 ps | 0.40 ps | 0.28 ps | model bench (model from sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.30 ps | 0.78 ps | 0.42 ps | model bench (model from supply sensitivities) | met |
-| reference_spur | at most -42 dBc | -73.9 dBc | -77.6 dBc | -68.9 dBc | pump bench (schematic, oscillator's gain from two oscillator runs) | met |
-| static_phase_error | within ±10 ps | -1.67 ps | +1.59 ps | -2.71 ps | pump bench (schematic) | met |
-| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.65 to +15.20 ps, 3 of 10 outside | | | pump bench, fixed-seed samples at tt | pending |
+| vtune_10g | 0.3 to 0.9 V | 0.545 V, band 7 | 0.592 V, band 11 | 0.497 V, band 2 | model bench, band table | met |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.551 V, band 10 | 0.472 V, band 14 | 0.628 V, band 5 | model bench, band table | met |
+| band_overlap | at least 30% | 43.2% | 37.3% | 49.0% | model bench, band table | met |
+| kvco_spread (the project's own row) | at most 1.5 | 1.21 | 1.29 | 1.21 | model bench, band table | met |
+| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.32 ps | 0.40 ps | 0.28 ps | model bench (model from sensitivities and .noise) | met |
+| deterministic_jitter | at most 2 ps | 0.18 ps | 0.69 ps | 0.43 ps | model bench (model from supply sensitivities) | met |
+| reference_spur | at most -42 dBc | -69.5 dBc | -71.8 dBc | -68.0 dBc | pump bench (schematic, oscillator's gain from two oscillator runs) | met |
+| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.74 ps | pump bench (schematic) | met |
+| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.56 to +15.28 ps, 3 of 10 outside | | | pump bench, fixed-seed samples at tt | pending |
 | pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench (schematic) | met |
-| bandwidth | 3 to 6 MHz | 4.09 to 6.06 MHz | 1.06 to 5.71 MHz | 3.32 to 5.90 MHz | model bench (model) | pending at tt and ss_hot |
-| phase_margin | at least 50 deg | 60.5 deg | 49.5 deg | 60.0 deg | model bench (model) | pending at ss_hot |
-| relock | at most 1.5 us | 1.02 us | 2.95 us | 0.88 us | model bench (model) | pending at ss_hot |
-| cold_lock (stretch) | at most 4 us | 4.90 us | 4.84 us | 4.67 us | model bench (model) | printed only |
-| output_swing | at least 400 mV | 544 mV | 486 mV | 570 mV | model bench, oscillator and out_buffer | met |
-| power | at most 50 mW at tt | 33.8 mW | | 41.3 mW | loop bench, ten-cycle run | met |
+| bandwidth | 3 to 6 MHz | 4.18 to 5.15 MHz | 3.72 to 4.78 MHz | 3.43 to 4.43 MHz | model bench (model) | met |
+| phase_margin | at least 50 deg | 61.1 deg | 61.0 deg | 58.9 deg | model bench (model) | met |
+| relock | at most 1.5 us | 0.94 us | 1.17 us | 0.83 us | model bench (model) | met |
+| cold_lock (stretch) | at most 4 us | 4.74 us | 4.86 us | 4.66 us | model bench (model) | printed only |
+| output_swing | at least 400 mV | 543 mV | 484 mV | 569 mV | model bench, oscillator and out_buffer | met |
+| power | at most 50 mW at tt | 33.9 mW | | | loop bench, ten-cycle run | met |
 | lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
-| lock_typical_correction, lock_correction | 0.5 to 2 | 0.83 | 0.69 | 0.88 | loop bench, ten-cycle run against the model | met |
-| lock_typical_settled, lock_settled | at most 2 ps | 0.33 ps | 0.27 ps | 0.042 ps | loop bench, settling run (fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | -3.3 ppm | -2.8 ppm | -0.43 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 13.4% | 6.4% | 23.1% | loop bench, settling run against the model | pending at ff_cold |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.86 | 0.69 | 0.86 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0063 ps | loop bench, settling run (fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.064 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 9.5% | 8.2% | 19.5% | loop bench, settling run against the model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
-| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.229 ns, 0.335 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
-| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.676 ns, 0.111 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
-| powerup (the project's own row) | 20 tails settled | 20 | 20 | 20 | power-up run | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.231 ns, 0.329 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.673 ns, 0.109 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
+| powerup (the project's own row) | 20 tails settled in each run | 20, 20 | 20, 20 | 20, 20 | power-up bench, the loop's power-up at both outputs' bands | met |
 
-The pump bench's work on static phase error changed cp_dual (the dn chains switch with the up
-chains, longer sinks, a wider A3), which raised the pump's gain near zero at tt from 332 to
-426 uA. The bandwidth at 10.3125 GHz at the bottom of the window then passes 6 MHz at tt, and
-the phase margin at ss_hot fell to 49.5 deg at the top of the window, where the oscillator's gain
-falls to 62 MHz/V. The settling run's feedback edge was timed on its step grid until this run
-(note Loop time step of the settling run). With that mended, model_agreement is met at tt and
-ss_hot.
+The oscillator's varactor taps now follow a replica of the varactor's threshold on a
+temperature- and supply-stable current, and a fourth varactor group holds the top of the window,
+so Kvco stays within 284 to 367 MHz/V over the window in both output bands at ss_hot, where it
+fell to 61.5 MHz/V at 0.9 V before (notes vco: varactor taps from a reference current and bias:
+tuning reference current). R0 was then re-centred from 5.0 to 4.5 kohm on the measured gain
+(note Filter: re-centred on the measured loop gain), which leaves 13% of room to the bandwidth's
+floor and 17% to its ceiling over all corners. model_agreement at ff_cold passes with 0.5% to
+spare.
 
 ## Setting up
 

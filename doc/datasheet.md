@@ -29,26 +29,27 @@ Features:
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. The loop, model, pump, logic and flow bench figures come from
-the CI run on a clean clone of commit b05dc1c, with div_front extracted, and the hand runs of the
-loop and model benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
+the CI run on a clean clone of commit CICOMMIT, with div_front extracted, and the hand runs of the
+loop, model and pump benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
 
 ## Performance summary
 
 | quantity | ss_hot | tt | ff_cold | source |
 |---|---|---|---|---|
-| tuning voltage at 10.0 GHz | 0.559 V (band 11) | 0.433 V (band 7) | 0.574 V (band 1) | model bench, band table |
-| tuning voltage at 10.3125 GHz | 0.552 V (band 14) | 0.531 V (band 10) | 0.513 V (band 5) | model bench, band table |
-| least band overlap | 36.0% | 44.7% | 50.7% | model bench, band table |
-| bandwidth over outputs and window | 1.06 to 5.71 MHz (misses 3 to 6 MHz) | 4.09 to 6.06 MHz (misses 3 to 6 MHz) | 3.32 to 5.90 MHz | model bench, model |
-| phase margin, worst | 49.5 deg (misses 50 deg) | 60.5 deg | 60.0 deg | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.33 ps rms | 0.28 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.78 ps pp | 0.30 ps pp | 0.42 ps pp | model bench, model |
-| reference spur | -77.6 dBc | -73.9 dBc | -68.9 dBc | pump bench, schematic |
-| static phase error, untrimmed | +1.59 ps | -1.67 ps | -2.71 ps | pump bench, schematic |
-| relock from standby | 2.95 us (misses 1.5 us) | 1.02 us | 0.88 us | model bench, model |
-| cold lock (stretch, 4 us) | 4.84 us | 4.90 us | 4.67 us | model bench, model |
-| output swing into 2 x 150 fF | 486 mV | 544 mV | 570 mV | model bench, schematic |
-| power, both rails | 26.9 mW | 33.8 mW | 41.3 mW | loop bench, ten-cycle run |
+| tuning voltage at 10.0 GHz | 0.592 V (band 11) | 0.545 V (band 7) | 0.497 V (band 2) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.472 V (band 14) | 0.551 V (band 10) | 0.628 V (band 5) | model bench, band table |
+| least band overlap | 37.3% | 43.2% | 49.0% | model bench, band table |
+| Kvco spread over the window in both output bands | 1.29 | 1.21 | 1.21 | model bench, band table |
+| bandwidth over outputs and window | 3.72 to 4.78 MHz | 4.18 to 5.15 MHz | 3.43 to 4.43 MHz | model bench, model |
+| phase margin, worst | 61.0 deg | 61.1 deg | 58.9 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.32 ps rms | 0.28 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.69 ps pp | 0.18 ps pp | 0.43 ps pp | model bench, model |
+| reference spur | -71.8 dBc | -69.5 dBc | -68.0 dBc | pump bench, schematic |
+| static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.74 ps | pump bench, schematic |
+| relock from standby | 1.17 us | 0.94 us | 0.83 us | model bench, model |
+| cold lock (stretch, 4 us) | 4.86 us | 4.74 us | 4.66 us | model bench, model |
+| output swing into 2 x 150 fF | 484 mV | 543 mV | 569 mV | model bench, schematic |
+| power, both rails | 27.0 mW | 33.9 mW | 41.3 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
 | pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
@@ -154,59 +155,55 @@ extracted div_front alone.
 
 | row | limit | ss_hot | tt | ff_cold | source | run |
 |---|---|---|---|---|---|---|
-| vtune_10g | 0.3 to 0.9 V | 0.559 V, band 11 | 0.433 V, band 7 | 0.574 V, band 1 | schematic, div_front extracted | model bench, band table |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.552 V, band 14 | 0.531 V, band 10 | 0.513 V, band 5 | schematic, div_front extracted | model bench, band table |
-| band_overlap | at least 30% | 36.0% | 44.7% | 50.7% | schematic, div_front extracted | model bench, band table |
-| random_jitter | at most 1.5 ps rms | 0.40 ps | 0.33 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.33 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| deterministic_jitter | at most 2 ps pp | 0.78 ps | 0.30 ps | 0.42 ps | model (supply sensitivities) | model bench |
-| reference_spur | at most -42 dBc | -77.6 dBc | -73.9 dBc | -68.9 dBc | schematic | pump bench |
-| static_phase_error | within ±10 ps | +1.59 ps | -1.67 ps | -2.71 ps | schematic | pump bench |
-| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | | -15.65 ps worst, 3 of 10 outside, unmet | | schematic | pump bench, samples at tt |
+| vtune_10g | 0.3 to 0.9 V | 0.592 V, band 11 | 0.545 V, band 7 | 0.497 V, band 2 | schematic, div_front extracted | model bench, band table |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.472 V, band 14 | 0.551 V, band 10 | 0.628 V, band 5 | schematic, div_front extracted | model bench, band table |
+| band_overlap | at least 30% | 37.3% | 43.2% | 49.0% | schematic, div_front extracted | model bench, band table |
+| kvco_spread (the project's own row) | at most 1.5 | 1.29 | 1.21 | 1.21 | schematic, div_front extracted | model bench, band table |
+| random_jitter | at most 1.5 ps rms | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| deterministic_jitter | at most 2 ps pp | 0.69 ps | 0.18 ps | 0.43 ps | model (supply sensitivities) | model bench |
+| reference_spur | at most -42 dBc | -71.8 dBc | -69.5 dBc | -68.0 dBc | schematic | pump bench |
+| static_phase_error | within ±10 ps | +1.61 ps | -1.67 ps | -2.74 ps | schematic | pump bench |
+| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | | -15.56 ps worst, 3 of 10 outside, unmet | | schematic | pump bench, samples at tt |
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
-| bandwidth | 3 to 6 MHz | 1.06 to 5.71 MHz, unmet | 4.09 to 6.06 MHz, unmet | 3.32 to 5.90 MHz | model | model bench |
-| phase_margin | at least 50 deg | 49.5 deg, unmet | 60.5 deg | 60.0 deg | model | model bench |
-| relock | at most 1.5 us | 2.95 us, unmet | 1.02 us | 0.88 us | model | model bench |
-| cold_lock | at most 4 us (stretch) | 4.84 us, unmet | 4.90 us, unmet | 4.67 us, unmet | model | model bench |
-| output_swing | at least 400 mV | 486 mV | 544 mV | 570 mV | schematic, div_front extracted | model bench |
-| power | at most 50 mW at tt | 26.9 mW | 33.8 mW | 41.3 mW | transistor loop run | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 6.4% | 13.4% | 23.1%, unmet | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| bandwidth | 3 to 6 MHz | 3.72 to 4.78 MHz | 4.18 to 5.15 MHz | 3.43 to 4.43 MHz | model | model bench |
+| phase_margin | at least 50 deg | 61.0 deg | 61.1 deg | 58.9 deg | model | model bench |
+| relock | at most 1.5 us | 1.17 us | 0.94 us | 0.83 us | model | model bench |
+| cold_lock | at most 4 us (stretch) | 4.86 us, unmet | 4.74 us, unmet | 4.66 us, unmet | model | model bench |
+| output_swing | at least 400 mV | 484 mV | 543 mV | 569 mV | schematic, div_front extracted | model bench |
+| power | at most 50 mW at tt | 27.0 mW | 33.9 mW | 41.3 mW | transistor loop run | loop bench, ten-cycle run |
+| model_agreement | at most 20% | 8.2% | 9.5% | 19.5% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
-| lock_typical_correction | 0.5 to 2 at tt | | 0.83 | | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_typical_settled | at most 2 ps at tt | | 0.33 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_typical_frequency | within ±100 ppm at tt | | -3.3 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_correction | 0.5 to 2 at tt | | 0.86 | | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_typical_settled | at most 2 ps at tt | | 0.24 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_frequency | within ±100 ppm at tt | | -2.4 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
-| lock_correction | 0.5 to 2 | 0.69 | 0.83 | 0.88 | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_settled | at most 2 ps | 0.27 ps | 0.33 ps | 0.042 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_frequency | within ±100 ppm | -2.8 ppm | -3.3 ppm | -0.43 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_correction | 0.5 to 2 | 0.69 | 0.86 | 0.86 | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0063 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.064 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
 | logic_cases | at least 7 cases | | 9 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | | 0 | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_setup_slow | slack at least 0 ns | | 0.229 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_slow | slack at least 0 ns | | 0.335 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_setup_fast | slack at least 0 ns | | 0.676 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_fast | slack at least 0 ns | | 0.111 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_slow | slack at least 0 ns | | 0.231 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_slow | slack at least 0 ns | | 0.329 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_fast | slack at least 0 ns | | 0.673 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_fast | slack at least 0 ns | | 0.109 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
-| powerup (the project's own row) | at least 20 tails settled | 20 | 20 | 20 | schematic, div_front extracted | power-up run |
-| standby and wake on transistors | no locked row | | preset within 1.3 mV, release at 0.567 of the period, error -195.8 to +6.8 ps over 16 relock cycles, within 11.0 ps of the model | | transistor loop run, logic's recorded sequence (commit e82d242) | `make standby`, 5284 CPU s |
-| lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (pump before the pump bench's changes) | `make lock-full`, 8224 CPU s |
+| powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front extracted, both outputs' bands | power-up bench |
+| standby and wake on transistors | no locked row | | preset within 1.3 mV, release at 0.567 of the period, error -195.8 to +6.8 ps over 16 relock cycles, within 11.0 ps of the model | | transistor loop run, logic's recorded sequence (commit e82d242, before the tap string) | `make standby`, 5284 CPU s |
+| lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (before the pump bench's changes and the tap string) | `make lock-full`, 8224 CPU s |
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
 jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The relock and cold lock figures come from the model, and the cold lock leaves out the
-6.4 to 7.1 us that the pump's servos take to reach their dc point after en_cp rises (note Pump charge after the detector's reset). You must therefore raise en_cp well before
-the band search.
+6.4 to 7.1 us that the pump's servos take to reach their dc point after en_cp rises (note Pump
+charge after the detector's reset) and the 1.8 to 2.5 us that the bias block's tuning reference
+takes to come within 1% after en_bias rises (note bias: tuning reference current). You must
+therefore raise en_bias and en_cp well before the band search.
 
 The open rows have these causes:
 
-- Bandwidth, phase margin and relock miss at ss_hot because the oscillator's gain falls to 62 to
-  71 MHz/V at 0.9 V there. The top varactor group's gate bias is taken from vcc and no longer
-  reaches the top of the window (note vco: varactor gain at ss_hot).
-- The bandwidth reaches 6.06 MHz at tt at 10.3125 GHz at the bottom of the window, because the
-  pump's gain near zero rose from 332 to 426 uA with the pump bench's changes to cp_dual, and
-  Icp·R0 has not been re-centred for it.
-- The model and the settling run differ by 23.1% at ff_cold (13.4% at tt and 6.4% at ss_hot).
 - Three of ten mismatch samples miss the static phase error at tt, mostly from the detector's own
   timing spread (note Pump mismatch).
 - The cold lock is a stretch row and gates nothing.
@@ -365,13 +362,13 @@ down sides, so the up and down intervals match without trim.
 
 | quantity | ss_hot | tt | ff_cold | bench |
 |---|---|---|---|---|
-| Icp at the 10.0 GHz lock point | 341 uA | 395 uA | 452 uA | `benches/pump_current.sp` in the loop bench |
+| Icp at the 10.0 GHz lock point | 340 uA | 393 uA | 454 uA | `benches/pump_current.sp` in the loop bench |
 | net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.149 mA/V | 0.082 mA/V | 0.133 mA/V | `benches/cp_supply_tb.sp` |
-| zero-charge offset at the detector, out at 0.3 / 0.6 / 0.9 V | +0.25 / +1.59 / +0.84 ps | -1.67 / -0.33 / +0.82 ps | -2.71 / -1.65 / -1.28 ps | pump bench |
-| reference spur, worst over the window | -77.6 dBc | -73.9 dBc | -68.9 dBc | pump bench |
+| zero-charge offset at the detector, out at 0.3 / 0.6 / 0.9 V | +0.26 / +1.61 / +0.86 ps | -1.67 / -0.33 / +0.85 ps | -2.74 / -1.66 / -1.20 ps | pump bench |
+| reference spur, worst over the window | -71.8 dBc | -69.5 dBc | -68.0 dBc | pump bench |
 | both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
 | cold wake from en_cp to the dc point | 7.1 us | 6.4 us | not run | `benches/cp_wake_tb.sp` |
-| pump gain near zero offset, 10.0 GHz lock point | 348 uA | 426 uA | 350 uA | `benches/pump_charge.sp` in the loop bench |
+| pump gain near zero offset, 10.0 GHz lock point | 345 uA | 440 uA | 490 uA | `benches/pump_charge.sp` in the loop bench |
 
 The pump bench drives the detector from the transistor reference buffer and from a feedback edge
 through the TSPC stage, holds the filter at 0.3, 0.6 and 0.9 V, and finds the offset at which the
@@ -431,15 +428,15 @@ give its lock figures. The table below holds the rest, from the same CI run.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| band holding 10.0 GHz, lock point | 11, 0.563 V | 7, 0.435 V | 1, 0.575 V | band table and fit run |
-| Kvco at the lock point | 281 MHz/V | 321 MHz/V | 300 MHz/V | fit run |
+| band holding 10.0 GHz, lock point | 11, 0.609 V | 7, 0.543 V | 2, 0.488 V | band table and fit run |
+| Kvco at the lock point | 289 MHz/V | 281 MHz/V | 284 MHz/V | fit run |
 | divider delay, tank to fb | 573 ps | 419 ps | 269 ps | fit run |
-| Icp, pump gain near zero | 341 uA, 348 uA | 395 uA, 426 uA | 452 uA, 350 uA | pump runs in the loop bench |
-| model bandwidth, phase margin | 4.09 MHz, 62.4 deg | 5.20 MHz, 60.9 deg | 3.55 MHz, 60.3 deg | loop model |
-| static phase offset in the settling run | -9.1 ps | -0.6 ps | +1.6 ps | settling run |
+| Icp, pump gain near zero | 340 uA, 345 uA | 393 uA, 440 uA | 454 uA, 490 uA | pump runs in the loop bench |
+| model bandwidth, phase margin | 3.76 MHz, 61.7 deg | 4.21 MHz, 61.0 deg | 4.26 MHz, 59.8 deg | loop model |
+| static phase offset in the settling run | -8.4 ps | +0.7 ps | +0.4 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset in the ten-cycle run | 30.8 ps | 32.2 ps | 36.4 ps | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.67 mV, 0.36 mV | 1.07 mV, 0.75 mV | 1.75 mV, 1.03 mV | ten-cycle run |
+| first offset in the ten-cycle run | 31.5 ps | 32.5 ps | 36.7 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.69 mV, 0.44 mV | 1.06 mV, 0.64 mV | 1.59 mV, 0.88 mV | ten-cycle run |
 
 The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
 rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and

@@ -153,7 +153,7 @@ at ss_hot in band 14 with vtune at 0.472 V: the ramp stopped at 0.713 us with "T
 small" and the self-heating NaN at out_buffer's tail (`xpll.xout.xqt`), which was still off. The
 same power-up run from `python3 -m model.powerup_bands` started, because signoff writes the cells
 in another order and the Newton path differs. The deck that CI wrote failed the same way when run
-by hand, and ran through with a largest step of 2 ns or less.
+by hand, and its ramp ran through with a largest step of 2 ns or 1 ns.
 
 Run at 0.25 ns steps, nothing near out_buffer moves at 0.71 us. The vco's enable level shifter
 (`xvco.on`, `xvco.on_low`) snaps over there, at 975 V/us, as vdd passes about 0.81 V, and the
