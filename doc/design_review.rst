@@ -26,7 +26,7 @@ stands for it is named.
        output-buffer swings come from a replica loop in ``bias`` against a vcc ladder.
      - ``benches/cp_dc_tb.sp`` (Icp 401, 342 and 471 uA at tt, ss_hot and ff_cold, tracking
        the rppd corner). The loop bench prints the measured Icp and the model's bandwidth at
-       the lock point. The model bench in the CI run on CICOMMIT: bandwidth 4.18 to 5.15, 3.72 to
+       the lock point. The model bench in the CI run on ce0f99e: bandwidth 4.18 to 5.15, 3.72 to
        4.78 and 3.43 to 4.43 MHz at tt, ss_hot and ff_cold, output swing 543, 484 and 569 mV, and
        relock 0.94, 1.17 and 0.83 us, every row met once the oscillator's gain held over the
        window (finding 19 below).
@@ -36,7 +36,7 @@ stands for it is named.
      - high
      - 16 bands about 0.9% apart. ``benches/vco_tb.sp`` gives steps of 0.8 to 1.0% and at least
        47% overlap at tt and 38% at ss_hot.
-     - Model bench, band table with the loop's loads, in the CI run on CICOMMIT: least overlap
+     - Model bench, band table with the loop's loads, in the CI run on ce0f99e: least overlap
        43.2%, 37.3% and 49.0% at tt, ss_hot and ff_cold.
    * - 3
      - The band search can end on a band that needs vtune outside 0.3 to 0.9 V, and nothing
@@ -54,7 +54,8 @@ stands for it is named.
        stages (the ``cml2cmos`` output stage and a TSPC output stack with the same loads).
      - ``benches/fbpath_tb.sp``: the feedback path minus the reference path moves 13.5, -11.8
        and -0.4 ps/V at tt, ss_hot and ff_cold (limit 30 ps/V). The model bench's
-       deterministic_jitter: 0.56, 1.16 and 0.32 ps pp.
+       deterministic_jitter in the CI run on ce0f99e: 0.18, 0.69 and 0.43 ps pp at tt, ss_hot
+       and ff_cold.
    * - 5
      - Single-pair op-amps in the pump cannot follow vtune over 0.3 to 0.9 V at 1.14 V, and a
        railed amplifier leaves 6 to 15% current mismatch.
@@ -69,18 +70,18 @@ stands for it is named.
    * - 6
      - Band-switch gates driven from vdd turn vdd ripple into tuning ripple (0.6 to 1.1 ps pp).
      - medium
-     - The band bits are shifted inside ``vco`` to a filtered vcc-derived on-level (1.12 V)
-       and off-level (0.71 V); the varactor gate biases come from the same filtered divider.
-     - The model bench's deterministic_jitter row (0.56 ps pp at tt), whose oscillator path
-       includes the band drive.
+     - The band bits are shifted inside ``vco`` to filtered on (1.20 V) and off (0.71 V) levels,
+       taps of the string on the bias block's ib_tune that also biases the varactor gates.
+     - The model bench's deterministic_jitter row (0.18 ps pp at tt in the CI run on ce0f99e),
+       whose oscillator path includes the band drive.
    * - 7
      - Relock from a mid-window preset with the lock point 0.27 V away takes about 1.3 us at
        the slowest loop, against 1.5 us.
      - medium
      - ``vtune_window`` has zone comparators at 0.5 and 0.7 V, and ``vtune_preset`` drives one
        of three levels (0.4, 0.6 or 0.8 V) chosen by the zone recorded at standby entry.
-     - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. The model bench's relock:
-       1.01 us at tt and 0.92 us at ff_cold, open at ss_hot (2.94 us). Logic bench case 6
+     - ``benches/preset_tb.sp``: 207 ns worst settling to 5 mV. The model bench's relock in the
+       CI run on ce0f99e: 0.94, 1.17 and 0.83 us at tt, ss_hot and ff_cold. Logic bench case 6
        wakes in each zone. ``make standby`` at tt on transistors: the preset held vtune within
        1.3 mV of the 0.403 V level of the zone recorded at entry.
    * - 8
@@ -205,8 +206,10 @@ in ``doc/notes/``.
        inner nodes are left free. The power-up integrates by gear, because trapezoidal steps
        rang the output buffer's tail into the self-heating NaN at its turn-on once div_front was
        extracted (``doc/notes/loop-power-up-gear.md``).
-     - ``benches/powerup_tb.sp`` (row ``powerup``): 20 of 20 tails settled at tt, ss_hot and
-       ff_cold. The ten-cycle start from the held state ran at tt, ss_hot and ff_cold (single
+     - Row ``powerup`` (the power-up bench runs the loop's own power-up at both outputs' bands):
+       20 of 20 tails settled in each run at tt, ss_hot and ff_cold in the CI run on ce0f99e.
+       The power-up now steps finely through the latches' flips and the tails' turn-on (finding
+       28). The ten-cycle start from the held state ran at tt, ss_hot and ff_cold (single
        starts, 73 to 110 CPU s). A plain operating point still fails, so the item stays open
        (``operating_point``).
    * - 10
@@ -253,17 +256,17 @@ in ``doc/notes/``.
        sampled model (``model/loop.py``), and the loop and model benches use them. R0 was
        re-centred to 5.0 kohm and C3 to 0.3 pF for the new pump's gain near zero (0.86 to 0.98
        of Icp).
-     - Model bench in the CI run on CICOMMIT, with R0 at 4.5 kohm (third re-centre, note Filter:
+     - Model bench in the CI run on ce0f99e, with R0 at 4.5 kohm (third re-centre, note Filter:
        re-centred on the measured loop gain): 4.18 to 5.15 MHz and 61.1 degrees worst at tt over
        both outputs and the window, and every bandwidth and phase margin met at ss_hot and
-       ff_cold. The loop bench's model_agreement: 9.5%, 8.2% and 19.5% at tt, ss_hot and ff_cold.
+       ff_cold. The loop bench's model_agreement: 9.5%, 8.2% and 19.3% at tt, ss_hot and ff_cold.
    * - 14
      - At ss_hot 10.3125 GHz needs 0.82 V in the last band, with nothing above it.
      - medium
      - The oscillator's neighbour loads had been counted twice as wire estimates. With them
        removed the bands rose 1.5 to 2.1%, which re-centred the plan. The band table is
        measured with div_front and out_buffer on the tank.
-     - Model bench in the CI run on CICOMMIT, with the extracted div_front on the tank: 10.0 GHz
+     - Model bench in the CI run on ce0f99e, with the extracted div_front on the tank: 10.0 GHz
        in band 7 and 10.3125 GHz in band 10 at tt, bands 11 and 14 at ss_hot, bands 2 and 5 at
        ff_cold, each with a band on both sides. With the tap string, band 15 at 0.9 V reaches
        2.60% past 10.3125 GHz at ss_hot and band 0 at 0.3 V 2.24% below 10.0 GHz at ff_cold
@@ -279,10 +282,9 @@ in ``doc/notes/``.
        bench's kick runs are shorter, its band table starts the oscillator's enable latch set
        and its tuning-port run steps at 3 ps. The loop bench's time-out stays at 45 minutes.
      - The CPU seconds of every simulation are printed and listed in the README. CI run on a
-       clean clone of b05dc1c, with the extracted div_front: loop bench 1044, 1026 and 1202 s at
-       tt, ss_hot and ff_cold (ff_cold 2 s over), model bench 392, 435 and 482 s (missed,
-       ``cpu_budget``), pump bench 102 to 124 s, flow bench 333 s, 35.3 minutes of wall time for
-       the whole CI (over the 30-minute aim).
+       clean clone of ce0f99e, with the extracted div_front: loop bench 483, 474 and 529 s at
+       tt, ss_hot and ff_cold, model bench 172 to 198 s, pump bench 42 to 50 s, power-up bench
+       103 to 128 s, flow bench 146 s, 14.9 minutes of wall time for the whole CI.
    * - 16
      - The tank's second harmonic rides on vtune, about 20 mV pp at 20 GHz at ff_cold.
      - medium
@@ -343,7 +345,7 @@ next issue on wake and cold start, and each stands as a pending row until it is 
        coupled varactor group holds the top of the window. R0 was re-centred to 4.5 kohm
        (``doc/notes/filter-recentre.md``).
      - Row ``kvco_spread`` (at most 1.5): 1.21, 1.29 and 1.21 at tt, ss_hot and ff_cold in the
-       model bench's hand runs on commit 54ef29c, with Kvco 285 to 345, 284 to 367 and 270 to
+       CI run on ce0f99e, with Kvco 285 to 345, 284 to 367 and 270 to
        327 MHz/V over both output bands. In the same runs bandwidth 4.18 to 5.15, 3.72 to 4.78
        and 3.43 to 4.43 MHz, phase margin at least 61.1, 61.0 and 58.9 degrees, and relock
        0.94, 1.17 and 0.83 us.

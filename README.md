@@ -39,7 +39,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit CICOMMIT, which ran every
+Every figure below comes from the CI run on a clean clone of commit ce0f99e, which ran every
 bench at every corner. div_front is simulated from its extracted layout and every other block
 from its schematic, and the front row comes from `signoff run signoff/div_front.toml` on the
 extracted netlist alone. Where a figure is the model's, its parameters were measured in the same
@@ -70,7 +70,7 @@ ngspice has no periodic noise analysis. Open rows are listed with their reasons 
 | lock_typical_correction, lock_correction | 0.5 to 2 | 0.86 | 0.69 | 0.86 | loop bench, ten-cycle run against the model | met |
 | lock_typical_settled, lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0063 ps | loop bench, settling run (fitted oscillator) | met |
 | lock_typical_frequency, lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.064 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 9.5% | 8.2% | 19.5% | loop bench, settling run against the model | met |
+| model_agreement | at most 20% | 9.5% | 8.2% | 19.3% | loop bench, settling run against the model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
 | flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.231 ns, 0.329 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
@@ -83,7 +83,7 @@ so Kvco stays within 284 to 367 MHz/V over the window in both output bands at ss
 fell to 61.5 MHz/V at 0.9 V before (notes vco: varactor taps from a reference current and bias:
 tuning reference current). R0 was then re-centred from 5.0 to 4.5 kohm on the measured gain
 (note Filter: re-centred on the measured loop gain), which leaves 13% of room to the bandwidth's
-floor and 17% to its ceiling over all corners. model_agreement at ff_cold passes with 0.5% to
+floor and 17% to its ceiling over all corners. model_agreement at ff_cold passes with 0.7% to
 spare.
 
 ## Setting up
@@ -181,7 +181,8 @@ fast Liberty, one at a time, with 5% derates on cells and nets, and prints the r
 and the four slacks. The constraints (`flow/tauwake_ctrl.sdc`) clock the logic at ref/4
 (78.125 MHz). The flow's own `make lvs` fails as installed, so the bench does not run it and the
 logic has no LVS. signoff's LVS serves the drawn div_front only. In three runs the flow bench took
-421 to 455 CPU s (306 to 327 s of wall time on two threads).
+421 to 455 CPU s (306 to 327 s of wall time on two threads) on a busier machine, and 146 CPU s in the
+CI run on ce0f99e.
 
 ## Operating point
 
@@ -214,27 +215,26 @@ matrix with KLU, which leaves out the nodes whose diagonal no device stamps
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
 corner for the loop bench, 6 for the model bench, 3 for the front and pump benches and 10 for the
-flow bench. The model bench misses its budget at every corner, and the loop bench misses its
-budget at ff_cold by 2 s:
+flow bench, and every bench meets its budget:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 1044 s | 1026 s | 1202 s |
-| model bench | 392 s | 435 s | 482 s |
-| pump bench | 112 s | 102 s | 124 s |
+| loop bench | 483 s | 474 s | 529 s |
+| model bench | 172 s | 198 s | 197 s |
+| pump bench | 45 s | 42 s | 50 s |
 | pump bench, each of ten mismatch samples | 41 to 52 s | | |
-| front bench (extracted div_front) | 114 s | 110 s | 120 s |
-| flow bench (no corners) | 333 s | | |
+| power-up bench, two power-ups and four band-table points | 120 s | 128 s | 103 s |
+| front bench (extracted div_front) | 41 s | 44 s | 46 s |
+| flow bench (no corners) | 146 s | | |
 
-These come from the CI run on a clean clone of commit b05dc1c, which ran every bench and corner
-of both configurations at once on 8 cores and took 35.3 minutes of wall time (2120 s), over the
-30-minute aim. tauwake's spec check took 1045 s and its faults check 1043 s after it, most of that
-the model bench rerun at every corner under the filter fault. In CI the loop
-bench ran its settling run (358 to 396 s) and its ten-cycle run (409 to 548 s) side by side,
-after the band table, the power-up, the fit run (85 to 96 s) and the block measurements. The
-settling run costs about 45 s more than before its feedback edge was sharpened. The model bench's
-time goes mostly to its band table and its two kick runs. CPU time on this machine moves by up to
-40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
+These come from the CI run on a clean clone of commit ce0f99e, which ran every bench and corner
+of both configurations at once on 8 cores and took 14.9 minutes of wall time (896 s), within the
+30-minute aim. tauwake's spec check took 472 s and its faults check 413 s after it. The loop
+bench's power-up takes 46 to 58 s of it, since its fine stretch now starts when vdd passes
+0.25 V. The CI run before it, on b1cdf62 with the shorter fine stretch, took 832 s, and the CI
+run on b05dc1c took 2120 s with the loop bench at 1026 to 1202 s and the model bench at 392 to
+482 s. CPU time on this machine moves by up to 40% between runs of the same deck when other
+benches run beside it, and more when other work shares the machine. The loop bench's time-out is
 45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
 ## Files

@@ -29,8 +29,8 @@ Features:
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. The loop, model, pump, logic and flow bench figures come from
-the CI run on a clean clone of commit CICOMMIT, with div_front extracted, and the hand runs of the
-loop, model and pump benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
+the CI run on a clean clone of commit ce0f99e, with div_front extracted, and the hand runs of the
+model and pump benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
 
 ## Performance summary
 
@@ -172,7 +172,7 @@ extracted div_front alone.
 | cold_lock | at most 4 us (stretch) | 4.86 us, unmet | 4.74 us, unmet | 4.66 us, unmet | model | model bench |
 | output_swing | at least 400 mV | 484 mV | 543 mV | 569 mV | schematic, div_front extracted | model bench |
 | power | at most 50 mW at tt | 27.0 mW | 33.9 mW | 41.3 mW | transistor loop run | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 8.2% | 9.5% | 19.5% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| model_agreement | at most 20% | 8.2% | 9.5% | 19.3% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
 | lock_typical_correction | 0.5 to 2 at tt | | 0.86 | | transistor loop run against the model | loop bench, ten-cycle run |
 | lock_typical_settled | at most 2 ps at tt | | 0.24 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
@@ -394,7 +394,8 @@ own timing spread. The pump draws 0.84 mA from vdd when idle at tt.
 the sequencer, the binary band search (each bit counts the feedback over 256 reference cycles, then
 the end code is compared with its neighbour), lock and loss-of-lock detection, the window monitor,
 the standby controller and the registers. The feedback is counted in its own domain in Gray code.
-Yosys maps the logic to 1265 generic cells, 228 of them flip-flops.
+Yosys's generic `synth` of tauwake_ctrl, with the kit's cells read from its Liberty as black
+boxes, maps the logic to 1259 generic cells, 229 of them flip-flops.
 
 The flow bench (`make flow`, `flow/run.py`) takes the logic through the kit's stock
 OpenROAD flow at ref/4 and reads back the routed block. With one corner's Liberty loaded at a
@@ -403,10 +404,10 @@ slacks in the results table, and detailed routing leaves no violation and no ant
 
 | quantity | value | run |
 |---|---|---|
-| cell area, without fill | 28 622 um2 | flow bench |
-| instances, without fill | 1796 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench |
-| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty |
-| flow CPU time | 421 to 455 s over three runs (306 to 327 s of wall time on two threads) | flow bench |
+| cell area, without fill | 27 492 um2 | flow bench, CI run on ce0f99e |
+| instances, without fill | 1701 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, CI run on ce0f99e |
+| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, CI run on ce0f99e |
+| flow CPU time | 146 s in the CI run on ce0f99e, 421 to 455 s in three earlier runs on a busier machine | flow bench |
 
 The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
