@@ -276,6 +276,11 @@ def band_bits(band):
     return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
+def oscillator_values(band, v_tune, stop=FIT_STOP):
+    """Parameters of the ten-cycle deck with no reference edge, at band from v_tune."""
+    return {"t_ref": 1.0, "t_stop": stop, "t_max": STEP, "v_start": v_tune, **band_bits(band)}
+
+
 def reference_edge(fit, ref_delay, offset):
     """First reference edge of a run started as the fit run started, offset ahead of the feedback.
 
@@ -379,9 +384,10 @@ class Bench:
         bias's start and the tails' turn-on then run at 0.25 ns steps until every tail on vb_cml
         carries half its design current, and a last run covers the rest at 25 ns steps, since the
         pump's servos need about 12 us from the start of the ramp. Both ends of the fine stretch
-        are read from the circuit, so they follow the bias wherever its start-up falls. The power-up fails if a tail turns on faster than one e-fold
-        a step, which the fine step was not set for. record names vectors that the last run
-        writes from POWER_UP_CHECK on (power_up_record.txt).
+        are read from the circuit, so they follow the bias wherever its start-up falls. The
+        power-up fails if a tail turns on faster than one e-fold a step, which the fine step was
+        not set for. record names vectors that the last run writes from POWER_UP_CHECK on
+        (power_up_record.txt).
         """
         drop = TAIL_DROP * self.vcc
 
@@ -415,6 +421,10 @@ class Bench:
             start=turned_on)
         return state
 
+    def oscillator_power_up(self, band, v_tune, record=()):
+        """The power-up that the oscillator and fit runs start from, at band from v_tune."""
+        return self.power_up("power_up", self.deck_text(LOOP_DECK, oscillator_values(band, v_tune)), record)
+
     def power_up_run(self, name, text, start=0.0, keep=()):
         """End time, node voltages and kept traces of one stretch of a power-up that began at start.
 
@@ -445,8 +455,7 @@ class Bench:
 
     def oscillator_run(self, name, band, v_tune, stop):
         """The ten-cycle deck with no reference edge, so its start is the ten-cycle run's own."""
-        self.simulate(name, LOOP_DECK, {"t_ref": 1.0, "t_stop": stop, "t_max": STEP,
-                                        "v_start": v_tune, **band_bits(band)})
+        self.simulate(name, LOOP_DECK, oscillator_values(band, v_tune, stop))
         return self.ten_cycle_traces(name)
 
     def frequency(self, times, traces, start):

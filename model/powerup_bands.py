@@ -8,13 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from model import spice
-from model.loop_bench import FIT_STOP, LOOP_DECK, STEP, Bench, BenchError, band_bits
+from model.loop_bench import Bench, BenchError
 
 BANDS = range(16)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CENTRE = 0.6
 TABLE = "doc/powerup-bands.md"
-SOURCES = ("ip", "model", "benches", "layout", "signoff", "Makefile")
+SOURCES = ("ip", "model", "benches", "layout", "signoff/tauwake.toml", "signoff/tauwake.limits.toml",
+           "Makefile")
 TROUBLE = re.compile(r"timestep too small; time = (\S+), timestep = \S+: trouble with (\S+?)[:\s]", re.I)
 
 
@@ -55,11 +56,9 @@ def power_up_band(corner, band, v_start=CENTRE, runs="powerup_bands"):
     """Run the loop bench's power-up of the ten-cycle deck at one band code, in a folder of its own."""
     bench = Bench(corner)
     bench.workdir = spice.ROOT / "runs" / runs / f"{bench.corner}_b{band:02d}"
-    values = {"t_ref": 1.0, "t_stop": FIT_STOP, "t_max": STEP, "v_start": v_start, **band_bits(band)}
-    text = bench.deck_text(LOOP_DECK, values)
     outcome = Outcome(corner, band, bench.cpu)
     try:
-        bench.power_up("power_up", text)
+        bench.oscillator_power_up(band, v_start)
     except spice.SpiceError as error:
         outcome.failure = stretch_failure(bench, error)
     except BenchError as error:

@@ -7,13 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model import band_table, measure, spice
-from model.loop_bench import (FIT_STOP, LOOP_DECK, POWER_UP_CHECK, STEP, TAIL_DROP, TAILS, Bench,
-                              BenchError, band_bits)
-
-DIVIDE = 32
-OUTPUTS = {"10g": 312.5e6, "10g3125": 322.265625e6}
-WINDOW = (0.3, 0.9)
-CENTRE = 0.6
+from model.band_table import CENTRE, WINDOW
+from model.loop_bench import POWER_UP_CHECK, TAIL_DROP, TAILS, Bench, BenchError
+from model.model_bench import DIVIDE, OUTPUTS
 
 # The bank is binary weighted, so 1/f^2 is linear in the band code. In the band tables of all
 # three corners a line through bands 0 and 15 places every band's centre frequency within 0.03 of
@@ -103,8 +99,7 @@ def power_up(bench, output, band, vtune):
     run = Bench(bench.corner)
     run.header, run._netlist = bench.header, bench.netlist
     run.workdir = bench.workdir / output
-    values = {"t_ref": 1.0, "t_stop": FIT_STOP, "t_max": STEP, "v_start": vtune, **band_bits(band)}
-    run.power_up("power_up", run.deck_text(LOOP_DECK, values), record=RECORD)
+    run.oscillator_power_up(band, vtune, record=RECORD)
     times, traces = measure.read_wrdata(run.workdir / "power_up_record.txt", RECORD)
     settle_start = run.turn_on["power_up"][1]
     return run, settle_start + times, traces
