@@ -317,19 +317,21 @@ the varactor's own threshold plus a fixed voltage. Each group's C-V edge then st
 | bias_on | band switches' on level | 1.200 V | 1.217 V | 1.180 V |
 | ib_tune | top varactor group | 1.308 V | 1.324 V | 1.288 V |
 
-The levels are from the vco's operating point with the bias contract fixture (schematic). The
+The levels are from the vco's operating point with the bias contract fixture (schematic, hand
+runs on commit 9b61613 recorded in the note vco: varactor taps from a reference current). The
 string is not cut by en_vco, so every tap holds through standby and is within 1 mV of its final
 level from the wake on at tt and ss_hot (`benches/vco_wake_tb.sp`). In standby the string draws
 20.3 uA from vcc at tt, and the bias block's tuning reference as a whole draws 62.1 uA from vcc,
 about 155 uW, in operation and in standby alike. With en_bias low the taps fall to zero. The
 highest varactor gate peak is 1.41 V to vss at ff_cold (`benches/vco_tb.sp` in bands 0 and 15 at
-0.3 and 0.9 V, three corners), under the thin oxide's 1.5 V.
+0.3 and 0.9 V, three corners, hand runs on commit 9b61613, schematic), under the thin oxide's
+1.5 V.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table |
-| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table |
-| range margin, band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.93%, 2.60% | 6.86%, 6.98% | 2.24%, 11.87% | band table, model mode |
+| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table, CI run on ce0f99e, schematic |
+| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table, CI run on ce0f99e, schematic |
+| range margin, band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.93%, 2.60% | 6.86%, 6.98% | 2.24%, 11.87% | band tables in model mode, hand runs on commit 9b61613, schematic |
 
 ### Divider
 
