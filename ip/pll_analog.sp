@@ -20,8 +20,9 @@ xcp up upb dn dnb vref_cp ib_cp en_cp cp vdd vss cp_dual
 xfilter cp c0 vtune vss loop_filter
 
 * tuning preset and window
+* The window senses c0, which carries no proportional step after a wake or a band step.
 xpreset preset lvl0 lvl1 vp_lo vp_mid vp_hi c0 cp ib_pre vdd vss vtune_preset
-xwindow vtune vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi vdd vss vtune_window
+xwindow c0 vth_wlo vth_zlo vth_zhi vth_whi ib_win vt_lo vt_hi zone_lo zone_hi vdd vss vtune_window
 
 * output
 xout outp outn clk_p clk_n en_out vb_cml vcc vdd vss out_buffer

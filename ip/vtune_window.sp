@@ -1,14 +1,14 @@
 * tuning-voltage window comparators
-.subckt vtune_window vtune vth_wlo vth_zlo vth_zhi vth_whi ibias vt_lo vt_hi zone_lo zone_hi vdd vss
+.subckt vtune_window sense vth_wlo vth_zlo vth_zhi vth_whi ibias vt_lo vt_hi zone_lo zone_hi vdd vss
 
 * take the bias current and mirror it
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; diode, 10 uA at 2.5 uA per finger
 xbiasn nbias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 5 uA into the nmos diode
 xnbias nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; diode, 5 uA at 2.5 uA per finger
 
-* compare vtune with vth_whi on an nmos pair
+* compare sense with vth_whi on an nmos pair
 xwhitail whi_tail nbias vss vss sg13_lv_nmos w=3u l=1u ng=3 ; tail, 7.5 uA
-xwhiin1 whi_d1 vtune whi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, weak inversion, about 2 mV sigma offset estimated
+xwhiin1 whi_d1 sense whi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, weak inversion, about 2 mV sigma offset estimated
 xwhiin2 whi_d2 vth_whi whi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, matches in1
 xwhiload1 whi_d1 whi_d1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; diode load
 xwhiload2 whi_d2 whi_d2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; diode load
@@ -21,9 +21,9 @@ xwhisink2 whi_o2 whi_o1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; output mirror
 xwhiinvn vt_hi whi_o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter, drives a flop
 xwhiinvp vt_hi whi_o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
 
-* compare vtune with vth_zhi on an nmos pair
+* compare sense with vth_zhi on an nmos pair
 xzhitail zhi_tail nbias vss vss sg13_lv_nmos w=3u l=1u ng=3 ; tail, 7.5 uA
-xzhiin1 zhi_d1 vtune zhi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, weak inversion, about 2 mV sigma offset estimated
+xzhiin1 zhi_d1 sense zhi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, weak inversion, about 2 mV sigma offset estimated
 xzhiin2 zhi_d2 vth_zhi zhi_tail vss sg13_lv_nmos w=4u l=1u ng=2 ; input, matches in1
 xzhiload1 zhi_d1 zhi_d1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; diode load
 xzhiload2 zhi_d2 zhi_d2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; diode load
@@ -36,10 +36,10 @@ xzhisink2 zhi_o2 zhi_o1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; output mirror
 xzhiinvn zone_hi zhi_o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter, drives a flop
 xzhiinvp zone_hi zhi_o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
 
-* compare vtune with vth_zlo on a pmos pair
+* compare sense with vth_zlo on a pmos pair
 xzlotail zlo_tail ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ; tail, 7.5 uA
 xzloin1 zlo_d1 vth_zlo zlo_tail zlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, own well, about 2 mV sigma offset estimated
-xzloin2 zlo_d2 vtune zlo_tail zlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, matches in1
+xzloin2 zlo_d2 sense zlo_tail zlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, matches in1
 xzloload1 zlo_d1 zlo_d1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; diode load
 xzloload2 zlo_d2 zlo_d2 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; diode load
 xzlocross1 zlo_d1 zlo_d2 vss vss sg13_lv_nmos w=1.15u l=1u ng=1 ; 1.15 times the load sets the hysteresis
@@ -51,10 +51,10 @@ xzlosrc2 zlo_o2 zlo_o1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; output mirror
 xzloinvn zone_lo zlo_o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter, drives a flop
 xzloinvp zone_lo zlo_o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
 
-* compare vtune with vth_wlo on a pmos pair
+* compare sense with vth_wlo on a pmos pair
 xwlotail wlo_tail ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ; tail, 7.5 uA
 xwloin1 wlo_d1 vth_wlo wlo_tail wlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, own well, about 2 mV sigma offset estimated
-xwloin2 wlo_d2 vtune wlo_tail wlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, matches in1
+xwloin2 wlo_d2 sense wlo_tail wlo_tail sg13_lv_pmos w=8u l=1u ng=4 ; input, matches in1
 xwloload1 wlo_d1 wlo_d1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; diode load
 xwloload2 wlo_d2 wlo_d2 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; diode load
 xwlocross1 wlo_d1 wlo_d2 vss vss sg13_lv_nmos w=1.15u l=1u ng=1 ; 1.15 times the load sets the hysteresis
