@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CYCLES ?= 200
+STANDBY_ZONE ?= high
 
 .PHONY: loop model deps test signoff unit flow lock-full standby crossings band-table powerup-bands plots layout extract clean
 
@@ -44,7 +45,7 @@ lock-full: extract
 
 # standby and wake on transistors, driven by the logic's own sequence, outside CI
 standby: extract
-	$(PYTHON) -m model.standby_run --corner $(CORNER)
+	$(PYTHON) -m model.standby_run --corner $(CORNER) --zone $(STANDBY_ZONE)
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps

@@ -12,13 +12,13 @@ tauwake standby and wake, every analog block on transistors
 * Stop at t_hold and write every node's voltage, so that the next part of the sequence can start
 * from this one's end.
 .control
-save v(xpll.outp) v(xpll.outn) v(ref) v(fb) v(vtune) v(xpll.cp) v(xpll.c0) v(pfd_rst) v(run) v(en_vco) v(preset) v(zone_lo) v(zone_hi) v(xpll.vp_lo) v(xpll.vp_mid) v(xpll.vp_hi) i(vcc) i(vdd) @n.xpll.xcp.xup_source.nsg13_lv_pmos[ids] @n.xpll.xcp.xdown_sink.nsg13_lv_nmos[ids]
+save v(xpll.outp) v(xpll.outn) v(ref) v(fb) v(vtune) v(xpll.cp) v(xpll.c0) v(pfd_rst) v(run) v(en_vco) v(preset) v(zone_lo) v(zone_hi) v(vt_lo) v(vt_hi) v(xpll.vp_lo) v(xpll.vp_mid) v(xpll.vp_hi) i(vcc) i(vdd) @n.xpll.xcp.xup_source.nsg13_lv_pmos[ids] @n.xpll.xcp.xdown_sink.nsg13_lv_nmos[ids]
 stop when time > $&t_hold
 run
 wrnodev standby_state.ic
 let tank = v(xpll.outp) - v(xpll.outn)
 let i_up = @n.xpll.xcp.xup_source.nsg13_lv_pmos[ids]
 let i_down = @n.xpll.xcp.xdown_sink.nsg13_lv_nmos[ids]
-wrdata standby.txt tank v(ref) v(fb) v(vtune) v(xpll.cp) v(xpll.c0) v(pfd_rst) v(run) v(en_vco) v(preset) v(zone_lo) v(zone_hi) v(xpll.vp_lo) v(xpll.vp_mid) v(xpll.vp_hi) i(vcc) i(vdd) i_up i_down
+wrdata standby.txt tank v(ref) v(fb) v(vtune) v(xpll.cp) v(xpll.c0) v(pfd_rst) v(run) v(en_vco) v(preset) v(zone_lo) v(zone_hi) v(vt_lo) v(vt_hi) v(xpll.vp_lo) v(xpll.vp_mid) v(xpll.vp_hi) i(vcc) i(vdd) i_up i_down
 .endc
 .end

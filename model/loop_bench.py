@@ -488,14 +488,20 @@ class Bench:
         cmos_rise = measure.crossings(times, traces["d16_cmos"], half_vdd, "rise")
         return delay + measure.stage_delay(cmos_rise, both(traces["fb"], half_vdd))
 
-    def fit_oscillator(self, table):
+    def fit_oscillator(self, table, band=None):
         """Lock point, gain and divider delay from the band table and one whole-loop run.
 
         The band table gives the band and the shape of its tuning curve; the run at the
         table's lock point gives the whole loop's own frequency there, the divider delay and
-        the feedback edges that place the ten-cycle run's reference.
+        the feedback edges that place the ten-cycle run's reference. A band given by the caller
+        replaces the one nearest the window centre.
         """
-        band, v_guess = band_table.lock_point(table, TARGET)
+        if band is None:
+            band, v_guess = band_table.lock_point(table, TARGET)
+        else:
+            v_guess = band_table.vtune_for(table, band, TARGET)
+            if v_guess is None:
+                raise BenchError(f"band {band} does not reach the target inside the window")
         times, traces = self.oscillator_run("fit", band, v_guess, FIT_STOP)
         f_guess = self.frequency(times, traces, FIT_SETTLE)
         delay = self.divider_delay(times, traces)

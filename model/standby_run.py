@@ -22,8 +22,12 @@ from model.model_bench import lock_time
 DECK = "standby_loop.sp"
 SEQUENCE_BENCH = BENCHES / "standby_sequence_tb.sv"
 TRACES = ["tank", "ref", "fb", "vtune", "cp", "c0", "pfd_rst", "run", "en_vco", "preset", "zone_lo",
-          "zone_hi", "vp_lo", "vp_mid", "vp_hi", "i_vcc", "i_vdd", "i_up", "i_down"]
+          "zone_hi", "vt_lo", "vt_hi", "vp_lo", "vp_mid", "vp_hi", "i_vcc", "i_vdd", "i_up", "i_down"]
 PERIOD_PS = 3200
+
+# zone thresholds at vdd = 1.2 V
+ZONE_LOW = 0.5
+ZONE_HIGH = 0.7
 
 # the logic's sequence, in its own clock's cycles (ref/4) and in reference cycles
 HOLD_CLOCKS = 4
@@ -344,14 +348,27 @@ def settling_time(times, values, edges, start, final, tolerance=PUMP_TOLERANCE):
     return float(edges[outside[-1] + 1] - start)
 
 
-def simulate(bench):
+def high_zone_band(table, scale):
+    """The measured band whose lock point lies highest, which must be in the high zone."""
+    points = [(vtune, band) for band in range(band_table.BANDS) if table.complete(band)
+              for vtune in [band_table.vtune_for(table, band, TARGET)] if vtune is not None]
+    if not points:
+        raise BenchError("no measured band reaches the target inside the window")
+    vtune, band = max(points)
+    if vtune <= ZONE_HIGH * scale:
+        raise BenchError(f"the highest lock point, {vtune:.3f} V in band {band}, is not in the high zone")
+    return band
+
+
+def simulate(bench, zone="centre"):
     """Fit the loop, record the logic's sequence and run the three parts; returns the run's facts."""
     workdir = bench.workdir
     scale = bench.vdd / 1.2
 
-    # fit oscillator and divider as the loop bench does
+    # fit oscillator and divider as the loop bench does, in the band nearest the window centre or
+    # in the one whose lock point lies in the high zone
     table = band_table.measure_lock(bench, TARGET)
-    fit = bench.fit_oscillator(table)
+    fit = bench.fit_oscillator(table, high_zone_band(table, scale) if zone == "high" else None)
     band = fit["band"]
     print(f"band {band}: lock at {fit['v_lock']:.4f} V, Kvco {fit['kvco'] / 1e6:.1f} MHz/V", flush=True)
 
@@ -366,7 +383,7 @@ def simulate(bench):
 
     # record the logic's own sequence at this band and zone
     v_start = fit["v_guess"]
-    zone_lo, zone_hi = v_start < 0.5 * scale, v_start > 0.7 * scale
+    zone_lo, zone_hi = v_start < ZONE_LOW * scale, v_start > ZONE_HIGH * scale
     fb_delay = float(fit["fb"][0]) - 225e-12
     print("recording tauwake_ctrl through standby and wake in Icarus", flush=True)
     sequence, cpu = record_sequence(workdir, "sequence", band, zone_lo, zone_hi, fb_delay)
@@ -500,6 +517,13 @@ def report(bench, facts, started):
         "release_fraction": results["release_fraction"],
         "release_after_wake_cycles": results["release_after_wake"] / PERIOD,
         "sequence_replay_match": replay_match,
+        "relock_vt_hi_cycles": results["vt_hi_cycles"],
+        "relock_vt_lo_cycles": results["vt_lo_cycles"],
+        "relock_c0_min_v": results["c0_range"][0],
+        "relock_c0_max_v": results["c0_range"][1],
+        "relock_vtune_min_v": results["vtune_range"][0],
+        "relock_vtune_max_v": results["vtune_range"][1],
+        "band_kept": int(results["bands"] == [facts["band"]]),
     }
     for index, error in enumerate(errors):
         figures[f"relock_error_{index + 1}_ps"] = error * 1e12
@@ -544,6 +568,9 @@ def report(bench, facts, started):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="standby and wake on transistors")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--zone", choices=("centre", "high"), default="centre",
+                        help="lock in the band nearest the window centre, or in the one whose lock point "
+                             "lies in the high zone")
     parser.add_argument("--report-only", action="store_true",
                         help="measure the waveforms that the last run left in its folder again")
     args = parser.parse_args(argv)
@@ -556,7 +583,7 @@ def main(argv=None):
             facts = json.loads((bench.workdir / "parts.json").read_text())
             started = None
         else:
-            facts = simulate(bench)
+            facts = simulate(bench, args.zone)
         matched = report(bench, facts, started)
     except (OSError, KeyError, json.JSONDecodeError, spice.SpiceError, measure.MeasureError, BenchError,
             band_table.BandTableError, blocks.BlockError, ModelError) as error:
@@ -661,6 +688,11 @@ def measure_run(times, traces, timeline, sequence, origins, half, kvco):
         print(f"pump currents: {error}", flush=True)
         pump_wake = float("nan")
 
+    # window comparators and the filter's nodes over the relock cycles
+    flags = {name: cycle_means(times, traces[name], cycle_edges)[relocking] > half for name in ("vt_hi", "vt_lo")}
+    c0_cycles = cycle_means(times, traces["c0"], cycle_edges)[relocking]
+    vtune_relock = vtune_cycles[relocking]
+
     # releases against the reference at the detector
     release_fraction = (release - last_before(ref, release, "reference edge")) / PERIOD
     entry_fraction = (entry - last_before(ref, entry, "reference edge")) / PERIOD
@@ -680,6 +712,11 @@ def measure_run(times, traces, timeline, sequence, origins, half, kvco):
         "run_delay": run_delay, "release_fraction": release_fraction, "entry_fraction": entry_fraction,
         "release_after_wake": release - wake_edge,
         "first_compare_after_wake": float(min(ref_relock[0], fb_relock[0]) - wake_edge),
+        "vt_hi_cycles": int(np.sum(flags["vt_hi"])), "vt_lo_cycles": int(np.sum(flags["vt_lo"])),
+        "c0_range": (float(np.min(c0_cycles)), float(np.max(c0_cycles))),
+        "vtune_range": (float(np.min(vtune_relock)), float(np.max(vtune_relock))),
+        "bands": sorted({row["band"] for row in sequence.rows if row["time_ps"] >= sequence.marks["standby"]}
+                        | {sequence.at(sequence.marks["standby"])["band"]}),
     }
 
 
