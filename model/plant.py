@@ -113,15 +113,21 @@ class Cycle:
 
 
 def plan_loop():
-    """Pump and filter as drawn: the loop_filter values and a 400 uA pump."""
-    return Loop(i_up=400e-6, i_down=400e-6, kvco=270e6, n=DIVIDE, fref=312.5e6,
-                r0=5.2e3, c0=36e-12, c1=1.1e-12, r3=4.0e3, c3=0.9e-12)
+    """Pump and filter as drawn, at tt."""
+    # The plant takes its gain from the band table, so kvco only fills the field. The tuning port
+    # is the middle of the 0.6 to 0.9 pF at tt that ip/loop_filter.sp gives beside C3.
+    return Loop(i_up=393e-6, i_down=393e-6,        # Icp at tt in the loop bench's pump run
+                kvco=270e6, n=DIVIDE, fref=312.5e6,
+                r0=4.5e3, c0=50.4e-12, c1=1.1e-12,  # ip/loop_filter.sp
+                r3=4.0e3, c3=0.3e-12,               # ip/loop_filter.sp
+                c_vtune=0.75e-12)
 
 
 class Plant:
     """Oscillator, divider, detector, pump, filter, preset and comparators, one reference cycle a step."""
 
-    def __init__(self, table, loop=None, substeps=8, preset_tau=30e-9, hysteresis=0.005, vdd=VDD):
+    def __init__(self, table, loop=None, substeps=8, preset_tau=30e-9, hysteresis=0.005, vdd=VDD,
+                 start_delay=0.0):
         self.table = table
         self.loop = loop or plan_loop()
         self.substeps = substeps
@@ -129,6 +135,7 @@ class Plant:
         self.hysteresis = hysteresis
         self.vdd = vdd
         self.temperature_shift = 0.0   # relative shift of every band
+        self.start_delay = start_delay # first feedback edge moved after a release (s), late if positive
         self.volts = [0.6, 0.6, 0.6]   # v_cp, v_c0, v_tune
         self.count = 0.0               # oscillator cycles since the divider's release
         self.fb = False
@@ -140,6 +147,10 @@ class Plant:
     @property
     def vtune(self):
         return self.volts[2]
+
+    @property
+    def c0(self):
+        return self.volts[1]
 
     def set_vtune(self, volts):
         self.volts = [volts, volts, volts]
@@ -160,9 +171,10 @@ class Plant:
         return self._transitions[period]
 
     def _compare(self):
+        """Window and zone comparators on C0, as in pll_analog."""
         scale = self.vdd / VDD
         half = self.hysteresis / 2
-        v = self.vtune
+        v = self.c0
         for name, threshold, above in (("vt_hi", WINDOW_HIGH, True), ("zone_hi", ZONE_HIGH, True),
                                        ("zone_lo", ZONE_LOW, False), ("vt_lo", WINDOW_LOW, False)):
             threshold *= scale
@@ -186,7 +198,8 @@ class Plant:
             return edges
         start = 0.0
         if not self.running:
-            self.count = 0.0
+            # move the first edge by the start delay, counted at the release frequency
+            self.count = -self.start_delay * frequency
             start = min(max(controls.run_edge, 0.0), period)
             self.running = True
         if frequency <= 0:

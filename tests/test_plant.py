@@ -83,6 +83,51 @@ def test_first_edge_follows_the_release():
                                (pytest.approx(0.1 * PERIOD + 1.5 * PERIOD / 1.01 - PERIOD), False)]
 
 
+@pytest.mark.parametrize("delay", [-200e-12, 200e-12])
+def test_start_delay_moves_the_first_edge(delay):
+    plant = Plant(flat_table(32 * 312.5e6 * 1.01), start_delay=delay)
+    plant.step(running(en_cp=False, run_edge=0.1 * PERIOD), PERIOD)
+    result = plant.step(running(en_cp=False), PERIOD)
+    rising = [time for time, level in result.fb_edges if level]
+    assert rising == [pytest.approx(0.1 * PERIOD + PERIOD / 1.01 - PERIOD + delay)]
+
+
+@pytest.mark.parametrize("delay", [-200e-12, 200e-12])
+def test_start_delay_sets_the_first_detector_error(delay):
+    plant = Plant(flat_table(32 * 312.5e6), start_delay=delay)
+    close_loop(plant, 0.6)
+    charges = [plant.step(running(), PERIOD).charge for _ in range(2)]
+    first = next(charge for charge in charges if charge)
+    assert first / plant.loop.icp == pytest.approx(delay)
+
+
+def test_window_senses_c0_not_the_proportional_step():
+    # a 200 ps late first edge lifts vtune above vt_hi's trip point, but not C0
+    plant = Plant(flat_table(32 * 312.5e6), start_delay=200e-12)
+    close_loop(plant, 0.84)
+    results = [plant.step(running(), PERIOD) for _ in range(2)]
+    assert max(result.vtune for result in results) > 0.86
+    assert plant.c0 < 0.845
+    assert not any(result.vt_hi for result in results)
+
+
+def test_comparators_follow_c0():
+    plant = Plant(BandTable.load(EXAMPLE))
+    plant.volts = [0.9, 0.6, 0.9]
+    plant.step(running(en_cp=False, en_div=False), PERIOD)
+    assert not (plant.comparators["vt_hi"] or plant.comparators["zone_hi"])
+    plant.volts = [0.2, 0.6, 0.2]
+    plant.step(running(en_cp=False, en_div=False), PERIOD)
+    assert not (plant.comparators["vt_lo"] or plant.comparators["zone_lo"])
+
+
+def test_plan_loop_is_the_drawn_filter():
+    loop = Plant(BandTable.load(EXAMPLE)).loop
+    assert (loop.r0, loop.c0, loop.c1, loop.r3) == (4.5e3, 50.4e-12, 1.1e-12, 4.0e3)
+    assert loop.c3_total == pytest.approx(1.05e-12)
+    assert loop.icp == pytest.approx(393e-6)
+
+
 def close_loop(plant, vtune):
     """Start the divider with the detector held, then release it midway."""
     plant.set_vtune(vtune)
