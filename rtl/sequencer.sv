@@ -2,7 +2,7 @@
 module sequencer #(
     parameter int WIDTH          = 10,
     parameter int TARGET         = 256,
-    parameter int BIAS_CYCLES    = 16,
+    parameter int BIAS_CYCLES    = 80,
     parameter int VCO_CYCLES     = 16,
     parameter int PRESET_CYCLES  = 20,
     parameter int RELEASE_CYCLES = 16,
@@ -61,15 +61,25 @@ module sequencer #(
                            RELEASE = 4'd5, SETTLE = 4'd6, CHECK = 4'd7, LOCK_WAIT = 4'd8,
                            LOCKED = 4'd9, OPEN = 4'd10, PARK = 4'd11, FAIL = 4'd12;
 
-    logic [9:0]       timer;
-    logic [WIDTH-1:0] mark;
-    logic             after_search;
-    logic             stepped;
-    logic             wake;
-    logic             lock_clear;
-    logic             closed;
-    logic             slow;
-    logic [8:0]       controls;
+    function automatic int longest(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    // size the timer for the longest wait
+    localparam int LONGEST     = longest(longest(longest(BIAS_CYCLES, VCO_CYCLES),
+                                                 longest(PRESET_CYCLES, RELEASE_CYCLES)),
+                                         longest(SETTLE_CYCLES, LOCK_CYCLES));
+    localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
+
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [WIDTH-1:0]       mark;
+    logic                   after_search;
+    logic                   stepped;
+    logic                   wake;
+    logic                   lock_clear;
+    logic                   closed;
+    logic                   slow;
+    logic [8:0]             controls;
 
     // the loop runs closed from the detector's release on
     assign closed = state == SETTLE || state == CHECK || state == LOCK_WAIT || state == LOCKED ||
@@ -137,27 +147,27 @@ module sequencer #(
             search_event   <= 1'b0;
             lock_clear     <= 1'b0;
             if (timer != 0)
-                timer <= timer - 10'd1;
+                timer <= timer - 1'b1;
 
             if (!enable) begin
                 state    <= OFF;
                 cal_fail <= 1'b0;
             end else if (recal && state != OFF && state != BIAS && state != OPEN && state != PARK) begin
                 state    <= START;
-                timer    <= 10'(VCO_CYCLES);
+                timer    <= TIMER_WIDTH'(VCO_CYCLES);
                 cal_fail <= 1'b0;
                 wake     <= 1'b0;
             end else begin
                 case (state)
                     OFF: begin
                         state <= BIAS;
-                        timer <= 10'(BIAS_CYCLES);
+                        timer <= TIMER_WIDTH'(BIAS_CYCLES);
                     end
 
                     BIAS:
                         if (timer == 0) begin
                             state <= START;
-                            timer <= 10'(VCO_CYCLES);
+                            timer <= TIMER_WIDTH'(VCO_CYCLES);
                         end
 
                     // start the oscillator with vtune held at 0.6 V, then search or take the override
@@ -168,7 +178,7 @@ module sequencer #(
                                 band         <= override_band;
                                 after_search <= 1'b0;
                                 state        <= PRESET;
-                                timer        <= 10'(PRESET_CYCLES);
+                                timer        <= TIMER_WIDTH'(PRESET_CYCLES);
                             end else begin
                                 search_start <= 1'b1;
                                 search_event <= 1'b1;
@@ -182,7 +192,7 @@ module sequencer #(
                             after_search <= 1'b1;
                             stepped      <= 1'b0;
                             state        <= PRESET;
-                            timer        <= 10'(PRESET_CYCLES);
+                            timer        <= TIMER_WIDTH'(PRESET_CYCLES);
                         end
                     end
 
@@ -190,7 +200,7 @@ module sequencer #(
                     PRESET:
                         if (timer == 0) begin
                             state <= RELEASE;
-                            timer <= 10'(RELEASE_CYCLES);
+                            timer <= TIMER_WIDTH'(RELEASE_CYCLES);
                             mark  <= position;
                         end
 
@@ -200,7 +210,8 @@ module sequencer #(
                             window_restart <= 1'b1;
                             wake           <= 1'b0;
                             state          <= after_search ? SETTLE : LOCK_WAIT;
-                            timer          <= after_search ? 10'(SETTLE_CYCLES) : 10'(LOCK_CYCLES);
+                            timer          <= after_search ? TIMER_WIDTH'(SETTLE_CYCLES) :
+                                                             TIMER_WIDTH'(LOCK_CYCLES);
                         end else if (timer == 0) begin
                             state    <= FAIL;
                             cal_fail <= 1'b1;
@@ -221,11 +232,11 @@ module sequencer #(
                             stepped    <= 1'b1;
                             step_event <= 1'b1;
                             state      <= SETTLE;
-                            timer      <= 10'(SETTLE_CYCLES);
+                            timer      <= TIMER_WIDTH'(SETTLE_CYCLES);
                         end else begin
                             window_restart <= 1'b1;
                             state          <= LOCK_WAIT;
-                            timer          <= 10'(LOCK_CYCLES);
+                            timer          <= TIMER_WIDTH'(LOCK_CYCLES);
                         end
 
                     LOCK_WAIT:
@@ -240,13 +251,13 @@ module sequencer #(
                             lock_clear     <= 1'b1;
                             window_restart <= 1'b1;
                             after_search   <= 1'b0;
-                            timer          <= 10'(LOCK_CYCLES);
+                            timer          <= TIMER_WIDTH'(LOCK_CYCLES);
                         end else if (timer == 0) begin
                             if (override) begin
-                                timer <= 10'(LOCK_CYCLES);
+                                timer <= TIMER_WIDTH'(LOCK_CYCLES);
                             end else if (!after_search) begin
                                 state <= START;
-                                timer <= 10'(VCO_CYCLES);
+                                timer <= TIMER_WIDTH'(VCO_CYCLES);
                             end else if (stepped || (slow && band == 4'd15) || (!slow && band == 4'd0)) begin
                                 state    <= FAIL;
                                 cal_fail <= 1'b1;
@@ -255,7 +266,7 @@ module sequencer #(
                                 stepped    <= 1'b1;
                                 step_event <= 1'b1;
                                 state      <= SETTLE;
-                                timer      <= 10'(SETTLE_CYCLES);
+                                timer      <= TIMER_WIDTH'(SETTLE_CYCLES);
                             end
                         end
 
@@ -270,11 +281,11 @@ module sequencer #(
                             window_restart <= 1'b1;
                             after_search   <= 1'b0;
                             state          <= LOCK_WAIT;
-                            timer          <= 10'(LOCK_CYCLES);
+                            timer          <= TIMER_WIDTH'(LOCK_CYCLES);
                         end else if (!locked) begin
                             after_search <= 1'b0;
                             state        <= LOCK_WAIT;
-                            timer        <= 10'(LOCK_CYCLES);
+                            timer        <= TIMER_WIDTH'(LOCK_CYCLES);
                         end
 
                     // open the pump first, then park the oscillator and dividers
@@ -286,7 +297,7 @@ module sequencer #(
                             wake         <= 1'b1;
                             after_search <= 1'b0;
                             state        <= PRESET;
-                            timer        <= 10'(PRESET_CYCLES);
+                            timer        <= TIMER_WIDTH'(PRESET_CYCLES);
                         end
 
                     FAIL: ;

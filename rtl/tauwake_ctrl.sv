@@ -1,5 +1,10 @@
 // tauwake control logic
-module tauwake_ctrl (
+module tauwake_ctrl #(
+    // Hold the band search until the bias block's tuning reference and the pump's servos,
+    // which start with en_bias and en_cp, have settled. The value is provisional until the
+    // bias bench gives the settling time at ss_hot with margin (80 is 1.02 us at 312.5 MHz).
+    parameter int BIAS_CYCLES = 80
+) (
     input  logic       ref_clk,
     input  logic       fb,
     input  logic       rst_n,
@@ -109,7 +114,7 @@ module tauwake_ctrl (
         .zone, .lvl0(wake_lvl0), .lvl1(wake_lvl1)
     );
 
-    sequencer control (
+    sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) control (
         .clk, .rst_n(rst_main_n),
         .enable, .standby_req, .recal, .override, .override_band, .out_en, .monitor_en,
         .vt_hi(vt_hi_s), .vt_lo(vt_lo_s), .position, .count, .search_band, .search_done,

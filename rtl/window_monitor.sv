@@ -24,11 +24,14 @@ module window_monitor #(
     assign high_held = vt_hi && high_run == 4'(HOLD - 1);
     assign low_held  = vt_lo && low_run == 4'(HOLD - 1);
 
+    // A loop that has just closed carries its first error and its pull-in on the filter, so the
+    // monitor arms only on the first lock after it is enabled. It stays armed through a loss of
+    // lock that follows, because a drift out of the window can drop lock before the flags hold.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             high_run      <= '0;
             low_run       <= '0;
-            waiting       <= 1'b0;
+            waiting       <= 1'b1;
             locked_before <= 1'b0;
             step_up       <= 1'b0;
             step_down     <= 1'b0;
@@ -36,7 +39,7 @@ module window_monitor #(
         end else if (!enable) begin
             high_run      <= '0;
             low_run       <= '0;
-            waiting       <= 1'b0;
+            waiting       <= 1'b1;
             locked_before <= 1'b0;
             step_up       <= 1'b0;
             step_down     <= 1'b0;
@@ -49,7 +52,7 @@ module window_monitor #(
             high_run <= !vt_hi ? 4'd0 : high_held ? high_run : high_run + 4'd1;
             low_run  <= !vt_lo ? 4'd0 : low_held ? low_run : low_run + 4'd1;
 
-            // wait for a fresh lock after each step
+            // wait for a fresh lock after each step and each enable
             if (locked && !locked_before)
                 waiting <= 1'b0;
 
