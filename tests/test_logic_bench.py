@@ -107,6 +107,20 @@ def test_release_phases(table):
             harness.check_releases()
 
 
+def test_watch_keeps_extremes_and_longest_flag_runs(table):
+    harness = Harness(None, table, 312.5e6)
+    harness.plant.set_vtune(0.6)
+    harness._follow(SimpleNamespace(vt_hi=True, vt_lo=False))
+    assert harness.extremes == {} and harness.flag_runs == {}
+    harness.watch()
+    for volts, high in ((0.7, True), (0.86, True), (0.8, False), (0.5, True)):
+        harness.plant.volts = [volts, volts, volts + 0.1]
+        harness._follow(SimpleNamespace(vt_hi=high, vt_lo=False))
+    assert harness.extremes["c0"] == [0.5, 0.86]
+    assert harness.extremes["vtune"] == [pytest.approx(0.6), pytest.approx(0.96)]
+    assert harness.flag_runs == {"vt_hi": 2, "vt_lo": 0}
+
+
 def report(tmp_path, cases):
     lines = ['<?xml version="1.0"?>', '<testsuites><testsuite name="cases">']
     for name, outcome in cases:

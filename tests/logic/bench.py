@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.plant import TABLE_VARIABLE, BandTable, PlantError, table_path  # noqa: E402
 
-CASES = ("cold_start_10g", "cold_start_10g3125", "no_band", "band_edges", "drift", "standby_zones",
-         "wake_new_rate", "loss_of_lock", "registers")
+CASES = ("cold_start_10g", "cold_start_10g3125", "no_band", "band_edges", "drift", "monitor_after_loss",
+         "standby_zones", "wake_window_edges", "check_window_edges", "wake_new_rate", "loss_of_lock",
+         "registers")
 RESET = "reset_outputs"
 
 # cases that fail today, kept in the bench and counted

@@ -223,6 +223,47 @@ async def drift(dut, begin):
     return ", ".join(details)
 
 
+@case("a loss of lock before the window flags hold leaves the monitor armed, and it steps in lock wait")
+async def monitor_after_loss(dut, begin):
+    # In the plant the flags always hold before a drift drops lock, so they are held low until
+    # the loss to reach that order.
+    harness, _ = await cold_start(begin, REF_10G)
+    band = harness.band
+    target = DIVIDE * REF_10G
+    harness.held_low = {"vt_lo", "vt_hi"}
+    beyond = target * (1 - 0.009) / TABLE(band, 1.2) - 1.0
+    await ramp(harness, 0.0, beyond, 2000)
+    lost = await harness.until(lambda: not harness.locked, 4000, "loss of lock at the rail")
+    rail = harness.plant.c0
+
+    # bring the lock point into the next band's window and let the flags through
+    changes = len(harness.lock_changes)
+    harness.plant.temperature_shift = shift_for(band + 1, 0.6, target)
+    harness.held_low = set()
+    stepped = await harness.until(lambda: harness.band != band, 1000, "monitor step in lock wait")
+    require(len(harness.lock_changes) == changes, f"lock changed before the step: {harness.lock_changes[changes:]}")
+    require(harness.band == band + 1, f"band {harness.band} after the step from {band}")
+    relock = await harness.until(lambda: harness.locked, RELOCK_LIMIT, "lock after the step")
+    await hold_lock(harness, 1)
+    check_output(harness, REF_10G)
+    counters = [await harness.read(address) for address in (STEPS, LOSSES, SEARCHES)]
+    require(counters == [1, 1, 1], f"steps, losses and searches read {counters}, expected 1, 1 and 1")
+    return (f"loss {lost} cycles into the drift with c0 at {rail:.3f} V, band {band} to {band + 1} "
+            f"{stepped} cycles after the flags came through, lock {relock} cycles later")
+
+
+async def park(harness, band):
+    """Enter standby and check the park: pump and bias held, band kept."""
+    await harness.write(CONTROL, DEFAULT_CONTROL | STANDBY)
+    await harness.until(lambda: not harness.state["en_vco"], 64, "parking")
+    await harness.cycles(400)
+    state = harness.state
+    require(not (state["en_div"] or state["run"] or state["preset"] or state["lock"] or state["en_out"]),
+            f"not parked: {state}")
+    require(state["en_cp"] and state["en_bias"] and state["pfd_rst"], f"pump or bias not held: {state}")
+    require(harness.band == band, f"band {harness.band} in standby, expected {band}")
+
+
 @case("standby and wake in each zone, band kept, detector released mid-cycle")
 async def standby_zones(dut, begin):
     harness, _ = await cold_start(begin, REF_10G)
@@ -236,14 +277,7 @@ async def standby_zones(dut, begin):
         vtune = harness.plant.vtune
 
         # enter standby
-        await harness.write(CONTROL, DEFAULT_CONTROL | STANDBY)
-        await harness.until(lambda: not harness.state["en_vco"], 64, "parking")
-        await harness.cycles(400)
-        state = harness.state
-        require(not (state["en_div"] or state["run"] or state["preset"] or state["lock"] or state["en_out"]),
-                f"not parked: {state}")
-        require(state["en_cp"] and state["en_bias"] and state["pfd_rst"], f"pump or bias not held: {state}")
-        require(harness.band == band, f"band {harness.band} in standby, expected {band}")
+        await park(harness, band)
         status = await harness.read(STATUS)
         require(status & 0x08, f"status {status:#04x} does not show standby")
         require((status >> 5) & 3 == zone, f"zone {(status >> 5) & 3} recorded at {vtune:.3f} V, expected {zone}")
@@ -263,6 +297,83 @@ async def standby_zones(dut, begin):
         settled = harness.settled(start, DIVIDE * REF_10G)
         details.append(f"zone {zone} at {vtune:.3f} V: settled {settled} and locked {cycles} cycles after "
                        f"wake, detector released at {harness.releases[0]:.2f} T")
+    return ", ".join(details)
+
+
+async def wake_at(harness, band, level, delay, flag):
+    """Park, wake with the divider's first edge moved by delay, and check the relock."""
+    await harness.until(lambda: harness.locked, RELOCK_LIMIT, "lock before standby")
+    await harness.cycles(1024)
+    steps = await harness.read(STEPS)
+    await park(harness, band)
+
+    # wake with the first edge moved
+    harness.plant.start_delay = delay
+    harness.releases.clear()
+    harness.preset_levels.clear()
+    harness.first_errors.clear()
+    harness.watch()
+    await harness.write(CONTROL, DEFAULT_CONTROL)
+    cycles = await harness.until(lambda: harness.locked, RELOCK_LIMIT, "relock")
+    c0, vtune, held = harness.extremes["c0"], harness.extremes["vtune"], harness.flag_runs[flag]
+    harness.plant.start_delay = 0.0
+
+    # check the wake and the relock
+    levels = {(lvl0, lvl1) for _, lvl0, lvl1 in harness.preset_levels}
+    require(levels == {level}, f"preset levels {levels} on wake, expected {level}")
+    require(len(harness.releases) == 1, f"{len(harness.releases)} detector releases on wake")
+    harness.check_releases()
+    require(harness.first_errors, "no detector error after the release")
+    await hold_lock(harness, 1)
+    require(harness.band == band, f"band {harness.band} after wake, expected {band}")
+    moved = await harness.read(STEPS)
+    require(moved == steps, f"step counter moved from {steps} to {moved} on wake")
+    error = check_output(harness, REF_10G)
+    return (f"first error {harness.first_errors[0] * 1e12:+.1f} ps, c0 {c0[0]:.4f} to {c0[1]:.4f} V, "
+            f"vtune {vtune[0]:.3f} to {vtune[1]:.3f} V, {flag} held {held} cycles at most, lock {cycles} "
+            f"cycles after wake, {error:+.2f} ppm")
+
+
+@case("wake with the lock point near each window edge and the first feedback edge 200 ps early or late")
+async def wake_window_edges(dut, begin):
+    harness, _ = await cold_start(begin, REF_10G)
+    band = harness.band
+    details = []
+    for point, flag, level in ((0.84, "vt_hi", (False, True)), (0.34, "vt_lo", (False, False))):
+        await ramp(harness, harness.plant.temperature_shift, shift_for(band, point, DIVIDE * REF_10G), 4000)
+        for delay in (-200e-12, 200e-12):
+            detail = await wake_at(harness, band, level, delay, flag)
+            details.append(f"{point:.2f} V, first edge {delay * 1e12:+.0f} ps: {detail}")
+    return f"band {band} kept, " + ", ".join(details)
+
+
+@case("the check after the search keeps the end band with the lock point near its window edge")
+async def check_window_edges(dut, begin):
+    details = []
+    for band, point, flag in ((15, 0.84, "vt_hi"), (0, 0.34, "vt_lo")):
+        target = TABLE(band, 0.6)
+        fref = target / DIVIDE
+        harness = begin(fref)
+        harness.plant.temperature_shift = shift_for(band, point, target)
+        await harness.start()
+
+        # follow C0 from the release after the search
+        await harness.until(lambda: harness.state["preset"], COLD_LOCK_LIMIT, "preset")
+        await harness.until(lambda: not harness.state["preset"], COLD_LOCK_LIMIT, "release after the search")
+        harness.watch()
+        cycles = await harness.until(lambda: harness.locked, COLD_LOCK_LIMIT, "lock")
+        c0, held = harness.extremes["c0"], harness.flag_runs[flag]
+
+        require(harness.band == band, f"band {harness.band}, expected {band}")
+        require(not harness.state["cal_fail"], "cal_fail raised")
+        steps = await harness.read(STEPS)
+        require(steps == 0, f"step counter reads {steps} after the search, expected 0")
+        await hold_lock(harness, 1)
+        check_output(harness, fref)
+        details.append(f"band {band} locking at {point:.2f} V: c0 {c0[0]:.4f} to {c0[1]:.4f} V from the "
+                       f"release, {flag} held {held} cycles at most, no step, lock {cycles} cycles after the "
+                       f"release")
+        harness.stop()
     return ", ".join(details)
 
 

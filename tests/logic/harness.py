@@ -53,7 +53,13 @@ class Harness:
         self.frequencies = []
         self.errors = []
         self.preset_levels = []
+        self.first_errors = []
+        self.held_low = set()   # comparator outputs the logic sees low whatever the plant says
         self.notes = []
+        self.extremes = {}
+        self.flag_runs = {}
+        self._runs = {}
+        self._first_pending = False
         self._task = None
         self._previous = {}
 
@@ -136,6 +142,7 @@ class Harness:
         pfd_moved = state["pfd_rst"] != state["pfd_rst_first"]
         if pfd_moved and not state["pfd_rst"]:
             self.releases.append(state["pfd_edge_fs"] / period_fs)
+            self._first_pending = True
         if state["lock"] != previous.get("lock", False):
             self.lock_changes.append((self.cycle, state["lock"]))
         if state["preset"]:
@@ -152,6 +159,10 @@ class Harness:
         result = self.plant.step(controls, period)
         self.frequencies.append(result.frequency)
         self.errors.append(result.charge / self.plant.loop.icp)
+        if self._first_pending and result.charge:
+            self.first_errors.append(result.charge / self.plant.loop.icp)
+            self._first_pending = False
+        self._follow(result)
         if len(self.frequencies) > 8192:
             del self.frequencies[:4096]
             del self.errors[:4096]
@@ -167,11 +178,31 @@ class Harness:
             levels |= int(level) << index
         self.dut.plan_times.value = times
         self.dut.plan_meta.value = len(edges) | (levels << 4)
-        self.dut.comparators.value = (int(result.vt_lo) | int(result.vt_hi) << 1 |
-                                      int(result.zone_lo) << 2 | int(result.zone_hi) << 3)
+        flags = {name: getattr(result, name) and name not in self.held_low
+                 for name in ("vt_lo", "vt_hi", "zone_lo", "zone_hi")}
+        self.dut.comparators.value = (int(flags["vt_lo"]) | int(flags["vt_hi"]) << 1 |
+                                      int(flags["zone_lo"]) << 2 | int(flags["zone_hi"]) << 3)
         self.state = state
         self._previous = state
         self.cycle += 1
+
+    # excursions
+
+    def watch(self):
+        """Start over the extremes of C0 and vtune and the longest runs of the window flags."""
+        self.extremes = {"c0": [self.plant.c0] * 2, "vtune": [self.plant.vtune] * 2}
+        self.flag_runs = {"vt_lo": 0, "vt_hi": 0}
+        self._runs = {"vt_lo": 0, "vt_hi": 0}
+
+    def _follow(self, result):
+        if not self.extremes:
+            return
+        for name, value in (("c0", self.plant.c0), ("vtune", self.plant.vtune)):
+            low, high = self.extremes[name]
+            self.extremes[name] = [min(low, value), max(high, value)]
+        for name in self._runs:
+            self._runs[name] = self._runs[name] + 1 if getattr(result, name) else 0
+            self.flag_runs[name] = max(self.flag_runs[name], self._runs[name])
 
     # waiting
 
