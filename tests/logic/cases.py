@@ -330,8 +330,8 @@ async def wake_at(harness, band, level, delay, flag):
     require(moved == steps, f"step counter moved from {steps} to {moved} on wake")
     error = check_output(harness, REF_10G)
     return (f"first error {harness.first_errors[0] * 1e12:+.1f} ps, c0 {c0[0]:.4f} to {c0[1]:.4f} V, "
-            f"vtune {vtune[0]:.3f} to {vtune[1]:.3f} V, {flag} held {held} cycles at most, lock {cycles} "
-            f"cycles after wake, {error:+.2f} ppm")
+            f"vtune {vtune[0]:.3f} to {vtune[1]:.3f} V, {flag} held {held} cycles at most, detector released "
+            f"at {harness.releases[0]:.2f} T, lock {cycles} cycles after wake, {error:+.2f} ppm")
 
 
 @case("wake with the lock point near each window edge and the first feedback edge 200 ps early or late")
