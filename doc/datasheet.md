@@ -72,8 +72,8 @@ their step, and their lock points agree within 4 mV.
 | pfd_rst | in | 1.2 V CMOS | holds both detector flip-flops cleared |
 | preset | in | 1.2 V CMOS | connects the preset buffer to C0 and the pump node |
 | lvl0, lvl1 | in | 1.2 V CMOS | preset level: 00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V (at vdd 1.2 V) |
-| vt_lo, vt_hi | out | 1.2 V CMOS | vtune below 0.33 V, above 0.85 V |
-| zone_lo, zone_hi | out | 1.2 V CMOS | vtune below 0.5 V, above 0.7 V |
+| vt_lo, vt_hi | out | 1.2 V CMOS | C0, the filter's integrating node, below 0.33 V, above 0.85 V |
+| zone_lo, zone_hi | out | 1.2 V CMOS | C0 below 0.5 V, above 0.7 V |
 | ref, fb | out | 1.2 V CMOS | buffered reference and divided feedback, for the logic |
 | vtune | analog | 0.3 to 0.9 V in lock | tuning voltage (probe) |
 | vcc, vdd, vss | supply | | |
@@ -115,7 +115,7 @@ inputs pass two-flop synchronisers, so they can come straight from pll_analog.
 | 0x2 | STATUS.at_end | [2] | 0 | R | the window monitor wants a step beyond band 0 or 15 |
 | 0x2 | STATUS.parked | [3] | 0 | R | in standby, oscillator and dividers parked |
 | 0x2 | STATUS.searching | [4] | 0 | R | oscillator start or band search under way |
-| 0x2 | STATUS.zone | [6:5] | 1 | R | vtune zone recorded on entering standby: 0 below 0.5 V, 1 from 0.5 to 0.7 V, 2 above 0.7 V |
+| 0x2 | STATUS.zone | [6:5] | 1 | R | zone of C0 recorded on entering standby: 0 below 0.5 V, 1 from 0.5 to 0.7 V, 2 above 0.7 V |
 | 0x3 | BAND | [3:0] | 0x8 | R | band in use |
 | 0x4 | COUNT_LOW | [7:0] | 0x00 | R | feedback count of the last 256-cycle window, low byte |
 | 0x5 | COUNT_HIGH | [1:0] | 0x0 | R | feedback count, high bits |
@@ -399,6 +399,36 @@ the standby controller and the registers. The feedback is counted in its own dom
 Yosys's generic `synth` of tauwake_ctrl, with the kit's cells read from its Liberty as black
 boxes, maps the logic to 1259 generic cells, 229 of them flip-flops.
 
+After reset, or when you set CONTROL.enable, the sequencer raises en_bias and en_cp together and
+waits before it starts the oscillator, so that the bias block's tuning reference and the pump's
+servos can settle first. The waits are counted in ctrl_clk cycles:
+
+| state | wait | at 312.5 MHz | then |
+|---|---|---|---|
+| bias | 80, provisional (parameter BIAS_CYCLES of tauwake_ctrl) | 1.02 us | start |
+| start, oscillator on with the preset at 0.6 V | 16 | 205 ns | search, or preset under the override |
+| preset, dividers held in reset | 20 | 256 ns | release |
+| release | until the feedback has counted two edges, at most 16 | 205 ns | settle after a search, else lock wait, and fail if the feedback does not start |
+| settle | 64 | 819 ns | check |
+| lock wait | until lock, at most 640 | 8.19 us | locked |
+
+The check steps the band once toward the window if vt_hi or vt_lo is set, and goes back to settle.
+A second step that the check would need, or one beyond band 0 or 15, raises cal_fail. If lock wait
+runs out after a search, the sequencer steps the band once by the sign of the count and settles
+again, and it raises cal_fail if the band was already stepped or is at its end. If lock wait runs
+out after a wake, a loss of lock or a step of the window monitor, it reruns the search. The bias
+wait's final value will be set from the bias block's settling time at ss_hot (note Sequencer:
+bias wait before the band search).
+
+The window monitor steps the band by one when vt_hi or vt_lo has held for 8 ctrl_clk cycles
+(32 reference cycles), up for vt_hi and down for vt_lo, and raises at_end where band 15 or 0
+leaves no step. It arms at the first lock after the loop closes, whether after the search, a check
+step, a wake or a rerun search, and again after each of its own steps, because the first cycles
+after a close carry the first detector error and the pull-in from the preset level. Once armed it
+stays armed through a loss of lock, so a drift that drops lock before the flags have held is still
+followed by a step in lock wait. The comparators sense C0, which carries no proportional step from
+the pump (note Window monitor: band step on a wake).
+
 The flow bench (`make flow`, `flow/run.py`) takes the logic through the kit's stock
 OpenROAD flow at ref/4 and reads back the routed block. With one corner's Liberty loaded at a
 time and a 5% derate on cells and nets, the routed layout with its extracted parasitics has the
@@ -415,7 +445,7 @@ The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that 
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
 the logic has no LVS of its own.
 
-To enter standby you set CONTROL.standby. The logic records vtune's zone, parks the oscillator and
+To enter standby you set CONTROL.standby. The logic records the zone of C0, parks the oscillator and
 dividers, keeps the band and holds the detector's reset while the pump stays biased (en_cp stays
 high). When you clear the bit, it presets vtune to the zone's level, releases the dividers on a
 reference edge and releases the detector's reset midway between reference edges once the feedback
