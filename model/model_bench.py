@@ -27,9 +27,9 @@ SEARCH_PRESET = 0.6
 PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
 
-# The pump keeps its servos biased in standby and is opened by the detector's reset. Its wake
-# bench settles both currents within 2% in its first 10 ns window at tt and ss_hot.
-PUMP_WAKE = 10e-9
+# the sequencer's waits in reference cycles, four to each of the logic's clock cycles
+BIAS_WAIT_CYCLES = 4 * 80
+VCO_CYCLES = 4 * 16
 
 # The dividers are released on a reference edge, so the first feedback edge misses its reference
 # edge by about the difference of the feedback and reference path delays. The reference path
@@ -161,8 +161,12 @@ def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
                 **filter_values)
 
 
-def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, swing=None):
-    """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors."""
+def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, pump_wake, swing=None):
+    """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors.
+
+    The pump stays biased in standby and is opened by the detector's release, so its measured
+    wake from standby (pump_wake, s) adds to the loop's own settling.
+    """
     worst = None
     for output, fref in OUTPUTS.items():
         band, _ = locks[output]
@@ -172,28 +176,50 @@ def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, swing=None
             offset = table.frequency_step(band, lock, preset)
             for error in FIRST_ERRORS:
                 settle = lock_time(loop, error, offset, swing=swing)
-                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + PUMP_WAKE + settle
+                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + pump_wake + settle
                 case = (total, output, preset, lock, error)
                 if worst is None or total > worst[0]:
                     worst = case
     return worst
 
 
-def cold_lock(table, locks, pump, charges, filter_values, c_vtunes, vdd):
-    """Worst time from enable through the band search to lock, over outputs and first edges."""
+def cold_lock(table, locks, pump, charges, filter_values, c_vtunes, vdd, wakes):
+    """Worst time from enable through the band search to lock, over outputs and first edges.
+
+    en_bias and en_cp rise together. The sequencer waits for the bias, starts the oscillator and
+    searches, then presets, releases and closes the loop. The pump's measured cold wake, counted
+    from the bias's measured settling, holds the close back if it ends later.
+    """
     worst = None
     preset = SEARCH_PRESET * vdd / 1.2
     for output, fref in OUTPUTS.items():
         band, lock = locks[output]
         loop = make_loop(pump, charges[output], filter_values, table.kvco(band, lock), fref,
                          c_vtunes[output])
-        search = (SEARCH_BITS + 1) * COUNT_CYCLES * loop.period
+        cycles = BIAS_WAIT_CYCLES + VCO_CYCLES + (SEARCH_BITS + 1) * COUNT_CYCLES + PRESET_CYCLES
+        close = (cycles + RELEASE_CYCLES) * loop.period
+        pump_ready = wakes["bias_settle"] + wakes["pump_cold_wake"]
+        close = max(close, pump_ready)
         offset = table.frequency_step(band, lock, preset)
         for error in FIRST_ERRORS:
-            total = search + RELEASE_CYCLES * loop.period + lock_time(loop, error, offset)
+            total = close + lock_time(loop, error, offset)
             if worst is None or total > worst[0]:
                 worst = (total, output, error)
     return worst
+
+
+def bias_wait(fref):
+    """The sequencer's wait for the bias (s) at a reference frequency."""
+    return BIAS_WAIT_CYCLES / fref
+
+
+def wake_figures(bench):
+    """Settling of the bias after en_bias and of the pump after en_cp and after standby (s)."""
+    bias = blocks.bias_enable(bench)
+    pump = blocks.pump_wake(bench)
+    return {"bias_settle": bias["bias_settle_ns"] * 1e-9, "taps_settle": bias["taps_settle_ns"] * 1e-9,
+            "pump_cold_wake": pump["cold_settle_ns"] * 1e-9,
+            "pump_standby_wake": pump["standby_settle_ns"] * 1e-9}
 
 
 def main(argv=None):
@@ -273,6 +299,21 @@ def main(argv=None):
     complete = (complete and None not in (filter_values, pump) and len(charges) == len(OUTPUTS)
                 and len(ports) == len(OUTPUTS))
 
+    # measure the bias and pump wakes
+    wakes = attempt("wakes", lambda: wake_figures(bench))
+    if wakes:
+        print(f"  bias settles {wakes['bias_settle'] * 1e6:.3f} us and the oscillator's taps "
+              f"{wakes['taps_settle'] * 1e6:.3f} us after en_bias, against a wait of "
+              f"{bias_wait(max(OUTPUTS.values())) * 1e6:.3f} us; the pump settles "
+              f"{wakes['pump_cold_wake'] * 1e6:.3f} us after en_cp and "
+              f"{wakes['pump_standby_wake'] * 1e9:.1f} ns after its release from standby", flush=True)
+        figures["bias_settle_us"] = wakes["bias_settle"] * 1e6
+        figures["taps_settle_us"] = wakes["taps_settle"] * 1e6
+        figures["bias_wait_us"] = bias_wait(max(OUTPUTS.values())) * 1e6
+        figures["pump_cold_wake_us"] = wakes["pump_cold_wake"] * 1e6
+        figures["pump_standby_wake_ns"] = wakes["pump_standby_wake"] * 1e9
+    complete = complete and wakes is not None
+
     # run the model
     if complete:
         c_vtunes = {output: port["c_vtune"] for output, port in ports.items()}
@@ -305,7 +346,7 @@ def main(argv=None):
 
         swing = []
         worst = attempt("relock", lambda: relock(table, locks, pump, charges, filter_values, c_vtunes,
-                                                 bench.vdd, swing))
+                                                 bench.vdd, wakes["pump_standby_wake"], swing))
         if worst:
             total, output, preset, lock, error = worst
             print(f"  relock worst: {output}, preset {preset:.3f} V to lock {lock:.3f} V, first edge "
@@ -313,7 +354,7 @@ def main(argv=None):
             figures["relock_us"] = total * 1e6
             figures["relock_vtune_swing_v"] = max(swing)
         worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charges, filter_values,
-                                                       c_vtunes, bench.vdd))
+                                                       c_vtunes, bench.vdd, wakes))
         if worst:
             figures["cold_lock_us"] = worst[0] * 1e6
 

@@ -1,6 +1,7 @@
 """Model bench tests"""
 
 import json
+import re
 import types
 from pathlib import Path
 
@@ -108,7 +109,7 @@ def canned_logs():
     }
 
 
-def run_main(monkeypatch, capsys, jitter=True, random=lambda vtune: 0.4 + vtune / 10):
+def run_main(monkeypatch, capsys, jitter=True, random=lambda vtune: 0.4 + vtune / 10, pump_cold_wake=0.4e-6):
     logs = canned_logs()
 
     def simulate(self, name, deck, values=None):
@@ -127,6 +128,9 @@ def run_main(monkeypatch, capsys, jitter=True, random=lambda vtune: 0.4 + vtune 
     monkeypatch.setattr(model_bench.ModelBench, "simulate", simulate)
     monkeypatch.setattr(model_bench, "band_table_module", fake_band_table)
     monkeypatch.setattr(model_bench, "jitter_module", fake_jitter)
+    monkeypatch.setattr(model_bench, "wake_figures", lambda bench: {
+        "bias_settle": 0.8e-6, "taps_settle": 0.9e-6, "pump_cold_wake": pump_cold_wake,
+        "pump_standby_wake": 10e-9})
     code = model_bench.main(["--corner", "tt"])
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
@@ -146,7 +150,10 @@ def test_bench_prints_every_row_from_canned_runs(monkeypatch, capsys):
     assert 40 < figures["phase_margin_deg"] < 70
     # the preset alone takes 80 reference cycles, and the search 5 x 256
     assert 80 / 322.265625e6 * 1e6 < figures["relock_us"] < 1.5
-    assert 1280 / 322.265625e6 * 1e6 < figures["cold_lock_us"] < 6
+    assert (320 + 64 + 1280 + 80) / 322.265625e6 * 1e6 < figures["cold_lock_us"] < 8
+    assert figures["bias_settle_us"] == pytest.approx(0.8)
+    assert figures["bias_wait_us"] == pytest.approx(320 / 322.265625)
+    assert figures["pump_cold_wake_us"] == pytest.approx(0.4)
     # the worse output's jitter, the higher lock point here
     assert figures["random_jitter_ps"] == pytest.approx(0.4 + figures["vtune_10g3125_v"] / 10)
 
@@ -186,3 +193,22 @@ def test_kvco_spread_pools_the_output_bands():
     table = types.SimpleNamespace(kvco=lambda band, vtune: gains[(band, vtune)])
     assert model_bench.kvco_spread(table, [3, 4, 4], points=(0.3, 0.9)) == pytest.approx(1.5)
     assert model_bench.kvco_spread(table, [3], points=(0.3, 0.9)) == pytest.approx(1.2)
+
+
+def rtl_parameter(path, name):
+    text = (Path(__file__).parent.parent / "rtl" / path).read_text()
+    match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    assert match, f"{name} not found in {path}"
+    return int(match.group(1))
+
+
+def test_sequencer_waits_match_the_logic():
+    assert model_bench.BIAS_WAIT_CYCLES == 4 * rtl_parameter("tauwake_ctrl.sv", "BIAS_CYCLES")
+    assert model_bench.VCO_CYCLES == 4 * rtl_parameter("sequencer.sv", "VCO_CYCLES")
+    assert model_bench.PRESET_CYCLES == 4 * rtl_parameter("sequencer.sv", "PRESET_CYCLES")
+
+
+def test_cold_lock_waits_for_a_late_pump(monkeypatch, capsys):
+    _, prompt = run_main(monkeypatch, capsys)
+    _, late = run_main(monkeypatch, capsys, pump_cold_wake=9e-6)
+    assert prompt["cold_lock_us"] < 9.8 < late["cold_lock_us"]
