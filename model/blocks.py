@@ -127,3 +127,30 @@ def pump_current(bench, v_out):
         if not 50e-6 < value < 2e-3:
             raise BlockError(f"pump current {name} = {value:.3g} A is implausible")
     return found
+
+
+# bias block after en
+
+BIAS_CURRENTS = {"unit": (300.0, 800.0), "conv": (30.0, 100.0), "cp": (10.0, 40.0),
+                 "pre": (5.0, 20.0), "win": (5.0, 20.0), "tune": (15.0, 26.0)}
+BIAS_TAPS = ("tune_lo", "bias_off", "tune_mid", "tune_hi", "bias_on", "tune_top")
+
+
+def bias_enable(bench):
+    """Final currents (uA), settling times after en (ns) and tap levels (V) of the bias block."""
+    names = [f"{name}_{figure}" for name in BIAS_CURRENTS for figure in ("ua", "settle_ns", "overshoot_pct")]
+    names += [f"tap_{tap}_{figure}" for tap in BIAS_TAPS for figure in ("v", "settle_ns")]
+    names += ["bias_settle_ns", "taps_settle_ns", "vb_cml_v", "ivcc_off_na", "ivcc_on_ua"]
+    found = values(bench.simulate("bias_enable", "bias_enable_tb.sp"), names)
+
+    # check every figure against the block's design
+    for name, (low, high) in BIAS_CURRENTS.items():
+        if not low < found[f"{name}_ua"] < high:
+            raise BlockError(f"bias current {name} = {found[name + '_ua']:.4g} uA is implausible")
+    levels = [found[f"tap_{tap}_v"] for tap in BIAS_TAPS]
+    if not (levels[0] > 0.3 and levels[-1] < 2.0 and all(low < high for low, high in zip(levels, levels[1:]))):
+        raise BlockError(f"tap levels {levels} do not rise up the string")
+    for name in [name for name in names if name.endswith("settle_ns")]:
+        if not 0 < found[name] < 10e3:
+            raise BlockError(f"{name} = {found[name]:.4g} ns is implausible")
+    return found
