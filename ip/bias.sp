@@ -65,7 +65,7 @@ xampcut drive on_hv amp_out vss sg13_hv_nmos w=2u l=0.5u ng=1 ; opens the revers
 xamptail amp_tail nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 ; two units, 20 uA
 xamppa amp_mirror amp_mirror vcc vcc sg13_hv_pmos w=8u l=4u ng=2 ; mirror load
 xamppb drive amp_mirror vcc vcc sg13_hv_pmos w=8u l=4u ng=2 ; mirror load
-xcomp drive vss cap_cmim w=58u l=58u ; 5 pF, dominant pole
+xcomp drive vss cap_cmim w=36.6u l=36.6u ; 2 pF, dominant pole, drive slews to its level in about 0.2 us, 67 degrees or more
 
 * buffer and filter vb_cml
 xqfollow vcc drive vb_cml vss npn13G2 Nx=1 ; low output impedance for 15 bases
@@ -101,22 +101,39 @@ xtuneina tune_mirror tune_a tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; large a
 xtuneinb tune_error tune_b tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; as xtuneina
 xtuneloada tune_mirror tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; long, low gm keeps its noise off the input
 xtuneloadb tune_error tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; as xtuneloada
-xtunecomp tune_zero vss cap_cmim w=58u l=58u ; 5 pF, dominant pole and start-up slew
-xtunezero tune_error tune_zero vss rppd w=1u l=57.8u ; 15 kohm, zero near 2 MHz, 73 degrees of margin or more
-xtunedrive tune_cascode tune_error vss vss sg13_hv_nmos w=4u l=8u ng=1 ; load's current density at 10 uA
-xtunecasr tune_gate tune_cascode vss rppd w=1u l=123.5u ; 32 kohm, about 0.47 V across the source units
+xtunecomp tune_zero vss cap_cmim w=36.6u l=36.6u ; 2 pF, dominant pole, 66 degrees of margin or more
+xtunezero tune_error tune_zero vss rppd w=1u l=115.6u ; 30 kohm, zero near 2.6 MHz
+xtunedrive tune_cascode tune_error vss vss sg13_hv_nmos w=2u l=8u ng=1 ; load's current density at 5 uA
+xtunecasr tune_gate tune_cascode vss rppd w=1u l=247u ; 64 kohm at the drive's 5 uA, about 0.47 V across the source units
 xtunediode tune_gate tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit
 
-* start the tuning reference
-* The start current only breaks the all-off state. It stops at an eighth of the branch current,
-* and the R2 difference carries the core the rest of the way.
+* bleed half of the diode's current
+* The bleed carries about half of xtunediode's current, so the drive and its loop gain are halved
+* and xtunecomp is smaller for the same crossover. It also pulls tune_gate down as soon as en
+* rises, which keeps the core out of its all-off state without a start current.
+xtunebleed tune_gate bleed vss rppd w=1u l=930u ; 240 kohm, 5.1 uA of the diode's 10.2 at tt
+xtunebleedcut bleed on_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; cuts the bleed with en low
+
+* pull tune_gate down until the core conducts
+* The branch devices are off from vcc down to their threshold, and the drive alone is too weak
+* to cross that range quickly. The kick stops once the core carries an eighth of its current.
 xtunesense tune_start tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit, reads the core current
 xtunestartsink tune_start nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; 1.2 uA, an eighth of a branch
-xtunestart tune_error tune_start vcc vcc sg13_hv_pmos w=1u l=20u ng=1 ; about 3 uA, slews xtunecomp gently
+xtunestart kick_mid tune_start tune_gate vcc sg13_hv_pmos w=2u l=1u ng=1 ; about 0.1 mA at en, off once tune_start rises
+xtunestartcut kick_mid on_hv vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; opens the kick path with en low
+
+* precharge the amplifier's output
+* A follower lifts tune_error until a replica of the drive carries xpreload's current, which is
+* 0.7 to 0.8 of the drive's own at tt, ss_hot and ff_cold. The follower is then off, and the
+* loop has only the rest of the way to go.
+xprereplica pre_sense tune_error vss vss sg13_hv_nmos w=1u l=8u ng=1 ; half the drive's width
+xpreload pre_sense pbias vcc vcc sg13_hv_pmos w=1u l=2.8u ng=1 ; 1.9 uA from the core
+xprefollow vcc pre_sense tune_error vss sg13_hv_nmos w=4u l=1u ng=1 ; lifts tune_error to 1.1 V in about 30 ns at tt
 
 * park the tuning reference while en is low
 xofftune tune_gate on_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ; parks tune_gate at vcc, releases ib_tune
-xofftunestart tune_start on_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ; holds the start off
+xofftunestart tune_start off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; kick ready for en
+xoffpre pre_sense off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; holds the follower off
 xofftuneerror tune_error off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; holds xtunedrive off
 
 .ends bias
