@@ -101,7 +101,7 @@ xtuneina tune_mirror tune_a tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; large a
 xtuneinb tune_error tune_b tune_tail vcc sg13_hv_pmos w=40u l=4u ng=4 ; as xtuneina
 xtuneloada tune_mirror tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; long, low gm keeps its noise off the input
 xtuneloadb tune_error tune_mirror vss vss sg13_hv_nmos w=4u l=16u ng=1 ; as xtuneloada
-xtunecomp tune_zero vss cap_cmim w=36.6u l=36.6u ; 2 pF, dominant pole, 66 degrees of margin or more
+xtunecomp tune_zero vss cap_cmim w=36.6u l=36.6u ; 2 pF, dominant pole, 70 degrees of margin or more
 xtunezero tune_error tune_zero vss rppd w=1u l=115.6u ; 30 kohm, zero near 2.6 MHz
 xtunedrive tune_cascode tune_error vss vss sg13_hv_nmos w=2u l=8u ng=1 ; load's current density at 5 uA
 xtunecasr tune_gate tune_cascode vss rppd w=1u l=247u ; 64 kohm at the drive's 5 uA, about 0.47 V across the source units
