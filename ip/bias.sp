@@ -112,7 +112,7 @@ xtunediode tune_gate tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch uni
 * and xtunecomp is smaller for the same crossover. It also pulls tune_gate down as soon as en
 * rises, which keeps the core out of its all-off state without a start current.
 xtunebleed tune_gate bleed vss rppd w=1u l=930u ; 240 kohm, 5.1 uA of the diode's 10.2 at tt
-xtunebleedcut bleed on_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; cuts the bleed with en low
+xtunebleedcut bleed on_hv vss vss sg13_hv_nmos w=1u l=2u ng=1 ; cuts the bleed with en low, long against leakage at vcc
 
 * pull tune_gate down until the core conducts
 * The branch devices are off from vcc down to their threshold, and the drive alone is too weak
@@ -120,7 +120,7 @@ xtunebleedcut bleed on_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; cuts the bleed
 xtunesense tune_start tune_gate vcc vcc sg13_hv_pmos w=16u l=8u ng=2 ; branch unit, reads the core current
 xtunestartsink tune_start nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; 1.2 uA, an eighth of a branch
 xtunestart kick_mid tune_start tune_gate vcc sg13_hv_pmos w=2u l=1u ng=1 ; about 0.1 mA at en, off once tune_start rises
-xtunestartcut kick_mid on_hv vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; opens the kick path with en low
+xtunestartcut kick_mid on_hv vss vss sg13_hv_nmos w=4u l=2u ng=1 ; opens the kick path with en low, long against leakage at vcc
 
 * precharge the amplifier's output
 * A follower lifts tune_error until a replica of the drive carries xpreload's current, which is
