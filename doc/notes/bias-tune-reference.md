@@ -112,8 +112,8 @@ An offset of 1 mV at the amplifier's input moves ib_tune by 0.53% (hand run, tt,
 | corner | 1 kHz (pA/√Hz), before | 100 kHz (pA/√Hz), before | 10 MHz (pA/√Hz), before |
 |---|---|---|---|
 | tt | 12.06, 12.08 | 4.59, 4.59 | 1.09, 1.12 |
-| ss_hot | 12.50, 12.5 | 4.88, 4.90 | 1.08, 1.09 |
-| ff_cold | 11.52, 11.6 | 4.22, 4.23 | 1.10, 1.17 |
+| ss_hot | 12.50, 12.53 | 4.88, 4.90 | 1.08, 1.09 |
+| ff_cold | 11.52, 11.56 | 4.22, 4.22 | 1.10, 1.17 |
 
 At 100 kHz and tt the amplifier's input pair and the flicker of branch b's unit still give most of
 the noise. At 10 MHz the output unit's own channel noise gives about 0.94 of the 1.09 pA/√Hz (hand
