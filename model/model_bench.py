@@ -28,7 +28,7 @@ PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
 
 # the sequencer's waits in reference cycles, four to each of the logic's clock cycles
-BIAS_WAIT_CYCLES = 4 * 80
+BIAS_WAIT_CYCLES = 4 * 96
 VCO_CYCLES = 4 * 16
 
 # The dividers are released on a reference edge, so the first feedback edge misses its reference

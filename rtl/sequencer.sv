@@ -2,7 +2,7 @@
 module sequencer #(
     parameter int WIDTH          = 10,
     parameter int TARGET         = 256,
-    parameter int BIAS_CYCLES    = 80,
+    parameter int BIAS_CYCLES    = 96,
     parameter int VCO_CYCLES     = 16,
     parameter int PRESET_CYCLES  = 20,
     parameter int RELEASE_CYCLES = 16,

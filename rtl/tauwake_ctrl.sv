@@ -1,9 +1,9 @@
 // tauwake control logic
 module tauwake_ctrl #(
-    // Hold the band search until the bias block's tuning reference and the pump's servos,
-    // which start with en_bias and en_cp, have settled. The value is provisional until the
-    // bias bench gives the settling time at ss_hot with margin (80 is 1.02 us at 312.5 MHz).
-    parameter int BIAS_CYCLES = 80
+    // Hold the oscillator and the band search until every bias current, the tuning reference
+    // included, is within 2% of its final value. That takes 0.78 us after en_bias at ss_hot, and
+    // 96 cycles are 1.19 us at 322.265625 MHz, half as long again.
+    parameter int BIAS_CYCLES = 96
 ) (
     input  logic       ref_clk,
     input  logic       fb,

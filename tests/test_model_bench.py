@@ -150,9 +150,9 @@ def test_bench_prints_every_row_from_canned_runs(monkeypatch, capsys):
     assert 40 < figures["phase_margin_deg"] < 70
     # the preset alone takes 80 reference cycles, and the search 5 x 256
     assert 80 / 322.265625e6 * 1e6 < figures["relock_us"] < 1.5
-    assert (320 + 64 + 1280 + 80) / 322.265625e6 * 1e6 < figures["cold_lock_us"] < 8
+    assert (384 + 64 + 1280 + 80) / 322.265625e6 * 1e6 < figures["cold_lock_us"] < 8
     assert figures["bias_settle_us"] == pytest.approx(0.8)
-    assert figures["bias_wait_us"] == pytest.approx(320 / 322.265625)
+    assert figures["bias_wait_us"] == pytest.approx(384 / 322.265625, rel=1e-5)
     assert figures["pump_cold_wake_us"] == pytest.approx(0.4)
     # the worse output's jitter, the higher lock point here
     assert figures["random_jitter_ps"] == pytest.approx(0.4 + figures["vtune_10g3125_v"] / 10)
