@@ -22,11 +22,11 @@ xa0_load_diode a0_mirror a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mi
 xa0_load a0_first a0_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 ; 2 uA mirror, long for gain against the driver level
 * The driver is a PMOS from vdd, so ref_gate follows vdd above the loop's bandwidth as the source
 * gates need.
-xa0_driver ref_gate a0_first vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 16 uA at 0.8 V, sets a0_first near the mirror's level
-xa0_sink ref_gate bias_n vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 16 uA
+xa0_driver ref_gate a0_first vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; 64 uA at 0.8 V, sets a0_first near the mirror's level
+xa0_sink ref_gate bias_n vss vss sg13_lv_nmos w=16u l=1u ng=16 ; 64 uA, brings ref_gate and the bypassed copy gate down from vdd in about 30 ns
 xa0_first_off a0_first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; parks low, since a high park would feed the input pair backwards into its mirror
-xa0_zero a0_comp ref_gate vss rppd w=1u l=76u ; 20 kohm nulling resistor, above 1/gm of the driver
-xa0_miller a0_first a0_comp cap_cmim w=63u l=63u ; 6 pF, crossover under the gate pole of the driver
+xa0_zero a0_comp ref_gate vss rppd w=1u l=11.4u ; 3 kohm nulling resistor, above 1/gm of the driver, 20 kohm left a flat gain out to 75 MHz
+xa0_miller a0_first a0_comp cap_cmim w=23.6u l=23.6u ; 0.84 pF of the 3 pF, the rest is parked with the wake devices
 xref_gate_off ref_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the sources off
 
 * match the down replica to the reference copy
@@ -197,5 +197,62 @@ xa3_sink dump bias_n vss vss sg13_lv_nmos w=8u l=1u ng=8 ; 32 uA, takes up to 8%
 xa3_x_off a3_x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; holds the driver off, long for low leakage
 xa3_zero a3_x a3_comp vss rppd w=1u l=11.4u ; 3 kohm nulling resistor
 xa3_miller a3_comp dump cap_cmim w=25.8u l=25.8u ; 1 pF
+
+* time the wake from power-down
+* The ramp holds force for about 0.3 us and the filter bypass for about 0.1 us longer after ibias
+* arrives. Both thresholds are long inverters on the same ramp, so they track each other.
+xwake_charge wake_ramp ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 4 uA from ibias, so the wake waits for the bias
+xwake_cap wake_ramp vss cap_cmim w=41.6u l=41.6u ; 2.6 pF, 1.5 V/us
+xwake_reset wake_ramp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; empties the ramp in power-down
+xforce_sense_p force_sense wake_ramp vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; weak, trips near 0.36 V
+xforce_sense_n force_sense wake_ramp vss vss sg13_lv_nmos w=2u l=1u ng=1 ; long, little crowbar current on the slow ramp
+xforce_b_p force_b force_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic drive only
+xforce_b_n force_b force_sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
+xforce_p force force_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; logic drive only
+xforce_n force force_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; logic drive only
+xbypass_sense_p bypass_sense wake_ramp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; long, little crowbar current on the slow ramp
+xbypass_sense_n bypass_sense wake_ramp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; weak, trips near 0.56 V
+xbypass_b_p bypass_b bypass_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic drive only
+xbypass_b_n bypass_b bypass_sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
+xbypass_p bypass bypass_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; logic drive only
+xbypass_n bypass bypass_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic drive only
+
+* bypass the gate filters
+* The gates sit near 0.6 V at ss_hot, where a single PMOS or NMOS switch is weak, so these are pairs.
+xcopy_bypass copy_gate bypass_b ref_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; copy_gate follows ref_gate while A0 settles, not through 400 ns
+xcopy_bypass_n copy_gate bypass ref_gate vss sg13_lv_nmos w=2u l=0.13u ng=1 ; other half of the pair
+xup_bypass up_main_gate bypass_b up_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; up_main_gate follows up_gate, not through 150 ns
+xup_bypass_n up_main_gate bypass up_gate vss sg13_lv_nmos w=2u l=0.13u ng=1 ; other half of the pair
+
+* tie each servo gate to the node it senses
+* Each replica then runs as a diode and puts its gate near the operating level within a few tens of
+* nanoseconds, where the servo would slew it through the 1/16 mirrors.
+xup_replica_diode up_gate force_b up_replica vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; up replica source takes the replica sink's current
+xup_replica_diode_n up_gate force up_replica vss sg13_lv_nmos w=4u l=0.13u ng=1 ; other half of the pair
+xdown_replica_diode down_gate force down_replica vss sg13_lv_nmos w=2u l=0.13u ng=1 ; down replica sink takes the copy's current
+xdown_replica_diode_low down_gate force down_replica_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ; and across the replica switch, which splits the copy's and the sink's drain errors
+
+* hold the far Miller plates of A1 and A2
+* Each copy of an output stage runs as a diode at the stage's current, so the Miller cap is left at
+* its operating voltage when force falls and the servo only trims what the copies miss.
+xa1_copy_driver a1_copy a1_copy vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; A1's driver as a diode
+xa1_copy_sink a1_copy copy_bias_n vss vss sg13_lv_nmos w=6u l=1u ng=6 ; A1's sink, 24 uA during force only
+xa1_x_set a1_comp force_b a1_copy vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; sets the plate, not a1_x, so the 3 kohm is out of the path
+xa1_x_set_n a1_comp force a1_copy vss sg13_lv_nmos w=4u l=0.13u ng=1 ; other half of the pair
+xa2_copy_load a2_copy copy_ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; A2's load, 24 uA during force only
+xa2_copy_driver a2_copy a2_copy vss vss sg13_lv_nmos w=8.4u l=0.5u ng=2 ; A2's driver as a diode, 5% wide since its drain sits 0.08 V below the driver's
+xa2_x_set a2_comp force a2_copy vss sg13_lv_nmos w=2u l=0.13u ng=1 ; sets the plate, not a2_x
+xcopy_bias_on copy_bias_n force bias_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; gate switch, no drop in the copy's path
+xcopy_bias_off copy_bias_n force_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; turns the copy sink off
+xcopy_ibias_on copy_ibias force_b ibias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; gate switch, no drop in the copy's path
+xcopy_ibias_off copy_ibias force vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; turns the copy load off
+
+* park the rest of A0's Miller cap
+* In power-down the 0.84 pF part holds -vdd (a0_first low) and this part 0 V. Joined when en_cp
+* rises, the 3 pF holds -0.28 vdd, within the span of A0's operating voltages over the corners
+* (-0.24 to -0.32 V), so A0 slews only the difference through its 4 uA tail.
+xa0_miller_parked a0_plate a0_comp cap_cmim w=37.9u l=37.9u ; 2.16 pF
+xa0_plate_switch a0_plate en a0_first vss sg13_lv_nmos w=2u l=0.13u ng=1 ; joins the parked part when en_cp rises
+xa0_plate_park a0_plate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the parked part at vdd in power-down
 
 .ends cp_dual

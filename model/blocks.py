@@ -127,3 +127,32 @@ def pump_current(bench, v_out):
         if not 50e-6 < value < 2e-3:
             raise BlockError(f"pump current {name} = {value:.3g} A is implausible")
     return found
+
+
+# pump wake from standby and from power-down
+
+WAKE_RUNS = {"standby": 500.0, "cold": 1000.0}
+WAKE_FIGURES = ("iup_final_ua", "idn_final_ua", "supply_before_ua", "settle_up_ns", "settle_dn_ns", "settle_ns",
+                "iup_error_300ns_pct", "idn_error_300ns_pct", "iup_error_500ns_pct", "idn_error_500ns_pct")
+
+
+def pump_wake(bench):
+    """Settling of both pump currents after the standby release and after en_cp rises (ns, uA, %)."""
+    names = [f"{run}_{figure}" for run in WAKE_RUNS for figure in WAKE_FIGURES]
+    names += ["cold_force_release_ns", "cold_bypass_release_ns"]
+    found = values(bench.simulate("pump_wake", "cp_wake_tb.sp"), names)
+    for run, length in WAKE_RUNS.items():
+        for current in ("iup", "idn"):
+            value = found[f"{run}_{current}_final_ua"]
+            if not 50 < value < 2000:
+                raise BlockError(f"final {current} of {value:.4g} uA in the {run} run is implausible")
+        for side in ("up_", "dn_", ""):
+            value = found[f"{run}_settle_{side}ns"]
+            if not 0 <= value <= length:
+                raise BlockError(f"settling time {value:.4g} ns in the {run} run is outside its {length:.0f} ns")
+        if not 0 <= found[f"{run}_supply_before_ua"] < 5000:
+            raise BlockError(f"supply of {found[f'{run}_supply_before_ua']:.4g} uA before the {run} step is implausible")
+    release, bypass = found["cold_force_release_ns"], found["cold_bypass_release_ns"]
+    if not 0 < release < bypass < WAKE_RUNS["cold"]:
+        raise BlockError(f"wake releases at {release:.4g} and {bypass:.4g} ns are out of order or outside the run")
+    return found
