@@ -62,6 +62,6 @@ No netlist changed, so the other pump figures stand. benches/cp_dc_tb.sp and ben
 
 ## Open problems
 
-- A cold start has the same servo delay. The note Pump wake from standby gives 8.9 us at tt and 9.8 us at ss_hot after en_cp rises, which is longer than the 3.3 us band search, so en_cp must rise well before the search or the servos need a faster path from power-down.
+- A cold start has the same servo delay. The note Pump wake from standby gives 8.9 us at tt and 9.8 us at ss_hot after en_cp rises, which is longer than the 3.3 us band search, so en_cp must rise well before the search or the servos need a faster path from power-down. The note Pump cold wake adds that path, and the pump now settles 0.23 to 0.34 us after en_cp rises. The loop bench's power-up was not run again with it.
 - The settling run starts from the power-up state as `.nodeset`, so its operating point should solve the pump's dc state, and its slower first response was not traced here. Its 100 ps step keeps the dump node well below out for several cycles, which lowers the charge by up to 10% in the release bench's hand run, and this is one candidate.
 - With 2 ps maximum steps the release deck stopped at the third reference edge (timestep too small, reported at vlogic's branch) at tt. Every node was idle at that time, and the buffer outputs and vlogic's current alternated from step to step (trap ringing of about 1 nV and 20 nA). The same deck ran through with 3 ps and 5 ps steps, so it uses 5 ps.
