@@ -131,6 +131,7 @@ def pump_current(bench, v_out):
 
 # pump wake from standby and from power-down
 
+# run lengths of cp_wake_tb.sp (ns)
 WAKE_RUNS = {"standby": 500.0, "cold": 1000.0}
 WAKE_FIGURES = ("iup_final_ua", "idn_final_ua", "supply_before_ua", "settle_up_ns", "settle_dn_ns", "settle_ns",
                 "iup_error_300ns_pct", "idn_error_300ns_pct", "iup_error_500ns_pct", "idn_error_500ns_pct")
