@@ -196,11 +196,11 @@ extracted div_front alone.
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
 jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
-transient. The relock and cold lock figures come from the model, and the cold lock leaves out the
-6.4 to 7.1 us that the pump's servos take to reach their dc point after en_cp rises (note Pump
-charge after the detector's reset) and the 1.8 to 2.5 us that the bias block's tuning reference
-takes to come within 1% after en_bias rises (note bias: tuning reference current). You must
-therefore raise en_bias and en_cp well before the band search.
+transient. The relock and cold lock figures come from the model. The relock adds the pump's measured wake
+from standby, and the cold lock the sequencer's bias wait, the oscillator's start, the band search
+and the preset before the loop's own settling. The bias's settling and the pump's wake from
+power-down are measured in the same model bench run (rows bias_enable and pump_cold_wake), and the
+cold lock would wait for the pump if it came after the loop closes.
 
 The open rows have these causes:
 
@@ -400,12 +400,13 @@ Yosys's generic `synth` of tauwake_ctrl, with the kit's cells read from its Libe
 boxes, maps the logic to 1259 generic cells, 229 of them flip-flops.
 
 After reset, or when you set CONTROL.enable, the sequencer raises en_bias and en_cp together and
-waits before it starts the oscillator, so that the bias block's tuning reference and the pump's
-servos can settle first. The waits are counted in ctrl_clk cycles:
+waits before it starts the oscillator, so that every bias current, the tuning reference included,
+has settled before the band search counts the oscillator. The pump wakes within the same wait.
+The waits are counted in ctrl_clk cycles:
 
 | state | wait | at 312.5 MHz | then |
 |---|---|---|---|
-| bias | 80, provisional (parameter BIAS_CYCLES of tauwake_ctrl) | 1.02 us | start |
+| bias | 96 (parameter BIAS_CYCLES of tauwake_ctrl) | 1.23 us | start |
 | start, oscillator on with the preset at 0.6 V | 16 | 205 ns | search, or preset under the override |
 | preset, dividers held in reset | 20 | 256 ns | release |
 | release | until the feedback has counted two edges, at most 16 | 205 ns | settle after a search, else lock wait, and fail if the feedback does not start |
@@ -417,8 +418,9 @@ A second step that the check would need, or one beyond band 0 or 15, raises cal_
 runs out after a search, the sequencer steps the band once by the sign of the count and settles
 again, and it raises cal_fail if the band was already stepped or is at its end. If lock wait runs
 out after a wake, a loss of lock or a step of the window monitor, it reruns the search. The bias
-wait's final value will be set from the bias block's settling time at ss_hot (note Sequencer:
-bias wait before the band search).
+wait is half as long again as the bias block's settling after en_bias at ss_hot (note Sequencer:
+bias wait before the band search), and the row bias_enable holds that settling within the wait at
+each corner.
 
 The window monitor steps the band by one when vt_hi or vt_lo has held for 8 ctrl_clk cycles
 (32 reference cycles), up for vt_hi and down for vt_lo, and raises at_end where band 15 or 0
