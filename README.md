@@ -23,7 +23,7 @@ extraction in every loop and model run.
 ```
  ref_p/ref_n -> ref_buffer -> pfd -> cp_dual -> loop_filter -> vtune -> vco --+--> out_buffer -> clk_p/clk_n
  312.5 MHz        |          ^  up/dn   ^ vref_cp        c0, cp <- vtune_preset |
-                  |          |          |                  +--> vtune_window    +--> div_front (/2)
+                  |          |          |              c0 -+--> vtune_window    +--> div_front (/2)
                   |          |       ladder (vdd)                                      |
                   |          |       bias (vcc): vb_cml, ib_tune, vdd-side sinks    cml_div2 x3 (/8)
                   |          |                                                         |
@@ -39,13 +39,14 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit ce0f99e, which ran every
-bench at every corner. div_front is simulated from its extracted layout and every other block
-from its schematic, and the front row comes from `signoff run signoff/div_front.toml` on the
-extracted netlist alone. Where a figure is the model's, its parameters were measured in the same
-run. Random jitter is an estimate from the oscillator's impulse sensitivity and .noise, because
-ngspice has no periodic noise analysis. Open rows are listed with their reasons in
-`signoff/pending`.
+Every figure below comes from one run of each bench at each corner with `signoff sim
+signoff/tauwake.toml BENCH --corner CORNER` on commit 185f951, five benches at a time. The front
+row comes from `signoff run signoff/div_front.toml` on the extracted div_front alone, in the CI run
+on a clean clone of commit ce0f99e, and div_front has not changed since. div_front is simulated
+from its extracted layout and every other block from its schematic. Where a figure is the
+model's, its parameters were measured in the same run. Random jitter is an estimate from the
+oscillator's impulse sensitivity and .noise, because ngspice has no periodic noise analysis. Open
+rows are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
@@ -55,36 +56,39 @@ ngspice has no periodic noise analysis. Open rows are listed with their reasons 
 | band_overlap | at least 30% | 43.2% | 37.3% | 49.0% | model bench, band table | met |
 | kvco_spread (the project's own row) | at most 1.5 | 1.21 | 1.29 | 1.21 | model bench, band table | met |
 | random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.32 ps | 0.40 ps | 0.28 ps | model bench (model from sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.18 ps | 0.69 ps | 0.43 ps | model bench (model from supply sensitivities) | met |
+| deterministic_jitter | at most 2 ps | 0.33 ps | 0.72 ps | 0.57 ps | model bench (model from supply sensitivities) | met |
 | reference_spur | at most -42 dBc | -69.5 dBc | -71.8 dBc | -68.0 dBc | pump bench (schematic, oscillator's gain from two oscillator runs) | met |
-| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.74 ps | pump bench (schematic) | met |
-| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.56 to +15.28 ps, 3 of 10 outside | | | pump bench, fixed-seed samples at tt | pending |
+| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.73 ps | pump bench (schematic) | met |
+| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.62 to +15.27 ps, 3 of 10 outside | -18.80 to +21.75 ps, 3 of 10 outside | -14.30 to +9.48 ps, 1 of 10 outside | pump bench, fixed-seed samples | pending |
 | pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench (schematic) | met |
-| bandwidth | 3 to 6 MHz | 4.18 to 5.15 MHz | 3.72 to 4.78 MHz | 3.43 to 4.43 MHz | model bench (model) | met |
+| bandwidth | 3 to 6 MHz | 4.18 to 5.15 MHz | 3.73 to 4.78 MHz | 3.44 to 4.44 MHz | model bench (model) | met |
 | phase_margin | at least 50 deg | 61.1 deg | 61.0 deg | 58.9 deg | model bench (model) | met |
-| relock | at most 1.5 us | 0.94 us | 1.17 us | 0.83 us | model bench (model) | met |
-| cold_lock (stretch) | at most 4 us | 4.74 us | 4.86 us | 4.66 us | model bench (model) | printed only |
+| relock | at most 1.5 us | 0.94 us | 1.17 us | 0.83 us | model bench (model, with the pump's measured wake) | met |
+| cold_lock (stretch) | at most 4 us | 6.43 us | 6.55 us | 6.35 us | model bench (model, with the bias wait and the measured wakes) | printed only |
+| bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench (schematic) | met |
+| pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench (schematic) | met |
 | output_swing | at least 400 mV | 543 mV | 484 mV | 569 mV | model bench, oscillator and out_buffer | met |
-| power | at most 50 mW at tt | 33.9 mW | | | loop bench, ten-cycle run | met |
+| power | at most 50 mW at tt | 34.0 mW | | | loop bench, ten-cycle run | met |
 | lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
-| lock_typical_correction, lock_correction | 0.5 to 2 | 0.86 | 0.69 | 0.86 | loop bench, ten-cycle run against the model | met |
-| lock_typical_settled, lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0063 ps | loop bench, settling run (fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.064 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 9.5% | 8.2% | 19.3% | loop bench, settling run against the model | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 9, 0 | | | logic bench (cocotb in Icarus around the model) | met |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.87 | 0.70 | 0.87 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0065 ps | loop bench, settling run (fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.066 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 9.5% | 8.2% | 19.2% | loop bench, settling run against the model | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 12, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
-| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.231 ns, 0.329 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
-| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.673 ns, 0.109 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.223 ns, 0.332 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.110 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
 | powerup (the project's own row) | 20 tails settled in each run | 20, 20 | 20, 20 | 20, 20 | power-up bench, the loop's power-up at both outputs' bands | met |
 
-The oscillator's varactor taps now follow a replica of the varactor's threshold on a
-temperature- and supply-stable current, and a fourth varactor group holds the top of the window,
-so Kvco stays within 284 to 367 MHz/V over the window in both output bands at ss_hot, where it
-fell to 61.5 MHz/V at 0.9 V before (notes vco: varactor taps from a reference current and bias:
-tuning reference current). R0 was then re-centred from 5.0 to 4.5 kohm on the measured gain
-(note Filter: re-centred on the measured loop gain), which leaves 13% of room to the bandwidth's
-floor and 17% to its ceiling over all corners. model_agreement at ff_cold passes with 0.7% to
-spare.
+The loop now waits for the circuits it drives. The window comparators sense C0, the filter's
+integrating node, which carries no proportional step, and the window monitor arms only at the
+first lock after the loop closes, so a wake from standby keeps its band (note Window monitor: band
+step on a wake). The bias block settles within 2% in 0.29 to 0.78 us after en_bias, and the
+sequencer waits 96 ref/4 cycles for it before it starts the oscillator (notes bias: enable and
+Sequencer: bias wait before the band search). The pump, raised with the bias, comes within 2% in
+0.23 to 0.34 us after en_cp, where it took 6 to 10 us before (note Pump: wake from power-down). The
+cold lock now counts the bias wait, the oscillator's start and the preset, which the model left
+out before, so it reads 6.4 to 6.6 us against 4.7 to 4.9 us. The band search takes 4.1 us of it.
 
 ## Setting up
 
@@ -153,24 +157,23 @@ explains the settling run's steps.
 
 `make standby` takes the whole loop on transistors at tt through standby and wake. The logic runs
 in Icarus at the start of the run, and its recorded control edges are placed on the transistor
-reference's edges and played into pll_analog through kit buffers (`doc/standby.md`). The run
-recorded there was made on commit e82d242, before the detector's reset request passed a
-rising-edge stage, which moves the release one reference cycle later. In that run the preset held vtune within
-1.3 mV of its 0.403 V level. The detector's reset was released at 0.567 of the reference period,
-and the pump's currents stayed within 0.92% of their values in lock through standby and preset.
-Over 16 relock cycles the detector error fell from -195.8 to +6.8 ps on transistors. The model,
-started from the same state, stayed within 11.0 ps of it and gives a relock of 0.97 us after the
-wake. The run took 5284 CPU s, 4374 s of it in the wake part. In the first relock cycles the
-tank's frequency still drifted, because the oscillator then cut its level ladder in standby (note
-Standby: the oscillator drifts through the wake's preset). A second run with the ladder kept on
-(4741 CPU s) drifted by -0.27 ppm/ns instead of -16.9, and its 16 relock cycles stayed within
-7.4 ps of the model.
+reference's edges and played into pll_analog through kit buffers (`doc/standby.md`). The run of
+record was made on the circuits, logic and benches of commit 185f951, in band 6 with the lock
+point at 0.889 V in the high zone, held through the override (no band at tt locks between 0.7 and
+0.85 V). Every figure here is from that schematic run, with div_front extracted.
 
-Both runs predate the oscillator's tap string. The ladder is now gone, and the varactor and band
-switch levels hang on a string fed by the bias block's ib_tune, which en_vco does not cut, so they
-hold through standby. `benches/vco_wake_tb.sp` (vco alone, tt and ss_hot, schematic) keeps every
-tap within 1 mV of its final level from the wake on. The standby run has not been repeated with
-the string.
+- The tank drifted by -0.45 ppm/ns through the preset, which held vtune within 2.8 mV of its
+  0.800 V level.
+- The detector's reset was released at 0.567 of the reference period, 101.4 reference cycles after
+  the wake, and the logic drove the same sequence when the transistors' feedback edges were played
+  back into it.
+- Over the first 16 relock cycles the detector error grew from +158.1 to +335.9 ps while the loop
+  pulled the tank up from 3124 ppm below its target. The model, started from the same state,
+  stayed within 28.6 ps of it and gives a relock of 0.97 us after the wake.
+- The logic held band 6 from the standby request to the end. C0 moved from 0.798 to 0.815 V while
+  vtune went up to 0.932 V, and neither window flag was raised.
+
+The run took 2246 CPU s, 1883 s of it in the wake part, and 38 minutes of wall time.
 
 ## Logic flow
 
@@ -219,23 +222,22 @@ flow bench, and every bench meets its budget:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 483 s | 474 s | 529 s |
-| model bench | 172 s | 198 s | 197 s |
-| pump bench | 45 s | 42 s | 50 s |
-| pump bench, each of ten mismatch samples | 41 to 52 s | | |
-| power-up bench, two power-ups and four band-table points | 120 s | 128 s | 103 s |
+| loop bench | 621 s | 576 s | 640 s |
+| model bench | 213 s | 259 s | 255 s |
+| model bench, bias enable and pump wake testbenches | 6 s and 20 s | | |
+| pump bench | 58 s | 60 s | 65 s |
+| pump bench, each of ten mismatch samples | 22 to 25 s | 25 to 29 s | 25 to 32 s |
+| power-up bench, two power-ups and four band-table points | 122 s | 147 s | 112 s |
 | front bench (extracted div_front) | 41 s | 44 s | 46 s |
-| flow bench (no corners) | 146 s | | |
+| flow bench (no corners) | 187 s | | |
+| logic bench (no corners) | 27 s | | |
 
-These come from the CI run on a clean clone of commit ce0f99e, which ran every bench and corner
-of both configurations at once on 8 cores and took 14.9 minutes of wall time (896 s), within the
-30-minute aim. tauwake's spec check took 472 s and its faults check 413 s after it. The loop
-bench's power-up takes 46 to 58 s of it, since its fine stretch now starts when vdd passes
-0.25 V. The CI run before it, on b1cdf62 with the shorter fine stretch, took 832 s, and the CI
-run on b05dc1c took 2120 s with the loop bench at 1026 to 1202 s and the model bench at 392 to
-482 s. CPU time on this machine moves by up to 40% between runs of the same deck when other
-benches run beside it, and more when other work shares the machine. The loop bench's time-out is
-45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
+All but the front bench's come from the hand runs of commit 185f951 that the results table gives,
+five benches at a time on 8 cores. The front bench's come from the CI run on a clean clone of
+commit ce0f99e, which ran every bench and corner of both configurations at once on 8 cores and
+took 14.9 minutes of wall time (896 s), within the 30-minute aim. CPU time on this machine moves
+by up to 40% between runs of the same deck when other benches run beside it. The loop bench's
+time-out is 45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
 ## Files
 

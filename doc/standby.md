@@ -2,10 +2,12 @@
 
 `make standby` takes the whole loop on transistors through standby and wake at tt, driven by the
 control logic's own sequence, and compares the first cycles of relock with the loop model. It runs
-outside CI and takes about 1.5 CPU hours on one core. `CORNER=...` selects another corner, which
-has not been run. Its results go to `runs/standby/<corner>/`, and `standby.json` there keeps the
-figures and the cycle-by-cycle record. `python3 -m model.standby_run --report-only` measures the
-waveforms of the last run again without simulating.
+outside CI and takes about 40 CPU minutes on one core. By default it locks at 10.0 GHz in the band
+whose lock point lies in the high zone, above 0.7 V, where the wake presets vtune to 0.8 V;
+`STANDBY_ZONE=centre` takes the band nearest the window's centre instead. `CORNER=...` selects
+another corner, which has not been run. Its results go to `runs/standby/<corner>/`, and
+`standby.json` there keeps the figures and the cycle-by-cycle record. `python3 -m
+model.standby_run --report-only` measures the waveforms of the last run again without simulating.
 
 ## How the run works
 
@@ -45,87 +47,101 @@ after the release with the loop's own tuning moves taken out at the fitted gain.
 
 ## Results at tt
 
-Two runs were made, both on the schematic with the extracted div_front. The first, of commit
-e82d242, found the tank drifting through the preset, and the note "Standby: the oscillator drifts
-through the wake's preset" gives the cause. The second, of commit dff80ee, includes that note's
-change to the vco, which was later taken out again because it broke the loop's power-up at tt, so
-the first run shows the design as it stands. The relock in both runs was made before the
-detector's reset request passed a rising-edge stage, which now moves the release one reference
-cycle later. The first run's waveforms were measured again with `--report-only` by the
-second run's code, so both columns are read alike. Frequencies read "as simulated" carry the
-0.3% phase lag of 3 ps trapezoidal steps, and the step-corrected ones are the circuit's.
+The run of record was made on the circuits, logic and benches of commit 185f951 (schematic, with
+the extracted div_front), with the window comparators on c0, the monitor's arming, the bias wait
+of 96 cycles and the pump's fast wake from power-down in place. At tt the two output rates lock
+at 0.545 and 0.551 V in bands 7 and 10, and the band below each locks at 0.890 and 0.897 V. No
+band at tt puts a lock point between the high zone's 0.7 V and the window comparator's 0.85 V, so
+the run holds band 6 at 0.889 V through the override. The search itself would not pick that band,
+and C0 at that lock point sits above vt_hi, so a lock there is one the monitor would step away
+from once armed. The override stops the monitor in this run.
 
-| figure | first run, ladder cut in standby | second run, ladder kept on |
-|---|---|---|
-| band, fitted lock point, Kvco | 7, 0.435 V, 321 MHz/V | same |
-| zone at standby entry (logic and transistor comparators) | low, preset level 0.4 V | same |
-| detector reset at entry, within the reference period | 0.566 | 0.566 |
-| vtune at entry and at wake | 0.445 V, 0.422 V | 0.445 V, 0.435 V |
-| tank at the end of the entry part | 4 nV | 4 nV |
-| oscillator at half its swing after en_vco rises | 11.9 ns | 11.5 ns |
-| preset level (vp_lo) and vtune at the release | 0.4030 V, 0.4043 V | 0.4030 V, 0.4025 V |
-| vtune within 2 mV of its release value after preset rises | 261 ns | 162 ns |
-| tank drift before the dividers start | -16.9 ppm/ns | -0.27 ppm/ns |
-| tank frequency before the dividers start, as simulated | -876 ppm | -3369 ppm |
-| tank frequency at the preset level after the release, as simulated | -2693 ppm | -4131 ppm |
-| the same, step-corrected | +255 ppm | -1196 ppm |
-| pump currents in lock before standby (Iup, Idn) | 394.5 uA, 392.8 uA | same |
-| largest pump current change through standby and preset | 0.92% | 0.92% |
-| largest pump current change in the relock cycles | 2.73% | 0.37% |
-| pump currents within 2% of lock for good, after the wake | 342 ns | from the start |
-| `run` after the ref edge at the detector | 314 ps | 314 ps |
-| detector release, within the reference period | 0.567 | 0.567 |
-| detector release after the wake | 100.43 reference cycles | same |
-| logic's sequence with the transistors' feedback edges | identical | identical |
-| frequency over the last four relock cycles (transistors, model) | -4204 ppm, -4071 ppm | -1715 ppm, -1385 ppm |
-| largest difference between transistors and model, cycles 1 to 16 | 11.0 ps | 7.4 ps |
-| model relock from this start, after the first compare and after the wake | 0.65 us, 0.97 us | 0.66 us, 0.98 us |
-| CPU seconds (wake part, entry, park, the rest) | 5284 (4374, 484, 119, 307) | 4741 (4018, 353, 95, 275) |
-| wall time | 89 minutes | 79 minutes |
+| figure | value |
+|---|---|
+| band, fitted lock point, Kvco | 6, 0.889 V, 288 MHz/V |
+| zone at standby entry (logic and transistor comparators) | high, preset level 0.8 V |
+| detector reset at entry, within the reference period | 0.566 |
+| vtune at entry and at wake | 0.899 V, 0.891 V |
+| tank at the end of the entry part | 4 nV |
+| oscillator at half its swing after en_vco rises | 11.6 ns |
+| preset level (vp_hi) and vtune at the release | 0.8003 V, 0.7974 V |
+| vtune within 2 mV of its release value after preset rises | 146 ns |
+| tank drift before the dividers start | -0.45 ppm/ns |
+| tank frequency before the dividers start, as simulated | -4944 ppm |
+| tank frequency at the preset level after the release, as simulated | -6042 ppm |
+| the same, step-corrected | -3124 ppm |
+| pump currents in lock before standby (Iup, Idn) | 379.3 uA, 379.8 uA |
+| largest pump current change through standby and preset | 2.96% |
+| largest pump current change in the relock cycles | 3.22% |
+| `run` after the ref edge at the detector | 307 ps |
+| detector release, within the reference period | 0.567 |
+| detector release after the wake | 101.43 reference cycles |
+| logic's sequence with the transistors' feedback edges | identical |
+| window flags (vt_hi, vt_lo) in the 16 relock cycles | neither raised |
+| c0 and vtune over the 16 relock cycles | 0.798 to 0.815 V, 0.807 to 0.932 V |
+| band held by the logic from the standby request to the end | 6 throughout |
+| frequency over the last four relock cycles (transistors, model) | -2460 ppm, -1613 ppm |
+| largest difference between transistors and model, cycles 1 to 16 | 28.6 ps |
+| model relock from this start, after the first compare and after the wake | 0.64 us, 0.97 us |
+| CPU seconds (wake part, entry, park, the rest) | 2246 (1883, 168, 54, 142) |
+| wall time | 38 minutes |
 
 Detector error of each compare after the release, feedback minus reference:
 
-| cycle | first run, transistors (ps) | first run, model (ps) | second run, transistors (ps) | second run, model (ps) |
-|---|---|---|---|---|
-| 1 | -195.8 | -194.6 | 46.5 | 48.3 |
-| 2 | -186.4 | -184.4 | 59.7 | 61.0 |
-| 3 | -175.3 | -172.4 | 71.9 | 73.1 |
-| 4 | -162.7 | -158.8 | 83.4 | 84.5 |
-| 5 | -149.2 | -144.2 | 94.4 | 95.2 |
-| 6 | -135.1 | -128.9 | 104.5 | 105.1 |
-| 7 | -120.6 | -113.2 | 114.1 | 114.3 |
-| 8 | -105.8 | -97.3 | 123.0 | 122.8 |
-| 9 | -91.0 | -81.6 | 131.4 | 130.6 |
-| 10 | -76.3 | -66.1 | 139.2 | 137.8 |
-| 11 | -61.6 | -50.9 | 146.5 | 144.2 |
-| 12 | -47.3 | -36.3 | 153.2 | 150.1 |
-| 13 | -33.3 | -22.2 | 159.4 | 155.3 |
-| 14 | -19.4 | -8.8 | 165.1 | 160.0 |
-| 15 | -6.0 | 4.0 | 170.4 | 164.2 |
-| 16 | 6.8 | 16.0 | 175.2 | 167.8 |
+| cycle | transistors (ps) | model (ps) |
+|---|---|---|
+| 1 | 158.1 | 160.6 |
+| 2 | 175.8 | 178.5 |
+| 3 | 192.4 | 194.7 |
+| 4 | 208.1 | 209.4 |
+| 5 | 223.0 | 222.6 |
+| 6 | 237.0 | 234.6 |
+| 7 | 250.2 | 245.5 |
+| 8 | 262.5 | 255.4 |
+| 9 | 274.1 | 264.4 |
+| 10 | 284.9 | 272.5 |
+| 11 | 294.9 | 279.9 |
+| 12 | 304.3 | 286.6 |
+| 13 | 313.0 | 292.7 |
+| 14 | 321.1 | 298.1 |
+| 15 | 328.7 | 303.0 |
+| 16 | 335.9 | 307.3 |
 
-The rest of each run's CPU time went to the band table, the power-up, the fit run and the block
-measurements. Icarus took under 0.3 s in each.
+The rest of the CPU time went to the band table, the power-up, the fit run and the block
+measurements. Icarus took under 0.1 s.
+
+Two earlier runs, both in the low zone in band 7 at 0.435 V and before the tap string, were made on
+commits e82d242 and dff80ee. The first found the tank drifting by -16.9 ppm/ns through the preset,
+because the vco then cut its level ladder in standby (note Standby: the oscillator drifts through
+the wake's preset). The second, with the ladder kept on, drifted by -0.27 ppm/ns, and its
+transistors and model stayed within 7.4 ps of each other over the 16 relock cycles. A first try of
+the run of record stalled in the loop's power-up at 0.89 V (note Standby run: power-up stalled in
+the high zone).
 
 ## Reading the results
 
 The sequence does what the standby controller is meant to do. The detector's reset rises and
 falls near the middle of the reference period, the dividers restart 0.31 ns after a reference
-edge, and the preset lands within 1.3 mV of its level. en_cp stays high through standby, so the
-pump has no wake of its own. Its currents stay within 0.92% of their values in lock from the
-standby request until the release. In the first run they then moved by up to 2.7% in the first
-relock cycles, while the detector error was near 200 ps, and that, not the wake, set the 342 ns.
-The run did not save the pump's dump node, so the cause of that move was not traced here. The
-note "Pump charge after the detector's reset" describes how long pulses pull the dump node away
-from out. In the second run, whose errors stay under 180 ps, the currents moved by 0.37% at most.
+edge, and the preset lands within 2.8 mV of its level. The tank held its frequency through the
+preset to within 0.45 ppm/ns.
 
-In the first run the tank did not hold its frequency during the preset, because the vco cut its
-level ladder in standby. With the ladder kept on, the drift fell from -16.9 to -0.27 ppm/ns and
-the preset settled in 162 ns instead of 261 ns. The tank then sits 760 ppm lower after the
-release than before the dividers start, as the dividers and the output buffer come on. The band
-table is measured with both running, so the frequency at the release is the one the preset level
-was chosen for: -1196 ppm step-corrected at 0.4025 V, against about -1050 ppm from the fitted lock
-point and Kvco.
+C0 rose only from 0.798 to 0.815 V in the 16 relock cycles, while vtune, which carries the pump's
+proportional step, went up to 0.932 V. vtune's cycle mean passed vt_hi's trip point in the fifth
+cycle and stayed above it. On C0 neither flag was raised. In this band the lock point itself lies
+above vt_hi, so C0 will set the flag too as it nears 0.889 V, later than the run shows, and the
+monitor would then step the band once armed. At a lock point inside the window, C0 stays below the
+trip points through the pull-in, as the logic bench's wakes at 0.84 and 0.34 V show in the
+plant.
+
+The pump's currents follow the output's voltage. At the 0.8 V preset Iup sits 3.0% and Idn 2.0%
+above their values in lock at 0.889 V, and they come back as vtune returns, so the 2.96% and 3.22%
+changes are the pump's output conductance and not its wake. en_cp stays high through standby, and the pump
+has no wake of its own there.
+
+The tank starts 3124 ppm below the target, since the preset sits 89 mV under the lock point, so
+the detector's error grows for the 16 cycles while the loop pulls the tank up. The model follows
+the transistors to within 3 ps over the first six cycles and then falls behind by up to 28.6 ps
+(8.5% of the error) by cycle 16. Its relock from this start is 0.97 us after the wake.
 
 Three effects of the simulation itself must be kept apart from the circuit:
 
