@@ -339,7 +339,7 @@ next issue on wake and cold start, and each stands as a pending row until it is 
        in band 11), because the varactor gate taps were fixed fractions of vcc.
      - high
      - The bias block makes a temperature- and supply-stable current (a current-mode bandgap,
-       within 0.993 to 1.014 of 1.2 V over its rppd at every corner and crossing run). In the vco
+       within 0.993 to 1.009 of 1.2 V over its rppd at every corner and crossing run). In the vco
        it flows down a string of rppd with a diode-connected replica of one varactor finger, so
        each tap is the replica's gate-source voltage plus a fixed voltage, and a fourth, weakly
        coupled varactor group holds the top of the window. R0 was re-centred to 4.5 kohm

@@ -28,9 +28,11 @@ Features:
 - 2.5 V and 1.2 V supplies
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. The loop, model, pump, logic and flow bench figures come from
-the CI run on a clean clone of commit ce0f99e, with div_front extracted, and the hand runs of the
-model and pump benches on the same circuits printed the same figures. Where a figure is the model's, its parameters were measured in the same run.
+schematic or the extracted layout. The loop, model, pump, power-up, logic and flow bench figures
+come from one run of each bench at each corner with `signoff sim` on commit 185f951, with
+div_front extracted, and the front bench's from the CI run on a clean clone of commit ce0f99e,
+since when div_front has not changed. Where a figure is the model's, its parameters were measured
+in the same run.
 
 ## Performance summary
 
@@ -40,16 +42,18 @@ model and pump benches on the same circuits printed the same figures. Where a fi
 | tuning voltage at 10.3125 GHz | 0.472 V (band 14) | 0.551 V (band 10) | 0.628 V (band 5) | model bench, band table |
 | least band overlap | 37.3% | 43.2% | 49.0% | model bench, band table |
 | Kvco spread over the window in both output bands | 1.29 | 1.21 | 1.21 | model bench, band table |
-| bandwidth over outputs and window | 3.72 to 4.78 MHz | 4.18 to 5.15 MHz | 3.43 to 4.43 MHz | model bench, model |
+| bandwidth over outputs and window | 3.73 to 4.78 MHz | 4.18 to 5.15 MHz | 3.44 to 4.44 MHz | model bench, model |
 | phase margin, worst | 61.0 deg | 61.1 deg | 58.9 deg | model bench, model |
 | random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.32 ps rms | 0.28 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.69 ps pp | 0.18 ps pp | 0.43 ps pp | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.72 ps pp | 0.33 ps pp | 0.57 ps pp | model bench, model |
 | reference spur | -71.8 dBc | -69.5 dBc | -68.0 dBc | pump bench, schematic |
-| static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.74 ps | pump bench, schematic |
+| static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
 | relock from standby | 1.17 us | 0.94 us | 0.83 us | model bench, model |
-| cold lock (stretch, 4 us) | 4.86 us | 4.74 us | 4.66 us | model bench, model |
+| cold lock (stretch, 4 us) | 6.55 us | 6.43 us | 6.35 us | model bench, model |
+| bias settled after en_bias (2%) | 0.78 us | 0.46 us | 0.29 us | model bench, schematic |
+| pump settled after en_cp (2%) | 0.34 us | 0.23 us | 0.33 us | model bench, schematic |
 | output swing into 2 x 150 fF | 484 mV | 543 mV | 569 mV | model bench, schematic |
-| power, both rails | 27.0 mW | 33.9 mW | 41.3 mW | loop bench, ten-cycle run |
+| power, both rails | 27.1 mW | 34.0 mW | 41.4 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
 | pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
@@ -68,7 +72,7 @@ their step, and their lock points agree within 4 mV.
 | en_bias | in | 1.2 V CMOS | bias reference enable |
 | en_vco, en_div, en_out | in | 1.2 V CMOS | oscillator, divider and output buffer enables |
 | run | in | 1.2 V CMOS | divider release; low holds every divider stage in reset |
-| en_cp | in | 1.2 V CMOS | pump power-down for cold start; stays high through standby |
+| en_cp | in | 1.2 V CMOS | pump power-down; rises with en_bias and stays high through standby |
 | pfd_rst | in | 1.2 V CMOS | holds both detector flip-flops cleared |
 | preset | in | 1.2 V CMOS | connects the preset buffer to C0 and the pump node |
 | lvl0, lvl1 | in | 1.2 V CMOS | preset level: 00 is 0.4 V, 01 is 0.6 V, 10 is 0.8 V (at vdd 1.2 V) |
@@ -161,37 +165,39 @@ extracted div_front alone.
 | kvco_spread (the project's own row) | at most 1.5 | 1.29 | 1.21 | 1.21 | schematic, div_front extracted | model bench, band table |
 | random_jitter | at most 1.5 ps rms | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
 | random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| deterministic_jitter | at most 2 ps pp | 0.69 ps | 0.18 ps | 0.43 ps | model (supply sensitivities) | model bench |
+| deterministic_jitter | at most 2 ps pp | 0.72 ps | 0.33 ps | 0.57 ps | model (supply sensitivities) | model bench |
 | reference_spur | at most -42 dBc | -71.8 dBc | -69.5 dBc | -68.0 dBc | schematic | pump bench |
-| static_phase_error | within ±10 ps | +1.61 ps | -1.67 ps | -2.74 ps | schematic | pump bench |
-| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | | -15.56 ps worst, 3 of 10 outside, unmet | | schematic | pump bench, samples at tt |
+| static_phase_error | within ±10 ps | +1.61 ps | -1.67 ps | -2.73 ps | schematic | pump bench |
+| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | +21.75 ps worst, 3 of 10 outside, unmet | -15.62 ps worst, 3 of 10 outside, unmet | -14.30 ps worst, 1 of 10 outside, unmet | schematic | pump bench, fixed-seed samples |
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
-| bandwidth | 3 to 6 MHz | 3.72 to 4.78 MHz | 4.18 to 5.15 MHz | 3.43 to 4.43 MHz | model | model bench |
+| bandwidth | 3 to 6 MHz | 3.73 to 4.78 MHz | 4.18 to 5.15 MHz | 3.44 to 4.44 MHz | model | model bench |
 | phase_margin | at least 50 deg | 61.0 deg | 61.1 deg | 58.9 deg | model | model bench |
 | relock | at most 1.5 us | 1.17 us | 0.94 us | 0.83 us | model | model bench |
-| cold_lock | at most 4 us (stretch) | 4.86 us, unmet | 4.74 us, unmet | 4.66 us, unmet | model | model bench |
+| cold_lock | at most 4 us (stretch) | 6.55 us, unmet | 6.43 us, unmet | 6.35 us, unmet | model | model bench |
+| bias_enable (the project's own row) | at most 1.19 us | 0.78 us | 0.46 us | 0.29 us | schematic | model bench, `benches/bias_enable_tb.sp` |
+| pump_cold_wake (the project's own row) | at most 0.5 us | 0.34 us | 0.23 us | 0.33 us | schematic | model bench, `benches/cp_wake_tb.sp` |
 | output_swing | at least 400 mV | 484 mV | 543 mV | 569 mV | schematic, div_front extracted | model bench |
-| power | at most 50 mW at tt | 27.0 mW | 33.9 mW | 41.3 mW | transistor loop run | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 8.2% | 9.5% | 19.3% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| power | at most 50 mW at tt | 27.1 mW | 34.0 mW | 41.4 mW | transistor loop run | loop bench, ten-cycle run |
+| model_agreement | at most 20% | 8.2% | 9.5% | 19.2% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
-| lock_typical_correction | 0.5 to 2 at tt | | 0.86 | | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_typical_correction | 0.5 to 2 at tt | | 0.87 | | transistor loop run against the model | loop bench, ten-cycle run |
 | lock_typical_settled | at most 2 ps at tt | | 0.24 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_typical_frequency | within ±100 ppm at tt | | -2.4 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
-| lock_correction | 0.5 to 2 | 0.69 | 0.86 | 0.86 | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0063 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.064 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_correction | 0.5 to 2 | 0.70 | 0.87 | 0.87 | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0065 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.066 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
-| logic_cases | at least 7 cases | | 9 | | RTL in Icarus around the model | logic bench |
+| logic_cases | at least 7 cases | | 12 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | | 0 | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_setup_slow | slack at least 0 ns | | 0.231 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_slow | slack at least 0 ns | | 0.329 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_setup_fast | slack at least 0 ns | | 0.673 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_fast | slack at least 0 ns | | 0.109 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_slow | slack at least 0 ns | | 0.223 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_slow | slack at least 0 ns | | 0.332 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_fast | slack at least 0 ns | | 0.669 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_fast | slack at least 0 ns | | 0.110 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
 | powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front extracted, both outputs' bands | power-up bench |
-| standby and wake on transistors | no locked row | | preset within 1.3 mV, release at 0.567 of the period, error -195.8 to +6.8 ps over 16 relock cycles, within 11.0 ps of the model | | transistor loop run, logic's recorded sequence (commit e82d242, before the tap string) | `make standby`, 5284 CPU s |
+| standby and wake on transistors | no locked row | | high zone, band 6 at 0.889 V: preset within 2.8 mV, tank drift -0.45 ppm/ns, release at 0.567 of the period, error +158.1 to +335.9 ps over 16 relock cycles, within 28.6 ps of the model, band kept, no window flag | | transistor loop run, logic's recorded sequence (commit 185f951) | `make standby`, 2246 CPU s |
 | lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (before the pump bench's changes and the tap string) | `make lock-full`, 8224 CPU s |
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
@@ -204,8 +210,8 @@ cold lock would wait for the pump if it came after the loop closes.
 
 The open rows have these causes:
 
-- Three of ten mismatch samples miss the static phase error at tt, mostly from the detector's own
-  timing spread (note Pump mismatch).
+- Three of ten mismatch samples miss the static phase error at tt and at ss_hot, and one of ten at
+  ff_cold, mostly from the detector's own timing spread (note Pump mismatch).
 - The cold lock is a stretch row and gates nothing.
 
 ## Plots
@@ -276,7 +282,7 @@ through its mirrors, where cp_dual's follow vref_cp over its resistor.
 
 | block | rail | current at tt | measured by |
 |---|---|---|---|
-| bias | vcc | 370 uA, 20 uA of it out of ib_tune | `benches/bias_tb.sp` |
+| bias | vcc | 372 uA, 20 uA of it out of ib_tune | `benches/bias_tb.sp` |
 | ladder | vdd | 100 uA | `benches/ladder_tb.sp` |
 | vco | vcc | 3.0 mA | `benches/vco_tb.sp` |
 | div_front | vcc | 2.01 mA | `benches/cml_chain_tb.sp` |
@@ -285,7 +291,7 @@ through its mirrors, where cp_dual's follow vref_cp over its resistor.
 | tspc_div2 | vdd | 9 uA | `benches/fbpath_tb.sp` |
 | ref_buffer | vdd | 28 uA | `benches/fbpath_tb.sp` |
 | pfd | vdd | 70 uA | `benches/pfd_tb.sp` |
-| cp_dual | vdd | 0.84 mA idle | `benches/cp_dc_tb.sp` |
+| cp_dual | vdd | 0.89 mA idle | `benches/cp_dc_tb.sp` |
 | vtune_preset | vdd | 161 uA on, 10 uA off | `benches/preset_tb.sp` |
 | vtune_window | vdd | 45 uA | `benches/window_tb.sp` |
 | out_buffer | vcc | 2.58 mA | `benches/out_buffer_tb.sp` |
@@ -302,8 +308,10 @@ div_front and out_buffer on the tank (`benches/band_table.sp`). At tt the 16 ban
 
 The varactor gates and the band switches' on and off levels are taps of a string that the bias
 block's ib_tune feeds. ib_tune is a current-mode bandgap's output, 20.3 uA at tt, and it stays
-within 0.993 to 1.014 of 1.2 V over an rppd at every corner and crossing that was run
-(`benches/bias_tune_tb.sp`, schematic). At the bottom of the string a diode-connected copy of one
+within 0.993 to 1.009 of 1.2 V over an rppd at every corner and crossing that was run
+(`benches/bias_tune_tb.sp`, schematic, hand runs on commit e7db7d2). It comes within 2% 0.29 to
+0.78 us after en_bias at the three corners, and the taps within 2 mV 1.2 to 1.9 us after it
+(`benches/bias_enable_tb.sp` in the model bench). At the bottom of the string a diode-connected copy of one
 varactor finger sets the lowest tap, and rppd sections set the others above it, so each tap is
 the varactor's own threshold plus a fixed voltage. Each group's C-V edge then stays within 1 to
 9 mV of its tt place at ss_hot and ff_cold.
@@ -329,8 +337,8 @@ highest varactor gate peak is 1.41 V to vss at ff_cold (`benches/vco_tb.sp` in b
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table, CI run on ce0f99e, schematic |
-| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table, CI run on ce0f99e, schematic |
+| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table, hand run on 185f951, schematic |
+| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table, hand run on 185f951, schematic |
 | range margin, band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.93%, 2.60% | 6.86%, 6.98% | 2.24%, 11.87% | band tables in model mode, hand runs on commit 9b61613, schematic |
 
 ### Divider
@@ -365,20 +373,23 @@ down sides, so the up and down intervals match without trim.
 | quantity | ss_hot | tt | ff_cold | bench |
 |---|---|---|---|---|
 | Icp at the 10.0 GHz lock point | 340 uA | 393 uA | 454 uA | `benches/pump_current.sp` in the loop bench |
-| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.149 mA/V | 0.082 mA/V | 0.133 mA/V | `benches/cp_supply_tb.sp` |
-| zero-charge offset at the detector, out at 0.3 / 0.6 / 0.9 V | +0.26 / +1.61 / +0.86 ps | -1.67 / -0.33 / +0.85 ps | -2.74 / -1.66 / -1.20 ps | pump bench |
+| net current per volt of vdd at 10 MHz, worst of 0.3, 0.6, 0.9 V | 0.152 mA/V | 0.087 mA/V | 0.140 mA/V | `benches/cp_supply_tb.sp`, hand runs on 6b4dbac |
+| zero-charge offset at the detector, out at 0.3 / 0.6 / 0.9 V | +0.29 / +1.61 / +0.85 ps | -1.67 / -0.33 / +0.65 ps | -2.73 / -1.65 / -1.21 ps | pump bench |
 | reference spur, worst over the window | -71.8 dBc | -69.5 dBc | -68.0 dBc | pump bench |
-| both currents within 2% after the standby release | 10 ns | 10 ns | not run | `benches/cp_wake_tb.sp` |
-| cold wake from en_cp to the dc point | 7.1 us | 6.4 us | not run | `benches/cp_wake_tb.sp` |
-| pump gain near zero offset, 10.0 GHz lock point | 345 uA | 440 uA | 490 uA | `benches/pump_charge.sp` in the loop bench |
+| both currents within 2% after the standby release | 10 ns | 10 ns | 10 ns | `benches/cp_wake_tb.sp` in the model bench |
+| both currents within 2% after en_cp rises from power-down | 0.34 us | 0.23 us | 0.33 us | `benches/cp_wake_tb.sp` in the model bench |
+| pump gain near zero offset, 10.0 GHz lock point | 347 uA | 440 uA | 490 uA | `benches/pump_charge.sp` in the model bench |
 
 The pump bench drives the detector from the transistor reference buffer and from a feedback edge
 through the TSPC stage, holds the filter at 0.3, 0.6 and 0.9 V, and finds the offset at which the
 net charge a cycle is zero from three cycles at 0, +10 and -10 ps. The spur is read from the
 vtune ripple at the reference rate and its harmonics with the offset held there, and the
 oscillator's gain comes from two oscillator runs at the corner. With fixed-seed device mismatch
-three of ten samples fall outside ±10 ps at tt (note Pump mismatch), mostly from the detector's
-own timing spread. The pump draws 0.84 mA from vdd when idle at tt.
+three of ten samples fall outside ±10 ps at tt and ss_hot and one at ff_cold (note Pump mismatch),
+mostly from the detector's own timing spread. The pump draws 0.89 mA from vdd when idle at tt.
+After en_cp rises, a short wake ties each source's gate to the replica its servo senses and
+holds each Miller capacitor's far plate at its working level, so both currents come within 2% in
+0.23 to 0.34 us (note Pump: wake from power-down).
 
 ### Loop filter
 
@@ -438,10 +449,10 @@ slacks in the results table, and detailed routing leaves no violation and no ant
 
 | quantity | value | run |
 |---|---|---|
-| cell area, without fill | 27 492 um2 | flow bench, CI run on ce0f99e |
-| instances, without fill | 1701 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, CI run on ce0f99e |
-| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, CI run on ce0f99e |
-| flow CPU time | 146 s in the CI run on ce0f99e, 421 to 455 s in three earlier runs on a busier machine | flow bench |
+| cell area, without fill | 27 561 um2 | flow bench, hand run on 185f951 |
+| instances, without fill | 1722 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, hand run on 185f951 |
+| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, hand run on 185f951 |
+| flow CPU time | 187 s in the hand run on 185f951, 146 s in the CI run on ce0f99e | flow bench |
 
 The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
@@ -459,19 +470,19 @@ band search, and it raises cal_fail only if that search fails.
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
 against the model, and runs ten reference cycles with every block on transistors. The rows above
-give its lock figures. The table below holds the rest, from the same CI run.
+give its lock figures. The table below holds the rest, from the same hand runs on 185f951.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
 | band holding 10.0 GHz, lock point | 11, 0.609 V | 7, 0.543 V | 2, 0.488 V | band table and fit run |
 | Kvco at the lock point | 289 MHz/V | 281 MHz/V | 284 MHz/V | fit run |
 | divider delay, tank to fb | 573 ps | 419 ps | 269 ps | fit run |
-| Icp, pump gain near zero | 340 uA, 345 uA | 393 uA, 440 uA | 454 uA, 490 uA | pump runs in the loop bench |
-| model bandwidth, phase margin | 3.76 MHz, 61.7 deg | 4.21 MHz, 61.0 deg | 4.26 MHz, 59.8 deg | loop model |
+| Icp, pump gain near zero | 340 uA, 347 uA | 393 uA, 440 uA | 454 uA, 490 uA | pump runs in the loop and model benches |
+| model bandwidth, phase margin | 3.76 MHz, 61.7 deg | 4.21 MHz, 61.0 deg | 4.27 MHz, 59.8 deg | loop model |
 | static phase offset in the settling run | -8.4 ps | +0.7 ps | +0.4 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset in the ten-cycle run | 31.5 ps | 32.5 ps | 36.7 ps | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.69 mV, 0.44 mV | 1.06 mV, 0.64 mV | 1.59 mV, 0.88 mV | ten-cycle run |
+| first offset in the ten-cycle run | 31.6 ps | 32.5 ps | 36.7 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.75 mV, 0.53 mV | 1.15 mV, 0.77 mV | 1.74 mV, 1.09 mV | ten-cycle run |
 
 The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
 rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and
