@@ -219,11 +219,12 @@ in ``doc/notes/``.
        opens the pump. en_cp is a power-down for cold start only and is raised before the band
        search. a2_x is parked at vss in power-down.
      - ``benches/cp_wake_tb.sp``: after the standby release both currents are within 2% in the
-       first 10 ns window at tt and ss_hot (errors at 0.3 us: -0.02% and +0.03% at tt). The
-       cold-start en_cp wake takes 8.9 us at tt and 9.8 us at ss_hot (before: 20 to 39 us).
+       first 10 ns window at tt, ss_hot and ff_cold. The cold-start en_cp wake took 8.9 us at
+       tt and 9.8 us at ss_hot (before: 20 to 39 us), and since finding 20's fix it takes 0.23,
+       0.34 and 0.33 us at tt, ss_hot and ff_cold (row ``pump_cold_wake``).
        ``benches/cp_release_tb.sp``: from the pump's dc state with the reset held, the first
        cycle's charge after the release is within 1.5 fC of the steady charge at tt, ss_hot and
-       ff_cold. The cold-start wake is longer than the band search (``cold_lock_pump_wake``).
+       ff_cold.
        ``make standby`` at tt: the pump's currents stay within 0.92% of their values in lock
        through standby and preset.
    * - 11
@@ -300,8 +301,8 @@ Review of the calibrated loop
 
 The landed calibrated loop was read again as a design review, with short runs of the oscillator's
 wake, the pump's wake, the bias block's enable and the tank's C-V at tt and ss_hot. A held-out run
-of the loop bench at the 10.3125 GHz band added finding 28. Findings 17 and 20 are the work of the
-next issue on wake and cold start, and each stands as a pending row until it is built.
+of the loop bench at the 10.3125 GHz band added finding 28. Findings 17 and 20 were built in the
+issue on wake and cold start.
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +319,17 @@ next issue on wake and cold start, and each stands as a pending row until it is 
        LOCK_WAIT, so with the lock point at 0.82 V and the first feedback edge 200 ps late vt_hi
        holds for 39 reference cycles against the 32 that step the band.
      - high
-     - Not built yet. The window is to sense c0 and arm only after the first lock that follows
-       a wake or a loop close.
-     - Pending row ``window_wake_band_step``.
+     - The window and zone comparators sense c0, the filter's integrating node, and the window
+       monitor arms at the first lock after every close of the loop (the release after the
+       search, a check step, a wake, a rerun search) and stays armed through a loss of lock. The
+       logic's plant senses c0 too (``doc/notes/window-wake-band-step.md``).
+     - Logic bench case ``wake_window_edges`` (RTL in Icarus around the plant, hand run on
+       84b2773 and the ``logic`` row): wakes with the lock point at 0.84 V and 0.34 V, the first
+       feedback edge 200 ps early and late, keep band 7 with no window flag; c0 peaks at 0.8495 V
+       against vt_hi's 0.8525 V trip point. On the RTL and plant of 08b80e7 three of the four
+       stepped the band. ``make standby`` at tt on 185f951 (transistors, schematic, band 6 at
+       0.889 V, high zone): over 16 relock cycles c0 moved from 0.798 to 0.815 V while vtune
+       reached 0.932 V, no window flag was raised and the band was kept (``doc/standby.md``).
    * - 18
      - The oscillator's level ladder was cut with en_vco and took about 1 us to return on wake,
        so the tank drifted through the 256 ns preset.
@@ -354,11 +363,19 @@ next issue on wake and cold start, and each stands as a pending row until it is 
        en_bias, when the unit tail carries 67% of its current at tt and 28% at ss_hot, and the
        pump's servos need 6.0 to 7.1 us after en_cp.
      - high
-     - Not built yet. The sequencer is to wait for the bias, and the servos are to be parked at
-       their replicas' levels in power-down. The bias block's new tuning reference takes 1.8 to
-       2.5 us after en_bias to come within 1% at the three corners, so the vco's taps are late
-       too.
-     - Pending rows ``cold_start_bias_wait`` and ``cold_lock_pump_wake``.
+     - The bias block's tuning reference starts from a bleed and a kick with a precharged
+       amplifier, so every bias current settles within 2% in 0.29 to 0.78 us after en_bias
+       (``doc/notes/bias-enable.md``). The sequencer waits 96 ref/4 cycles (1.19 us at
+       322.265625 MHz) before it starts the oscillator. en_cp rises with en_bias, and the pump's
+       wake ties each source's gate to its servo's replica and holds each Miller capacitor at its
+       working level, so both currents settle in 0.23 to 0.34 us
+       (``doc/notes/pump-cold-wake.md``). The model's cold lock counts the bias wait, the
+       oscillator's start, the search and the preset, and waits for the pump if it is late.
+     - Rows ``bias_enable`` (``benches/bias_enable_tb.sp`` in the model bench, at most 1.19 us):
+       0.46, 0.78 and 0.29 us, and ``pump_cold_wake`` (``benches/cp_wake_tb.sp`` in the model
+       bench, at most 0.5 us): 0.23, 0.34 and 0.33 us at tt, ss_hot and ff_cold, hand runs on
+       185f951. cold_lock (stretch) 6.43, 6.55 and 6.35 us in the same runs. Logic bench cold
+       starts lock 3304 reference cycles after reset.
    * - 21
      - Static phase error under mismatch is set by the detector's timing and A3's offset, and
        three of ten samples at tt fall outside 10 ps.
