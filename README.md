@@ -11,10 +11,13 @@ Every analog block is a transistor circuit, and the control logic (`rtl/`, top `
 calibrates the loop and runs standby. The oscillator's varactors are biased from a string fed by
 the bias block's temperature- and supply-stable tuning reference, through a replica of the
 varactor, so its gain holds within 1.3 times over the tuning window at every corner. The model
-bench meets every one of its rows at tt, ss_hot and ff_cold. Every block runs on transistors in
-the loop bench at each corner, in a ten-cycle run started in lock and a settling run with a
-fitted oscillator. A full lock from a phase error with every block on transistors has been run at
-tt only (`make lock-full`). The first divider stage, div_front, is drawn by a klayout.db script
+bench meets every one of its rows at tt, ss_hot and ff_cold except the stretch goal for the cold
+lock. From a cold start the logic waits for the bias and the pump before it searches the band, and
+a wake from standby keeps its band. Every block runs on transistors in the loop bench at each
+corner, in a ten-cycle run started in lock and a settling run with a fitted oscillator, so the
+loop's lock at ss_hot and ff_cold rests on those two runs. A full lock from a phase error with
+every block on transistors has been run at tt only (`make lock-full`), and so has standby with
+relock (`make standby`). The first divider stage, div_front, is drawn by a klayout.db script
 (`layout/div_front.py`), signed off alone in `signoff/div_front.toml`, and simulated from its
 extraction in every loop and model run.
 
