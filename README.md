@@ -237,8 +237,13 @@ flow bench, and every bench meets its budget:
 
 All but the front bench's come from the hand runs of commit 185f951 that the results table gives,
 five benches at a time on 8 cores. The front bench's come from the CI run on a clean clone of
-commit ce0f99e, which ran every bench and corner of both configurations at once on 8 cores and
-took 14.9 minutes of wall time (896 s), within the 30-minute aim. CPU time on this machine moves
+commit ce0f99e. The CI run on a clean clone of commit 784d46a, which has the same circuits, logic
+and benches as 185f951, printed the same worst figures as the hand runs and took 17.2 minutes of
+wall time (1034 s), within the 30-minute aim, against 14.9 minutes on ce0f99e. Its loop bench took
+543, 554 and 614 CPU s at tt, ss_hot and ff_cold, and its model bench 209, 235 and 232 s. Of the
+growth, the model bench's two wake testbenches add about 24 CPU s a corner, and the ten-cycle
+deck of tt, run alone on an idle machine, took 200 CPU s against 192 s before the wake changes;
+the rest is the spread between runs. CPU time on this machine moves
 by up to 40% between runs of the same deck when other benches run beside it. The loop bench's
 time-out is 45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
