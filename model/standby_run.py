@@ -18,16 +18,13 @@ from model.loop_bench import (BENCHES, DIVIDE, FREF, PERIOD, SETTLE_DECK, SETTLE
                               TARGET, TEN_CYCLE_OFFSET, Bench, BenchError, band_bits,
                               initial_conditions, inline_benches, reference_edge, set_params)
 from model.model_bench import lock_time
+from model.plant import ZONE_HIGH, ZONE_LOW
 
 DECK = "standby_loop.sp"
 SEQUENCE_BENCH = BENCHES / "standby_sequence_tb.sv"
 TRACES = ["tank", "ref", "fb", "vtune", "cp", "c0", "pfd_rst", "run", "en_vco", "preset", "zone_lo",
           "zone_hi", "vt_lo", "vt_hi", "vp_lo", "vp_mid", "vp_hi", "i_vcc", "i_vdd", "i_up", "i_down"]
 PERIOD_PS = 3200
-
-# zone thresholds at vdd = 1.2 V
-ZONE_LOW = 0.5
-ZONE_HIGH = 0.7
 
 # the logic's sequence, in its own clock's cycles (ref/4) and in reference cycles
 HOLD_CLOCKS = 4
