@@ -192,14 +192,13 @@ def cold_lock(table, locks, pump, charges, filter_values, c_vtunes, vdd, wakes):
     """
     worst = None
     preset = SEARCH_PRESET * vdd / 1.2
+    cycles = BIAS_WAIT_CYCLES + VCO_CYCLES + (SEARCH_BITS + 1) * COUNT_CYCLES + PRESET_CYCLES + RELEASE_CYCLES
+    pump_ready = wakes["bias_settle"] + wakes["pump_cold_wake"]
     for output, fref in OUTPUTS.items():
         band, lock = locks[output]
         loop = make_loop(pump, charges[output], filter_values, table.kvco(band, lock), fref,
                          c_vtunes[output])
-        cycles = BIAS_WAIT_CYCLES + VCO_CYCLES + (SEARCH_BITS + 1) * COUNT_CYCLES + PRESET_CYCLES
-        close = (cycles + RELEASE_CYCLES) * loop.period
-        pump_ready = wakes["bias_settle"] + wakes["pump_cold_wake"]
-        close = max(close, pump_ready)
+        close = max(cycles * loop.period, pump_ready)
         offset = table.frequency_step(band, lock, preset)
         for error in FIRST_ERRORS:
             total = close + lock_time(loop, error, offset)
