@@ -124,14 +124,4 @@ xbr3_n drain3 bank3_n vss rhigh w=1u l=14u b=0 ; mirror
 * fix the remaining tank capacitance
 xfixed outp outn cap_cmim w=13.14u l=13.14u ; 261 fF differential, centres the range between ss_hot's top and ff_cold's bottom
 
-* estimate the wire loads
-cw_outp_div outp vss 5f ; 50 um route to the div_front input on top metal, estimate
-cw_outn_div outn vss 5f ; 50 um route to the div_front input, estimate
-cw_outp_buf outp vss 5f ; 50 um route to the out_buffer input, estimate
-cw_outn_buf outn vss 5f ; 50 um route to the out_buffer input, estimate
-cw_outp outp vss 10f ; 100 um tank wiring on top metal
-cw_outn outn vss 10f ; 100 um tank wiring on top metal
-cw_tail tail vss 5f ; 50 um emitter wiring
-cw_tune_var tune_var vss 3f ; 30 um route to the eight varactors
-
 .ends
