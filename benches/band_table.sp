@@ -49,6 +49,8 @@ vforce vtune vss {vtune_v}
 
 * place the oscillator and its coil
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd vss vco
+cw_route_p outp vss 15f ; routes outside the core, as in pll_analog
+cw_route_n outn vss 15f ; mirror
 xcoil outp outn vcc coil
 
 * Load the tank as the loop does. The second divider stage is left off div_front's outputs,

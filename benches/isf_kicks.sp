@@ -45,6 +45,8 @@ xfilter cp c0 vtune 0 loop_filter
 
 * oscillator, coil and loads
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd 0 vco
+cw_route_p outp 0 15f ; routes outside the core, as in pll_analog
+cw_route_n outn 0 15f ; mirror
 xcoil outp outn vcc coil
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer

@@ -33,6 +33,8 @@ rrun vdd run 1k
 * The filter's own noise is shaped by the loop separately, so vtune is a quiet source here.
 vtune_hold vtune 0 {v_tune}
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd 0 vco
+cw_route_p outp 0 15f ; routes outside the core, as in pll_analog
+cw_route_n outn 0 15f ; mirror
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd 0 div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd 0 out_buffer
 cload_p clk_p 0 150f ; serializer clock input

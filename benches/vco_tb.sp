@@ -51,6 +51,8 @@ vsense vtune_port vtune 0
 
 * place the oscillator, its coil and its loads
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd vss vco
+cw_route_p outp vss 15f ; routes outside the core, as in pll_analog
+cw_route_n outn vss 15f ; mirror
 xcoil outp outn vcc coil
 xfront outp outn d2_p d2_n run en vb_cml vcc vdd vss div_front
 xout outp outn clk_p clk_n en vb_cml vcc vdd vss out_buffer

@@ -37,6 +37,8 @@ xrref eref 0 0 rppd w=1u l=2.84u
 
 * oscillator and tank
 xvco outp outn vtune band0 band1 band2 band3 en vb_cml ib_tune vcc vdd 0 vco
+cw_route_p outp 0 15f ; routes outside the core, as in pll_analog
+cw_route_n outn 0 15f ; mirror
 xcoil outp outn vcc coil
 
 * load the tank as the loop does

@@ -10,6 +10,11 @@ xladder vref_cp vth_wlo vth_zlo vth_zhi vth_whi vp_lo vp_mid vp_hi vdd vss ladde
 xvco outp outn vtune band0 band1 band2 band3 en_vco vb_cml ib_tune vcc vdd vss vco
 xcoil outp outn vcc coil
 
+* estimate the tank routes outside the drawn core
+* The coil, div_front and out_buffer sit beside the vco cell, and this level is not drawn yet.
+cw_route_p outp vss 15f ; 30 um to the coil and 50 um each to div_front and out_buffer, top metal
+cw_route_n outn vss 15f ; mirror
+
 * feedback and reference paths
 xdiv outp outn fb run en_div vb_cml vcc vdd vss divider
 xref ref_p ref_n ref vdd vss ref_buffer
