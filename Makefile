@@ -21,18 +21,22 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn divider's sign-off runs beside the loop's, which takes most of the wall time.
+# The drawn cells' sign-offs run beside the loop's, which takes most of the wall time.
 signoff: layout
-	@echo "signoff run signoff/div_front.toml, in the background (build/div_front.signoff.log)"
+	@echo "signoff run signoff/div_front.toml and signoff/vco.toml, in the background (build/*.signoff.log)"
 	@signoff run signoff/div_front.toml > build/div_front.signoff.log 2>&1 & front=$$!; \
+	signoff run signoff/vco.toml > build/vco.signoff.log 2>&1 & core=$$!; \
 	echo "signoff run signoff/tauwake.toml"; \
 	signoff run signoff/tauwake.toml; loop=$$?; \
-	wait $$front; drawn=$$?; \
+	wait $$front; front=$$?; \
+	wait $$core; core=$$?; \
 	echo "signoff run signoff/div_front.toml"; \
 	cat build/div_front.signoff.log; \
+	echo "signoff run signoff/vco.toml"; \
+	cat build/vco.signoff.log; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
-	test $$loop -eq 0 -a $$drawn -eq 0
+	test $$loop -eq 0 -a $$front -eq 0 -a $$core -eq 0
 
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -71,7 +75,7 @@ layout: deps
 
 # extract the drawn cells for hand runs of the model's benches
 extract: layout
-	signoff extract signoff/tauwake.toml div_front
+	signoff extract signoff/tauwake.toml div_front vco
 
 clean:
 	rm -rf build runs
