@@ -1,129 +1,14 @@
 # div_front layout
 
-import os
-import sys
 import time
-from pathlib import Path
 
-kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-klayout_path = os.environ.get("KLAYOUT_PATH", str(kit / "libs.tech/klayout"))
-sys.path += [klayout_path + "/python", klayout_path + "/python/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from drawing import COLLECTOR, BASE, Drawing
 
 started = time.time()
-root = Path(__file__).resolve().parent.parent
-out = root / "build/layout/div_front.gds"
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("div_front")
-
-LAYERS = {
-    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-    "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
-}
-METALS = ["M1", "M2", "M3", "M4", "M5"]
-CUTS = ["V1", "V2", "V3", "V4"]
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-# Wires end 0.145 past their end points, so a via there is enclosed by 0.05 along the wire.
-def hwire(name, x1, x2, y, width=0.2):
-    rect(name, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
-
-
-def vwire(name, x, y1, y2, width=0.2):
-    rect(name, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
-
-
-def cut(name, x, y):
-    rect(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def stack(x, y, low, high):
-    """Vias from metal low up to metal high at one point, with pads on the metals between."""
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last):
-        cut(CUTS[level], x, y)
-    for level in range(first + 1, last):
-        rect(METALS[level], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-
-
-def label(name, text, x, y):
-    number = LAYERS[name][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def place(cell, x, y, angle=0, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def mim(x, y, side):
-    """A cmim with its MIM from (x, y): bottom plate on Metal5, top plate on TopMetal1."""
-    place(pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
-
-
-def top_via(x, y):
-    rect("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-
-
-def mos(kind, width, length, fingers, x, y, gate_up, shift=0.0, pad=0.15):
-    """A MOSFET with its active from (x, y), and a poly bar joining its gates with one contact above or below,
-    shift from the first gate. Returns the x of its source and drain strips and the contact's point."""
-    place(pcell(kind, w=f"{width}u", l=f"{length}u", ng=str(fingers)), x, y)
-    pitch = round(length + 0.38, 3)
-    width = round(width / fingers, 3)
-    strips = [round(x + 0.15 + n * pitch, 3) for n in range(fingers + 1)]
-    gates = [round(strip + pitch / 2, 3) for strip in strips[:-1]]
-    bar = (y + width + 0.18, y + width + 0.6) if gate_up else (y - 0.6, y - 0.18)
-    centre = round((bar[0] + bar[1]) / 2, 3)
-    gate = round(gates[0] + shift, 3)
-    rect("GatPoly", min(gates[0] - length / 2, gate - 0.17), bar[0], max(gates[-1] + length / 2, gate + 0.17), bar[1])
-    rect("Cont", gate - 0.08, centre - 0.08, gate + 0.08, centre + 0.08)
-    rect("M1", gate - 0.15, centre - pad, gate + 0.15, centre + pad)
-    return strips, (gate, centre)
-
-
-def strip_via(x, y):
-    """Via1 on a 0.16 um source or drain strip, with the Metal1 widened around it."""
-    rect("M1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    cut("V1", x, y)
-
-
-# read the npn13G2 from the kit library
-# The PCell's npn fails the kit's DRC deck, so the cell comes from the kit's own library.
-library = db.Layout()
-library.read(str(kit / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-npn_cell = layout.create_cell("npn13G2")
-npn_cell.copy_tree(library.cell("npn13G2"))
-
-# npn13G2 terminals from its centre: collector and base strips on Metal1, emitter pad on Metal2
-COLLECTOR, BASE = 1.13, -1.14
-
-
-def npn(x, y):
-    place(npn_cell, x, y)
-    for offset in (COLLECTOR, BASE):
-        cut("V1", x - 0.3, y + offset)
-        cut("V1", x + 0.3, y + offset)
-        rect("M2", x - 0.45, y + offset - 0.1, x + 0.45, y + offset + 0.1)
-
-
-def resistor(kind, width, length, x, y):
-    """A vertical rppd or rhigh, body centred on x, its lower contact centred on y. Returns the upper contact's y."""
-    cell = pcell(kind, w=f"{width}u", l=f"{length}u", b="0", ps="0.18u")
-    place(cell, round(x - width / 2, 3), round(y + 0.28, 3))
-    return round(y + length + 0.56, 3)
+drawing = Drawing("div_front")
+rect, hwire, vwire, cut, stack = drawing.rect, drawing.hwire, drawing.vwire, drawing.cut, drawing.stack
+label, place, pcell, mim, npn, resistor = drawing.label, drawing.place, drawing.pcell, drawing.mim, drawing.npn, drawing.resistor
+mos, strip_via = drawing.mos, drawing.strip_via
 
 
 # set the core grid
@@ -361,7 +246,7 @@ for s in (-1, 1):
 
     # reach the base through a Metal5 island
     rect("M5", s * 15.05, 0, s * 13.65, 2.2)
-    top_via(s * 14.45, 1.85)
+    cut("TV1", s * 14.45, 1.85)
     rect("TM1", s * 15.95, 1.0, s * 13.7, 2.7)
     stack(s * 14.2, 0.5, "M3", "M5")
     vwire("M3", s * 14.2, 0.5, b(ROW_B))
@@ -402,7 +287,7 @@ rect("M5", -12.0, -10.4, -10.0, VSS_Y + 0.4)
 stack(-11.0, VSS_Y, "M2", "M5")
 rect("M5", -5.3, -16.4, -3.7, -14.6)
 stack(-4.5, -14.9, "M3", "M5")
-top_via(-4.5, -15.9)
+cut("TV1", -4.5, -15.9)
 # The 8 um cmim draws its top plate inside the MIM, so the plate is redrawn over it as on the other sizes.
 rect("TM1", -14.54, -19.04, -6.46, -10.96)
 rect("TM1", -6.46, -16.75, -3.8, -15.05)
@@ -440,7 +325,7 @@ hwire("M4", 4.95, 22.8, LANE_ETS)
 mim(14.6, 25.0, 10)
 rect("M5", 23.3, 21.85, 24.8, 23.3)
 stack(24.3, 22.1, "M3", "M5")
-top_via(23.8, 22.8)
+cut("TV1", 23.8, 22.8)
 rect("TM1", 22.96, 22.0, 24.64, 24.96)
 vwire("M3", 24.3, -19.2, 22.1)
 cut("V3", 24.3, VBT_Y)
@@ -584,6 +469,4 @@ label("M1", "vss", 0, VSS_Y)
 
 
 # write the GDS
-out.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(out))
-print(f"wrote {out.relative_to(root)} in {time.time() - started:.1f} s")
+drawing.write(started)

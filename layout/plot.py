@@ -1,4 +1,4 @@
-# div_front layout plot
+# Layout plot of a drawn cell
 
 import os
 import sys
@@ -7,10 +7,13 @@ from pathlib import Path
 import klayout.lay as lay
 
 root = Path(__file__).resolve().parent.parent
-gds = root / "build/layout/div_front.gds"
-png = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "doc/plots/div_front_layout.png"
+if len(sys.argv) < 2:
+    sys.exit("usage: plot.py CELL [PNG] [WIDTH]")
+cell = sys.argv[1]
+gds = root / f"build/layout/{cell}.gds"
+png = Path(sys.argv[2]) if len(sys.argv) > 2 else root / f"doc/plots/{cell}_layout.png"
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 layers = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-width = int(sys.argv[2]) if len(sys.argv) > 2 else 900
 
 # load the drawn cell with the kit's colours
 view = lay.LayoutView()

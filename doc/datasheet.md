@@ -237,7 +237,7 @@ points, and the other sources from .noise at their operating points, each shaped
 
 ![div_front layout](plots/div_front_layout.png)
 
-The drawn div_front, plotted from its GDS by `layout/plot_div_front.py`.
+The drawn div_front, plotted from its GDS by `layout/plot.py div_front`.
 
 ![Pump current matching, cp_dual against a plain pump](plots/pump_matching.png)
 
