@@ -15,12 +15,30 @@ xtail_clamp tail_base on_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the 
 xtail_filter tail_base vss cap_cmim w=20u l=20u ; 0.6 pF, filters switch and bias noise off the tail
 
 * sink the tail current
-xtail tail tail_base tail_emitter vss npn13G2 Nx=6 ; six units of the contract tail
-xtail_degen tail_emitter vss vss rppd w=6u l=2.8u b=0 ; 800/6 ohm, contract scaling
+* Six units of the contract tail, each with its own 800 ohm; the kit's library holds the npn13G2 only at Nx=1.
+xtail1 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 1 of six
+xtail2 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 2 of six
+xtail3 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 3 of six
+xtail4 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 4 of six
+xtail5 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 5 of six
+xtail6 tail tail_base tail_emitter vss npn13G2 Nx=1 ; unit 6 of six
+xtail_degen1 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
+xtail_degen2 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
+xtail_degen3 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
+xtail_degen4 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
+xtail_degen5 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
+xtail_degen6 tail_emitter vss vss rppd w=1u l=2.8u b=0 ; 800 ohm unit, six in parallel for 800/6
 
 * regenerate with the cross-coupled pair
-xcore_p outp base_p tail vss npn13G2 Nx=4 ; 3 mA peak per side, near peak ft
-xcore_n outn base_n tail vss npn13G2 Nx=4 ; mirror of xcore_p
+* Each side is four Nx=1 units, 3 mA peak per side near peak ft; the kit's library holds the npn13G2 only at Nx=1.
+xcore_p1 outp base_p tail vss npn13G2 Nx=1 ; unit 1 of four
+xcore_p2 outp base_p tail vss npn13G2 Nx=1 ; unit 2 of four
+xcore_p3 outp base_p tail vss npn13G2 Nx=1 ; unit 3 of four
+xcore_p4 outp base_p tail vss npn13G2 Nx=1 ; unit 4 of four
+xcore_n1 outn base_n tail vss npn13G2 Nx=1 ; mirror of xcore_p1
+xcore_n2 outn base_n tail vss npn13G2 Nx=1 ; mirror of xcore_p2
+xcore_n3 outn base_n tail vss npn13G2 Nx=1 ; mirror of xcore_p3
+xcore_n4 outn base_n tail vss npn13G2 Nx=1 ; mirror of xcore_p4
 xcross_p outn base_p cap_cmim w=11.5u l=11.5u ; 200 fF, about 0.8 of the swing to the base, keeps the bases near 2 V
 xcross_n outp base_n cap_cmim w=11.5u l=11.5u ; mirror of xcross_p
 xbase_rp core_bias base_p vss rhigh w=1u l=3.4u b=0 ; 5 kohm, light tank load through xcross_p
@@ -29,20 +47,26 @@ xbase_rn core_bias base_n vss rhigh w=1u l=3.4u b=0 ; mirror of xbase_rp
 * bias the core bases
 xcore_switch core_top on_low vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; cuts the bias string in standby
 xcore_r_top core_top core_bias vss rhigh w=1u l=4.1u b=0 ; 6 kohm top, base at 2.0 V holds Vce under 1.6 V
-xcore_r_bot core_bias vss vss rhigh w=1u l=28u b=0 ; 40 kohm bottom
+xcore_r_bot1 core_bias core_bot vss rhigh w=1u l=14u b=0 ; 40 kohm bottom in two 14 um segments to fit beside the tap string
+xcore_r_bot2 core_bot vss vss rhigh w=1u l=14u b=0 ; second segment
 xcore_filter core_bias vss cap_cmim w=36u l=36u ; 2 pF, base bias noise filter
 
 * set the varactor and bank levels from ib_tune
 * Every offset in the string is an rppd, so ib_tune times it is a fixed voltage, and the replica
 * adds the varactor's own threshold. Each group's C-V edge then stays at one vtune over corners.
 * The string is not cut by en, so the taps hold their levels through standby.
-xtune_lift tune_source vss vss rppd w=1u l=23.6u b=0 ; 6.1 kohm, lifts the replica source to 0.12 V so its gate is tune_lo
+xtune_lift1 tune_source lift_mid vss rppd w=1u l=11.8u b=0 ; 6.1 kohm in two segments, lifts the replica source to 0.12 V so its gate is tune_lo
+xtune_lift2 lift_mid vss vss rppd w=1u l=11.8u b=0 ; second segment
 xtune_replica tune_lo tune_lo tune_source vss sg13_lv_nmos w=1.125u l=0.25u ng=1 rfmode=1 ; one varactor finger at 20 uA, follows the C-V edge within 6 mV over corners
 xtune_r1 bias_off tune_lo vss rppd w=1u l=8.84u b=0 ; 48 mV, bias_off at 0.71 V
-xtune_r2 tune_mid bias_off vss rppd w=1u l=62.86u b=0 ; 329 mV, tune_mid at 1.04 V
+xtune_r2a tune_mid r2_ab vss rppd w=1u l=15.715u b=0 ; 329 mV in four segments, tune_mid at 1.04 V
+xtune_r2b r2_ab r2_bc vss rppd w=1u l=15.715u b=0 ; second segment
+xtune_r2c r2_bc r2_cd vss rppd w=1u l=15.715u b=0 ; third segment
+xtune_r2d r2_cd bias_off vss rppd w=1u l=15.715u b=0 ; fourth segment
 xtune_r3 tune_hi tune_mid vss rppd w=1u l=16.81u b=0 ; 89 mV, tune_hi at 1.13 V
 xtune_r4 bias_on tune_hi vss rppd w=1u l=13.35u b=0 ; 71 mV, bias_on at 1.20 V, the switches' on-level
-xtune_r5 ib_tune bias_on vss rppd w=1u l=20.38u b=0 ; 108 mV, ib_tune at 1.31 V is the top group's tap
+xtune_r5a ib_tune r5_ab vss rppd w=1u l=10.19u b=0 ; 108 mV in two segments, ib_tune at 1.31 V is the top group's tap
+xtune_r5b r5_ab bias_on vss rppd w=1u l=10.19u b=0 ; second segment
 xtune_c1 tune_lo vss cap_cmim w=26u l=26u ; 1 pF on each tap, under 1 MHz from ib_tune at every corner
 xtune_c2 bias_off vss cap_cmim w=26u l=26u ; 1 pF
 xtune_c3 tune_mid vss cap_cmim w=26u l=26u ; 1 pF

@@ -94,7 +94,7 @@ for s in SIDES:
 
 # join the tail collectors, bases and emitters
 rect("M2", -TAIL_X[-1] - 0.45, Y_TAIL + COLLECTOR - 0.1, TAIL_X[-1] + 0.45, Y_TAIL + COLLECTOR + 0.2)
-hwire("M2", -TAIL_X[-1] - 2.0, TAIL_X[-1], Y_TAIL + BASE)
+hwire("M2", -TAIL_X[-1], TAIL_X[-1] + 2.0, Y_TAIL + BASE)
 hwire("M2", -TAIL_X[-1], TAIL_X[-1], TAIL_RES)
 
 # lay the vss rail under the tail
@@ -262,6 +262,7 @@ def varactor_row(s, fingers, finger, y):
     for x in strips:
         strip_via(x, middle)
     hwire("M2", 0, strips[0] if s < 0 else strips[-1], middle)
+    cut("V2", 0, middle)
     strap = round(y + finger + 0.39, 3)
     rect("GatPoly", strips[0] + 0.09, y + finger + 0.18, strips[-1] - 0.09, y + finger + 0.6)
     for x in strips[:-1]:
@@ -319,6 +320,10 @@ for s in SIDES:
     label("TM2", "outp" if s < 0 else "outn", s * (TRUNK[0] + TRUNK[1]) / 2, TOP - 1.5)
 
 # run the lanes
+# Each lane leaves the bias block on a Metal2 stub of its own height, to the left or the right.
+STUBS = {name: round(-16.6 - 0.45 * n, 3) for n, name in enumerate(["gate0", "gate1", "gate2", "gate3", "drain0",
+                                                                  "drain1", "drain2", "drain3", "vtune"])}
+STUBS |= {name: round(-16.6 - 0.45 * n, 3) for n, name in enumerate(["core_bias", "tune_lo", "tune_mid", "tune_hi", "ib_tune"])}
 LANE_TOPS = {"core_bias": BASE_RES}
 for bit in range(4):
     LANE_TOPS[f"gate{bit}"] = LANE_TOPS[f"drain{bit}"] = BANK_TOP
@@ -326,9 +331,305 @@ for name in ("tune_lo", "tune_mid", "tune_hi", "ib_tune"):
     LANE_TOPS[name] = VAR_TOP
 LANE_TOPS["vtune"] = TUNE_Y + 1.0
 LANE_TOPS["vss"] = VAR_TOP
-LANE_BOTTOM = VSS_TAIL
+VSS_BIAS = -53.0
+STUBS["vss"] = VSS_BIAS
 for name, x in LANE.items():
-    vwire("M3", x, LANE_BOTTOM, LANE_TOPS[name])
+    vwire("M3", x, STUBS[name], LANE_TOPS[name])
+stack(LANE["vss"], VSS_TAIL, "M1", "M3")
 
+
+def drop(name, x, y):
+    """Take a lane's stub over to x and a Metal3 line down from it to a Metal1 point at height y."""
+    hwire("M2", LANE[name], x, STUBS[name])
+    cut("V2", LANE[name], STUBS[name])
+    cut("V2", x, STUBS[name])
+    vwire("M3", x, y, STUBS[name])
+    stack(x, y, "M1", "M3")
+
+
+# lay the bias block's rails
+# The block sits under the filter and tap caps; vss runs in Metal1 along its bottom and through
+# Metal4 straps under both edges of the cap rows.
+EDGE = 29.5
+rect("M1", -EDGE + 0.3, VSS_BIAS - 0.4, EDGE - 0.3, VSS_BIAS + 0.4)
+place(pcell("ptap1", w="57u", l="0.78u"), -28.5, VSS_BIAS - 0.39)
+stack(LANE["vss"], VSS_BIAS, "M1", "M3")
+
+# string the tap resistors
+# Eleven rppd segments on a 2 um pitch, joined alternately at their lower and upper contacts.
+TAP_X0, TAP_BASE = -27.5, -50.0
+SEGMENTS = (10.19, 10.19, 13.35, 16.81, 15.715, 15.715, 15.715, 15.715, 8.84, 11.8, 11.8)
+seg_x = [round(TAP_X0 + 2.0 * n, 3) for n in range(len(SEGMENTS))]
+seg_top = []
+for x, length in zip(seg_x, SEGMENTS):
+    seg_top.append(resistor("rppd", 1, length, x, TAP_BASE))
+for n in (1, 3, 5, 7, 9):
+    rect("M1", seg_x[n] - 0.48, TAP_BASE - 0.13, seg_x[n + 1] + 0.48, TAP_BASE + 0.13)
+for n in (0, 4, 6):
+    rect("M1", seg_x[n] - 0.48, seg_top[n] - 0.13, seg_x[n + 1] + 0.48, seg_top[n] + 0.13)
+rect("M1", seg_x[2] - 0.08, seg_top[2], seg_x[2] + 0.08, seg_top[3])
+rect("M1", seg_x[2] - 0.08, seg_top[3] - 0.13, seg_x[3] + 0.48, seg_top[3] + 0.13)
+TAPS = {  # net: (x, y) of its join on Metal1
+    "ib_tune": (seg_x[0], TAP_BASE), "bias_on": (seg_x[1] + 1.0, TAP_BASE), "tune_hi": (seg_x[2] + 1.0, seg_top[3]),
+    "tune_mid": (seg_x[3] + 1.0, TAP_BASE), "bias_off": (seg_x[7] + 1.0, TAP_BASE), "tune_lo": (seg_x[8], seg_top[8]),
+}
+
+# mirror the varactor's edge with the replica finger
+# Drain and gate on tune_lo from the r1 segment below, source down to the lift.
+replica, replica_gate = mos("nmos", 1.125, 0.25, 1, seg_x[8] + 0.05, -36.0, True, shift=-0.3)
+rect("M1", replica[0] - 0.08, seg_top[8], replica[0] + 0.08, -36.0)
+rect("M1", replica_gate[0] - 0.15, replica_gate[1] - 0.15, replica[0] + 0.08, replica_gate[1] + 0.15)
+rect("M1", replica[0] - 0.08, -36.0 + 1.125, replica[0] + 0.08, replica_gate[1])
+rect("M1", replica[1] - 0.08, seg_top[9], replica[1] + 0.08, -36.0)
+rect("M1", replica[1] - 0.08, seg_top[9] - 0.13, seg_x[9] + 0.48, seg_top[9] + 0.13)
+rect("M1", seg_x[10] - 0.08, seg_top[10], seg_x[10] + 1.0, seg_top[10] + 0.26)
+rect("M1", seg_x[10] + 0.92, VSS_BIAS, seg_x[10] + 1.08, seg_top[10] + 0.26)
+
+# bias the core bases from vcc
+# Two 14 um rhigh segments below core_bias, the 4.1 um one above it; core_top goes over to the switch.
+CORE_X = (-5.5, -3.5)
+core_low = resistor("rhigh", 1, 14, CORE_X[0], TAP_BASE)
+resistor("rhigh", 1, 14, CORE_X[1], TAP_BASE)
+rect("M1", CORE_X[0] - 0.48, TAP_BASE - 0.13, CORE_X[1] + 0.48, TAP_BASE + 0.13)
+core_bias = round(core_low + 1.1, 3)
+core_top = resistor("rhigh", 1, 4.1, CORE_X[0], core_bias)
+rect("M1", CORE_X[0] - 0.08, core_low, CORE_X[0] + 0.08, core_bias)
+rect("M1", CORE_X[0] - 0.08, core_bias - 0.13, -4.5 + 0.15, core_bias + 0.13)
+rect("M1", CORE_X[1] - 0.08, core_low, CORE_X[1] + 1.08, core_low + 0.26)
+rect("M1", CORE_X[1] + 0.92, VSS_BIAS, CORE_X[1] + 1.08, core_low + 0.26)
+drop("core_bias", -4.5, core_bias)
+CORE_TOP_Y = -26.55
+rect("M1", CORE_X[0] - 0.08, core_top, CORE_X[0] + 0.08, CORE_TOP_Y)
+strip_via(CORE_X[0], CORE_TOP_Y)
+
+# take the taps up the lanes
+for name in ("tune_lo", "tune_mid", "tune_hi", "ib_tune"):
+    drop(name, *TAPS[name])
+
+# shift en up to vcc, gate the tail and switch the core bias
+# Thick-oxide devices in two rows under the tail cap: pmos on vcc above, nmos on vss below, with
+# Metal2 buses for on, on_low, en_low and en between them. The en inverter stands outside the oxide.
+YPH, YNH = -26.0, -32.0
+BUS = {"on": -27.0, "on_low": -27.5, "en_low": -28.0, "en": -28.5}
+VSS_HV = -33.5
+VCC_HV = -22.9
+rect("ThickGateOx", 4.3, YNH - 0.52, 15.7, VCC_HV + 0.8)
+rect("NWell", 4.3, YPH - 0.8, 12.7, VCC_HV + 1.15)
+place(pcell("ntap1", w="7u", l="1u"), 5.0, VCC_HV - 0.5)
+rect("M1", 4.8, VSS_HV - 0.35, 19.95, VSS_HV + 0.35)
+place(pcell("ptap1", w="14u", l="0.78u"), 5.0, VSS_HV - 0.39)
+rect("M1", LANE["vss"] - 0.15, VSS_HV - 0.35, 4.8, VSS_HV + 0.35)
+stack(LANE["vss"], VSS_HV, "M1", "M3")
+
+
+def bus_via(x, y_from, net):
+    """A Metal1 line from a terminal at y_from to a bus, and its Via1."""
+    rect("M1", x - 0.08, min(y_from, BUS[net]), x + 0.08, max(y_from, BUS[net]))
+    strip_via(x, BUS[net])
+
+
+HV_COLUMNS = {  # x: (pmos width, pmos drain, pmos gate), (nmos width, fingers, nmos drain, nmos gate)
+    5.5: ((0.5, "on_low", "on"), (2, 1, "on_low", "en")),
+    8.0: ((0.5, "on", "on_low"), (2, 1, "on", "en_low")),
+    10.5: ((2, "core_top", "on_low"), (1, 1, "tail_base", "on_low")),
+    13.0: (None, (4, 2, "vb_cml", "on")),
+}
+for x, (upper, lower) in HV_COLUMNS.items():
+    if upper:
+        width, drain, gate = upper
+        strips, point = mos("pmosHV", width, 0.45, 1, x, YPH, False, shift=-0.3, pad=0.2)
+        rect("M1", strips[0] - 0.08, YPH + width, strips[0] + 0.08, VCC_HV)
+        if drain in BUS:
+            bus_via(strips[1], YPH, drain)
+        else:
+            rect("M1", strips[1] - 0.08, CORE_TOP_Y, strips[1] + 0.08, YPH)
+            strip_via(strips[1], CORE_TOP_Y)
+            hwire("M2", CORE_X[0], strips[1], CORE_TOP_Y)
+        bus_via(point[0], point[1], gate)
+    width, fingers, drain, gate = lower
+    strips, point = mos("nmosHV", width, 0.45, fingers, x, YNH, True, shift=-0.3, pad=0.2)
+    if drain != "vb_cml":
+        rect("M1", strips[0] - 0.08, VSS_HV, strips[0] + 0.08, YNH)
+    bus_via(point[0], point[1], gate)
+    if drain in BUS:
+        bus_via(strips[1], YNH + width / fingers, drain)
+    elif drain == "tail_base":
+        rect("M1", strips[1] - 0.08, YNH + width, strips[1] + 0.08, -29.0)
+        strip_via(strips[1], -29.0)
+    else:
+        pass_strips = strips
+for net in BUS:
+    hwire("M2", 5.765, 17.66, BUS[net])
+
+# pass vb_cml to the tail base
+TAIL_BASE_X = 19.3
+rect("M1", pass_strips[1] - 0.08, YNH + 2.0, pass_strips[1] + 0.08, -29.0)
+strip_via(pass_strips[1], -29.0)
+hwire("M2", 11.48, TAIL_BASE_X, -29.0)
+cut("V2", TAIL_BASE_X, -29.0)
+for x in (pass_strips[0], pass_strips[2]):
+    strip_via(x, -31.0)
+hwire("M2", pass_strips[0], 16.0, -31.0)
+cut("V2", 16.0, -31.0)
+vwire("M3", TAIL_BASE_X, -38.72, Y_TAIL + BASE)
+cut("V2", TAIL_BASE_X, Y_TAIL + BASE)
+
+# invert en on vdd
+VDD_X = 17.0
+en_n, en_n_gate = mos("nmos", 0.5, 0.13, 1, VDD_X, YNH, True, shift=-0.3)
+en_p, en_p_gate = mos("pmos", 1, 0.13, 1, VDD_X, YPH, False, shift=-0.3)
+rect("M1", en_n_gate[0] - 0.15, en_n_gate[1], en_n_gate[0] + 0.15, en_p_gate[1])
+cut("V1", en_n_gate[0], BUS["en"])
+rect("M1", en_n[1] - 0.08, YNH + 0.5, en_n[1] + 0.08, YPH)
+strip_via(en_n[1], BUS["en_low"])
+rect("M1", en_n[0] - 0.08, VSS_HV, en_n[0] + 0.08, YNH)
+rect("M1", en_p[0] - 0.08, YPH + 1.0, en_p[0] + 0.08, VCC_HV)
+rect("NWell", VDD_X - 0.4, YPH - 0.7, VDD_X + 1.9, VCC_HV + 0.75)
+place(pcell("ntap1", w="1u", l="1u"), VDD_X, VCC_HV - 0.5)
+
+# bring en, vb_cml and vdd out to the right edge
+PORTS = {"band0": -34.5, "band1": -35.0, "band2": -35.5, "band3": -36.0, "en": -36.6, "vb_cml": -37.2, "vdd": -37.8}
+
+
+def port(name, x, y_from):
+    """A Metal3 line from y_from down to the port's height, and Metal2 from it to the right edge."""
+    vwire("M3", x, PORTS[name], y_from)
+    cut("V2", x, PORTS[name])
+    hwire("M2", x, EDGE - 0.145, PORTS[name])
+    label("M2", name, EDGE - 0.3, PORTS[name])
+
+
+stack(en_n_gate[0], -30.2, "M1", "M3")
+port("en", en_n_gate[0], -30.2)
+port("vb_cml", 16.0, -31.0)
+rect("M1", VDD_X + 0.84, VCC_HV - 0.15, 18.75, VCC_HV + 0.15)
+stack(18.6, VCC_HV, "M1", "M3")
+port("vdd", 18.6, VCC_HV)
+
+# drive the band switches
+# Per bit, the gate inverter (pmos on bias_on) over the drain inverter (pmos on bias_off), with a
+# shared vss rail between their nmos; each pmos row has a well of its own.
+DRV_X = (20.6, 22.7, 24.8, 26.9)
+YPG, YNG, VSS_DRV, YND, YPD = -24.0, -26.3, -27.4, -29.0, -31.4
+BIAS_ON_Y, BIAS_OFF_Y = -22.0, -32.5
+rect("NWell", DRV_X[0] - 0.4, YPG - 0.7, DRV_X[-1] + 1.21, BIAS_ON_Y + 0.74)
+rect("NWell", DRV_X[0] - 0.4, BIAS_OFF_Y - 0.74, DRV_X[-1] + 1.21, YPD + 1.7)
+place(pcell("ntap1", w="7u", l="1u"), DRV_X[0], BIAS_ON_Y - 0.5)
+place(pcell("ntap1", w="7u", l="1u"), DRV_X[0], BIAS_OFF_Y - 0.5)
+rect("M1", 19.8, VSS_DRV - 0.35, DRV_X[-1] + 1.0, VSS_DRV + 0.35)
+place(pcell("ptap1", w="7u", l="0.78u"), DRV_X[0], VSS_DRV - 0.39)
+rect("M1", 19.8, VSS_HV, 20.1, VSS_DRV)
+for bit, x in enumerate(DRV_X):
+    gate_p, gate_p_point = mos("pmos", 1, 0.13, 1, x, YPG, False, shift=-0.3)
+    gate_n, gate_n_point = mos("nmos", 0.5, 0.13, 1, x, YNG, True, shift=-0.3)
+    drain_n, drain_n_point = mos("nmos", 0.5, 0.13, 1, x, YND, False, shift=-0.3)
+    drain_p, drain_p_point = mos("pmos", 1, 0.13, 1, x, YPD, True, shift=-0.3)
+    rect("M1", gate_n_point[0] - 0.15, gate_n_point[1], gate_n_point[0] + 0.15, gate_p_point[1])
+    rect("M1", drain_n_point[0] - 0.15, drain_p_point[1], drain_n_point[0] + 0.15, drain_n_point[1])
+    rect("M1", gate_n[1] - 0.08, YNG + 0.5, gate_n[1] + 0.08, YPG)
+    rect("M1", drain_n[1] - 0.08, YPD + 1.0, drain_n[1] + 0.08, YND)
+    rect("M1", gate_p[0] - 0.08, YPG + 1.0, gate_p[0] + 0.08, BIAS_ON_Y)
+    rect("M1", drain_p[0] - 0.08, BIAS_OFF_Y, drain_p[0] + 0.08, YPD)
+    rect("M1", gate_n[0] - 0.08, VSS_DRV, gate_n[0] + 0.08, YNG)
+    rect("M1", drain_n[0] - 0.08, YND + 0.5, drain_n[0] + 0.08, VSS_DRV)
+
+    # feed gate_k to the drain inverter and both up their lanes
+    strip_via(gate_n[1], -24.9)
+    stack(gate_n[1], -24.9, "M2", "M3")
+    vwire("M2", gate_n[1], -29.7, -24.9)
+    hwire("M2", drain_n_point[0], gate_n[1], -29.7)
+    cut("V1", drain_n_point[0], -29.7)
+    drop(f"gate{bit}", gate_n[1], -24.9)
+    strip_via(drain_n[1], -30.2)
+    hwire("M2", drain_n[1], x + 1.3, -30.2)
+    cut("V2", x + 1.3, -30.2)
+    hwire("M2", LANE[f"drain{bit}"], x + 1.3, STUBS[f"drain{bit}"])
+    cut("V2", LANE[f"drain{bit}"], STUBS[f"drain{bit}"])
+    cut("V2", x + 1.3, STUBS[f"drain{bit}"])
+    vwire("M3", x + 1.3, -30.2, STUBS[f"drain{bit}"])
+
+    # take the band bit in from the right edge
+    stack(gate_n_point[0], -24.9, "M1", "M3")
+    port(f"band{bit}", gate_n_point[0], -24.9)
+
+# feed the inverters' supplies from the tap string
+for name, y, x in (("bias_on", BIAS_ON_Y, -24.5), ("bias_off", BIAS_OFF_Y, -12.5)):
+    tap_y = TAPS[name][1]
+    stack(x, tap_y, "M1", "M3")
+    vwire("M3", x, tap_y, y)
+    cut("V2", x, y)
+    hwire("M2", x, DRV_X[0] + 0.6, y)
+    cut("V1", DRV_X[0] + 0.6, y)
+
+# take vtune and ib_tune to the edges
+hwire("M2", LANE["vtune"], EDGE - 0.145, STUBS["vtune"])
+cut("V2", LANE["vtune"], STUBS["vtune"])
+label("M2", "vtune", EDGE - 0.3, STUBS["vtune"])
+hwire("M2", -EDGE + 0.145, TAPS["ib_tune"][0], TAPS["ib_tune"][1])
+label("M2", "ib_tune", -EDGE + 0.3, TAPS["ib_tune"][1])
+label("M1", "vss", 0, VSS_BIAS)
+
+# bring vcc down the left edge from its pad beside the coil's
+VCC_X = -29.2
+vwire("M3", VCC_X, VCC_HV, TOP - 2.5)
+cut("V2", VCC_X, VCC_HV)
+hwire("M2", VCC_X, 5.3, VCC_HV)
+cut("V1", 5.3, VCC_HV)
+hwire("M3", VCC_X, -26.5, TOP - 2.5)
+stack(-26.5, TOP - 2.5, "M3", "M5")
+rect("M5", -27.0, TOP - 3.0, -26.0, TOP - 2.0)
+cut("TV1", -26.5, TOP - 2.5)
+rect("TM1", -28.0, TOP - 4.0, -25.0, TOP - 1.0)
+cut("TV2", -26.5, TOP - 2.5)
+rect("TM2", -29.0, TOP - 5.0, -24.0, TOP)
+label("TM2", "vcc", -26.5, TOP - 1.5)
+
+# lay the filter and tap caps over the bias block
+# Each top plate reaches a Metal5 island through a TopMetal1 tab: the filters' islands lie under
+# the tail cap's lower edge, the taps' in the gap between the two columns of a row.
+CORE_FILTER, TAIL_FILTER, TAP_CAP = 36, 20, 26
+R1_TOP = -17.6
+plate(-28.9, R1_TOP - CORE_FILTER, CORE_FILTER)
+plate(8.9, R1_TOP - TAIL_FILTER, TAIL_FILTER)
+
+
+def island(x, y, tab):
+    """A TopVia1 on a Metal5 island at (x, y) under the TopMetal1 tab (x1, y1, x2, y2)."""
+    rect("TM1", *tab)
+    rect("M5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    cut("TV1", x, y)
+
+
+island(8.22, -45.0, (-28.9 + CORE_FILTER, -46.0, 8.85, -44.0))
+stack(8.22, -45.0, "M4", "M5")
+hwire("M4", -4.5, 8.22, -45.0)
+cut("V3", -4.5, -45.0)
+vwire("M3", -4.5, -45.0, core_bias)
+tail_island = round(R1_TOP - TAIL_FILTER - 1.12, 3)
+island(TAIL_BASE_X, tail_island, (TAIL_BASE_X - 1.0, tail_island - 0.63, TAIL_BASE_X + 1.0, R1_TOP - TAIL_FILTER))
+stack(TAIL_BASE_X, tail_island, "M3", "M5")
+
+TAP_ROWS = (-55.4, -83.2, -111.0)
+TAP_LEFT, TAP_RIGHT = -28.9, 0.6
+TAP_CAPS = (("tune_lo", "bias_off"), ("tune_mid", "tune_hi"), ("bias_on", "ib_tune"))
+TAP_DROPS = {"tune_lo": -11.5, "bias_off": -12.5, "tune_mid": -20.5, "tune_hi": -22.5, "bias_on": -24.5, "ib_tune": -27.5}
+for top, (left, right) in zip(TAP_ROWS, TAP_CAPS):
+    plate(TAP_LEFT, top - TAP_CAP, TAP_CAP)
+    plate(TAP_RIGHT, top - TAP_CAP, TAP_CAP)
+    for net, x, y, tab in ((left, TAP_LEFT + TAP_CAP + 1.12, top - 2.0, TAP_LEFT + TAP_CAP),
+                           (right, TAP_RIGHT - 1.12, top - 6.0, TAP_RIGHT)):
+        island(x, y, (tab, y - 1.0, x + 0.63 if tab < x else x - 0.63, y + 1.0))
+        cut("V4", x, y)
+        hwire("M4", TAP_DROPS[net], x, y)
+        cut("V3", TAP_DROPS[net], y)
+        vwire("M3", TAP_DROPS[net], y, TAPS[net][1])
+
+# tie the cap bottoms to vss through Metal4 straps
+STRAPS = (-28.9, 26.2)
+for x in STRAPS:
+    vwire("M4", x, TAP_ROWS[-1] - TAP_CAP + 0.5, R1_TOP - 0.5, 0.6)
+    stack(x, VSS_BIAS, "M1", "M4")
+    for y in (R1_TOP - 1.0, R1_TOP - 12.0, *[top - 13.0 for top in TAP_ROWS]):
+        cut("V4", x, y)
 # write the GDS
 drawing.write(started)
