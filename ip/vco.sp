@@ -82,26 +82,34 @@ xtune_c tune_var vss cap_cmim w=8.2u l=8.2u ; 100 fF, kept small because it adds
 * tune with staggered varactor groups
 xvc_lo_p outp var_lo_p cap_cmim w=10.32u l=10.32u ; 161 fF coupling, about 0.8 of the swing on the gate
 xvc_lo_n outn var_lo_n cap_cmim w=10.32u l=10.32u ; mirror
-xvr_lo_p tune_lo var_lo_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
-xvr_lo_n tune_lo var_lo_n vss rhigh w=1u l=14u b=0 ; mirror
+xvr_lo_p1 tune_lo vr_lo_p_mid vss rhigh w=1u l=7u b=0 ; 20 kohm gate bias in two 7 um segments, to fit beside the coupling cap
+xvr_lo_p2 vr_lo_p_mid var_lo_p vss rhigh w=1u l=7u b=0 ; second segment
+xvr_lo_n1 tune_lo vr_lo_n_mid vss rhigh w=1u l=7u b=0 ; mirror
+xvr_lo_n2 vr_lo_n_mid var_lo_n vss rhigh w=1u l=7u b=0 ; second segment
 xvar_lo_p tune_var var_lo_p tune_var vss sg13_lv_nmos w=10.125u l=0.25u ng=9 rfmode=1 ; 14 to 42 fF, bottom of the window
 xvar_lo_n tune_var var_lo_n tune_var vss sg13_lv_nmos w=10.125u l=0.25u ng=9 rfmode=1 ; mirror
 xvc_mid_p outp var_mid_p cap_cmim w=10.64u l=10.64u ; 171 fF coupling, tap held at 1.04 V so the gate peak stays under 1.5 V at ss_cold
 xvc_mid_n outn var_mid_n cap_cmim w=10.64u l=10.64u ; mirror
-xvr_mid_p tune_mid var_mid_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
-xvr_mid_n tune_mid var_mid_n vss rhigh w=1u l=14u b=0 ; mirror
+xvr_mid_p1 tune_mid vr_mid_p_mid vss rhigh w=1u l=7u b=0 ; 20 kohm gate bias in two 7 um segments, to fit beside the coupling cap
+xvr_mid_p2 vr_mid_p_mid var_mid_p vss rhigh w=1u l=7u b=0 ; second segment
+xvr_mid_n1 tune_mid vr_mid_n_mid vss rhigh w=1u l=7u b=0 ; mirror
+xvr_mid_n2 vr_mid_n_mid var_mid_n vss rhigh w=1u l=7u b=0 ; second segment
 xvar_mid_p tune_var var_mid_p tune_var vss sg13_lv_nmos w=7u l=0.25u ng=6 rfmode=1 ; 10 to 29 fF, middle of the window
 xvar_mid_n tune_var var_mid_n tune_var vss sg13_lv_nmos w=7u l=0.25u ng=6 rfmode=1 ; mirror
 xvc_hi_p outp var_hi_p cap_cmim w=3.63u l=3.63u ; 20 fF coupling, about 0.4 of the swing, a wider edge than the top group's
 xvc_hi_n outn var_hi_n cap_cmim w=3.63u l=3.63u ; mirror
-xvr_hi_p tune_hi var_hi_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
-xvr_hi_n tune_hi var_hi_n vss rhigh w=1u l=14u b=0 ; mirror
+xvr_hi_p1 tune_hi vr_hi_p_mid vss rhigh w=1u l=7u b=0 ; 20 kohm gate bias in two 7 um segments, to fit beside the coupling cap
+xvr_hi_p2 vr_hi_p_mid var_hi_p vss rhigh w=1u l=7u b=0 ; second segment
+xvr_hi_n1 tune_hi vr_hi_n_mid vss rhigh w=1u l=7u b=0 ; mirror
+xvr_hi_n2 vr_hi_n_mid var_hi_n vss rhigh w=1u l=7u b=0 ; second segment
 xvar_hi_p tune_var var_hi_p tune_var vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; 13 to 37 fF, near 0.7 V
 xvar_hi_n tune_var var_hi_n tune_var vss sg13_lv_nmos w=9u l=0.25u ng=8 rfmode=1 ; mirror
 xvc_top_p outp var_top_p cap_cmim w=5.63u l=5.63u ; 48 fF coupling, keeps the gate peak under 1.5 V at the highest tap
 xvc_top_n outn var_top_n cap_cmim w=5.63u l=5.63u ; mirror
-xvr_top_p ib_tune var_top_p vss rhigh w=1u l=14u b=0 ; 20 kohm gate bias
-xvr_top_n ib_tune var_top_n vss rhigh w=1u l=14u b=0 ; mirror
+xvr_top_p1 ib_tune vr_top_p_mid vss rhigh w=1u l=7u b=0 ; 20 kohm gate bias in two 7 um segments, to fit beside the coupling cap
+xvr_top_p2 vr_top_p_mid var_top_p vss rhigh w=1u l=7u b=0 ; second segment
+xvr_top_n1 ib_tune vr_top_n_mid vss rhigh w=1u l=7u b=0 ; mirror
+xvr_top_n2 vr_top_n_mid var_top_n vss rhigh w=1u l=7u b=0 ; second segment
 xvar_top_p tune_var var_top_p tune_var vss sg13_lv_nmos w=105.3u l=0.25u ng=94 rfmode=1 ; larger to make up for the weak coupling, top of the window
 xvar_top_n tune_var var_top_n tune_var vss sg13_lv_nmos w=105.3u l=0.25u ng=94 rfmode=1 ; mirror
 

@@ -30,9 +30,9 @@ X_GATE = 9.0  # varactor gate lines
 SLOT_GAP = 1.41  # Metal5 enclosure on both caps and the Metal5 space between them
 
 # Metal3 lanes up the centre from the bias block
-LANE_NAMES = ["core_bias", "tune_lo", "tune_mid", "tune_hi", "ib_tune", "gate0", "gate1", "gate2", "gate3",
-              "drain0", "drain1", "drain2", "drain3", "vtune", "vss"]
-LANE = {name: round((n - 7) * 0.45, 3) for n, name in enumerate(LANE_NAMES)}
+LANE_NAMES = ["core_bias", "gate0", "gate1", "gate2", "gate3", "drain0", "drain1", "drain2", "drain3", "vtune", "vss"]
+LANE = {name: round((n - 5) * 0.45, 3) for n, name in enumerate(LANE_NAMES)}
+LANE_TOPS = {}
 
 
 def grid(value):
@@ -103,8 +103,9 @@ place(pcell("ptap1", w="34u", l="0.78u"), -17.0, VSS_TAIL - 0.39)
 
 # place the core columns
 # Four unit npns a half under the trunk: collectors straight up to TopMetal2, emitters down a Metal3
-# line to the tail collectors, bases out to a Metal3 spine on the inner side.
+# line just outside the trunk to the tail collectors, bases out to a Metal3 spine on the inner side.
 XC = 12.0
+X_EMITTER = 14.0
 CORE_ROWS = (0.0, 7.11, 14.22, 21.33)
 for s in SIDES:
     for y in CORE_ROWS:
@@ -112,21 +113,22 @@ for s in SIDES:
         stack(s * (XC - 0.3), y + COLLECTOR, "M2", "M5")
         cut("TV1", s * (XC - 0.3), y + COLLECTOR)
         cut("V2", s * (XC + 0.5), y)
+        hwire("M3", s * (XC + 0.5), s * X_EMITTER, y, 0.3)
         hwire("M2", s * (XC - 2.2), s * XC, y + BASE)
         cut("V2", s * (XC - 2.2), y + BASE)
     rect("M5", s * (XC - 0.3 - 0.4), CORE_ROWS[0] + COLLECTOR - 0.4, s * (XC - 0.3 + 0.4), CORE_ROWS[-1] + COLLECTOR + 0.4)
     rect("TM1", s * (XC - 0.3 - 0.95), CORE_ROWS[0] + COLLECTOR - 1.45, s * (XC - 0.3 + 0.95), CORE_ROWS[-1] + COLLECTOR + 1.45)
     for y in CORE_ROWS:
         cut("TV2", s * (XC - 0.3), y + COLLECTOR + 0.3)
-    vwire("M3", s * (XC + 0.5), Y_TAIL + COLLECTOR, CORE_ROWS[-1], 0.3)
-    cut("V2", s * (XC + 0.5), Y_TAIL + COLLECTOR)
+    vwire("M3", s * X_EMITTER, Y_TAIL + COLLECTOR, CORE_ROWS[-1], 0.3)
+    cut("V2", s * X_EMITTER, Y_TAIL + COLLECTOR)
     vwire("M3", s * (XC - 2.2), CORE_ROWS[0] + BASE, CORE_ROWS[-1] + BASE)
 
 # cross-couple through the centre caps
 # xcross_p sits below xcross_n; each turns its top plate to its own collector column and its bottom
 # plate to the other half's base spine, so the pair is symmetric under a half turn.
-# Their top plates are on different nets, so they stand TopMetal1's space apart.
-CROSS, CROSS_GAP = 11.5, 1.8
+# Their plates are on different nets, so they stand well over TopMetal1's space apart.
+CROSS, CROSS_GAP = 11.5, 4.0
 CROSS_Y = 10.665 - CROSS - CROSS_GAP / 2
 for s, y in ((1, CROSS_Y), (-1, CROSS_Y + CROSS + CROSS_GAP)):
     plate(-CROSS / 2, y, CROSS)
@@ -204,55 +206,34 @@ for bit, (side, room, fingers) in enumerate(zip(BANK_SIDES, BANK_SLOTS, BANK_FIN
     for s in SIDES:
         column_cap(s, top, side)
     row = round(top - 2.0, 3)
+    LANE_TOPS[f"gate{bit}"] = round(row - 0.39, 3)
     for n in range(len(fingers)):
         switch_row(fingers[n], row, LANE[f"gate{bit}"])
         row = round(row - 3.1, 3) if n + 1 < len(fingers) else row
     y_p, y_n = round(row - 1.6, 3), round(row - 3.45, 3)
+    LANE_TOPS[f"drain{bit}"] = y_p
     centre_resistors(y_p, y_n, row + 1.6, row + 0.4, f"drain{bit}")
     substrate_row(round(row - 4.95, 3))
     slot = slot_top
 BANK_TOP = slot
-join_column()
-
-# set tune_var from vtune
-# xtune_c lies on the axis below the varactors, xtune_r beside it; the spine up the axis starts here.
-TUNE_C = 8.2
-TUNE_Y = round(BANK_TOP + 0.6, 3)
-plate(-TUNE_C / 2, TUNE_Y, TUNE_C)
-SPINE_BOTTOM = round(TUNE_Y + TUNE_C + 1.9, 3)
-rect("TM1", -1.0, TUNE_Y + TUNE_C, 1.0, SPINE_BOTTOM + 0.9)
-rect("M5", -0.4, SPINE_BOTTOM - 0.4, 0.4, SPINE_BOTTOM + 0.4)
-cut("TV1", 0, SPINE_BOTTOM)
-stack(0, SPINE_BOTTOM, "M3", "M5")
-tune_r = resistor("rppd", 2, 2.8, 6.5, TUNE_Y + 1.0)
-cut("V1", 6.5, TUNE_Y + 1.0)
-hwire("M2", LANE["vtune"], 6.5, TUNE_Y + 1.0)
-cut("V2", LANE["vtune"], TUNE_Y + 1.0)
-stack(6.5, tune_r, "M1", "M3")
-vwire("M3", 6.5, tune_r, SPINE_BOTTOM)
-hwire("M2", 0, 6.5, SPINE_BOTTOM)
-stack(6.5, SPINE_BOTTOM, "M2", "M3")
-cut("V2", 0, SPINE_BOTTOM)
-for x in (-3.0, 3.0):
-    stack(x, TUNE_Y - 0.3, "M4", "M5")
-hwire("M4", -3.0, LANE["vss"], TUNE_Y - 0.3)
-stack(LANE["vss"], TUNE_Y - 0.3, "M3", "M4")
 
 # tune with the varactor groups
-# Rows of 1.125 um fingers (1.12 in the top group) hang from the tune_var spine on the axis, p rows to
-# the left; gate straps run out to X_GATE and up Metal4 to the group's coupling cap.
-VAR_GROUPS = (  # name, cap side, finger width, fingers in each row
-    ("top", 5.63, 1.12, (12, 12, 12, 12, 12, 12, 12, 10)),
-    ("hi", 3.63, 1.125, (8,)),
-    ("mid", 10.64, 1.165, (6,)),
-    ("lo", 10.32, 1.125, (9,)),
-)
-VAR_TAPS = {"top": "ib_tune", "hi": "tune_hi", "mid": "tune_mid", "lo": "tune_lo"}
-VAR_INNER = 0.65
-VAR_PITCH = 2.2
+# The coupling caps stand in the column, top down lo, mid, hi and top. Rows of 1.125 um fingers (1.12
+# in the top group, 1.165 in mid) hang from the tune_var spine on the axis, p rows to the left; their
+# gate straps run out to a Metal4 line (X_GATE, or X_TOP for the top group) and a tab of the group's
+# bottom plate. Each gate-bias rhigh is two 7 um segments beside its cap, fed by a tap lane on the edge.
+VAR_CAPS = (("lo", 10.32), ("mid", 10.64), ("hi", 3.63), ("top", 5.63))
+VAR_ROWS = ("lo", "top", "top", "top", "top", "top", "mid", "top", "top", "top", "hi")
+VAR_FINGERS = {"lo": [9], "mid": [6], "hi": [8], "top": [12] * 7 + [10]}
+VAR_FINGER = {"lo": 1.125, "mid": 1.165, "hi": 1.125, "top": 1.12}
+VAR_TAPS = {"lo": "tune_lo", "mid": "tune_mid", "hi": "tune_hi", "top": "ib_tune"}
+VAR_INNER, VAR_PITCH = 0.65, 2.2
+X_TOP = 8.4
+RES_X = (22.7, 24.55, 26.4, 28.25)
+EDGE_LANES = {name: round(29.45 + 0.45 * n, 3) for n, name in enumerate(["tune_lo", "tune_mid", "tune_hi", "ib_tune"])}
 
 
-def varactor_row(s, fingers, finger, y):
+def varactor_row(s, fingers, finger, y, gate_x):
     """One row of varactor fingers in half s, active from y; returns the gate strap's height."""
     width = round(fingers * 0.63 + 0.3, 3)
     x0 = VAR_INNER if s > 0 else -VAR_INNER - width
@@ -267,38 +248,108 @@ def varactor_row(s, fingers, finger, y):
     rect("GatPoly", strips[0] + 0.09, y + finger + 0.18, strips[-1] - 0.09, y + finger + 0.6)
     for x in strips[:-1]:
         rect("Cont", x + 0.235, strap - 0.08, x + 0.395, strap + 0.08)
-    rect("M1", strips[0] + 0.1 if s > 0 else s * (X_GATE + 0.15), strap - 0.15, s * (X_GATE + 0.15) if s > 0 else strips[-1] - 0.1, strap + 0.15)
-    stack(s * X_GATE, strap, "M1", "M4")
+    inner = strips[0] + 0.1 if s > 0 else strips[-1] - 0.1
+    rect("M1", inner, strap - 0.15, s * (gate_x + 0.15), strap + 0.15)
+    stack(s * gate_x, strap, "M1", "M4")
     return strap
 
 
-VAR_BOTTOM = round(SPINE_BOTTOM + 1.5, 3)
-y = VAR_BOTTOM
-column_top = VAR_BOTTOM
-for name, side, finger, rows in VAR_GROUPS:
-    substrate_row(round(y + 0.5, 3))
-    y_n, y_p = round(y + 2.0, 3), round(y + 3.85, 3)
-    first = round(y + 5.05, 3)
-    straps = []
-    for n, fingers in enumerate(rows):
-        for s in SIDES:
-            straps.append(varactor_row(s, fingers, finger, round(first + n * VAR_PITCH, 3)))
-    group_top = round(first + len(rows) * VAR_PITCH, 3)
-    cap_top = round(max(group_top, column_top + side + SLOT_GAP) - SLOT_GAP / 2, 3)
-    tab = round(cap_top - min(side, 3.0) / 2, 3)
-    centre_resistors(y_p, y_n, y_p, y_n, VAR_TAPS[name])
-    for s, y_end in ((-1, y_p), (1, y_n)):
-        column_cap(s, cap_top, side)
-        rect("M5", s * (X_IN - 0.6), tab - 0.25, s * (X_GATE - 0.145), tab + 0.25)
-        cut("V4", s * X_GATE, tab)
-        hwire("M2", s * RES_END, s * X_GATE, y_end)
-        stack(s * X_GATE, y_end, "M2", "M4")
-        vwire("M4", s * X_GATE, y_end, max(straps + [tab]))
-    y = round(max(group_top, cap_top + SLOT_GAP / 2), 3)
-    column_top = round(cap_top + SLOT_GAP / 2, 3)
-VAR_TOP = y
+def gate_tab(s, y, x_to):
+    """A Metal5 tab from the column's bottom plate at height y in to a gate line at x_to."""
+    rect("M5", s * (X_IN - 0.6), y - 0.25, s * (x_to - 0.145), y + 0.25)
+    rect("M4", s * x_to - 0.145, y - 0.25, s * x_to + 0.145, y + 0.25)
+    cut("V4", s * x_to, y)
+
+
+def bias_resistor(s, x, y, ends_up, tap, var_edge):
+    """Two 7 um rhigh segments at x and the next column, lower contacts on y, joined at one end. At the
+    other, the tap goes out to its edge lane and the gate end in to the cap's bottom plate at var_edge."""
+    upper = resistor("rhigh", 1, 7, s * x, y)
+    near, far = (upper, y) if ends_up else (y, upper)
+    other = round(x + 1.85, 3)
+    resistor("rhigh", 1, 7, s * other, y)
+    rect("M1", s * (x - 0.48), far - 0.13, s * (other + 0.48), far + 0.13)
+    stack(s * x, near, "M1", "M5")
+    rect("M5", s * var_edge, near - 0.25, s * (x + 0.145), near + 0.25)
+    cut("V1", s * other, near)
+    hwire("M2", s * other, s * EDGE_LANES[tap], near)
+    cut("V2", s * EDGE_LANES[tap], near)
+    edge_tops[tap] = near
+
+
+# set tune_var from vtune
+# xtune_c lies on the axis under the varactor rows, xtune_r beside it; the spine starts at its island.
+TUNE_C = 8.2
+VAR_BOTTOM = BANK_TOP
+VAR_TOP = round(VAR_BOTTOM + sum(side for _, side in VAR_CAPS) + len(VAR_CAPS) * SLOT_GAP, 3)
+tune_y = round(VAR_BOTTOM + 2.0, 3)
+plate(-TUNE_C / 2, tune_y, TUNE_C)
+SPINE_BOTTOM = round(tune_y - 1.12, 3)
+rect("TM1", -1.0, SPINE_BOTTOM - 0.63, 1.0, tune_y)
+rect("M5", -0.31, SPINE_BOTTOM - 0.31, 0.31, SPINE_BOTTOM + 0.31)
+cut("TV1", 0, SPINE_BOTTOM)
+stack(0, SPINE_BOTTOM, "M3", "M5")
+TUNE_R = round(VAR_BOTTOM + 2.5, 3)
+tune_r = resistor("rppd", 2, 2.8, 6.5, TUNE_R)
+cut("V1", 6.5, TUNE_R)
+hwire("M2", LANE["vtune"], 6.5, TUNE_R)
+cut("V2", LANE["vtune"], TUNE_R)
+stack(6.5, tune_r, "M1", "M2")
+hwire("M2", 0, 6.5, tune_r)
+cut("V2", 0, tune_r)
+for x in (-3.0, 3.0):
+    stack(x, tune_y - 0.3, "M4", "M5")
+hwire("M4", -3.0, 3.0, tune_y - 0.3)
+stack(LANE["vss"], tune_y - 0.3, "M3", "M4")
+
+# stand the coupling caps in the column
+cap_top, cap_at = VAR_TOP, {}
+for name, side in VAR_CAPS:
+    top = round(cap_top - SLOT_GAP / 2, 3)
+    cap_at[name] = (top, side)
+    for s in SIDES:
+        column_cap(s, top, side)
+    cap_top = round(cap_top - side - SLOT_GAP, 3)
 join_column()
-vwire("M3", 0, SPINE_BOTTOM, VAR_TOP - 0.5, 0.3)
+
+# hang the varactor rows from the spine
+straps = {name: [] for name in VAR_FINGERS}
+counts = {name: 0 for name in VAR_FINGERS}
+for n, name in enumerate(VAR_ROWS):
+    fingers = VAR_FINGERS[name][counts[name]]
+    counts[name] += 1
+    y = round(VAR_TOP - 2.5 - n * VAR_PITCH, 3)
+    for s in SIDES:
+        strap = varactor_row(s, fingers, VAR_FINGER[name], y, X_TOP if name == "top" else X_GATE)
+    straps[name].append(strap)
+first_row = round(VAR_TOP - 2.5 - (len(VAR_ROWS) - 1) * VAR_PITCH, 3)
+vwire("M3", 0, SPINE_BOTTOM, VAR_TOP - 2.5 + 0.56, 0.3)
+
+# tie the rows' substrate between the halves
+place(pcell("ptap1", w="0.78u", l=f"{round(VAR_TOP - 1.5 - first_row, 3)}u"), -0.39, first_row)
+rect("M1", -0.25, VAR_TOP - 1.7, 0.25, VAR_TOP - 0.25)
+rect("M1", -0.25, VAR_TOP - 0.55, LANE["vss"] + 0.15, VAR_TOP - 0.25)
+stack(LANE["vss"], VAR_TOP - 0.4, "M1", "M3")
+
+# join each group's gates to its cap and its bias resistor
+# lo and mid take their tabs at their rows' straps; hi and top reach theirs down a Metal4 line.
+edge_tops = {}
+for s in SIDES:
+    for name in ("lo", "mid"):
+        top, side = cap_at[name]
+        gate_tab(s, straps[name][0], X_GATE)
+        bias_resistor(s, RES_X[0], round(top - 9.06, 3), True, VAR_TAPS[name], X_IN + side + 0.6)
+    top, side = cap_at["hi"]
+    tab = round(top - 0.9, 3)
+    gate_tab(s, tab, X_GATE)
+    vwire("M4", s * X_GATE, tab, straps["hi"][0])
+    low = round(top - 0.1 - 7.56, 3)
+    bias_resistor(s, RES_X[0], low, True, "tune_hi", X_IN + side + 0.6)
+    top, side = cap_at["top"]
+    tab = round(top - 0.9, 3)
+    gate_tab(s, tab, X_TOP)
+    vwire("M4", s * X_TOP, tab, max(straps["top"]))
+    bias_resistor(s, RES_X[2], low, False, "ib_tune", X_IN + side + 0.6)
 
 # fix the remaining capacitance
 # xfixed sits on the axis above the varactors: its top plate turns left to the outp trunk, its
@@ -321,16 +372,10 @@ for s in SIDES:
 
 # run the lanes
 # Each lane leaves the bias block on a Metal2 stub of its own height, to the left or the right.
-STUBS = {name: round(-16.6 - 0.45 * n, 3) for n, name in enumerate(["gate0", "gate1", "gate2", "gate3", "drain0",
+STUBS = {name: round(-16.5 - 0.45 * n, 3) for n, name in enumerate(["gate0", "gate1", "gate2", "gate3", "drain0",
                                                                   "drain1", "drain2", "drain3", "vtune"])}
-STUBS |= {name: round(-16.6 - 0.45 * n, 3) for n, name in enumerate(["core_bias", "tune_lo", "tune_mid", "tune_hi", "ib_tune"])}
-LANE_TOPS = {"core_bias": BASE_RES}
-for bit in range(4):
-    LANE_TOPS[f"gate{bit}"] = LANE_TOPS[f"drain{bit}"] = BANK_TOP
-for name in ("tune_lo", "tune_mid", "tune_hi", "ib_tune"):
-    LANE_TOPS[name] = VAR_TOP
-LANE_TOPS["vtune"] = TUNE_Y + 1.0
-LANE_TOPS["vss"] = VAR_TOP
+STUBS["core_bias"] = -16.05
+LANE_TOPS |= {"core_bias": BASE_RES, "vtune": TUNE_R, "vss": round(VAR_TOP - 0.4, 3)}
 VSS_BIAS = -53.0
 STUBS["vss"] = VSS_BIAS
 for name, x in LANE.items():
@@ -351,6 +396,7 @@ def drop(name, x, y):
 # The block sits under the filter and tap caps; vss runs in Metal1 along its bottom and through
 # Metal4 straps under both edges of the cap rows.
 EDGE = 29.5
+PORT_EDGE = 31.1
 rect("M1", -EDGE + 0.3, VSS_BIAS - 0.4, EDGE - 0.3, VSS_BIAS + 0.4)
 place(pcell("ptap1", w="57u", l="0.78u"), -28.5, VSS_BIAS - 0.39)
 stack(LANE["vss"], VSS_BIAS, "M1", "M3")
@@ -402,9 +448,17 @@ CORE_TOP_Y = -26.55
 rect("M1", CORE_X[0] - 0.08, core_top, CORE_X[0] + 0.08, CORE_TOP_Y)
 strip_via(CORE_X[0], CORE_TOP_Y)
 
-# take the taps up the lanes
-for name in ("tune_lo", "tune_mid", "tune_hi", "ib_tune"):
-    drop(name, *TAPS[name])
+# take the taps across the block and up both edges
+TAP_LINES = {name: round(-20.55 - 0.45 * n, 3) for n, name in enumerate(EDGE_LANES)}
+for name, y in TAP_LINES.items():
+    x, tap_y = TAPS[name]
+    stack(x, tap_y, "M1", "M3")
+    vwire("M3", x, tap_y, y)
+    cut("V2", x, y)
+    hwire("M2", -EDGE_LANES[name], EDGE_LANES[name], y)
+    for s in SIDES:
+        cut("V2", s * EDGE_LANES[name], y)
+        vwire("M3", s * EDGE_LANES[name], y, edge_tops[name])
 
 # shift en up to vcc, gate the tail and switch the core bias
 # Thick-oxide devices in two rows under the tail cap: pmos on vcc above, nmos on vss below, with
@@ -419,7 +473,7 @@ place(pcell("ntap1", w="7u", l="1u"), 5.0, VCC_HV - 0.5)
 rect("M1", 4.8, VSS_HV - 0.35, 19.95, VSS_HV + 0.35)
 place(pcell("ptap1", w="14u", l="0.78u"), 5.0, VSS_HV - 0.39)
 rect("M1", LANE["vss"] - 0.15, VSS_HV - 0.35, 4.8, VSS_HV + 0.35)
-stack(LANE["vss"], VSS_HV, "M1", "M3")
+stack(LANE["vss"], VSS_HV - 0.2, "M1", "M3")
 
 
 def bus_via(x, y_from, net):
@@ -495,23 +549,23 @@ def port(name, x, y_from):
     """A Metal3 line from y_from down to the port's height, and Metal2 from it to the right edge."""
     vwire("M3", x, PORTS[name], y_from)
     cut("V2", x, PORTS[name])
-    hwire("M2", x, EDGE - 0.145, PORTS[name])
-    label("M2", name, EDGE - 0.3, PORTS[name])
+    hwire("M2", x, PORT_EDGE - 0.145, PORTS[name])
+    label("M2", name, PORT_EDGE - 0.3, PORTS[name])
 
 
 stack(en_n_gate[0], -30.2, "M1", "M3")
 port("en", en_n_gate[0], -30.2)
 port("vb_cml", 16.0, -31.0)
-rect("M1", VDD_X + 0.84, VCC_HV - 0.15, 18.75, VCC_HV + 0.15)
-stack(18.6, VCC_HV, "M1", "M3")
-port("vdd", 18.6, VCC_HV)
+rect("M1", VDD_X + 0.84, VCC_HV - 0.55, 18.75, VCC_HV - 0.15)
+stack(18.6, VCC_HV - 0.3, "M1", "M3")
+port("vdd", 18.6, VCC_HV - 0.3)
 
 # drive the band switches
 # Per bit, the gate inverter (pmos on bias_on) over the drain inverter (pmos on bias_off), with a
 # shared vss rail between their nmos; each pmos row has a well of its own.
 DRV_X = (20.6, 22.7, 24.8, 26.9)
-YPG, YNG, VSS_DRV, YND, YPD = -24.0, -26.3, -27.4, -29.0, -31.4
-BIAS_ON_Y, BIAS_OFF_Y = -22.0, -32.5
+YPG, YNG, VSS_DRV, YND, YPD = -24.5, -26.8, -27.9, -29.5, -31.9
+BIAS_ON_Y, BIAS_OFF_Y = -22.5, -33.0
 rect("NWell", DRV_X[0] - 0.4, YPG - 0.7, DRV_X[-1] + 1.21, BIAS_ON_Y + 0.74)
 rect("NWell", DRV_X[0] - 0.4, BIAS_OFF_Y - 0.74, DRV_X[-1] + 1.21, YPD + 1.7)
 place(pcell("ntap1", w="7u", l="1u"), DRV_X[0], BIAS_ON_Y - 0.5)
@@ -534,23 +588,23 @@ for bit, x in enumerate(DRV_X):
     rect("M1", drain_n[0] - 0.08, YND + 0.5, drain_n[0] + 0.08, VSS_DRV)
 
     # feed gate_k to the drain inverter and both up their lanes
-    strip_via(gate_n[1], -24.9)
-    stack(gate_n[1], -24.9, "M2", "M3")
-    vwire("M2", gate_n[1], -29.7, -24.9)
-    hwire("M2", drain_n_point[0], gate_n[1], -29.7)
-    cut("V1", drain_n_point[0], -29.7)
-    drop(f"gate{bit}", gate_n[1], -24.9)
-    strip_via(drain_n[1], -30.2)
-    hwire("M2", drain_n[1], x + 1.3, -30.2)
-    cut("V2", x + 1.3, -30.2)
+    strip_via(gate_n[1], -25.4)
+    stack(gate_n[1], -25.4, "M2", "M3")
+    vwire("M2", gate_n[1], -30.2, -25.4)
+    hwire("M2", drain_n_point[0], gate_n[1], -30.2)
+    cut("V1", drain_n_point[0], -30.2)
+    drop(f"gate{bit}", gate_n[1], -25.4)
+    strip_via(drain_n[1], -30.7)
+    hwire("M2", drain_n[1], x + 1.3, -30.7)
+    cut("V2", x + 1.3, -30.7)
     hwire("M2", LANE[f"drain{bit}"], x + 1.3, STUBS[f"drain{bit}"])
     cut("V2", LANE[f"drain{bit}"], STUBS[f"drain{bit}"])
     cut("V2", x + 1.3, STUBS[f"drain{bit}"])
-    vwire("M3", x + 1.3, -30.2, STUBS[f"drain{bit}"])
+    vwire("M3", x + 1.3, -30.7, STUBS[f"drain{bit}"])
 
     # take the band bit in from the right edge
-    stack(gate_n_point[0], -24.9, "M1", "M3")
-    port(f"band{bit}", gate_n_point[0], -24.9)
+    stack(gate_n_point[0], -25.4, "M1", "M3")
+    port(f"band{bit}", gate_n_point[0], -25.4)
 
 # feed the inverters' supplies from the tap string
 for name, y, x in (("bias_on", BIAS_ON_Y, -24.5), ("bias_off", BIAS_OFF_Y, -12.5)):
@@ -562,19 +616,19 @@ for name, y, x in (("bias_on", BIAS_ON_Y, -24.5), ("bias_off", BIAS_OFF_Y, -12.5
     cut("V1", DRV_X[0] + 0.6, y)
 
 # take vtune and ib_tune to the edges
-hwire("M2", LANE["vtune"], EDGE - 0.145, STUBS["vtune"])
+hwire("M2", LANE["vtune"], PORT_EDGE - 0.145, STUBS["vtune"])
 cut("V2", LANE["vtune"], STUBS["vtune"])
-label("M2", "vtune", EDGE - 0.3, STUBS["vtune"])
-hwire("M2", -EDGE + 0.145, TAPS["ib_tune"][0], TAPS["ib_tune"][1])
-label("M2", "ib_tune", -EDGE + 0.3, TAPS["ib_tune"][1])
+label("M2", "vtune", PORT_EDGE - 0.3, STUBS["vtune"])
+hwire("M2", -PORT_EDGE + 0.145, TAPS["ib_tune"][0], TAPS["ib_tune"][1])
+label("M2", "ib_tune", -PORT_EDGE + 0.3, TAPS["ib_tune"][1])
 label("M1", "vss", 0, VSS_BIAS)
 
 # bring vcc down the left edge from its pad beside the coil's
-VCC_X = -29.2
-vwire("M3", VCC_X, VCC_HV, TOP - 2.5)
-cut("V2", VCC_X, VCC_HV)
-hwire("M2", VCC_X, 5.3, VCC_HV)
-cut("V1", 5.3, VCC_HV)
+VCC_X, VCC_LINE = -28.75, round(VCC_HV - 0.1, 3)
+vwire("M3", VCC_X, VCC_LINE, TOP - 2.5)
+cut("V2", VCC_X, VCC_LINE)
+hwire("M2", VCC_X, 5.3, VCC_LINE)
+cut("V1", 5.3, VCC_LINE)
 hwire("M3", VCC_X, -26.5, TOP - 2.5)
 stack(-26.5, TOP - 2.5, "M3", "M5")
 rect("M5", -27.0, TOP - 3.0, -26.0, TOP - 2.0)
