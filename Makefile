@@ -68,6 +68,7 @@ plots: deps
 # draw div_front's GDS from its klayout.db script
 layout: deps
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/div_front.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/vco.py
 
 # extract the drawn cells for hand runs of the model's benches
 extract: layout

@@ -20,14 +20,23 @@ view = lay.LayoutView()
 view.load_layout(str(gds), True)
 view.load_layer_props(str(layers))
 view.max_hier()
+
+# draw each layer in outline, as the kit's fill patterns make a tall cell's picture large
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current()
+    props.dither_pattern = 1
+    view.set_layer_properties(layer, props)
+    layer.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
-# write the picture
-box = view.box()
+# write the picture at the cell's own aspect
+box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 png.parent.mkdir(parents=True, exist_ok=True)
 view.save_image(str(png), width, height)
 print(f"wrote {png} ({png.stat().st_size // 1024} kB)")

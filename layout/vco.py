@@ -111,29 +111,28 @@ for s in SIDES:
     for y in CORE_ROWS:
         npn(s * XC, y)
         stack(s * (XC - 0.3), y + COLLECTOR, "M2", "M5")
+        rect("M5", s * (XC - 0.3) - 0.4, y + COLLECTOR - 0.4, s * (XC - 0.3) + 0.4, y + COLLECTOR + 0.4)
         cut("TV1", s * (XC - 0.3), y + COLLECTOR)
+        rect("TM1", s * (XC - 0.3) - 0.95, y + COLLECTOR - 0.65, s * (XC - 0.3) + 0.95, y + COLLECTOR + 1.25)
+        cut("TV2", s * (XC - 0.3), y + COLLECTOR + 0.3)
         cut("V2", s * (XC + 0.5), y)
         hwire("M3", s * (XC + 0.5), s * X_EMITTER, y, 0.3)
         hwire("M2", s * (XC - 2.2), s * XC, y + BASE)
         cut("V2", s * (XC - 2.2), y + BASE)
-    rect("M5", s * (XC - 0.3 - 0.4), CORE_ROWS[0] + COLLECTOR - 0.4, s * (XC - 0.3 + 0.4), CORE_ROWS[-1] + COLLECTOR + 0.4)
-    rect("TM1", s * (XC - 0.3 - 0.95), CORE_ROWS[0] + COLLECTOR - 1.45, s * (XC - 0.3 + 0.95), CORE_ROWS[-1] + COLLECTOR + 1.45)
-    for y in CORE_ROWS:
-        cut("TV2", s * (XC - 0.3), y + COLLECTOR + 0.3)
     vwire("M3", s * X_EMITTER, Y_TAIL + COLLECTOR, CORE_ROWS[-1], 0.3)
     cut("V2", s * X_EMITTER, Y_TAIL + COLLECTOR)
     vwire("M3", s * (XC - 2.2), CORE_ROWS[0] + BASE, CORE_ROWS[-1] + BASE)
 
 # cross-couple through the centre caps
-# xcross_p sits below xcross_n; each turns its top plate to its own collector column and its bottom
-# plate to the other half's base spine, so the pair is symmetric under a half turn.
+# xcross_p sits below xcross_n; each turns its top plate to a collector pad of its own column (the
+# lowest and the highest) and its bottom plate to the other half's base spine.
 # Their plates are on different nets, so they stand well over TopMetal1's space apart.
 CROSS, CROSS_GAP = 11.5, 4.0
 CROSS_Y = 10.665 - CROSS - CROSS_GAP / 2
-for s, y in ((1, CROSS_Y), (-1, CROSS_Y + CROSS + CROSS_GAP)):
+for s, y, row in ((1, CROSS_Y, CORE_ROWS[0]), (-1, CROSS_Y + CROSS + CROSS_GAP, CORE_ROWS[-1])):
     plate(-CROSS / 2, y, CROSS)
     middle = round(y + CROSS / 2, 3)
-    rect("TM1", s * CROSS / 2, middle - 1.0, s * (XC - 0.3), middle + 1.0)
+    rect("TM1", s * CROSS / 2, row + COLLECTOR - 0.65, s * (XC - 0.3), row + COLLECTOR + 1.25)
     rect("M5", -s * (CROSS / 2 + 0.6), middle - 0.25, -s * (XC - 2.2 + 0.3), middle + 0.25)
     stack(-s * (XC - 2.2), middle, "M3", "M5")
 
