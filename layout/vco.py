@@ -4,8 +4,8 @@ import time
 
 from drawing import BASE, COLLECTOR, Drawing
 
-# Cap sides that the band plan re-centres after extraction. Each sits in a slot 25% larger,
-# anchored at its inner top corner, so a new side moves no other shape.
+# Cap sides that the band plan re-centres after extraction. Each sits in a slot 25% larger, a bank
+# cap anchored at its inner top corner and xfixed at its centre, so a new side moves no other shape.
 BANK0_SIDE = 3.82
 BANK1_SIDE = 5.35
 BANK2_SIDE = 7.53
@@ -36,7 +36,7 @@ LANE_TOPS = {}
 
 
 def grid(value):
-    """value on the kit's 5 nm drawing grid"""
+    """The value on the kit's 5 nm drawing grid."""
     return round(round(value / 0.005) * 0.005, 3)
 
 
@@ -44,6 +44,9 @@ def plate(x, y, side):
     """A cmim from (x, y) with its top plate redrawn over the whole MIM, as the PCell insets it by size."""
     mim(x, y, side)
     rect("TM1", x - 0.04, y - 0.04, x + side + 0.04, y + side + 0.04)
+
+
+column = []
 
 
 def column_cap(s, top, side):
@@ -65,9 +68,6 @@ def join_column():
             if bottom - top < 1.72:
                 rect("TM1", s * (X_IN - 0.04), top, s * (X_IN + min(side, other) + 0.04), bottom)
     column.clear()
-
-
-column = []
 
 
 def bottom_tab(s, y, x_to=X_TAB):
@@ -152,7 +152,7 @@ cut("V2", LANE["core_bias"], BASE_RES)
 # its two drain-bias resistors and a substrate tap below them. Even strips are bank_p, odd bank_n.
 BANK_SIDES = (BANK0_SIDE, BANK1_SIDE, BANK2_SIDE, BANK3_SIDE)
 BANK_FINGERS = ((4,), (8,), (16,), (16, 16))
-RES_END = 8.0  # bank or varactor end of a centre resistor
+RES_END = 8.0  # bank end of a drain-bias resistor
 RES_TAP = round(RES_END - 14.56, 3)
 
 
@@ -176,9 +176,9 @@ def switch_row(fingers, y, lane):
     bottom_tab(1, y + 0.4)
 
 
-def centre_resistors(y_p, y_n, end_p, end_n, tap_lane):
-    """The p resistor's row above the n one's: bank or varactor ends at -RES_END and RES_END, taken up or down
-    to end_p and end_n; the far ends to a lane."""
+def drain_resistors(y_p, y_n, end_p, end_n, lane):
+    """The p resistor's row above the n one's: bank ends at -RES_END and RES_END, taken up to the switch
+    bars at end_p and end_n; the far ends over to the drain lane."""
     resistor("rhigh", 1, 14, -RES_TAP, y_p, 90)
     resistor("rhigh", 1, 14, RES_END, y_n, 90)
     for x, y, end in ((-RES_END, y_p, end_p), (RES_END, y_n, end_n)):
@@ -186,8 +186,8 @@ def centre_resistors(y_p, y_n, end_p, end_n, tap_lane):
         vwire("M2", x, y, end)
     for x, y in ((-RES_TAP, y_p), (RES_TAP, y_n)):
         cut("V1", x, y)
-        hwire("M2", x, LANE[tap_lane], y)
-        cut("V2", LANE[tap_lane], y)
+        hwire("M2", x, LANE[lane], y)
+        cut("V2", LANE[lane], y)
 
 
 def substrate_row(y, width=16.0):
@@ -211,7 +211,7 @@ for bit, (side, room, fingers) in enumerate(zip(BANK_SIDES, BANK_SLOTS, BANK_FIN
         row = round(row - 3.1, 3) if n + 1 < len(fingers) else row
     y_p, y_n = round(row - 1.6, 3), round(row - 3.45, 3)
     LANE_TOPS[f"drain{bit}"] = y_p
-    centre_resistors(y_p, y_n, row + 1.6, row + 0.4, f"drain{bit}")
+    drain_resistors(y_p, y_n, row + 1.6, row + 0.4, f"drain{bit}")
     substrate_row(round(row - 4.95, 3))
     slot = slot_top
 BANK_TOP = slot
@@ -230,6 +230,7 @@ VAR_INNER, VAR_PITCH = 0.65, 2.2
 X_TOP = 8.4
 RES_X = (22.7, 24.55, 26.4, 28.25)
 EDGE_LANES = {name: round(29.45 + 0.45 * n, 3) for n, name in enumerate(["tune_lo", "tune_mid", "tune_hi", "ib_tune"])}
+edge_tops = {}
 
 
 def varactor_row(s, fingers, finger, y, gate_x):
@@ -332,7 +333,6 @@ stack(LANE["vss"], VAR_TOP - 0.4, "M1", "M3")
 
 # join each group's gates to its cap and its bias resistor
 # lo and mid take their tabs at their rows' straps; hi and top reach theirs down a Metal4 line.
-edge_tops = {}
 for s in SIDES:
     for name in ("lo", "mid"):
         top, side = cap_at[name]
@@ -684,5 +684,6 @@ for x in STRAPS:
     stack(x, VSS_BIAS, "M1", "M4")
     for y in (R1_TOP - 1.0, R1_TOP - 12.0, *[top - 13.0 for top in TAP_ROWS]):
         cut("V4", x, y)
+
 # write the GDS
 drawing.write(started)
