@@ -64,7 +64,7 @@ What failed: the first matched layout (commit 0377a54) gave 35.0 fF on outp and 
 
 Cause: both trunks ran about 150 um, through a row of their own for xfixed, a band for xtune_c and a varactor zone taller than its caps. A trial layout with a 50 um stub of trunk added on outp (not committed) gave 3.6 fF more, so every micrometre of trunk with no cap plate under it costs about 0.07 fF. A Metal5 and a TopMetal1 strip also ran down each core column to join the collectors.
 
-Fix: the varactor gate-bias resistors went beside their caps, xtune_c under the varactor rows, and the tap lanes to the cell's edges, which shortened the trunks by 30 um and took outp from 34.4 to 32.1 fF (commit 49b355d, after the cross-coupling caps below had moved). Each collector then got its own Metal5 and TopMetal1 pad instead of the strips, and outp fell to 30.1 fF, outn to 31.6 fF. outn carries 1.5 fF more because xfixed's bottom plate, on Metal5, is outn. The routes to div_front and out_buffer (the former 5 fF estimates) and the coil's own capacitance are outside the cell.
+Fix: the varactor gate-bias resistors went beside their caps, xtune_c under the varactor rows, and the tap lanes to the cell's edges, which shortened the trunks by 30 um and took outp from 34.4 fF (the cross-coupling caps below already apart, a step extracted but not committed alone) to 32.1 fF (commit 49b355d). Each collector then got its own Metal5 and TopMetal1 pad instead of the strips, and outp fell to 30.1 fF, outn to 31.6 fF. outn carries 1.5 fF more because xfixed's bottom plate, on Metal5, is outn. The routes to div_front and out_buffer (the former 5 fF estimates) and the coil's own capacitance are outside the cell.
 
 ## Extraction: differential and cross-coupling capacitance
 
@@ -72,7 +72,7 @@ What failed: 3.4 fF between outp and outn, and 1.2 fF between base_p and base_n.
 
 Cause: the two cross-coupling caps faced each other 1.8 um apart on TopMetal1 and on Metal5.
 
-Fix: they stand 4 um apart. outp to outn fell to 2.9 fF and base_p to base_n to 0.35 fF; the collector pads of the later layout took outp to outn to 2.5 fF.
+Fix: they stand 4 um apart. In that step, extracted but not committed alone, outp to outn fell to 2.9 fF and base_p to base_n to 0.35 fF; the collector pads later took outp to outn to 2.5 fF.
 
 ## Varactors in the extraction
 
