@@ -19,7 +19,9 @@ loop's lock at ss_hot and ff_cold rests on those two runs. A full lock from a ph
 every block on transistors has been run at tt only (`make lock-full`), and so has standby with
 relock (`make standby`). The first divider stage, div_front, is drawn by a klayout.db script
 (`layout/div_front.py`), signed off alone in `signoff/div_front.toml`, and simulated from its
-extraction in every loop and model run.
+extraction in every loop and model run. The oscillator core, vco, is drawn by `layout/vco.py`
+and passes the drawn checks of `signoff/vco.toml` (doc/notes/layout-vco.md); the loop still
+simulates its schematic.
 
 ## Block diagram
 
@@ -105,7 +107,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
-bench. `make layout` draws div_front into `build/layout/div_front.gds` in about a second, and
+bench. `make layout` draws div_front and vco into `build/layout/` in about a second, and
 `make extract` also extracts it for hand runs of the Python benches (`python3 -m
 model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make flow` takes
 the logic through the kit's stock OpenROAD flow (`flow/`).
@@ -253,7 +255,7 @@ time-out is 45 minutes, the model bench's 15 minutes and the pump bench's 6 minu
 |---|---|
 | `ip/` | one subcircuit a file |
 | `rtl/` | the control logic, one module a file |
-| `layout/` | the klayout.db script that draws div_front, and its plot |
+| `layout/` | the klayout.db scripts that draw div_front and vco, their shared drawing helpers, and the plot script |
 | `benches/` | block testbenches, the loop decks and the behavioural oscillator |
 | `model/` | the loop model, the block measurements, the band table, the jitter estimates, the loop, model and logic benches' Python, and the crossing runs |
 | `signoff/` | the two configurations, the locked limits and the pending list |

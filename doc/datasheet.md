@@ -239,6 +239,12 @@ points, and the other sources from .noise at their operating points, each shaped
 
 The drawn div_front, plotted from its GDS by `layout/plot.py div_front`.
 
+![vco layout](plots/vco_layout.png)
+
+The drawn oscillator core, plotted from its GDS by `layout/plot.py vco`: the coil's pads for outp
+and outn and the vcc pad on the top edge, the tank columns and core above the tail, and the bias
+block under its filter and tap caps below.
+
 ![Pump current matching, cp_dual against a plain pump](plots/pump_matching.png)
 
 The current mismatch of cp_dual and of a plain pump over the output voltage at ss_hot, tt and
