@@ -78,6 +78,10 @@ Fix: they stand 4 um apart. In that step, extracted but not committed alone, out
 
 The varactors and the replica are drawn with the kit's plain nmos PCell, and LVS matches each group's fingers, merged in parallel, to the schematic's sg13_lv_nmos. The extraction gives one sg13_lv_nmos a finger (w=1.125u, 1.12u in the top group, 1.165u in mid; l=0.25u) with pre_layout=0, and rfmode=1 on every device whose gate net carries an rfmode=1 device in the schematic (the varactors and the replica, not the bank switches). It puts the whole tune_var diffusion on one finger. `python3 -m model.varactor_cv` sets each group's schematic varactor (one device, ng fingers, pre_layout=1) against its extracted fingers at tune_var 0.6 V and 1 GHz. At tt the fingers give within 1.1% of the schematic's capacitance with the channel on (gate 1.6 V above tune_var: lo -0.8%, mid -1.1%, hi -0.9%, top +0.7%) and 20% less with it off (0.4 V below: lo, mid and hi -20%, top -10%); ss_hot and ff_cold differ from these by under one percentage point. The extracted wiring adds 0.75 to 0.84 fF from each lo, mid and hi gate node to tune_var, in parallel with its varactor, and 9.5 fF at the top group's 94 fingers.
 
+## Room for the re-sized caps
+
+Each bank cap sits in a slot 25% larger than its side, anchored at its inner top corner under the trunk, and xfixed is centred in a slot 25% larger; their tabs follow the side constants at the top of the script. With every bank cap and xfixed drawn at 125% of its side, and again at 75%, the drawn check gave no DRC violation, and LVS differed from the schematic only in those caps' areas (trial runs, not committed).
+
 ## Extraction: capacitance of the fast nets
 
 The table gives each fast net's total capacitance in the extracted netlist (every capacitor on the net, to any other net) and its part to vss, from `signoff extract signoff/vco.toml vco` on the GDS of commit d0f55bd, with the schematic's former estimate where there was one. The cell's area (vco.area_um2) is 16016 um2.
