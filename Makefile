@@ -6,11 +6,11 @@ STANDBY_ZONE ?= high
 .PHONY: loop model deps test signoff unit flow lock-full standby crossings band-table powerup-bands plots layout extract clean
 
 # run the loop at one corner and print its rows
-loop: deps layout
+loop: deps extract
 	signoff sim signoff/tauwake.toml loop --corner $(CORNER)
 
 # run the model bench at one corner
-model: deps layout
+model: deps extract
 	signoff sim signoff/tauwake.toml model --corner $(CORNER)
 
 deps:
@@ -22,7 +22,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' sign-offs run beside the loop's, which takes most of the wall time.
-signoff: layout
+signoff: extract
 	@echo "signoff run signoff/div_front.toml and signoff/vco.toml, in the background (build/*.signoff.log)"
 	@signoff run signoff/div_front.toml > build/div_front.signoff.log 2>&1 & front=$$!; \
 	signoff run signoff/vco.toml > build/vco.signoff.log 2>&1 & core=$$!; \
@@ -74,9 +74,10 @@ layout: deps
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/div_front.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/vco.py
 
-# extract the drawn cells for hand runs of the model's benches
+# extract the drawn cells, and merge the vco's varactor fingers for the loop's configuration
 extract: layout
-	signoff extract signoff/tauwake.toml div_front vco
+	signoff extract signoff/vco.toml div_front vco
+	$(PYTHON) layout/merge_varactors.py build/extracted/vco.spice build/extracted/vco_merged.spice
 
 clean:
 	rm -rf build runs

@@ -132,28 +132,28 @@ xdrain3_n drain3 gate3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as bit 0
 xdrain3_p drain3 gate3 bias_off bias_off sg13_lv_pmos w=1u l=0.13u ng=1 ; same as bit 0
 
 * switch the binary band bank
-xbc0_p outp bank0_p cap_cmim w=3.82u l=3.82u ; 22.5 fF unit for one 0.87% step, sized so the odd and even band steps overlap alike
-xbc0_n outn bank0_n cap_cmim w=3.82u l=3.82u ; mirror
+xbc0_p outp bank0_p cap_cmim w=3.93u l=3.93u ; 23.8 fF unit for one band step, 6% over the bare tank's to win back the range that the drawn switches' strip capacitance takes
+xbc0_n outn bank0_n cap_cmim w=3.93u l=3.93u ; mirror
 xbs0 bank0_p gate0 bank0_n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; unit Q near 20 on, small off capacitance
 xbr0_p drain0 bank0_p vss rhigh w=1u l=14u b=0 ; 20 kohm drain bias
 xbr0_n drain0 bank0_n vss rhigh w=1u l=14u b=0 ; mirror
-xbc1_p outp bank1_p cap_cmim w=5.35u l=5.35u ; 44 fF, two units
-xbc1_n outn bank1_n cap_cmim w=5.35u l=5.35u ; mirror
+xbc1_p outp bank1_p cap_cmim w=5.51u l=5.51u ; 46 fF, two units
+xbc1_n outn bank1_n cap_cmim w=5.51u l=5.51u ; mirror
 xbs1 bank1_p gate1 bank1_n vss sg13_lv_nmos w=16u l=0.13u ng=8 ; two unit switches
 xbr1_p drain1 bank1_p vss rhigh w=1u l=14u b=0 ; 20 kohm drain bias
 xbr1_n drain1 bank1_n vss rhigh w=1u l=14u b=0 ; mirror
-xbc2_p outp bank2_p cap_cmim w=7.53u l=7.53u ; 86 fF, four units
-xbc2_n outn bank2_n cap_cmim w=7.53u l=7.53u ; mirror
+xbc2_p outp bank2_p cap_cmim w=7.75u l=7.75u ; 91 fF, four units
+xbc2_n outn bank2_n cap_cmim w=7.75u l=7.75u ; mirror
 xbs2 bank2_p gate2 bank2_n vss sg13_lv_nmos w=32u l=0.13u ng=16 ; four unit switches
 xbr2_p drain2 bank2_p vss rhigh w=1u l=14u b=0 ; 20 kohm drain bias
 xbr2_n drain2 bank2_n vss rhigh w=1u l=14u b=0 ; mirror
-xbc3_p outp bank3_p cap_cmim w=10.63u l=10.63u ; 171 fF, eight units
-xbc3_n outn bank3_n cap_cmim w=10.63u l=10.63u ; mirror
+xbc3_p outp bank3_p cap_cmim w=10.94u l=10.94u ; 181 fF, eight units
+xbc3_n outn bank3_n cap_cmim w=10.94u l=10.94u ; mirror
 xbs3 bank3_p gate3 bank3_n vss sg13_lv_nmos w=64u l=0.13u ng=32 ; eight unit switches
 xbr3_p drain3 bank3_p vss rhigh w=1u l=14u b=0 ; 20 kohm drain bias
 xbr3_n drain3 bank3_n vss rhigh w=1u l=14u b=0 ; mirror
 
 * fix the remaining tank capacitance
-xfixed outp outn cap_cmim w=13.14u l=13.14u ; 261 fF differential, centres the range between ss_hot's top and ff_cold's bottom
+xfixed outp outn cap_cmim w=12.37u l=12.37u ; 231 fF differential, centres the extracted range between ss_hot's top and ff_cold's bottom
 
 .ends

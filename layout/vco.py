@@ -6,11 +6,11 @@ from drawing import BASE, COLLECTOR, Drawing
 
 # Cap sides that the band plan re-centres after extraction. Each sits in a slot 25% larger, a bank
 # cap anchored at its inner top corner and xfixed at its centre, so a new side moves no other shape.
-BANK0_SIDE = 3.82
-BANK1_SIDE = 5.35
-BANK2_SIDE = 7.53
-BANK3_SIDE = 10.63
-FIXED_SIDE = 13.14
+BANK0_SIDE = 3.93
+BANK1_SIDE = 5.51
+BANK2_SIDE = 7.75
+BANK3_SIDE = 10.94
+FIXED_SIDE = 12.37
 BANK_SLOTS = (4.8, 6.7, 9.45, 13.3)
 FIXED_SLOT = 16.45
 

@@ -77,10 +77,11 @@ def spiceinit_text():
 
 
 def drawn_cells():
-    """Cells that the loop's configuration simulates from their extracted layout."""
+    """Netlists of the cells that the loop's configuration simulates from their drawn layout."""
     with open(ROOT / "signoff" / "tauwake.toml", "rb") as handle:
         table = tomllib.load(handle)
-    return {cell["name"] for cell in table.get("cell", []) if cell.get("layout")}
+    return {cell["name"]: ROOT / cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+            for cell in table.get("cell", []) if cell.get("layout")}
 
 
 def cells_text(cells):
@@ -88,7 +89,7 @@ def cells_text(cells):
     drawn = drawn_cells()
     parts = []
     for cell in cells:
-        path = ROOT / "build" / "extracted" / f"{cell}.spice" if cell in drawn else ROOT / "ip" / f"{cell}.sp"
+        path = drawn.get(cell, ROOT / "ip" / f"{cell}.sp")
         if not path.exists():
             raise SpiceError(f"no extracted netlist of {cell}; run make extract")
         parts.append(path.read_text())
