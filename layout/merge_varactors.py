@@ -27,25 +27,37 @@ def merge(lines):
         if len(words) > 5 and words[5] == "sg13_lv_nmos" and "rfmode=1" in words:
             values = dict(word.split("=", 1) for word in words[6:])
             groups[(*words[1:5], values["l"])].append(values)
+        elif line.lower().startswith(".ends") and groups:
+            kept += merged(groups)
+            kept.append(line)
+            yield from kept
+            kept = []
+            groups.clear()
         else:
             kept.append(line)
+    if groups:
+        raise ValueError("varactor fingers outside a subcircuit")
+    yield from kept
 
-    # write each group before the subcircuit's end
-    merged = []
+
+def merged(groups):
+    """One device for each group, with the summed sizes."""
+    lines = []
     for index, ((drain, gate, source, bulk, length), fingers) in enumerate(groups.items()):
         sizes = {key: sum(number(finger[key]) for finger in fingers) for key in SUMMED}
-        merged.append(f"Xvar{index} {drain} {gate} {source} {bulk} sg13_lv_nmos w={sizes['w']:.6g} l={length} "
-                      f"ng={len(fingers)} as={sizes['as']:.6g} ad={sizes['ad']:.6g} ps={sizes['ps']:.6g} "
-                      f"pd={sizes['pd']:.6g} pre_layout=0 rfmode=1")
-    end = next(n for n, line in enumerate(kept) if line.lower().startswith(".ends"))
-    return kept[:end] + merged + kept[end:], {key[1]: len(fingers) for key, fingers in groups.items()}
+        lines.append(f"Xvar{index} {drain} {gate} {source} {bulk} sg13_lv_nmos w={sizes['w']:.6g} l={length} "
+                     f"ng={len(fingers)} as={sizes['as']:.6g} ad={sizes['ad']:.6g} ps={sizes['ps']:.6g} "
+                     f"pd={sizes['pd']:.6g} pre_layout=0 rfmode=1")
+        print(f"  {gate}: {len(fingers)} fingers, w {sizes['w'] * 1e6:.3f} um")
+    return lines
 
 
 def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
-    lines, counts = merge(source.read_text().splitlines())
+    print(f"merging the varactor fingers of {source}")
+    lines = list(merge(source.read_text().splitlines()))
     target.write_text("\n".join(lines) + "\n")
-    print(f"wrote {target}: " + ", ".join(f"{gate} {count}" for gate, count in counts.items()))
+    print(f"wrote {target}")
 
 
 if __name__ == "__main__":
