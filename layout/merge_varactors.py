@@ -5,9 +5,11 @@ from collections import defaultdict
 from pathlib import Path
 
 # Magic gives every varactor finger its own device, 235 in all, which runs the oscillator's
-# transients about seven times slower. Each group's fingers share all four nets and the length,
-# so they become one device with the summed width and a finger count, as in the schematic. The
-# diffusion areas and perimeters add up; every capacitor stays as extracted.
+# transients about six times slower. Each group's fingers share all four nets and the length, so
+# they become one device with the summed width and a finger count, as in the schematic. The
+# diffusion areas and perimeters add up, and every capacitor stays as extracted. The kit's RF
+# model gives a device of fewer than three fingers 40 nm more charge length, so the merged core
+# has less varactor capacitance and runs 0.3 to 0.4% faster than the finger-by-finger one.
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
