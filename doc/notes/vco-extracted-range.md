@@ -12,7 +12,7 @@ band 15 at 0.9 V no longer reached 10.3125 GHz at ss_hot. The tank bench
 | ss_hot | 8.934 / 10.625 GHz | 8.767 / 10.158 GHz | -1.50% |
 | ff_cold | 9.809 / 11.590 GHz | 9.601 / 11.022 GHz | 3.99% |
 
-The tt extraction is the helper's layout one commit before the merge (49b355d). Its wiring on
+The tt extraction comes from the layout of commit 49b355d, whose wiring on
 outp and outn differs from af92bd9's by 2 fF.
 
 ## Cause
