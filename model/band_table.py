@@ -444,15 +444,24 @@ def main(argv=None):
     parser.add_argument("--mode", choices=("full", "model", "loop"), default=None,
                         help="points to measure: all (default with --write), the model bench's or "
                              "the loop bench's")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the drawn cells from their schematics, for comparison")
     args = parser.parse_args(argv)
     mode = args.mode or ("full" if args.write else "model")
     if args.write and mode != "full":
         parser.error("--write needs the full table")
+    if args.write and args.schematic:
+        parser.error("the written table is the extracted one; --schematic is only for comparison")
 
-    from model.loop_bench import Bench
+    from model.loop_bench import LEAVES, Bench
     bench = Bench(args.corner)
     if "SIGNOFF_HEADER" not in os.environ:
-        bench.workdir = spice.ROOT / "runs" / "band_table" / f"{bench.corner}_{mode}"
+        form = "_schematic" if args.schematic else ""
+        bench.workdir = spice.ROOT / "runs" / "band_table" / f"{bench.corner}_{mode}{form}"
+    if args.schematic:
+        if "SIGNOFF_HEADER" in os.environ:
+            parser.error("--schematic is for hand runs")
+        bench._netlist = spice.cells_text(LEAVES, schematic=True)
     try:
         if mode == "full":
             table = measure_full(bench)

@@ -84,9 +84,9 @@ def drawn_cells():
             for cell in table.get("cell", []) if cell.get("layout")}
 
 
-def cells_text(cells):
-    """Cell netlists as signoff gives them: a drawn cell from its extraction."""
-    drawn = drawn_cells()
+def cells_text(cells, schematic=False):
+    """Cell netlists as signoff gives them: a drawn cell from its extraction, unless schematic."""
+    drawn = {} if schematic else drawn_cells()
     parts = []
     for cell in cells:
         path = drawn.get(cell, ROOT / "ip" / f"{cell}.sp")
