@@ -74,10 +74,10 @@ layout: deps
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/div_front.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/vco.py
 
-# extract the drawn cells, and merge the vco's parallel fingers for the loop's configuration
+# extract the drawn cells, and reduce the vco's extraction for the loop's configuration
 extract: layout
 	signoff extract signoff/vco.toml div_front vco
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/extracted/vco_merged.spice
+	$(PYTHON) layout/reduce_extraction.py build/extracted/vco.spice build/extracted/vco_reduced.spice
 
 clean:
 	rm -rf build runs

@@ -1,19 +1,25 @@
-# Extraction with parallel fingers as one device
+# Extraction reduced for the loop's runs
 
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 # Magic writes every finger of a MOSFET as a device of its own: the vco's varactors and bank
-# switches come out as 295 devices, which run the oscillator's transients about eight times
-# slower than the schematic's 13. Fingers that share their nets and size become one finger with
-# the kit's multiplier m set to their count, which keeps each finger's own model (the RF model
-# gives a single finger 40 nm more charge length than a device of many). A finger's source and
-# drain may be swapped, since the devices are symmetric. The junction areas and perimeters on each
-# net are shared out evenly, and every capacitor stays as extracted.
+# switches come out as 295 devices, which run the oscillator's transients about ten times slower
+# than the schematic's 13. Fingers that share their nets and size become one finger with the
+# kit's multiplier m set to their count, which keeps each finger's own model (the RF model gives
+# a single finger 40 nm more charge length than a device of many). A finger's source and drain
+# may be swapped, since the devices are symmetric. The junction areas and perimeters on each net
+# are shared out evenly.
+#
+# Coupling capacitors under 0.2 fF, about 680 of the vco's 830, go to the ground net at both
+# ends. They add little, but every one fills the circuit matrix, and together they doubled the
+# time of the model bench's oscillator transients and tripled its noise runs.
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZES = ("w", "l", "ng", "m", "rfmode", "pre_layout")
-SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+GROUND = "vss"
+COUPLING_LIMIT = 0.2e-15
 
 
 def number(text):
@@ -32,6 +38,12 @@ def parse(words):
     return words[1:5], words[5], values
 
 
+def is_small_coupling(words):
+    """A capacitor between two nets other than ground, under the coupling limit."""
+    return (len(words) >= 4 and words[0][0] in "cC" and GROUND not in words[1:3]
+            and number(words[3]) < COUPLING_LIMIT)
+
+
 def merge(lines):
     """The lines with each set of parallel fingers as one device."""
     groups = defaultdict(list)
@@ -43,6 +55,9 @@ def merge(lines):
             ends = tuple(sorted((drain, source)))
             size = tuple(values.get(key, "") for key in SIZES)
             groups[(model, ends, gate, bulk, size)].append((drain, values))
+        elif is_small_coupling(line.split()):
+            name, first, second, value = line.split()[:4]
+            kept += [f"{name}a {first} {GROUND} {value}", f"{name}b {second} {GROUND} {value}"]
         elif line.lower().startswith(".ends") and groups:
             kept += merged(groups)
             kept.append(line)
@@ -81,8 +96,10 @@ def main():
     before = sum(1 for line in lines if parse(line.split()))
     merged_lines = list(merge(lines))
     after = sum(1 for line in merged_lines if line.startswith("Xmos"))
+    grounded = sum(1 for line in lines if is_small_coupling(line.split()))
     target.write_text("\n".join(merged_lines) + "\n")
-    print(f"wrote {target}: {before} MOSFET fingers as {after} devices")
+    print(f"wrote {target}: {before} MOSFET fingers as {after} devices, "
+          f"{grounded} coupling capacitors under {COUPLING_LIMIT * 1e15:g} fF to {GROUND}")
 
 
 if __name__ == "__main__":
