@@ -42,8 +42,8 @@ bias points (`benches/noise_vco.sp`) 22 to 131 s against 6 s.
 The extraction holds about 830 coupling capacitors, and 684 of them are under 0.2 fF. Together
 they come to 28 fF, but each one adds two entries to the circuit matrix. The script now puts each
 coupling capacitor under 0.2 fF from both of its nets to vss. On the model bench's tt deck, the
-kick transient then took 63 CPU s against 119 s, and the noise run 21 s against 59 s, when both
-were run alone (hand runs, commit 9a321a1). Higher limits of 0.5 and 1 fF gained nothing more.
+kick transient then took 63 CPU s against 119 s, and the noise run 21 to 23 s against 59 s
+(hand runs on commit 9a321a1's decks, at most three at a time on an otherwise idle machine). Higher limits of 0.5 and 1 fF gained nothing more.
 Merging the npn13G2 units into one device of Nx units gained nothing either.
 
 ## Result
