@@ -53,7 +53,7 @@ def main(argv=None):
     figures = summary["figures"]
     band, v_tune, target = summary["lock"]
     axis.set_title(f"Output phase noise by source, an estimate: model.jitter hand run at {summary['corner']},\n"
-                   f"schematic benches, band {band} at {v_tune:.3f} V; random jitter 10 kHz to 100 MHz "
+                   f"div_front and vco extracted, band {band} at {v_tune:.3f} V; random jitter 10 kHz to 100 MHz "
                    f"{figures['random_jitter_ps']:.2f} ps rms", fontsize=9)
     axis.set_xlabel("offset from the 10 GHz carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")

@@ -19,9 +19,9 @@ loop's lock at ss_hot and ff_cold rests on those two runs. A full lock from a ph
 every block on transistors has been run at tt only (`make lock-full`), and so has standby with
 relock (`make standby`). The first divider stage, div_front, is drawn by a klayout.db script
 (`layout/div_front.py`), signed off alone in `signoff/div_front.toml`, and simulated from its
-extraction in every loop and model run. The oscillator core, vco, is drawn by `layout/vco.py`
-and passes the drawn checks of `signoff/vco.toml` (doc/notes/layout-vco.md); the loop still
-simulates its schematic.
+extraction in every loop and model run. The oscillator core, vco, is drawn by `layout/vco.py`,
+signed off alone in `signoff/vco.toml`, and simulated from its extraction in every loop, model,
+pump and power-up run.
 
 ## Block diagram
 
@@ -45,55 +45,60 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 ## Results
 
 Every figure below comes from one run of each bench at each corner with `signoff sim
-signoff/tauwake.toml BENCH --corner CORNER` on commit 185f951, five benches at a time. The front
-row comes from `signoff run signoff/div_front.toml` on the extracted div_front alone, in the CI run
-on a clean clone of commit ce0f99e, and div_front has not changed since. div_front is simulated
-from its extracted layout and every other block from its schematic. Where a figure is the
-model's, its parameters were measured in the same run. Random jitter is an estimate from the
-oscillator's impulse sensitivity and .noise, because ngspice has no periodic noise analysis. Open
-rows are listed with their reasons in `signoff/pending`.
+signoff/tauwake.toml BENCH --corner CORNER` on commit 4d3c82d, eight runs at a time. In those runs
+div_front and vco are simulated from their extracted layouts, and every other block from its
+schematic. The vco's extraction is reduced for the loop's runs (parallel MOSFET fingers as one
+device with a multiplier, coupling capacitors under 0.2 fF grounded), which moves the tank's band
+ends by at most 0.04% (note vco: the extraction in the loop's simulations). The tank row comes
+from `signoff sim signoff/vco.toml tank` on Magic's own extraction of the vco (commit fc76aee,
+which differs from 4d3c82d only in notes), and the front row from `signoff run
+signoff/div_front.toml` in the CI run on a clean clone of commit ce0f99e, since when div_front has
+not changed. Where a figure is the model's, its parameters were measured in the same run. Random
+jitter is an estimate from the oscillator's impulse sensitivity and .noise, because ngspice has no
+periodic noise analysis. Open rows are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
 | front_max_input | at least 11.9 GHz | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench (extracted div_front) | met |
-| vtune_10g | 0.3 to 0.9 V | 0.545 V, band 7 | 0.592 V, band 11 | 0.497 V, band 2 | model bench, band table | met |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.551 V, band 10 | 0.472 V, band 14 | 0.628 V, band 5 | model bench, band table | met |
-| band_overlap | at least 30% | 43.2% | 37.3% | 49.0% | model bench, band table | met |
-| kvco_spread (the project's own row) | at most 1.5 | 1.21 | 1.29 | 1.21 | model bench, band table | met |
-| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.32 ps | 0.40 ps | 0.28 ps | model bench (model from sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.33 ps | 0.72 ps | 0.57 ps | model bench (model from supply sensitivities) | met |
-| reference_spur | at most -42 dBc | -69.5 dBc | -71.8 dBc | -68.0 dBc | pump bench (schematic, oscillator's gain from two oscillator runs) | met |
-| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.73 ps | pump bench (schematic) | met |
+| tank_range_margin | at least 1.5% | 6.27% | 2.18% | 2.16% | tank bench (extracted vco, coil pi model, div_front and out_buffer loads) | met |
+| vtune_10g | 0.3 to 0.9 V | 0.561 V, band 7 | 0.643 V, band 11 | 0.496 V, band 2 | model bench, band table | met |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.663 V, band 10 | 0.608 V, band 14 | 0.686 V, band 5 | model bench, band table | met |
+| band_overlap | at least 30% | 48.0% | 41.6% | 53.6% | model bench, band table | met |
+| kvco_spread (the project's own row) | at most 1.5 | 1.31 | 1.36 | 1.18 | model bench, band table | met |
+| random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.33 ps | 0.40 ps | 0.25 ps | model bench (model from sensitivities and .noise) | met |
+| deterministic_jitter | at most 2 ps | 0.40 ps | 0.75 ps | 0.35 ps | model bench (model from supply sensitivities) | met |
+| reference_spur | at most -42 dBc | -68.3 dBc | -70.8 dBc | -66.8 dBc | pump bench (oscillator's gain from two oscillator runs) | met |
+| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.73 ps | pump bench | met |
 | static_phase_error_mismatch | within ±10 ps in 10 samples | -15.62 to +15.27 ps, 3 of 10 outside | -18.80 to +21.75 ps, 3 of 10 outside | -14.30 to +9.48 ps, 1 of 10 outside | pump bench, fixed-seed samples | pending |
-| pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench (schematic) | met |
-| bandwidth | 3 to 6 MHz | 4.18 to 5.15 MHz | 3.73 to 4.78 MHz | 3.44 to 4.44 MHz | model bench (model) | met |
-| phase_margin | at least 50 deg | 61.1 deg | 61.0 deg | 58.9 deg | model bench (model) | met |
+| pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench | met |
+| bandwidth | 3 to 6 MHz | 4.48 to 5.92 MHz | 3.86 to 5.35 MHz | 4.51 to 5.53 MHz | model bench (model) | met |
+| phase_margin | at least 50 deg | 59.1 deg | 58.9 deg | 58.9 deg | model bench (model) | met |
 | relock | at most 1.5 us | 0.94 us | 1.17 us | 0.83 us | model bench (model, with the pump's measured wake) | met |
-| cold_lock (stretch) | at most 4 us | 6.43 us | 6.55 us | 6.35 us | model bench (model, with the bias wait and the measured wakes) | printed only |
-| bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench (schematic) | met |
-| pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench (schematic) | met |
-| output_swing | at least 400 mV | 543 mV | 484 mV | 569 mV | model bench, oscillator and out_buffer | met |
-| power | at most 50 mW at tt | 34.0 mW | | | loop bench, ten-cycle run | met |
+| cold_lock (stretch) | at most 4 us | 6.41 us | 6.61 us | 6.33 us | model bench (model, with the bias wait and the measured wakes) | printed only |
+| bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench | met |
+| pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench | met |
+| output_swing | at least 400 mV | 556 mV | 501 mV | 577 mV | model bench, oscillator and out_buffer | met |
+| power | at most 50 mW at tt | 34.1 mW | | | loop bench, ten-cycle run | met |
 | lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
-| lock_typical_correction, lock_correction | 0.5 to 2 | 0.87 | 0.70 | 0.87 | loop bench, ten-cycle run against the model | met |
-| lock_typical_settled, lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0065 ps | loop bench, settling run (fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.066 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 9.5% | 8.2% | 19.2% | loop bench, settling run against the model | met |
+| lock_typical_correction, lock_correction | 0.5 to 2 | 0.87 | 0.69 | 0.88 | loop bench, ten-cycle run against the model | met |
+| lock_typical_settled, lock_settled | at most 2 ps | 0.22 ps | 0.23 ps | 0.020 ps | loop bench, settling run (fitted oscillator) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.2 ppm | -2.4 ppm | -0.20 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 9.9% | 9.9% | 19.4% | loop bench, settling run against the model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 12, 0 | | | logic bench (cocotb in Icarus around the model) | met |
 | flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
 | flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.223 ns, 0.332 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
 | flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.110 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
 | powerup (the project's own row) | 20 tails settled in each run | 20, 20 | 20, 20 | 20, 20 | power-up bench, the loop's power-up at both outputs' bands | met |
 
-The loop now waits for the circuits it drives. The window comparators sense C0, the filter's
-integrating node, which carries no proportional step, and the window monitor arms only at the
-first lock after the loop closes, so a wake from standby keeps its band (note Window monitor: band
-step on a wake). The bias block settles within 2% in 0.29 to 0.78 us after en_bias, and the
-sequencer waits 96 ref/4 cycles for it before it starts the oscillator (notes bias: enable and
-Sequencer: bias wait before the band search). The pump, raised with the bias, comes within 2% in
-0.23 to 0.34 us after en_cp, where it took 6 to 10 us before (note Pump: wake from power-down). The
-cold lock now counts the bias wait, the oscillator's start and the preset, which the model left
-out before, so it reads 6.4 to 6.6 us against 4.7 to 4.9 us. The band search takes 4.1 us of it.
+The oscillator core is drawn (`layout/vco.py`, 16016 um²) and every loop and model figure above
+includes its extraction. Its outputs carry 30.1 and 31.4 fF of wiring against the former 10 fF
+estimate, and the capacitance across the open bank switches cost more of the tuning range than
+the wiring itself. The bank's capacitors grew by 6% and the fixed capacitor fell from 261 to
+231 fF, so the extracted range reaches 2.2% past both outputs at the worst corners (note vco:
+tuning range of the extracted core). The extraction costs CPU time: the loop bench now takes 719
+to 807 CPU s a corner against 543 to 614 s, and the model bench 361 to 396 s against 209 to 235 s,
+both with eight runs sharing the machine. The tank's top Kvco rose with the extraction, so the
+bandwidth at tt reaches 5.92 MHz at the top of the window, under the 6 MHz limit.
 
 ## Setting up
 
@@ -108,8 +113,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
 bench. `make layout` draws div_front and vco into `build/layout/` in about a second, and
-`make extract` also extracts it for hand runs of the Python benches (`python3 -m
-model.loop_bench --corner ...`), which read `build/extracted/div_front.spice`. `make flow` takes
+`make extract` also extracts both for hand runs of the Python benches (`python3 -m
+model.loop_bench --corner ...`), which read `build/extracted/div_front.spice` and the reduced
+`build/extracted/vco_reduced.spice`. `make flow` takes
 the logic through the kit's stock OpenROAD flow (`flow/`).
 
 These targets run outside CI, and their results are recorded below and in the datasheet:
@@ -128,15 +134,16 @@ These targets run outside CI, and their results are recorded below and in the da
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which the project needs but does not contain.
-`make test` draws div_front and runs `signoff run` on both configurations side by side:
-`signoff/div_front.toml` (kind analog: the drawn div_front alone, with DRC, LVS, extraction and
-its front bench on the extracted netlist, logged to `build/div_front.signoff.log` and printed
-after the other) and `signoff/tauwake.toml` (kind models: every other row, with div_front
-simulated from its extraction). Only a last line of SIGNOFF PASS is signed off. While rows are
-open, the verdict is SIGNOFF OPEN, and every open row is listed with its reason in
-`signoff/pending`, which CI prints.
+`make test` draws and extracts the drawn cells and runs `signoff run` on the three configurations
+side by side: `signoff/div_front.toml` (kind analog: the drawn div_front alone, with DRC, LVS,
+extraction and its front bench on the extracted netlist), `signoff/vco.toml` (kind analog: the
+drawn vco, with DRC, LVS, extraction and its tank bench on Magic's extracted netlist) and
+`signoff/tauwake.toml` (kind models: every other row, with div_front and vco simulated from their
+extractions). The two drawn cells' logs go to `build/*.signoff.log` and are printed after the
+loop's. Only a last line of SIGNOFF PASS is signed off. While rows are open, the verdict is
+SIGNOFF OPEN, and every open row is listed with its reason in `signoff/pending`, which CI prints.
 
-Four faults are planted, each a slip that a designer could make. Each is a patch in
+Five faults are planted, each a slip that a designer could make. Each is a patch in
 `tests/faults/` whose first lines say it is a deliberate test bug, and signoff applies it to a copy
 of the project and expects the row named below to fail.
 
@@ -145,6 +152,7 @@ of the project and expects the row named below to fail.
 | `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
+| `vco_varactor_via` | the Via2 that joins each varactor row to the tune_var spine left out of the layout script | LVS in `signoff/vco.toml` |
 | `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
 
 ## Full lock on transistors
@@ -258,6 +266,6 @@ time-out is 45 minutes, the model bench's 15 minutes and the pump bench's 6 minu
 | `layout/` | the klayout.db scripts that draw div_front and vco, their shared drawing helpers, and the plot script |
 | `benches/` | block testbenches, the loop decks and the behavioural oscillator |
 | `model/` | the loop model, the block measurements, the band table, the jitter estimates, the loop, model and logic benches' Python, and the crossing runs |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the three configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, crossing table, failure notes and plots |
 | `tests/` | unit tests, the logic bench (`tests/logic/`), cases and fault patches |

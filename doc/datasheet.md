@@ -5,9 +5,9 @@ tauwake is a charge-pump PLL that clocks a half-rate serializer at 20 to 20.625 
 divide ratio of 32. The analog part (`pll_analog`) is a transistor netlist, and the control logic
 (`tauwake_ctrl`) is synthesisable SystemVerilog that runs from the reference divided by four. After
 reset the logic starts the loop, finds the band and closes the loop by itself, and you can watch and
-steer it through an 8-bit register port. div_front, the first divider stage, is drawn, and every
-run that contains it simulates its extracted netlist (capacitance only). Every other block is
-simulated from its schematic.
+steer it through an 8-bit register port. div_front, the first divider stage, and vco, the
+oscillator core, are drawn, and every run that contains them simulates their extracted netlists
+(capacitance only). Every other block is simulated from its schematic.
 
 Features:
 
@@ -28,33 +28,38 @@ Features:
 - 2.5 V and 1.2 V supplies
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. The loop, model, pump, power-up, logic and flow bench figures
-come from one run of each bench at each corner with `signoff sim` on commit 185f951, with
-div_front extracted, and the front bench's from the CI run on a clean clone of commit ce0f99e,
-since when div_front has not changed. Where a figure is the model's, its parameters were measured
-in the same run.
+schematic or the extracted layout. The loop, model, pump and power-up bench figures come from one
+run of each bench at each corner with `signoff sim` on commit 4d3c82d, with div_front and vco
+extracted. The vco's extraction is reduced for these runs, as the Oscillator section describes.
+The tank bench figures come from `signoff sim signoff/vco.toml tank` on commit fc76aee (which
+differs from 4d3c82d only in notes), on Magic's extraction of the vco. The logic bench was run by
+hand on 7d4f267, with the plant's band table from the extracted vco. The flow figures come from a
+hand run on commit 185f951, and the front bench's from the CI run on a clean clone of commit
+ce0f99e. Neither the logic nor div_front has changed since. Where a figure is the model's, its
+parameters were measured in the same run.
 
 ## Performance summary
 
 | quantity | ss_hot | tt | ff_cold | source |
 |---|---|---|---|---|
-| tuning voltage at 10.0 GHz | 0.592 V (band 11) | 0.545 V (band 7) | 0.497 V (band 2) | model bench, band table |
-| tuning voltage at 10.3125 GHz | 0.472 V (band 14) | 0.551 V (band 10) | 0.628 V (band 5) | model bench, band table |
-| least band overlap | 37.3% | 43.2% | 49.0% | model bench, band table |
-| Kvco spread over the window in both output bands | 1.29 | 1.21 | 1.21 | model bench, band table |
-| bandwidth over outputs and window | 3.73 to 4.78 MHz | 4.18 to 5.15 MHz | 3.44 to 4.44 MHz | model bench, model |
-| phase margin, worst | 61.0 deg | 61.1 deg | 58.9 deg | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.32 ps rms | 0.28 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.72 ps pp | 0.33 ps pp | 0.57 ps pp | model bench, model |
-| reference spur | -71.8 dBc | -69.5 dBc | -68.0 dBc | pump bench, schematic |
+| tuning voltage at 10.0 GHz | 0.643 V (band 11) | 0.561 V (band 7) | 0.496 V (band 2) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.608 V (band 14) | 0.663 V (band 10) | 0.686 V (band 5) | model bench, band table |
+| least band overlap | 41.6% | 48.0% | 53.6% | model bench, band table |
+| Kvco spread over the window in both output bands | 1.36 | 1.31 | 1.18 | model bench, band table |
+| bandwidth over outputs and window | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model bench, model |
+| phase margin, worst | 58.9 deg | 59.1 deg | 58.9 deg | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.33 ps rms | 0.25 ps rms | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.75 ps pp | 0.40 ps pp | 0.35 ps pp | model bench, model |
+| reference spur | -70.8 dBc | -68.3 dBc | -66.8 dBc | pump bench, schematic |
 | static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
 | relock from standby | 1.17 us | 0.94 us | 0.83 us | model bench, model |
-| cold lock (stretch, 4 us) | 6.55 us | 6.43 us | 6.35 us | model bench, model |
+| cold lock (stretch, 4 us) | 6.61 us | 6.41 us | 6.33 us | model bench, model |
 | bias settled after en_bias (2%) | 0.78 us | 0.46 us | 0.29 us | model bench, schematic |
 | pump settled after en_cp (2%) | 0.34 us | 0.23 us | 0.33 us | model bench, schematic |
-| output swing into 2 x 150 fF | 484 mV | 543 mV | 569 mV | model bench, schematic |
-| power, both rails | 27.1 mW | 34.0 mW | 41.4 mW | loop bench, ten-cycle run |
+| output swing into 2 x 150 fF | 501 mV | 556 mV | 577 mV | model bench, vco extracted |
+| power, both rails | 27.1 mW | 34.1 mW | 41.5 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
+| tuning range past both outputs | 2.18% | 6.27% | 2.16% | tank bench, extracted vco |
 | pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
 The band table and the fit run correct each tank frequency for the trapezoidal rule's phase lag at
@@ -155,38 +160,39 @@ lines are transistor runs that the specification asks for (the whole loop reachi
 from a phase error, and standby with relock) and that have no locked row. A blank cell is a corner
 at which the row is not held. A row marked unmet is open, and "not run yet" marks a bench that is
 still being built. The front bench row comes from `signoff run signoff/div_front.toml` on the
-extracted div_front alone.
+extracted div_front alone, and the tank row from the tank bench of `signoff/vco.toml` on Magic's
+extraction of the vco.
 
 | row | limit | ss_hot | tt | ff_cold | source | run |
 |---|---|---|---|---|---|---|
-| vtune_10g | 0.3 to 0.9 V | 0.592 V, band 11 | 0.545 V, band 7 | 0.497 V, band 2 | schematic, div_front extracted | model bench, band table |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.472 V, band 14 | 0.551 V, band 10 | 0.628 V, band 5 | schematic, div_front extracted | model bench, band table |
-| band_overlap | at least 30% | 37.3% | 43.2% | 49.0% | schematic, div_front extracted | model bench, band table |
-| kvco_spread (the project's own row) | at most 1.5 | 1.29 | 1.21 | 1.21 | schematic, div_front extracted | model bench, band table |
-| random_jitter | at most 1.5 ps rms | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.32 ps | 0.28 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| deterministic_jitter | at most 2 ps pp | 0.72 ps | 0.33 ps | 0.57 ps | model (supply sensitivities) | model bench |
-| reference_spur | at most -42 dBc | -71.8 dBc | -69.5 dBc | -68.0 dBc | schematic | pump bench |
+| vtune_10g | 0.3 to 0.9 V | 0.643 V, band 11 | 0.561 V, band 7 | 0.496 V, band 2 | div_front and vco extracted | model bench, band table |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.608 V, band 14 | 0.663 V, band 10 | 0.686 V, band 5 | div_front and vco extracted | model bench, band table |
+| band_overlap | at least 30% | 41.6% | 48.0% | 53.6% | div_front and vco extracted | model bench, band table |
+| kvco_spread (the project's own row) | at most 1.5 | 1.36 | 1.31 | 1.18 | div_front and vco extracted | model bench, band table |
+| random_jitter | at most 1.5 ps rms | 0.40 ps | 0.33 ps | 0.25 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.33 ps | 0.25 ps | model (estimate from impulse sensitivity and .noise) | model bench |
+| deterministic_jitter | at most 2 ps pp | 0.75 ps | 0.40 ps | 0.35 ps | model (supply sensitivities) | model bench |
+| reference_spur | at most -42 dBc | -70.8 dBc | -68.3 dBc | -66.8 dBc | schematic, vco extracted | pump bench |
 | static_phase_error | within ±10 ps | +1.61 ps | -1.67 ps | -2.73 ps | schematic | pump bench |
 | static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | +21.75 ps worst, 3 of 10 outside, unmet | -15.62 ps worst, 3 of 10 outside, unmet | -14.30 ps worst, 1 of 10 outside, unmet | schematic | pump bench, fixed-seed samples |
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
-| bandwidth | 3 to 6 MHz | 3.73 to 4.78 MHz | 4.18 to 5.15 MHz | 3.44 to 4.44 MHz | model | model bench |
-| phase_margin | at least 50 deg | 61.0 deg | 61.1 deg | 58.9 deg | model | model bench |
+| bandwidth | 3 to 6 MHz | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model | model bench |
+| phase_margin | at least 50 deg | 58.9 deg | 59.1 deg | 58.9 deg | model | model bench |
 | relock | at most 1.5 us | 1.17 us | 0.94 us | 0.83 us | model | model bench |
-| cold_lock | at most 4 us (stretch) | 6.55 us, unmet | 6.43 us, unmet | 6.35 us, unmet | model | model bench |
+| cold_lock | at most 4 us (stretch) | 6.61 us, unmet | 6.41 us, unmet | 6.33 us, unmet | model | model bench |
 | bias_enable (the project's own row) | at most 1.19 us | 0.78 us | 0.46 us | 0.29 us | schematic | model bench, `benches/bias_enable_tb.sp` |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.34 us | 0.23 us | 0.33 us | schematic | model bench, `benches/cp_wake_tb.sp` |
-| output_swing | at least 400 mV | 484 mV | 543 mV | 569 mV | schematic, div_front extracted | model bench |
-| power | at most 50 mW at tt | 27.1 mW | 34.0 mW | 41.4 mW | transistor loop run | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 8.2% | 9.5% | 19.2% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| output_swing | at least 400 mV | 501 mV | 556 mV | 577 mV | div_front and vco extracted | model bench |
+| power | at most 50 mW at tt | 27.1 mW | 34.1 mW | 41.5 mW | transistor loop run, div_front and vco extracted | loop bench, ten-cycle run |
+| model_agreement | at most 20% | 9.9% | 9.9% | 19.4% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
 | lock_typical_correction | 0.5 to 2 at tt | | 0.87 | | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_typical_settled | at most 2 ps at tt | | 0.24 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_typical_frequency | within ±100 ppm at tt | | -2.4 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_settled | at most 2 ps at tt | | 0.22 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_typical_frequency | within ±100 ppm at tt | | -2.2 ppm | | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
-| lock_correction | 0.5 to 2 | 0.70 | 0.87 | 0.87 | transistor loop run against the model | loop bench, ten-cycle run |
-| lock_settled | at most 2 ps | 0.24 ps | 0.24 ps | 0.0065 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_frequency | within ±100 ppm | -2.4 ppm | -2.4 ppm | -0.066 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_correction | 0.5 to 2 | 0.69 | 0.87 | 0.88 | transistor loop run against the model | loop bench, ten-cycle run |
+| lock_settled | at most 2 ps | 0.23 ps | 0.22 ps | 0.020 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -2.4 ppm | -2.2 ppm | -0.20 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
 | logic_cases | at least 7 cases | | 12 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
@@ -196,8 +202,9 @@ extracted div_front alone.
 | flow_setup_fast | slack at least 0 ns | | 0.669 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | flow_hold_fast | slack at least 0 ns | | 0.110 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
-| powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front extracted, both outputs' bands | power-up bench |
-| standby and wake on transistors | no locked row | | high zone, band 6 at 0.889 V: preset within 2.8 mV, tank drift -0.45 ppm/ns, release at 0.567 of the period, error +158.1 to +335.9 ps over 16 relock cycles, within 28.6 ps of the model, band kept, no window flag | | transistor loop run, logic's recorded sequence (commit 185f951) | `make standby`, 2246 CPU s |
+| tank_range_margin | at least 1.5% | 2.18% | 6.27% | 2.16% | extracted layout (Magic's netlist) | tank bench, `signoff/vco.toml` |
+| powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front and vco extracted, both outputs' bands | power-up bench |
+| standby and wake on transistors | no locked row | | high zone, band 6 at 0.889 V: preset within 2.8 mV, tank drift -0.45 ppm/ns, release at 0.567 of the period, error +158.1 to +335.9 ps over 16 relock cycles, within 28.6 ps of the model, band kept, no window flag | | transistor loop run, logic's recorded sequence (commit 185f951, before the vco was drawn) | `make standby`, 2246 CPU s |
 | lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (before the pump bench's changes and the tap string) | `make lock-full`, 8224 CPU s |
 
 Power is held at tt alone, and the ss_hot and ff_cold figures are printed for reference. Random
@@ -220,20 +227,20 @@ The open rows have these causes:
 
 The tuning curves of all 16 bands at tt, with the extracted div_front and out_buffer on the tank.
 `make plots` draws them from `model/band_table_tt.json`, which `make band-table` generates from the
-band table at tt (schematic oscillator).
+band table at tt (vco extracted, reduced as under Oscillator, on commit 4d3c82d).
 
 ![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
 
-The settling run against the model, and vtune over the ten-cycle run, from a tt hand run of the
-loop bench with the extracted div_front, made before the settling run's edge fix and the pump
-bench's changes.
+The settling run against the model, and vtune over the ten-cycle run, from the tt run of the
+loop bench on commit 4d3c82d, with div_front and vco extracted.
 
 ![Output phase noise by source, tt](plots/phase_noise.png)
 
 The output phase noise by source at tt, an estimate. The oscillator's impulse sensitivity comes
 from 20 small charge kicks in one transient, its device noise from .noise at the cycle's bias
 points, and the other sources from .noise at their operating points, each shaped by the loop model
-(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt run).
+(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt hand run on commit 4d3c82d at the
+model bench's lock point, band 7 at 0.561 V, with div_front and vco extracted).
 
 ![div_front layout](plots/div_front_layout.png)
 
@@ -308,9 +315,10 @@ A cross-coupled npn13G2 pair on a 0.55 nH differential coil (a pi model with Q o
 tuned by four groups of MOS varactors with staggered gate bias and a 4-bit binary-weighted MIM
 bank. The varactor channels sit on their own node behind 400 ohm and 100 fF, so the tank's second
 harmonic stays off the loop filter (`benches/vco_tb.sp`). The band table is measured with
-div_front and out_buffer on the tank (`benches/band_table.sp`). At tt the 16 bands run from
-9.31 GHz (band 0 at 0.3 V) to 11.03 GHz (band 15 at 0.9 V), each band 1.5 to 2.1% wide, 0.9 to
-1.2% apart (`make band-table`, schematic with the extracted div_front).
+div_front and out_buffer on the tank (`benches/band_table.sp`). At tt the 16 bands of the
+extracted core run from 9.34 GHz (band 0 at 0.3 V) to 10.96 GHz (band 15 at 0.9 V), each band
+1.6 to 2.1% wide, 0.8 to 1.1% apart (`make band-table` on commit 4d3c82d, div_front and vco
+extracted).
 
 The varactor gates and the band switches' on and off levels are taps of a string that the bias
 block's ib_tune feeds. ib_tune is a current-mode bandgap's output, 20.3 uA at tt, and it stays
@@ -343,9 +351,72 @@ highest varactor gate peak is 1.41 V to vss at ff_cold (`benches/vco_tb.sp` in b
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| Kvco over 0.3 to 0.9 V in both output bands | 284 to 367 MHz/V | 285 to 345 MHz/V | 270 to 327 MHz/V | model bench, band table, hand run on 185f951, schematic |
-| kvco_spread (row, at most 1.5) | 1.29 | 1.21 | 1.21 | model bench, band table, hand run on 185f951, schematic |
-| range margin, band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.93%, 2.60% | 6.86%, 6.98% | 2.24%, 11.87% | band tables in model mode, hand runs on commit 9b61613, schematic |
+| Kvco over 0.3 to 0.9 V in both output bands | 299 to 406 MHz/V | 299 to 393 MHz/V | 299 to 354 MHz/V | model bench, band table, hand run on 4d3c82d, vco extracted |
+| kvco_spread (row, at most 1.5) | 1.36 | 1.31 | 1.18 | model bench, band table, hand run on 4d3c82d, vco extracted |
+| band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.60%, 2.18% | 6.62%, 6.27% | 2.16%, 10.82% | tank bench, hand run on fc76aee, Magic's extraction |
+
+The extraction raised the Kvco at the top of the window. At tt, band 10, which holds 10.3125 GHz,
+goes from 315 MHz/V at 0.6 V to 393 MHz/V at 0.9 V. On the schematic, where 10.3125 GHz falls in
+band 7, the Kvco of that band was 306 to 333 MHz/V.
+
+#### Layout
+
+The core is drawn by `layout/vco.py` (plotted under Plots). It is 62.2 by 257.5 um, 16016 um²
+(signoff's drawn check). The tank is a column on each side of the centre line, each with its
+TopMetal2 trunk from the coil's pad on the top edge down over the varactor coupling caps, the bank
+caps and the four core npn13G2 units. The tail's six units lie under the core, and the bias
+devices lie under their filter and tap caps in the lower half. The coil stays outside the cell as
+its pi model, and the routes from the cell's edge to the coil, div_front and out_buffer stay an
+estimate of 15 fF a side in `pll_analog`. The layout passes the kit's DRC deck and matches the
+schematic in LVS (`signoff run signoff/vco.toml`).
+
+| net | schematic estimate | extracted, total | extracted, to vss |
+|---|---|---|---|
+| outp | 10 fF of tank wiring | 30.1 fF | 16.8 fF |
+| outn | 10 fF of tank wiring | 31.4 fF | 18.0 fF |
+| outp to outn | none | 2.4 fF | |
+| tail | 5 fF | 18.5 fF | 7.7 fF |
+| tune_var | 3 fF | 36.9 fF | 11.7 fF |
+| bank3_p to bank3_n, across the open switch | none | 8.4 fF | |
+
+The figures come from Magic's extraction of the layout at commit 4d3c82d. The former 5 fF routes
+to div_front and to out_buffer were outside the cell and are part of the level above's estimate.
+The capacitance across the open bank switches (1.0, 2.1, 4.1 and 8.4 fF for bits 0 to 3) took
+more of the tuning range than the wiring on the outputs, so the bank's capacitors are 6% larger
+than the bare tank's plan and the fixed capacitor 231 fF instead of 261 fF (note vco: tuning range
+of the extracted core).
+
+The loop, model, pump and power-up benches simulate a reduced form of Magic's netlist. Each set of
+parallel MOSFET fingers is one finger with the kit's multiplier, and coupling capacitors under
+0.2 fF are grounded at both ends. On the tank bench the two forms agree within 0.04% at every
+corner, and the reduced one takes a tenth of the CPU time (note vco: the extraction in the loop's
+simulations).
+
+The band table at tt, schematic against extraction, both on the re-centred sizes. The schematic
+runs are a hand run of `python3 -m model.band_table --corner tt --schematic` on commit a668a3d,
+and the extracted ones come from `make band-table` on 4d3c82d.
+
+| band | schematic, 0.3 V | schematic, 0.9 V | extracted, 0.3 V | extracted, 0.9 V | extracted against schematic at 0.6 V |
+|---|---|---|---|---|---|
+| 0 | 9.533 GHz | 9.686 GHz | 9.337 GHz | 9.487 GHz | -2.04% |
+| 1 | 9.626 GHz | 9.784 GHz | 9.414 GHz | 9.569 GHz | -2.19% |
+| 2 | 9.722 GHz | 9.884 GHz | 9.495 GHz | 9.653 GHz | -2.33% |
+| 3 | 9.821 GHz | 9.988 GHz | 9.576 GHz | 9.740 GHz | -2.48% |
+| 4 | 9.922 GHz | 10.095 GHz | 9.659 GHz | 9.828 GHz | -2.63% |
+| 5 | 10.027 GHz | 10.205 GHz | 9.744 GHz | 9.918 GHz | -2.82% |
+| 6 | 10.136 GHz | 10.320 GHz | 9.830 GHz | 10.010 GHz | -3.00% |
+| 7 | 10.248 GHz | 10.439 GHz | 9.920 GHz | 10.105 GHz | -3.19% |
+| 8 | 10.362 GHz | 10.559 GHz | 10.005 GHz | 10.197 GHz | -3.44% |
+| 9 | 10.482 GHz | 10.686 GHz | 10.097 GHz | 10.294 GHz | -3.67% |
+| 10 | 10.606 GHz | 10.818 GHz | 10.194 GHz | 10.396 GHz | -3.91% |
+| 11 | 10.735 GHz | 10.954 GHz | 10.293 GHz | 10.500 GHz | -4.15% |
+| 12 | 10.867 GHz | 11.094 GHz | 10.397 GHz | 10.608 GHz | -4.38% |
+| 13 | 11.005 GHz | 11.241 GHz | 10.502 GHz | 10.718 GHz | -4.64% |
+| 14 | 11.150 GHz | 11.394 GHz | 10.614 GHz | 10.836 GHz | -4.88% |
+| 15 | 11.299 GHz | 11.553 GHz | 10.729 GHz | 10.957 GHz | -5.13% |
+
+The extraction moves the upper bands down more than the lower ones, because the capacitance across
+the open switches counts most when the bank is switched out.
 
 ### Divider
 
@@ -476,19 +547,20 @@ band search, and it raises cal_fail only if that search fails.
 The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
 against the model, and runs ten reference cycles with every block on transistors. The rows above
-give its lock figures. The table below holds the rest, from the same hand runs on 185f951.
+give its lock figures. The table below holds the rest, from the same hand runs on 4d3c82d, with
+div_front and vco extracted.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| band holding 10.0 GHz, lock point | 11, 0.609 V | 7, 0.543 V | 2, 0.488 V | band table and fit run |
-| Kvco at the lock point | 289 MHz/V | 281 MHz/V | 284 MHz/V | fit run |
-| divider delay, tank to fb | 573 ps | 419 ps | 269 ps | fit run |
-| Icp, pump gain near zero | 340 uA, 347 uA | 393 uA, 440 uA | 454 uA, 490 uA | pump runs in the loop and model benches |
-| model bandwidth, phase margin | 3.76 MHz, 61.7 deg | 4.21 MHz, 61.0 deg | 4.27 MHz, 59.8 deg | loop model |
-| static phase offset in the settling run | -8.4 ps | +0.7 ps | +0.4 ps | settling run |
+| band holding 10.0 GHz, lock point | 11, 0.662 V | 7, 0.560 V | 2, 0.487 V | band table and fit run |
+| Kvco at the lock point | 306 MHz/V | 298 MHz/V | 302 MHz/V | fit run |
+| divider delay, tank to fb | 618 ps | 419 ps | 297 ps | fit run |
+| Icp, pump gain near zero | 338 uA, 340 uA | 393 uA, 440 uA | 454 uA, 491 uA | pump runs in the loop and model benches |
+| model bandwidth, phase margin | 3.98 MHz, 60.3 deg | 4.51 MHz, 59.6 deg | 4.58 MHz, 58.6 deg | loop model |
+| static phase offset in the settling run | -7.0 ps | +0.8 ps | +0.4 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset in the ten-cycle run | 31.6 ps | 32.5 ps | 36.7 ps | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.75 mV, 0.53 mV | 1.15 mV, 0.77 mV | 1.74 mV, 1.09 mV | ten-cycle run |
+| first offset in the ten-cycle run | 30.8 ps | 32.2 ps | 37.4 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.60 mV, 0.96 mV | 0.92 mV, 1.34 mV | 1.42 mV, 1.60 mV | ten-cycle run |
 
 The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
 rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and
