@@ -230,32 +230,32 @@ matrix with KLU, which leaves out the nodes whose diagonal no device stamps
 ## CPU time
 
 Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
-corner for the loop bench, 6 for the model bench, 3 for the front and pump benches and 10 for the
-flow bench, and every bench meets its budget:
+corner for the loop bench, 6 for the model bench, 3 for the front, tank and pump benches and 10
+for the flow bench.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop bench | 621 s | 576 s | 640 s |
-| model bench | 213 s | 259 s | 255 s |
-| model bench, bias enable and pump wake testbenches | 6 s and 20 s | | |
-| pump bench | 58 s | 60 s | 65 s |
-| pump bench, each of ten mismatch samples | 22 to 25 s | 25 to 29 s | 25 to 32 s |
-| power-up bench, two power-ups and four band-table points | 122 s | 147 s | 112 s |
+| loop bench | 744 s | 719 s | 807 s |
+| model bench | 361 s | 394 s | 396 s |
+| model bench, bias enable and pump wake testbenches | 11 s and 25 s | 8 s and 22 s | 8 s and 26 s |
+| pump bench | 68 s | 67 s | 88 s |
+| pump bench, each of ten mismatch samples | 26 to 34 s | 23 to 27 s | 33 to 44 s |
+| power-up bench, two power-ups and four band-table points | 158 s | 199 s | 150 s |
+| tank bench (Magic's extraction of the vco) | 41 s | 57 s | 44 s |
 | front bench (extracted div_front) | 41 s | 44 s | 46 s |
 | flow bench (no corners) | 187 s | | |
-| logic bench (no corners) | 27 s | | |
+| logic bench (no corners) | 33 s | | |
 
-All but the front bench's come from the hand runs of commit 185f951 that the results table gives,
-five benches at a time on 8 cores. The front bench's come from the CI run on a clean clone of
-commit ce0f99e. The CI run on a clean clone of commit 784d46a, which has the same circuits, logic
-and benches as 185f951, printed the same worst figures as the hand runs and took 17.2 minutes of
-wall time (1034 s), within the 30-minute aim, against 14.9 minutes on ce0f99e. Its loop bench took
-543, 554 and 614 CPU s at tt, ss_hot and ff_cold, and its model bench 209, 235 and 232 s. Of the
-growth, the model bench's two wake testbenches add about 24 CPU s a corner, and the ten-cycle
-deck of tt, run alone on an idle machine, took 200 CPU s against 192 s before the wake changes;
-the rest is the spread between runs. CPU time on this machine moves
-by up to 40% between runs of the same deck when other benches run beside it. The loop bench's
-time-out is 45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
+The loop, model, pump and power-up figures come from the hand runs of commit 4d3c82d that the
+results table gives, eight runs at a time on 8 cores. The tank bench's come from hand runs on
+fc76aee, three at a time, the front bench's from the CI run on a clean clone of commit ce0f99e, the
+flow bench's from a hand run on 185f951 and the logic bench's from a hand run on 7d4f267. The
+model bench misses its budget by up to 10% with eight runs sharing the machine. Run with at most
+two others beside it, it took 340 CPU s at ss_hot. The drawn vco added about 130 CPU s a corner to
+the model bench and 150 to 190 s to the loop bench, after its extraction was reduced for these
+runs (note vco: the extraction in the loop's simulations). CPU time on this machine moves by up to
+40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
+45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
 ## Files
 
