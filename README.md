@@ -53,7 +53,9 @@ ends by at most 0.04% (note vco: the extraction in the loop's simulations). The 
 from `signoff sim signoff/vco.toml tank` on Magic's own extraction of the vco (commit fc76aee,
 which differs from 4d3c82d only in notes), and the front row from `signoff run
 signoff/div_front.toml` in the CI run on a clean clone of commit ce0f99e, since when div_front has
-not changed. Where a figure is the model's, its parameters were measured in the same run. Random
+not changed. The logic rows come from a hand run of the logic bench on 7d4f267, with the plant's
+band table from the extracted vco, and the flow rows from a hand run on 185f951, since when the
+logic has not changed. Where a figure is the model's, its parameters were measured in the same run. Random
 jitter is an estimate from the oscillator's impulse sensitivity and .noise, because ngspice has no
 periodic noise analysis. Open rows are listed with their reasons in `signoff/pending`.
 
