@@ -255,8 +255,12 @@ flow bench's from a hand run on 185f951 and the logic bench's from a hand run on
 model bench misses its budget by up to 10% with eight runs sharing the machine. Run with at most
 two others beside it, it took 340 CPU s at ss_hot. The drawn vco added about 130 CPU s a corner to
 the model bench and 150 to 190 s to the loop bench, after its extraction was reduced for these
-runs (note vco: the extraction in the loop's simulations). CPU time on this machine moves by up to
-40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
+runs (note vco: the extraction in the loop's simulations). The CI run on a clean clone of commit
+57a707c took 25.0 minutes of wall time (1502 s), within the 30-minute aim, against 17.2 minutes on
+784d46a before the vco was drawn. Its spec check took 793 s and its faults check 686 s. Its loop
+bench took 741, 720 and 848 CPU s at tt, ss_hot and ff_cold, and its model bench 337, 375 and
+365 s, and it printed the same worst figures as the hand runs. CPU time on this machine moves by
+up to 40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
 45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
 
 ## Files
