@@ -45,29 +45,29 @@ flow:
 # full closed loop on transistors from a phase error, outside CI
 lock-full: extract
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) -m model.lock_full --corner $(CORNER) --cycles $(CYCLES) --plot doc/plots/lock_full.png
+	$(PYTHON) -m sim.lock_full --corner $(CORNER) --cycles $(CYCLES) --plot doc/plots/lock_full.png
 
 # standby and wake on transistors, driven by the logic's own sequence, outside CI
 standby: extract
-	$(PYTHON) -m model.standby_run --corner $(CORNER) --zone $(STANDBY_ZONE)
+	$(PYTHON) -m sim.standby_run --corner $(CORNER) --zone $(STANDBY_ZONE)
 
 # each block's shortest bench at the crossings, outside CI
 crossings: deps
-	$(PYTHON) -m model.crossings
+	$(PYTHON) -m sim.crossings
 
 # the loop bench's power-up at every band code and corner, two runs at a time, outside CI
 powerup-bands: deps extract
-	$(PYTHON) -m model.powerup_bands --table doc/powerup-bands.md
+	$(PYTHON) -m sim.powerup_bands --table doc/powerup-bands.md
 
 # regenerate the logic plant's band table from the oscillator at tt
 band-table: deps
-	$(PYTHON) -m model.band_table --corner tt --write model/band_table_tt.json
+	$(PYTHON) -m sim.band_table --corner tt --write model/band_table_tt.json
 
 plots: deps
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) -m model.plots
-	$(PYTHON) -m model.plot_noise
-	$(PYTHON) -m model.pump_matching
+	$(PYTHON) -m sim.plots
+	$(PYTHON) -m sim.plot_noise
+	$(PYTHON) -m sim.pump_matching
 
 # draw div_front's GDS from its klayout.db script
 layout: deps

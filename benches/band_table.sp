@@ -71,7 +71,7 @@ cload_n clk_n vss 150f
 set numdgt=10
 set vce_peak = 0
 
-* Run each listed band at each listed tuning voltage; model.band_table rewrites both lists.
+* Run each listed band at each listed tuning voltage; sim.band_table rewrites both lists.
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band = $band
   reset
