@@ -116,7 +116,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 `make CORNER=ss_hot` runs the loop bench at another corner and `make model CORNER=...` the model
 bench. `make layout` draws div_front and vco into `build/layout/` in about a second, and
 `make extract` also extracts both for hand runs of the Python benches (`python3 -m
-model.loop_bench --corner ...`), which read `build/extracted/div_front.spice` and the reduced
+sim.loop_bench --corner ...`), which read `build/extracted/div_front.spice` and the reduced
 `build/extracted/vco_reduced.spice`. `make flow` takes
 the logic through the kit's stock OpenROAD flow (`flow/`).
 
@@ -271,7 +271,8 @@ up to 40% between runs of the same deck when other benches run beside it. The lo
 | `rtl/` | the control logic, one module a file |
 | `layout/` | the klayout.db scripts that draw div_front and vco, their shared drawing helpers, and the plot script |
 | `benches/` | block testbenches, the loop decks and the behavioural oscillator |
-| `model/` | the loop model, the block measurements, the band table, the jitter estimates, the loop, model and logic benches' Python, and the crossing runs |
+| `model/` | the loop model alone: the sampled loop, the plant that the logic bench closes around, the tuning curves, the lock and relock times, and the noise and ripple algebra |
+| `sim/` | the Python that runs ngspice: the runner, the waveform measurements, the loop harness and its power-up, the band table and noise runs, the command benches and the make targets' scripts |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, crossing table, failure notes and plots |
-| `tests/` | unit tests, the logic bench (`tests/logic/`), cases and fault patches |
+| `tests/` | unit tests beside the code they test (`tests/model/`, `tests/sim/`), the logic bench and its tests (`tests/logic/`), cases and fault patches |

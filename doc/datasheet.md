@@ -237,9 +237,10 @@ loop bench on commit 4d3c82d, with div_front and vco extracted.
 ![Output phase noise by source, tt](plots/phase_noise.png)
 
 The output phase noise by source at tt, an estimate. The oscillator's impulse sensitivity comes
-from 20 small charge kicks in one transient, its device noise from .noise at the cycle's bias
+from 12 small charge kicks in one transient, its device noise from .noise at the cycle's bias
 points, and the other sources from .noise at their operating points, each shaped by the loop model
-(`model/jitter.py`, drawn by `model/plot_noise.py` from a tt hand run on commit 4d3c82d at the
+(`sim/noise_runs.py` and `model/noise.py`, drawn by `sim/plot_noise.py` from a tt hand run on commit 4d3c82d, when
+the scripts were `model/jitter.py` and `model/plot_noise.py`, at the
 model bench's lock point, band 7 at 0.561 V, with div_front and vco extracted).
 
 ![div_front layout](plots/div_front_layout.png)
@@ -283,7 +284,7 @@ match at 0.6 V at tt, the middle of the window. `benches/cp_matching_tb.sp` hold
 | tt | 0.36% (at 0.9 V) | 11.0% (at 0.3 V) | 0.32% | 391.7, 392.1 uA | 411.8, 413.1 uA |
 | ff_cold | 0.25% (at 0.33 V) | 14.8% (at 0.3 V) | 0.82% | 452.6, 453.3 uA | 440.0, 436.4 uA |
 
-The figures are from the schematic, from one run of `python3 -m model.pump_matching` (also run by
+The figures are from the schematic, from one run of `python3 -m model.pump_matching`, now `sim.pump_matching` (also run by
 `make plots`), which took 20.4 CPU seconds for the three corners. cp_dual's figures agree within
 0.01% with the pump bench's current_mismatch_pct in the results table. The plain pump's down sink sits a switch drop
 below its diode's drain voltage, and its channel follows the drain, so centred at 0.6 V it
@@ -393,7 +394,7 @@ corner, and the reduced one takes a tenth of the CPU time (note vco: the extract
 simulations).
 
 The band table at tt, schematic against extraction, both on the re-centred sizes. The schematic
-runs are a hand run of `python3 -m model.band_table --corner tt --schematic` on commit a668a3d,
+runs are a hand run of `python3 -m model.band_table --corner tt --schematic` (now `sim.band_table`) on commit a668a3d,
 and the extracted ones come from `make band-table` on 4d3c82d.
 
 | band | schematic, 0.3 V | schematic, 0.9 V | extracted, 0.3 V | extracted, 0.9 V | extracted against schematic at 0.6 V |
@@ -544,7 +545,7 @@ band search, and it raises cal_fail only if that search fails.
 
 ## Closed loop on transistors
 
-The loop bench (`make`, `model/loop_bench.py`) fits a behavioural oscillator and divider to the
+The loop bench (`make`, `sim/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
 against the model, and runs ten reference cycles with every block on transistors. The rows above
 give its lock figures. The table below holds the rest, from the same hand runs on 4d3c82d, with
