@@ -136,7 +136,7 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = round(children.ru_utime + children.ru_stime, 1)
-    print(f"wall time {time.monotonic() - started:.1f} s")
+    figures["wall_seconds"] = round(time.monotonic() - started, 1)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -313,6 +314,10 @@ class Bench:
         self.harness_state = None
         self.turn_on = {}
         self.power_up_stretch, self.power_up_start = "", 0.0
+        self.started = time.monotonic()
+
+    def wall_seconds(self):
+        return time.monotonic() - self.started
 
     @property
     def netlist(self):

@@ -87,6 +87,7 @@ def main(argv=None):
     for name, cpu in bench.cpu.items():
         figures[f"cpu_seconds_{name}"] = cpu
     figures["cpu_seconds_total"] = sum(bench.cpu.values())
+    figures["wall_seconds"] = bench.wall_seconds()
     summary = {
         "corner": bench.corner, "figures": figures,
         "settle_errors_ps": list(settle["errors"] * 1e12),

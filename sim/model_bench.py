@@ -188,6 +188,7 @@ def main(argv=None):
     for name, cpu in bench.cpu.items():
         figures[f"cpu_seconds_{name}"] = cpu
     figures["cpu_seconds_total"] = sum(bench.cpu.values())
+    figures["wall_seconds"] = bench.wall_seconds()
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")

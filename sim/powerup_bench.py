@@ -144,6 +144,7 @@ def main(argv=None):
     print(f"cpu_seconds_band_ends = {bench.cpu.get('band_ends', 0.0):.1f}")
     cpu = bench.cpu.get("band_ends", 0.0) + sum(sum(run.cpu.values()) for run, _, _ in results.values())
     print(f"cpu_seconds_total = {cpu:.1f}")
+    print(f"wall_seconds = {bench.wall_seconds():.1f}")
     return 0
 
 

@@ -332,6 +332,7 @@ def main(argv=None):
                 figures["current_mismatch_pct"] = matching
 
     figures["cpu_seconds"] = sum(bench.cpu.values())
+    figures["wall_seconds"] = bench.wall_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failures:

@@ -135,8 +135,8 @@ def main():
         print(f"logic bench can't run: {error}", flush=True)
         return 2
 
-    print(f"CPU time {cpu_seconds():.1f} s, wall time {time.monotonic() - started:.1f} s")
     print("\n".join(summary(passed, unknown, bits)), flush=True)
+    print(f"cpu_seconds = {cpu_seconds():.1f}\nwall_seconds = {time.monotonic() - started:.1f}", flush=True)
     return 0
 
 
