@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sim import ngspice, waveforms
-from sim.harness import Bench, BenchError
+from sim.harness import Bench, BenchError, nodeset
 
 FREF = 312.5e6
 PERIOD = 1.0 / FREF
@@ -37,6 +37,7 @@ VOLTAGE_LOOP = re.compile(r"(?m)^(\s*foreach mv ).*$")
 
 CURRENT_RANGE = (5e-6, 60e-6)
 CHARGE_TRACES = ["i_pump", "ref", "fb", "vtune", "dump_error"]
+OPERATING_POINT = "Initial Transient Solution"
 
 
 class PumpBench(Bench):
@@ -144,6 +145,48 @@ def mismatch_pct(i_up, i_down):
     return 200 * np.abs(i_up - i_down) / (i_up + i_down)
 
 
+def operating_point(log):
+    """Node voltages of a transient's operating point, from the table that ngspice prints."""
+    lines = log.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.strip() == OPERATING_POINT)
+    except StopIteration:
+        raise BenchError("the run printed no operating point") from None
+    state = {}
+    for line in lines[first + 1:]:
+        words = line.split()
+        if len(words) != 2:
+            if state:
+                break
+            continue
+        try:
+            value = float(words[1])
+        except ValueError:
+            continue
+        if "#" not in words[0]:
+            state[words[0]] = value
+    if not state:
+        raise BenchError("the operating point table holds no node")
+    return state
+
+
+def held_nodes(text):
+    """Nodes that the deck's own .ic and .nodeset lines set."""
+    lines = [line for line in ngspice.logical_lines(text)
+             if line.lower().startswith((".ic", ".nodeset"))]
+    return {node.lower() for node in re.findall(r"v\(([^)]+)\)", " ".join(lines))}
+
+
+def with_start(text, state):
+    """The deck with a .nodeset of another run's operating point on the nodes it leaves free."""
+    held = held_nodes(text)
+    free = {node: value for node, value in ngspice.startable(state, text).items()
+            if node.lower() not in held}
+    if not free:
+        raise BenchError("no node of the operating point can start this deck")
+    return text.replace("\n.control", "\n" + nodeset(free) + "\n.control", 1)
+
+
 # runs
 
 def bias_current(bench):
@@ -172,23 +215,33 @@ def path_skew(bench):
     return skew
 
 
-def lock_run(bench, name, level, i_bias, skew, offsets, cycles):
-    """Detector and pump at the given offsets from the aligned edges; the run's traces."""
+def lock_run(bench, name, level, i_bias, skew, offsets, cycles, start=None):
+    """Detector and pump at the given offsets from the aligned edges; the run's traces and its
+    operating point.
+
+    start names an earlier run of this deck and gives its operating point, which then starts the
+    Newton iterations. From nothing, the pump's operating point needs dynamic gmin stepping (about
+    1.3 CPU s at every corner), and from another level's solution about 30 iterations.
+    """
     values = {"v_start": level, "i_bias": i_bias, "skew": skew, "t_stop": stop_time(cycles)}
     values.update({f"o{index}": offset for index, offset in enumerate(offsets)})
     text = ngspice.with_klu(bench.deck_text("pump_lock.sp", values))
+    if start:
+        text = with_start(text, start[1])
     (bench.workdir / "pump_lock.txt").unlink(missing_ok=True)
-    print(f"running {name}", flush=True)
-    bench.run_text(name, text)
+    origin = f" from the operating point of {start[0]}" if start else ""
+    print(f"running {name}{origin}", flush=True)
+    log, _ = bench.run_text(name, text)
     path = bench.workdir / f"{name}.txt"
     (bench.workdir / "pump_lock.txt").rename(path)
-    return waveforms.read_wrdata(path, CHARGE_TRACES)
+    return waveforms.read_wrdata(path, CHARGE_TRACES), operating_point(log)
 
 
-def sweep(bench, level, i_bias, skew):
+def sweep(bench, level, i_bias, skew, start=None):
     """Zero-charge offset at one tuning voltage from three offsets."""
-    times, traces = lock_run(bench, f"sweep_{round(1000 * level)}", level, i_bias, skew,
-                             SWEEP_OFFSETS, len(SWEEP_OFFSETS))
+    name = f"sweep_{round(1000 * level)}"
+    (times, traces), state = lock_run(bench, name, level, i_bias, skew, SWEEP_OFFSETS,
+                                      len(SWEEP_OFFSETS), start)
     ref_edges, offsets = edge_pairs(times, traces["ref"], traces["fb"], bench.vdd)
     cycles = list(SWEEP_CYCLES)
     charges = cycle_charges(times, traces["i_pump"], ref_edges, cycles)
@@ -200,15 +253,16 @@ def sweep(bench, level, i_bias, skew):
           f"{slope * 1e6:.1f} uA (largest residual {residual * 1e15:.3f} fC)", flush=True)
     # the clock source offset that puts the detector at the zero-charge offset
     lag = float(np.mean(chosen - np.array([SWEEP_OFFSETS[cycle] for cycle in cycles])))
-    return {"zero": zero, "slope": slope, "source_offset": zero - lag}
+    return {"zero": zero, "slope": slope, "source_offset": zero - lag,
+            "start": (name, state)}
 
 
 def spur(bench, level, i_bias, skew, found):
     """Ripple tones at vtune with every cycle at the zero-charge offset."""
     source = found["source_offset"]
     offsets = [source] * (max(SPUR_CYCLES) + 1)
-    times, traces = lock_run(bench, f"spur_{round(1000 * level)}", level, i_bias, skew, offsets,
-                             len(offsets))
+    (times, traces), _ = lock_run(bench, f"spur_{round(1000 * level)}", level, i_bias, skew,
+                                  offsets, len(offsets), found["start"])
     ref_edges, measured = edge_pairs(times, traces["ref"], traces["fb"], bench.vdd)
     cycles = list(SPUR_CYCLES)
     charges = cycle_charges(times, traces["i_pump"], ref_edges, cycles)
@@ -292,10 +346,14 @@ def main(argv=None):
         print("static phase error: the detector offset (fb minus ref, at vdd/2 on the detector's "
               "inputs) of zero net charge a cycle, from a straight line through cycles 1 to 3 at "
               "0, +10 and -10 ps", flush=True)
+        # start each level from the operating point of the level before
+        start = None
         for level in LEVELS:
-            result = attempt(f"sweep at {level} V", lambda level=level: sweep(bench, level, i_bias, skew))
+            result = attempt(f"sweep at {level} V",
+                             lambda level=level: sweep(bench, level, i_bias, skew, start))
             if result:
                 found[level] = result
+                start = result["start"]
         if len(found) == len(LEVELS):
             worst = max(found.values(), key=lambda result: abs(result["zero"]))
             figures["static_phase_error_ps"] = worst["zero"] * 1e12

@@ -71,3 +71,47 @@ def test_sideband_and_mismatch():
     assert pump_bench.mismatch_pct([400e-6, 404e-6], [400e-6, 396e-6]) == pytest.approx([0.0, 2.0])
     with pytest.raises(BenchError):
         pump_bench.mismatch_pct([400e-6], [-1e-6])
+
+
+def test_operating_point_is_read_from_the_transient_table():
+    log = "\n".join([
+        "Using KLU as Direct Linear Solver",
+        "",
+        "Initial Transient Solution",
+        "--------------------------",
+        "",
+        "Node                                   Voltage",
+        "----                                   -------",
+        "vdd                                        1.2",
+        "xcp.up_gate                          0.660772",
+        "xpfd.un2                          2.38797e-07",
+        "vsense#branch                     2.81627e-11",
+        "",
+        "",
+        "No. of Data Rows : 728",
+    ])
+    assert pump_bench.operating_point(log) == {
+        "vdd": pytest.approx(1.2), "xcp.up_gate": pytest.approx(0.660772),
+        "xpfd.un2": pytest.approx(2.38797e-07)}
+    with pytest.raises(BenchError, match="no operating point"):
+        pump_bench.operating_point("No. of Data Rows : 728")
+
+
+def test_start_leaves_the_deck_own_nodes_alone():
+    deck = "\n".join([
+        "title",
+        "r1 a b 1k",
+        "r2 b d 1k",
+        "c1 d 0 1p",
+        ".ic v(a)=0.3",
+        ".nodeset v(b)=0",
+        ".control",
+        "run",
+        ".endc",
+        ".end",
+    ])
+    started = pump_bench.with_start(deck, {"a": 0.6, "b": 0.5, "d": 0.4, "e": 0.1})
+    assert ".nodeset\n+ v(d)=0.4\n.control" in started
+    assert started.count(".nodeset") == 2
+    with pytest.raises(BenchError, match="no node"):
+        pump_bench.with_start(deck, {"a": 0.6, "b": 0.5})
