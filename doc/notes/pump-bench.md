@@ -57,7 +57,7 @@ The deck holds the step to its local error with trtol=1 and allows 50 ps between
 
 ## Results
 
-These come from `signoff sim signoff/tauwake.toml pump --corner CORNER` with the pump as it now stands (schematic). The spur's worst sideband is the reference rate itself at every corner.
+These come from `signoff sim signoff/tauwake.toml pump --corner CORNER` with the pump as it stood when the bench was built (schematic), before the oscillator's bank was re-sized (commit a668a3d) and the drawn vco's extraction took its place. The spur and the band 15 gains below are therefore out of date, and the README's results table gives the current ones. The spur's worst sideband is the reference rate itself at every corner.
 
 | corner | zero-charge offset at 0.3 / 0.6 / 0.9 V (ps) | worst current mismatch | reference spur | CPU |
 |---|---|---|---|---|
