@@ -1,15 +1,19 @@
 """Loop harness"""
 
+import ast
+import json
 import math
+import operator
 import os
 import re
+import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
 from model import tuning
-from sim import ngspice, waveforms
+from sim import ngspice, session, waveforms
 
 LEAVES = [
     "bias", "ladder", "vco", "coil", "div_front", "cml_div2", "cml2cmos", "tspc_div2",
@@ -31,6 +35,15 @@ RESET_LEAD = 1.6e-9
 STEP = 3e-12
 FIT_SETTLE = 4.5e-9
 
+# The fit run and the ten-cycle run take the same steps until the detector's release, so they
+# share one session, which forks at 3 ns. The earliest release is about 3.6 ns (the first
+# feedback edge after 5.7 ns, less the offset, a reference path of up to 0.5 ns and the reset
+# lead). The session's own stop lies past every run that continues it, the 200-cycle full lock
+# included, and the fit run and the ten-cycle run each end at a breakpoint of their own stop.
+FORK = 3e-9
+SHARED_STOP = 1e-6
+REFERENCE_SOURCES = ("vrefp", "vrefn", "vrst")
+
 
 # The supplies ramp from zero in 1 us, and the pump's servos reach their dc point about 12 us
 # after the ramp starts.
@@ -49,7 +62,8 @@ POWER_UP_STEP = 25e-9
 # at least two steps in every e-fold, so no step moves a junction by more than half a thermal
 # voltage. The fine steps run from vdd passing 0.25 V, below every MOS threshold of the kit at
 # every corner, until every tail on vb_cml carries half its design current and its emitter
-# resistor holds it.
+# resistor holds it. The power-up is one run whose largest step is set for each stretch as it
+# goes, so no stretch starts from a held state and an operating point of its own.
 POWER_UP_TURN_ON_STEP = 0.25e-9
 POWER_UP_WAKE = 0.25
 VDD_NODE = "vdd"
@@ -76,17 +90,12 @@ def inline_benches(text):
     return re.sub(r"^\.include \$ROOT/benches/(\S+)\s*$", expand, text, flags=re.M | re.I)
 
 
-def ramp_value(value, start):
-    """A ramped source's value for a stretch of the power-up that starts at start."""
-    if start >= POWER_UP_RAMP:
-        return value
-    share = start / POWER_UP_RAMP
-    level = f"{{{value.strip('{}')}*{share:.9g}}}" if share else "0"
-    return f"pwl(0 {level} {POWER_UP_RAMP - start:.9g} {value})"
+def ramp_value(value):
+    """A source's value ramped from zero with the supplies."""
+    return f"pwl(0 0 {POWER_UP_RAMP:.9g} {value})"
 
 
-def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP_STEP, until=(),
-                  record=()):
+def power_up_text(text, record=()):
     """The deck at dc, its supplies ramped from zero, for a start without an operating point.
 
     Every timed source is held at its first value and the coil's inductance is shorted, which
@@ -95,12 +104,9 @@ def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP
     held there, because they would otherwise discharge through the junctions of the blocks on
     them, and the filter capacitors' inner nodes must start where the run starts.
 
-    The text covers the power-up from start to stop, both counted from the start of the ramp, at
-    steps of at most step. From zero it starts with uic. From a later start it continues the state
-    of the stretch before, every node held as .ic at the state's voltage through the operating
-    point, with the ramps going on from where they were. until lists (node, level) pairs that end
-    the stretch early once every node is above its level. record names vectors written out from
-    POWER_UP_CHECK on, when the stretch covers it.
+    The run starts with uic and goes on to POWER_UP_STOP, and the power-up session narrows its
+    largest step for each stretch (power_up_phases). record names vectors that it writes out at
+    every point (power_up_record.txt).
     """
     # hold each timed source at its value at time zero
     held = WAVE_LINE.sub(lambda match: f"{match.group(1)}dc "
@@ -110,7 +116,7 @@ def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP
 
     # ramp the supplies and short the coil
     ramped = SUPPLY_LINE.sub(
-        lambda match: f"{match.group(1)} {match.group(2)} 0 {ramp_value(match.group(3), start)}", held)
+        lambda match: f"{match.group(1)} {match.group(2)} 0 {ramp_value(match.group(3))}", held)
     shorted = COIL_LINE.sub(lambda match: f"r{match.group(1)} {match.group(2)} {match.group(3)} 1m", ramped)
     shorted = re.sub(r"^\.tran.*$", "", shorted, flags=re.M)
 
@@ -121,35 +127,29 @@ def power_up_text(text, state=None, start=0.0, stop=POWER_UP_STOP, step=POWER_UP
     # hold the tuning nodes where the deck starts them
     tune = TUNE_IC.search(shorted)
     if tune and not re.search(r"^v\w*\s+vtune\s+0\b", shorted, flags=re.M | re.I):
-        holds = [f"vhold_{index} {node} 0 {ramp_value(value, start)}"
+        holds = [f"vhold_{index} {node} 0 {ramp_value(value)}"
                  for index, (node, value) in enumerate(re.findall(r"v\(([^)]+)\)=(\S+)", tune.group(0)))]
         shorted = shorted.replace("\n.options", "\n" + "\n".join(holds) + "\n.options", 1)
 
-    # continue from the state, whose tank nodes replace the deck's start kick
-    # The operating point under the held state only fills in the devices' inner nodes. At tt and
-    # ss_hot its direct Newton attempt runs out of iterations and costs 3.5 to 4 CPU s before gmin
-    # stepping solves the point. The run starts with gmin stepping instead, which costs about 1.3 s
-    # more at ff_cold, where the direct attempt succeeds.
-    if state is not None:
-        shorted = re.sub(r"^\.ic\b.*$", "", shorted, flags=re.M | re.I)
-        held_state = ".ic\n" + "\n".join(f"+ v({node})={value:.9g}"
-                                           for node, value in ngspice.startable(state, shorted).items())
-        shorted = shorted.replace("\n.options", "\n" + held_state + "\n.options noopiter\n.options", 1)
-
-    # keep every point of a stretch that may end early, else the last few
-    length = stop - start
-    first = 0.0 if until else length - 5 * step
+    # run the whole power-up and keep every point
     lines = [".control"]
-    if record and start < POWER_UP_CHECK < stop:
-        first = min(first, POWER_UP_CHECK - start - step)
+    if record:
         lines += ["save all " + " ".join(record)]
-    if until:
-        lines += ["stop " + " ".join(f"when v({node}) > {level:.6g}" for node, level in until)]
-    lines += [f"tran {step / 2:g} {length:.9g} {max(first, 0.0):.9g} {step:g} {'' if start else 'uic'}".rstrip()]
-    if record and start < POWER_UP_CHECK < stop:
+    lines += [f"tran {POWER_UP_RAMP_STEP / 2:g} {POWER_UP_STOP:.9g} 0 {POWER_UP_STEP:g} uic"]
+    if record:
         lines += [f"wrdata power_up_record.txt {' '.join(record)}"]
     lines += ["set filetype=binary", "write power_up.raw", ".endc"]
     return re.sub(r"^\.control.*?^\.endc", "\n".join(lines), shorted, flags=re.S | re.M)
+
+
+def power_up_phases(vcc):
+    """The power-up's stretches for sim.session: largest step, the levels that end it, its deadline."""
+    half = 0.5 * TAIL_DROP * vcc
+    return [
+        {"step": POWER_UP_RAMP_STEP, "until": [[f"v({VDD_NODE})", POWER_UP_WAKE]], "by": POWER_UP_CHECK},
+        {"step": POWER_UP_TURN_ON_STEP, "until": [[f"v({tail})", half] for tail in TAILS], "by": POWER_UP_CHECK},
+        {"step": POWER_UP_STEP},
+    ]
 
 
 def own_ic_nodes(text):
@@ -180,6 +180,7 @@ LOOP_DECK = "loop_ten_cycle.sp"
 TEN_CYCLE_TRACES = ["outp", "outn", "ref_p", "ref_n", "ref", "fb", "vtune", "i_vcc", "i_vdd",
                     "d2_p", "d2_n", "d4_p", "d4_n", "d8_p", "d8_n", "d16_p", "d16_n", "d16_cmos"]
 POWERED_DECKS = (LOOP_DECK, SETTLE_DECK)
+SESSION = [sys.executable, "-m", "sim.session"]
 
 class BenchError(RuntimeError):
     pass
@@ -295,6 +296,86 @@ def reference_edge(fit, ref_delay, offset):
     return ref_edge
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def deck_params(text):
+    """Values of the deck's .param lines that are plain numbers."""
+    params = {}
+    for line in re.findall(r"^\.param\s+(.*)$", text, flags=re.M | re.I):
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            match = NUMBER.match(value)
+            if match:
+                params[name.lower()] = spice_number(value)
+    return params
+
+
+def spice_number(token):
+    match = NUMBER.match(token)
+    if not match:
+        raise BenchError(f"'{token}' is not a number")
+    mantissa, suffix = match.group(1), (match.group(2) or "").lower()
+    if suffix and "e" not in mantissa.lower():
+        return float(f"{mantissa}e{round(math.log10(SCALES[suffix]))}")
+    return float(mantissa) * SCALES.get(suffix, 1.0)
+
+
+def source_value(token, params):
+    """A source argument as a number: a plain number or a {} expression of the deck's parameters."""
+    if not token.startswith("{"):
+        return spice_number(token)
+    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])\b",
+                        lambda match: repr(spice_number(match.group(0))), token.strip("{}"), flags=re.I)
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in params:
+            return params[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise BenchError(f"cannot evaluate {token}")
+    return value(ast.parse(expression, mode="eval").body)
+
+
+def source_corners(kind, values, start, stop):
+    """Times between start and stop at which a pulse or pwl source has a corner."""
+    if kind == "pwl":
+        times = values[0::2]
+    else:
+        _, _, delay, rise, fall, width, period = values
+        times, first = [], delay
+        while first < stop:
+            times += [first, first + rise, first + rise + width, first + rise + width + fall]
+            first += period
+    return [time for time in times if start < time < stop]
+
+
+def reference_commands(text, start, stop):
+    """Commands that give a run of the ten-cycle deck the reference and reset sources of text.
+
+    A run started as the fit run, with no reference, takes these at start and then runs as a run
+    of text would. A source's breakpoints follow from one corner to the next only once the first
+    is a breakpoint, so every corner up to stop is set as one.
+    """
+    params = deck_params(text)
+    commands, corners = [], []
+    for name in REFERENCE_SOURCES:
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+(pulse|pwl)\(([^)]*)\)\s*$", text, flags=re.M | re.I)
+        if not match:
+            raise BenchError(f"the ten-cycle deck has no timed source {name}")
+        kind = match.group(1).lower()
+        values = [source_value(token, params) for token in match.group(2).split()]
+        commands.append(f"alter @{name}[{kind}] = [ {' '.join(repr(value) for value in values)} ]")
+        corners += source_corners(kind, values, start, stop)
+    return commands + [f"breakpoint {corner!r}" for corner in sorted(set(corners))]
+
+
 class Bench:
     def __init__(self, corner=None, runs="loop"):
         if "SIGNOFF_HEADER" in os.environ:
@@ -314,6 +395,7 @@ class Bench:
         self.harness_state = None
         self.turn_on = {}
         self.power_up_stretch, self.power_up_start = "", 0.0
+        self.held, self.held_key = None, None
         self.started = time.monotonic()
 
     def wall_seconds(self):
@@ -335,18 +417,24 @@ class Bench:
 
     def simulate(self, name, deck, values=None, folder=None):
         """Run a deck from the dc state of its own power-up; a run that fails, fails."""
-        text = self.deck_text(deck, values)
-        if deck in POWERED_DECKS:
-            text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
-            text = ngspice.with_klu(text)
+        text = self.powered_text(deck, values)
         print(f"running {name}", flush=True)
         log, _ = self.run_text(name, text, folder)
         return log
 
-    def run_text(self, name, text, folder=None):
+    def powered_text(self, deck, values):
+        """The deck's text, started from its power-up when it is a loop deck."""
+        text = self.deck_text(deck, values)
+        if deck in POWERED_DECKS:
+            text = text.replace("\n.options", "\n" + self.start_point(deck, text) + "\n.options", 1)
+            text = ngspice.with_klu(text)
+        return text
+
+    def run_text(self, name, text, folder=None, program=("ngspice", "-b"), arguments=()):
         """Run a composed deck in the run folder and keep its CPU time, also when it fails."""
         try:
-            log, cpu = ngspice.run(text, self.workdir / folder if folder else self.workdir, name)
+            log, cpu = ngspice.run(text, self.workdir / folder if folder else self.workdir, name, program,
+                                   arguments)
         except ngspice.SpiceError as error:
             self.cpu[name] = error.cpu
             print(f"  {name} failed after {error.cpu:.1f} s of CPU", flush=True)
@@ -354,6 +442,12 @@ class Bench:
         self.cpu[name] = cpu
         print(f"  {name} took {cpu:.1f} s of CPU", flush=True)
         return log, cpu
+
+    def close(self):
+        """End a held copy of the fit run that no ten-cycle run has taken."""
+        if self.held is not None:
+            self.held.close()
+            self.held, self.held_key = None, None
 
     def start_point(self, deck, text):
         """Start of a run from the end of the loop's power-up.
@@ -379,36 +473,46 @@ class Bench:
         return initial_conditions(self.harness_state, text)
 
     def power_up(self, name, text, record=()):
-        """Node voltages at the end of a power-up of the deck, in three stretches.
+        """Node voltages at the end of a power-up of the deck, in one run of three stretches.
 
         The ramp runs by gear at steps of 4 ns until vdd passes 0.25 V. The latches' flips, the
         bias's start and the tails' turn-on then run at 0.25 ns steps until every tail on vb_cml
-        carries half its design current, and a last run covers the rest at 25 ns steps, since the
-        pump's servos need about 12 us from the start of the ramp. Both ends of the fine stretch
-        are read from the circuit, so they follow the bias wherever its start-up falls. The
-        power-up fails if a tail turns on faster than one e-fold a step, which the fine step was
-        not set for. record names vectors that the last run writes from POWER_UP_CHECK on
-        (power_up_record.txt).
+        carries half its design current, and the rest runs at 25 ns steps, since the pump's servos
+        need about 12 us from the start of the ramp. Both ends of the fine stretch are read from
+        the circuit, so they follow the bias wherever its start-up falls. The power-up fails if a
+        tail turns on faster than one e-fold a step, which the fine step was not set for. record
+        names vectors that the run writes at every point (power_up_record.txt).
         """
         drop = TAIL_DROP * self.vcc
+        raw, ends = self.workdir / "power_up.raw", self.workdir / "power_up_phases.json"
+        raw.unlink(missing_ok=True)
+        ends.unlink(missing_ok=True)
+        self.power_up_stretch, self.power_up_start = name, 0.0
+        print(f"running {name}", flush=True)
+        self.run_text(name, ngspice.with_klu(power_up_text(text, record)), program=SESSION + ["power-up"],
+                      arguments=[json.dumps(power_up_phases(self.vcc))])
 
-        # ramp the supplies until the first device can switch
-        woken, state, _ = self.power_up_run(f"{name}_ramp", power_up_text(
-            text, stop=POWER_UP_CHECK, step=POWER_UP_RAMP_STEP, until=[(VDD_NODE, POWER_UP_WAKE)]))
-        if state.get(VDD_NODE, 0.0) <= POWER_UP_WAKE:
+        # check that each stretch ended in time
+        phases = json.loads(ends.read_text())
+        if phases.get("missed") == 0:
             raise BenchError(f"vdd stayed under {POWER_UP_WAKE} V until "
                              f"{POWER_UP_CHECK * 1e6:g} us into the power-up")
-
-        # follow the latches and the tails' turn-on at fine steps
-        half = [(tail, 0.5 * drop) for tail in TAILS]
-        turned_on, state, (times, traces) = self.power_up_run(f"{name}_turn_on", power_up_text(
-            text, state, start=woken, stop=POWER_UP_CHECK, step=POWER_UP_TURN_ON_STEP, until=half),
-            start=woken, keep=[f"v({tail})" for tail in TAILS])
-        low = [tail for tail in TAILS if state.get(tail, 0.0) <= 0.5 * drop]
-        if low:
+        if phases.get("missed") == 1:
+            low = phases["low"]
             raise BenchError(f"{len(low)} tails under half their design current "
-                             f"{POWER_UP_CHECK * 1e6:g} us into the power-up, first {low[0]}")
-        fold, tail = fastest_turn_on(times, traces, drop)
+                             f"{POWER_UP_CHECK * 1e6:g} us into the power-up, first {low[0][0][2:-1]}")
+        woken, turned_on = phases["ends"]
+
+        # read the turn-on's fastest e-fold
+        names, values = read_raw(raw)
+        raw.unlink()
+        columns = {column: index for index, column in enumerate(names)}
+        missing = [tail for tail in TAILS if f"v({tail})" not in columns]
+        if missing:
+            raise BenchError(f"{name} wrote no {missing[0]}")
+        fine = (values[:, 0] >= woken) & (values[:, 0] <= turned_on)
+        traces = {tail: values[fine, columns[f"v({tail})"]] for tail in TAILS}
+        fold, tail = fastest_turn_on(values[fine, 0], traces, drop)
         self.turn_on[name] = (woken, turned_on, fold, tail)
         print(f"  fine steps from {woken * 1e9:.1f} to {turned_on * 1e9:.1f} ns, fastest e-fold "
               f"{fold * 1e9:.2f} ns ({tail})", flush=True)
@@ -416,47 +520,38 @@ class Bench:
             raise BenchError(f"{tail} turns on with an e-fold of {fold * 1e12:.0f} ps, under the "
                              f"power-up's {POWER_UP_TURN_ON_STEP * 1e12:.0f} ps step")
 
-        # settle the servos at long steps
-        _, state, _ = self.power_up_run(f"{name}_settle", power_up_text(
-            text, state, start=turned_on, stop=POWER_UP_STOP, step=POWER_UP_STEP, record=record),
-            start=turned_on)
+        # keep the last point's node voltages
+        state = {node: value for node, value in node_values(names, values[-1]).items()
+                 if "#" not in node and node != "time"}
+        if not state:
+            raise BenchError(f"no node voltages at the end of {name}")
         return state
 
     def oscillator_power_up(self, band, v_tune, record=()):
         """The power-up that the oscillator and fit runs start from, at band from v_tune."""
         return self.power_up("power_up", self.deck_text(LOOP_DECK, oscillator_values(band, v_tune)), record)
 
-    def power_up_run(self, name, text, start=0.0, keep=()):
-        """End time, node voltages and kept traces of one stretch of a power-up that began at start.
-
-        keep names the vectors whose traces come back, as (times, {name: trace}) on the power-up's
-        time; without keep that part is None.
-        """
-        raw = self.workdir / "power_up.raw"
-        raw.unlink(missing_ok=True)
-        self.power_up_stretch, self.power_up_start = name, start
-        print(f"running {name}", flush=True)
-        self.run_text(name, ngspice.with_klu(text))
-        names, values = read_raw(raw)
-        kept = None
-        if keep:
-            columns = {column: index for index, column in enumerate(names)}
-            missing = [column for column in keep if column not in columns]
-            if missing:
-                raise BenchError(f"{name} wrote no {missing[0]}")
-            kept = (start + values[:, 0], {column[2:-1]: values[:, columns[column]] for column in keep})
-        raw.unlink()
-        state = {node: value for node, value in node_values(names, values[-1]).items()
-                 if "#" not in node and node != "time"}
-        if not state:
-            raise BenchError(f"no node voltages at the end of {name}")
-        return start + float(values[-1, 0]), state, kept
-
     # blocks measured for the model
 
     def oscillator_run(self, name, band, v_tune, stop):
-        """The ten-cycle deck with no reference edge, so its start is the ten-cycle run's own."""
-        self.simulate(name, LOOP_DECK, oscillator_values(band, v_tune, stop))
+        """The ten-cycle deck with no reference edge, run to stop, its copy at FORK held for ten_cycle.
+
+        Its start is the ten-cycle run's own, so the ten-cycle run goes on from the copy instead of
+        running the start again.
+        """
+        text = self.powered_text(LOOP_DECK, oscillator_values(band, v_tune, SHARED_STOP))
+        self.close()
+        print(f"running {name}", flush=True)
+        try:
+            self.held = session.Fork(text, self.workdir, name, FORK, stop)
+        except ngspice.SpiceError as error:
+            self.cpu[name] = error.cpu
+            print(f"  {name} failed", flush=True)
+            raise
+        self.held_key = (band, v_tune)
+        self.cpu[name] = self.held.first_cpu
+        print(f"  {name} took {self.held.first_cpu:.1f} s of CPU, its copy held from "
+              f"{self.held.fork_time * 1e9:.3f} ns", flush=True)
         return self.ten_cycle_traces(name)
 
     def frequency(self, times, traces, start):
@@ -582,19 +677,39 @@ class Bench:
         return times, traces
 
     def ten_cycle(self, fit, ref_delay, offset=TEN_CYCLE_OFFSET, cycles=10, name="ten_cycle"):
-        """Closed loop on transistors from a phase offset, started as the fit run started.
+        """Closed loop on transistors from a phase offset, going on from the fit run's held copy.
 
         The fit run is this deck with no reference, from the same power-up and tuning voltage and
         at the same step, so both runs take the same steps up to the detector's release and the
         fit's feedback edges place the reference. The dividers start from rest at the start of
         both runs, and the cml2cmos coupling settles with a time constant of about 2.5 ns, so the
-        reference waits for the third feedback edge.
+        reference waits for the third feedback edge. The held copy takes the reference and reset
+        sources that a run of its own would have and runs on to the end.
         """
         ref_edge = reference_edge(fit, ref_delay, offset)
         stop = ref_edge + ref_delay + cycles * PERIOD + 0.3e-9
         values = {"t_ref": ref_edge, "t_stop": stop, "t_max": STEP, "v_start": fit["v_guess"],
                   **band_bits(fit["band"])}
-        self.simulate(name, LOOP_DECK, values)
+        if self.held is None or self.held_key != (fit["band"], fit["v_guess"]):
+            raise BenchError(f"{name} goes on from the fit run's held copy, and there is none for band "
+                             f"{fit['band']} at {fit['v_guess']:.4f} V")
+        if ref_edge - RESET_LEAD <= self.held.fork_time:
+            raise BenchError(f"the detector's release at {(ref_edge - RESET_LEAD) * 1e9:.3f} ns comes before "
+                             f"the fit run's copy was held at {self.held.fork_time * 1e9:.3f} ns")
+
+        # give the held copy this run's reference and reset
+        text = self.deck_text(LOOP_DECK, values)
+        stop = deck_params(text)["t_stop"]
+        held, self.held, self.held_key = self.held, None, None
+        print(f"running {name}", flush=True)
+        try:
+            held.resume(name, reference_commands(text, held.fork_time, stop), stop)
+        except ngspice.SpiceError:
+            self.cpu[name] = held.second_cpu or 0.0
+            print(f"  {name} failed", flush=True)
+            raise
+        self.cpu[name] = held.second_cpu
+        print(f"  {name} took {held.second_cpu:.1f} s of CPU", flush=True)
         times, traces = self.ten_cycle_traces(name)
         half = 0.5 * self.vdd
         ref = waveforms.crossings(times, traces["ref"], half, "rise")

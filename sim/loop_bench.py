@@ -62,6 +62,8 @@ def main(argv=None):
             blocks.BlockError, ModelError) as error:
         print(f"loop bench failed: {error}", flush=True)
         return 1
+    finally:
+        bench.close()
 
     print(f"ten-cycle counts {ten['counts']}, first offset {ten['errors'][0] * 1e12:.1f} ps, "
           f"correction {ten['correction'] * 1e3:.3f} mV against {predicted_correction * 1e3:.3f} mV",

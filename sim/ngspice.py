@@ -212,12 +212,8 @@ def check_log(log):
             raise SpiceError(line.strip())
 
 
-def run(deck_text, workdir, name="run"):
-    """Run one ngspice batch job in workdir; return (log, cpu_seconds)."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
+def environment(workdir):
+    """Environment of a run in workdir, with the start-up file that ngspice reads."""
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         (workdir / ".spiceinit").write_text(spiceinit_text())
@@ -225,10 +221,25 @@ def run(deck_text, workdir, name="run"):
     env.setdefault("PDK", "ihp-sg13g2")
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
     env["ROOT"] = str(ROOT)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    return env
+
+
+def run(deck_text, workdir, name="run", program=("ngspice", "-b"), arguments=()):
+    """Run one batch job on a deck in workdir; return (log, cpu_seconds).
+
+    program and arguments go before and after the deck's name, so a job of sim.session can run
+    the deck in ngspice's shared library instead.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = environment(workdir)
     # Reap the run itself, so its CPU time is its own while other runs go on beside it.
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+        process = subprocess.Popen([*program, deck.name, *arguments], cwd=workdir, env=env,
                                    stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)

@@ -101,8 +101,7 @@ def power_up(bench, output, band, vtune):
     run.workdir = bench.workdir / output
     run.oscillator_power_up(band, vtune, record=RECORD)
     times, traces = waveforms.read_wrdata(run.workdir / "power_up_record.txt", RECORD)
-    settle_start = run.turn_on["power_up"][1]
-    return run, settle_start + times, traces
+    return run, times, traces
 
 
 def main(argv=None):

@@ -5,8 +5,9 @@ import re
 import numpy as np
 import pytest
 
-from sim.harness import (POWER_UP_CHECK, POWER_UP_RAMP, POWER_UP_TURN_ON_STEP, BenchError, band_bits,
-                         fastest_turn_on, power_up_text, ramp_value, raw_point, read_raw, set_params)
+from sim.harness import (POWER_UP_CHECK, POWER_UP_RAMP, POWER_UP_STOP, POWER_UP_TURN_ON_STEP, TAILS, BenchError,
+                         band_bits, deck_params, fastest_turn_on, power_up_phases, power_up_text, ramp_value,
+                         raw_point, read_raw, reference_commands, set_params, source_corners, source_value)
 
 DECK = """* power-up case
 .param v_start=0.6 vcc=2.5 vdd=1.2
@@ -65,49 +66,76 @@ def write_raw(path, names, rows, binary=True):
         path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(values) + "\n")
 
 
-def test_ramp_value_from_zero_and_midway():
-    assert ramp_value("{vcc}", 0.0) == f"pwl(0 0 {POWER_UP_RAMP:.9g} {{vcc}})"
-    assert ramp_value("{vcc}", 0.25 * POWER_UP_RAMP) == f"pwl(0 {{vcc*0.25}} {0.75 * POWER_UP_RAMP:.9g} {{vcc}})"
-    assert ramp_value("0.6", 0.5 * POWER_UP_RAMP).startswith("pwl(0 {0.6*0.5} ")
-    assert ramp_value("{vdd}", 2 * POWER_UP_RAMP) == "{vdd}"
+def test_ramp_value_rises_with_the_supplies():
+    assert ramp_value("{vcc}") == f"pwl(0 0 {POWER_UP_RAMP:.9g} {{vcc}})"
+    assert ramp_value("0.6") == f"pwl(0 0 {POWER_UP_RAMP:.9g} 0.6)"
 
 
-def test_first_stretch_ramps_from_zero_and_stops_at_the_wake():
-    text = power_up_text(DECK, stop=3e-6, step=4e-9, until=[("xpll.vb_cml", 0.5)])
+def test_power_up_ramps_from_zero_in_one_run():
+    text = power_up_text(DECK)
     assert re.search(r"^vcc vcc 0 pwl\(0 0 1e-06 \{vcc\}\)$", text, flags=re.M)
     assert re.search(r"^vrun run_src 0 dc 0$", text, flags=re.M)
     assert re.search(r"^vrefp ref_p_src 0 dc 0.45$", text, flags=re.M)
     assert re.search(r"^rl_a outp mid 1m$", text, flags=re.M)
     assert ".options method=gear" in text and ".tran" not in text
     assert "vhold_1 vtune 0 pwl(0 0 1e-06 {v_start})" in text
-    lines = control_block(text)
-    assert lines[0] == "stop when v(xpll.vb_cml) > 0.5"
-    assert lines[1] == "tran 2e-09 3e-06 0 4e-09 uic"
-    assert lines[-1] == "write power_up.raw"
+    assert control_block(text) == [f"tran 2e-09 {POWER_UP_STOP:.9g} 0 2.5e-08 uic", "set filetype=binary",
+                                   "write power_up.raw"]
 
 
-def test_later_stretch_holds_the_state_and_goes_on_with_the_ramp():
-    state = {"xpll.cp": 0.6, "vtune": 0.6, "outp": 2.5}
-    text = power_up_text(DECK, state, start=0.6e-6, stop=3e-6, step=POWER_UP_TURN_ON_STEP,
-                         until=[("a", 0.2), ("b", 0.3)])
-    assert re.search(r"^vcc vcc 0 pwl\(0 \{vcc\*0.6\} 4e-07 \{vcc\}\)$", text, flags=re.M)
-    assert ".options noopiter" in text
-    assert "+ v(outp)=2.5" in text
-    lines = control_block(text)
-    assert lines[0] == "stop when v(a) > 0.2 when v(b) > 0.3"
-    assert lines[1] == f"tran {POWER_UP_TURN_ON_STEP / 2:g} 2.4e-06 0 {POWER_UP_TURN_ON_STEP:g}"
-    assert not re.search(r"^\.ic v\(xpll\.cp\)=\{v_start\}", text, flags=re.M)
-
-
-def test_last_stretch_keeps_its_end_and_records_from_the_check():
-    state = {"outp": 2.5}
-    plain = control_block(power_up_text(DECK, state, start=1.2e-6, stop=16e-6, step=25e-9))
-    assert plain == ["tran 1.25e-08 1.48e-05 1.4675e-05 2.5e-08", "set filetype=binary", "write power_up.raw"]
-    recorded = control_block(power_up_text(DECK, state, start=1.2e-6, stop=16e-6, step=25e-9,
-                                           record=["v(a)", "@n.x[ids]"]))
+def test_power_up_records_every_point():
+    recorded = control_block(power_up_text(DECK, record=["v(a)", "@n.x[ids]"]))
     assert recorded[0] == "save all v(a) @n.x[ids]"
-    assert recorded[1] == f"tran 1.25e-08 1.48e-05 {POWER_UP_CHECK - 1.2e-6 - 25e-9:.9g} 2.5e-08"
+    assert recorded[1].startswith("tran 2e-09 ")
     assert recorded[2] == "wrdata power_up_record.txt v(a) @n.x[ids]"
+
+
+def test_power_up_phases_narrow_the_step_between_the_wake_and_the_tails():
+    phases = power_up_phases(2.5)
+    assert [phase["step"] for phase in phases] == [4e-9, POWER_UP_TURN_ON_STEP, 25e-9]
+    assert phases[0]["until"] == [["v(vdd)", 0.25]]
+    assert len(phases[1]["until"]) == len(TAILS)
+    assert phases[1]["until"][0][1] == pytest.approx(0.2)
+    assert phases[0]["by"] == phases[1]["by"] == POWER_UP_CHECK
+    assert "until" not in phases[2]
+
+
+TEN_CYCLE = """* ten cycles
+.param vdd=1.2
+.param t_ref=5.96068211904e-09 t_stop=3.86073164747e-08 t_max=3e-12
+vrefp ref_p_src 0 pulse(0.45 0.75 {t_ref-50p} 100p 100p 1.5n 3.2n)
+vrefn ref_n_src 0 pulse(0.75 0.45 {t_ref-50p} 100p 100p 1.5n 3.2n)
+vrst rst_src 0 pwl(0 {vdd} {t_ref-1.6n} {vdd} {t_ref-1.5n} 0)
+"""
+
+
+def test_source_value_reads_numbers_and_expressions():
+    params = deck_params(TEN_CYCLE)
+    assert params["t_ref"] == 5.96068211904e-09 and params["vdd"] == 1.2
+    assert source_value("100p", params) == pytest.approx(1e-10)
+    assert source_value("{t_ref-1.6n}", params) == pytest.approx(5.96068211904e-09 - 1.6e-9, abs=1e-24)
+    assert source_value("{vdd*0.5}", params) == 0.6
+    with pytest.raises(BenchError):
+        source_value("{unknown+1}", params)
+
+
+def test_reference_commands_give_the_sources_and_every_corner():
+    t_ref, stop = 5.96068211904e-09, 3.86073164747e-08
+    lines = reference_commands(TEN_CYCLE, 3e-9, stop)
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters[0].startswith("alter @vrefp[pulse] = [ 0.45 0.75 5.91068211904")
+    assert alters[2].startswith("alter @vrst[pwl] = [ 0.0 1.2 4.36068211904")
+    corners = [float(line.split()[1]) for line in lines if line.startswith("breakpoint")]
+    assert corners == sorted(corners) and corners[0] == pytest.approx(t_ref - 1.6e-9)
+    assert corners[2] == pytest.approx(t_ref - 50e-12)
+    # ten whole pulses and the next one's first two corners fit before the stop
+    assert len(corners) == 2 + 4 * 10 + 2
+    assert all(3e-9 < corner < stop for corner in corners)
+
+
+def test_source_corners_of_a_pulse_repeat_each_period():
+    corners = source_corners("pulse", [0, 1, 1e-9, 1e-10, 1e-10, 1e-9, 3e-9], 0.0, 5e-9)
+    assert corners == pytest.approx([1e-9, 1.1e-9, 2.1e-9, 2.2e-9, 4e-9, 4.1e-9])
 
 
 def test_read_raw_binary_and_ascii(tmp_path):
