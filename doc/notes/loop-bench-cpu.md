@@ -81,3 +81,49 @@ The settling run and the ten-cycle run need the fit, the block measurements and 
 path's delay, but not each other, so the bench now runs them side by side, each in a folder of
 its own, and reads each run's CPU time from its own process. The CPU time is unchanged; the
 bench's wall time falls by the shorter of the two.
+
+## One power-up run and a shared start
+
+The project's whole CI must stay at or under 100 CPU minutes, and the loop bench is its largest
+share. Two parts of each corner's run were simulated more than once:
+
+- The power-up ran as three decks (ramp, turn-on, settle), each starting from the state of the
+  one before, held as `.ic` through an operating point of its own.
+- The fit run and the ten-cycle run take the same steps up to the detector's release, and the
+  ten-cycle run simulated that start again, with a power-up's `.ic` and an operating point.
+
+Both now run in ngspice's shared library (`sim/session.py`). The power-up is one transient
+whose largest step the session narrows stretch by stretch, ending each stretch on the same
+circuit levels as before (vdd past 0.25 V, then every tail at half its current), so no stretch
+restarts from a held state. The fit run's session forks at 3 ns, before the earliest detector
+release. One copy runs the fit to its stop, and the other is held until the ten-cycle run gives
+it its reference and reset sources, with every corner of those sources set as a breakpoint, and
+runs on to the ten-cycle run's stop. `make lock-full` goes on from the same held copy.
+
+These runs were made with `signoff sim signoff/tauwake.toml loop --corner CORNER` and `... powerup
+--corner CORNER`, before on commit d824955 and after on the harness of commit f4621c0, with
+other workers' runs sharing the machine (their number was not recorded). The vco and div_front
+are simulated from their extractions, every other block from its schematic.
+
+| loop bench run (CPU s) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| band table | 26.6 | 29.9 | 31.9 | 30.9 | 40.8 | 36.4 |
+| power-up | 69.0 | 44.3 | 68.5 | 44.3 | 63.2 | 34.7 |
+| fit (after: with the shared start) | 64.6 | 58.4 | 68.6 | 51.1 | 70.1 | 41.7 |
+| filter, pump, charge, port, reference path | 42.2 | 36.3 | 42.6 | 41.8 | 48.6 | 34.0 |
+| settling run | 187.1 | 203.6 | 197.7 | 190.0 | 198.4 | 165.8 |
+| ten-cycle run (after: from the fork on) | 245.7 | 216.7 | 218.7 | 189.4 | 298.3 | 196.5 |
+| total | 635.3 | 589.1 | 628.0 | 547.7 | 719.3 | 509.1 |
+
+The settling run and the band table did not change, so their columns show how far the CPU time
+of one run moves with the load beside it. The power-up fell by 25 to 29 s a corner, and the
+ten-cycle run by the fit's start.
+
+Every printed figure of the loop bench at tt and ss_hot is the same to every printed digit. At
+ff_cold the ten-cycle correction ratio moved from 0.8801 to 0.8858, the model agreement from
+19.42 to 19.20%, the settled wander from 0.019507 to 0.019510 ps and the frequency error from
+-0.19909 to -0.19912 ppm, because the continued run's steps at the fork differ from those of a
+run started again. The power-up bench fell from 124, 138 and 109 to 71, 76 and 69 CPU s at tt,
+ss_hot and ff_cold. Its bands, tuning voltages and tails are unchanged, and its fastest turn-on
+e-fold moved from 0.532 to 0.526 ns at tt, 0.995 to 0.997 ns at ss_hot and 0.385 to 0.399 ns at
+ff_cold, because the stretches' ends now fall on accepted steps of one run.
