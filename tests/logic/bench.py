@@ -16,12 +16,15 @@ sys.path.insert(0, str(ROOT))
 from model.plant import TABLE_VARIABLE, BandTable, PlantError, table_path  # noqa: E402
 
 CASES = ("cold_start_10g", "cold_start_10g3125", "no_band", "band_edges", "drift", "monitor_after_loss",
-         "standby_zones", "wake_window_edges", "check_window_edges", "wake_new_rate", "loss_of_lock",
-         "registers")
+         "standby_zones", "wake_window_edges", "wake_after_drift_high", "wake_after_drift_low",
+         "check_window_edges", "wake_new_rate", "loss_of_lock", "registers")
 RESET = "reset_outputs"
 
 # cases that fail today, kept in the bench and counted
-KNOWN_MISSES = {}
+KNOWN_MISSES = {
+    "wake_after_drift_high": "no path steps the band when a wake lands past a window edge",
+    "wake_after_drift_low": "no path steps the band when a wake lands past a window edge",
+}
 
 
 class BenchError(RuntimeError):

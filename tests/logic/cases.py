@@ -16,6 +16,8 @@ REF_10G3125 = 322.265625e6
 COLD_LOCK_LIMIT = 6000      # reference cycles
 RELOCK_LIMIT = 2000
 RESEARCH_LIMIT = 12000
+RELOCK_TIME = 1.5e-6       # the specification's relock row
+DRIFT_TIME = 20e-6
 TABLE = load_table()
 
 
@@ -345,6 +347,71 @@ async def wake_window_edges(dut, begin):
             detail = await wake_at(harness, band, level, delay, flag)
             details.append(f"{point:.2f} V, first edge {delay * 1e12:+.0f} ps: {detail}")
     return f"band {band} kept, " + ", ".join(details)
+
+
+def first_run(entries):
+    """The entries of consecutive reference cycles from the first one."""
+    run = entries[:1]
+    for entry in entries[1:]:
+        if entry[0] != run[-1][0] + 1:
+            break
+        run.append(entry)
+    return run
+
+
+async def wake_after_drift(begin, before, after, level, direction):
+    """Lock, drift in lock to one lock point, park, drift on past the window edge, and wake.
+
+    The wake must step the band once toward the window without a new search, and the output must
+    be within 100 ppm and 10 ps and stay there within the relock row's 1.5 us of the wake.
+    """
+    harness, _ = await cold_start(begin, REF_10G)
+    band = harness.band
+    target = DIVIDE * REF_10G
+
+    # a slow drift in lock, 20 us long, that leaves the lock point inside the window
+    await ramp(harness, 0.0, shift_for(band, before, target), round(DRIFT_TIME * REF_10G))
+    await hold_lock(harness, 2)
+    steps = await harness.read(STEPS)
+    require(harness.band == band and steps == 0, f"band {harness.band} and {steps} steps after the drift in lock")
+    parked_at = harness.plant.c0
+
+    # park, and drift on while parked until the lock point is past the window edge
+    await park(harness, band)
+    await ramp(harness, harness.plant.temperature_shift, shift_for(band, after, target), 256)
+
+    # wake, and follow the relock
+    harness.releases.clear()
+    harness.preset_levels.clear()
+    await harness.write(CONTROL, DEFAULT_CONTROL)
+    start = harness.cycle
+    harness.watch()
+    cycles = await harness.until(lambda: harness.locked, RESEARCH_LIMIT, "lock after the wake")
+    await hold_lock(harness, 1)
+    settled = harness.settled(start, target)
+    steps, searches = await harness.read(STEPS), await harness.read(SEARCHES)
+    wakes = first_run(harness.preset_levels)
+    detail = (f"band {band} at {parked_at:.3f} V in standby, lock point {after:.3f} V at the wake: settled "
+              f"{settled * 1e6 / REF_10G:.2f} us and locked {cycles * 1e6 / REF_10G:.2f} us after the wake in band "
+              f"{harness.band}, {steps} steps, {searches} searches, c0 {harness.extremes['c0'][0]:.3f} to "
+              f"{harness.extremes['c0'][1]:.3f} V")
+    require(settled <= RELOCK_TIME * REF_10G, f"{detail}: settled later than {RELOCK_TIME * 1e6:.1f} us")
+    require(harness.band == band + direction, f"{detail}: expected band {band + direction}")
+    require(steps == 1 and searches == 1, f"{detail}: expected one step and one search")
+    require({(lvl0, lvl1) for _, lvl0, lvl1 in wakes} == {level}, f"{detail}: wake preset levels {wakes[:1]}")
+    harness.check_releases()
+    check_output(harness, REF_10G)
+    return detail
+
+
+@case("wake after a drift in standby past the high window edge: one band step, relock within 1.5 us")
+async def wake_after_drift_high(dut, begin):
+    return await wake_after_drift(begin, 0.84, 0.86, (False, True), 1)
+
+
+@case("wake after a drift in standby past the low window edge: one band step, relock within 1.5 us")
+async def wake_after_drift_low(dut, begin):
+    return await wake_after_drift(begin, 0.34, 0.32, (False, False), -1)
 
 
 @case("the check after the search keeps the end band with the lock point near its window edge")

@@ -51,6 +51,7 @@ class Harness:
         self.releases = []
         self.run_rises = []
         self.frequencies = []
+        self.live = []
         self.errors = []
         self.preset_levels = []
         self.first_errors = []
@@ -157,15 +158,18 @@ class Harness:
             run_edge=state["run_edge_fs"] * 1e-15 if run_rose else 0.0,
         )
         result = self.plant.step(controls, period)
+        # an output that is off or a detector held in reset is not settled, whatever the tank does
+        self.live.append(state["en_out"] and not state["pfd_rst"] and not state["pfd_rst_first"])
         self.frequencies.append(result.frequency)
         self.errors.append(result.charge / self.plant.loop.icp)
         if self._first_pending and result.charge:
             self.first_errors.append(result.charge / self.plant.loop.icp)
             self._first_pending = False
         self._follow(result)
-        if len(self.frequencies) > 8192:
-            del self.frequencies[:4096]
-            del self.errors[:4096]
+        if len(self.frequencies) > 32768:
+            del self.frequencies[:16384]
+            del self.errors[:16384]
+            del self.live[:16384]
 
         # plan the feedback edges one cycle late, and set the comparators
         times, levels = 0, 0
@@ -268,15 +272,20 @@ class Harness:
         return (self.output_frequency() / target - 1.0) * 1e6
 
     def settled(self, since, target, ppm=100, error=10e-12):
-        """Reference cycles from a given cycle until frequency and detector error stay settled."""
+        """Reference cycles from a given cycle until frequency and detector error stay settled.
+
+        A cycle with the output off or the detector held in reset is not settled.
+        """
         span = self.cycle - since
         if span > len(self.frequencies):
             raise Miss("settling history is too short")
         frequencies = self.frequencies[-span:]
         errors = self.errors[-span:]
+        live = self.live[-span:]
         last = None
         for index in range(span - 1, -1, -1):
-            if abs(frequencies[index] / target - 1) * 1e6 > ppm or abs(errors[index]) > error:
+            if (not live[index] or abs(frequencies[index] / target - 1) * 1e6 > ppm
+                    or abs(errors[index]) > error):
                 last = index
                 break
         if last is None:

@@ -67,9 +67,10 @@ def test_decode_refuses_unknown_bits(table):
         harness._decode()
 
 
-def settling(table, frequencies, errors):
+def settling(table, frequencies, errors, live=None):
     harness = Harness(None, table, 312.5e6)
     harness.frequencies, harness.errors = list(frequencies), list(errors)
+    harness.live = list(live) if live is not None else [True] * len(frequencies)
     harness.cycle = 100 + len(frequencies)
     return harness
 
@@ -85,6 +86,9 @@ def test_settled_counts_to_the_last_bad_cycle(table):
     assert harness.settled(100, target) == 30
     harness = settling(table, [target] * 100, [0.0] * 100)
     assert harness.settled(100, target) == 0
+    # a dark output or a detector held in reset is not settled, however right the tank is
+    harness = settling(table, [target] * 100, [0.0] * 100, [False] * 40 + [True] * 60)
+    assert harness.settled(100, target) == 40
 
 
 def test_settled_misses_when_still_moving_or_short(table):
