@@ -3,10 +3,10 @@
 import numpy as np
 
 from model.loop import Loop, ModelError
+from model.plant import WINDOW_HIGH, WINDOW_LOW
 
 DIVIDE = 32
 OUTPUTS = {"10g": 312.5e6, "10g3125": 322.265625e6}
-WINDOW = (0.3, 0.9)
 WINDOW_POINTS = (0.3, 0.6, 0.9)
 SPREAD_POINTS = (0.3, 0.45, 0.6, 0.75, 0.9)
 
@@ -18,6 +18,17 @@ SEARCH_PRESET = 0.6
 # settling from the far level.
 PRESET_CYCLES = 80
 RELEASE_CYCLES = 2
+
+# The window monitor after a wake: armed from the release, it steps the band when a window flag on
+# C0 has passed two synchroniser stages and held for WAKE_HOLD ctrl_clk cycles, and the band
+# register takes the step one cycle later, four reference cycles to each.
+WAKE_HOLD = 2
+MONITOR_CYCLES = 4 * (2 + WAKE_HOLD)
+STEP_CYCLES = 4
+WINDOW_HYSTERESIS = 0.005   # the window comparators' hysteresis at tt (window_tb)
+# A drift while parked that leaves the lock point this far past a window edge: the wake must step
+# the band once (tauwake logic bench, wake_after_drift cases).
+DRIFT_PAST = 0.01
 
 # the sequencer's waits in reference cycles, four to each of the logic's clock cycles
 BIAS_WAIT_CYCLES = 4 * 96
@@ -61,27 +72,104 @@ def lock_time(loop, error0, frequency_offset, cycles=None, hold=HOLD_CYCLES, swi
     errors, _, v_tune = loop.step_response(error0, cycles, frequency_offset, samples_per_cycle=4)
     if swing is not None:
         swing.append(float(np.max(np.abs(v_tune))))
+    return settled_time(loop, errors, hold, f"from {error0 * 1e12:.0f} ps and {frequency_offset / 1e6:.2f} MHz")
+
+
+def settled_time(loop, errors, hold, case):
+    """Time (s) from the first compare after which every cycle is within LOCK_PPM and LOCK_ERROR."""
     if not np.all(np.isfinite(errors)):
         raise ModelError("model step response is not finite")
     ppm = np.abs(np.diff(errors)) / loop.period * 1e6
     inside = (np.abs(errors[:-1]) < LOCK_ERROR) & (ppm < LOCK_PPM)
     if not np.all(inside[-hold:]):
-        raise ModelError(f"model not in lock after {cycles} cycles from {error0 * 1e12:.0f} ps "
-                         f"and {frequency_offset / 1e6:.2f} MHz")
+        raise ModelError(f"model not in lock after {len(errors)} cycles {case}")
     outside = np.nonzero(~inside)[0]
     first = 0 if len(outside) == 0 else outside[-1] + 1
     return first * loop.period
 
 
+def wake(table, loop_for, band, preset, lock, error0, target, vdd, cycles=None, swing=None):
+    """Time (s) from the detector's release until lock holds, and the window monitor's band step.
+
+    The tank has drifted so that band locks at lock. C0 starts at the preset, and the window
+    monitor, armed from the release, steps the band once if a window flag holds. The loop then
+    goes on from its state at the step in the next band, whose lock point the same drift sets.
+    loop_for(kvco) gives the loop at an oscillator gain. A list given as swing gets the largest
+    excursion of v_tune from the preset (V).
+    """
+    cycles = cycles or MODEL_CYCLES
+    scale = target / table.frequency(band, lock)
+    loop = loop_for(scale * table.gain(band, lock))
+    states = []
+    errors, _, v_tune = loop.step_response(error0, cycles, scale * table.frequency_step(band, lock, preset),
+                                           samples_per_cycle=4, states=states)
+    states = np.array(states)
+    step, sign = monitor_step(window_flags(preset + states[:, 1], vdd))
+    case = f"from {preset:.3f} V to a lock at {lock:.3f} V and {error0 * 1e12:.0f} ps"
+    if step is None:
+        if swing is not None:
+            swing.append(float(np.max(np.abs(v_tune))))
+        return settled_time(loop, errors, HOLD_CYCLES, case), 0
+
+    # the next band, with the loop's state at the step taken from the tuning voltage there
+    at_step = states[step]
+    vtune = preset + at_step[2]
+    after = band + sign
+    loop_after = loop_for(scale * table.gain(after, table.vtune_for(after, target / scale)))
+    start = [at_step[0] - at_step[2], at_step[1] - at_step[2], 0.0, at_step[3]]
+    later, _, v_later = loop_after.step_response(error0, cycles, scale * table.frequency(after, vtune) - target,
+                                                 samples_per_cycle=4, start=start)
+    if swing is not None:
+        swing.append(float(max(np.max(np.abs(v_tune[:4 * step])), np.max(np.abs(v_later + vtune - preset)))))
+    joined = np.concatenate([errors[:step], later])
+    return settled_time(loop_after, joined, HOLD_CYCLES, f"{case} and a step to band {after}"), sign
+
+
 def zone_cases(vdd):
-    """(preset, lock) tuning voltages at the edges of each standby zone."""
+    """(preset, lock) tuning voltages of the wakes.
+
+    Each standby zone's edges inside the window monitor's window, and a lock point DRIFT_PAST
+    beyond each window edge, which a drift while parked leaves there.
+    """
     scale = vdd / 1.2
-    edges = [WINDOW[0]] + [threshold * scale for threshold in ZONE_THRESHOLDS] + [WINDOW[1]]
+    low, high = WINDOW_LOW * scale, WINDOW_HIGH * scale
+    edges = [low] + [threshold * scale for threshold in ZONE_THRESHOLDS] + [high]
     cases = []
     for zone, level in enumerate(PRESET_LEVELS):
         for lock in (edges[zone], edges[zone + 1]):
             cases.append((level * scale, lock))
+    cases.append((PRESET_LEVELS[0] * scale, low - DRIFT_PAST))
+    cases.append((PRESET_LEVELS[-1] * scale, high + DRIFT_PAST))
     return cases
+
+
+def window_flags(c0, vdd, hysteresis=WINDOW_HYSTERESIS):
+    """vt_lo and vt_hi at each reference edge from C0 (V), each with its hysteresis."""
+    scale = vdd / 1.2
+    low, high, half = WINDOW_LOW * scale, WINDOW_HIGH * scale, hysteresis / 2
+    flags = []
+    below = above = False
+    for volts in np.asarray(c0, dtype=float).tolist():
+        below = volts < low - half or (below and volts < low + half)
+        above = volts > high + half or (above and volts > high - half)
+        flags.append((below, above))
+    return np.array(flags, dtype=bool).reshape(-1, 2)
+
+
+def monitor_step(flags):
+    """Reference edge at which the window monitor's band step takes effect, and its sign.
+
+    None and 0 if no flag holds for MONITOR_CYCLES.
+    """
+    low = high = 0
+    for index, (below, above) in enumerate(flags.tolist()):
+        low = low + 1 if below else 0
+        high = high + 1 if above else 0
+        if high >= MONITOR_CYCLES:
+            return index + STEP_CYCLES, 1
+        if low >= MONITOR_CYCLES:
+            return index + STEP_CYCLES, -1
+    return None, 0
 
 
 def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
@@ -91,25 +179,30 @@ def make_loop(pump, charge, filter_values, kvco, fref, c_vtune):
                 **filter_values)
 
 
-def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, pump_wake, swing=None):
-    """Worst wake-to-lock time over outputs, zones, zone edges and first-edge errors.
+def relock(table, locks, pump, charges, filter_values, c_vtunes, vdd, pump_wake, swing=None, steps=None):
+    """Worst wake-to-lock time over outputs, wakes and first-edge errors.
 
-    The pump stays biased in standby and is opened by the detector's release, so its measured
-    wake from standby (pump_wake, s) adds to the loop's own settling.
+    The wakes are zone_cases: each zone's edges inside the window, and a drift past each window
+    edge. The pump stays biased in standby and is opened by the detector's release, so its
+    measured wake from standby (pump_wake, s) adds to the loop's own settling. A list given as
+    steps gets each wake that stepped the band, as (output, preset, lock, error, sign).
+    Returns (time, output, preset, lock, error, sign) of the slowest wake.
     """
     worst = None
     for output, fref in OUTPUTS.items():
         band, _ = locks[output]
+
+        def loop_for(kvco, output=output, fref=fref):
+            return make_loop(pump, charges[output], filter_values, kvco, fref, c_vtunes[output])
+
         for preset, lock in zone_cases(vdd):
-            loop = make_loop(pump, charges[output], filter_values, table.kvco(band, lock), fref,
-                             c_vtunes[output])
-            offset = table.frequency_step(band, lock, preset)
             for error in FIRST_ERRORS:
-                settle = lock_time(loop, error, offset, swing=swing)
-                total = (PRESET_CYCLES + RELEASE_CYCLES) * loop.period + pump_wake + settle
-                case = (total, output, preset, lock, error)
+                settle, sign = wake(table, loop_for, band, preset, lock, error, DIVIDE * fref, vdd, swing=swing)
+                total = (PRESET_CYCLES + RELEASE_CYCLES) / fref + pump_wake + settle
+                if sign and steps is not None:
+                    steps.append((output, preset, lock, error, sign))
                 if worst is None or total > worst[0]:
-                    worst = case
+                    worst = (total, output, preset, lock, error, sign)
     return worst
 
 

@@ -135,10 +135,13 @@ class Loop:
             return values[0] + self.i_down * (offset - offsets[0])
         return float(np.interp(offset, offsets, values))
 
-    def step_response(self, error0, cycles, frequency_offset=0.0, samples_per_cycle=16):
+    def step_response(self, error0, cycles, frequency_offset=0.0, samples_per_cycle=16, start=None,
+                      states=None):
         """Detector errors e[k] and v_tune after a phase step of error0 seconds.
 
-        frequency_offset is the oscillator's error at the starting v_tune (Hz).
+        frequency_offset is the oscillator's error at the starting v_tune (Hz). The states are
+        deviations from that start; start gives them at the first edge (zero if None). A list
+        given as states gets the state at each reference edge, before the pump's charge.
         Returns (errors, times, v_tune) with v_tune sampled samples_per_cycle times a cycle.
         """
         a = self.state_matrix()
@@ -147,9 +150,11 @@ class Loop:
         step, drift_step = self._discretise(a, drift, sub)
         before, drift_before = self._discretise(a, drift, self.divider_delay)
 
-        state = np.zeros(4)
+        state = np.zeros(4) if start is None else np.array(start, dtype=float)
         errors, times, v_tune = [], [], []
         for cycle in range(cycles):
+            if states is not None:
+                states.append(state.copy())
             # read the advance one divider delay before the reference edge
             sampled = before @ state + drift_before
             error = error0 - sampled[3]

@@ -217,7 +217,58 @@ class Curves:
         return gain
 
     def frequency_step(self, band, start, stop, steps=32):
-        """Frequency change from start to stop (V) in band, integrated from Kvco (Hz)."""
+        """Frequency change from start to stop (V) in band, integrated from its gain (Hz)."""
         grid = np.linspace(start, stop, steps + 1)
-        gains = np.array([self.kvco(band, vtune) for vtune in grid])
+        gains = np.array([self.gain(band, vtune) for vtune in grid])
         return float(np.trapezoid(gains, grid))
+
+    def gain(self, band, vtune):
+        """Kvco (Hz/V) at vtune, held at the end value beyond the table.
+
+        A band measured only at the window's ends takes the shape of the nearest fully measured
+        band, scaled to its own ends.
+        """
+        low, high = self.table.vtune_v[0], self.table.vtune_v[-1]
+        vtune = min(max(vtune, low), high)
+        if self.table.complete(band):
+            return self.kvco(band, vtune)
+        shape = self._shape(band)
+        return self._scale(band, shape) * self.kvco(shape, vtune)
+
+    def frequency(self, band, vtune):
+        """Frequency (Hz) at vtune: the nearest measured point and the gain from there."""
+        if self.table.complete(band):
+            points, values = self.table.points(band)
+            nearest = min(range(len(points)), key=lambda index: abs(points[index] - vtune))
+            return values[nearest] + self.frequency_step(band, points[nearest], vtune)
+        shape = self._shape(band)
+        low, _ = self.table.ends(band)
+        return low + self._scale(band, shape) * (self.frequency(shape, vtune)
+                                                 - self.frequency(shape, self.table.vtune_v[0]))
+
+    def vtune_for(self, band, target, spread=0.3):
+        """Tuning voltage (V) at which band gives target, within spread beyond the table's ends."""
+        low, high = self.table.vtune_v[0] - spread, self.table.vtune_v[-1] + spread
+        if not self.frequency(band, low) <= target <= self.frequency(band, high):
+            raise BandTableError(f"band {band} does not reach {target / 1e9:.4f} GHz between "
+                                 f"{low:.2f} and {high:.2f} V")
+        for _ in range(32):   # to 0.3 nV
+            middle = 0.5 * (low + high)
+            if self.frequency(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def _shape(self, band):
+        """The fully measured band nearest band."""
+        complete = [other for other in range(len(self.table.frequency_hz)) if self.table.complete(other)]
+        if not complete:
+            raise BandTableError("no band was measured at every tuning voltage")
+        return min(complete, key=lambda other: (abs(other - band), other))
+
+    def _scale(self, band, shape):
+        """Ratio of band's span between the window's ends to shape's."""
+        low, high = self.table.ends(band)
+        return (high - low) / (self.frequency(shape, self.table.vtune_v[-1])
+                               - self.frequency(shape, self.table.vtune_v[0]))

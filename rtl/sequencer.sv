@@ -49,6 +49,7 @@ module sequencer #(
     output logic             window_restart,
     output logic             lock_enable,
     output logic             monitor_enable,
+    output logic             monitor_arm,
     output logic             capture,
     output logic             parked,
     output logic             searching,
@@ -136,12 +137,14 @@ module sequencer #(
             lock_clear     <= 1'b0;
             search_start   <= 1'b0;
             window_restart <= 1'b0;
+            monitor_arm    <= 1'b0;
             capture        <= 1'b0;
             step_event     <= 1'b0;
             search_event   <= 1'b0;
         end else begin
             search_start   <= 1'b0;
             window_restart <= 1'b0;
+            monitor_arm    <= 1'b0;
             capture        <= 1'b0;
             step_event     <= 1'b0;
             search_event   <= 1'b0;
@@ -205,9 +208,12 @@ module sequencer #(
                         end
 
                     // close the loop once fb runs
+                    // A lock point that drifted past a window edge while parked can't lock, so a
+                    // wake arms the window monitor at once instead of at the first lock.
                     RELEASE:
                         if (position - mark >= WIDTH'(2)) begin
                             window_restart <= 1'b1;
+                            monitor_arm    <= wake;
                             wake           <= 1'b0;
                             state          <= after_search ? SETTLE : LOCK_WAIT;
                             timer          <= after_search ? TIMER_WIDTH'(SETTLE_CYCLES) :

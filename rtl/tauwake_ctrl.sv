@@ -54,6 +54,7 @@ module tauwake_ctrl #(
     logic             lock_enable;
     logic             lost;
     logic             monitor_enable;
+    logic             monitor_arm;
     logic             step_up, step_down;
     logic             capture;
     logic [1:0]       zone;
@@ -105,7 +106,7 @@ module tauwake_ctrl #(
     );
 
     window_monitor monitor (
-        .clk, .rst_n(rst_main_n), .enable(monitor_enable), .vt_hi(vt_hi_s), .vt_lo(vt_lo_s),
+        .clk, .rst_n(rst_main_n), .enable(monitor_enable), .arm(monitor_arm), .vt_hi(vt_hi_s), .vt_lo(vt_lo_s),
         .locked(lock), .band, .step_up, .step_down, .at_end
     );
 
@@ -121,7 +122,7 @@ module tauwake_ctrl #(
         .locked(lock), .step_up, .step_down, .wake_lvl0, .wake_lvl1,
         .band, .en_bias, .en_vco, .en_div, .run_req, .en_cp, .en_out, .pfd_rst_req, .preset,
         .lvl0, .lvl1, .cal_fail,
-        .search_start, .window_restart, .lock_enable, .monitor_enable, .capture, .parked,
+        .search_start, .window_restart, .lock_enable, .monitor_enable, .monitor_arm, .capture, .parked,
         .searching, .state, .step_event, .search_event
     );
 

@@ -151,15 +151,20 @@ def main(argv=None):
 
         attempt("bandwidth and phase margin", loop_dynamics)
 
-        swing = []
+        swing, steps = [], []
         worst = attempt("relock", lambda: relock(table, locks, pump, charges, filter_values, c_vtunes,
-                                                 bench.vdd, wakes["pump_standby_wake"], swing))
+                                                 bench.vdd, wakes["pump_standby_wake"], swing, steps))
         if worst:
-            total, output, preset, lock, error = worst
+            total, output, preset, lock, error, sign = worst
+            step = {0: "no band step", 1: "a band step up", -1: "a band step down"}[sign]
             print(f"  relock worst: {output}, preset {preset:.3f} V to lock {lock:.3f} V, first edge "
-                  f"{error * 1e12:+.0f} ps", flush=True)
+                  f"{error * 1e12:+.0f} ps, {step}", flush=True)
+            for output, preset, lock, error, sign in steps:
+                print(f"  relock with a band step {'up' if sign > 0 else 'down'}: {output}, preset {preset:.3f} V "
+                      f"to lock {lock:.3f} V, first edge {error * 1e12:+.0f} ps", flush=True)
             figures["relock_us"] = total * 1e6
             figures["relock_vtune_swing_v"] = max(swing)
+            figures["relock_band_steps"] = len(steps)
         worst = attempt("cold lock", lambda: cold_lock(table, locks, pump, charges, filter_values,
                                                        c_vtunes, bench.vdd, wakes))
         if worst:

@@ -21,10 +21,7 @@ CASES = ("cold_start_10g", "cold_start_10g3125", "no_band", "band_edges", "drift
 RESET = "reset_outputs"
 
 # cases that fail today, kept in the bench and counted
-KNOWN_MISSES = {
-    "wake_after_drift_high": "no path steps the band when a wake lands past a window edge",
-    "wake_after_drift_low": "no path steps the band when a wake lands past a window edge",
-}
+KNOWN_MISSES = {}
 
 
 class BenchError(RuntimeError):

@@ -146,3 +146,24 @@ def test_frequency_step_integrates_kvco():
     rows[3] = list(reversed(rows[3]))
     with pytest.raises(BandTableError, match="not positive"):
         curves.kvco(3, 0.6)
+
+
+def test_a_band_measured_at_its_ends_takes_the_shape_of_its_complete_neighbour():
+    # band 3 curves as 10 GHz + 200 v + 50 v^2 MHz; band 4 is measured only at 0.3 and 0.9 V, 1% up
+    rows = [[None] * len(VTUNE) for _ in range(16)]
+    rows[3] = [10e9 + 200e6 * v + 50e6 * v ** 2 for v in VTUNE]
+    span = rows[3][-1] - rows[3][0]
+    rows[4][0], rows[4][-1] = rows[3][0] * 1.01, rows[3][0] * 1.01 + 1.1 * span
+    curves = tuning.Curves(tuning.Table(frequency_hz=rows, vce_peak_v=1.4))
+    assert curves.frequency(3, 0.45) == pytest.approx(rows[3][1])
+    assert curves.gain(4, 0.6) == pytest.approx(1.1 * curves.gain(3, 0.6))
+    assert curves.frequency(4, 0.6) == pytest.approx(rows[4][0] + 1.1 * (rows[3][2] - rows[3][0]))
+    assert curves.frequency(4, 0.9) == pytest.approx(rows[4][-1])
+    target = curves.frequency(4, 0.52)
+    assert curves.vtune_for(4, target) == pytest.approx(0.52, abs=1e-6)
+
+    # beyond the table the end gain goes on
+    assert curves.gain(3, 0.95) == pytest.approx(curves.gain(3, 0.9))
+    assert curves.frequency(3, 0.95) == pytest.approx(rows[3][-1] + 0.05 * curves.gain(3, 0.9))
+    with pytest.raises(BandTableError, match="does not reach"):
+        curves.vtune_for(4, rows[4][-1] * 1.05)
