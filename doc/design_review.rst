@@ -417,3 +417,21 @@ Held-out run of the calibrated loop
      - ``make powerup-bands`` (``doc/powerup-bands.md``): 48 of 48 power-ups started at every
        band code at tt, ss_hot and ff_cold. The ``powerup`` row runs this power-up at both
        outputs' bands at each corner and needs every tail settled in each run.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A wake after drift past a window edge never locked; the search reran.
+     - high
+     - A wake arms the window monitor at release, hold two cycles.
+     - Logic bench wake_after_drift cases; model relock misses at tt, ss_hot (pending ``relock``).

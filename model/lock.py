@@ -25,7 +25,9 @@ RELEASE_CYCLES = 2
 WAKE_HOLD = 2
 MONITOR_CYCLES = 4 * (2 + WAKE_HOLD)
 STEP_CYCLES = 4
-WINDOW_HYSTERESIS = 0.005   # the window comparators' hysteresis at tt (window_tb)
+# The window comparators' hysteresis: the logic plant's 5 mV, inside the 4.2 to 8.0 mV that
+# benches/window_tb.sp gives over the corners.
+WINDOW_HYSTERESIS = 0.005
 # A drift while parked that leaves the lock point this far past a window edge: the wake must step
 # the band once (tauwake logic bench, wake_after_drift cases).
 DRIFT_PAST = 0.01

@@ -5,15 +5,20 @@ half-rate serializer at 20 to 20.625 Gb/s, so it makes 10.0 GHz from a 312.5 MHz
 10.3125 GHz from 322.265625 MHz with N = 32. Its loop is built around a dual-compensated charge
 pump, whose servo amplifiers hold the up and down currents equal to a resistor-defined reference
 as the tuning voltage moves. A standby state keeps the band code, presets the tuning voltage to
-the zone it left and relocks in about a microsecond.
+the zone it left and relocks in about a microsecond. A wake whose lock point drifted past a window
+edge while the loop was parked steps the band once and takes longer: in the model up to 1.66 us at
+tt and 2.05 us at ss_hot, so such a wake fails the relock row.
 
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
 calibrates the loop and runs standby. The oscillator's varactors are biased from a string fed by
 the bias block's temperature- and supply-stable tuning reference, through a replica of the
 varactor, so its gain holds within 1.3 times over the tuning window at every corner. The model
 bench meets every one of its rows at tt, ss_hot and ff_cold except the stretch goal for the cold
-lock. From a cold start the logic waits for the bias and the pump before it searches the band, and
-a wake from standby keeps its band. Every block runs on transistors in the loop bench at each
+lock and the relock row at tt and ss_hot, which a wake after a drift past a window edge misses.
+From a cold start the logic waits for the bias and the pump before it searches the band. A wake
+from standby keeps its band while the lock point stays inside the window; where it drifted past a
+window edge, the window monitor, armed at the wake's release, steps the band once without a new
+search. Every block runs on transistors in the loop bench at each
 corner, in a ten-cycle run started in lock and a settling run with a fitted oscillator, so the
 loop's lock at ss_hot and ff_cold rests on those two runs. A full lock from a phase error with
 every block on transistors has been run at tt only (`make lock-full`), and so has standby with
@@ -53,9 +58,10 @@ ends by at most 0.04% (note vco: the extraction in the loop's simulations). The 
 from `signoff sim signoff/vco.toml tank` on Magic's own extraction of the vco (commit fc76aee,
 which differs from 4d3c82d only in notes), and the front row from `signoff run
 signoff/div_front.toml` in the CI run on a clean clone of commit ce0f99e, since when div_front has
-not changed. The logic rows come from a hand run of the logic bench on 7d4f267, with the plant's
-band table from the extracted vco, and the flow rows from a hand run on 185f951, since when the
-logic has not changed. Where a figure is the model's, its parameters were measured in the same run. Random
+not changed. The relock row, the logic rows and the flow rows come from hand runs of the model,
+logic and flow benches on commit 2d5fa7d, which changed the logic and the model's relock; the
+model bench's other figures in that run are the same as on 4d3c82d. Where a figure is the model's,
+its parameters were measured in the same run. Random
 jitter is an estimate from the oscillator's impulse sensitivity and .noise, because ngspice has no
 periodic noise analysis. Open rows are listed with their reasons in `signoff/pending`.
 
@@ -75,7 +81,7 @@ periodic noise analysis. Open rows are listed with their reasons in `signoff/pen
 | pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench | met |
 | bandwidth | 3 to 6 MHz | 4.48 to 5.92 MHz | 3.86 to 5.35 MHz | 4.51 to 5.53 MHz | model bench (model) | met |
 | phase_margin | at least 50 deg | 59.1 deg | 58.9 deg | 58.9 deg | model bench (model) | met |
-| relock | at most 1.5 us | 0.94 us | 1.17 us | 0.83 us | model bench (model, with the pump's measured wake) | met |
+| relock | at most 1.5 us | 1.66 us | 2.05 us | 1.34 us | model bench on 2d5fa7d (model, with the pump's measured wake and the window monitor's step after a drift past a window edge) | pending at tt and ss_hot |
 | cold_lock (stretch) | at most 4 us | 6.41 us | 6.61 us | 6.33 us | model bench (model, with the bias wait and the measured wakes) | printed only |
 | bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench | met |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench | met |
@@ -86,10 +92,10 @@ periodic noise analysis. Open rows are listed with their reasons in `signoff/pen
 | lock_typical_settled, lock_settled | at most 2 ps | 0.22 ps | 0.23 ps | 0.020 ps | loop bench, settling run (fitted oscillator) | met |
 | lock_typical_frequency, lock_frequency | within ±100 ppm | -2.2 ppm | -2.4 ppm | -0.20 ppm | loop bench, settling run (fitted oscillator) | met |
 | model_agreement | at most 20% | 9.9% | 9.9% | 19.4% | loop bench, settling run against the model | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 12, 0 | | | logic bench (cocotb in Icarus around the model) | met |
-| flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
-| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.223 ns, 0.332 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
-| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.110 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 14, 0 | | | logic bench on 2d5fa7d (cocotb in Icarus around the model) | met |
+| flow_routing | 0 violations | 0 | | | flow bench on 2d5fa7d (stock OpenROAD flow, routed layout) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.225 ns, 0.348 ns | | | flow bench on 2d5fa7d (slow Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.116 ns | | | flow bench on 2d5fa7d (fast Liberty alone, 5% derate, extracted parasitics) | met |
 | powerup (the project's own row) | 20 tails settled in each run | 20, 20 | 20, 20 | 20, 20 | power-up bench, the loop's power-up at both outputs' bands | met |
 
 The oscillator core is drawn (`layout/vco.py`, 16016 um²) and every loop and model figure above
@@ -261,7 +267,7 @@ runs (note vco: the extraction in the loop's simulations). The CI run on a clean
 bench took 741, 720 and 848 CPU s at tt, ss_hot and ff_cold, and its model bench 337, 375 and
 365 s, and it printed the same worst figures as the hand runs. CPU time on this machine moves by
 up to 40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
-45 minutes, the model bench's 15 minutes and the pump bench's 6 minutes.
+45 minutes, the model and flow benches' 20 minutes and the pump bench's 6 minutes.
 
 ## Files
 

@@ -22,8 +22,8 @@ Features:
 - third-order passive loop filter on chip
 - standby that parks the oscillator and dividers, keeps the band, presets the tuning voltage to
   its zone on wake and releases the dividers on a reference edge
-- window monitor that steps the band as the temperature drifts, with lock and loss-of-lock
-  detection
+- window monitor that steps the band as the temperature drifts, in lock and after a wake, with
+  lock and loss-of-lock detection
 - CML output into 2 x 150 fF
 - 2.5 V and 1.2 V supplies
 
@@ -32,11 +32,12 @@ schematic or the extracted layout. The loop, model, pump and power-up bench figu
 run of each bench at each corner with `signoff sim` on commit 4d3c82d, with div_front and vco
 extracted. The vco's extraction is reduced for these runs, as the Oscillator section describes.
 The tank bench figures come from `signoff sim signoff/vco.toml tank` on commit fc76aee (which
-differs from 4d3c82d only in notes), on Magic's extraction of the vco. The logic bench was run by
-hand on 7d4f267, with the plant's band table from the extracted vco. The flow figures come from a
-hand run on commit 185f951, and the front bench's from the CI run on a clean clone of commit
-ce0f99e. Neither the logic nor div_front has changed since. Where a figure is the model's, its
-parameters were measured in the same run.
+differs from 4d3c82d only in notes), on Magic's extraction of the vco. Commit 2d5fa7d changed the
+logic and the model's relock, and the relock, logic bench and flow figures come from hand runs of
+the model, logic and flow benches on it; the model bench's other figures in those runs are the
+same as on 4d3c82d. The logic bench's plant takes the band table from the extracted vco. The front
+bench's figures come from the CI run on a clean clone of commit ce0f99e, and div_front has not
+changed since. Where a figure is the model's, its parameters were measured in the same run.
 
 ## Performance summary
 
@@ -52,7 +53,7 @@ parameters were measured in the same run.
 | deterministic jitter, 20 mV pp on vdd | 0.75 ps pp | 0.40 ps pp | 0.35 ps pp | model bench, model |
 | reference spur | -70.8 dBc | -68.3 dBc | -66.8 dBc | pump bench, schematic |
 | static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
-| relock from standby | 1.17 us | 0.94 us | 0.83 us | model bench, model |
+| relock from standby, worst wake (a drift past a window edge) | 2.05 us, unmet | 1.66 us, unmet | 1.34 us | model bench, model |
 | cold lock (stretch, 4 us) | 6.61 us | 6.41 us | 6.33 us | model bench, model |
 | bias settled after en_bias (2%) | 0.78 us | 0.46 us | 0.29 us | model bench, schematic |
 | pump settled after en_cp (2%) | 0.34 us | 0.23 us | 0.33 us | model bench, schematic |
@@ -178,7 +179,7 @@ extraction of the vco.
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
 | bandwidth | 3 to 6 MHz | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model | model bench |
 | phase_margin | at least 50 deg | 58.9 deg | 59.1 deg | 58.9 deg | model | model bench |
-| relock | at most 1.5 us | 1.17 us | 0.94 us | 0.83 us | model | model bench |
+| relock | at most 1.5 us | 2.05 us, unmet | 1.66 us, unmet | 1.34 us | model | model bench |
 | cold_lock | at most 4 us (stretch) | 6.61 us, unmet | 6.41 us, unmet | 6.33 us, unmet | model | model bench |
 | bias_enable (the project's own row) | at most 1.19 us | 0.78 us | 0.46 us | 0.29 us | schematic | model bench, `benches/bias_enable_tb.sp` |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.34 us | 0.23 us | 0.33 us | schematic | model bench, `benches/cp_wake_tb.sp` |
@@ -194,13 +195,13 @@ extraction of the vco.
 | lock_settled | at most 2 ps | 0.23 ps | 0.22 ps | 0.020 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
 | lock_frequency | within ±100 ppm | -2.4 ppm | -2.2 ppm | -0.20 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
-| logic_cases | at least 7 cases | | 12 | | RTL in Icarus around the model | logic bench |
+| logic_cases | at least 7 cases | | 14 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
 | flow_routing | 0 violations | | 0 | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_setup_slow | slack at least 0 ns | | 0.223 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_slow | slack at least 0 ns | | 0.332 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_setup_slow | slack at least 0 ns | | 0.225 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_slow | slack at least 0 ns | | 0.348 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | flow_setup_fast | slack at least 0 ns | | 0.669 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
-| flow_hold_fast | slack at least 0 ns | | 0.110 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
+| flow_hold_fast | slack at least 0 ns | | 0.116 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
 | tank_range_margin | at least 1.5% | 2.18% | 6.27% | 2.16% | extracted layout (Magic's netlist) | tank bench, `signoff/vco.toml` |
 | powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front and vco extracted, both outputs' bands | power-up bench |
@@ -211,7 +212,11 @@ Power is held at tt alone, and the ss_hot and ff_cold figures are printed for re
 jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The relock and cold lock figures come from the model. The relock adds the pump's measured wake
 from standby, and the cold lock the sequencer's bias wait, the oscillator's start, the band search
-and the preset before the loop's own settling. The bias's settling and the pump's wake from
+and the preset before the loop's own settling. The relock is the worst of 64 wakes at each corner:
+both outputs, four first-edge errors, lock points at each standby zone's edges inside the window
+monitor's window, and lock points 10 mV past each window edge, which a drift while parked leaves
+there. The model follows the window monitor through each wake, and where C0 holds a window flag it
+steps the band and settles in the next band. The bias's settling and the pump's wake from
 power-down are measured in the same model bench run (rows bias_enable and pump_cold_wake), and the
 cold lock would wait for the pump if it came after the loop closes.
 
@@ -219,6 +224,12 @@ The open rows have these causes:
 
 - Three of ten mismatch samples miss the static phase error at tt and at ss_hot, and one of ten at
   ff_cold, mostly from the detector's own timing spread (note Pump mismatch).
+- A wake after a drift that leaves the lock point past a window edge fails the relock row at tt
+  and ss_hot. It relocks in 1.66 and 2.05 us: 0.25 us of preset and release, up to 0.67 and
+  0.81 us until C0 brings the window flag and the monitor steps the band, and 0.73 and 0.98 us of
+  settling from the step's 1% frequency jump (note Window monitor: a wake after a drift past a
+  window edge). Wakes whose lock point stayed inside the window relock within the row: 1.17 us at
+  tt, 1.38 us at ss_hot and 0.95 us at ff_cold at worst, counting those that step the band.
 - The cold lock is a stretch row and gates nothing.
 
 ## Plots
@@ -486,7 +497,8 @@ the sequencer, the binary band search (each bit counts the feedback over 256 ref
 the end code is compared with its neighbour), lock and loss-of-lock detection, the window monitor,
 the standby controller and the registers. The feedback is counted in its own domain in Gray code.
 Yosys's generic `synth` of tauwake_ctrl, with the kit's cells read from its Liberty as black
-boxes, maps the logic to 1259 generic cells, 229 of them flip-flops.
+boxes, maps the logic of commit 2d5fa7d to 1283 generic cells, 231 of them flip-flops (Yosys 0.69,
+hand run).
 
 After reset, or when you set CONTROL.enable, the sequencer raises en_bias and en_cp together and
 waits before it starts the oscillator, so that every bias current, the tuning reference included,
@@ -514,11 +526,21 @@ each corner.
 The window monitor steps the band by one when vt_hi or vt_lo has held for 8 ctrl_clk cycles
 (32 reference cycles), up for vt_hi and down for vt_lo, and raises at_end where band 15 or 0
 leaves no step. It arms at the first lock after the loop closes, whether after the search, a check
-step, a wake or a rerun search, and again after each of its own steps, because the first cycles
-after a close carry the first detector error and the pull-in from the preset level. Once armed it
-stays armed through a loss of lock, so a drift that drops lock before the flags have held is still
+step or a rerun search, and again after each of its own steps, because the first cycles after a
+close carry the first detector error and the pull-in from the preset level. Once armed it stays
+armed through a loss of lock, so a drift that drops lock before the flags have held is still
 followed by a step in lock wait. The comparators sense C0, which carries no proportional step from
 the pump (note Window monitor: band step on a wake).
+
+A wake arms the monitor at the release of the dividers, because lock detection refuses a lock
+while a window flag is set, so a lock point that drifted past a window edge while the loop was
+parked would never let it arm. Until the next lock or its own step it then steps on a flag that
+has held for 2 ctrl_clk cycles, and waits for a fresh lock after that step. In the logic bench, a
+wake after a drift from 0.84 to 0.86 V in standby steps band 7 to 8 and is settled within 100 ppm
+and 10 ps 1.40 us after the wake, and one from 0.34 to 0.32 V steps to band 6 in 1.45 us, with no
+new search; wakes at 0.84 and 0.34 V without a drift keep the band and raise no flag (logic bench,
+hand run on 2d5fa7d, tt plant). In the model such a wake takes up to 1.66 us at tt and 2.05 us at
+ss_hot, which fails the relock row (note Window monitor: a wake after a drift past a window edge).
 
 The flow bench (`make flow`, `flow/run.py`) takes the logic through the kit's stock
 OpenROAD flow at ref/4 and reads back the routed block. With one corner's Liberty loaded at a
@@ -527,10 +549,10 @@ slacks in the results table, and detailed routing leaves no violation and no ant
 
 | quantity | value | run |
 |---|---|---|
-| cell area, without fill | 27 561 um2 | flow bench, hand run on 185f951 |
-| instances, without fill | 1722 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, hand run on 185f951 |
-| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, hand run on 185f951 |
-| flow CPU time | 187 s in the hand run on 185f951, 146 s in the CI run on ce0f99e | flow bench |
+| cell area, without fill | 27 221 um2 | flow bench, hand run on 2d5fa7d |
+| instances, without fill | 1713 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, hand run on 2d5fa7d |
+| power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, hand run on 2d5fa7d |
+| flow CPU time | 394 s (241 s of wall time on two threads, beside three model bench runs) in the hand run on 2d5fa7d | flow bench |
 
 The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
@@ -540,8 +562,10 @@ To enter standby you set CONTROL.standby. The logic records the zone of C0, park
 dividers, keeps the band and holds the detector's reset while the pump stays biased (en_cp stays
 high). When you clear the bit, it presets vtune to the zone's level, releases the dividers on a
 reference edge and releases the detector's reset midway between reference edges once the feedback
-runs. If lock is not reached within 640 ctrl_clk cycles after a wake or a band step, it reruns the
-band search, and it raises cal_fail only if that search fails.
+runs. A lock point that drifted past a window edge while parked makes the window monitor step the
+band once after the wake, without a new search. If lock is not reached within 640 ctrl_clk cycles
+after a wake or a band step, it reruns the band search, and it raises cal_fail only if that search
+fails.
 
 ## Closed loop on transistors
 

@@ -48,13 +48,16 @@ after the release with the loop's own tuning moves taken out at the fitted gain.
 ## Results at tt
 
 The run of record was made on the circuits, logic and benches of commit 185f951 (schematic, with
-the extracted div_front), with the window comparators on c0, the monitor's arming, the bias wait
-of 96 cycles and the pump's fast wake from power-down in place. At tt the two output rates lock
+the extracted div_front), with the window comparators on c0, the monitor's arming at the first
+lock, the bias wait of 96 cycles and the pump's fast wake from power-down in place. The logic has
+since changed in the monitor's arming and hold after a wake, which the override keeps out of this
+run; the run was not made again. At tt the two output rates lock
 at 0.545 and 0.551 V in bands 7 and 10, and the band below each locks at 0.890 and 0.897 V. No
 band at tt puts a lock point between the high zone's 0.7 V and the window comparator's 0.85 V, so
 the run holds band 6 at 0.889 V through the override. The search itself would not pick that band,
-and C0 at that lock point sits above vt_hi, so a lock there is one the monitor would step away
-from once armed. The override stops the monitor in this run.
+and C0 at that lock point sits above vt_hi. Without the override, a wake arms the window monitor
+at the release, and it would step the band once C0 had held vt_hi for two ctrl_clk cycles. The
+override stops the monitor in this run.
 
 | figure | value |
 |---|---|
@@ -128,10 +131,11 @@ preset to within 0.45 ppm/ns.
 C0 rose only from 0.798 to 0.815 V in the 16 relock cycles, while vtune, which carries the pump's
 proportional step, went up to 0.932 V. vtune's cycle mean passed vt_hi's trip point in the fifth
 cycle and stayed above it. On C0 neither flag was raised. In this band the lock point itself lies
-above vt_hi, so C0 will set the flag too as it nears 0.889 V, later than the run shows, and the
-monitor would then step the band once armed. At a lock point inside the window, C0 stays below the
-trip points through the pull-in, as the logic bench's wakes at 0.84 and 0.34 V show in the
-plant.
+above vt_hi, so C0 will set the flag too as it nears 0.889 V, later than the run shows. Without
+the override the monitor, armed since the release, would then step the band, as the logic bench's
+wakes after a drift from 0.84 to 0.86 V and from 0.34 to 0.32 V do in the plant. At a lock point
+inside the window, C0 stays below the trip points through the pull-in, as the logic bench's wakes
+at 0.84 and 0.34 V show in the plant.
 
 The pump's currents follow the output's voltage. At the 0.8 V preset Iup sits 3.0% and Idn 2.0%
 above their values in lock at 0.889 V, and they come back as vtune returns, so the 2.96% and 3.22%
