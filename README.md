@@ -151,7 +151,7 @@ extractions). The two drawn cells' logs go to `build/*.signoff.log` and are prin
 loop's. Only a last line of SIGNOFF PASS is signed off. While rows are open, the verdict is
 SIGNOFF OPEN, and every open row is listed with its reason in `signoff/pending`, which CI prints.
 
-Five faults are planted, each a slip that a designer could make. Each is a patch in
+Six faults are planted, each a slip that a designer could make. Each is a patch in
 `tests/faults/` whose first lines say it is a deliberate test bug, and signoff applies it to a copy
 of the project and expects the row named below to fail.
 
@@ -159,6 +159,7 @@ of the project and expects the row named below to fail.
 |---|---|---|
 | `filter_r0_half_length` | R0 of the loop filter drawn at half its length | model bench, row phase_margin |
 | `logic_search_sign` | the band search keeps a bit on the wrong side of the count | logic bench, row logic_bench |
+| `logic_wake_arm` | the sequencer never arms the window monitor at a wake's release | logic bench, row logic_bench (the two wakes after a drift) |
 | `div_front_hold_via` | the Via3 of the master hold pair's cross-coupling left out of the layout script | LVS in `signoff/div_front.toml` |
 | `vco_varactor_via` | the Via2 that joins each varactor row to the tune_var spine left out of the layout script | LVS in `signoff/vco.toml` |
 | `pump_matching` (`pump_replica_fingers.patch`) | cp_dual's up replica source drawn with 9 fingers instead of 8, so it is no longer a quarter of the up source | pump bench, row pump_current_matching |
