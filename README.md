@@ -205,9 +205,9 @@ ihp-sg13g2) as the command bench `flow`. `flow/run.py` runs the flow from `flow/
 fast Liberty, one at a time, with 5% derates on cells and nets, and prints the route violations
 and the four slacks. The constraints (`flow/tauwake_ctrl.sdc`) clock the logic at ref/4
 (78.125 MHz). The flow's own `make lvs` fails as installed, so the bench does not run it and the
-logic has no LVS. signoff's LVS serves the drawn div_front only. In three runs the flow bench took
-421 to 455 CPU s (306 to 327 s of wall time on two threads) on a busier machine, and 146 CPU s in the
-CI run on ce0f99e.
+logic has no LVS. signoff's LVS serves the drawn div_front only. On the logic of commit 2d5fa7d the
+flow bench took 394 CPU s (241 s of wall time on two threads) in a hand run beside three model
+bench runs, and 313 CPU s (249 s) in the CI run on 0ca11d1.
 
 ## Operating point
 
@@ -238,37 +238,32 @@ matrix with KLU, which leaves out the nodes whose diagonal no device stamps
 
 ## CPU time
 
-Each bench prints the CPU seconds of each simulation it runs. The budgets are 20 CPU minutes a
-corner for the loop bench, 6 for the model bench, 3 for the front, tank and pump benches and 10
-for the flow bench.
+Each bench prints the CPU seconds of each simulation it runs, and the loop, model, pump, power-up,
+logic and flow benches print their wall time. The budgets are 20 CPU minutes a corner for the loop
+bench, 6 for the model bench, 3 for the front, tank and pump benches and 10 for the flow bench.
+Every figure below comes from the CI run on a clean clone of commit 0ca11d1, with an empty HOME,
+on 8 cores.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop bench | 744 s | 719 s | 807 s |
-| model bench | 361 s | 394 s | 396 s |
-| model bench, bias enable and pump wake testbenches | 11 s and 25 s | 8 s and 22 s | 8 s and 26 s |
-| pump bench | 68 s | 67 s | 88 s |
-| pump bench, each of ten mismatch samples | 26 to 34 s | 23 to 27 s | 33 to 44 s |
-| power-up bench, two power-ups and four band-table points | 158 s | 199 s | 150 s |
-| tank bench (Magic's extraction of the vco) | 41 s | 57 s | 44 s |
-| front bench (extracted div_front) | 41 s | 44 s | 46 s |
-| flow bench (no corners) | 187 s | | |
-| logic bench (no corners) | 33 s | | |
+| bench | tt | ss_hot | ff_cold | wall time, longest corner | time-out |
+|---|---|---|---|---|---|
+| loop bench | 720 s | 717 s | 815 s | 600 s | 45 min |
+| model bench | 358 s | 408 s | 416 s | 516 s | 30 min |
+| model bench, bias enable and pump wake testbenches | 9 s and 22 s | 8 s and 20 s | 9 s and 23 s | | |
+| pump bench | 56 s | 52 s | 60 s | 98 s | 6 min |
+| pump bench, each of ten mismatch samples | 20 to 23 s | | | 42 s | 6 min |
+| power-up bench | 114 s | 126 s | 131 s | 96 s | 10 min |
+| tank bench (Magic's extraction of the vco) | 50 s | 53 s | 61 s | 104 s for the check | 6 min |
+| front bench (extracted div_front) | 44 s | 47 s | 50 s | 87 s for the check | 10 min |
+| flow bench (no corners) | 313 s | | | 249 s | 20 min |
+| logic bench (no corners) | 30 s | | | 30 s | 6 min |
 
-The loop, model, pump and power-up figures come from the hand runs of commit 4d3c82d that the
-results table gives, eight runs at a time on 8 cores. The tank bench's come from hand runs on
-fc76aee, three at a time, the front bench's from the CI run on a clean clone of commit ce0f99e, the
-flow bench's from a hand run on 185f951 and the logic bench's from a hand run on 7d4f267. The
-model bench misses its budget by up to 10% with eight runs sharing the machine. Run with at most
-two others beside it, it took 340 CPU s at ss_hot. The drawn vco added about 130 CPU s a corner to
-the model bench and 150 to 190 s to the loop bench, after its extraction was reduced for these
-runs (note vco: the extraction in the loop's simulations). The CI run on a clean clone of commit
-57a707c took 25.0 minutes of wall time (1502 s), within the 30-minute aim, against 17.2 minutes on
-784d46a before the vco was drawn. Its spec check took 793 s and its faults check 686 s. Its loop
-bench took 741, 720 and 848 CPU s at tt, ss_hot and ff_cold, and its model bench 337, 375 and
-365 s, and it printed the same worst figures as the hand runs. CPU time on this machine moves by
-up to 40% between runs of the same deck when other benches run beside it. The loop bench's time-out is
-45 minutes, the model and flow benches' 20 minutes and the pump bench's 6 minutes.
+The whole CI run took 24.0 minutes of wall time and 104.1 CPU minutes (103.3 user, 0.9 sys), over
+the 100 CPU minutes that a 2-core machine allows; the spec check took 722 s and the faults check
+699 s, of which the fault that halves R0 runs the model bench at three corners for 1052 CPU s. The
+model bench misses its 6-minute budget at every corner. Its time-out was 20 minutes in that run,
+less than three times its 516 s of wall time at ff_cold, and is 30 minutes since. Both CPU figures
+stand in `signoff/pending`. CPU time on this machine moves by up to 40% between runs of the same
+deck when other benches run beside it.
 
 ## Files
 

@@ -552,7 +552,7 @@ slacks in the results table, and detailed routing leaves no violation and no ant
 | cell area, without fill | 27 221 um2 | flow bench, hand run on 2d5fa7d |
 | instances, without fill | 1713 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, hand run on 2d5fa7d |
 | power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, hand run on 2d5fa7d |
-| flow CPU time | 394 s (241 s of wall time on two threads, beside three model bench runs) in the hand run on 2d5fa7d | flow bench |
+| flow CPU time | 394 s (241 s of wall time on two threads, beside three model bench runs) in the hand run on 2d5fa7d, 313 s in the CI run on 0ca11d1 | flow bench |
 
 The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
