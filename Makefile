@@ -21,18 +21,13 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' sign-offs run beside the loop's, which takes most of the wall time. At most
-# SIGNOFF_JOBS of the loop's simulations run at once (four, or fewer on a smaller machine), and one
-# of each drawn cell's: with all 8 cores busy the model bench took 358 CPU s at tt in CI, about
-# 1.35 times what it takes alone.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
-
+# The drawn cells' sign-offs run beside the loop's, which takes most of the wall time.
 signoff: extract
 	@echo "signoff run signoff/div_front.toml and signoff/vco.toml, in the background (build/*.signoff.log)"
-	@signoff run -j 1 signoff/div_front.toml > build/div_front.signoff.log 2>&1 & front=$$!; \
-	signoff run -j 1 signoff/vco.toml > build/vco.signoff.log 2>&1 & core=$$!; \
-	echo "signoff run -j $(SIGNOFF_JOBS) signoff/tauwake.toml"; \
-	signoff run -j $(SIGNOFF_JOBS) signoff/tauwake.toml; loop=$$?; \
+	@signoff run signoff/div_front.toml > build/div_front.signoff.log 2>&1 & front=$$!; \
+	signoff run signoff/vco.toml > build/vco.signoff.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/tauwake.toml"; \
+	signoff run signoff/tauwake.toml; loop=$$?; \
 	wait $$front; front=$$?; \
 	wait $$core; core=$$?; \
 	echo "signoff run signoff/div_front.toml"; \

@@ -262,7 +262,9 @@ the 100 CPU minutes that a 2-core machine allows; the spec check took 722 s and 
 699 s, of which the fault that halves R0 runs the model bench at three corners for 1052 CPU s. The
 model bench misses its 6-minute budget at every corner. Its time-out was 20 minutes in that run,
 less than three times its 516 s of wall time at ff_cold, and is 30 minutes since. Both CPU figures
-stand in `signoff/pending`. CPU time on this machine moves by up to 40% between runs of the same
+stand in `signoff/pending`. A second CI run, on commit e5912df with at most four simulations at
+once, took 115.3 CPU minutes and 40.2 minutes of wall time, so that change was reverted (note CI:
+whole CPU time over 100 minutes). CPU time on this machine moves by up to 40% between runs of the same
 deck when other benches run beside it.
 
 ## Files
