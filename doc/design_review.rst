@@ -434,4 +434,10 @@ Review of the built specification
      - A wake after drift past a window edge never locked; the search reran.
      - high
      - A wake arms the window monitor at release, hold two cycles.
-     - Logic bench wake_after_drift cases; model relock misses at tt, ss_hot (pending ``relock``).
+     - Logic bench wake_after_drift cases; model relock 10 mV past the edge misses at tt, ss_hot
+       (pending ``relock``).
+   * - 30
+     - Documents gave the 10 mV drift wake as the longest relock and its ff_cold figure as met.
+     - low
+     - The figures name the 10 mV case; a lock point nearer the edge takes longer.
+     - README, datasheet, pending ``relock``.

@@ -6,21 +6,23 @@ half-rate serializer at 20 to 20.625 Gb/s, so it makes 10.0 GHz from a 312.5 MHz
 pump, whose servo amplifiers hold the up and down currents equal to a resistor-defined reference
 as the tuning voltage moves. A standby state keeps the band code, presets the tuning voltage to
 the zone it left and relocks in about a microsecond. A wake whose lock point drifted past a window
-edge while the loop was parked steps the band once and takes longer: in the model up to 1.66 us at
-tt and 2.05 us at ss_hot, so such a wake fails the relock row.
+edge while the loop was parked steps the band once and takes longer: in the model 1.66 us at tt
+and 2.05 us at ss_hot with the lock point 10 mV past the edge, and longer nearer the edge, so such
+a wake fails the relock row.
 
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
 calibrates the loop and runs standby. The oscillator's varactors are biased from a string fed by
 the bias block's temperature- and supply-stable tuning reference, through a replica of the
 varactor, so its gain holds within 1.3 times over the tuning window at every corner. The model
 bench meets every one of its rows at tt, ss_hot and ff_cold except the stretch goal for the cold
-lock and the relock row at tt and ss_hot, which a wake after a drift past a window edge misses.
+lock and the relock row, which a wake after a drift past a window edge misses.
 From a cold start the logic waits for the bias and the pump before it searches the band. A wake
-from standby keeps its band while the lock point stays inside the window; where it drifted past a
-window edge, the window monitor, armed at the wake's release, steps the band once without a new
-search. Every block runs on transistors in the loop bench at each
-corner, in a ten-cycle run started in lock and a settling run with a fitted oscillator, so the
-loop's lock at ss_hot and ff_cold rests on those two runs. A full lock from a phase error with
+from standby keeps its band while the lock point stays inside the window, though a wake with the
+lock point at the window's edge can step it; where it drifted past a window edge, the window
+monitor, armed at the wake's release, steps the band once without a new search. Every block runs
+on transistors in the loop bench at each corner, in a ten-cycle run started in lock and a
+settling run with a fitted oscillator, so the loop's lock at ss_hot and ff_cold rests on those two
+runs. A full lock from a phase error with
 every block on transistors has been run at tt only (`make lock-full`), and so has standby with
 relock (`make standby`). The first divider stage, div_front, is drawn by a klayout.db script
 (`layout/div_front.py`), signed off alone in `signoff/div_front.toml`, and simulated from its
@@ -81,7 +83,7 @@ periodic noise analysis. Open rows are listed with their reasons in `signoff/pen
 | pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench | met |
 | bandwidth | 3 to 6 MHz | 4.48 to 5.92 MHz | 3.86 to 5.35 MHz | 4.51 to 5.53 MHz | model bench (model) | met |
 | phase_margin | at least 50 deg | 59.1 deg | 58.9 deg | 58.9 deg | model bench (model) | met |
-| relock | at most 1.5 us | 1.66 us | 2.05 us | 1.34 us | model bench on 2d5fa7d (model, with the pump's measured wake and the window monitor's step after a drift past a window edge) | pending at tt and ss_hot |
+| relock | at most 1.5 us | 1.66 us | 2.05 us | 1.34 us | wake with the lock point 10 mV past a window edge, longer nearer the edge; model bench on 2d5fa7d (model, with the pump's measured wake and the window monitor's step) | pending |
 | cold_lock (stretch) | at most 4 us | 6.41 us | 6.61 us | 6.33 us | model bench (model, with the bias wait and the measured wakes) | printed only |
 | bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench | met |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench | met |

@@ -53,7 +53,7 @@ changed since. Where a figure is the model's, its parameters were measured in th
 | deterministic jitter, 20 mV pp on vdd | 0.75 ps pp | 0.40 ps pp | 0.35 ps pp | model bench, model |
 | reference spur | -70.8 dBc | -68.3 dBc | -66.8 dBc | pump bench, schematic |
 | static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
-| relock from standby, worst wake (a drift past a window edge) | 2.05 us, unmet | 1.66 us, unmet | 1.34 us | model bench, model |
+| relock from standby, a drift 10 mV past a window edge (longer nearer the edge) | 2.05 us, unmet | 1.66 us, unmet | 1.34 us, pending | model bench, model |
 | cold lock (stretch, 4 us) | 6.61 us | 6.41 us | 6.33 us | model bench, model |
 | bias settled after en_bias (2%) | 0.78 us | 0.46 us | 0.29 us | model bench, schematic |
 | pump settled after en_cp (2%) | 0.34 us | 0.23 us | 0.33 us | model bench, schematic |
@@ -179,7 +179,7 @@ extraction of the vco.
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
 | bandwidth | 3 to 6 MHz | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model | model bench |
 | phase_margin | at least 50 deg | 58.9 deg | 59.1 deg | 58.9 deg | model | model bench |
-| relock | at most 1.5 us | 2.05 us, unmet | 1.66 us, unmet | 1.34 us | model | model bench |
+| relock, a drift 10 mV past a window edge (longer nearer the edge) | at most 1.5 us | 2.05 us, unmet | 1.66 us, unmet | 1.34 us, pending | model | model bench |
 | cold_lock | at most 4 us (stretch) | 6.61 us, unmet | 6.41 us, unmet | 6.33 us, unmet | model | model bench |
 | bias_enable (the project's own row) | at most 1.19 us | 0.78 us | 0.46 us | 0.29 us | schematic | model bench, `benches/bias_enable_tb.sp` |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.34 us | 0.23 us | 0.33 us | schematic | model bench, `benches/cp_wake_tb.sp` |
@@ -224,12 +224,16 @@ The open rows have these causes:
 
 - Three of ten mismatch samples miss the static phase error at tt and at ss_hot, and one of ten at
   ff_cold, mostly from the detector's own timing spread (note Pump mismatch).
-- A wake after a drift that leaves the lock point past a window edge fails the relock row at tt
-  and ss_hot. It relocks in 1.66 and 2.05 us: 0.25 us of preset and release, up to 0.67 and
-  0.81 us until C0 brings the window flag and the monitor steps the band, and 0.73 and 0.98 us of
-  settling from the step's 1% frequency jump (note Window monitor: a wake after a drift past a
-  window edge). Wakes whose lock point stayed inside the window relock within the row: 1.17 us at
-  tt, 1.38 us at ss_hot and 0.95 us at ff_cold at worst, counting those that step the band.
+- A wake after a drift that leaves the lock point past a window edge fails the relock row. With
+  the lock point 10 mV past the edge it relocks in 1.66 us at tt and 2.05 us at ss_hot: 0.25 us of
+  preset and release, 0.67 and 0.81 us until C0 brings the window flag and the monitor steps the
+  band, and 0.73 and 0.98 us of settling from the step's 1% frequency jump (note Window monitor: a
+  wake after a drift past a window edge). At ff_cold the same wake relocks in 1.34 us. A lock
+  point nearer the edge takes longer, because C0 nears the comparator more slowly, so the flag,
+  the step and the settling in the next band all come later; the model bench does not run such a
+  wake, so the 1.34 us at ff_cold holds for the 10 mV case alone. Wakes whose lock point stayed
+  inside the window relock within the row: 1.17 us at tt, 1.38 us at ss_hot and 0.95 us at
+  ff_cold at worst, counting those that step the band.
 - The cold lock is a stretch row and gates nothing.
 
 ## Plots
@@ -539,8 +543,9 @@ has held for 2 ctrl_clk cycles, and waits for a fresh lock after that step. In t
 wake after a drift from 0.84 to 0.86 V in standby steps band 7 to 8 and is settled within 100 ppm
 and 10 ps 1.40 us after the wake, and one from 0.34 to 0.32 V steps to band 6 in 1.45 us, with no
 new search; wakes at 0.84 and 0.34 V without a drift keep the band and raise no flag (logic bench,
-hand run on 2d5fa7d, tt plant). In the model such a wake takes up to 1.66 us at tt and 2.05 us at
-ss_hot, which fails the relock row (note Window monitor: a wake after a drift past a window edge).
+hand run on 2d5fa7d, tt plant). In the model such a wake takes 1.66 us at tt and 2.05 us at ss_hot
+with the lock point 10 mV past the edge, and longer with the lock point nearer the edge, which
+fails the relock row (note Window monitor: a wake after a drift past a window edge).
 
 The flow bench (`make flow`, `flow/run.py`) takes the logic through the kit's stock
 OpenROAD flow at ref/4 and reads back the routed block. With one corner's Liberty loaded at a

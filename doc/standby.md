@@ -133,9 +133,12 @@ proportional step, went up to 0.932 V. vtune's cycle mean passed vt_hi's trip po
 cycle and stayed above it. On C0 neither flag was raised. In this band the lock point itself lies
 above vt_hi, so C0 will set the flag too as it nears 0.889 V, later than the run shows. Without
 the override the monitor, armed since the release, would then step the band, as the logic bench's
-wakes after a drift from 0.84 to 0.86 V and from 0.34 to 0.32 V do in the plant. At a lock point
-inside the window, C0 stays below the trip points through the pull-in, as the logic bench's wakes
-at 0.84 and 0.34 V show in the plant.
+wakes after a drift from 0.84 to 0.86 V and from 0.34 to 0.32 V do in the plant. At lock points
+of 0.84 and 0.34 V, inside the window, C0 stays below the trip points through the pull-in, as the
+logic bench's wakes there show in the plant; with the lock point at the window's edge and a 500 ps
+first error, C0 can hold a flag long enough for the monitor to step the band, as 4, 2 and 4 of the
+model's wakes at tt, ss_hot and ff_cold do (note Window monitor: a wake after a drift past a
+window edge).
 
 The pump's currents follow the output's voltage. At the 0.8 V preset Iup sits 3.0% and Idn 2.0%
 above their values in lock at 0.889 V, and they come back as vtune returns, so the 2.96% and 3.22%

@@ -65,8 +65,10 @@ within 100 ppm and 10 ps 1.40 and 1.45 us after the wake; the lock flag follows 
 
 Model bench on commit 2d5fa7d (hand runs at each corner): relock 1.66 us at tt, 2.05 us at ss_hot
 and 1.34 us at ff_cold, each the wake 10 mV past the low edge with the first edge 500 ps late.
-The relock row is missed at tt and ss_hot and stays in `signoff/pending`. In the model, 20, 18 and
-20 of the 64 wakes at each corner step the band. Four, two and four of those have their lock point
+This wake misses the relock row at tt and ss_hot. A lock point nearer the edge than 10 mV takes
+longer, since C0 nears the comparator more slowly, and the model bench does not run one, so the
+row stays in `signoff/pending` at every corner. In the model, 20, 18 and 20 of the 64 wakes at
+each corner step the band. Four, two and four of those have their lock point
 inside the window (at its edge, with a 500 ps first error that pushes C0 past the comparator for
 longer than the monitor's hold); at 150 ps no wake inside the window steps.
 The wakes with the lock point inside the window, those steps counted, relock within 1.17 us at tt,
@@ -75,10 +77,10 @@ The wakes with the lock point inside the window, those steps counted, relock wit
 
 ## Why the row stays unmet
 
-At tt the slowest wake spends 0.25 us in the preset and release, then 0.67 us until C0, pushed the
-wrong way first by the late edge, has crossed vt_lo and the monitor has stepped, and then 0.73 us
-settling from the band step, which moves the tank's frequency by about 1%. At ss_hot the same
-parts take 0.25, 0.81 and 0.98 us. The logic can act only once C0 reaches the comparator, and the
-settling from a band step is the loop's own. Meeting 1.5 us after a drift past the window would take
-a different wake (a preset at the window edge, or a faster loop after a step), which is analog work
+At tt the slowest of the model's wakes spends 0.25 us in the preset and release, then 0.67 us
+until C0, pushed the wrong way first by the late edge, has crossed vt_lo and the monitor has
+stepped, and then 0.73 us settling from the band step, which moves the tank's frequency by about
+1%. At ss_hot the same parts take 0.25, 0.81 and 0.98 us. The logic can act only once C0 reaches
+the comparator, and the settling from a band step is the loop's own. Meeting 1.5 us after a drift
+past the window would take a different wake (a preset at the window edge, or a faster loop after a step), which is analog work
 outside this repair.
