@@ -28,6 +28,16 @@ TRUNK = (10.4, 13.4)
 X_TAB = 8.65  # bottom-plate stacks just inside the column
 X_GATE = 9.0  # varactor gate lines
 SLOT_GAP = 1.41  # Metal5 enclosure on both caps and the Metal5 space between them
+ENCLOSURE = 0.6  # Metal5 round each MIM
+
+
+def cap_gap(side, other):
+    """Gap between the MIMs of two caps one above the other in a column, their inner edges on X_IN.
+    Their Metal5 plates face each other over the narrower plate's width: 0.24 um beside a plate over
+    0.39 um wide for a run over 1 um (Mn.e), 0.6 um where that run is over 10 um beside one over 10 um
+    wide (Mn.f)."""
+    run = min(side, other) + 2 * ENCLOSURE
+    return round(2 * ENCLOSURE + (0.6 if run > 10.0 else 0.24), 3)
 
 # Metal3 lanes up the centre from the bias block
 LANE_NAMES = ["core_bias", "gate0", "gate1", "gate2", "gate3", "drain0", "drain1", "drain2", "drain3", "vtune", "vss"]
@@ -281,7 +291,11 @@ def bias_resistor(s, x, y, ends_up, tap, var_edge):
 # xtune_c lies on the axis under the varactor rows, xtune_r beside it; the spine starts at its island.
 TUNE_C = 8.2
 VAR_BOTTOM = BANK_TOP
-VAR_TOP = round(VAR_BOTTOM + sum(side for _, side in VAR_CAPS) + len(VAR_CAPS) * SLOT_GAP, 3)
+# The column from bank 3 up to lo: bank 3's top stands SLOT_GAP / 2 under VAR_BOTTOM and lo's the
+# same under VAR_TOP, with a cap_gap under each coupling cap.
+VAR_COLUMN = (BANK3_SIDE, *reversed([side for _, side in VAR_CAPS]))
+VAR_GAPS = [cap_gap(below, above) for below, above in zip(VAR_COLUMN, VAR_COLUMN[1:])]
+VAR_TOP = round(VAR_BOTTOM + sum(side for _, side in VAR_CAPS) + sum(VAR_GAPS), 3)
 tune_y = round(VAR_BOTTOM + 2.0, 3)
 plate(-TUNE_C / 2, tune_y, TUNE_C)
 SPINE_BOTTOM = round(tune_y - 1.12, 3)
@@ -303,13 +317,12 @@ hwire("M4", -3.0, 3.0, tune_y - 0.3)
 stack(LANE["vss"], tune_y - 0.3, "M3", "M4")
 
 # stand the coupling caps in the column
-cap_top, cap_at = VAR_TOP, {}
-for name, side in VAR_CAPS:
-    top = round(cap_top - SLOT_GAP / 2, 3)
+top, cap_at = round(VAR_TOP - SLOT_GAP / 2, 3), {}
+for (name, side), gap in zip(VAR_CAPS, reversed(VAR_GAPS)):
     cap_at[name] = (top, side)
     for s in SIDES:
         column_cap(s, top, side)
-    cap_top = round(cap_top - side - SLOT_GAP, 3)
+    top = round(top - side - gap, 3)
 join_column()
 
 # hang the varactor rows from the spine
