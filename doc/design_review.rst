@@ -441,3 +441,8 @@ Review of the built specification
      - low
      - The figures name the 10 mV case; a lock point nearer the edge takes longer.
      - README, datasheet, pending ``relock``.
+   * - 31
+     - The varactor column's Metal5 plates stood 0.21 um apart, under Mn.e and Mn.f.
+     - medium
+     - ``cap_gap()`` sets each gap from the plates' widths: 0.24 um, 0.6 um between mid and lo.
+     - No CI check: signoff's drc reports neither rule; one stand-in run outside the project.

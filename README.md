@@ -6,8 +6,8 @@ half-rate serializer at 20 to 20.625 Gb/s, so it makes 10.0 GHz from a 312.5 MHz
 pump, whose servo amplifiers hold the up and down currents equal to a resistor-defined reference
 as the tuning voltage moves. A standby state keeps the band code, presets the tuning voltage to
 the zone it left and relocks in about a microsecond. A wake whose lock point drifted past a window
-edge while the loop was parked steps the band once and takes longer: in the model 1.66 us at tt
-and 2.05 us at ss_hot with the lock point 10 mV past the edge, and longer nearer the edge, so such
+edge while the loop was parked steps the band once and takes longer: in the model 1.67 us at tt
+and 2.06 us at ss_hot with the lock point 10 mV past the edge, and longer nearer the edge, so such
 a wake fails the relock row.
 
 Every analog block is a transistor circuit, and the control logic (`rtl/`, top `tauwake_ctrl`)
@@ -51,18 +51,16 @@ The datasheet (`doc/datasheet.md`) gives the ports, the registers and the block 
 
 ## Results
 
-Every figure below comes from one run of each bench at each corner with `signoff sim
-signoff/tauwake.toml BENCH --corner CORNER` on commit 4d3c82d, eight runs at a time. In those runs
+Every figure below comes from the CI run on a clean clone of commit 5df5589, with an empty HOME,
+which runs each bench once at each corner through `make test`. CI runs the pump bench's mismatch
+samples at tt alone; those at ss_hot and ff_cold come from a hand run of `signoff sim
+signoff/tauwake.toml pump --corner ss_hot,ff_cold --samples 10` on the same code. In those runs
 div_front and vco are simulated from their extracted layouts, and every other block from its
 schematic. The vco's extraction is reduced for the loop's runs (parallel MOSFET fingers as one
 device with a multiplier, coupling capacitors under 0.2 fF grounded), which moves the tank's band
 ends by at most 0.04% (note vco: the extraction in the loop's simulations). The tank row comes
-from `signoff sim signoff/vco.toml tank` on Magic's own extraction of the vco (commit fc76aee,
-which differs from 4d3c82d only in notes), and the front row from `signoff run
-signoff/div_front.toml` in the CI run on a clean clone of commit ce0f99e, since when div_front has
-not changed. The relock row, the logic rows and the flow rows come from hand runs of the model,
-logic and flow benches on commit 2d5fa7d, which changed the logic and the model's relock; the
-model bench's other figures in that run are the same as on 4d3c82d. Where a figure is the model's,
+from the tank bench of `signoff/vco.toml` on Magic's own extraction of the vco, and the front row
+from the front bench of `signoff/div_front.toml`, in the same CI run. Where a figure is the model's,
 its parameters were measured in the same run. Random
 jitter is an estimate from the oscillator's impulse sensitivity and .noise, because ngspice has no
 periodic noise analysis. Open rows are listed with their reasons in `signoff/pending`.
@@ -70,45 +68,45 @@ periodic noise analysis. Open rows are listed with their reasons in `signoff/pen
 | row | limit | tt | ss_hot | ff_cold | run and source | status |
 |---|---|---|---|---|---|---|
 | front_max_input | at least 11.9 GHz | 39.3 GHz | 27.3 GHz | 53.9 GHz | front bench (extracted div_front) | met |
-| tank_range_margin | at least 1.5% | 6.27% | 2.18% | 2.16% | tank bench (extracted vco, coil pi model, div_front and out_buffer loads) | met |
-| vtune_10g | 0.3 to 0.9 V | 0.561 V, band 7 | 0.643 V, band 11 | 0.496 V, band 2 | model bench, band table | met |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.663 V, band 10 | 0.608 V, band 14 | 0.686 V, band 5 | model bench, band table | met |
-| band_overlap | at least 30% | 48.0% | 41.6% | 53.6% | model bench, band table | met |
-| kvco_spread (the project's own row) | at most 1.5 | 1.31 | 1.36 | 1.18 | model bench, band table | met |
+| tank_range_margin | at least 1.5% | 6.28% | 2.19% | 2.15% | tank bench (extracted vco, coil pi model, div_front and out_buffer loads) | met |
+| vtune_10g | 0.3 to 0.9 V | 0.561 V, band 7 | 0.643 V, band 11 | 0.495 V, band 2 | model bench, band table | met |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.662 V, band 10 | 0.608 V, band 14 | 0.685 V, band 5 | model bench, band table | met |
+| band_overlap | at least 30% | 47.9% | 41.5% | 53.5% | model bench, band table | met |
+| kvco_spread (the project's own row) | at most 1.5 | 1.31 | 1.36 | 1.19 | model bench, band table | met |
 | random_jitter (estimate) | at most 1.5 ps (stretch 1.2 ps) | 0.33 ps | 0.40 ps | 0.25 ps | model bench (model from sensitivities and .noise) | met |
-| deterministic_jitter | at most 2 ps | 0.40 ps | 0.75 ps | 0.35 ps | model bench (model from supply sensitivities) | met |
-| reference_spur | at most -42 dBc | -68.3 dBc | -70.8 dBc | -66.8 dBc | pump bench (oscillator's gain from two oscillator runs) | met |
-| static_phase_error | within ±10 ps | -1.67 ps | +1.61 ps | -2.73 ps | pump bench | met |
-| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.62 to +15.27 ps, 3 of 10 outside | -18.80 to +21.75 ps, 3 of 10 outside | -14.30 to +9.48 ps, 1 of 10 outside | pump bench, fixed-seed samples | pending |
+| deterministic_jitter | at most 2 ps | 0.40 ps | 0.74 ps | 0.35 ps | model bench (model from supply sensitivities) | met |
+| reference_spur | at most -42 dBc | -68.4 dBc | -70.8 dBc | -66.8 dBc | pump bench (oscillator's gain from two oscillator runs) | met |
+| static_phase_error | within ±10 ps | -1.67 ps | +1.60 ps | -2.73 ps | pump bench | met |
+| static_phase_error_mismatch | within ±10 ps in 10 samples | -15.59 to +15.27 ps, 3 of 10 outside | -18.79 to +21.69 ps, 3 of 10 outside | -14.26 to +9.49 ps, 1 of 10 outside | pump bench, fixed-seed samples (ss_hot and ff_cold in the hand run) | pending |
 | pump_current_matching | at most 2% | 0.36% | 0.72% | 0.25% | pump bench | met |
-| bandwidth | 3 to 6 MHz | 4.48 to 5.92 MHz | 3.86 to 5.35 MHz | 4.51 to 5.53 MHz | model bench (model) | met |
-| phase_margin | at least 50 deg | 59.1 deg | 58.9 deg | 58.9 deg | model bench (model) | met |
-| relock | at most 1.5 us | 1.66 us | 2.05 us | 1.34 us | wake with the lock point 10 mV past a window edge, longer nearer the edge; model bench on 2d5fa7d (model, with the pump's measured wake and the window monitor's step) | pending |
+| bandwidth | 3 to 6 MHz | 4.47 to 5.90 MHz | 3.85 to 5.34 MHz | 4.50 to 5.53 MHz | model bench (model) | met |
+| phase_margin | at least 50 deg | 59.5 deg | 59.3 deg | 59.2 deg | model bench (model) | met |
+| relock | at most 1.5 us | 1.67 us | 2.06 us | 1.34 us | wake with the lock point 10 mV past a window edge, longer nearer the edge; model bench (model, with the pump's measured wake and the window monitor's step) | pending |
 | cold_lock (stretch) | at most 4 us | 6.41 us | 6.61 us | 6.33 us | model bench (model, with the bias wait and the measured wakes) | printed only |
 | bias_enable (the project's own row) | at most 1.19 us, the logic's bias wait | 0.46 us | 0.78 us | 0.29 us | model bench, bias enable testbench | met |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.23 us | 0.34 us | 0.33 us | model bench, pump wake testbench | met |
-| output_swing | at least 400 mV | 556 mV | 501 mV | 577 mV | model bench, oscillator and out_buffer | met |
+| output_swing | at least 400 mV | 556 mV | 501 mV | 578 mV | model bench, oscillator and out_buffer | met |
 | power | at most 50 mW at tt | 34.1 mW | | | loop bench, ten-cycle run | met |
 | lock_typical_ratio, lock_ratio | 32 | 32 | 32 | 32 | loop bench, ten-cycle run | met |
 | lock_typical_correction, lock_correction | 0.5 to 2 | 0.87 | 0.69 | 0.88 | loop bench, ten-cycle run against the model | met |
 | lock_typical_settled, lock_settled | at most 2 ps | 0.22 ps | 0.23 ps | 0.020 ps | loop bench, settling run (fitted oscillator) | met |
-| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.2 ppm | -2.4 ppm | -0.20 ppm | loop bench, settling run (fitted oscillator) | met |
-| model_agreement | at most 20% | 9.9% | 9.9% | 19.4% | loop bench, settling run against the model | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 14, 0 | | | logic bench on 2d5fa7d (cocotb in Icarus around the model) | met |
-| flow_routing | 0 violations | 0 | | | flow bench on 2d5fa7d (stock OpenROAD flow, routed layout) | met |
-| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.225 ns, 0.348 ns | | | flow bench on 2d5fa7d (slow Liberty alone, 5% derate, extracted parasitics) | met |
-| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.116 ns | | | flow bench on 2d5fa7d (fast Liberty alone, 5% derate, extracted parasitics) | met |
+| lock_typical_frequency, lock_frequency | within ±100 ppm | -2.2 ppm | -2.4 ppm | -0.21 ppm | loop bench, settling run (fitted oscillator) | met |
+| model_agreement | at most 20% | 9.9% | 9.8% | 19.3% | loop bench, settling run against the model | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown bits | 0, 14, 0 | | | logic bench (cocotb in Icarus around the model) | met |
+| flow_routing | 0 violations | 0 | | | flow bench (stock OpenROAD flow, routed layout) | met |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | 0.225 ns, 0.348 ns | | | flow bench (slow Liberty alone, 5% derate, extracted parasitics) | met |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | 0.669 ns, 0.116 ns | | | flow bench (fast Liberty alone, 5% derate, extracted parasitics) | met |
 | powerup (the project's own row) | 20 tails settled in each run | 20, 20 | 20, 20 | 20, 20 | power-up bench, the loop's power-up at both outputs' bands | met |
 
-The oscillator core is drawn (`layout/vco.py`, 16016 um²) and every loop and model figure above
-includes its extraction. Its outputs carry 30.1 and 31.4 fF of wiring against the former 10 fF
+The oscillator core is drawn (`layout/vco.py`, 16046 um²) and every loop and model figure above
+includes its extraction. Its outputs carry 30.0 and 31.4 fF of wiring against the former 10 fF
 estimate, and the capacitance across the open bank switches cost more of the tuning range than
 the wiring itself. The bank's capacitors grew by 6% and the fixed capacitor fell from 261 to
 231 fF, so the extracted range reaches 2.2% past both outputs at the worst corners (note vco:
 tuning range of the extracted core). The extraction costs CPU time: the loop bench now takes 719
 to 807 CPU s a corner against 543 to 614 s, and the model bench 361 to 396 s against 209 to 235 s,
 both with eight runs sharing the machine. The tank's top Kvco rose with the extraction, so the
-bandwidth at tt reaches 5.92 MHz at the top of the window, under the 6 MHz limit.
+bandwidth at tt reaches 5.90 MHz at the top of the window, under the 6 MHz limit.
 
 ## Setting up
 
@@ -209,7 +207,7 @@ and the four slacks. The constraints (`flow/tauwake_ctrl.sdc`) clock the logic a
 (78.125 MHz). The flow's own `make lvs` fails as installed, so the bench does not run it and the
 logic has no LVS. signoff's LVS serves the drawn div_front only. On the logic of commit 2d5fa7d the
 flow bench took 394 CPU s (241 s of wall time on two threads) in a hand run beside three model
-bench runs, and 313 CPU s (249 s) in the CI run on 0ca11d1.
+bench runs, and 346 CPU s (285 s) in the CI run on 5df5589.
 
 ## Operating point
 
@@ -243,31 +241,34 @@ matrix with KLU, which leaves out the nodes whose diagonal no device stamps
 Each bench prints the CPU seconds of each simulation it runs, and the loop, model, pump, power-up,
 logic and flow benches print their wall time. The budgets are 20 CPU minutes a corner for the loop
 bench, 6 for the model bench, 3 for the front, tank and pump benches and 10 for the flow bench.
-Every figure below comes from the CI run on a clean clone of commit 0ca11d1, with an empty HOME,
+Every figure below comes from the CI run on a clean clone of commit 5df5589, with an empty HOME,
 on 8 cores.
 
 | bench | tt | ss_hot | ff_cold | wall time, longest corner | time-out |
 |---|---|---|---|---|---|
-| loop bench | 720 s | 717 s | 815 s | 600 s | 45 min |
-| model bench | 358 s | 408 s | 416 s | 516 s | 30 min |
-| model bench, bias enable and pump wake testbenches | 9 s and 22 s | 8 s and 20 s | 9 s and 23 s | | |
-| pump bench | 56 s | 52 s | 60 s | 98 s | 6 min |
-| pump bench, each of ten mismatch samples | 20 to 23 s | | | 42 s | 6 min |
-| power-up bench | 114 s | 126 s | 131 s | 96 s | 10 min |
-| tank bench (Magic's extraction of the vco) | 50 s | 53 s | 61 s | 104 s for the check | 6 min |
-| front bench (extracted div_front) | 44 s | 47 s | 50 s | 87 s for the check | 10 min |
-| flow bench (no corners) | 313 s | | | 249 s | 20 min |
-| logic bench (no corners) | 30 s | | | 30 s | 6 min |
+| loop bench | 713 s | 689 s | 809 s | 589 s | 45 min |
+| model bench | 365 s | 395 s | 390 s | 503 s | 30 min |
+| model bench, bias enable and pump wake testbenches | 9 s and 25 s | 8 s and 22 s | 9 s and 24 s | | |
+| pump bench | 65 s | 61 s | 75 s | 126 s | 7 min |
+| pump bench, each of ten mismatch samples | 25 to 35 s | | | 61 s | 7 min |
+| power-up bench | 126 s | 130 s | 112 s | 93 s | 10 min |
+| tank bench (Magic's extraction of the vco) | 58 s | 56 s | 58 s | 107 s for the check | 6 min |
+| front bench (extracted div_front) | 56 s | 64 s | 62 s | 119 s for the check | 10 min |
+| flow bench (no corners) | 346 s | | | 285 s | 20 min |
+| logic bench (no corners) | 38 s | | | 38 s | 6 min |
 
-The whole CI run took 24.0 minutes of wall time and 104.1 CPU minutes (103.3 user, 0.9 sys), over
-the 100 CPU minutes that a 2-core machine allows; the spec check took 722 s and the faults check
-699 s, of which the fault that halves R0 runs the model bench at three corners for 1052 CPU s. The
-model bench misses its 6-minute budget at every corner. Its time-out was 20 minutes in that run,
-less than three times its 516 s of wall time at ff_cold, and is 30 minutes since. Both CPU figures
-stand in `signoff/pending`. A second CI run, on commit e5912df with at most four simulations at
-once, took 115.3 CPU minutes and 40.2 minutes of wall time, so that change was reverted (note CI:
-whole CPU time over 100 minutes). CPU time on this machine moves by up to 40% between runs of the same
-deck when other benches run beside it.
+The whole CI run took 26.0 minutes of wall time and 110.4 CPU minutes (109.0 user, 1.5 sys), over
+the 100 CPU minutes that a 2-core machine allows; the spec check took 739 s and the faults check
+791 s, of which the fault that halves R0 runs the model bench at three corners for 1194 CPU s. The
+model bench misses its 6-minute budget at every corner, by 5 to 35 s. The
+pump bench's time-out is 7 minutes, three times its 126 s of wall time at ff_cold and more. Both
+CPU figures stand in `signoff/pending`. The same code and configuration, but for the vco's
+layout and the logic plant's band table, took 79.6 CPU minutes and 19.2 minutes of wall time in
+the CI run on commit 0e76926, and the flow and logic benches, which do not use the vco, took 41%
+and 25% more CPU time in this run than in that one. A CI run on commit e5912df with at most four simulations at once took
+115.3 CPU minutes and 40.2 minutes of wall time, so that change was reverted (note CI: whole CPU
+time over 100 minutes). CPU time on this machine moves by up to 40% between runs of the same deck
+when other benches run beside it.
 
 ## Files
 

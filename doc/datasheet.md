@@ -28,39 +28,38 @@ Features:
 - 2.5 V and 1.2 V supplies
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. The loop, model, pump and power-up bench figures come from one
-run of each bench at each corner with `signoff sim` on commit 4d3c82d, with div_front and vco
-extracted. The vco's extraction is reduced for these runs, as the Oscillator section describes.
-The tank bench figures come from `signoff sim signoff/vco.toml tank` on commit fc76aee (which
-differs from 4d3c82d only in notes), on Magic's extraction of the vco. Commit 2d5fa7d changed the
-logic and the model's relock, and the relock, logic bench and flow figures come from hand runs of
-the model, logic and flow benches on it; the model bench's other figures in those runs are the
-same as on 4d3c82d. The logic bench's plant takes the band table from the extracted vco. The front
-bench's figures come from the CI run on a clean clone of commit ce0f99e, and div_front has not
-changed since. Where a figure is the model's, its parameters were measured in the same run.
+schematic or the extracted layout. The loop, model, pump, power-up, logic, flow, tank and front
+bench figures come from the CI run on a clean clone of commit 5df5589, with an empty HOME, which
+runs each bench once at each corner, with div_front and vco extracted. The vco's extraction is
+reduced for the loop, model, pump and power-up runs, as the Oscillator section describes; the tank
+bench runs on Magic's extraction of the vco as it is. CI runs the pump bench's mismatch samples at
+tt alone, and those at ss_hot and ff_cold come from a hand run of `signoff sim
+signoff/tauwake.toml pump --corner ss_hot,ff_cold --samples 10` on the same code. The logic
+bench's plant takes the band table from the extracted vco. Where a figure is the model's, its
+parameters were measured in the same run.
 
 ## Performance summary
 
 | quantity | ss_hot | tt | ff_cold | source |
 |---|---|---|---|---|
-| tuning voltage at 10.0 GHz | 0.643 V (band 11) | 0.561 V (band 7) | 0.496 V (band 2) | model bench, band table |
-| tuning voltage at 10.3125 GHz | 0.608 V (band 14) | 0.663 V (band 10) | 0.686 V (band 5) | model bench, band table |
-| least band overlap | 41.6% | 48.0% | 53.6% | model bench, band table |
-| Kvco spread over the window in both output bands | 1.36 | 1.31 | 1.18 | model bench, band table |
-| bandwidth over outputs and window | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model bench, model |
-| phase margin, worst | 58.9 deg | 59.1 deg | 58.9 deg | model bench, model |
+| tuning voltage at 10.0 GHz | 0.643 V (band 11) | 0.561 V (band 7) | 0.495 V (band 2) | model bench, band table |
+| tuning voltage at 10.3125 GHz | 0.608 V (band 14) | 0.662 V (band 10) | 0.685 V (band 5) | model bench, band table |
+| least band overlap | 41.5% | 47.9% | 53.5% | model bench, band table |
+| Kvco spread over the window in both output bands | 1.36 | 1.31 | 1.19 | model bench, band table |
+| bandwidth over outputs and window | 3.85 to 5.34 MHz | 4.47 to 5.90 MHz | 4.50 to 5.53 MHz | model bench, model |
+| phase margin, worst | 59.3 deg | 59.5 deg | 59.2 deg | model bench, model |
 | random jitter, 10 kHz to 100 MHz (estimate) | 0.40 ps rms | 0.33 ps rms | 0.25 ps rms | model bench, model |
-| deterministic jitter, 20 mV pp on vdd | 0.75 ps pp | 0.40 ps pp | 0.35 ps pp | model bench, model |
-| reference spur | -70.8 dBc | -68.3 dBc | -66.8 dBc | pump bench, schematic |
-| static phase error, untrimmed | +1.61 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
-| relock from standby, a drift 10 mV past a window edge (longer nearer the edge) | 2.05 us, unmet | 1.66 us, unmet | 1.34 us, pending | model bench, model |
+| deterministic jitter, 20 mV pp on vdd | 0.74 ps pp | 0.40 ps pp | 0.35 ps pp | model bench, model |
+| reference spur | -70.8 dBc | -68.4 dBc | -66.8 dBc | pump bench, schematic |
+| static phase error, untrimmed | +1.60 ps | -1.67 ps | -2.73 ps | pump bench, schematic |
+| relock from standby, a drift 10 mV past a window edge (longer nearer the edge) | 2.06 us, unmet | 1.67 us, unmet | 1.34 us, pending | model bench, model |
 | cold lock (stretch, 4 us) | 6.61 us | 6.41 us | 6.33 us | model bench, model |
 | bias settled after en_bias (2%) | 0.78 us | 0.46 us | 0.29 us | model bench, schematic |
 | pump settled after en_cp (2%) | 0.34 us | 0.23 us | 0.33 us | model bench, schematic |
-| output swing into 2 x 150 fF | 501 mV | 556 mV | 577 mV | model bench, vco extracted |
+| output swing into 2 x 150 fF | 501 mV | 556 mV | 578 mV | model bench, vco extracted |
 | power, both rails | 27.1 mW | 34.1 mW | 41.5 mW | loop bench, ten-cycle run |
 | first divider, highest input frequency | 27.3 GHz | 39.3 GHz | 53.9 GHz | front bench, extracted div_front |
-| tuning range past both outputs | 2.18% | 6.27% | 2.16% | tank bench, extracted vco |
+| tuning range past both outputs | 2.19% | 6.28% | 2.15% | tank bench, extracted vco |
 | pump current mismatch over 0.3 to 0.9 V | 0.72% | 0.36% | 0.25% | pump bench, schematic |
 
 The band table and the fit run correct each tank frequency for the trapezoidal rule's phase lag at
@@ -166,26 +165,26 @@ extraction of the vco.
 
 | row | limit | ss_hot | tt | ff_cold | source | run |
 |---|---|---|---|---|---|---|
-| vtune_10g | 0.3 to 0.9 V | 0.643 V, band 11 | 0.561 V, band 7 | 0.496 V, band 2 | div_front and vco extracted | model bench, band table |
-| vtune_10g3125 | 0.3 to 0.9 V | 0.608 V, band 14 | 0.663 V, band 10 | 0.686 V, band 5 | div_front and vco extracted | model bench, band table |
-| band_overlap | at least 30% | 41.6% | 48.0% | 53.6% | div_front and vco extracted | model bench, band table |
-| kvco_spread (the project's own row) | at most 1.5 | 1.36 | 1.31 | 1.18 | div_front and vco extracted | model bench, band table |
+| vtune_10g | 0.3 to 0.9 V | 0.643 V, band 11 | 0.561 V, band 7 | 0.495 V, band 2 | div_front and vco extracted | model bench, band table |
+| vtune_10g3125 | 0.3 to 0.9 V | 0.608 V, band 14 | 0.662 V, band 10 | 0.685 V, band 5 | div_front and vco extracted | model bench, band table |
+| band_overlap | at least 30% | 41.5% | 47.9% | 53.5% | div_front and vco extracted | model bench, band table |
+| kvco_spread (the project's own row) | at most 1.5 | 1.36 | 1.31 | 1.19 | div_front and vco extracted | model bench, band table |
 | random_jitter | at most 1.5 ps rms | 0.40 ps | 0.33 ps | 0.25 ps | model (estimate from impulse sensitivity and .noise) | model bench |
 | random_jitter_stretch | at most 1.2 ps rms (stretch) | 0.40 ps | 0.33 ps | 0.25 ps | model (estimate from impulse sensitivity and .noise) | model bench |
-| deterministic_jitter | at most 2 ps pp | 0.75 ps | 0.40 ps | 0.35 ps | model (supply sensitivities) | model bench |
-| reference_spur | at most -42 dBc | -70.8 dBc | -68.3 dBc | -66.8 dBc | schematic, vco extracted | pump bench |
-| static_phase_error | within ±10 ps | +1.61 ps | -1.67 ps | -2.73 ps | schematic | pump bench |
-| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | +21.75 ps worst, 3 of 10 outside, unmet | -15.62 ps worst, 3 of 10 outside, unmet | -14.30 ps worst, 1 of 10 outside, unmet | schematic | pump bench, fixed-seed samples |
+| deterministic_jitter | at most 2 ps pp | 0.74 ps | 0.40 ps | 0.35 ps | model (supply sensitivities) | model bench |
+| reference_spur | at most -42 dBc | -70.8 dBc | -68.4 dBc | -66.8 dBc | schematic, vco extracted | pump bench |
+| static_phase_error | within ±10 ps | +1.60 ps | -1.67 ps | -2.73 ps | schematic | pump bench |
+| static_phase_error_mismatch | within ±10 ps, 10 mismatch samples | +21.69 ps worst, 3 of 10 outside, unmet | -15.59 ps worst, 3 of 10 outside, unmet | -14.26 ps worst, 1 of 10 outside, unmet | schematic | pump bench, fixed-seed samples (ss_hot and ff_cold in the hand run) |
 | pump_current_matching | at most 2% | 0.72% | 0.36% | 0.25% | schematic | pump bench |
-| bandwidth | 3 to 6 MHz | 3.86 to 5.35 MHz | 4.48 to 5.92 MHz | 4.51 to 5.53 MHz | model | model bench |
-| phase_margin | at least 50 deg | 58.9 deg | 59.1 deg | 58.9 deg | model | model bench |
-| relock, a drift 10 mV past a window edge (longer nearer the edge) | at most 1.5 us | 2.05 us, unmet | 1.66 us, unmet | 1.34 us, pending | model | model bench |
+| bandwidth | 3 to 6 MHz | 3.85 to 5.34 MHz | 4.47 to 5.90 MHz | 4.50 to 5.53 MHz | model | model bench |
+| phase_margin | at least 50 deg | 59.3 deg | 59.5 deg | 59.2 deg | model | model bench |
+| relock, a drift 10 mV past a window edge (longer nearer the edge) | at most 1.5 us | 2.06 us, unmet | 1.67 us, unmet | 1.34 us, pending | model | model bench |
 | cold_lock | at most 4 us (stretch) | 6.61 us, unmet | 6.41 us, unmet | 6.33 us, unmet | model | model bench |
 | bias_enable (the project's own row) | at most 1.19 us | 0.78 us | 0.46 us | 0.29 us | schematic | model bench, `benches/bias_enable_tb.sp` |
 | pump_cold_wake (the project's own row) | at most 0.5 us | 0.34 us | 0.23 us | 0.33 us | schematic | model bench, `benches/cp_wake_tb.sp` |
-| output_swing | at least 400 mV | 501 mV | 556 mV | 577 mV | div_front and vco extracted | model bench |
+| output_swing | at least 400 mV | 501 mV | 556 mV | 578 mV | div_front and vco extracted | model bench |
 | power | at most 50 mW at tt | 27.1 mW | 34.1 mW | 41.5 mW | transistor loop run, div_front and vco extracted | loop bench, ten-cycle run |
-| model_agreement | at most 20% | 9.9% | 9.9% | 19.4% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
+| model_agreement | at most 20% | 9.8% | 9.9% | 19.3% | transistor loop run (fitted oscillator) against the model | loop bench, settling run |
 | lock_typical_ratio | exactly 32 at tt | | 32 | | transistor loop run | loop bench, ten-cycle run |
 | lock_typical_correction | 0.5 to 2 at tt | | 0.87 | | transistor loop run against the model | loop bench, ten-cycle run |
 | lock_typical_settled | at most 2 ps at tt | | 0.22 ps | | transistor loop run (fitted oscillator) | loop bench, settling run |
@@ -193,7 +192,7 @@ extraction of the vco.
 | lock_ratio | exactly 32 | 32 | 32 | 32 | transistor loop run | loop bench, ten-cycle run |
 | lock_correction | 0.5 to 2 | 0.69 | 0.87 | 0.88 | transistor loop run against the model | loop bench, ten-cycle run |
 | lock_settled | at most 2 ps | 0.23 ps | 0.22 ps | 0.020 ps | transistor loop run (fitted oscillator) | loop bench, settling run |
-| lock_frequency | within ±100 ppm | -2.4 ppm | -2.2 ppm | -0.20 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
+| lock_frequency | within ±100 ppm | -2.4 ppm | -2.2 ppm | -0.21 ppm | transistor loop run (fitted oscillator) | loop bench, settling run |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus around the model | logic bench |
 | logic_cases | at least 7 cases | | 14 | | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 unknown bits | | 0 | | RTL in Icarus | logic bench |
@@ -203,7 +202,7 @@ extraction of the vco.
 | flow_setup_fast | slack at least 0 ns | | 0.669 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | flow_hold_fast | slack at least 0 ns | | 0.116 ns | | OpenROAD flow, routed layout with its extracted parasitics | flow bench |
 | front_max_input | at least 11.9 GHz | 27.3 GHz | 39.3 GHz | 53.9 GHz | extracted layout | front bench |
-| tank_range_margin | at least 1.5% | 2.18% | 6.27% | 2.16% | extracted layout (Magic's netlist) | tank bench, `signoff/vco.toml` |
+| tank_range_margin | at least 1.5% | 2.19% | 6.28% | 2.15% | extracted layout (Magic's netlist) | tank bench, `signoff/vco.toml` |
 | powerup (the project's own row) | 20 tails settled in each run | 20 and 20 | 20 and 20 | 20 and 20 | schematic, div_front and vco extracted, both outputs' bands | power-up bench |
 | standby and wake on transistors | no locked row | | high zone, band 6 at 0.889 V: preset within 2.8 mV, tank drift -0.45 ppm/ns, release at 0.567 of the period, error +158.1 to +335.9 ps over 16 relock cycles, within 28.6 ps of the model, band kept, no window flag | | transistor loop run, logic's recorded sequence (commit 185f951, before the vco was drawn) | `make standby`, 2246 CPU s |
 | lock from a phase error, every block on transistors | no locked row | | -84.4 ps and -0.30% at the start, peak +150.4 ps, +2.5 ps after 200 cycles (not settled), 32 in every cycle | | transistor loop run (before the pump bench's changes and the tap string) | `make lock-full`, 8224 CPU s |
@@ -225,15 +224,17 @@ The open rows have these causes:
 - Three of ten mismatch samples miss the static phase error at tt and at ss_hot, and one of ten at
   ff_cold, mostly from the detector's own timing spread (note Pump mismatch).
 - A wake after a drift that leaves the lock point past a window edge fails the relock row. With
-  the lock point 10 mV past the edge it relocks in 1.66 us at tt and 2.05 us at ss_hot: 0.25 us of
-  preset and release, 0.67 and 0.81 us until C0 brings the window flag and the monitor steps the
-  band, and 0.73 and 0.98 us of settling from the step's 1% frequency jump (note Window monitor: a
-  wake after a drift past a window edge). At ff_cold the same wake relocks in 1.34 us. A lock
+  the lock point 10 mV past the edge it relocks in 1.67 us at tt and 2.06 us at ss_hot. In the
+  hand runs on commit 2d5fa7d, which gave 1.66 and 2.05 us, that was 0.25 us of preset and
+  release, 0.67 and 0.81 us until C0 brought the window flag and the monitor stepped the band, and
+  0.73 and 0.98 us of settling from the step's 1% frequency jump (note Window monitor: a wake after
+  a drift past a window edge). At ff_cold the same wake relocks in 1.34 us. A lock
   point nearer the edge takes longer, because C0 nears the comparator more slowly, so the flag,
   the step and the settling in the next band all come later; the model bench does not run such a
   wake, so the 1.34 us at ff_cold holds for the 10 mV case alone. Wakes whose lock point stayed
   inside the window relock within the row: 1.17 us at tt, 1.38 us at ss_hot and 0.95 us at
-  ff_cold at worst, counting those that step the band.
+  ff_cold at worst, counting those that step the band (the model's relock run on the block
+  figures measured on commit 34f8018).
 - The cold lock is a stretch row and gates nothing.
 
 ## Plots
@@ -242,21 +243,24 @@ The open rows have these causes:
 
 The tuning curves of all 16 bands at tt, with the extracted div_front and out_buffer on the tank.
 `make plots` draws them from `model/band_table_tt.json`, which `make band-table` generates from the
-band table at tt (vco extracted, reduced as under Oscillator, on commit 4d3c82d).
+band table at tt (vco extracted, reduced as under Oscillator, on commit 8ae46f5).
 
 ![Settling run against the model, and the ten-cycle run](plots/lock_transient.png)
 
 The settling run against the model, and vtune over the ten-cycle run, from the tt run of the
-loop bench on commit 4d3c82d, with div_front and vco extracted.
+loop bench in the CI run on commit 5df5589, with div_front and vco extracted (drawn by
+`sim/plots.py`).
 
 ![Output phase noise by source, tt](plots/phase_noise.png)
 
 The output phase noise by source at tt, an estimate. The oscillator's impulse sensitivity comes
 from 12 small charge kicks in one transient, its device noise from .noise at the cycle's bias
 points, and the other sources from .noise at their operating points, each shaped by the loop model
-(`sim/noise_runs.py` and `model/noise.py`, drawn by `sim/plot_noise.py` from a tt hand run on commit 4d3c82d, when
-the scripts were `model/jitter.py` and `model/plot_noise.py`, at the
-model bench's lock point, band 7 at 0.561 V, with div_front and vco extracted).
+(`sim/noise_runs.py` and `model/noise.py`, drawn by `sim/plot_noise.py` from a hand run of
+`python3 -m sim.noise_runs --corner tt --band 7 --vtune 0.5609 --kvco 298.1e6 --delay 419e-12` on
+commit 5df5589, at the model bench's lock point for 10.0 GHz, with div_front and vco extracted).
+That run gives 0.32 ps rms of random jitter at 10.0 GHz; the model bench's 0.33 ps at tt is the
+worse of its two outputs.
 
 ![div_front layout](plots/div_front_layout.png)
 
@@ -333,7 +337,7 @@ bank. The varactor channels sit on their own node behind 400 ohm and 100 fF, so 
 harmonic stays off the loop filter (`benches/vco_tb.sp`). The band table is measured with
 div_front and out_buffer on the tank (`benches/band_table.sp`). At tt the 16 bands of the
 extracted core run from 9.34 GHz (band 0 at 0.3 V) to 10.96 GHz (band 15 at 0.9 V), each band
-1.6 to 2.1% wide, 0.8 to 1.1% apart (`make band-table` on commit 4d3c82d, div_front and vco
+1.6 to 2.1% wide, 0.8 to 1.1% apart (`make band-table` on commit 8ae46f5, div_front and vco
 extracted).
 
 The varactor gates and the band switches' on and off levels are taps of a string that the bias
@@ -367,9 +371,9 @@ highest varactor gate peak is 1.41 V to vss at ff_cold (`benches/vco_tb.sp` in b
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| Kvco over 0.3 to 0.9 V in both output bands | 299 to 406 MHz/V | 299 to 393 MHz/V | 299 to 354 MHz/V | model bench, band table, hand run on 4d3c82d, vco extracted |
-| kvco_spread (row, at most 1.5) | 1.36 | 1.31 | 1.18 | model bench, band table, hand run on 4d3c82d, vco extracted |
-| band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.60%, 2.18% | 6.62%, 6.27% | 2.16%, 10.82% | tank bench, hand run on fc76aee, Magic's extraction |
+| Kvco over 0.3 to 0.9 V in both output bands | 299 to 406 MHz/V | 299 to 393 MHz/V | 299 to 355 MHz/V | model bench, band table, CI run on 5df5589, vco extracted |
+| kvco_spread (row, at most 1.5) | 1.36 | 1.31 | 1.19 | model bench, band table, CI run on 5df5589, vco extracted |
+| band 0 at 0.3 V below 10.0 GHz, band 15 at 0.9 V above 10.3125 GHz | 10.60%, 2.19% | 6.62%, 6.28% | 2.15%, 10.83% | tank bench, CI run on 5df5589, Magic's extraction |
 
 The extraction raised the Kvco at the top of the window. At tt, band 10, which holds 10.3125 GHz,
 goes from 315 MHz/V at 0.6 V to 393 MHz/V at 0.9 V. On the schematic, where 10.3125 GHz falls in
@@ -377,8 +381,8 @@ band 7, the Kvco of that band was 306 to 333 MHz/V.
 
 #### Layout
 
-The core is drawn by `layout/vco.py` (plotted under Plots). It is 62.2 by 257.5 um, 16016 um²
-(signoff's drawn check). The tank is a column on each side of the centre line, each with its
+The core is drawn by `layout/vco.py` (plotted under Plots). It is 62.2 by 258.0 um, 16046 um²
+(signoff's drawn check on commit 8ae46f5). The tank is a column on each side of the centre line, each with its
 TopMetal2 trunk from the coil's pad on the top edge down over the varactor coupling caps, the bank
 caps and the four core npn13G2 units. The tail's six units lie under the core, and the bias
 devices lie under their filter and tap caps in the lower half. The coil stays outside the cell as
@@ -388,14 +392,14 @@ schematic in LVS (`signoff run signoff/vco.toml`).
 
 | net | schematic estimate | extracted, total | extracted, to vss |
 |---|---|---|---|
-| outp | 10 fF of tank wiring | 30.1 fF | 16.8 fF |
-| outn | 10 fF of tank wiring | 31.4 fF | 18.0 fF |
+| outp | 10 fF of tank wiring | 30.0 fF | 16.8 fF |
+| outn | 10 fF of tank wiring | 31.4 fF | 17.9 fF |
 | outp to outn | none | 2.4 fF | |
 | tail | 5 fF | 18.5 fF | 7.7 fF |
 | tune_var | 3 fF | 36.9 fF | 11.7 fF |
 | bank3_p to bank3_n, across the open switch | none | 8.4 fF | |
 
-The figures come from Magic's extraction of the layout at commit 4d3c82d. The former 5 fF routes
+The figures come from Magic's extraction of the layout at commit 8ae46f5. The former 5 fF routes
 to div_front and to out_buffer were outside the cell and are part of the level above's estimate.
 The capacitance across the open bank switches (1.0, 2.1, 4.1 and 8.4 fF for bits 0 to 3) took
 more of the tuning range than the wiring on the outputs, so the bank's capacitors are 6% larger
@@ -409,21 +413,22 @@ corner, and the reduced one takes a tenth of the CPU time (note vco: the extract
 simulations).
 
 The band table at tt, schematic against extraction, both on the re-centred sizes. The schematic
-runs are a hand run of `python3 -m model.band_table --corner tt --schematic` (now `sim.band_table`) on commit a668a3d,
-and the extracted ones come from `make band-table` on 4d3c82d.
+runs are a hand run of `python3 -m sim.band_table --corner tt --schematic --mode full` on commit
+5df5589, which gives the same figures as the hand run on commit a668a3d, and the extracted ones
+come from `make band-table` on 8ae46f5.
 
 | band | schematic, 0.3 V | schematic, 0.9 V | extracted, 0.3 V | extracted, 0.9 V | extracted against schematic at 0.6 V |
 |---|---|---|---|---|---|
-| 0 | 9.533 GHz | 9.686 GHz | 9.337 GHz | 9.487 GHz | -2.04% |
-| 1 | 9.626 GHz | 9.784 GHz | 9.414 GHz | 9.569 GHz | -2.19% |
+| 0 | 9.533 GHz | 9.686 GHz | 9.338 GHz | 9.488 GHz | -2.04% |
+| 1 | 9.626 GHz | 9.784 GHz | 9.415 GHz | 9.569 GHz | -2.18% |
 | 2 | 9.722 GHz | 9.884 GHz | 9.495 GHz | 9.653 GHz | -2.33% |
-| 3 | 9.821 GHz | 9.988 GHz | 9.576 GHz | 9.740 GHz | -2.48% |
-| 4 | 9.922 GHz | 10.095 GHz | 9.659 GHz | 9.828 GHz | -2.63% |
-| 5 | 10.027 GHz | 10.205 GHz | 9.744 GHz | 9.918 GHz | -2.82% |
-| 6 | 10.136 GHz | 10.320 GHz | 9.830 GHz | 10.010 GHz | -3.00% |
+| 3 | 9.821 GHz | 9.988 GHz | 9.577 GHz | 9.740 GHz | -2.48% |
+| 4 | 9.922 GHz | 10.095 GHz | 9.660 GHz | 9.829 GHz | -2.63% |
+| 5 | 10.027 GHz | 10.205 GHz | 9.744 GHz | 9.918 GHz | -2.81% |
+| 6 | 10.136 GHz | 10.320 GHz | 9.831 GHz | 10.011 GHz | -2.99% |
 | 7 | 10.248 GHz | 10.439 GHz | 9.920 GHz | 10.105 GHz | -3.19% |
-| 8 | 10.362 GHz | 10.559 GHz | 10.005 GHz | 10.197 GHz | -3.44% |
-| 9 | 10.482 GHz | 10.686 GHz | 10.097 GHz | 10.294 GHz | -3.67% |
+| 8 | 10.362 GHz | 10.559 GHz | 10.006 GHz | 10.197 GHz | -3.44% |
+| 9 | 10.482 GHz | 10.686 GHz | 10.098 GHz | 10.294 GHz | -3.67% |
 | 10 | 10.606 GHz | 10.818 GHz | 10.194 GHz | 10.396 GHz | -3.91% |
 | 11 | 10.735 GHz | 10.954 GHz | 10.293 GHz | 10.500 GHz | -4.15% |
 | 12 | 10.867 GHz | 11.094 GHz | 10.397 GHz | 10.608 GHz | -4.38% |
@@ -543,7 +548,7 @@ has held for 2 ctrl_clk cycles, and waits for a fresh lock after that step. In t
 wake after a drift from 0.84 to 0.86 V in standby steps band 7 to 8 and is settled within 100 ppm
 and 10 ps 1.40 us after the wake, and one from 0.34 to 0.32 V steps to band 6 in 1.45 us, with no
 new search; wakes at 0.84 and 0.34 V without a drift keep the band and raise no flag (logic bench,
-hand run on 2d5fa7d, tt plant). In the model such a wake takes 1.66 us at tt and 2.05 us at ss_hot
+hand run on 2d5fa7d, tt plant). In the model such a wake takes 1.67 us at tt and 2.06 us at ss_hot
 with the lock point 10 mV past the edge, and longer with the lock point nearer the edge, which
 fails the relock row (note Window monitor: a wake after a drift past a window edge).
 
@@ -557,7 +562,7 @@ slacks in the results table, and detailed routing leaves no violation and no ant
 | cell area, without fill | 27 221 um2 | flow bench, hand run on 2d5fa7d |
 | instances, without fill | 1713 (logic, flip-flops, port buffers, clock tree and hold delay cells) | flow bench, hand run on 2d5fa7d |
 | power at tt (1.2 V, 25 C) | 0.73 mW | flow bench, OpenSTA on the typical Liberty, hand run on 2d5fa7d |
-| flow CPU time | 394 s (241 s of wall time on two threads, beside three model bench runs) in the hand run on 2d5fa7d, 313 s in the CI run on 0ca11d1 | flow bench |
+| flow CPU time | 394 s (241 s of wall time on two threads, beside three model bench runs) in the hand run on 2d5fa7d, 346 s in the CI run on 5df5589 | flow bench |
 
 The power assumes that the inputs toggle 0.1 times in a ctrl_clk cycle and that fb runs at
 312.5 MHz. The flow's own `make lvs` fails as installed, so the flow bench does not run it, and
@@ -577,20 +582,20 @@ fails.
 The loop bench (`make`, `sim/loop_bench.py`) fits a behavioural oscillator and divider to the
 whole loop at the corner, settles the transistor detector, pump, filter and bias from a 100 ps step
 against the model, and runs ten reference cycles with every block on transistors. The rows above
-give its lock figures. The table below holds the rest, from the same hand runs on 4d3c82d, with
+give its lock figures. The table below holds the rest, from the same CI run on 5df5589, with
 div_front and vco extracted.
 
 | quantity | ss_hot | tt | ff_cold | run |
 |---|---|---|---|---|
-| band holding 10.0 GHz, lock point | 11, 0.662 V | 7, 0.560 V | 2, 0.487 V | band table and fit run |
-| Kvco at the lock point | 306 MHz/V | 298 MHz/V | 302 MHz/V | fit run |
+| band holding 10.0 GHz, lock point | 11, 0.662 V | 7, 0.559 V | 2, 0.486 V | band table and fit run |
+| Kvco at the lock point | 306 MHz/V | 298 MHz/V | 303 MHz/V | fit run |
 | divider delay, tank to fb | 618 ps | 419 ps | 297 ps | fit run |
 | Icp, pump gain near zero | 338 uA, 340 uA | 393 uA, 440 uA | 454 uA, 491 uA | pump runs in the loop and model benches |
-| model bandwidth, phase margin | 3.98 MHz, 60.3 deg | 4.51 MHz, 59.6 deg | 4.58 MHz, 58.6 deg | loop model |
-| static phase offset in the settling run | -7.0 ps | +0.8 ps | +0.4 ps | settling run |
+| model bandwidth, phase margin | 3.97 MHz, 60.6 deg | 4.50 MHz, 59.9 deg | 4.58 MHz, 58.9 deg | loop model |
+| static phase offset in the settling run | -7.0 ps | +0.8 ps | +0.3 ps | settling run |
 | oscillator cycles per feedback cycle | 32 in each of ten | 32 in each of ten | 32 in each of ten | ten-cycle run |
-| first offset in the ten-cycle run | 30.8 ps | 32.2 ps | 37.4 ps | ten-cycle run |
-| vtune ripple at the reference rate, at twice the tank frequency | 0.60 mV, 0.96 mV | 0.92 mV, 1.34 mV | 1.42 mV, 1.60 mV | ten-cycle run |
+| first offset in the ten-cycle run | 30.8 ps | 32.2 ps | 37.7 ps | ten-cycle run |
+| vtune ripple at the reference rate, at twice the tank frequency | 0.62 mV, 0.96 mV | 0.95 mV, 1.34 mV | 1.47 mV, 1.61 mV | ten-cycle run |
 
 The fit and ten-cycle runs step at 3 ps. The fit's tank frequency is corrected for the trapezoidal
 rule's phase lag at that step. The ten-cycle run starts from the band table's tuning voltage and

@@ -30,9 +30,17 @@ Fix: the bars run 0.1 um past the outer gates, the second switch row is 3.1 um d
 
 What failed: TM1.b (1.64 um) between every pair of neighbouring tank caps in a column, and between the two cross-coupling caps.
 
-Cause: caps whose bottom plates are on different nets stand 1.41 um apart (Metal5's enclosure twice and its space), which leaves their top plates 1.33 um apart even where both are outp.
+Cause: neighbouring caps whose bottom plates are on different nets can stand 1.41 to 1.44 um apart (Metal5's enclosure twice and its space), which leaves their top plates under 1.64 um apart even where both are outp.
 
-Fix: TopMetal1 fills the gap between neighbours in a column over the narrower cap's width, for the whole column at once (filled zone by zone, the bank and varactor zones still left a notch where they meet). The cross-coupling caps carry different top nets, so they stand 4 um apart.
+Fix: TopMetal1 fills each gap between neighbours in a column that is under 1.72 um, over the narrower cap's width, for the whole column at once (filled zone by zone, the bank and varactor zones still left a notch where they meet). Between mid and lo the gap is 1.8 um (next section), so their top plates stand 1.72 um apart with no fill. The cross-coupling caps carry different top nets, so they stand 4 um apart.
+
+## DRC: Metal5 beside the wide bottom plates
+
+What failed: M5.e (8 items, 0.24 um asked) and M5.f (2 items, 0.6 um asked) in a KLayout run of the kit's rules outside signoff, at each gap of the varactor column from bank 3 up to lo. signoff's drc check passed that layout: the kit's deck as it runs reports neither rule there.
+
+Cause: the column's caps stood 1.41 um apart, MIM to MIM, which leaves 0.21 um of Metal5 (Mn.b). Every bottom plate is wider than 0.39 um and faces its neighbour over more than 1 um, so Mn.e asks 0.24 um; the plates of mid and lo are 11.84 and 11.52 um wide and face each other over 11.52 um, so Mn.f asks 0.6 um.
+
+Fix: `cap_gap()` sets each gap in the column from the narrower plate's width: 1.44 um, and 1.8 um between mid and lo. The column grew by 0.48 um upward from bank 3, and the cell is 16046 um2. In the extraction of commit 8ae46f5, var_lo to var_mid fell from 2.66 to 0.99 fF a side and outp's and outn's totals by under 0.1 fF, and the band table at tt moved by at most 59 ppm (`make band-table`). A stand-in run of both rules as worded (KLayout's projection space check of Metal1 to Metal5 beside the lines wider than the rule's width, not committed) found the 10 items on the former layout and none on this one or on div_front.
 
 ## DRC: vias on narrow Metal1 and the thick oxide
 
@@ -80,11 +88,11 @@ The varactors and the replica are drawn with the kit's plain nmos PCell, and LVS
 
 ## Room for the re-sized caps
 
-Each bank cap sits in a slot 25% larger than its side, anchored at its inner top corner under the trunk, and xfixed is centred in a slot 25% larger; their tabs follow the side constants at the top of the script. With every bank cap and xfixed drawn at 125% of its side, and again at 75%, the drawn check gave no DRC violation, and LVS differed from the schematic only in those caps' areas (trial runs, not committed).
+Each bank cap sits in a slot about 22% larger than its side, anchored at its inner top corner under the trunk, and xfixed (12.37 um) is centred in a slot of 16.45 um; their tabs follow the side constants at the top of the script. Between bank caps the Metal5 space is Mn.b's 0.21 um plus the upper slot's spare room, so a bank cap can grow to 0.03 um short of its slot before Mn.e fails, and bank 3 to 0.39 um short once bank 2 is over 8.8 um, for Mn.f. With the sides of commit 7c89545 (6% smaller than now) drawn at 125% and at 75%, the drawn check, which does not report these two rules, gave no DRC violation, and LVS differed from the schematic only in those caps' areas (trial runs, not committed).
 
 ## Extraction: capacitance of the fast nets
 
-The table gives each fast net's total capacitance in the extracted netlist (every capacitor on the net, to any other net) and its part to vss, from `signoff extract signoff/vco.toml vco` on the GDS of commit d0f55bd, with the schematic's former estimate where there was one. The cell's area (vco.area_um2) is 16016 um2.
+The table gives each fast net's total capacitance in the extracted netlist (every capacitor on the net, to any other net) and its part to vss, from `signoff extract signoff/vco.toml vco` on the GDS of commit d0f55bd, with the schematic's former estimate where there was one. The cell's area (vco.area_um2) is 16046 um2 on commit 8ae46f5.
 
 | net | estimate (fF) | extracted (fF) | to vss (fF) |
 |---|---|---|---|

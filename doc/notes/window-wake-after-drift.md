@@ -65,7 +65,8 @@ within 100 ppm and 10 ps 1.40 and 1.45 us after the wake; the lock flag follows 
 
 Model bench on commit 2d5fa7d (hand runs at each corner): relock 1.66 us at tt, 2.05 us at ss_hot
 and 1.34 us at ff_cold, each the wake 10 mV past the low edge with the first edge 500 ps late.
-This wake misses the relock row at tt and ss_hot. A lock point nearer the edge than 10 mV takes
+The CI run on a clean clone of commit 5df5589, on the vco layout of commit 8ae46f5, gives 1.67,
+2.06 and 1.34 us for the same wake. This wake misses the relock row at tt and ss_hot. A lock point nearer the edge than 10 mV takes
 longer, since C0 nears the comparator more slowly, and the model bench does not run one, so the
 row stays in `signoff/pending` at every corner. In the model, 20, 18 and 20 of the 64 wakes at
 each corner step the band. Four, two and four of those have their lock point
