@@ -4,8 +4,10 @@ import time
 
 from drawing import BASE, COLLECTOR, Drawing
 
-# Cap sides that the band plan re-centres after extraction. Each sits in a slot 25% larger, a bank
-# cap anchored at its inner top corner and xfixed at its centre, so a new side moves no other shape.
+# Cap sides that the band plan re-centres after extraction. A bank cap sits in a slot about 22%
+# larger, anchored at its inner top corner, and xfixed at the centre of one 33% larger, so a new side
+# moves no other shape; a bank cap keeps Mn.e's Metal5 space to the one below up to 0.03 um short
+# of its slot.
 BANK0_SIDE = 3.93
 BANK1_SIDE = 5.51
 BANK2_SIDE = 7.75

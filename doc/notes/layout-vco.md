@@ -30,9 +30,9 @@ Fix: the bars run 0.1 um past the outer gates, the second switch row is 3.1 um d
 
 What failed: TM1.b (1.64 um) between every pair of neighbouring tank caps in a column, and between the two cross-coupling caps.
 
-Cause: neighbouring caps whose bottom plates are on different nets can stand 1.41 to 1.44 um apart (Metal5's enclosure twice and its space), which leaves their top plates under 1.64 um apart even where both are outp.
+Cause: neighbouring caps whose bottom plates are on different nets stand as close as their Metal5 allows (its enclosure twice and its space), 1.44 um from bank 3 up to mid (next section), which leaves their top plates 1.36 um apart even where both are outp.
 
-Fix: TopMetal1 fills each gap between neighbours in a column that is under 1.72 um, over the narrower cap's width, for the whole column at once (filled zone by zone, the bank and varactor zones still left a notch where they meet). Between mid and lo the gap is 1.8 um (next section), so their top plates stand 1.72 um apart with no fill. The cross-coupling caps carry different top nets, so they stand 4 um apart.
+Fix: TopMetal1 fills each gap between neighbours in a column that is under 1.72 um, over the narrower cap's width, for the whole column at once (filled zone by zone, the bank and varactor zones still left a notch where they meet). Those are the three 1.44 um gaps from bank 3 up to mid; the bank caps stand 2.6 to 3.8 um apart and mid and lo 1.8 um, so their top plates need no fill. The cross-coupling caps carry different top nets, so they stand 4 um apart.
 
 ## DRC: Metal5 beside the wide bottom plates
 
@@ -88,7 +88,7 @@ The varactors and the replica are drawn with the kit's plain nmos PCell, and LVS
 
 ## Room for the re-sized caps
 
-Each bank cap sits in a slot about 22% larger than its side, anchored at its inner top corner under the trunk, and xfixed (12.37 um) is centred in a slot of 16.45 um; their tabs follow the side constants at the top of the script. Between bank caps the Metal5 space is Mn.b's 0.21 um plus the upper slot's spare room, so a bank cap can grow to 0.03 um short of its slot before Mn.e fails, and bank 3 to 0.39 um short once bank 2 is over 8.8 um, for Mn.f. With the sides of commit 7c89545 (6% smaller than now) drawn at 125% and at 75%, the drawn check, which does not report these two rules, gave no DRC violation, and LVS differed from the schematic only in those caps' areas (trial runs, not committed).
+Each bank cap sits in a slot about 22% larger than its side, anchored at its inner top corner under the trunk, and xfixed (12.37 um) is centred in a slot of 16.45 um, 33% larger; their tabs follow the side constants at the top of the script. Between bank caps the Metal5 space is Mn.b's 0.21 um plus the upper slot's spare room, so a bank cap can grow to 0.03 um short of its slot before Mn.e fails, and bank 3 to 0.39 um short once bank 2 is over 8.8 um, for Mn.f. With the sides of commit 7c89545 (6% smaller than now) drawn at 125% and at 75%, the drawn check, which does not report these two rules, gave no DRC violation, and LVS differed from the schematic only in those caps' areas (trial runs, not committed).
 
 ## Extraction: capacitance of the fast nets
 
