@@ -252,7 +252,7 @@ on 8 cores.
 | pump bench | 65 s | 61 s | 75 s | 126 s | 7 min |
 | pump bench, each of ten mismatch samples | 25 to 35 s | | | 61 s | 7 min |
 | power-up bench | 126 s | 130 s | 112 s | 93 s | 10 min |
-| tank bench (Magic's extraction of the vco) | 58 s | 56 s | 58 s | 107 s for the check | 6 min |
+| tank bench (Magic's extraction of the vco) | 58 s | 56 s | 58 s | 107 s for the check | 7 min |
 | front bench (extracted div_front) | 56 s | 64 s | 62 s | 119 s for the check | 10 min |
 | flow bench (no corners) | 346 s | | | 285 s | 20 min |
 | logic bench (no corners) | 38 s | | | 38 s | 6 min |
@@ -261,8 +261,11 @@ The whole CI run took 26.0 minutes of wall time and 110.4 CPU minutes (109.0 use
 the 100 CPU minutes that a 2-core machine allows; the spec check took 739 s and the faults check
 791 s, of which the fault that halves R0 runs the model bench at three corners for 1194 CPU s. The
 model bench misses its 6-minute budget at every corner, by 5 to 35 s. The
-pump bench's time-out is 7 minutes, three times its 126 s of wall time at ff_cold and more. Both
-CPU figures stand in `signoff/pending`. The same code and configuration, but for the vco's
+pump bench's time-out is 7 minutes, three times its 126 s of wall time at ff_cold and more. A
+second CI run, on commit 72e22fd, gave the same figures for every row, and took 114.2 CPU minutes
+(112.8 user, 1.4 sys) and 26.4 minutes of wall time; there the tank bench ran for up to 135 s at a
+corner and the pump bench for up to 131 s, so both time-outs are 7 minutes. Both CPU figures
+stand in `signoff/pending`. The same code and configuration, but for the vco's
 layout and the logic plant's band table, took 79.6 CPU minutes and 19.2 minutes of wall time in
 the CI run on commit 0e76926, and the flow and logic benches, which do not use the vco, took 41%
 and 25% more CPU time in this run than in that one. A CI run on commit e5912df with at most four simulations at once took
