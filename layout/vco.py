@@ -29,8 +29,8 @@ X_IN, X_TV2 = 10.0, 11.45
 TRUNK = (10.4, 13.4)
 X_TAB = 8.65  # bottom-plate stacks just inside the column
 X_GATE = 9.0  # varactor gate lines
-SLOT_GAP = 1.41  # Metal5 enclosure on both caps and the Metal5 space between them
 ENCLOSURE = 0.6  # Metal5 round each MIM
+SLOT_GAP = round(2 * ENCLOSURE + 0.21, 3)  # Metal5 enclosure on both caps and Mn.b's space between them
 
 
 def cap_gap(side, other):
@@ -293,10 +293,10 @@ def bias_resistor(s, x, y, ends_up, tap, var_edge):
 # xtune_c lies on the axis under the varactor rows, xtune_r beside it; the spine starts at its island.
 TUNE_C = 8.2
 VAR_BOTTOM = BANK_TOP
-# The column from bank 3 up to lo: bank 3's top stands SLOT_GAP / 2 under VAR_BOTTOM and lo's the
-# same under VAR_TOP, with a cap_gap under each coupling cap.
-VAR_COLUMN = (BANK3_SIDE, *reversed([side for _, side in VAR_CAPS]))
-VAR_GAPS = [cap_gap(below, above) for below, above in zip(VAR_COLUMN, VAR_COLUMN[1:])]
+# The column from lo down to bank 3: lo's top stands SLOT_GAP / 2 under VAR_TOP and bank 3's the
+# same under VAR_BOTTOM, with a cap_gap under each coupling cap.
+VAR_BELOW = [side for _, side in VAR_CAPS[1:]] + [BANK3_SIDE]
+VAR_GAPS = [cap_gap(side, below) for (_, side), below in zip(VAR_CAPS, VAR_BELOW)]
 VAR_TOP = round(VAR_BOTTOM + sum(side for _, side in VAR_CAPS) + sum(VAR_GAPS), 3)
 tune_y = round(VAR_BOTTOM + 2.0, 3)
 plate(-TUNE_C / 2, tune_y, TUNE_C)
@@ -320,7 +320,7 @@ stack(LANE["vss"], tune_y - 0.3, "M3", "M4")
 
 # stand the coupling caps in the column
 top, cap_at = round(VAR_TOP - SLOT_GAP / 2, 3), {}
-for (name, side), gap in zip(VAR_CAPS, reversed(VAR_GAPS)):
+for (name, side), gap in zip(VAR_CAPS, VAR_GAPS):
     cap_at[name] = (top, side)
     for s in SIDES:
         column_cap(s, top, side)
